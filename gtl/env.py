@@ -1,0 +1,65 @@
+"""Where the kit and the tools are: always through $PDK_ROOT, $FLOW_HOME, $PYTHON_EXE and PATH."""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("GTL_BUILD", ROOT / "build"))
+KIT = "ihp-sg13g2"
+
+
+class EnvError(RuntimeError):
+    pass
+
+
+def pdk_root() -> Path:
+    v = os.environ.get("PDK_ROOT")
+    if not v:
+        raise EnvError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    p = Path(v) / KIT
+    if not p.is_dir():
+        raise EnvError(f"PDK_ROOT={v} has no {KIT} folder")
+    return p
+
+
+def kit_path(rel: str) -> Path:
+    p = pdk_root() / rel
+    if not p.exists():
+        raise EnvError(f"kit file missing: $PDK_ROOT/{KIT}/{rel}")
+    return p
+
+
+def flow_home() -> Path:
+    v = os.environ.get("FLOW_HOME")
+    if not v or not Path(v).is_dir():
+        raise EnvError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder")
+    return Path(v)
+
+
+def kit_python() -> str:
+    """The Python that has klayout.db, for the kit's run_drc.py / run_lvs.py."""
+    v = os.environ.get("PYTHON_EXE")
+    if not v:
+        raise EnvError("PYTHON_EXE is not set: it must name a Python with the klayout module "
+                       "(the kit's run_drc.py and run_lvs.py need it)")
+    return v
+
+
+def require_tool(name: str) -> str:
+    p = shutil.which(name)
+    if not p:
+        raise EnvError(f"tool '{name}' is not on PATH")
+    return p
+
+
+def klayout_env(tmpdir: str | None = None) -> dict:
+    """Environment for `klayout -zz -r`: the kit's SG13_dev PCell library is loaded via KLAYOUT_PATH.
+
+    Pass a private `tmpdir`: the kit's PCell library writes pre-processed modules to fixed names in
+    the temp folder at start-up, so parallel klayout runs sharing /tmp race and fail."""
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_path("libs.tech/klayout")), PDK="ihp-sg13g2")
+    if tmpdir:
+        env["TMPDIR"] = tmpdir
+    return env

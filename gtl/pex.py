@@ -1,0 +1,73 @@
+"""Parasitic extraction with Magic (R and C, ext2spice + extresist), the kit's magicrc.
+
+    python -m gtl.pex <gds> <cell> <cdl> <out.spice>
+
+Magic rather than klayout-pex: Magic is already on the machine and the kit ships its tech file
+and rc file; one cell extracts in about a second, and the probe found kpex's MAGIC engine gives
+the same netlist (kpex needs a separate Python 3.12 venv and re-runs its own, drifted, LVS deck).
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .env import ROOT, kit_path, require_tool
+
+
+class PexError(RuntimeError):
+    pass
+
+
+def extract(gds: Path, cell: str, cdl: Path | None, out: Path) -> Path:
+    require_tool("magic")
+    gds, out = Path(gds).resolve(), Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    rc = kit_path("libs.tech/magic/ihp-sg13g2.magicrc")
+    with tempfile.TemporaryDirectory(prefix="gtl_pex_") as td:
+        tmp_out = Path(td) / f"{cell}.pex.spice"
+        env = dict(os.environ, PDK="ihp-sg13g2", GTL_GDS=str(gds), GTL_CELL=cell, GTL_OUT=str(tmp_out))
+        if cdl:
+            env["GTL_CDL"] = str(Path(cdl).resolve())
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "magic" / "pex.tcl")],
+                           cwd=td, env=env, capture_output=True, text=True, timeout=600)
+        log = out.with_suffix(".log")
+        log.write_text(p.stdout + p.stderr)
+        if not tmp_out.is_file() or f".subckt {cell}" not in tmp_out.read_text():
+            raise PexError(f"PEX {cell}: Magic wrote no netlist (rc={p.returncode}); see {log}")
+        text = tmp_out.read_text()
+        tmp2 = out.with_name(out.name + ".tmp")
+        tmp2.write_text(text)
+        tmp2.replace(out)
+    return out
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise PexError(f"{netlist}: no .subckt {cell}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def main(argv=None):
+    argv = argv or sys.argv[1:]
+    if len(argv) != 4:
+        print(__doc__)
+        return 2
+    try:
+        out = extract(Path(argv[0]), argv[1], Path(argv[2]), Path(argv[3]))
+    except PexError as e:
+        print(f"pex: error: {e}", file=sys.stderr)
+        return 1
+    n_c = len(re.findall(r"^C\d", out.read_text(), re.M))
+    n_r = len(re.findall(r"^R\d", out.read_text(), re.M))
+    print(f"PEX {argv[1]}: {out} ({n_r} R, {n_c} C)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

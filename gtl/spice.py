@@ -1,0 +1,99 @@
+"""Run ngspice with the kit's .spiceinit and models.
+
+Every bench in the project goes through `run()`: it writes the deck into a fresh
+temporary folder beside a copy of the kit's .spiceinit (ngspice only reads it from
+the working directory), sets PDK=ihp-sg13g2, runs `ngspice -b`, and returns the
+`.meas` results plus any `wrdata` tables the deck wrote.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .env import kit_path, require_tool
+
+# Corners as the kit's model libraries name them.  One place for every bench.
+MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+HBT_CORNERS = ("hbt_typ", "hbt_wcs", "hbt_bcs")
+RES_CORNERS = ("res_typ", "res_wcs", "res_bcs")
+
+# The two CI corners and the kit Liberty points (name, mos, hbt, res, vdd, temp).
+CORNERS = {
+    "tt": dict(mos="mos_tt", hbt="hbt_typ", res="res_typ", vdd=1.20, temp=25.0),
+    "ss": dict(mos="mos_ss", hbt="hbt_wcs", res="res_wcs", vdd=1.08, temp=125.0),
+    "ff": dict(mos="mos_ff", hbt="hbt_bcs", res="res_bcs", vdd=1.32, temp=-40.0),
+    # the request's CI corner "27 C typical"
+    "tt27": dict(mos="mos_tt", hbt="hbt_typ", res="res_typ", vdd=1.20, temp=27.0),
+}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def model_lines(mos="mos_tt", hbt=None, res=None) -> str:
+    lines = [f".lib cornerMOSlv.lib {mos}"]
+    if hbt:
+        lines.append(f".lib cornerHBT.lib {hbt}")
+    if res:
+        lines.append(f".lib cornerRES.lib {res}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck: str, *, files: dict[str, str] | None = None, keep: Path | None = None,
+        timeout: float = 600.0, tag: str = "ngspice") -> dict:
+    """Run `deck` (full ngspice text, with its own .control block).
+
+    `files` are extra files written beside the deck (included netlists ...).
+    Returns {"meas": {name: float}, "data": {filename: numpy array}, "log": str}.
+    Raises SpiceError naming `tag` when ngspice fails or a .meas fails.
+    """
+    import numpy as np
+
+    require_tool("ngspice")
+    init = kit_path("libs.tech/ngspice/.spiceinit")
+    with tempfile.TemporaryDirectory(prefix="gtl_spice_") as td:
+        td = Path(td)
+        shutil.copy(init, td / ".spiceinit")
+        if not deck.startswith("*"):
+            deck = f"* {tag}\n" + deck      # ngspice takes line 1 as the title
+        (td / "deck.sp").write_text(deck)
+        for name, text in (files or {}).items():
+            (td / name).write_text(text)
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=td, env=env, capture_output=True,
+                           text=True, timeout=timeout)
+        log = p.stdout + p.stderr
+        if keep is not None:
+            keep.mkdir(parents=True, exist_ok=True)
+            for f in td.iterdir():
+                if f.is_file():
+                    shutil.copy(f, keep / f.name)
+            (keep / "ngspice.log").write_text(log)
+        fatal = re.search(r"(Error:.*|could not find a valid modelname.*|Unable to find definition.*|"
+                          r"no such vector.*|Timestep too small.*)", log)
+        if p.returncode != 0 or (fatal and "Error: measure" not in fatal.group(0)):
+            tail = "\n".join(log.splitlines()[-25:])
+            raise SpiceError(f"{tag}: ngspice failed (rc={p.returncode})\n{tail}")
+        meas = {}
+        for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+            try:
+                meas[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+        failed = re.findall(r"measure\s+'?(\w+)'?\s*failed|Error: measure\s+(\w+)", log, re.I)
+        for a, b in failed:
+            meas.setdefault((a or b).lower(), float("nan"))
+        data = {}
+        for f in td.glob("*.txt"):
+            try:
+                arr = np.loadtxt(f, ndmin=2, comments=("*", "#"))
+            except ValueError:
+                # wrdata writes a header line when 'set wr_vecnames' is on
+                arr = np.loadtxt(f, ndmin=2, skiprows=1)
+            data[f.name] = arr
+        return {"meas": meas, "data": data, "log": log}

@@ -1,0 +1,22 @@
+# Row cells: layout from source, then the per-cell checks.  Rules per cell are generated from
+# cells/*/cells.yaml into build/cells.mk (GNU make rebuilds it and restarts when a yaml changes).
+#   make cells | drc | lvs | pex | sim | abut | xor      [CELL=gtl_inv_1 for one cell]
+build/cells.mk: $(wildcard cells/*/cells.yaml) gtl/mkrules.py gtl/cells.py $(STAMP)/venv
+	@mkdir -p build
+	@$(PY) -m gtl.mkrules > $@.tmp && mv $@.tmp $@
+-include build/cells.mk
+
+pick = $(if $(CELL),$(if $(filter $(CELL),$(CELLS)),build/results/$(1)/$(CELL).json,$(error unknown cell '$(CELL)'; known: $(CELLS))),$(RES_$(1)))
+
+cells: $(call pick,gds)
+drc:   $(call pick,drc)
+lvs:   $(call pick,lvs)
+pex:   $(call pick,pex)
+sim:   $(call pick,sim_tt) $(call pick,sim_ss)
+abut:  $(call pick,abut)
+xor:   $(call pick,xor)
+cell-checks: drc lvs sim abut xor
+.PHONY: cells drc lvs pex sim abut xor cell-checks
+
+ALL_TARGETS  += cell-checks
+TEST_TARGETS += cell-checks
