@@ -1,0 +1,42 @@
+# GoTapLink — structure and conventions for contributors
+
+## Where things are
+
+| path | what |
+|---|---|
+| `cells/<family>/cells.yaml` | **the one description of each row cell**: generator, function, pins (Verilog/CDL port order), kit cell compared with, width in sites, generator params, test vectors. Every tool reads it via `gtl/cells.py`. |
+| `cells/<family>/<gen>.rb` | KLayout Ruby generator (`klayout -zz -r gen.rb -rd cell=.. -rd out=.. -rd params=JSON`) |
+| `cells/<family>/<cell>.cdl` | hand-written schematic (kit CDL style) |
+| `cells/<family>/<cell>.v` | Verilog model (kit style: same port order as CDL, functional body, specify block) |
+| `cells/<family>/<cell>.lef` | generated LEF abstract (committed) |
+| `klayout/gtl_row.rb` | shared row-template library (`GTL::RowCell`): boundary, rails, tie strips, wells, PCell placement, pins, atomic write |
+| `klayout/*.py` | KLayout Python helpers run by `$PYTHON_EXE` (abutment arrays, XOR vs kit, lvsdb reader, rendering) |
+| `magic/pex.tcl` | Magic RC extraction |
+| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs`, `pex`, `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules` |
+| `mk/*.mk` | Make fragments, one per area, included by `Makefile`. A fragment adds its goals to `ALL_TARGETS` (make), `TEST_TARGETS` (make test) and `CORNER_TARGETS` (make corners). |
+| `taps/` | release 0.2 tap circuits (schematic level, ngspice benches), `taps/supply.yaml` (the tap supply) |
+| `blocks/` | release 0.2 tap blocks (layout, LEF) |
+| `pnr/` | OpenROAD-flow-scripts block |
+| `lib/` | Liberty files (generated, committed) |
+| `reports/` | short committed reports (markdown) |
+| `tests/` | pytest tests; `tests/cases/` damaged inputs we wrote; `tests/fixtures/` inputs taken from elsewhere |
+| `build/` | everything generated and not committed (GDS, extraction, logs, results) |
+
+## Recording a check
+A check writes its verdict with `gtl.check.record(check, subject, ok, summary, report, seconds, **extra)`
+into `build/results/<check>/<subject>.json`. `make test` ends with `python -m gtl.checktable`, which
+prints every record and fails if any record failed. Damaged-copy tests record too: check name
+`damage`, subject `<case>`, ok = "the damage was caught by <check>".
+
+## Running
+- `make` / `make test` / `make corners`; one check on one cell: `make drc CELL=gtl_inv_1` (also lvs, pex, sim, abut, xor).
+- Python: `PYTHONPATH=. .venv/bin/python -m gtl.<module>`; the Makefile exports PYTHONPATH and PDK.
+- `PDK=ihp-sg13g2` must be set for ngspice/magic (the Makefile exports it; `gtl/spice.py` sets it).
+
+## Row template facts (klayout/gtl_row.rb)
+3.78 um high, 0.48 um sites; Metal1 rails 0.44 um centred on y=0 (VSS) and y=3.78 (VDD); Activ tie
+strips 0.30 um high on both rails, Cont at x = 0.24 + 0.48 k; pSD over the VSS strip (-0.07..W+0.07,
++-0.18) and over the PMOS half (y 1.76..3.60); NWell y 1.75..4.17, x -0.24..W+0.24.
+Device zones used by the inverters: NMOS Activ from y = 0.48 (pSD.j: NFET gate 0.30 from the tie pSD)
+up to <= 1.44 (NWell 0.31 away); PMOS Activ from y >= 2.06 (NWell enclosure 0.31) up to <= 3.30
+(the PCell's own pSD reaches 0.30 above its Activ and must stay under 3.60). Metal1 0.18 from the rails.
