@@ -1,0 +1,162 @@
+"""Damaged copies: each case in tests/cases/*.yaml damages a good cell (layout, schematic, model,
+LEF or Liberty) and names the check that must catch it.  The damaged copy is built fresh into
+build/damage/<case>/ by a script (klayout/damage.py for layouts) and never stored.
+
+    python -m gtl.damage [CASE ...]     run the cases (all by default); records check 'damage'
+Case keys: case, cell, check (drc | lvs | sim | abut | xor), and one of
+    layout: [op, L/D, numbers...]      (ops of klayout/damage.py)
+    schematic: FILE.cdl                (in tests/cases/)
+    verilog: FILE.v                    (in tests/cases/; the model-vs-extracted check must fail)
+    kit_cell: NAME, orient: r0|r90|m0|m45   (xor: a kit cell must be recognised as equal)
+optional: expect (a DRC rule that must be among those reported).
+Exit code 1 if any damaged copy passes its check (a check that cannot fail).
+"""
+from __future__ import annotations
+
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import yaml
+
+from . import cells as C
+from .check import record
+from .env import BUILD, ROOT, kit_python
+
+CASES = ROOT / "tests" / "cases"
+
+# Builds build/damage/<case>/kitprobe.gds: a cell 'kitprobe' holding one instance of a kit cell in
+# a given orientation (read from the kit GDS at run time, never stored), to prove the XOR check
+# recognises a kit cell under any orientation.
+_XOR_PROBE = """
+import sys, klayout.db as kdb
+src, name, orient, out = sys.argv[1:5]
+ly = kdb.Layout(); ly.read(src)
+top = ly.create_cell('kitprobe')
+t = {'r0': kdb.Trans.R0, 'r90': kdb.Trans.R90, 'm0': kdb.Trans.M0, 'm45': kdb.Trans.M45}[orient]
+top.insert(kdb.CellInstArray(ly.cell(name).cell_index(), kdb.Trans(t, 5000, 7000)))
+bnd = kdb.Region(ly.cell(name).begin_shapes_rec(ly.layer(189, 4))).transformed(kdb.Trans(t, 5000, 7000))
+top.shapes(ly.layer(189, 4)).insert(bnd)
+top.flatten(True)
+keep = ly.cell_by_name('kitprobe')
+for c in list(ly.each_cell()):
+    if c.cell_index() != keep:
+        c.prune_cell() if False else None
+ly2 = kdb.Layout(); ly2.dbu = ly.dbu
+c2 = ly2.create_cell('kitprobe'); c2.copy_tree(top)
+ly2.write(out)
+"""
+HANDLERS = {}
+
+
+def handler(name):
+    def deco(f):
+        HANDLERS[name] = f
+        return f
+    return deco
+
+
+def load_case(path: Path) -> dict:
+    d = yaml.safe_load(path.read_text())
+    if not isinstance(d, dict) or "case" not in d or "check" not in d:
+        raise C.SpecError(f"{path}: a case needs 'case' and 'check'")
+    return d
+
+
+def damaged_layout(case: dict, cell: C.Cell, work: Path) -> Path:
+    if not cell.gds.is_file():
+        raise FileNotFoundError(f"{cell.name}: good layout {cell.gds} not built (make cells)")
+    out = work / f"{cell.name}.gds"
+    op, layer, *nums = case["layout"]
+    p = subprocess.run([kit_python(), str(ROOT / "klayout" / "damage.py"), str(cell.gds), cell.name, str(out),
+                        op, layer, *[str(n) for n in nums]], capture_output=True, text=True)
+    if p.returncode:
+        raise RuntimeError(f"damage script failed: {(p.stderr or p.stdout).strip()[-300:]}")
+    return out
+
+
+def run_case(case: dict) -> tuple[bool, str]:
+    cell = C.get(case["cell"])
+    work = BUILD / "damage" / case["case"]
+    work.mkdir(parents=True, exist_ok=True)
+    chk = case["check"]
+    if chk == "drc":
+        from .drc import run_drc
+        gds = damaged_layout(case, cell, work)
+        r = run_drc(gds, cell.name, work / "drc")
+        rules = sorted(r["rules"])
+        caught = r["errors"] > 0 and (not case.get("expect") or case["expect"] in rules)
+        return caught, f"drc: {r['errors']} errors {rules}"
+    if chk == "lvs":
+        from .lvs import run_lvs
+        gds = damaged_layout(case, cell, work) if "layout" in case else cell.gds
+        cdl = CASES / case["schematic"] if "schematic" in case else cell.cdl
+        r = run_lvs(gds, cdl, cell.name, work / "lvs")
+        return (not r["ok"]), "lvs: " + ("match (NOT caught)" if r["ok"] else "; ".join(r["reasons"])[:200])
+    if chk == "sim":
+        from .logicsim import check
+        net = cell.build / f"{cell.name}.pex.spice"
+        verilog = CASES / case["verilog"] if "verilog" in case else None
+        if "layout" in case:
+            from .pex import extract
+            gds = damaged_layout(case, cell, work)
+            net = extract(gds, cell.name, cell.cdl, work / f"{cell.name}.pex.spice")
+        res = [check(cell, corner, net, verilog) for corner in ("tt", "ss")]
+        bad = [r for r in res if not r["ok"]]
+        return bool(bad), "sim: " + ("; ".join(b["mismatches"][0] if b["mismatches"] else "no samples" for b in bad)
+                                     if bad else "model == extracted (NOT caught)")
+    if chk == "abut":
+        import json as _j
+        from .check import ABUT_KIT, KIT_GDS
+        from .drc import run_drc
+        from .env import kit_path
+        gds = damaged_layout(case, cell, work)
+        out = work / f"abut_{cell.name}.gds"
+        p = subprocess.run([kit_python(), str(ROOT / "klayout" / "abut.py"), str(gds), cell.name,
+                            str(kit_path(KIT_GDS)), str(out), ABUT_KIT], capture_output=True, text=True)
+        if p.returncode:
+            raise RuntimeError(p.stderr.strip()[-300:])
+        r = run_drc(out, f"abut_{cell.name}", work / "drc")
+        return r["errors"] > 0, f"abut drc: {r['errors']} errors {sorted(r['rules'])}"
+    if chk == "xor":
+        import json as _j
+        from .check import KIT_GDS
+        from .env import kit_path
+        out = work / "kitprobe.gds"
+        p = subprocess.run([kit_python(), "-c", _XOR_PROBE, str(kit_path(KIT_GDS)), case["kit_cell"],
+                            case.get("orient", "r0"), str(out)], capture_output=True, text=True)
+        if p.returncode:
+            raise RuntimeError(p.stderr.strip()[-300:])
+        q = subprocess.run([kit_python(), str(ROOT / "klayout" / "xor_kit.py"), str(kit_path(KIT_GDS)),
+                            f"{out}:kitprobe"], capture_output=True, text=True)
+        r = _j.loads(q.stdout.strip().splitlines()[-1])
+        return bool(r["equal_to"]), f"xor: equal to {r['equal_to'][:2]}"
+    if chk in HANDLERS:
+        return HANDLERS[chk](case, cell, work)
+    raise C.SpecError(f"case {case['case']}: unknown check '{chk}'")
+
+
+def main(argv=None):
+    argv = argv if argv is not None else sys.argv[1:]
+    paths = sorted(CASES.glob("*.yaml"))
+    if argv:
+        paths = [p for p in paths if p.stem in argv or load_case(p)["case"] in argv]
+    failed = 0
+    for i, p in enumerate(paths, 1):
+        case = load_case(p)
+        if case["check"] not in ("drc", "lvs", "sim", "abut", "xor") and case["check"] not in HANDLERS:
+            continue   # handled by another area's runner
+        t0 = time.time()
+        try:
+            caught, detail = run_case(case)
+        except Exception as e:  # noqa: BLE001
+            caught, detail = False, f"case could not run: {type(e).__name__}: {e}"
+        record("damage", case["case"], caught, f"{case['cell']}: {'caught by ' if caught else 'NOT caught: '}{detail}",
+               p, time.time() - t0)
+        failed += not caught
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
