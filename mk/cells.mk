@@ -20,3 +20,9 @@ cell-checks: drc lvs sim abut xor
 
 ALL_TARGETS  += cell-checks
 TEST_TARGETS += cell-checks
+
+# The pre-driver sizing sweep (reports/sizing.md); not part of `make test` (the sizes it chose are
+# in cells/inv/cells.yaml).
+sizing: $(STAMP)/venv
+	@$(PY) -m gtl.sizing --jobs $(NPROC)
+.PHONY: sizing
