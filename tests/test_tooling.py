@@ -87,3 +87,18 @@ def test_every_case_file_is_well_formed():
     for p in (ROOT / "tests" / "cases").glob("*.yaml"):
         d = damage.load_case(p)
         assert d["case"] and d["check"]
+
+
+def test_inverter_sizes_follow_the_sweep():
+    """cells/inv/cells.yaml carries the sizes that reports/sizing.md chose (make sizing)."""
+    import re
+    rep = (ROOT / "reports" / "sizing.md").read_text()
+    rows = re.findall(r"^\| gtl_inv_(\d+) \| [^|]+\| (\d+) \| ([\d.]+) \| ([\d.]+) \|", rep, re.M)
+    assert len(rows) == 4
+    for drive, ng, wn, wp in rows:
+        c = C.get(f"gtl_inv_{drive}")
+        assert int(c.params["ng"]) == int(ng)
+        assert abs(float(c.params["wn"].rstrip("u")) - float(wn)) < 1e-6
+        assert abs(float(c.params["wp"].rstrip("u")) - float(wp)) < 1e-6
+        cdl = c.cdl.read_text()
+        assert f"w={c.params['wn']}" in cdl and f"w={c.params['wp']}" in cdl
