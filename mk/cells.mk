@@ -26,3 +26,9 @@ TEST_TARGETS += cell-checks
 sizing: $(STAMP)/venv
 	@$(PY) -m gtl.sizing --jobs $(NPROC)
 .PHONY: sizing
+
+# Full PVT sweep of the row cells' functional check (reports/corners_cells.md)
+corners-cells: $(RES_pex)
+	@$(PY) -m gtl.corners --jobs $(NPROC)
+.PHONY: corners-cells
+CORNER_TARGETS += corners-cells
