@@ -19,6 +19,10 @@ def _lef_sizes() -> dict[str, tuple[float, float]]:
 
 
 def kit_area(cell: str) -> float | None:
+    """Area of a kit cell; 'a+b' (a cell compared with a pair of kit cells) gives the sum."""
+    if "+" in cell:
+        parts = [kit_area(c.strip()) for c in cell.split("+")]
+        return round(sum(parts), 4) if all(p is not None for p in parts) else None
     s = _lef_sizes().get(cell)
     return round(s[0] * s[1], 4) if s else None
 

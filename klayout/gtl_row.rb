@@ -210,6 +210,86 @@ module GTL
     end
   end
 
+  # ---- drawn devices and routing for the logic cells (additive; the PCell API above is unchanged)
+  # Series stacks need shared diffusion that a PCell cannot give, so the logic-cell generators
+  # draw their devices from the kit layers: an Activ strip (n+ where it lies outside pSD, p+ inside
+  # the template's pSD/NWell PMOS half), vertical 0.13 um GatPoly gates across it, S/D Cont on the
+  # strip.  LVS recognises them like the PCells' devices (same layers after flattening).
+  CONT_HALF = 0.08      # half a contact
+  M1_W      = 0.16
+  M1_END    = 0.13      # wire end past a contact centre: 0.08 + 0.05 end-cap (M1.c1)
+  GATE_L    = 0.13
+
+  class RowCell
+    public
+
+    def activ(x1, y1, x2, y2) box(:activ, x1, y1, x2, y2) end
+
+    # A vertical gate of length l centred at x, from y1 to y2 (the caller gives the end-caps).
+    def gate(x, y1, y2, l: GATE_L)
+      poly(x - l / 2, y1, x + l / 2, y2)
+    end
+
+    # Poly contact at (x, y): Cont, GatPoly pad 0.30 x 0.30 (Cnt.d 0.07), and a Metal1 pad with
+    # 0.05 end-caps: dir :h -> 0.26 wide x 0.16 high (for a horizontal track), :v -> 0.16 x 0.26.
+    def pcont(x, y, dir: :h)
+      cont(x, y)
+      poly(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+      if dir == :h
+        m1(x - M1_END, y - CONT_HALF, x + M1_END, y + CONT_HALF)
+      else
+        m1(x - CONT_HALF, y - M1_END, x + CONT_HALF, y + M1_END)
+      end
+    end
+
+    # Horizontal / vertical Metal1 wire 0.16 wide through the centre line, extended by `ext`
+    # past both end points (default: enough end-cap for a contact sitting at an end point).
+    def hwire(x1, x2, y, ext: M1_END, w: M1_W)
+      x1, x2 = [x1, x2].minmax
+      m1(x1 - ext, y - w / 2, x2 + ext, y + w / 2)
+    end
+
+    def vwire(x, y1, y2, ext: M1_END, w: M1_W)
+      y1, y2 = [y1, y2].minmax
+      m1(x - w / 2, y1 - ext, x + w / 2, y2 + ext)
+    end
+
+    # Manhattan Metal1 path through points [[x, y], ...]: one 0.16 um box per segment.
+    # End points get `ext` (a contact end-cap by default), corners are flush (0.08).
+    def path(pts, ext: M1_END)
+      n = pts.size - 1
+      pts.each_cons(2).with_index do |((xa, ya), (xb, yb)), i|
+        ea = i == 0 ? ext : M1_W / 2
+        eb = i == n - 1 ? ext : M1_W / 2
+        if (ya - yb).abs < 1e-9
+          lo, hi = xa < xb ? [ea, eb] : [eb, ea]
+          m1([xa, xb].min - lo, ya - M1_W / 2, [xa, xb].max + hi, ya + M1_W / 2)
+        elsif (xa - xb).abs < 1e-9
+          lo, hi = ya < yb ? [ea, eb] : [eb, ea]
+          m1(xa - M1_W / 2, [ya, yb].min - lo, xa + M1_W / 2, [ya, yb].max + hi)
+        else
+          raise GenError, "#{@name}: path segment (#{xa},#{ya})-(#{xb},#{yb}) is not Manhattan"
+        end
+      end
+    end
+
+    # Metal1 stub from a contact centred at (x, yc) to a wire centred at yt (or a rail, yt = 0 or
+    # ROW_H): 0.05 end-cap past the contact, flush 0.08 past the wire centre line.
+    def stub(x, yc, yt, w: M1_W)
+      if yt > yc
+        m1(x - w / 2, yc - M1_END, x + w / 2, yt + w / 2)
+      else
+        m1(x - w / 2, yt - w / 2, x + w / 2, yc + M1_END)
+      end
+    end
+
+    # One S/D contact centred at (x, y) with its Metal1 pad (0.16 wide, 0.05 end-caps up/down).
+    def sdcont(x, y)
+      cont(x, y)
+      m1(x - CONT_HALF, y - M1_END, x + CONT_HALF, y + M1_END)
+    end
+  end
+
   # Parse the generator's -rd arguments: $out (GDS path), $params (JSON of the cell description).
   def self.args
     out = $out or raise GenError, "generator needs -rd out=<file.gds>"
