@@ -1,0 +1,28 @@
+# Issue 3 proofs: PRBS7 chain of our cells' Verilog models vs a Python LFSR (Icarus), the planted
+# faults of the latch-mux and the flop (tests/cases/proof_*.yaml), and the timing comparison with
+# the kit cells (reports/logic_vs_kit.md).
+#   make prbs7 | proof-faults | logic-vs-kit
+# A check that ran records its verdict (build/results/...); exit code 1 = recorded failure, so make
+# goes on and gtl.checktable reports it; exit code 2 (bad input, missing tool) stops make.
+PROOF_MODELS := $(wildcard cells/*/*.v)
+
+build/results/prbs7/chain_127_seeds.json: $(PROOF_MODELS) proofs/prbs7.py $(STAMP)/venv
+	@$(PY) -m proofs.prbs7 || [ $$? -eq 1 ]
+
+# the damaged copies need the built layouts and the good cells' LVS verdicts (a catch only counts
+# when the good copy passes); one pytest run executes and records every proof_*.yaml case
+$(STAMP)/proof-faults: tests/test_proofs.py proofs/faults.py proofs/prbs7.py proofs/cut_inner_m1.py \
+		$(wildcard tests/cases/proof_*.yaml) $(PROOF_MODELS) $(wildcard cells/*/*.cdl) $(RES_lvs) $(STAMP)/venv
+	@$(PY) -m pytest -q tests/test_proofs.py
+	@touch $@
+
+reports/logic_vs_kit.md: proofs/timing.py $(RES_pex) $(STAMP)/venv
+	@$(PY) -m proofs.timing --report $@
+
+prbs7: build/results/prbs7/chain_127_seeds.json
+proof-faults: $(STAMP)/proof-faults
+logic-vs-kit: reports/logic_vs_kit.md
+.PHONY: prbs7 proof-faults logic-vs-kit
+
+ALL_TARGETS  += prbs7 logic-vs-kit
+TEST_TARGETS += prbs7 proof-faults logic-vs-kit
