@@ -1,0 +1,107 @@
+"""Release-0.2 tap blocks (issue 8): the damaged copies are caught, the block descriptions agree
+with the tap circuits, and the tooling refuses bad input clearly."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gtl import blockdamage, blocks as BL  # noqa: E402
+from taps import bench as TB  # noqa: E402
+
+CASES = blockdamage.cases()
+
+
+@pytest.mark.parametrize("path", CASES, ids=[p.stem for p in CASES])
+def test_damaged_block_is_caught(path):
+    """Each damaged copy (tests/cases/block_*.yaml) must be caught by the check it names; the
+    verdict is recorded (check 'damage') for the final table."""
+    case = blockdamage.load_case(path)
+    good = ROOT / "build" / "results" / case["check"].replace("blk_ext_load", "blk_ext") / f"{case.get('tap', case['block'])}.json"
+    if good.is_file():
+        import json
+        assert json.loads(good.read_text())["ok"], f"the good block fails {case['check']} already: a catch would prove nothing"
+    rec = blockdamage.run(path)
+    assert rec["ok"], rec["summary"]
+
+
+def test_every_project_rule_has_a_damaged_copy():
+    deck = (ROOT / "klayout" / "gtl_project.drc").read_text()
+    rules = set(re.findall(r'output\("([A-Z]+\.[a-z0-9]+)"', deck))
+    assert {"HBT.a", "HBT.b", "SYM.a", "SYM.b", "BIAS.a", "BIAS.b", "BIAS.c"} <= rules
+    expected = {yaml.safe_load(p.read_text()).get("expect") for p in CASES
+                if yaml.safe_load(p.read_text())["check"] == "blk_deck"}
+    assert rules <= expected, f"project rules without a damaged copy: {sorted(rules - expected)}"
+
+
+def test_blocks_follow_the_tap_design():
+    """blocks.yaml and the hand-written schematics use the sizes of taps/design.yaml."""
+    d = TB.design()
+    for b in BL.all_blocks().values():
+        cdl = b.cdl.read_text()
+        if b.kind in ("bcml", "c3mos"):
+            t = d["tails"][b.itail_ma][b.kind]
+            assert b.params["inverter"] == t["inverter"], b.name
+            assert re.search(rf"\b{t['inverter']}\b", cdl), b.name
+            if b.kind == "bcml":
+                assert b.params["nx"] == t["nx"], b.name
+                assert len(re.findall(rf"npn13G2 Nx={t['nx']}\b", cdl)) == 2, b.name
+            else:
+                assert b.params["wsw"] == t["wsw"] and b.params["ngsw"] == t["ngsw"], b.name
+                assert len(re.findall(rf"w={t['wsw']} l=130.00n ng={t['ngsw']}\b", cdl)) == 2, b.name
+            assert b.loads and BL.get(b.loads).itail_ma == b.itail_ma
+        if b.kind == "term":
+            w = d["tails"][b.itail_ma]["load"]["w"]
+            assert b.params["w"] == w, b.name
+            assert len(re.findall(rf"l={b.params['l']} w={w}\b", cdl)) == 2, b.name
+            # the 5 nm-grid length gives R_L within 1 % (typ sheet 260 ohm/sq, 35 ohm*um heads)
+            wu, lu = TB.si(w), TB.si(b.params["l"])
+            r = lu / (wu + 0.006e-6) * 260.0 + 2 * 35e-6 / wu
+            assert abs(r / TB.r_load(b.itail_ma) - 1) < 0.01, (b.name, r)
+
+
+def test_sizes_are_whole_rows_and_sites():
+    for b in BL.all_blocks().values():
+        assert b.rows % 2 == 0 and b.sites > 4
+        assert abs(b.width - b.sites * 0.48) < 1e-9 and abs(b.height - b.rows * 3.78) < 1e-9
+
+
+def run(*args, env=None):
+    e = dict(os.environ, PYTHONPATH=str(ROOT))
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", *args], cwd=ROOT, capture_output=True, text=True, env=e)
+
+
+def test_unknown_block_is_named():
+    p = run("gtl.blocks", "drc", "gtl_nosuch")
+    assert p.returncode == 2 and "unknown block 'gtl_nosuch'" in p.stderr and "gtl_tap_bcml_2m" in p.stderr
+
+
+def test_malformed_spec(tmp_path):
+    f = tmp_path / "blocks.yaml"
+    (tmp_path / "g.rb").write_text("")
+    f.write_text("blocks:\n  gtl_x: {kind: bcml, generator: g.rb, sites: 10, rows: 3, params: {}, pins: {}}\n")
+    with pytest.raises(BL.SpecError, match="rows must be an even"):
+        BL._load(f)
+    f.write_text("blocks:\n  gtl_x: {kind: flux, generator: g.rb, sites: 10, rows: 2, params: {}, pins: {}}\n")
+    with pytest.raises(BL.SpecError, match="unknown kind 'flux'"):
+        BL._load(f)
+    f.write_text("blocks: [unclosed\n")
+    with pytest.raises(BL.SpecError, match="malformed YAML"):
+        BL._load(f)
+
+
+def test_generator_error_leaves_no_gds(tmp_path):
+    """A block too narrow for its devices: the generator names the block and the reason, no GDS."""
+    b = BL.get("gtl_term_rppd_2m")
+    out = tmp_path / "t.gds"
+    p = dict(b.gen_params(), sites=10)
+    with pytest.raises(BL.BlockError, match="gtl_term_rppd_2m: generator term_rppd.rb failed: .*do not fit"):
+        BL.build(b, out, params=p)
+    assert not out.exists() and not list(tmp_path.glob("*.gds"))
