@@ -13,6 +13,21 @@ blk_lvs has already matched against the hand-written schematic): for every npn13
 netlist, found by its collector net, the dangling emitter node is renamed to the LVS emitter net and
 the device gets the LVS Nx (the ngspice model scales with Nx only).  A Magic npn whose collector is
 not found in the LVS netlist is an error, not a guess.
+
+Multi-finger MOS (fix_fingers): Magic writes every finger of an SG13_dev nmos/pmos PCell as its own
+ng=1 device.  The kit's PSP card is not finger-additive: its outer-fringe capacitance is
+`cfrw = 2e-16 / ng` (sg13g2_moslv_parm.lib), so N separate ng=1 fingers carry N times the gate-to-S/D
+fringe that the kit's model gives the drawn device (one PCell, ng = N, as the hand-written CDL and the
+kit LVS describe it): a 20 um / ng=10 nmos has Cgg 30.5 fF as ng=10 and 37.7 fF as ten ng=1 fingers
+(same DC current).  Magic also writes a shared S/D node's area on one finger and as=0 on the others,
+and the kit card reads as=0 as "not given, compute the default" -- the zero-area fingers get a second,
+invented junction (and the second instance of a placed cell gets all zeros).  So the fingers of one
+device -- same model, L and finger width, same gate, bulk and {drain, source} nets (Magic's .tN/.nN
+subnodes of one net count as that net) -- are rewritten as N equal shares of the ng=N device:
+`w=N*wf ng=N m=1/N` each, every finger keeping its own terminal nodes (and so the extracted R network),
+with the device's AS/AD/PS/PD taken from the kit LVS extraction of the same layout (KLayout, the device
+of that model, L and total W; the shares sum exactly to the ng=N device).  A device with no LVS
+counterpart, or an ambiguous one, is an error, not a guess.
 """
 from __future__ import annotations
 
@@ -89,6 +104,81 @@ def fix_npn(lines: list[str], lvs: dict[str, dict]) -> tuple[list[str], list[str
     return out, notes
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def _si(v: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v.strip())
+    if not m:
+        raise PexError(f"cannot read the value {v!r}")
+    mult = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    suf = m.group(2).lower()
+    if suf.startswith("meg"):
+        return float(m.group(1)) * 1e6
+    if suf[:1] not in mult:
+        raise PexError(f"cannot read the value {v!r}")
+    return float(m.group(1)) * mult[suf[:1]]
+
+
+def _net(node: str) -> str:
+    """Magic's extresist subnode (net.t3, net.n12) -> its net."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def lvs_mos(extracted: Path) -> dict[tuple, set]:
+    """(model, L um, W um) -> {(AS, AD, PS, PD)} of every MOS in the kit LVS's extracted netlist (all
+    circuits: the placed row cells are subcircuits there)."""
+    out: dict[tuple, set] = {}
+    text = extracted.read_text().replace("\n+", " ")
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) < 6 or not t[0].upper().startswith("M") or t[5].lower() not in MOS_MODELS:
+            continue
+        p = {k.upper(): _si(v) for k, v in (x.split("=", 1) for x in t[6:] if "=" in x)}
+        if not all(k in p for k in ("L", "W", "AS", "AD", "PS", "PD")):
+            raise PexError(f"kit LVS device without L/W/AS/AD/PS/PD: {ln.strip()[:120]}")
+        key = (t[5].lower(), round(p["L"] * 1e6, 4), round(p["W"] * 1e6, 4))
+        out.setdefault(key, set()).add(tuple(round(p[k], 18) for k in ("AS", "AD", "PS", "PD")))
+    return out
+
+
+def fix_fingers(lines: list[str], lvs: dict[tuple, set]) -> tuple[list[str], list[str]]:
+    """Magic's ng=1 fingers of one multi-finger MOS -> N shares of the ng=N device (module doc)."""
+    devs, groups = {}, {}
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if len(t) < 6 or not t[0].upper().startswith("X") or t[5].lower() not in MOS_MODELS:
+            continue
+        p = {k.lower(): v for k, v in (x.split("=", 1) for x in t[6:] if "=" in x)}
+        if "ng" in p and int(float(p["ng"])) != 1 or "m" in p and _si(p["m"]) != 1:
+            raise PexError(f"Magic MOS with ng/m already set: {ln.strip()[:120]}")
+        d, g, s, b = t[1:5]
+        w, l = _si(p["w"]), _si(p["l"])
+        key = (t[5].lower(), round(l * 1e6, 4), round(w * 1e6, 4), _net(g), _net(b), frozenset((_net(d), _net(s))))
+        devs[i] = (t[0], d, g, s, b, t[5], w, l)
+        groups.setdefault(key, []).append(i)
+    out = list(lines)
+    notes = []
+    for key, idx in groups.items():
+        model, lum, wfum = key[:3]
+        n = len(idx)
+        wtot = round(wfum * n, 4)
+        areas = lvs.get((model, lum, wtot))
+        if not areas:
+            raise PexError(f"{model} L={lum}u: {n} Magic finger(s) of W={wfum}u (gate {key[3]}) make W={wtot}u; "
+                           f"the kit LVS extraction has no such device (have {sorted(k for k in lvs if k[0] == model)})")
+        if len(areas) != 1:
+            raise PexError(f"{model} L={lum}u W={wtot}u: the kit LVS extraction gives several junction sets {sorted(areas)}")
+        a_s, a_d, p_s, p_d = next(iter(areas))
+        for i in idx:
+            name, d, g, s, b, mdl, w, l = devs[i]
+            out[i] = (f"{name} {d} {g} {s} {b} {mdl} w={w * n:.6g} l={l:.6g} ng={n} m={1.0 / n:.12g} "
+                      f"as={a_s:.6g} ad={a_d:.6g} ps={p_s:.6g} pd={p_d:.6g}")
+        if n > 1:
+            notes.append(f"{model} W={wtot}u L={lum}u gate {key[3]}: {n} fingers -> ng={n}")
+    return out, notes
+
+
 def drop_floating(lines: list[str], ports: set[str]) -> tuple[list[str], set[str]]:
     """Nodes that only capacitors touch (Magic gives the body of each rppd its own node, joined to
     nothing but its neighbours by coupling capacitors) have no DC path and stop ngspice's operating
@@ -129,12 +219,18 @@ def extract(b, out: Path | None = None, gds: Path | None = None) -> tuple[Path, 
         if not ext:
             raise EnvError(f"{b.name}: the npn13G2 fix-up needs the kit LVS extraction (run blk_lvs first)")
         body, notes = fix_npn(body, lvs_npn(ext[0]))
+    if any(len(ln.split()) > 5 and ln.split()[5].lower() in MOS_MODELS for ln in body if ln[:1] in "Xx"):
+        ext = sorted((b.build / "lvs").glob("*_extracted.cir"))
+        if not ext:
+            raise EnvError(f"{b.name}: the MOS finger fix-up needs the kit LVS extraction (run blk_lvs first)")
+        body, fnotes = fix_fingers(body, lvs_mos(ext[0]))
+        notes += [f"{len(fnotes)} multi-finger MOS as ng=N shares (kit cfrw/ng, LVS junctions)"] if fnotes else []
     body, floating = drop_floating(body, set(b.pins))
     if floating:
         notes.append(f"dropped the capacitors of {len(floating)} node(s) with no DC path ({', '.join(sorted(floating)[:4])})")
     ports = list(b.pins)
     head = [f"* {b.name}: Magic RC extraction (magic/pex_block.tcl, flat) of {gds.name}",
-            "* fix-ups (npn13G2 from the kit LVS, IHP-Open-PDK#994/#1010; floating nodes): " + ("; ".join(notes) or "none"),
+            "* fix-ups (npn13G2 from the kit LVS, IHP-Open-PDK#994/#1010; MOS fingers; floating nodes): " + ("; ".join(notes) or "none"),
             f".subckt {b.name} {' '.join(ports)}"]
     net = "\n".join(head + body + [f".ends {b.name}", ""])
     tmp = out.with_name(out.name + ".tmp")

@@ -91,7 +91,7 @@ def _tap_point(args):
                 out[tag] = {k: float(m[k]) for k in keep}
             except Exception as e:  # noqa: BLE001 - a failed point is reported as such, not hidden
                 out[tag] = {k: float("nan") for k in keep}
-                out[tag]["error"] = f"edges: {str(e).splitlines()[0][:100]}"
+                out[tag]["error"] = f"edges: {_why(e)}"
                 continue
             if rate:
                 try:
@@ -99,11 +99,20 @@ def _tap_point(args):
                     out[tag]["rate"] = float(r["rate"]) if r.get("rate") == r.get("rate") else float("nan")
                 except Exception as e:  # noqa: BLE001
                     out[tag]["rate"] = float("nan")
-                    out[tag]["error"] = f"max rate: {str(e).splitlines()[0][:100]}"
+                    out[tag]["error"] = f"max rate: {_why(e)}"
         return out
     t0 = time.time()
     v = cached(key, run)
     return name, cl, temp, v, time.time() - t0
+
+
+def _why(e: Exception) -> str:
+    """First line of a failed run and, for an ngspice failure, the log line that failed it (spice.run
+    puts the log's tail into the message), so a report names the cause, not only 'ngspice failed'."""
+    lines = str(e).splitlines() or [type(e).__name__]
+    cause = next((ln.strip() for ln in lines[1:] if re.search(r"Error:|Timestep too small|singular|"
+                                                              r"no convergence|iteration limit", ln, re.I)), "")
+    return lines[0][:100] + (f" [{cause[:120]}]" if cause else "")
 
 
 def max_rate(B, case, swing, override):
@@ -242,6 +251,9 @@ def write(out: Path, procs: int, log=print):
          "SG13_dev PCells as instances (npn13G2 unrotated, never flattened), the block template klayout/gtl_block.rb;",
          "checks: gtl/blocks.py; project deck klayout/gtl_project.drc; extraction Magic (gtl/blockpex.py);",
          "benches: the tap helper's taps/bench.py and taps/checks.py on the extracted netlists (gtl/blockbench.py).",
+         "Extracted MOS: Magic's ng=1 fingers of each multi-finger PCell are simulated as N shares of the drawn",
+         "ng=N device (w=N*wf ng=N m=1/N, junctions from the kit LVS extraction), because the kit's PSP card scales",
+         "its gate fringe as cfrw/ng and reads Magic's as=0 fingers as 'compute a default junction' (gtl/blockpex.py).",
          f"Tap supply (taps/supply.yaml): vcc {B.supply()['vcc']} V, vdd {B.supply()['vdd']} V.", "",
          "## Blocks", "",
          "| block | kind | size (sites x rows) | W x H (um) | area (um2) | kit DRC | abutted DRC | kit LVS | project deck | LEF | extracted check |",

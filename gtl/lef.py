@@ -1,0 +1,336 @@
+"""LEF abstracts generated from the layout, and the checks on them.
+
+    python -m gtl.lef write CELL [--out FILE] [--gds FILE]     write the abstract (default cells/<fam>/<cell>.lef)
+    python -m gtl.lef check CELL [--lef FILE] [--gds FILE]     our LEF checker (exit 1 on a problem)
+    python -m gtl.lef openroad [LEF ...]                        openroad reads tech LEF + kit LEF + ours
+
+The geometry comes from the GDS through klayout/lef_shapes.py (KLayout Python under $PYTHON_EXE):
+  * MACRO <cell>, CLASS CORE, ORIGIN 0 0, FOREIGN, SIZE = prBoundary, SYMMETRY X Y, SITE CoreSite;
+  * signal pins: the Metal1.pin (8/2) shapes under each label (8/25), direction from cells.yaml,
+    ANTENNAGATEAREA (GatPoly over Activ on the pin's net, ANTENNAMODEL OXIDE1) and
+    ANTENNADIFFAREA (source/drain diffusion on the net), both on Metal1;
+  * VDD / VSS as the kit writes them: DIRECTION INOUT, USE POWER / GROUND, SHAPE ABUTMENT,
+    NETEXPR "VDD VDD!", the port = all Metal1 of the net (rail + stubs);
+  * OBS: every other Metal1 shape, and all Via1 and Metal2 of the cell.
+The checker (the part openroad does not do, notes/probe_pnr.md §2): SIZE equals the prBoundary
+and is a whole number of 0.48 x 3.78 sites; every coordinate on the 5 nm grid; signal pins inside
+SIZE, power ports inside SIZE widened by the 0.22 um rail half-width at the row edges; every pin
+rectangle lies on its layout pin shape (signal: Metal1.pin of that label; power: Metal1 of the
+net) and every layout pin shape is covered; pin names and directions equal cells.yaml.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .env import ROOT, EnvError, kit_path, kit_python, require_tool
+
+SITE_W, SITE_H = 480, 3780        # nm
+GRID = 5
+RAIL_HW = 220
+POWER = {"VDD": ("POWER", "VDD VDD!"), "VSS": ("GROUND", "VSS VSS!")}
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+class LefError(RuntimeError):
+    pass
+
+
+def shapes(gds: Path, cell: str) -> dict:
+    py = kit_python()
+    p = subprocess.run([py, str(ROOT / "klayout" / "lef_shapes.py"), str(gds), cell],
+                       capture_output=True, text=True, timeout=300)
+    if p.returncode:
+        raise LefError(f"{cell}: reading the layout {gds} failed: {p.stderr.strip()[-400:]}")
+    d = json.loads(p.stdout.strip().splitlines()[-1])
+    if d["errors"]:
+        raise LefError(f"{cell}: layout pins: " + "; ".join(d["errors"]))
+    return d
+
+
+def um(v: int) -> str:
+    s = f"{v / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def _rect(r) -> str:
+    return f"RECT {um(r[0])} {um(r[1])} {um(r[2])} {um(r[3])} ;"
+
+
+OBS_LAYERS = (("Metal1", "obs_rects"), ("Via1", "obs_via1"), ("Metal2", "obs_metal2"))
+LEF_DIR = {"input": "INPUT", "clock": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+
+def macro_text(cell, sh: dict) -> str:
+    name = cell.name
+    x1, y1, x2, y2 = sh["boundary"]
+    if (x1, y1) != (0, 0):
+        raise LefError(f"{name}: prBoundary does not start at the origin ({x1}, {y1})")
+    pins = sh["pins"]
+    want = list(cell.pins) + ["VDD", "VSS"]
+    missing = [p for p in want if p not in pins]
+    extra = [p for p in pins if p not in want]
+    if missing or extra:
+        raise LefError(f"{name}: layout pins {sorted(pins)} differ from cells.yaml "
+                       f"(missing {missing}, unexpected {extra})")
+    L = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+         f"  SIZE {um(x2)} BY {um(y2)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    for p in want:
+        d = pins[p]
+        L.append(f"  PIN {p}")
+        if p in POWER:
+            use, expr = POWER[p]
+            L += ["    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", f'    NETEXPR "{expr}" ;']
+            rects = d["net_rects"]
+        else:
+            L += [f"    DIRECTION {LEF_DIR[cell.pins[p]]} ;", "    USE SIGNAL ;"]
+            if d["diff_area_um2"] > 0:
+                L.append(f"    ANTENNADIFFAREA {d['diff_area_um2']:.4f} LAYER Metal1 ;")
+            if d["gate_area_um2"] > 0:
+                L += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {d['gate_area_um2']:.4f} LAYER Metal1 ;"]
+            rects = d["pin_rects"]
+        L += ["    PORT", "      LAYER Metal1 ;"] + [f"        {_rect(r)}" for r in rects] + ["    END", f"  END {p}"]
+    obs = [(lay, sh.get(key) or []) for lay, key in OBS_LAYERS]
+    if any(r for _, r in obs):
+        L.append("  OBS")
+        for lay, rs in obs:
+            if rs:
+                L += [f"    LAYER {lay} ;"] + [f"      {_rect(r)}" for r in rs]
+        L.append("  END")
+    L.append(f"END {name}")
+    return "\n".join(L) + "\n"
+
+
+def lef_text(cell, sh: dict) -> str:
+    return ("# GoTapLink LEF abstract, generated by gtl/lef.py from the layout. Do not edit.\n"
+            "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+            + macro_text(cell, sh) + "\nEND LIBRARY\n")
+
+
+def atomic_write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def write(cell, out: Path | None = None, gds: Path | None = None) -> Path:
+    gds = Path(gds or cell.gds)
+    if not gds.is_file():
+        raise LefError(f"{cell.name}: layout {gds} missing (run `make cells`)")
+    out = Path(out or cell.lef)
+    atomic_write(out, lef_text(cell, shapes(gds, cell.name)))
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# reading and checking
+# ------------------------------------------------------------------------------------------------
+_NUM = r"-?\d+(?:\.\d+)?"
+
+
+def parse(text: str) -> dict:
+    """Our LEF (and the kit's style): {macro: {size, site, class, symmetry, pins: {name: {direction,
+    use, rects: [(layer, x1, y1, x2, y2)] in nm, antenna...}}, obs: [...]}}."""
+    macros = {}
+    lines = [l.split("#")[0].strip() for l in text.splitlines()]
+    i = 0
+    cur = None
+    pin = None
+    layer = None
+    in_obs = False
+    in_port = False
+    while i < len(lines):
+        l = lines[i]
+        i += 1
+        if not l:
+            continue
+        t = l.replace(";", " ").split()
+        k = t[0]
+        if k == "MACRO":
+            cur = macros[t[1]] = {"pins": {}, "obs": [], "size": None, "raw_coords": []}
+            continue
+        if cur is None:
+            continue
+        if k == "END" and len(t) > 1 and t[1] in macros and pin is None and not in_obs:
+            cur = None
+            continue
+        if k == "SIZE":
+            cur["size"] = (_nm(t[1]), _nm(t[3]))
+            cur["raw_coords"] += [t[1], t[3]]
+        elif k in ("CLASS", "SITE", "SYMMETRY", "ORIGIN", "FOREIGN") and pin is None and not in_obs:
+            cur[k.lower()] = " ".join(t[1:])
+        elif k == "PIN":
+            pin = cur["pins"][t[1]] = {"rects": [], "direction": None, "use": None, "shape": None}
+        elif k == "OBS":
+            in_obs = True
+        elif pin is not None and k in ("DIRECTION", "USE", "SHAPE", "NETEXPR"):
+            pin[k.lower()] = " ".join(t[1:]).strip('"')
+        elif pin is not None and k in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            pin[k.lower()] = float(t[1])
+        elif k == "PORT":
+            in_port = True
+        elif k == "LAYER":
+            layer = t[1]
+        elif k == "RECT":
+            if len(t) != 5 or not all(re.fullmatch(_NUM, x) for x in t[1:]):
+                raise LefError(f"line {i}: malformed RECT '{l}'")
+            r = (layer, _nm(t[1]), _nm(t[2]), _nm(t[3]), _nm(t[4]))
+            cur["raw_coords"] += t[1:]
+            (cur["obs"] if in_obs else pin["rects"]).append(r)
+        elif k == "END":
+            if in_port:
+                in_port = False
+            elif pin is not None:
+                pin = None
+            elif in_obs:
+                in_obs = False
+    return macros
+
+
+def _nm(s: str) -> int:
+    return round(float(s) * 1000)
+
+
+def _covered(r, rects) -> bool:
+    """Is rectangle r (x1,y1,x2,y2) fully covered by the union of rects?"""
+    x1, y1, x2, y2 = r
+    if x1 >= x2 or y1 >= y2:
+        return False
+    xs = sorted({x1, x2} | {a for q in rects for a in (q[0], q[2]) if x1 < a < x2})
+    ys = sorted({y1, y2} | {b for q in rects for b in (q[1], q[3]) if y1 < b < y2})
+    for xa, xb in zip(xs, xs[1:]):
+        for ya, yb in zip(ys, ys[1:]):
+            cx, cy = (xa + xb) / 2, (ya + yb) / 2
+            if not any(q[0] <= cx <= q[2] and q[1] <= cy <= q[3] for q in rects):
+                return False
+    return True
+
+
+def check(cell, lef: Path, sh: dict) -> list[str]:
+    """Our LEF checker; returns the problems found (empty = clean)."""
+    probs = []
+    try:
+        macros = parse(Path(lef).read_text())
+    except (LefError, OSError, IndexError, ValueError) as e:
+        return [f"cannot read {lef}: {e}"]
+    m = macros.get(cell.name)
+    if m is None:
+        return [f"{lef}: no MACRO {cell.name}"]
+    for raw in m["raw_coords"]:
+        v = float(raw) * 1000
+        if abs(v - round(v)) > 1e-6 or round(v) % GRID:
+            probs.append(f"coordinate {raw} is off the {GRID} nm grid")
+    x1, y1, x2, y2 = sh["boundary"]
+    W, H = m["size"] or (0, 0)
+    if (W, H) != (x2 - x1, y2 - y1):
+        probs.append(f"SIZE {um(W)} x {um(H)} differs from the prBoundary {um(x2 - x1)} x {um(y2 - y1)}")
+    if W % SITE_W or H != SITE_H:
+        probs.append(f"SIZE {um(W)} x {um(H)} is not a whole number of {um(SITE_W)} x {um(SITE_H)} sites")
+    if m.get("class") != "CORE" or m.get("site") != "CoreSite" or m.get("symmetry") != "X Y":
+        probs.append(f"CLASS/SITE/SYMMETRY are '{m.get('class')}'/'{m.get('site')}'/'{m.get('symmetry')}'")
+    want = dict(cell.pins)
+    for p in ("VDD", "VSS"):
+        want[p] = "inout"
+    if sorted(m["pins"]) != sorted(want):
+        probs.append(f"pins {sorted(m['pins'])} differ from cells.yaml {sorted(want)}")
+    for p, d in m["pins"].items():
+        if p not in want:
+            continue
+        exp_dir = LEF_DIR[want[p]]
+        if d["direction"] != exp_dir:
+            probs.append(f"pin {p}: DIRECTION {d['direction']} (cells.yaml says {exp_dir})")
+        if p in POWER:
+            use, expr = POWER[p]
+            if d["use"] != use or d.get("shape") != "ABUTMENT":
+                probs.append(f"pin {p}: USE {d['use']} SHAPE {d.get('shape')} (expected {use}, ABUTMENT)")
+        if not d["rects"]:
+            probs.append(f"pin {p}: no shapes")
+        lay = sh["pins"].get(p)
+        if lay is None:
+            probs.append(f"pin {p}: the layout has no such pin")
+            continue
+        ref = lay["net_rects"] if p in POWER else lay["pin_rects"]
+        for (layer, a, b, c, e) in d["rects"]:
+            r = (a, b, c, e)
+            if layer != "Metal1":
+                probs.append(f"pin {p}: shape on {layer}, the layout pins are on Metal1")
+            lo_y, hi_y = (y1 - RAIL_HW, y2 + RAIL_HW) if p in POWER else (y1, y2)
+            if a < x1 or c > x2 or b < lo_y or e > hi_y:
+                probs.append(f"pin {p}: RECT {um(a)} {um(b)} {um(c)} {um(e)} lies outside SIZE")
+            if not _covered(r, ref):
+                probs.append(f"pin {p}: RECT {um(a)} {um(b)} {um(c)} {um(e)} is not on its layout pin shape")
+        mine = [q[1:] for q in d["rects"]]
+        for r in lay["pin_rects"]:
+            if not _covered(tuple(r), mine):
+                probs.append(f"pin {p}: layout pin shape {[um(v) for v in r]} is not covered by the LEF pin")
+    for (layer, a, b, c, e) in m["obs"]:
+        if a < x1 or c > x2 or b < y1 - RAIL_HW or e > y2 + RAIL_HW:
+            probs.append(f"OBS RECT {um(a)} {um(b)} {um(c)} {um(e)} lies outside SIZE")
+    return probs
+
+
+def openroad_read(lefs: list[Path]) -> tuple[bool, str]:
+    """openroad reads the kit's tech LEF, the kit's stdcell LEF (CoreSite) and `lefs`; any
+    WARNING / ERROR line or a non-zero exit fails."""
+    require_tool("openroad")
+    with tempfile.TemporaryDirectory(prefix="gtl_orlef_") as td:
+        tcl = Path(td) / "read.tcl"
+        cmds = [f"read_lef {kit_path(TECH_LEF)}", f"read_lef {kit_path(KIT_LEF)}"]
+        cmds += [f"read_lef {Path(l).resolve()}" for l in lefs]
+        cmds += ["set db [ord::get_db]",
+                 "foreach lib [$db getLibs] { foreach m [$lib getMasters] { "
+                 "if {[string match gtl_* [$m getName]]} { puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] "
+                 "[llength [$m getMTerms]] [[$m getSite] getName]\" } } }", "exit"]
+        tcl.write_text("\n".join(cmds) + "\n")
+        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                           text=True, timeout=300, cwd=td)
+    log = p.stdout + p.stderr
+    bad = [l for l in log.splitlines() if re.search(r"\b(WARNING|ERROR|Error|Warning)\b", l)]
+    ok = p.returncode == 0 and not bad
+    return ok, log if not ok else "\n".join(l for l in log.splitlines() if l.startswith("MASTER"))
+
+
+def main(argv=None):
+    from . import cells as C
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cmd", choices=["write", "check", "openroad"])
+    ap.add_argument("args", nargs="*")
+    ap.add_argument("--out")
+    ap.add_argument("--lef")
+    ap.add_argument("--gds")
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "openroad":
+            lefs = [Path(x) for x in a.args] or [c.lef for c in C.all_cells().values()]
+            ok, log = openroad_read(lefs)
+            print(log)
+            return 0 if ok else 1
+        if len(a.args) != 1:
+            ap.error("one CELL")
+        cell = C.get(a.args[0])
+        if a.cmd == "write":
+            out = write(cell, Path(a.out) if a.out else None, Path(a.gds) if a.gds else None)
+            print(f"lef: {out}")
+            return 0
+        sh = shapes(Path(a.gds or cell.gds), cell.name)
+        probs = check(cell, Path(a.lef or cell.lef), sh)
+        for p in probs:
+            print(f"lef check {cell.name}: {p}")
+        if not probs:
+            print(f"lef check {cell.name}: clean")
+        return 1 if probs else 0
+    except (C.SpecError, LefError, EnvError) as e:
+        print(f"lef: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

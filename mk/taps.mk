@@ -1,0 +1,23 @@
+# Release-0.2 tap circuits (issue 7): ngspice benches of the BCML / C3MOS taps, tail, termination.
+#   make taps          measured tables -> reports/taps/taps.md (eye plots in build/taps/plots)
+#   make test-taps     CI checks: 27 C typical + 125 C slow: V_CE, swing, planted cut load, seed-001 formulas
+#   make corners-taps  full PVT sweep -> reports/taps/corners.md (pass/fail and margin, V_CE and swing)
+# GTL_TAPS_PROCS sets the process count (test-taps defaults to 2, the others to min(8, nproc)).
+ALL_TARGETS    += taps
+TEST_TARGETS   += test-taps
+CORNER_TARGETS += corners-taps
+TAPS_SRC := $(wildcard taps/*.py taps/*.yaml taps/circuits/*.sp) gtl/spice.py
+
+taps: $(STAMP)/venv
+	@mkdir -p $(BUILD)/taps
+	$(PY) -m taps.tables
+
+test-taps: $(STAMP)/venv
+	@mkdir -p $(BUILD)/taps
+	GTL_TAPS_PROCS=$${GTL_TAPS_PROCS:-2} $(PY) -m pytest -q -s -p no:cacheprovider tests/test_taps.py
+
+corners-taps: $(STAMP)/venv
+	@mkdir -p $(BUILD)/taps
+	$(PY) -m taps.corners
+
+.PHONY: taps test-taps corners-taps

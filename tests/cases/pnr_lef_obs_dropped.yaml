@@ -1,0 +1,5 @@
+# Issue 5: the Metal1 obstructions left out of a copy of the LEF the block uses for gtl_inv_4.
+# The LEF coverage check (every routing-layer shape of the layout shown as PIN or OBS) must fail.
+case: pnr_lef_obs_dropped
+check: pnr_lef
+lef_drop_obs: [gtl_inv_4, Metal1]

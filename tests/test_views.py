@@ -1,0 +1,207 @@
+"""Issue 4 views: every check on the LEF and Liberty views catches the damaged copies in
+tests/cases/view_*.yaml.  Each copy is made fresh from the committed view by this file (never
+stored), the check meant for it is run on the copy, and the verdict is recorded (check 'damage',
+subject = case) for the final table.  The good views must pass the same check first, or a catch
+proves nothing."""
+import json
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gtl import cells as C  # noqa: E402
+from gtl import lef, liberty, liberty_check, views  # noqa: E402
+from gtl.check import record  # noqa: E402
+
+CASES = sorted((ROOT / "tests" / "cases").glob("view_*.yaml"))
+
+
+def load(name):
+    return yaml.safe_load((ROOT / "tests" / "cases" / f"{name}.yaml").read_text())
+
+
+def note(case, caught: dict, t0):
+    """Record the damage verdict: caught by every check the case names."""
+    ok = all(caught.values())
+    summ = ", ".join(f"{k}: {'caught' if v else 'MISSED'}" for k, v in caught.items())
+    record("damage", case, ok, f"the damage was {'caught' if ok else 'NOT caught'} ({summ})", None, time.time() - t0)
+    return ok
+
+
+# ---------------------------------------------------------------------------------------------- LEF
+def damage_lef(case: dict, out: Path) -> Path:
+    cell = C.get(case["cell"])
+    text = cell.lef.read_text()
+    m = re.search(rf"(  PIN {case['pin']}\n.*?  END {case['pin']}\n)", text, re.S)
+    assert m, f"no PIN {case['pin']} in {cell.lef}"
+    block = m.group(1)
+    if "move_um" in case:
+        dx, dy = case["move_um"]
+
+        def mv(r):
+            x1, y1, x2, y2 = (float(v) for v in r.group(1).split())
+            return f"RECT {x1 + dx:.4f} {y1 + dy:.4f} {x2 + dx:.4f} {y2 + dy:.4f} ;"
+        new = re.sub(r"RECT ([-\d. ]+) ;", mv, block)
+    else:
+        new = block.replace("LAYER Metal1 ;", f"LAYER {case['layer']} ;")
+    assert new != block
+    out.write_text(text.replace(block, new))
+    return out
+
+
+@pytest.mark.parametrize("name", ["view_lef_pin_moved", "view_lef_off_grid", "view_lef_bad_layer"])
+def test_lef_damage_caught(name, tmp_path):
+    t0 = time.time()
+    case = load(name)
+    cell = C.get(case["cell"])
+    sh = lef.shapes(cell.gds, cell.name)
+    assert not lef.check(cell, cell.lef, sh), "the committed LEF fails our checker already"
+    bad = damage_lef(case, tmp_path / f"{cell.name}.lef")
+    caught = {}
+    for chk in case["catch"]:
+        if chk == "lef":
+            probs = lef.check(cell, bad, sh)
+            caught[chk] = bool(probs)
+        elif chk == "lef_regen":
+            caught[chk] = bad.read_text() != lef.lef_text(cell, sh)
+        elif chk == "lef_openroad":
+            ok_good, _ = lef.openroad_read([cell.lef])
+            assert ok_good, "openroad warns on the committed LEF already"
+            ok, _ = lef.openroad_read([bad])
+            caught[chk] = not ok
+    assert note(case["case"], caught, t0), caught
+
+
+# ---------------------------------------------------------------------------------------------- Liberty
+def lib_copy(tmp: Path) -> dict:
+    out = {}
+    for k in views.CORNERS:
+        p = liberty.lib_path(k)
+        assert p.is_file(), f"no committed {p} (run `make lib`)"
+        out[k] = tmp / p.name
+        shutil.copy(p, out[k])
+    return out
+
+
+def cell_span(text: str, cell: str):
+    a = text.index(f"\n  cell ({cell}) {{\n") + 1
+    b = text.index("\n  }\n", a) + 5
+    return a, b
+
+
+def halve(text: str, cell: str, table: str, index, factor) -> str:
+    a, b = cell_span(text, cell)
+    grp = text[a:b]
+    t = grp.index(f"{table} (")
+    v = grp.index("values (", t)
+    rows_end = grp.index(");", v)
+    rows = grp[v:rows_end]
+    quoted = re.findall(r'"([^"]*)"', rows)
+    i, j = index
+    nums = quoted[i].split(", ")
+    nums[j] = f"{float(nums[j]) * factor:.6g}"
+    new_row = ", ".join(nums)
+    k = rows.index(f'"{quoted[i]}"')
+    rows2 = rows[:k] + f'"{new_row}"' + rows[k + len(quoted[i]) + 2:]
+    return text[:a] + grp[:v] + rows2 + grp[rows_end:] + text[b:]
+
+
+def test_lib_delay_halved_caught(tmp_path):
+    case = load("view_lib_delay_halved")
+    allok = True
+    for n, d in enumerate(case["damages"]):
+        t0 = time.time()
+        cell = C.get(d["cell"])
+        assert not views.fresh(cell), f"{cell.name}: the committed Liberty is stale already: {views.fresh(cell)}"
+        sub = tmp_path / f"d{n}"
+        sub.mkdir()
+        paths = lib_copy(sub)
+        p = paths[d["corner"]]
+        p.write_text(halve(p.read_text(), cell.name, d["table"], d["index"], d["factor"]))
+        caught = {}
+        for chk in d["catch"]:
+            if chk == "lib_fresh":
+                caught[chk] = bool(views.fresh(cell, paths))
+            elif chk == "lib_regen":
+                assert not views.regen_diff(cell), "the committed Liberty differs from a re-characterisation already"
+                caught[chk] = d["corner"] in views.regen_diff(cell, paths)
+            elif chk == "arc":
+                assert tuple(d["index"]) == views.ARC_POINT, "the case must damage the re-simulated point"
+                ok_good, _, _ = views.arc_check(cell, d["corner"])
+                assert ok_good, "the committed Liberty fails the arc re-simulation already"
+                ok, _, _ = views.arc_check(cell, d["corner"], p)
+                caught[chk] = not ok
+        allok &= note(f"{case['case']}_{cell.name}_{d['corner']}", caught, t0)
+    assert allok
+
+
+def test_lib_structure_damage_caught(tmp_path):
+    case = load("view_lib_structure")
+    corner = case["corner"]
+    good = liberty.lib_path(corner)
+    allc = C.all_cells()
+    assert not liberty_check.struct(good, corner, allc), "the committed Liberty fails the structural check"
+    ok_sta, log = liberty_check.sta([good], allc)
+    assert ok_sta, log
+    allok = True
+    for e in case["edits"]:
+        t0 = time.time()
+        text = good.read_text()
+        a, b = cell_span(text, e["cell"])
+        grp = text[a:b]
+        old, new = e["edit"]
+        assert old in grp, f"{e['name']}: '{old}' not in cell {e['cell']}"
+        bad = tmp_path / f"{e['name']}.lib"
+        bad.write_text(text[:a] + grp.replace(old, new, 1) + text[b:])
+        caught = {}
+        for chk in e["catch"]:
+            if chk == "lib_struct":
+                caught[chk] = bool(liberty_check.struct(bad, corner, allc))
+            elif chk == "lib_sta":
+                caught[chk] = not liberty_check.sta([bad], allc)[0]
+        allok &= note(f"{case['case']}_{e['name']}", caught, t0)
+    assert allok
+
+
+# ---------------------------------------------------------------------------------------------- characteriser
+def test_char_accuracy_criterion_fails_on_scaled_kit(tmp_path):
+    from gtl import char, char_kit, charspec as S
+    from gtl.liberty_read import parse_file
+    t0 = time.time()
+    case = load("view_char_kit_scaled")
+    res = char.characterise([S.kit_cell(case["cell"])], case["corner"], label="damage kit")
+    rows = char_kit.compare(res, case["corner"])
+    assert all(r["ok"] for r in rows if r["timing"]), "the characteriser fails against the real kit Liberty"
+    src = char.kit_path(f"libs.ref/sg13g2_stdcell/lib/{char.LIB_CORNERS[case['corner']]['kitlib']}").read_text()
+    a = src.index(f"cell ({case['cell']})")
+    b = src.index("\n  cell (", a + 10)
+    grp = src[a:b]
+
+    def scale_table(m):
+        head, vals = m.group(0).split("values (", 1)
+        vals = re.sub(r'"([^"]*)"', lambda q: '"' + ", ".join(f"{float(x) * case['scale']:.6g}"
+                                                           for x in q.group(1).split(",")) + '"', vals)
+        return head + "values (" + vals
+
+    for kind in char_kit.TIMING:
+        grp = re.sub(rf"{kind} \(\w+\) {{.*?\n\s*}}", scale_table, grp, flags=re.S)
+    bad = tmp_path / "kit_scaled.lib"
+    bad.write_text(src[:a] + grp + src[b:])
+    parse_file(bad)
+    rows = char_kit.compare(res, case["corner"], kitlib=bad)
+    caught = {"char_accuracy": any(r["ok"] is False for r in rows)}
+    assert note(case["case"], caught, t0), rows
+
+
+def test_every_view_case_is_exercised():
+    names = {p.stem for p in CASES}
+    used = {"view_lef_pin_moved", "view_lef_off_grid", "view_lef_bad_layer", "view_lib_delay_halved",
+            "view_lib_structure", "view_char_kit_scaled"}
+    assert names == used, f"cases without a test, or tests without a case: {names ^ used}"
