@@ -4,6 +4,6 @@
 *.PININFO OUTP:O OUTN:O DP:I DN:I E:B VDD:B VSS:B
 XIP GP DP VDD VSS gtl_inv_8
 XIN GN DN VDD VSS gtl_inv_8
-MP OUTP GP E VSS sg13_lv_nmos m=1 w=10u l=130.00n ng=5
-MN OUTN GN E VSS sg13_lv_nmos m=1 w=10u l=130.00n ng=5
+MP OUTP GP E VSS sg13_lv_nmos m=1 w=16u l=130.00n ng=5
+MN OUTN GN E VSS sg13_lv_nmos m=1 w=16u l=130.00n ng=5
 .ENDS

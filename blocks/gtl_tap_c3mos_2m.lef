@@ -12,7 +12,7 @@ MACRO gtl_tap_c3mos_2m
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 7.580 4.080 9.720 4.480 ;
+        RECT 7.580 4.380 9.720 4.780 ;
     END
   END OUTP
   PIN OUTN
@@ -20,7 +20,7 @@ MACRO gtl_tap_c3mos_2m
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 10.920 4.080 13.060 4.480 ;
+        RECT 10.920 4.380 13.060 4.780 ;
     END
   END OUTN
   PIN DP
@@ -44,7 +44,7 @@ MACRO gtl_tap_c3mos_2m
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 9.720 3.080 10.920 3.480 ;
+        RECT 9.720 2.780 10.920 3.180 ;
     END
   END E
   PIN VDD
@@ -88,44 +88,44 @@ MACRO gtl_tap_c3mos_2m
       RECT 4.810 0.480 4.970 3.240 ;
       RECT 5.320 0.220 5.480 1.220 ;
       RECT 5.320 2.060 5.480 3.560 ;
-      RECT 6.970 2.180 9.820 2.480 ;
-      RECT 7.015 3.135 7.225 3.425 ;
-      RECT 7.040 2.780 7.200 3.135 ;
-      RECT 7.040 3.425 7.200 4.780 ;
-      RECT 7.525 4.135 7.735 4.425 ;
-      RECT 7.550 2.780 7.710 4.135 ;
-      RECT 7.550 4.425 7.710 4.780 ;
-      RECT 8.035 3.135 8.245 3.425 ;
-      RECT 8.060 2.780 8.220 3.135 ;
-      RECT 8.060 3.425 8.220 4.780 ;
-      RECT 8.545 4.135 8.755 4.425 ;
-      RECT 8.570 2.780 8.730 4.135 ;
-      RECT 8.570 4.425 8.730 4.780 ;
-      RECT 9.055 3.135 9.265 3.425 ;
-      RECT 9.080 2.780 9.240 3.135 ;
-      RECT 9.080 3.425 9.240 4.780 ;
-      RECT 9.565 4.135 9.775 4.425 ;
-      RECT 9.590 2.780 9.750 4.135 ;
-      RECT 9.590 4.425 9.750 4.780 ;
-      RECT 10.820 2.180 13.670 2.480 ;
-      RECT 10.865 4.135 11.075 4.425 ;
-      RECT 10.890 2.780 11.050 4.135 ;
-      RECT 10.890 4.425 11.050 4.780 ;
-      RECT 11.375 3.135 11.585 3.425 ;
-      RECT 11.400 2.780 11.560 3.135 ;
-      RECT 11.400 3.425 11.560 4.780 ;
-      RECT 11.885 4.135 12.095 4.425 ;
-      RECT 11.910 2.780 12.070 4.135 ;
-      RECT 11.910 4.425 12.070 4.780 ;
-      RECT 12.395 3.135 12.605 3.425 ;
-      RECT 12.420 2.780 12.580 3.135 ;
-      RECT 12.420 3.425 12.580 4.780 ;
-      RECT 12.905 4.135 13.115 4.425 ;
-      RECT 12.930 2.780 13.090 4.135 ;
-      RECT 12.930 4.425 13.090 4.780 ;
-      RECT 13.415 3.135 13.625 3.425 ;
-      RECT 13.440 2.780 13.600 3.135 ;
-      RECT 13.440 3.425 13.600 4.780 ;
+      RECT 6.970 1.580 9.820 1.880 ;
+      RECT 7.015 2.835 7.225 3.125 ;
+      RECT 7.040 2.180 7.200 2.835 ;
+      RECT 7.040 3.125 7.200 5.380 ;
+      RECT 7.525 4.435 7.735 4.725 ;
+      RECT 7.550 2.180 7.710 4.435 ;
+      RECT 7.550 4.725 7.710 5.380 ;
+      RECT 8.035 2.835 8.245 3.125 ;
+      RECT 8.060 2.180 8.220 2.835 ;
+      RECT 8.060 3.125 8.220 5.380 ;
+      RECT 8.545 4.435 8.755 4.725 ;
+      RECT 8.570 2.180 8.730 4.435 ;
+      RECT 8.570 4.725 8.730 5.380 ;
+      RECT 9.055 2.835 9.265 3.125 ;
+      RECT 9.080 2.180 9.240 2.835 ;
+      RECT 9.080 3.125 9.240 5.380 ;
+      RECT 9.565 4.435 9.775 4.725 ;
+      RECT 9.590 2.180 9.750 4.435 ;
+      RECT 9.590 4.725 9.750 5.380 ;
+      RECT 10.820 1.580 13.670 1.880 ;
+      RECT 10.865 4.435 11.075 4.725 ;
+      RECT 10.890 2.180 11.050 4.435 ;
+      RECT 10.890 4.725 11.050 5.380 ;
+      RECT 11.375 2.835 11.585 3.125 ;
+      RECT 11.400 2.180 11.560 2.835 ;
+      RECT 11.400 3.125 11.560 5.380 ;
+      RECT 11.885 4.435 12.095 4.725 ;
+      RECT 11.910 2.180 12.070 4.435 ;
+      RECT 11.910 4.725 12.070 5.380 ;
+      RECT 12.395 2.835 12.605 3.125 ;
+      RECT 12.420 2.180 12.580 2.835 ;
+      RECT 12.420 3.125 12.580 5.380 ;
+      RECT 12.905 4.435 13.115 4.725 ;
+      RECT 12.930 2.180 13.090 4.435 ;
+      RECT 12.930 4.725 13.090 5.380 ;
+      RECT 13.415 2.835 13.625 3.125 ;
+      RECT 13.440 2.180 13.600 2.835 ;
+      RECT 13.440 3.125 13.600 5.380 ;
       RECT 15.160 0.220 15.320 1.220 ;
       RECT 15.160 2.060 15.320 3.560 ;
       RECT 15.670 0.480 15.830 1.400 ;
@@ -150,27 +150,28 @@ MACRO gtl_tap_c3mos_2m
       RECT 0.560 3.580 0.960 3.980 ;
       RECT 1.235 1.425 1.280 1.635 ;
       RECT 1.480 1.425 1.525 1.635 ;
-      RECT 3.215 1.425 3.505 1.635 ;
-      RECT 3.260 1.635 3.460 2.230 ;
-      RECT 3.260 2.230 6.975 2.430 ;
-      RECT 6.975 2.225 7.265 2.435 ;
-      RECT 7.015 3.135 9.265 3.425 ;
-      RECT 7.525 4.135 9.775 4.425 ;
-      RECT 10.865 4.135 13.115 4.425 ;
-      RECT 11.375 3.135 13.625 3.425 ;
-      RECT 13.375 2.225 13.665 2.230 ;
-      RECT 13.375 2.230 13.665 2.435 ;
-      RECT 13.665 2.230 17.180 2.430 ;
+      RECT 3.215 1.425 3.505 1.630 ;
+      RECT 3.215 1.630 6.975 1.635 ;
+      RECT 3.260 1.635 6.975 1.830 ;
+      RECT 6.975 1.625 7.265 1.635 ;
+      RECT 6.975 1.635 7.265 1.835 ;
+      RECT 7.015 2.835 9.265 3.125 ;
+      RECT 7.525 4.435 9.775 4.725 ;
+      RECT 10.865 4.435 13.115 4.725 ;
+      RECT 11.375 2.835 13.625 3.125 ;
+      RECT 13.375 1.625 13.665 1.630 ;
+      RECT 13.375 1.630 13.665 1.835 ;
+      RECT 13.665 1.630 17.135 1.830 ;
       RECT 17.135 1.425 17.425 1.635 ;
-      RECT 17.180 1.635 17.380 2.430 ;
+      RECT 17.135 1.635 17.380 1.830 ;
       RECT 19.115 1.425 19.160 1.635 ;
       RECT 19.360 1.425 19.405 1.635 ;
       RECT 19.680 3.580 20.080 3.980 ;
       RECT 20.380 -0.145 20.580 7.705 ;
     LAYER Metal3 ;
       RECT 0.560 3.580 0.960 3.980 ;
-      RECT 7.120 3.080 9.720 3.480 ;
-      RECT 10.920 3.080 13.520 3.480 ;
+      RECT 7.120 2.780 9.720 3.180 ;
+      RECT 10.920 2.780 13.520 3.180 ;
       RECT 19.680 3.580 20.080 3.980 ;
     LAYER Metal4 ;
       RECT 0.560 3.580 20.080 3.980 ;

@@ -4,6 +4,6 @@
 *.PININFO OUTP:O OUTN:O DP:I DN:I E:B VDD:B VSS:B
 XIP GP DP VDD VSS gtl_inv_8
 XIN GN DN VDD VSS gtl_inv_8
-MP OUTP GP E VSS sg13_lv_nmos m=1 w=20u l=130.00n ng=10
-MN OUTN GN E VSS sg13_lv_nmos m=1 w=20u l=130.00n ng=10
+MP OUTP GP E VSS sg13_lv_nmos m=1 w=40u l=130.00n ng=10
+MN OUTN GN E VSS sg13_lv_nmos m=1 w=40u l=130.00n ng=10
 .ENDS

@@ -12,7 +12,7 @@ MACRO gtl_tap_c3mos_5m
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 7.430 4.080 11.610 4.480 ;
+        RECT 7.430 4.580 11.610 4.980 ;
     END
   END OUTP
   PIN OUTN
@@ -20,7 +20,7 @@ MACRO gtl_tap_c3mos_5m
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 13.830 4.080 18.010 4.480 ;
+        RECT 13.830 4.580 18.010 4.980 ;
     END
   END OUTN
   PIN DP
@@ -44,7 +44,7 @@ MACRO gtl_tap_c3mos_5m
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.120 3.080 13.320 3.480 ;
+        RECT 12.120 2.580 13.320 2.980 ;
     END
   END E
   PIN VDD
@@ -88,74 +88,74 @@ MACRO gtl_tap_c3mos_5m
       RECT 4.810 0.480 4.970 3.240 ;
       RECT 5.320 0.220 5.480 1.220 ;
       RECT 5.320 2.060 5.480 3.560 ;
-      RECT 6.820 2.180 12.220 2.480 ;
-      RECT 6.865 3.135 7.075 3.425 ;
-      RECT 6.890 2.780 7.050 3.135 ;
-      RECT 6.890 3.425 7.050 4.780 ;
-      RECT 7.375 4.135 7.585 4.425 ;
-      RECT 7.400 2.780 7.560 4.135 ;
-      RECT 7.400 4.425 7.560 4.780 ;
-      RECT 7.885 3.135 8.095 3.425 ;
-      RECT 7.910 2.780 8.070 3.135 ;
-      RECT 7.910 3.425 8.070 4.780 ;
-      RECT 8.395 4.135 8.605 4.425 ;
-      RECT 8.420 2.780 8.580 4.135 ;
-      RECT 8.420 4.425 8.580 4.780 ;
-      RECT 8.905 3.135 9.115 3.425 ;
-      RECT 8.930 2.780 9.090 3.135 ;
-      RECT 8.930 3.425 9.090 4.780 ;
-      RECT 9.415 4.135 9.625 4.425 ;
-      RECT 9.440 2.780 9.600 4.135 ;
-      RECT 9.440 4.425 9.600 4.780 ;
-      RECT 9.925 3.135 10.135 3.425 ;
-      RECT 9.950 2.780 10.110 3.135 ;
-      RECT 9.950 3.425 10.110 4.780 ;
-      RECT 10.435 4.135 10.645 4.425 ;
-      RECT 10.460 2.780 10.620 4.135 ;
-      RECT 10.460 4.425 10.620 4.780 ;
-      RECT 10.945 3.135 11.155 3.425 ;
-      RECT 10.970 2.780 11.130 3.135 ;
-      RECT 10.970 3.425 11.130 4.780 ;
-      RECT 11.455 4.135 11.665 4.425 ;
-      RECT 11.480 2.780 11.640 4.135 ;
-      RECT 11.480 4.425 11.640 4.780 ;
-      RECT 11.965 3.135 12.175 3.425 ;
-      RECT 11.990 2.780 12.150 3.135 ;
-      RECT 11.990 3.425 12.150 4.780 ;
-      RECT 13.220 2.180 18.620 2.480 ;
-      RECT 13.265 3.135 13.475 3.425 ;
-      RECT 13.290 2.780 13.450 3.135 ;
-      RECT 13.290 3.425 13.450 4.780 ;
-      RECT 13.775 4.135 13.985 4.425 ;
-      RECT 13.800 2.780 13.960 4.135 ;
-      RECT 13.800 4.425 13.960 4.780 ;
-      RECT 14.285 3.135 14.495 3.425 ;
-      RECT 14.310 2.780 14.470 3.135 ;
-      RECT 14.310 3.425 14.470 4.780 ;
-      RECT 14.795 4.135 15.005 4.425 ;
-      RECT 14.820 2.780 14.980 4.135 ;
-      RECT 14.820 4.425 14.980 4.780 ;
-      RECT 15.305 3.135 15.515 3.425 ;
-      RECT 15.330 2.780 15.490 3.135 ;
-      RECT 15.330 3.425 15.490 4.780 ;
-      RECT 15.815 4.135 16.025 4.425 ;
-      RECT 15.840 2.780 16.000 4.135 ;
-      RECT 15.840 4.425 16.000 4.780 ;
-      RECT 16.325 3.135 16.535 3.425 ;
-      RECT 16.350 2.780 16.510 3.135 ;
-      RECT 16.350 3.425 16.510 4.780 ;
-      RECT 16.835 4.135 17.045 4.425 ;
-      RECT 16.860 2.780 17.020 4.135 ;
-      RECT 16.860 4.425 17.020 4.780 ;
-      RECT 17.345 3.135 17.555 3.425 ;
-      RECT 17.370 2.780 17.530 3.135 ;
-      RECT 17.370 3.425 17.530 4.780 ;
-      RECT 17.855 4.135 18.065 4.425 ;
-      RECT 17.880 2.780 18.040 4.135 ;
-      RECT 17.880 4.425 18.040 4.780 ;
-      RECT 18.365 3.135 18.575 3.425 ;
-      RECT 18.390 2.780 18.550 3.135 ;
-      RECT 18.390 3.425 18.550 4.780 ;
+      RECT 6.820 1.180 12.220 1.480 ;
+      RECT 6.865 2.635 7.075 2.925 ;
+      RECT 6.890 1.780 7.050 2.635 ;
+      RECT 6.890 2.925 7.050 5.780 ;
+      RECT 7.375 4.635 7.585 4.925 ;
+      RECT 7.400 1.780 7.560 4.635 ;
+      RECT 7.400 4.925 7.560 5.780 ;
+      RECT 7.885 2.635 8.095 2.925 ;
+      RECT 7.910 1.780 8.070 2.635 ;
+      RECT 7.910 2.925 8.070 5.780 ;
+      RECT 8.395 4.635 8.605 4.925 ;
+      RECT 8.420 1.780 8.580 4.635 ;
+      RECT 8.420 4.925 8.580 5.780 ;
+      RECT 8.905 2.635 9.115 2.925 ;
+      RECT 8.930 1.780 9.090 2.635 ;
+      RECT 8.930 2.925 9.090 5.780 ;
+      RECT 9.415 4.635 9.625 4.925 ;
+      RECT 9.440 1.780 9.600 4.635 ;
+      RECT 9.440 4.925 9.600 5.780 ;
+      RECT 9.925 2.635 10.135 2.925 ;
+      RECT 9.950 1.780 10.110 2.635 ;
+      RECT 9.950 2.925 10.110 5.780 ;
+      RECT 10.435 4.635 10.645 4.925 ;
+      RECT 10.460 1.780 10.620 4.635 ;
+      RECT 10.460 4.925 10.620 5.780 ;
+      RECT 10.945 2.635 11.155 2.925 ;
+      RECT 10.970 1.780 11.130 2.635 ;
+      RECT 10.970 2.925 11.130 5.780 ;
+      RECT 11.455 4.635 11.665 4.925 ;
+      RECT 11.480 1.780 11.640 4.635 ;
+      RECT 11.480 4.925 11.640 5.780 ;
+      RECT 11.965 2.635 12.175 2.925 ;
+      RECT 11.990 1.780 12.150 2.635 ;
+      RECT 11.990 2.925 12.150 5.780 ;
+      RECT 13.220 1.180 18.620 1.480 ;
+      RECT 13.265 2.635 13.475 2.925 ;
+      RECT 13.290 1.780 13.450 2.635 ;
+      RECT 13.290 2.925 13.450 5.780 ;
+      RECT 13.775 4.635 13.985 4.925 ;
+      RECT 13.800 1.780 13.960 4.635 ;
+      RECT 13.800 4.925 13.960 5.780 ;
+      RECT 14.285 2.635 14.495 2.925 ;
+      RECT 14.310 1.780 14.470 2.635 ;
+      RECT 14.310 2.925 14.470 5.780 ;
+      RECT 14.795 4.635 15.005 4.925 ;
+      RECT 14.820 1.780 14.980 4.635 ;
+      RECT 14.820 4.925 14.980 5.780 ;
+      RECT 15.305 2.635 15.515 2.925 ;
+      RECT 15.330 1.780 15.490 2.635 ;
+      RECT 15.330 2.925 15.490 5.780 ;
+      RECT 15.815 4.635 16.025 4.925 ;
+      RECT 15.840 1.780 16.000 4.635 ;
+      RECT 15.840 4.925 16.000 5.780 ;
+      RECT 16.325 2.635 16.535 2.925 ;
+      RECT 16.350 1.780 16.510 2.635 ;
+      RECT 16.350 2.925 16.510 5.780 ;
+      RECT 16.835 4.635 17.045 4.925 ;
+      RECT 16.860 1.780 17.020 4.635 ;
+      RECT 16.860 4.925 17.020 5.780 ;
+      RECT 17.345 2.635 17.555 2.925 ;
+      RECT 17.370 1.780 17.530 2.635 ;
+      RECT 17.370 2.925 17.530 5.780 ;
+      RECT 17.855 4.635 18.065 4.925 ;
+      RECT 17.880 1.780 18.040 4.635 ;
+      RECT 17.880 4.925 18.040 5.780 ;
+      RECT 18.365 2.635 18.575 2.925 ;
+      RECT 18.390 1.780 18.550 2.635 ;
+      RECT 18.390 2.925 18.550 5.780 ;
       RECT 19.960 0.220 20.120 1.220 ;
       RECT 19.960 2.060 20.120 3.560 ;
       RECT 20.470 0.480 20.630 1.400 ;
@@ -180,27 +180,28 @@ MACRO gtl_tap_c3mos_5m
       RECT 0.560 3.580 0.960 3.980 ;
       RECT 1.235 1.425 1.280 1.635 ;
       RECT 1.480 1.425 1.525 1.635 ;
-      RECT 3.215 1.425 3.505 1.635 ;
-      RECT 3.260 1.635 3.460 2.230 ;
-      RECT 3.260 2.230 6.825 2.430 ;
-      RECT 6.825 2.225 7.115 2.435 ;
-      RECT 6.865 3.135 12.175 3.425 ;
-      RECT 7.375 4.135 11.665 4.425 ;
-      RECT 13.265 3.135 18.575 3.425 ;
-      RECT 13.775 4.135 18.065 4.425 ;
-      RECT 18.325 2.225 18.615 2.230 ;
-      RECT 18.325 2.230 18.615 2.435 ;
-      RECT 18.615 2.230 21.980 2.430 ;
+      RECT 3.215 1.425 6.825 1.430 ;
+      RECT 3.215 1.430 3.505 1.635 ;
+      RECT 3.260 1.230 6.825 1.425 ;
+      RECT 6.825 1.225 7.115 1.425 ;
+      RECT 6.825 1.425 7.115 1.435 ;
+      RECT 6.865 2.635 12.175 2.925 ;
+      RECT 7.375 4.635 11.665 4.925 ;
+      RECT 13.265 2.635 18.575 2.925 ;
+      RECT 13.775 4.635 18.065 4.925 ;
+      RECT 18.325 1.225 18.615 1.430 ;
+      RECT 18.325 1.430 18.615 1.435 ;
+      RECT 18.615 1.230 21.935 1.430 ;
+      RECT 21.935 1.230 22.180 1.425 ;
       RECT 21.935 1.425 22.225 1.635 ;
-      RECT 21.980 1.635 22.180 2.430 ;
       RECT 23.915 1.425 23.960 1.635 ;
       RECT 24.160 1.425 24.205 1.635 ;
       RECT 24.480 3.580 24.880 3.980 ;
       RECT 25.180 -0.145 25.380 7.705 ;
     LAYER Metal3 ;
       RECT 0.560 3.580 0.960 3.980 ;
-      RECT 6.970 3.080 12.120 3.480 ;
-      RECT 13.320 3.080 18.470 3.480 ;
+      RECT 6.970 2.580 12.120 2.980 ;
+      RECT 13.320 2.580 18.470 2.980 ;
       RECT 24.480 3.580 24.880 3.980 ;
     LAYER Metal4 ;
       RECT 0.560 3.580 24.880 3.980 ;

@@ -5,6 +5,9 @@ simulations of the extracted netlists; do not edit.  Layout: KLayout Ruby genera
 SG13_dev PCells as instances (npn13G2 unrotated, never flattened), the block template klayout/gtl_block.rb;
 checks: gtl/blocks.py; project deck klayout/gtl_project.drc; extraction Magic (gtl/blockpex.py);
 benches: the tap helper's taps/bench.py and taps/checks.py on the extracted netlists (gtl/blockbench.py).
+Extracted MOS: Magic's ng=1 fingers of each multi-finger PCell are simulated as N shares of the drawn
+ng=N device (w=N*wf ng=N m=1/N, junctions from the kit LVS extraction), because the kit's PSP card scales
+its gate fringe as cfrw/ng and reads Magic's as=0 fingers as 'compute a default junction' (gtl/blockpex.py).
 Tap supply (taps/supply.yaml): vcc 1.2 V, vdd 1.2 V.
 
 ## Blocks
@@ -14,7 +17,7 @@ Tap supply (taps/supply.yaml): vcc 1.2 V, vdd 1.2 V.
 | gtl_tap_bcml_2m | bcml | 47 x 2 | 22.56 x 7.56 | 170.6 | pass | pass | pass | pass (HBT.a, HBT.b, SYM.a, SYM.b) | pass | pass |
 | gtl_tap_bcml_5m | bcml | 63 x 2 | 30.24 x 7.56 | 228.6 | pass | pass | pass | pass (HBT.a, HBT.b, SYM.a, SYM.b) | pass | pass |
 | gtl_tap_c3mos_2m | c3mos | 43 x 2 | 20.64 x 7.56 | 156.0 | pass | pass | pass | pass (SYM.a, SYM.b) | pass | pass |
-| gtl_tap_c3mos_5m | c3mos | 53 x 2 | 25.44 x 7.56 | 192.3 | pass | pass | pass | pass (SYM.a, SYM.b) | pass | **FAIL** |
+| gtl_tap_c3mos_5m | c3mos | 53 x 2 | 25.44 x 7.56 | 192.3 | pass | pass | pass | pass (SYM.a, SYM.b) | pass | pass |
 | gtl_term_rppd_2m | term | 20 x 2 | 9.60 x 7.56 | 72.6 | pass | pass | pass | pass (SYM.a, SYM.b) | pass | pass |
 | gtl_term_rppd_5m | term | 32 x 2 | 15.36 x 7.56 | 116.1 | pass | pass | pass | pass (SYM.a, SYM.b) | pass | pass |
 | gtl_decap | decap | 45 x 2 | 21.60 x 7.56 | 163.3 | pass | pass | pass | pass (no rule applies) | pass | pass |
@@ -29,13 +32,13 @@ block_bcml_wrong_nx.yaml fails LVS).
 
 ## Extracted checks in `make test` (27 C typical, 125 C slow)
 
-- **gtl_tap_bcml_2m**: pass -- tt27: swing 593 mV, tail 1.94 mA, rise/fall 20.3/22.0 ps, VCE max 1.181 V; ss125: swing 630 mV, tail 1.91 mA, rise/fall 25.0/27.4 ps, VCE max 1.172 V
-- **gtl_tap_bcml_5m**: pass -- tt27: swing 593 mV, tail 4.78 mA, rise/fall 23.1/25.2 ps, VCE max 1.184 V; ss125: swing 630 mV, tail 4.68 mA, rise/fall 30.2/33.3 ps, VCE max 1.176 V
-- **gtl_tap_c3mos_2m**: pass -- tt27: swing 597 mV, tail 1.95 mA, rise/fall 21.9/23.2 ps; ss125: swing 631 mV, tail 1.89 mA, rise/fall 31.4/33.8 ps
-- **gtl_tap_c3mos_5m**: **FAIL** -- FAIL tt27: fall 28.5 ps vs schematic 18.9 ps (limit x1.5); ss125: fall 40.8 ps vs schematic 26.4 ps (limit x1.5)
+- **gtl_tap_bcml_2m**: pass -- tt27: swing 593 mV, tail 1.95 mA, rise/fall 19.6/19.3 ps, VCE max 1.172 V; ss125: swing 630 mV, tail 1.92 mA, rise/fall 24.1/24.0 ps, VCE max 1.161 V
+- **gtl_tap_bcml_5m**: pass -- tt27: swing 593 mV, tail 4.85 mA, rise/fall 18.2/18.0 ps, VCE max 1.172 V; ss125: swing 629 mV, tail 4.78 mA, rise/fall 22.5/22.4 ps, VCE max 1.160 V
+- **gtl_tap_c3mos_2m**: pass -- tt27: swing 598 mV, tail 1.98 mA, rise/fall 16.6/16.6 ps; ss125: swing 636 mV, tail 1.94 mA, rise/fall 22.2/22.2 ps
+- **gtl_tap_c3mos_5m**: pass -- tt27: swing 600 mV, tail 4.85 mA, rise/fall 23.0/23.0 ps; ss125: swing 638 mV, tail 4.73 mA, rise/fall 30.8/30.8 ps
 - **gtl_term_rppd_2m**: pass -- tt27: R 149.4/149.4 ohm (schematic 149.4); ss125: R 160.1/160.1 ohm (schematic 160.1); R_L 150.0 ohm
 - **gtl_term_rppd_5m**: pass -- tt27: R 59.9/59.9 ohm (schematic 59.9); ss125: R 64.2/64.2 ohm (schematic 64.2); R_L 60.0 ohm
-- **gtl_decap**: pass -- tt27: C 1.015 pF (schematic 0.967); ss125: C 0.967 pF (schematic 0.919)
+- **gtl_decap**: pass -- tt27: C 0.986 pF (schematic 0.967); ss125: C 0.939 pF (schematic 0.919)
 - **gtl_tail_2m**: pass -- tt27@0.3: I_tail 2.000 mA = 238.3 x Ib (schematic 238.3); tt27@0.15: I_tail 1.995 mA = 237.8 x Ib (schematic 237.8); ss125@0.3: I_tail 1.985 mA = 236.5 x Ib (schematic 236.5); ss125@0.15: I_tail 1.973 mA = 235.1 x Ib (schematic 235.1)
 - **gtl_tail_5m**: pass -- tt27@0.3: I_tail 4.999 mA = 595.7 x Ib (schematic 595.7); tt27@0.15: I_tail 4.989 mA = 594.5 x Ib (schematic 594.5); ss125@0.3: I_tail 4.962 mA = 591.3 x Ib (schematic 591.3); ss125@0.15: I_tail 4.932 mA = 587.8 x Ib (schematic 587.8)
 
@@ -52,53 +55,51 @@ the edges).  Each cell: extracted (schematic).
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 596 (598) | 1.93 (1.95) | 21.0 (16.3) | 22.6 (16.0) | 37.9 (29.2) | - | 1.194 (1.179) |
-| 50 fF | 27 | 593 (596) | 1.94 (1.96) | 20.3 (15.9) | 22.0 (15.7) | 37.6 (29.0) | 17.9 (22.4) | 1.181 (1.160) |
-| 50 fF | 125 | 592 (595) | 1.95 (1.97) | 20.6 (16.3) | 22.4 (16.2) | 37.7 (29.2) | - | 1.156 (1.130) |
-| 70 fF | -40 | 596 (598) | 1.93 (1.95) | 22.3 (17.6) | 23.7 (17.2) | 39.5 (30.8) | - | 1.194 (1.179) |
-| 70 fF | 27 | 593 (596) | 1.94 (1.96) | 21.4 (17.1) | 23.0 (16.8) | 39.2 (30.6) | 17.9 (22.4) | 1.181 (1.161) |
-| 70 fF | 125 | 592 (595) | 1.95 (1.97) | 21.5 (17.3) | 23.2 (17.2) | 39.3 (30.8) | - | 1.157 (1.132) |
+| 50 fF | -40 | 596 (598) | 1.94 (1.95) | 20.2 (16.3) | 19.8 (16.0) | 34.6 (29.2) | - | 1.188 (1.179) |
+| 50 fF | 27 | 593 (596) | 1.95 (1.96) | 19.6 (15.9) | 19.3 (15.7) | 34.4 (29.0) | 20.0 (22.4) | 1.172 (1.160) |
+| 50 fF | 125 | 592 (595) | 1.96 (1.97) | 19.8 (16.3) | 19.7 (16.2) | 34.5 (29.2) | - | 1.145 (1.130) |
+| 70 fF | -40 | 596 (598) | 1.94 (1.95) | 21.4 (17.6) | 21.0 (17.2) | 36.2 (30.8) | - | 1.188 (1.179) |
+| 70 fF | 27 | 593 (596) | 1.95 (1.96) | 20.6 (17.1) | 20.3 (16.8) | 36.0 (30.6) | 20.0 (22.4) | 1.173 (1.161) |
+| 70 fF | 125 | 592 (595) | 1.96 (1.97) | 20.7 (17.3) | 20.6 (17.2) | 36.1 (30.8) | - | 1.146 (1.132) |
 
 ### gtl_tap_bcml_5m (bcml, 5 mA)
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 594 (595) | 4.75 (4.82) | 24.1 (18.0) | 26.0 (17.8) | 44.6 (32.8) | - | 1.197 (1.186) |
-| 50 fF | 27 | 593 (594) | 4.78 (4.85) | 23.1 (17.5) | 25.2 (17.3) | 43.5 (32.0) | 12.8 (16.0) | 1.184 (1.167) |
-| 50 fF | 125 | 592 (593) | 4.80 (4.86) | 24.3 (18.7) | 26.6 (18.6) | 42.9 (31.7) | - | 1.164 (1.140) |
-| 70 fF | -40 | 594 (595) | 4.75 (4.82) | 24.3 (18.3) | 26.2 (18.0) | 45.3 (33.5) | - | 1.197 (1.187) |
-| 70 fF | 27 | 593 (594) | 4.78 (4.85) | 23.3 (17.7) | 25.4 (17.5) | 44.3 (32.8) | 12.8 (16.0) | 1.185 (1.168) |
-| 70 fF | 125 | 592 (593) | 4.80 (4.86) | 24.5 (18.9) | 26.7 (18.8) | 43.7 (32.5) | - | 1.165 (1.142) |
+| 50 fF | -40 | 594 (595) | 4.82 (4.86) | 18.6 (14.9) | 18.3 (14.7) | 31.1 (26.0) | - | 1.188 (1.179) |
+| 50 fF | 27 | 593 (594) | 4.85 (4.89) | 18.2 (14.6) | 18.0 (14.5) | 30.9 (25.9) | 20.0 (25.0) | 1.172 (1.158) |
+| 50 fF | 125 | 592 (593) | 4.88 (4.91) | 18.5 (15.0) | 18.4 (15.0) | 31.0 (26.0) | - | 1.143 (1.127) |
+| 70 fF | -40 | 594 (595) | 4.82 (4.86) | 18.9 (15.2) | 18.6 (14.9) | 31.9 (26.7) | - | 1.189 (1.180) |
+| 70 fF | 27 | 593 (594) | 4.85 (4.89) | 18.4 (14.9) | 18.2 (14.7) | 31.6 (26.6) | 20.0 (25.0) | 1.173 (1.160) |
+| 70 fF | 125 | 592 (593) | 4.88 (4.91) | 18.7 (15.2) | 18.6 (15.2) | 31.7 (26.8) | - | 1.145 (1.129) |
 
 ### gtl_tap_c3mos_2m (c3mos, 2 mA)
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 600 (603) | 1.95 (1.97) | 21.1 (16.4) | 22.4 (16.4) | 51.6 (37.7) | - | 1.138 (1.118) |
-| 50 fF | 27 | 597 (600) | 1.95 (1.97) | 21.9 (17.0) | 23.2 (17.0) | 51.4 (37.4) | nan (16.0) | 1.121 (1.101) |
-| 50 fF | 125 | 595 (598) | 1.94 (1.97) | 25.2 (19.2) | 26.6 (19.2) | 51.5 (37.3) | - | 1.116 (1.099) |
-| 70 fF | -40 | 600 (603) | 1.95 (1.97) | 23.4 (18.8) | 24.5 (18.8) | 53.7 (39.7) | - | 1.140 (1.120) |
-| 70 fF | 27 | 597 (600) | 1.95 (1.97) | 24.3 (19.5) | 25.3 (19.5) | 53.5 (39.4) | nan (14.3) | 1.124 (1.103) |
-| 70 fF | 125 | 595 (598) | 1.94 (1.97) | 27.4 (21.6) | 28.7 (21.6) | 53.7 (39.4) | - | 1.118 (1.101) |
-- 50 fF 27 C extracted: ngspice failed (max rate: tap c3mos 2mA 50fF tt/typ/typ/27C: ngspice failed (rc=0)): the value is missing (nan), see the open items
-- 70 fF 27 C extracted: ngspice failed (max rate: tap c3mos 2mA 70fF tt/typ/typ/27C: ngspice failed (rc=0)): the value is missing (nan), see the open items
+| 50 fF | -40 | 601 (603) | 1.97 (1.98) | 16.0 (14.0) | 16.0 (14.0) | 38.5 (33.8) | - | 1.101 (1.098) |
+| 50 fF | 27 | 598 (600) | 1.98 (1.98) | 16.6 (14.5) | 16.6 (14.5) | 38.8 (34.0) | 20.0 (22.4) | 1.081 (1.078) |
+| 50 fF | 125 | 596 (599) | 1.98 (1.98) | 18.1 (15.8) | 18.1 (15.8) | 39.5 (34.6) | - | 1.064 (1.063) |
+| 70 fF | -40 | 601 (603) | 1.97 (1.98) | 18.0 (16.2) | 18.0 (16.2) | 40.4 (35.7) | - | 1.104 (1.100) |
+| 70 fF | 27 | 598 (600) | 1.98 (1.98) | 18.5 (16.7) | 18.5 (16.7) | 40.6 (35.9) | 17.9 (20.0) | 1.084 (1.080) |
+| 70 fF | 125 | 596 (599) | 1.98 (1.98) | 20.1 (18.0) | 20.0 (18.0) | 41.4 (36.5) | - | 1.067 (1.065) |
 
 ### gtl_tap_c3mos_5m (c3mos, 5 mA)
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 601 (602) | 4.79 (4.87) | 26.0 (18.3) | 27.7 (18.3) | 55.7 (39.9) | - | 1.148 (1.132) |
-| 50 fF | 27 | 598 (599) | 4.79 (4.87) | 26.8 (18.9) | 28.5 (18.9) | 55.9 (39.8) | 10.2 (14.3) | 1.135 (1.118) |
-| 50 fF | 125 | 595 (596) | 4.75 (4.84) | 30.8 (21.7) | 32.6 (21.7) | 56.4 (40.1) | - | 1.132 (1.119) |
-| 70 fF | -40 | 601 (602) | 4.79 (4.86) | 26.5 (18.9) | 28.2 (18.9) | 56.7 (40.8) | - | 1.150 (1.134) |
-| 70 fF | 27 | 598 (599) | 4.79 (4.87) | 27.4 (19.5) | 29.1 (19.5) | 56.9 (40.8) | 10.2 (14.3) | 1.137 (1.121) |
-| 70 fF | 125 | 595 (596) | 4.75 (4.84) | 31.4 (22.3) | 33.1 (22.3) | 57.5 (41.1) | - | 1.134 (1.121) |
+| 50 fF | -40 | 603 (604) | 4.84 (4.86) | 22.7 (19.9) | 22.7 (19.9) | 45.0 (39.8) | - | 1.119 (1.118) |
+| 50 fF | 27 | 600 (601) | 4.85 (4.87) | 23.0 (20.1) | 23.0 (20.1) | 45.6 (40.3) | 16.0 (17.9) | 1.098 (1.097) |
+| 50 fF | 125 | 598 (599) | 4.85 (4.88) | 24.2 (21.3) | 24.2 (21.2) | 46.7 (41.3) | - | 1.072 (1.070) |
+| 70 fF | -40 | 603 (604) | 4.84 (4.86) | 23.0 (20.2) | 23.0 (20.1) | 45.9 (40.7) | - | 1.123 (1.123) |
+| 70 fF | 27 | 600 (601) | 4.85 (4.87) | 23.3 (20.5) | 23.3 (20.5) | 46.5 (41.2) | 16.0 (17.9) | 1.102 (1.101) |
+| 70 fF | 125 | 598 (599) | 4.85 (4.88) | 24.6 (21.7) | 24.6 (21.7) | 47.7 (42.3) | - | 1.075 (1.075) |
 
 ### Blocks with no logic: DC tests (extracted vs schematic)
 
 - **gtl_term_rppd_2m** (term): tt27: R 149.4/149.4 ohm (schematic 149.4); ss125: R 160.1/160.1 ohm (schematic 160.1); R_L 150.0 ohm
 - **gtl_term_rppd_5m** (term): tt27: R 59.9/59.9 ohm (schematic 59.9); ss125: R 64.2/64.2 ohm (schematic 64.2); R_L 60.0 ohm
-- **gtl_decap** (decap): tt27: C 1.015 pF (schematic 0.967); ss125: C 0.967 pF (schematic 0.919)
+- **gtl_decap** (decap): tt27: C 0.986 pF (schematic 0.967); ss125: C 0.939 pF (schematic 0.919)
 - **gtl_tail_2m** (tail): tt27@0.3: I_tail 2.000 mA = 238.3 x Ib (schematic 238.3); tt27@0.15: I_tail 1.995 mA = 237.8 x Ib (schematic 237.8); ss125@0.3: I_tail 1.985 mA = 236.5 x Ib (schematic 236.5); ss125@0.15: I_tail 1.973 mA = 235.1 x Ib (schematic 235.1)
 - **gtl_tail_5m** (tail): tt27@0.3: I_tail 4.999 mA = 595.7 x Ib (schematic 595.7); tt27@0.15: I_tail 4.989 mA = 594.5 x Ib (schematic 594.5); ss125@0.3: I_tail 4.962 mA = 591.3 x Ib (schematic 591.3); ss125@0.15: I_tail 4.932 mA = 587.8 x Ib (schematic 587.8)
 
@@ -116,10 +117,10 @@ extracted capacitance on OUTP (tap + termination blocks).  Simulated: base cross
 
 | block | C_L | C_OUTP extracted | R_C sch / ext | eq.(2) sch | sim sch | eq.(2) ext | sim ext | est/sim ext |
 |---|---|---|---|---|---|---|---|---|
-| gtl_tap_bcml_2m | 50 fF | 2.10 fF | 150.0 / 149.4 ohm | 10.5 | 7.5 | 10.7 | 8.2 | 1.31 |
-| gtl_tap_bcml_2m | 70 fF | 2.10 fF | 150.0 / 149.4 ohm | 12.6 | 9.1 | 12.8 | 9.9 | 1.30 |
-| gtl_tap_bcml_5m | 50 fF | 4.43 fF | 60.0 / 59.9 ohm | 5.2 | 4.2 | 5.4 | 4.7 | 1.14 |
-| gtl_tap_bcml_5m | 70 fF | 4.43 fF | 60.0 / 59.9 ohm | 6.1 | 5.0 | 6.2 | 5.6 | 1.12 |
+| gtl_tap_bcml_2m | 50 fF | 2.10 fF | 150.0 / 149.4 ohm | 10.5 | 7.5 | 10.7 | 8.1 | 1.33 |
+| gtl_tap_bcml_2m | 70 fF | 2.10 fF | 150.0 / 149.4 ohm | 12.6 | 9.1 | 12.8 | 9.7 | 1.32 |
+| gtl_tap_bcml_5m | 50 fF | 4.43 fF | 60.0 / 59.9 ohm | 5.2 | 4.7 | 5.4 | 5.2 | 1.04 |
+| gtl_tap_bcml_5m | 70 fF | 4.43 fF | 60.0 / 59.9 ohm | 6.1 | 5.5 | 6.2 | 6.0 | 1.05 |
 
 ## Damaged copies (tests/cases/block_*.yaml, built fresh by klayout/block_damage.py)
 
@@ -138,12 +139,12 @@ extracted capacitance on OUTP (tap + termination blocks).  Simulated: base cross
 | block_tail_bias_on_rail | yes | gtl_tail_2m: caught by project deck: 1 errors ['BIAS.c'] |
 | block_tail_bias_pin_m2 | yes | gtl_tail_2m: caught by project deck: 3 errors ['BIAS.a'] |
 | block_term_cut_load | yes | gtl_term_rppd_2m: caught by extracted check: FAIL tt27: R(VCC-OUTN) inf vs schematic 149.4 ohm; tt27: OUTP/OUTN loads 149.37/inf ohm mismatched; ss125: R(VCC-OU |
-| block_term_cut_load_swing | yes | gtl_term_rppd_2m: caught by extracted check: FAIL tt27: issue-7 checks on the extracted block: bcml 2mA 50fF tt/typ/typ/27C: check swing: differential swing 201 |
+| block_term_cut_load_swing | yes | gtl_term_rppd_2m: caught by extracted check: FAIL tt27: issue-7 checks on the extracted block: bcml 2mA 50fF tt/typ/typ/27C: check swing: differential swing 202 |
 | block_term_load_asym | yes | gtl_term_rppd_2m: caught by project deck: 2 errors ['SYM.a'] |
 
 ## CI time (`make test-blocks`)
 
 Recorded check times (seconds, summed over blocks; the kit DRC of all blocks alone and of all abutment
-arrays each run once, the time split over the blocks): gds 39, drc 40, lvs 64, deck 27, abut 59, pex 9, ext 1772, lef 2, damage 108; total 2121 s.
+arrays each run once, the time split over the blocks): gds 24, drc 45, lvs 41, deck 20, abut 60, pex 6, ext 32, lef 2, damage 92; total 321 s.
 
-_Report generated in 2356 s with 3 processes on a 8-core machine._
+_Report generated in 240 s with 2 processes on a 8-core machine._
