@@ -3,55 +3,60 @@
 .SUBCKT gtl_sdfrbp_1 Q Q_N CLK D RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
 * scan select: sceb = !SCE
-MN15 sceb SCE VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MP15 sceb SCE VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN16 sceb SCE VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MP16 sceb SCE VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * scan mux: x = !((D & sceb) | (SCD & SCE)) (AOI22), dm = !x = SCE ? SCD : D
-MN16 n1 D VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MN17 x sceb n1 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MN18 x SCD n2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MN19 n2 SCE VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MP16 p D VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP17 p sceb VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP18 x SCD p VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP19 x SCE p VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN20 dm x VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MP20 dm x VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN17 n1 D VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN18 x sceb n1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN19 x SCD n2 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN20 n2 SCE VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP17 p D VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP18 p sceb VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP19 x SCD p VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP20 x SCE p VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MN21 dm x VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MP21 dm x VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 * clock: cn = !CLK, cp = !cn
-MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MP0 cn CLK VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN1 cp cn VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MP1 cp cn VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-* master input: clocked inverter m1 = !dm, open while CLK = 0
-MP2 a1 dm VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP3 m1 cp a1 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MP0 cn CLK VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MN1 cp cn VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MP1 cp cn VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+* master input: clocked NAND2 m1 = !(dm & RESET_B), open while CLK = 0 (RESET_B = 0 holds
+* m1 = 1, m2 = 0 in this phase too, so the slave never sees m2 = dm while the reset is asserted)
+MP2 a1 dm VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP22 a1 RESET_B VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP3 m1 cp a1 VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
 MN3 m1 cn a2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MN2 a2 dm VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MN22 a2 RESET_B a3 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MN2 a3 dm VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 * master forward inverter m2 = !m1
-MP4 m2 m1 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN4 m2 m1 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MP4 m2 m1 VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MN4 m2 m1 VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 * master keeper: clocked NAND2 m1 = !(m2 & RESET_B), open while CLK = 1
-MP5 b1 m2 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP6 b1 RESET_B VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP7 m1 cn b1 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP5 b1 m2 VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP6 b1 RESET_B VDD VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
+MP7 m1 cn b1 VDD sg13_lv_pmos m=1 w=660.00n l=130.00n ng=1
 MN7 m1 cp b2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
 MN6 b2 RESET_B b3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
 MN5 b3 m2 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-* slave transmission gate s1 = m2, open while CLK = 1
-MN8 s1 cp m2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MP8 s1 cn m2 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-* slave forward NAND2 s2 = !(s1 & RESET_B)
-MP9 s2 s1 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP10 s2 RESET_B VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN10 s2 s1 c1 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MN9 c1 RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-* slave keeper: clocked inverter s1 = !s2, open while CLK = 0
-MP11 d1 s2 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP12 s1 cp d1 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN12 s1 cn d2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MN11 d2 s2 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-* outputs Q_N = !s1, Q = !Q_N
-MP13 Q Q_N VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN13 Q Q_N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP14 Q_N s1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN14 Q_N s1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* slave input: clocked inverter s1 = !m2, open while CLK = 1
+MP8 e1 m2 VDD VDD sg13_lv_pmos m=1 w=1.08u l=130.00n ng=1
+MP9 s1 cn e1 VDD sg13_lv_pmos m=1 w=1.08u l=130.00n ng=1
+MN9 s1 cp e2 VSS sg13_lv_nmos m=1 w=820.00n l=130.00n ng=1
+MN8 e2 m2 VSS VSS sg13_lv_nmos m=1 w=820.00n l=130.00n ng=1
+* slave keeper: clocked NAND2 s1 = !(s2 & RESET_B), open while CLK = 0
+MP10 f1 s2 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP11 f1 RESET_B VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP12 s1 cp f1 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN12 s1 cn f2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MN11 f2 s2 f3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MN10 f3 RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+* s2 = !s1
+MP13 s2 s1 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN13 s2 s1 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+* outputs: Q = !s1 (one stage after the slave), Q_N = !s2
+MP14 Q s1 VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
+MN14 Q s1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP15 Q_N s2 VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
+MN15 Q_N s2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS
