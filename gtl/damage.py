@@ -76,6 +76,29 @@ def damaged_layout(case: dict, cell: C.Cell, work: Path) -> Path:
     return out
 
 
+def schematic_netlist(cell: C.Cell, edits: list, out: Path) -> Path:
+    """The cell's hand-written CDL as an ngspice netlist (the kit's MOS models are subcircuits:
+    M -> XM) after `edits`: each [device, 'delete'] or [device, pin_index, new_net]."""
+    lines = cell.cdl.read_text().splitlines()
+    done = set()
+    for dev, *op in edits:
+        hit = [i for i, l in enumerate(lines) if l.split()[:1] == [dev]]
+        if len(hit) != 1:
+            raise C.SpecError(f"{cell.name}: schematic edit names device {dev}, found {len(hit)} times in {cell.cdl}")
+        i = hit[0]
+        if op == ["delete"]:
+            lines[i] = f"* {dev} deleted by the damaged copy"
+        else:
+            k, net = op
+            t = lines[i].split()
+            t[1 + int(k)] = net
+            lines[i] = " ".join(t)
+        done.add(dev)
+    text = "\n".join("X" + l if l[:1] in "Mm" else l for l in lines) + "\n"
+    out.write_text(text)
+    return out
+
+
 def run_case(case: dict) -> tuple[bool, str]:
     cell = C.get(case["cell"])
     work = BUILD / "damage" / case["case"]
@@ -98,6 +121,8 @@ def run_case(case: dict) -> tuple[bool, str]:
         from .logicsim import check
         net = cell.build / f"{cell.name}.pex.spice"
         verilog = CASES / case["verilog"] if "verilog" in case else None
+        if "schematic_edits" in case:
+            net = schematic_netlist(cell, case["schematic_edits"], work / f"{cell.name}.sch.spice")
         if "layout" in case:
             from .pex import extract
             gds = damaged_layout(case, cell, work)

@@ -4,6 +4,9 @@ netlist must give the same output sequence for the same input vectors, with full
 Vectors: the cell description's `vectors` (a list of {pin: 0/1} steps, each held for one step
 period), or for combinational cells every input state in Gray order and back, so every
 single-input transition is exercised in both directions.
+Compared: the level at 90 % of each step, and no glitch: where the model holds an output at one
+level from a step's sample to the next, ngspice's output stays within 10 % of VDD of that rail
+over the whole interval (an asynchronous reset that lets a clock edge through fails here).
 
     python -m gtl.logicsim CELL CORNER [--netlist FILE] [--verilog FILE]
 CORNER: tt (mos_tt, 1.20 V, 27 C) or ss (mos_ss, 1.08 V, 125 C), the two CI corners; any key of
@@ -103,8 +106,10 @@ def model_outputs(cell: C.Cell, vecs: list[dict], verilog: Path | None = None, s
     return [dict(zip(cell.outputs, r)) for r in rows]
 
 
-def spice_outputs(cell: C.Cell, vecs: list[dict], netlist: Path, cor: dict, step=1e-9) -> tuple[list[dict], list[dict]]:
-    """ngspice on the extracted netlist; returns (logic values, voltages) at the end of each step."""
+def spice_outputs(cell: C.Cell, vecs: list[dict], netlist: Path, cor: dict, step=1e-9) -> tuple[list[dict], list[dict], list[dict]]:
+    """ngspice on the extracted netlist; returns (logic values, voltages) at the end of each step,
+    and per step the lowest / highest voltage of each output from the previous sample on
+    ({p: (vmin, vmax)}), for the glitch check."""
     ports = subckt_ports(netlist, cell.name)
     known = set(cell.pins) | {"VDD", "VSS"}
     extra = [p for p in ports if p not in known]
@@ -150,8 +155,12 @@ wrdata out.txt {probe}
     r = spice.run(deck, tag=f"{cell.name} logic sim")
     d = r["data"]["out.txt"]
     t = d[:, 0]
-    logic, volts = [], []
+    logic, volts, spans = [], [], []
     for i in range(len(vecs)):
+        lo_t, hi_t = (i - 0.1) * step, (i + 0.9) * step
+        sel = (t >= lo_t) & (t <= hi_t)
+        spans.append({p: (float(d[sel, 1 + k].min()), float(d[sel, 1 + k].max())) if sel.any() else (None, None)
+                      for k, p in enumerate(cell.outputs)})
         ts = (i + 0.9) * step
         row_l, row_v = {}, {}
         for k, p in enumerate(cell.outputs):
@@ -160,7 +169,7 @@ wrdata out.txt {probe}
             row_l[p] = "1" if v >= (1 - LEVEL_OK) * vdd else "0" if v <= LEVEL_OK * vdd else "x"
         logic.append(row_l)
         volts.append(row_v)
-    return logic, volts
+    return logic, volts, spans
 
 
 def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = None) -> dict:
@@ -168,8 +177,24 @@ def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = 
     vecs = vectors_for(cell)
     step = float(cell.spec.get("sim_step_ns", 1.0)) * 1e-9
     want = model_outputs(cell, vecs, verilog, step_ns=step * 1e9)
-    got, volts = spice_outputs(cell, vecs, netlist, cor, step=step)
+    got, volts, spans = spice_outputs(cell, vecs, netlist, cor, step=step)
     mism = []
+    vdd = cor["vdd"]
+    glitches = []
+    # glitch check: where the model holds an output at the same level from one sample to the next,
+    # the extracted cell's output must stay within LEVEL_OK of that rail over the whole interval
+    for i in range(1, len(vecs)):
+        for p in cell.outputs:
+            w0, w1 = want[i - 1][p], want[i][p]
+            if w0 != w1 or w1 not in "01":
+                continue
+            lo, hi = spans[i][p]
+            if lo is None:
+                continue
+            if w1 == "1" and lo < (1 - LEVEL_OK) * vdd:
+                glitches.append(f"step {i} inputs {vecs[i]}: {p} held 1 by the model dips to {lo:.3f} V")
+            if w1 == "0" and hi > LEVEL_OK * vdd:
+                glitches.append(f"step {i} inputs {vecs[i]}: {p} held 0 by the model rises to {hi:.3f} V")
     for i, (w, g) in enumerate(zip(want, got)):
         for p in cell.outputs:
             if w[p] not in "01":
@@ -177,8 +202,9 @@ def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = 
             if g[p] != w[p]:
                 mism.append(f"step {i} inputs {vecs[i]}: {p} model={w[p]} spice={volts[i][p]:.3f} V")
     compared = sum(1 for w in want for p in cell.outputs if w[p] in "01")
+    mism += glitches
     return {"cell": cell.name, "corner": corner_name, "ok": not mism and compared > 0,
-            "vectors": len(vecs), "compared": compared, "mismatches": mism[:10],
+            "vectors": len(vecs), "compared": compared, "mismatches": mism[:10], "glitches": len(glitches),
             "vmin_high": min([v[p] for w, v in zip(want, volts) for p in cell.outputs if w[p] == "1"], default=None),
             "vmax_low": max([v[p] for w, v in zip(want, volts) for p in cell.outputs if w[p] == "0"], default=None)}
 
