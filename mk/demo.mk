@@ -1,0 +1,27 @@
+# Release 0.3: the six-tap pre-emphasis demonstrator, analogue proof (demo/).
+#   make demo          CI corners + planted faults -> reports/demo.md, eye plots build/demo/eye_*.png
+#   make test-demo     CI checks (27 C typical, 125 C slow): swing 010/111 vs seed 001 (six-tap form),
+#                      static power, V_CE, planted fault tests/cases/demo_*.yaml must fail the swing check
+#   make corners-demo  the full corner set (-40 .. 175 C, rails +-10 %) -> reports/demo_corners.md
+# Inputs: the extracted tap / load blocks named in demo/demo.yaml (build/blocks/<b>/<b>.pex.spice from
+# `make test-blocks`), the row block's tap streams (pnr/block.yaml), taps/ circuits and supply.
+# GTL_DEMO_PROCS sets the ngspice process count (default 2).
+ALL_TARGETS    += demo
+TEST_TARGETS   += test-demo
+CORNER_TARGETS += corners-demo
+DEMO_BLOCKS := $(sort $(shell sed -n 's/.*block: *\(gtl_[A-Za-z0-9_]*\).*/\1/p' demo/demo.yaml))
+DEMO_PEX    := $(foreach b,$(DEMO_BLOCKS),build/results/blk_pex/$(b).json)
+
+demo: $(STAMP)/venv $(DEMO_PEX)
+	@mkdir -p $(BUILD)/demo
+	$(PY) -m demo.report
+
+test-demo: $(STAMP)/venv $(DEMO_PEX)
+	@mkdir -p $(BUILD)/demo
+	GTL_DEMO_PROCS=$${GTL_DEMO_PROCS:-2} $(PY) -m pytest -q -s -p no:cacheprovider tests/test_demo.py
+
+corners-demo: $(STAMP)/venv $(DEMO_PEX)
+	@mkdir -p $(BUILD)/demo
+	$(PY) -m demo.corners
+
+.PHONY: demo test-demo corners-demo
