@@ -191,7 +191,7 @@ def deck(corner, fault: dict | None = None) -> tuple[str, dict]:
         net += (f"Vq_{p} q_{p} 0 {TB.pwl(st[k], ui, t0, tr, vdd)}\n"
                 f"Vqn_{p} qn_{p} 0 {TB.pwl(st[k], ui, t0, tr, vdd, invert=True)}\n"
                 f"Xdrv_{p} qn_{p} {p} vdd 0 tapinv {inv}\n"          # the block's TAPk = inv(Q_N)
-                f"Xdrvb_{p} q_{p} {p}_b vdd 0 tapinv {inv}\n")        # complementary input
+                f"Xdrvb_{p} q_{p} {p}_b vdd 0 tapinv {inv}\n")        # the block's TAPk_N = inv(Q)
         dp, dn = (p, f"{p}_b") if int(t["sign"]) > 0 else (f"{p}_b", p)
         b = block(t["block"])
         net += _inst(f"tap{t['port']}", TAP_PINS,

@@ -84,7 +84,7 @@ def render(good: list[dict], faults: list[dict], seconds: float, procs: int) -> 
          f"not inverted (TAPk = gtl_inv(Q_N)); flops at reset (0) until the pipeline fills. Each TAPk goes through "
          f"its own tap driver gtl_inv_{{{', '.join(map(str, rb.tap_drives))}}} (taps/bench.py's tapinv with the "
          f"gtl_inv sizes) from ideal flop outputs (edges {TB.design()['source_edge']}); the complementary tap input "
-         f"comes from a second driver of the same drive fed from Q. A negative coefficient swaps DP/DN.",
+         f"is the block's TAPk_N, a driver of the same drive fed from Q. A negative coefficient swaps DP/DN.",
          f"- Symbol period {cfg['bench']['ui']} ({1/TB.si(cfg['bench']['ui'])/1e9:.0f} Gb/s), {cfg['bench']['bits']} "
          f"symbols from reset (one PRBS7 period; all 64 six-bit windows occur), max step {cfg['bench']['step']}, "
          f"levels sampled at {cfg['bench']['sample']} UI after the ideal flop edge. "

@@ -9,7 +9,7 @@ After reset, in every bit period j the test bench samples the outputs just befor
 rising edge and compares them with the Python PRBS7 reference (proofs/prbs7.py, x^7 + x^6 + 1,
 seed from pnr/block.yaml):
     SER  = s[j - L]             (L = SER_LATENCY, fixed by the structure, see below)
-    TAPk = s[j - L - 1 - k]     (k = 0..5: symbol-spaced, one bit period per tap)
+    TAPk = s[j - L - 1 - k]     (k = 0..5: symbol-spaced, one bit period per tap), TAPk_N = !TAPk
 over two full periods of the sequence (254 bits) after the pipeline fills.  Then a scan phase:
 SCE = 1 shifts SCD through tap flop 0: TAP0 must show SCD one period later, TAPk k+1 periods later.
 
@@ -66,7 +66,7 @@ def sdf_for_icarus(src: Path, dst: Path) -> float:
 def testbench(b: B.Block, sdf: Path | None, n_bits: int, scan_pattern: list[int]) -> str:
     T = b.period
     taps = b.taps
-    outs = ["SER"] + [f"TAP{k}" for k in range(taps)]
+    outs = b.outputs()
     fmt = " ".join(["%b"] * len(outs))
     L = ["`timescale 1ns/1ps", "module tb;",
          f"  reg {b.clock_port} = 1'b0, RESET_B = 1'b0, SCE = 1'b0, SCD = 1'b0;",
@@ -137,7 +137,7 @@ def run(corner: str = "tt", netlist: Path | None = None, sdf: Path | None = None
         problems.append(f"SDF annotation: {sdf_err[0][:200]}")
     if len(rows) != n_bits or len(crow) != len(scan):
         raise EnvError(f"gate-level sim printed {len(rows)}+{len(crow)} samples, expected {n_bits}+{len(scan)} (log {log})")
-    outs = ["SER"] + [f"TAP{k}" for k in range(b.taps)]
+    outs = b.outputs()
     exp = B.expected(b, n_bits, SER_LATENCY)
     checked = {o: 0 for o in outs}
     for r in rows:

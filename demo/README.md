@@ -27,9 +27,9 @@ Mapping to the row block (pnr/block.py `expected()`, `verilog()`): TAPk = gtl_in
 tap flop k) = the serial stream delayed k+1 symbols, not inverted, 0 after reset until the pipeline
 fills. So at one output symbol TAP0 holds the next bit (pre-cursor), TAP1 the current bit (main),
 TAP2..TAP5 the previous four (post-cursors). A negative coefficient is made by swapping the tap's
-DP/DN. **Open point for the macro:** the differential tap needs both polarities, but `txrow` exports
-only TAPk; the bench models the complementary input as a second driver of the same drive fed from Q
-(i.e. it assumes a TAPk_N port, or the tap flop's Q routed through a matched inverter).
+DP/DN. The differential tap needs both polarities: `txrow` exports TAPk (= inv(Q_N)) and TAPk_N
+(= inv(Q)) through drivers of the same drive, and the bench drives DP/DN from the two.
+
 
 Six-tap formula (the reading of seed 001 eqs. (1)/(2) in taps/fir.py, generalised; details in
 bench.py and reports/demo.md): V(w) = (R_L/4)·Σ s_k·I_k·d_k(w) for the six-bit window w; "010" = the
