@@ -218,9 +218,11 @@ def committed_groups(corner: str, path: Path | None = None) -> dict:
     path = Path(path or liberty.lib_path(corner))
     text = path.read_text()
     out = {}
-    for block in text.split("\n  cell (")[1:]:
+    parts = text.split("\n  cell (")[1:]
+    for k, block in enumerate(parts):
         name = block.split(")", 1)[0]
-        body = "  cell (" + block
+        # the split ate the newline that ends every group but the last: give it back
+        body = "  cell (" + block + ("\n" if k < len(parts) - 1 else "")
         end = body.find("\n  }\n")
         out[name] = body[:end + 5] if end >= 0 else body
     return out
