@@ -38,11 +38,47 @@ def extract(gds: Path, cell: str, cdl: Path | None, out: Path) -> Path:
         log.write_text(p.stdout + p.stderr)
         if not tmp_out.is_file() or f".subckt {cell}" not in tmp_out.read_text():
             raise PexError(f"PEX {cell}: Magic wrote no netlist (rc={p.returncode}); see {log}")
-        text = tmp_out.read_text()
+        text = canonical(tmp_out.read_text())
         tmp2 = out.with_name(out.name + ".tmp")
         tmp2.write_text(text)
         tmp2.replace(out)
     return out
+
+
+_CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def canonical(text: str) -> str:
+    """Magic's ext2spice writes the two-terminal capacitors (C0, C1, ...) of a cell in hash-table
+    order and with either node first, so two runs on the same GDS can differ in order only. Put each
+    run of such lines in one order (nodes sorted within a pair, lines sorted) and renumber them, so
+    the same layout always gives the same bytes (the Liberty manifest hashes this netlist)."""
+    out, run = [], []
+
+    def flush():
+        items = []
+        for ln in run:
+            a, b, v = _CAP.match(ln).groups()
+            a, b = sorted((a, b))
+            items.append((a, b, v))
+        for a, b, v in sorted(items):
+            out.append(f"C{len(out_caps)} {a} {b} {v}")
+            out_caps.append(1)
+        run.clear()
+
+    out_caps: list[int] = []
+    for ln in text.split("\n"):
+        if _CAP.match(ln):
+            run.append(ln)
+            continue
+        if run:
+            flush()
+        if ln.lower().startswith(".subckt"):
+            out_caps = []
+        out.append(ln)
+    if run:
+        flush()
+    return "\n".join(out)
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

@@ -34,6 +34,7 @@ from __future__ import annotations
 import argparse
 import hashlib
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -55,6 +56,46 @@ def sha(text: str | bytes) -> str:
     if isinstance(text, str):
         text = text.encode()
     return hashlib.sha256(text).hexdigest()
+
+
+_NUM = re.compile(r"(?<![\w.])(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
+_SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NETLIST_RTOL = 1e-3   # Magic sums some capacitances in hash order: runs differ in the 5th digit
+
+
+def netlist_print(path: Path) -> dict:
+    """Fingerprint of an extracted netlist: SHA-256 of its canonical text (gtl.pex.canonical) with
+    every number taken out, and the numbers in order (SI units). Two extractions of the same layout
+    give the same topology and values equal to NETLIST_RTOL; Magic's run-to-run differences are the
+    order of its coupling capacitors and a last-digit rounding of a few summed values."""
+    from .pex import canonical
+    vals = []
+
+    def take(m):
+        unit = m.group(2).lower()
+        vals.append(float(m.group(1)) * _SCALE.get(unit, 1))
+        return "#" if unit in _SCALE else "#" + m.group(2)
+
+    body = "\n".join(ln for ln in canonical(Path(path).read_text()).split("\n") if not ln.startswith("*"))
+    topo = _NUM.sub(take, body)
+    return {"topology": sha(topo), "values": " ".join(f"{v:.6g}" for v in vals)}
+
+
+def netlist_changed(recorded, path: Path) -> str | None:
+    """Why the extracted netlist at path is not the one recorded in the manifest (None if it is)."""
+    if not isinstance(recorded, dict):
+        return "the manifest records the netlist in an older form (run `make lib`)"
+    now = netlist_print(path)
+    if now["topology"] != recorded.get("topology"):
+        return "the extracted netlist changed since `make lib` (devices, nodes or parameters)"
+    old = [float(v) for v in (recorded.get("values") or "").split()]
+    new = [float(v) for v in now["values"].split()]
+    if len(old) != len(new):
+        return "the extracted netlist changed since `make lib` (number of values)"
+    for i, (a, b) in enumerate(zip(old, new)):
+        if abs(a - b) > NETLIST_RTOL * max(abs(a), abs(b)):
+            return f"the extracted netlist changed since `make lib` (value #{i}: {a:g} -> {b:g})"
+    return None
 
 
 def netlist(cell) -> Path:
@@ -161,7 +202,7 @@ def stale(cells) -> list:
     for c in cells:
         m = man["cells"].get(c.name)
         groups_ok = all(liberty.lib_path(k).is_file() and c.name in man["libs"].get(k, {}) for k in CORNERS)
-        if (m is None or not groups_ok or not netlist(c).is_file() or m["netlist"] != sha(netlist(c).read_bytes())
+        if (m is None or not groups_ok or not netlist(c).is_file() or netlist_changed(m["netlist"], netlist(c))
                 or m["spec"] != spec_hash(c)):
             out.append(c)
     return out
@@ -201,7 +242,7 @@ def do_lib(cells, corners, if_stale=False) -> int:
         man["libs"][corner] = {n: sha(t) for n, t in texts.items()}
         print(f"lib: {out.relative_to(ROOT)} ({len(texts)} cells)")
     for c in cells:
-        man["cells"][c.name] = {"netlist": sha(netlist(c).read_bytes()), "spec": spec_hash(c)}
+        man["cells"][c.name] = {"netlist": netlist_print(netlist(c)), "spec": spec_hash(c)}
     man["char_code"] = code_hash()
     man["note"] = ("written by `make lib` (gtl/views.py); SHA-256 of each committed cell group and of the "
                    "sources it came from; checked by `make test`")
@@ -243,8 +284,8 @@ def fresh(c, lib_paths: dict | None = None) -> list[str]:
         net = netlist(c)
         if not net.is_file():
             why.append(f"extracted netlist {net} missing")
-        elif m["netlist"] != sha(net.read_bytes()):
-            why.append("the extracted netlist changed since `make lib`")
+        elif (w := netlist_changed(m["netlist"], net)):
+            why.append(w)
         if m["spec"] != spec_hash(c):
             why.append("its cells.yaml description changed since `make lib`")
     if man.get("char_code") != code_hash():

@@ -142,6 +142,45 @@ def test_lib_delay_halved_caught(tmp_path):
     assert allok
 
 
+def _caps(text):
+    return [i for i, ln in enumerate(text.split("\n")) if re.match(r"C\d+ \S+ \S+ \S+$", ln)]
+
+
+def test_lib_netlist_changed_caught(tmp_path):
+    case = load("view_lib_netlist_changed")
+    t0 = time.time()
+    cell = C.get(case["cell"])
+    rec = json.loads(views.MANIFEST.read_text())["cells"][cell.name]["netlist"]
+    net = views.netlist(cell)
+    assert views.netlist_changed(rec, net) is None, "the build's netlist differs from the manifest already"
+    lines = net.read_text().split("\n")
+    idx = _caps("\n".join(lines))
+    assert len(idx) >= 3, f"{net}: too few coupling capacitors to damage"
+    caps = [lines[i].split() for i in idx]
+    # Magic-like rerun: reversed order, nodes swapped, one value off in the 6th digit
+    rer = list(reversed([[f"C{k}", c[2], c[1], c[3]] for k, c in enumerate(caps)]))
+    v = rer[0][3]
+    mv = re.match(r"([\d.eE+-]+)(\w*)", v)
+    rer[0][3] = f"{float(mv.group(1)) * (1 + 2e-6):.6g}{mv.group(2)}"
+    a = list(lines)
+    for i, c in zip(idx, rer):
+        a[i] = " ".join(c)
+    p1 = tmp_path / "reordered.spice"
+    p1.write_text("\n".join(a))
+    # damage: one capacitor scaled
+    b = list(lines)
+    c = b[idx[1]].split()
+    m = re.match(r"([\d.eE+-]+)(\w*)", c[3])
+    c[3] = f"{float(m.group(1)) * case['scale']:.6g}{m.group(2)}"
+    b[idx[1]] = " ".join(c)
+    p2 = tmp_path / "scaled.spice"
+    p2.write_text("\n".join(b))
+    false_alarm = views.netlist_changed(rec, p1)
+    assert false_alarm is None, f"a Magic-like rerun of the same layout is reported as changed: {false_alarm}"
+    why = views.netlist_changed(rec, p2)
+    assert note(case["case"], {"lib_fresh": bool(why)}, t0), "a capacitor scaled by 2 % is not caught"
+
+
 def test_lib_structure_damage_caught(tmp_path):
     case = load("view_lib_structure")
     corner = case["corner"]
@@ -203,5 +242,5 @@ def test_char_accuracy_criterion_fails_on_scaled_kit(tmp_path):
 def test_every_view_case_is_exercised():
     names = {p.stem for p in CASES}
     used = {"view_lef_pin_moved", "view_lef_off_grid", "view_lef_bad_layer", "view_lib_delay_halved",
-            "view_lib_structure", "view_char_kit_scaled"}
+            "view_lib_structure", "view_char_kit_scaled", "view_lib_netlist_changed"}
     assert names == used, f"cases without a test, or tests without a case: {names ^ used}"
