@@ -28,7 +28,7 @@ def rules() -> str:
             f"\t@$(PY) -m gtl.check drc {n}",
             f"{res('lvs')}: {gds} {rel(c.cdl)} gtl/lvs.py",
             f"\t@$(PY) -m gtl.check lvs {n}",
-            f"{res('pex')}: {gds} {rel(c.cdl)} magic/pex.tcl",
+            f"{res('pex')}: {gds} {rel(c.cdl)} magic/pex.tcl gtl/pex.py",
             f"\t@$(PY) -m gtl.check pex {n}",
             f"{res('sim_tt')}: {res('pex')} {rel(c.verilog)} gtl/logicsim.py",
             f"\t@$(PY) -m gtl.check sim {n} tt",

@@ -58,13 +58,17 @@ def run(deck: str, *, files: dict[str, str] | None = None, keep: Path | None = N
     init = kit_path("libs.tech/ngspice/.spiceinit")
     with tempfile.TemporaryDirectory(prefix="gtl_spice_") as td:
         td = Path(td)
-        shutil.copy(init, td / ".spiceinit")
+        # ngspice runs its device loads on OpenMP threads, 2 by default whatever OMP_NUM_THREADS
+        # says; with several decks per core (make -j, a process pool, a shared host) the spinning
+        # threads starve each other: one 49-point table deck took 5 min instead of 15 s. One thread
+        # per process; the parallelism is in the pools. Results are identical (checked on a deck).
+        (td / ".spiceinit").write_text(init.read_text() + "\n* gtl/spice.py: one OpenMP thread per ngspice\nset num_threads=1\n")
         if not deck.startswith("*"):
             deck = f"* {tag}\n" + deck      # ngspice takes line 1 as the title
         (td / "deck.sp").write_text(deck)
         for name, text in (files or {}).items():
             (td / name).write_text(text)
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=td, env=env, capture_output=True,
                            text=True, timeout=timeout)
         log = p.stdout + p.stderr
