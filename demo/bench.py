@@ -197,7 +197,8 @@ def deck(corner, fault: dict | None = None) -> tuple[str, dict]:
         net += _inst(f"tap{t['port']}", TAP_PINS,
                      dict(OUTP="outp", OUTN="outn", DP=dp, DN=dn, E=f"e_{p}", VDD="vdd", VSS="0"), b.name, fault)
         net += f"Vsense_{p} e_{p} et_{p} 0\n"
-        net += TB.tail_instance(int(b.itail_ma), f"tail_{p}", f"et_{p}", f"ib_{p}", scale=float(t["ma"]) / int(b.itail_ma))
+        net += TB.tail_instance(int(b.itail_ma), f"tail_{p}", f"et_{p}", f"ib_{p}", scale=float(t["ma"]) / int(b.itail_ma),
+                                fingers=cfg["bench"].get("tail_scaling", "bias") == "fingers")
     ld = cfg["load"]
     lb = block(ld["block"])
     rfar = float(ld["far_end_ohm"])

@@ -220,13 +220,23 @@ def tap_instance(kind: str, ma: int, inst: str, outp: str, outn: str, dp: str, d
     raise ValueError(f"unknown tap kind {kind!r}")
 
 
-def tail_instance(ma: int, inst: str, e: str, ib: str, scale: float = 1.0) -> str:
-    """Tail + bias mirror for I_tail = ma mA (scale: fraction of it, for FIR taps); bias source included."""
+def tail_instance(ma: int, inst: str, e: str, ib: str, scale: float = 1.0, fingers: bool = False) -> str:
+    """Tail + bias mirror for I_tail = ma mA (scale: fraction of it, for FIR taps); bias source included.
+
+    fingers=False scales the bias current Ib (same tail device).  fingers=True scales the tail device
+    instead -- round(ngt * scale) fingers of the same width, Ib trimmed for the rounding -- so the
+    reference, its OTA and every tail finger run at their design current: a unit-finger DAC.  At
+    1/8 of the design current the Ib-scaled tail drifts (+15 % at tt 125 C in the six-tap demo) where
+    the finger-scaled one holds (demo/demo.yaml tail_scaling)."""
     tp = tail_params(ma)
     cal = calibration()[ma]
-    return (f"X{inst} {e} {ib} vcc 0 tail_reg wt={fmt(tp['wt'])} ngt={tp['ngt']} lt={fmt(tp['lt'])} "
+    ngt, wt, ibv = tp["ngt"], tp["wt"], cal["ib"] * scale
+    if fingers and scale != 1.0:
+        n = max(1, int(round(tp["ngt"] * scale)))
+        ngt, wt, ibv = n, tp["wt"] * n / tp["ngt"], cal["ib"] * scale * tp["ngt"] / n
+    return (f"X{inst} {e} {ib} vcc 0 tail_reg wt={fmt(wt)} ngt={ngt} lt={fmt(tp['lt'])} "
             f"rf={fmt(tp['rf'])}\n"
-            f"I{inst} {ib} 0 {fmt(cal['ib'] * scale)}\n")
+            f"I{inst} {ib} 0 {fmt(ibv)}\n")
 
 
 def term_instance(ma: int, inst: str, outp: str, outn: str) -> str:

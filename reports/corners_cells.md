@@ -4,7 +4,13 @@ Check: ngspice on the Magic-extracted netlist follows the Verilog model over the
 
 | cell | points | pass | worst margin (mV) | at |
 |---|---|---|---|---|
+| gtl_dfrbp_1 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
+| gtl_sdfrbp_1 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
 | gtl_inv_1 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
+| gtl_inv_2 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
+| gtl_inv_4 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
 | gtl_inv_8 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
+| gtl_sermux2_1 | 105 | 105 | 108 | mos_ff 1.08 V 175 C |
+| gtl_xor2_1 | 105 | 105 | 107 | mos_sf 1.08 V 175 C |
 
-210 simulations in 87 s with 4 jobs.
+840 simulations in 911 s with 6 jobs.
