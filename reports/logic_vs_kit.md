@@ -15,8 +15,8 @@ Setup: smallest D-to-CLK lead at which CLK->Q stays within 10% of its settled va
 | gtl_inv_4 | 10.89 | sg13g2_inv_4 | 10.89 | 1.00 |
 | gtl_inv_8 | 18.14 | sg13g2_inv_8 | 18.14 | 1.00 |
 | gtl_xor2_1 | 14.52 | sg13g2_xor2_1 | 14.52 | 1.00 |
-| gtl_dfrbp_1 | 47.17 | sg13g2_dfrbp_1 | 52.62 | 0.90 |
-| gtl_sdfrbp_1 | 67.13 | sg13g2_sdfrbp_1 | 68.95 | 0.97 |
+| gtl_dfrbp_1 | 48.99 | sg13g2_dfrbp_1 | 52.62 | 0.93 |
+| gtl_sdfrbp_1 | 68.95 | sg13g2_sdfrbp_1 | 68.95 | 1.00 |
 | gtl_sermux2_1 | 29.03 | sg13g2_mux2_1 + sg13g2_dlhq_1 | 48.99 | 0.59 |
 
 ## Combinational delay (ps), ours / kit
@@ -38,10 +38,10 @@ Setup: smallest D-to-CLK lead at which CLK->Q stays within 10% of its settled va
 
 | cell | kit cell | corner | CLK->Q rise | CLK->Q fall | setup (Q rise / Q fall) |
 |---|---|---|---|---|---|
-| gtl_dfrbp_1 | sg13g2_dfrbp_1 | tt | 239 / 234 | 216 / 214 | 124 (124/111) / 124 (124/124) |
-| gtl_dfrbp_1 | sg13g2_dfrbp_1 | ss | 358 / 348 | 320 / 321 | 191 (191/178) / 204 (204/191) |
-| gtl_sdfrbp_1 | sg13g2_sdfrbp_1 | tt | 243 / 235 | 217 / 214 | 258 (258/245) / 218 (204/218) |
-| gtl_sdfrbp_1 | sg13g2_sdfrbp_1 | ss | 364 / 350 | 322 / 321 | 419 (419/392) / 352 (338/352) |
+| gtl_dfrbp_1 | sg13g2_dfrbp_1 | tt | 240 / 234 | 220 / 214 | 138 (124/138) / 124 (124/124) |
+| gtl_dfrbp_1 | sg13g2_dfrbp_1 | ss | 359 / 348 | 326 / 321 | 218 (218/204) / 204 (204/191) |
+| gtl_sdfrbp_1 | sg13g2_sdfrbp_1 | tt | 244 / 235 | 220 / 214 | 271 (271/271) / 218 (204/218) |
+| gtl_sdfrbp_1 | sg13g2_sdfrbp_1 | ss | 366 / 350 | 328 / 321 | 446 (446/432) / 352 (338/352) |
 
 ## gtl_sermux2_1 vs sg13g2_mux2_1 + sg13g2_dlhq_1 (+ sg13g2_inv_1 on the latch gate) (ps), ours / kit
 

@@ -6,51 +6,50 @@ PRBS7 source (x^7+x^6+1, 4 bits per c4 clock) -> 4:1 serialiser (two levels of t
 
 ## Status of the cells in the block
 
-**Not final.** This run still uses development substitutes; `pnr_cover` fails until they are gone:
-
-- interim LEF/Liberty generated in build/ (not committed) for: gtl_dfrbp_1, gtl_inv_1, gtl_inv_2, gtl_inv_4, gtl_inv_8, gtl_sdfrbp_1, gtl_sermux2_1, gtl_xor2_1
-
-**The flow did not complete**: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2).  No routed numbers this run.
+Every role uses our cell with its committed LEF and Liberty.
 
 ## Numbers
 
 | item | value |
 |---|---|
 | die | 100.0 x 100.0 um (core 60.0 x 60.0 um, rows 3.78 um, CoreSite 0.48 um) |
-| utilisation | ? |
+| utilisation | 1374 um² of standard cells, 41 % of the core |
 | clock target | CLK 2.5 ns (one symbol; 400 Mb/s serial), c2 = CLK/2, c4 = CLK/4; I/O delay 0.50 ns |
-| instances of ours | 0:  |
-| kit logic / glue | 0:  |
-| kit fill / decap | 0:  |
-| sign-off runtime | 0 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
+| instances of ours | 37: gtl_dfrbp_1 x14, gtl_inv_1 x3, gtl_inv_2 x4, gtl_inv_4 x5, gtl_inv_8 x3, gtl_sdfrbp_1 x1, gtl_sermux2_1 x3, gtl_xor2_1 x4 |
+| kit logic / glue | 36: sg13g2_buf_1 x16, sg13g2_buf_2 x15, sg13g2_buf_8 x1, sg13g2_dlygate4sd3_1 x2, sg13g2_inv_1 x2 |
+| kit fill / decap | 207: sg13g2_decap_4 x20, sg13g2_decap_8 x135, sg13g2_fill_1 x26, sg13g2_fill_2 x26 |
+| worst slack tt (typ 1.20 V 25 C) | setup +0.803 ns, hold +0.194 ns (closes) |
+| worst slack ss (slow 1.08 V 125 C) | setup +0.098 ns, hold +0.301 ns (closes) |
+| flow runtime | 285 s on 2 core(s) (ORFS synth .. GDS merge) |
+| sign-off runtime | 96 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
 
 ## Checks
 
 | check | verdict | summary |
 |---|---|---|
-| pnr_lef | **FAIL** | layout shapes missing from the LEF (the router may cross them): gtl_dfrbp_1 Metal2 3.408 um2 at [1.47, 0.485, 11.115, 3.295]; gtl_dfrbp_1 Via1 0.4332 um2 at [1.475, 0.535, 11.065, 3.245]; gtl_sdfrbp_1 Metal2 4.337 um2 at [3.47, 0.485, 16.51, 3.295]; gtl_sdfrbp_1 Via1 0.5776 um2 at [3.52, 0.535, 16.46, 3.245]; gtl_sermux2_1 Metal2 1.686 um2 at [1.825, 0.485, 5.085, 3.295]; gtl_sermux2_1 Via1 0.2166 um2 at [1.83, 0.535, 5.08, 3.245] |
-| pnr_flow | **FAIL** | ORFS failed in stage 2_4_floorplan_pdn: make exited 2 |
-| pnr_cover | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_sta_tt | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_sta_ss | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_drc | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_lvs | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_gls_tt | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_gls_ss | **FAIL** | not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
+| pnr_lef | PASS | the LEF of each of our 8 cells covers its layout's Metal1-5/Via1-4 shapes |
+| pnr_flow | PASS | ORFS synth..route..fill..merge in 285 s on 2 core(s) |
+| pnr_cover | PASS | all 8 row cells placed (37 instances of ours, 243 kit incl. fill); renamed by the flow: user0->user0_22, user1->user1_23 |
+| pnr_sta_tt | PASS | clk 2.5 ns: setup WNS +0.803 ns, hold WNS +0.194 ns |
+| pnr_sta_ss | PASS | clk 2.5 ns: setup WNS +0.098 ns, hold WNS +0.301 ns |
+| pnr_drc | PASS | 0 errors (kit run_drc.py --no_density, merged GDS) |
+| pnr_lvs | PASS | match (kit LVS deep; write_cdl -include_fillers + our CDL + kit CDL) |
+| pnr_gls_tt | PASS | tt SDF, clk 2.5 ns: SER and TAP0..5 == PRBS7 x^7+x^6+1 (seed 0x01) for >= 259 bits each (2 periods), taps one symbol apart; scan shift OK; wire delays <= 4 ps not annotated (Icarus) |
+| pnr_gls_ss | PASS | ss SDF, clk 2.5 ns: SER and TAP0..5 == PRBS7 x^7+x^6+1 (seed 0x01) for >= 259 bits each (2 periods), taps one symbol apart; scan shift OK; wire delays <= 6 ps not annotated (Icarus) |
 
 ## Damaged copies (each must be caught)
 
 | case | verdict | detail |
 |---|---|---|
-| pnr_cover_drop | **NOT caught** | NOT caught: pnr_cover: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_drc_metal5_sliver | **NOT caught** | NOT caught: pnr_drc: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_gls_model_buffer | **NOT caught** | NOT caught: pnr_gls: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_gls_sermux_swap | **NOT caught** | NOT caught: pnr_gls: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_gls_tap_swap | **NOT caught** | NOT caught: pnr_gls: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_lef_obs_dropped | **NOT caught** | NOT caught: pnr_lef: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_lvs_master_swap | **NOT caught** | NOT caught: pnr_lvs: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_lvs_pin_swap | **NOT caught** | NOT caught: pnr_lvs: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
-| pnr_sta_no_liberty | **NOT caught** | NOT caught: pnr_sta: not run: pnr_flow failed (ORFS failed in stage 2_4_floorplan_pdn: make exited 2) |
+| pnr_cover_drop | caught | caught by pnr_cover: cover: row cells not in the block: gtl_inv_2; instances of ours lost or changed by the flow: utapdrv1 (gtl_inv_2), utapdrv5 (gtl_inv_2), ut |
+| pnr_drc_metal5_sliver | caught | caught by pnr_drc: DRC: 3 errors (M5.a, M5.d) |
+| pnr_gls_model_buffer | caught | caught by pnr_gls: GLS: 807 mismatches, first: SER in bit period 0: got 0, want 1 |
+| pnr_gls_sermux_swap | caught | caught by pnr_gls: GLS: 1706 mismatches, first: SER in bit period 0: got 0, want 1 |
+| pnr_gls_tap_swap | caught | caught by pnr_gls: GLS: 285 mismatches, first: TAP2 in bit period 3: got 0, want 1 |
+| pnr_lef_obs_dropped | caught | caught by pnr_lef: LEF coverage: layout shapes missing from the LEF (the router may cross them): gtl_inv_4 Metal1 0.0156 um2 at [0.23, 1.4, 0.29, 1.66] |
+| pnr_lvs_master_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
+| pnr_lvs_pin_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
+| pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: /tmp/ci3/build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 18 |
 
 ## How it is checked
 
