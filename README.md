@@ -28,6 +28,14 @@ Liberty for the kit's three points (tt 1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -
 `lib/gtl_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, written by our own
 characteriser (`gtl/char.py`, `make lib`; the sequential searches take about an hour on 8 cores,
 so CI checks the committed files against `lib/manifest.json` and re-simulates what fits).
+Magic writes a cell's coupling capacitors in hash-table order and, rarely, one value differs in its
+5th digit between runs; `gtl/pex.py` writes them in one canonical order and the manifest records the
+netlist's topology hash plus its values, compared to 0.1 % (tests/cases/view_lib_netlist_changed.yaml:
+a Magic-like rerun passes, one capacitor +2 % is caught). The internal-power tables resolve energy to
+about 5e-6 pJ (reruns on reordered netlists moved entries by that constant step); delays and
+transitions reproduce to < 0.005 %. Every ngspice run uses one OpenMP thread (`set num_threads=1`,
+gtl/spice.py): ngspice's default of two spinning threads made a 15 s deck take 5 minutes once
+several ran per core.
 
 ## Where is a cell?
 
