@@ -303,7 +303,10 @@ def tap_deck(case: Case, bits: list[int], ui: float, *, t0: float = 100e-12, tai
     net += (f".meas tran vce_max_p max par('v(outp)-v(e)')\n"
             f".meas tran vce_max_n max par('v(outn)-v(e)')\n"
             f".meas tran ve_min min v(e)\n")
-    ctl = (f".control\nset wr_singlescale\noption noinit\ntran {fmt(step)} {fmt(tstop)} 0 {fmt(step)}\n"
+    # itl1/itl2: Newton iteration limits of the operating point (ngspice default 100/50); at
+    # sf/bcs/wcs 150 C the VBIC pair's DC point needs more, and with the default the run stopped at
+    # 'Transient op failed, timestep too small' (make corners-taps).  Converged points are unchanged.
+    ctl = (f".control\nset wr_singlescale\noption noinit\noption itl1=1000 itl2=1000\ntran {fmt(step)} {fmt(tstop)} 0 {fmt(step)}\n"
            "wrdata out.txt v(dp) v(outp) v(outn) v(e) i(vsense)\n.endc\n.end\n")
     return net + ctl, tstop
 
