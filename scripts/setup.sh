@@ -35,4 +35,7 @@ if ! cmp -s requirements.txt .venv/.requirements 2>/dev/null; then
   .venv/bin/pip install -q -r requirements.txt
   cp requirements.txt .venv/.requirements
 fi
+# numpy ships numpy.distutils, a deprecated build helper we never import; its compiler tables name the
+# host-tuned -march flag the house rules keep out of this tree.  Remove it (idempotent).
+rm -rf .venv/lib/python3*/site-packages/numpy/distutils
 echo "setup: ok"
