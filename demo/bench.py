@@ -134,14 +134,6 @@ def pex_files() -> dict[str, str]:
     return out
 
 
-def spiceinit() -> str:
-    """The kit's .spiceinit (gtl/spice.py copies it beside every deck) plus ngspice's thread count
-    from demo.yaml; handed to spice.run as an extra file of the same name, so it replaces the copy."""
-    from gtl.env import kit_path
-    n = int(config()["bench"].get("ngspice_threads", 1))
-    return kit_path("libs.tech/ngspice/.spiceinit").read_text() + f"\n* demo/demo.yaml ngspice_threads\nset num_threads={n}\n"
-
-
 # ---------------------------------------------------------------- fault cases ----------------------
 
 def load_case(path: Path) -> dict:
@@ -224,7 +216,6 @@ def deck(corner, fault: dict | None = None) -> tuple[str, dict]:
             ".endc", ".end"]
     files = TB.circuit_files()
     files.update(pex_files())
-    files[".spiceinit"] = spiceinit()
     info = dict(ui=ui, t0=t0, nb=nb, streams=st, rfar=rfar, vcc=vcc, vdd=vdd, tstop=tstop)
     return net + "\n".join(ctl) + "\n", dict(info, files=files)
 

@@ -51,33 +51,24 @@ _CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 def canonical(text: str) -> str:
     """Magic's ext2spice writes the two-terminal capacitors (C0, C1, ...) of a cell in hash-table
     order and with either node first, so two runs on the same GDS can differ in order only. Put each
-    run of such lines in one order (nodes sorted within a pair, lines sorted) and renumber them, so
-    the same layout always gives the same bytes (the Liberty manifest hashes this netlist)."""
-    out, run = [], []
-
-    def flush():
-        items = []
-        for ln in run:
-            a, b, v = _CAP.match(ln).groups()
-            a, b = sorted((a, b))
-            items.append((a, b, v))
-        for a, b, v in sorted(items):
-            out.append(f"C{len(out_caps)} {a} {b} {v}")
-            out_caps.append(1)
-        run.clear()
-
-    out_caps: list[int] = []
-    for ln in text.split("\n"):
-        if _CAP.match(ln):
-            run.append(ln)
+    run of such lines in one order (nodes sorted within a pair, lines sorted) and renumber them per
+    subcircuit, so the same layout gives the same bytes (lib/manifest.json fingerprints this text)."""
+    out, run, n = [], [], 0
+    for ln in text.split("\n") + [None]:
+        m = _CAP.match(ln) if ln is not None else None
+        if m:
+            a, b, v = m.groups()
+            run.append((*sorted((a, b)), v))
             continue
-        if run:
-            flush()
+        for a, b, v in sorted(run):
+            out.append(f"C{n} {a} {b} {v}")
+            n += 1
+        run = []
+        if ln is None:
+            break
         if ln.lower().startswith(".subckt"):
-            out_caps = []
+            n = 0
         out.append(ln)
-    if run:
-        flush()
     return "\n".join(out)
 
 

@@ -142,8 +142,8 @@ def test_lib_delay_halved_caught(tmp_path):
     assert allok
 
 
-def _caps(text):
-    return [i for i, ln in enumerate(text.split("\n")) if re.match(r"C\d+ \S+ \S+ \S+$", ln)]
+def _caps(lines):
+    return [i for i, ln in enumerate(lines) if re.match(r"C\d+ \S+ \S+ \S+$", ln)]
 
 
 def test_lib_netlist_changed_caught(tmp_path):
@@ -154,7 +154,7 @@ def test_lib_netlist_changed_caught(tmp_path):
     net = views.netlist(cell)
     assert views.netlist_changed(rec, net) is None, "the build's netlist differs from the manifest already"
     lines = net.read_text().split("\n")
-    idx = _caps("\n".join(lines))
+    idx = _caps(lines)
     assert len(idx) >= 3, f"{net}: too few coupling capacitors to damage"
     caps = [lines[i].split() for i in idx]
     # Magic-like rerun: reversed order, nodes swapped, one value off in the 6th digit
