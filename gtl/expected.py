@@ -21,7 +21,7 @@ from .env import ROOT
 
 CASES = ROOT / "tests" / "cases"
 # per-cell checks of mk/views.mk (gtl/views.py); those of mk/cells.mk come from gtl/mkrules.py
-VIEW_CHECKS = ("lef", "lef_regen", "lib_fresh", "arc")
+VIEW_CHECKS = ("lef", "lef_regen", "lib_fresh", "arc", "lib_bench")    # lib_bench: mk/libbench.mk
 PNR_CHECKS = ("pnr_lef", "pnr_flow", "pnr_cover", "pnr_drc", "pnr_lvs")
 # reports `make test` regenerates under build/reports and compares with the committed ones
 FRESH_REPORTS = ("logic_vs_kit.md", "pnr.md")
@@ -38,6 +38,8 @@ def damage_subjects(path) -> list[str]:
         return [f"{d['case']}_{x['cell']}_{x['corner']}" for x in d["damages"]]
     if d.get("kind") == "lib_edit":
         return [f"{d['case']}_{x['name']}" for x in d["edits"]]
+    if d.get("kind") == "libbench":
+        return [f"{d['case']}_{x['name']}" for x in d["mutations"]]
     return [d["case"]]
 
 

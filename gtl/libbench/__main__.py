@@ -1,0 +1,222 @@
+"""The independent Liberty check: our Liberty files against a bench that shares no code with the
+characteriser (gtl/char.py, char_seq.py, charspec.py are not imported by this package).
+
+    python -m gtl.libbench run   [--cells ..] [--corners ..] [--jobs N]   simulate (cached)
+    python -m gtl.libbench check [--lib-dir DIR] [--record] [--report FILE] [--not-met FILE]
+
+`run` writes build/libbench/<corner>/<cell>.json (corners.yaml set libbench: tt25, ss125).  `check`
+compares every entry of lib/gtl_stdcell_<corner>.lib with them (gtl/libbench/compare.py, the
+tolerances in gtl/libbench/tolerances.yaml), prints every finding that fails and the worst ratio
+(Liberty / bench) per cell, entry type and corner, and writes the report.  A failing entry is
+named by a key <cell>/<pin>/<entry>.  The figures the Liberty does not meet yet are rows of
+NOT_MET.md whose figure names their keys (`lib_bench: `key`, `key``): with --record, a cell passes
+when the keys failing for it are exactly those its NOT_MET rows name: a new failure fails, and so
+does a row whose figure is met now (remove it, with the measurement).
+Exit codes: 0 passed, 3 a recorded failure, 2 bad input (a missing bench result, Liberty, list).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+from .. import cells as C
+from .. import corners as K
+from ..check import exit_code, record, repo_relative
+from ..env import BUILD, ROOT
+from . import bench as B
+from . import compare
+from . import logic as L
+from . import sim
+
+KEY_RE = re.compile(r"lib_bench:\s*((?:`[^`]+`[\s,]*)+)")
+ENTRIES = ("delay", "transition", "sense", "power", "leakage", "capacitance", "setup", "hold", "recovery",
+           "removal", "min_pulse_width")
+
+
+def not_met_keys(path: Path) -> dict:
+    """{key: NOT_MET.md line} of every lib_bench key the list names."""
+    from ..notmet import parse
+    out = {}
+    for r in parse(path):
+        m = KEY_RE.search(r["figure"])
+        if m:
+            for k in re.findall(r"`([^`]+)`", m.group(1)):
+                out[k] = r["line"]
+    return out
+
+
+def load_bench(cell: str, corner: str) -> dict:
+    import json
+    f = B.OUT / corner / f"{cell}.json"
+    if not f.is_file():
+        raise sim.BenchError(f"{cell} {corner}: no bench result {repo_relative(str(f))} (run `python -m gtl.libbench run`)")
+    return json.loads(f.read_text())
+
+
+def evaluate(lib_dir: Path, cells: list[str], corners: list[str]) -> dict:
+    """{(cell, corner): [Finding]}"""
+    tol = compare.tolerances()
+    out = {}
+    for corner in corners:
+        lib = Path(lib_dir) / B.lib_path(corner).name
+        if not lib.is_file():
+            raise sim.BenchError(f"no Liberty {lib}")
+        for cell in cells:
+            out[(cell, corner)] = compare.check(lib, load_bench(cell, corner), L.CellLogic.of(C.get(cell)), tol)
+    return out
+
+
+def worst(findings) -> dict:
+    """{entry: (ratio furthest from 1, Finding)} (ratio = Liberty / bench)."""
+    w = {}
+    for f in findings:
+        if math.isnan(f.ratio):
+            continue
+        d = abs(math.log(abs(f.ratio))) if f.ratio > 0 else float("inf")
+        if f.entry not in w or d > w[f.entry][0]:
+            w[f.entry] = (d, f)
+    return {k: v[1] for k, v in w.items()}
+
+
+def report(res: dict, cells, corners, cost: dict) -> str:
+    lines = ["# The independent Liberty check", "",
+             "Our Liberty (lib/gtl_stdcell_*.lib) entry by entry against gtl/libbench, a bench that shares no",
+             "code with the characteriser, on the extracted netlists (`python -m gtl.libbench check`;",
+             "tolerances and their reasons in gtl/libbench/tolerances.yaml).  Worst ratio Liberty / bench per",
+             "cell and entry type (furthest from 1; for leakage and power the state or event named in the",
+             "finding), and the number of entries compared / failing.", ""]
+    for corner in corners:
+        lines += [f"## {corner} ({K.corner(corner).label})", "",
+                  "| cell | " + " | ".join(ENTRIES) + " | compared | failing |",
+                  "|---|" + "---|" * (len(ENTRIES) + 2)]
+        for cell in cells:
+            fs = res[(cell, corner)]
+            w = worst(fs)
+            row = []
+            for e in ENTRIES:
+                n_e = [f for f in fs if f.entry == e]
+                if e == "sense":
+                    row.append("ok" if n_e and all(f.ok for f in n_e) else ("-" if not n_e else "**wrong**"))
+                elif e in w:
+                    bad = any(not f.ok for f in n_e)
+                    r = w[e].ratio
+                    row.append(f"{'**' if bad else ''}{r:.2f}{'**' if bad else ''}")
+                else:
+                    row.append("**missing**" if any(not f.ok for f in n_e) else "-")
+            lines.append(f"| {cell} | " + " | ".join(row) + f" | {len(fs)} | {sum(not f.ok for f in fs)} |")
+        lines.append("")
+    lines += ["## Failing entries", "",
+              "Every failing entry, worst first within its key (the keys NOT_MET.md names).", ""]
+    by = {}
+    for (cell, corner), fs in res.items():
+        for f in fs:
+            if not f.ok:
+                by.setdefault(f.key, []).append(f)
+    for key in sorted(by):
+        fs = by[key]
+        lines.append(f"- `{key}`: {len(fs)} failing")
+        fs = sorted(fs, key=lambda f: -(abs(math.log(abs(f.ratio))) if f.ratio == f.ratio and f.ratio > 0 else 99))
+        for f in fs[:4]:
+            lines.append(f"  - {f.line()}")
+    lines += ["", "## Cost", ""]
+    for k, v in cost.items():
+        lines.append(f"- {k}: {v}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("--cells", nargs="*")
+    r.add_argument("--corners", nargs="*")
+    r.add_argument("--jobs", type=int, default=2)
+    c = sub.add_parser("check")
+    c.add_argument("--cells", nargs="*")
+    c.add_argument("--corners", nargs="*")
+    c.add_argument("--lib-dir", default=str(ROOT / "lib"))
+    c.add_argument("--record", action="store_true")
+    c.add_argument("--report", default=str(BUILD / "reports" / "lib_bench.md"))
+    c.add_argument("--not-met", default=str(ROOT / "NOT_MET.md"))
+    a = ap.parse_args(argv)
+    try:
+        cells = a.cells or sorted(C.all_cells())
+        for x in cells:
+            C.get(x)
+        corners = a.corners or K.corner_set("libbench")
+        for x in corners:
+            K.corner(x)
+    except Exception as e:  # noqa: BLE001 - unknown cell / corner: bad input
+        print(f"gtl.libbench: {e}", file=sys.stderr)
+        return 2
+    if a.cmd == "run":
+        t0 = time.time()
+        cpu = 0.0
+        for corner in corners:
+            for cell in cells:
+                o = B.run(cell, corner, a.jobs)
+                cpu += o["cpu"]
+                print(f"[libbench] {cell} {corner}: {o['runs']} runs, {o['cpu']:.0f} CPU-s, {o['wall']:.0f} s "
+                      f"({a.jobs} jobs)", flush=True)
+        print(f"[libbench] {len(cells)} cells x {len(corners)} corners: {cpu:.0f} CPU-s in {time.time() - t0:.0f} s "
+              f"({a.jobs} jobs)")
+        return 0
+    t0 = time.time()
+    try:
+        res = evaluate(Path(a.lib_dir), cells, corners)
+        known = not_met_keys(Path(a.not_met))
+    except Exception as e:  # noqa: BLE001 - missing inputs: bad input, nothing recorded
+        print(f"gtl.libbench: {e}", file=sys.stderr)
+        return 2
+    cost = {}
+    for corner in corners:
+        tot = 0.0
+        for cell in cells:
+            b = load_bench(cell, corner)
+            tot += b["cpu"]
+            cost[f"{cell} {corner}"] = f"{b['runs']} ngspice runs, {b['cpu']:.0f} CPU-s"
+        cost[f"all cells {corner}"] = f"{tot:.0f} CPU-s"
+    text = report(res, cells, corners, cost)
+    rp = Path(a.report)
+    rp.parent.mkdir(parents=True, exist_ok=True)
+    tmp = rp.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(rp)
+    ok_all = True
+    for cell in cells:
+        fs = [f for corner in corners for f in res[(cell, corner)]]
+        failing = sorted({f.key for f in fs if not f.ok})
+        mine = sorted(k for k in known if k.split("/")[0] == cell)
+        new = [k for k in failing if k not in known]
+        met = [k for k in mine if k not in failing]
+        for f in fs:
+            if not f.ok and f.key in new:
+                print(f"  [lib_bench] {f.line()}")
+        ok = not new and not met
+        ok_all &= ok
+        parts = [f"{len(fs)} entries at {'/'.join(corners)}", f"{len(failing)} key(s) failing"]
+        if failing and not new:
+            parts.append(f"all named in NOT_MET.md ({', '.join(failing)})")
+        if new:
+            parts.append(f"NEW failures not in NOT_MET.md: {', '.join(new)}")
+        if met:
+            parts.append(f"met now, remove from NOT_MET.md: {', '.join(met)}")
+        summ = "; ".join(parts)
+        if a.record:
+            record("lib_bench", cell, ok, summ, rp if not ok else None, time.time() - t0)
+        else:
+            print(f"[lib_bench] {cell:18s} {'PASS' if ok else 'FAIL'}  {summ}")
+    stale = [k for k in known if k.split("/")[0] not in C.all_cells()]
+    if stale:
+        print(f"gtl.libbench: NOT_MET.md names keys of no cell: {stale}", file=sys.stderr)
+        return 2
+    print(f"[lib_bench] report {repo_relative(str(rp))}")
+    return exit_code(ok_all) if a.record else (0 if ok_all else 1)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,6 +19,7 @@
 | `blocks/` | release 0.2 tap blocks (layout, LEF) |
 | `pnr/` | OpenROAD-flow-scripts block |
 | `lib/` | Liberty files (generated, committed) |
+| `gtl/libbench/` | the independent Liberty check: its own logic model (`logic.py`), stimulus, deck writer and measurements (`sim.py`), events (`events.py`), constraint searches (`search.py`), the plan and pool (`bench.py`), the comparison (`compare.py`) and its tolerances (`tolerances.yaml`); it must not import gtl/char*.py (tests/test_libbench.py) |
 | `reports/` | short committed reports (markdown) |
 | `tests/` | pytest tests; `tests/cases/` damaged inputs we wrote; `tests/fixtures/` inputs taken from elsewhere |
 | `build/` | everything generated and not committed (GDS, extraction, logs, results) |

@@ -102,6 +102,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `report_fresh` | the reports `make test` regenerates under build/reports/ equal the committed ones (run times and core counts aside) and name no machine path | |
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |
 | `test-views` | the LEF regenerated from the layout equals the committed one, our LEF checker (grid, SIZE, pins on their layout shapes, Metal1/Via1/Metal2 obstructions) and openroad read it; OpenSTA and our structural check read each Liberty with no warning; the committed Liberty comes from today's extracted netlists (lib/manifest.json); combinational cells re-characterised equal the committed text; one arc per cell re-simulates within 10 % at tt25 and ss125; the characteriser run on sg13g2_inv_1/inv_4/dfrbp_1 matches the kit's Liberty (median within 10 %); a LEF pin moved, a Liberty delay halved and other damaged views are caught | `make view-arc` |
+| `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its key; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
 | `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, seed 001's swing formulas on three taps | `make test-taps` |
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
