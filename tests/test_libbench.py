@@ -276,3 +276,26 @@ def test_mutations_caught():
         if not ok:
             fails.append(f"{m['name']}: {summ}")
     assert not fails, "\n".join(fails)
+
+
+# ------------------------------------------------------------------------------------ the verdict
+def _check_with(tmp_path, text):
+    import subprocess
+    nm = tmp_path / "NOT_MET.md"
+    nm.write_text(text)
+    return subprocess.run([sys.executable, "-m", "gtl.libbench", "check", "--not-met", str(nm),
+                           "--report", str(tmp_path / "r.md")], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_verdict_follows_not_met(tmp_path):
+    """Passes with today's list; a failing key the list does not name fails (new failure); a key
+    the list names that no longer fails fails (met now: remove the row); nothing else moves it."""
+    text = (ROOT / "NOT_MET.md").read_text()
+    p = _check_with(tmp_path, text)
+    assert p.returncode == 0, p.stdout + p.stderr
+    key = "`gtl_xor2_1/-/leakage`"
+    assert key in text
+    p = _check_with(tmp_path, text.replace(key, "`gtl_xor2_1/-/leakag`"))
+    assert p.returncode == 1 and "NEW failures not in NOT_MET.md: gtl_xor2_1/-/leakage" in p.stdout, p.stdout
+    p = _check_with(tmp_path, text.replace(key, key + ", `gtl_inv_1/Y<-A/delay`"))
+    assert p.returncode == 1 and "met now, remove from NOT_MET.md: gtl_inv_1/Y<-A/delay" in p.stdout, p.stdout

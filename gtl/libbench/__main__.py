@@ -160,8 +160,8 @@ def main(argv=None) -> int:
             for cell in cells:
                 o = B.run(cell, corner, a.jobs)
                 cpu += o["cpu"]
-                print(f"[libbench] {cell} {corner}: {o['runs']} runs, {o['cpu']:.0f} CPU-s, {o['wall']:.0f} s "
-                      f"({a.jobs} jobs)", flush=True)
+                print(f"[libbench] {cell} {corner}: {o['runs']} runs ({o['cached']} from the cache), {o['cpu']:.0f} "
+                      f"CPU-s, {o['wall']:.0f} s ({a.jobs} jobs)", flush=True)
         print(f"[libbench] {len(cells)} cells x {len(corners)} corners: {cpu:.0f} CPU-s in {time.time() - t0:.0f} s "
               f"({a.jobs} jobs)")
         return 0
@@ -178,7 +178,9 @@ def main(argv=None) -> int:
         for cell in cells:
             b = load_bench(cell, corner)
             tot += b["cpu"]
-            cost[f"{cell} {corner}"] = f"{b['runs']} ngspice runs, {b['cpu']:.0f} CPU-s"
+            cost[f"{cell} {corner}"] = (f"{b['runs']} ngspice runs, {b['cpu']:.0f} CPU-s (one thread each; this run "
+                                        f"{b['wall']:.0f} s with {b['jobs']} jobs on {b.get('cores', '?')} cores, "
+                                        f"{b.get('cached', 0)} runs from the cache)")
         cost[f"all cells {corner}"] = f"{tot:.0f} CPU-s"
     text = report(res, cells, corners, cost)
     rp = Path(a.report)
@@ -196,9 +198,11 @@ def main(argv=None) -> int:
         for f in fs:
             if not f.ok and f.key in new:
                 print(f"  [lib_bench] {f.line()}")
-        ok = not new and not met
+        ok = bool(fs) and not new and not met        # nothing compared is a failure too
         ok_all &= ok
         parts = [f"{len(fs)} entries at {'/'.join(corners)}", f"{len(failing)} key(s) failing"]
+        if not fs:
+            parts.append("NOTHING compared")
         if failing and not new:
             parts.append(f"all named in NOT_MET.md ({', '.join(failing)})")
         if new:

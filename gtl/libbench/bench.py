@@ -151,7 +151,7 @@ def pool(items: list, jobs: int, label: str) -> dict:
                 note(*fu.result())
     if hits:
         print(f"  [libbench {label}] {hits}/{n} runs from the cache", flush=True)
-    return out, cpu
+    return out, cpu, hits
 
 
 # ------------------------------------------------------------------------------------------------
@@ -224,9 +224,10 @@ def run(cell_name: str, corner: str, jobs: int) -> dict:
     cell = C.get(cell_name)
     items = plan(cell, corner)
     t0 = time.time()
-    res, cpu = pool(items, jobs, f"{cell_name} {corner}")
+    res, cpu, hits = pool(items, jobs, f"{cell_name} {corner}")
     out = {"cell": cell_name, "corner": corner, "events": [], "leak": [], "constraints": [],
-           "runs": len(items), "cpu": round(cpu, 1), "wall": round(time.time() - t0, 1), "jobs": jobs}
+           "runs": len(items), "cpu": round(cpu, 1), "wall": round(time.time() - t0, 1), "jobs": jobs,
+           "cores": os.cpu_count(), "cached": hits}
     for it in items:
         r = res[it["tag"]]
         rec = dict(it["info"], **{k: v for k, v in r.items() if k != "cpu"})
