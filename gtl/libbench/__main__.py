@@ -71,7 +71,8 @@ def evaluate(lib_dir: Path, cells: list[str], corners: list[str]) -> dict:
 
 
 def worst(findings) -> dict:
-    """{entry: (ratio furthest from 1, Finding)} (ratio = Liberty / bench)."""
+    """{entry: the Finding whose ratio is furthest from 1} (either way; a Liberty 0 or a negative
+    Liberty value is the furthest)."""
     w = {}
     for f in findings:
         if math.isnan(f.ratio):
@@ -82,13 +83,47 @@ def worst(findings) -> dict:
     return {k: v[1] for k, v in w.items()}
 
 
+SCALE = {"setup": 1e3, "hold": 1e3, "recovery": 1e3, "removal": 1e3, "min_pulse_width": 1e3,
+         "capacitance": 1e3}        # the findings' units (ps, fF) against the tolerances' (ns, pF)
+
+
+def significant(f, tol) -> bool:
+    """An entry whose bench value is over 3 x its absolute tolerance (a ratio of two values near
+    zero, e.g. a -0.01 fJ passive edge against -0.06 fJ, says nothing)."""
+    ab = tol.get(f.entry, {}).get("abs", 0.0) * SCALE.get(f.entry, 1.0)
+    return abs(f.bench) > 3 * ab
+
+
+def spread(fs, tol=None) -> str:
+    """The range of bench / Liberty over the findings ('no group' where the Liberty charges 0)."""
+    tol = tol or compare.tolerances()
+    r = [1 / f.ratio for f in fs if not math.isnan(f.ratio) and f.ratio != 0 and significant(f, tol)]
+    nog = any(f.ratio == 0 for f in fs)
+    if not r:
+        return "no group" if nog else "-"
+    lo, hi = min(r), max(r)
+    txt = f"{lo:.2f}" if f"{lo:.2f}" == f"{hi:.2f}" else f"{lo:.2f}..{hi:.2f}"
+    return txt + (", no group" if nog else "")
+
+
+def bench_over_lib(f) -> str:
+    """The issue's ratio, bench / Liberty, of a finding."""
+    if f.ratio == 0:
+        return "no group"
+    return f"{1 / f.ratio:.2f}"
+
+
 def report(res: dict, cells, corners, cost: dict) -> str:
     lines = ["# The independent Liberty check", "",
              "Our Liberty (lib/gtl_stdcell_*.lib) entry by entry against gtl/libbench, a bench that shares no",
              "code with the characteriser, on the extracted netlists (`python -m gtl.libbench check`;",
-             "tolerances and their reasons in gtl/libbench/tolerances.yaml).  Worst ratio Liberty / bench per",
-             "cell and entry type (furthest from 1; for leakage and power the state or event named in the",
-             "finding), and the number of entries compared / failing.", ""]
+             "tolerances and their reasons in gtl/libbench/tolerances.yaml).  Per cell and entry type the",
+             "range of bench / Liberty over every entry compared (**bold** where an entry of that type",
+             "fails; 'no group': an event the Liberty charges nothing; entries whose bench value is under 3 x",
+             "the absolute tolerance, e.g. a passive edge of -0.06 fJ, are left out), and the entries compared /",
+             "failing.  Delay, transition, power: at 4 grid points and 2 off it (0.05 ns / 15 fF, 0.45 ns /",
+             "85 fF, allowed the bench's own interpolation error there); constraints at the first grid",
+             "point and 0.25 / 0.08 ns; pulse widths at the first two slews.", ""]
     for corner in corners:
         lines += [f"## {corner} ({K.corner(corner).label})", "",
                   "| cell | " + " | ".join(ENTRIES) + " | compared | failing |",
@@ -103,8 +138,8 @@ def report(res: dict, cells, corners, cost: dict) -> str:
                     row.append("ok" if n_e and all(f.ok for f in n_e) else ("-" if not n_e else "**wrong**"))
                 elif e in w:
                     bad = any(not f.ok for f in n_e)
-                    r = w[e].ratio
-                    row.append(f"{'**' if bad else ''}{r:.2f}{'**' if bad else ''}")
+                    r = spread(n_e)
+                    row.append(f"{'**' if bad else ''}{r}{'**' if bad else ''}")
                 else:
                     row.append("**missing**" if any(not f.ok for f in n_e) else "-")
             lines.append(f"| {cell} | " + " | ".join(row) + f" | {len(fs)} | {sum(not f.ok for f in fs)} |")

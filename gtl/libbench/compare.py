@@ -27,7 +27,7 @@ from __future__ import annotations
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -284,11 +284,11 @@ class Check:
                                            f"{worst_e['pin']}{'r' if worst_e['rise'] else 'f'} {worst_e['state']})")
 
     # -- internal power ----------------------------------------------------------------------------
-    def _groups_for(self, pin_g, rel: str | None, env) -> list:
+    def _groups_for(self, pin_g, env) -> list:
+        """An input pin's internal_power groups a tool charges in state env: those whose `when`
+        holds, else those without a `when`."""
         cond, default = [], []
         for ip in pin_g.all("internal_power"):
-            if rel is not None and ip.attr("related_pin") not in (None, rel):
-                continue
             w = when_ok(ip, env)
             if w is None:
                 default.append(ip)
@@ -306,14 +306,17 @@ class Check:
         tol = self.tol["power"]
         pins = self.pins()
         groups = {}
+        ambiguous = set()
         for e in self.b["events"]:
             env = env_of(self.logic, e["state"])
             charged_in, charged_out = [], []
             ipin = pins.get(e["pin"])
             if ipin is not None:
-                for ip in self._groups_for(ipin, None, env):
-                    if ip.attr("related_pin") not in (None, e["pin"]):
-                        continue
+                use = [ip for ip in self._groups_for(ipin, env) if ip.attr("related_pin") in (None, e["pin"])]
+                if sum(1 for ip in use if ip.attr("when") is not None) > 1:
+                    ambiguous.add((e["pin"], "", json.dumps(e["state"], sort_keys=True),
+                                   ", ".join(ip.attr("when") for ip in use)))
+                for ip in use:
                     t = ip.group("rise_power" if e["rise"] else "fall_power")
                     if t is not None:
                         charged_in.append((e["pin"], id(t), t))
@@ -323,6 +326,9 @@ class Check:
                     continue
                 mine = [ip for ip in opin.all("internal_power") if ip.attr("related_pin") == e["pin"]]
                 cond = [ip for ip in mine if when_ok(ip, env)]
+                if len(cond) > 1:
+                    ambiguous.add((o, e["pin"], json.dumps(e["state"], sort_keys=True),
+                                   ", ".join(ip.attr("when") for ip in cond)))
                 use = cond if cond else [ip for ip in mine if ip.attr("when") is None]
                 for ip in use:
                     t = ip.group("rise_power" if d > 0 else "fall_power")
@@ -331,6 +337,9 @@ class Check:
             table_ids = tuple(sorted(x[1] for x in (charged_out if e["moves"] else charged_in)))
             sig = (e["pin"], e["rise"], tuple(sorted(e["moves"].items())), table_ids)
             groups.setdefault(sig, []).append((e, charged_in + charged_out))
+        for pin, rel, st, whens in sorted(ambiguous):
+            self.add(entry="power", pin=pin, rel=rel, what=f"internal_power of {pin}" + (f" related {rel}" if rel else ""),
+                     ok=False, where=f"state {st}: more than one `when` holds ({whens}); a tool charges one of them")
         for sig, lst in groups.items():
             pin, rise = sig[0], sig[1]
             moves = dict(sig[2])

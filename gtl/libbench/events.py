@@ -23,8 +23,6 @@ before the measured edge.
 """
 from __future__ import annotations
 
-import math
-
 import numpy as np
 
 from .. import corners as K
