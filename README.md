@@ -51,10 +51,17 @@ check table and the list of figures not met:
   counts aside); `make` rewrites the committed copies. Reports name files relative to the repository.
 - **Figures not met.** `NOT_MET.md` lists every stated figure not met yet (figure, target,
   measured, where); `make test` prints it, and `make release` refuses while it holds a row.
+- **Our Liberty against an independent bench.** `make lib-bench` (gtl/libbench, which shares no
+  code with the characteriser) simulates every state, input edge and constraint of every cell at
+  tt25 and ss125 and compares every Liberty entry with it (reports/lib_bench.md). An entry that
+  fails passes only where a NOT_MET.md row names its key (`lib_bench: `<cell>/<pin>[<-pin]/<entry>``):
+  a failure no row names fails the run, and so does a row whose entry passes now (remove it, with
+  the measurement). It is the longest part of `make test`: about 2600 CPU-s (one ngspice thread
+  per run), cached by content in build/libbench/.
 
 Corners: `corners.yaml` is the one table of named corners (tt25, tt27, ss125, ffm40: process,
-temperature, supply, Liberty names), its sets (`liberty` tt25/ss125/ffm40, `ci` tt27/ss125, `arc`
-and `signoff` tt25/ss125) and the `make corners` sweep; every tool reads it through `gtl/corners.py`
+temperature, supply, Liberty names), its sets (`liberty` tt25/ss125/ffm40, `ci` tt27/ss125, `arc`,
+`signoff` and `libbench` tt25/ss125) and the `make corners` sweep; every tool reads it through `gtl/corners.py`
 (`python -m gtl.corners` prints it) and nothing else defines a corner. A name says process and
 temperature: tt is 25 C in the Liberty (the kit's point) and 27 C in CI, so they are two names.
 

@@ -2,35 +2,39 @@
 
 Our Liberty (lib/gtl_stdcell_*.lib) entry by entry against gtl/libbench, a bench that shares no
 code with the characteriser, on the extracted netlists (`python -m gtl.libbench check`;
-tolerances and their reasons in gtl/libbench/tolerances.yaml).  Worst ratio Liberty / bench per
-cell and entry type (furthest from 1; for leakage and power the state or event named in the
-finding), and the number of entries compared / failing.
+tolerances and their reasons in gtl/libbench/tolerances.yaml).  Per cell and entry type the
+range of bench / Liberty over every entry compared (**bold** where an entry of that type
+fails; 'no group': an event the Liberty charges nothing; entries whose bench value is under 3 x
+the absolute tolerance, e.g. a passive edge of -0.06 fJ, are left out), and the entries compared /
+failing.  Delay, transition, power: at 4 grid points and 2 off it (0.05 ns / 15 fF, 0.45 ns /
+85 fF, allowed the bench's own interpolation error there); constraints at the first grid
+point and 0.25 / 0.08 ns; pulse widths at the first two slews.
 
 ## tt25 (tt25: mos_tt hbt_typ res_typ 1.20 V 25 C)
 
 | cell | delay | transition | sense | power | leakage | capacitance | setup | hold | recovery | removal | min_pulse_width | compared | failing |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gtl_dfrbp_1 | **0.74** | **1.55** | ok | **0.00** | **2.47** | 1.05 | 0.98 | 1.07 | 0.95 | 0.97 | **6.29** | 260 | 42 |
-| gtl_inv_1 | 0.93 | 1.06 | ok | 0.98 | 1.00 | 1.04 | - | - | - | - | - | 81 | 0 |
-| gtl_inv_2 | 0.86 | 1.05 | ok | 0.95 | 1.00 | 1.05 | - | - | - | - | - | 81 | 0 |
-| gtl_inv_4 | 0.84 | 0.95 | ok | 1.04 | 1.00 | 1.05 | - | - | - | - | - | 87 | 0 |
-| gtl_inv_8 | 0.83 | 0.88 | ok | 1.13 | 1.00 | 1.05 | - | - | - | - | - | 87 | 0 |
-| gtl_sdfrbp_1 | **0.74** | **1.55** | ok | **0.00** | **2.50** | **1.15** | 0.97 | 1.02 | 0.97 | 0.97 | **6.20** | 334 | 83 |
-| gtl_sermux2_1 | 0.97 | **1.42** | ok | **0.00** | **2.07** | 1.07 | 0.98 | 0.92 | - | - | **4.85** | 287 | 43 |
-| gtl_xor2_1 | 0.98 | **1.25** | ok | **-0.39** | **2.33** | 1.05 | - | - | - | - | - | 307 | 15 |
+| gtl_dfrbp_1 | **0.96..1.35** | **0.64..1.00** | ok | **0.99..1.63, no group** | **0.40..0.80** | 0.95..1.01 | 0.98..1.03 | 0.97..0.99 | 0.99..1.05 | 1.00..1.03 | **0.16..1.02** | 260 | 42 |
+| gtl_inv_1 | 0.99..1.07 | 0.94..1.01 | ok | 0.98..1.02 | 1.00 | 0.96..1.00 | - | - | - | - | - | 81 | 0 |
+| gtl_inv_2 | 0.99..1.16 | 0.95..1.02 | ok | 0.98..1.05 | 1.00 | 0.95..1.00 | - | - | - | - | - | 81 | 0 |
+| gtl_inv_4 | 0.99..1.18 | 0.96..1.05 | ok | 0.96..1.02 | 1.00 | 0.95..1.00 | - | - | - | - | - | 87 | 0 |
+| gtl_inv_8 | 0.99..1.20 | 0.96..1.14 | ok | 0.89..1.00 | 1.00 | 0.95..1.00 | - | - | - | - | - | 87 | 0 |
+| gtl_sdfrbp_1 | **0.96..1.35** | **0.64..1.00** | ok | **0.95..1.64, no group** | **0.40..0.89** | **0.87..1.05** | 1.00..1.03 | 0.98..1.01 | 1.00..1.03 | 1.01..1.03 | **0.16..1.01** | 334 | 83 |
+| gtl_sermux2_1 | 0.99..1.03 | **0.71..1.00** | ok | **0.79..1.85, no group** | **0.48..0.70** | 0.93..1.00 | 0.99..1.02 | 0.99..1.09 | - | - | **0.21..1.97** | 287 | 43 |
+| gtl_xor2_1 | 0.98..1.02 | **0.80..1.01** | ok | **-2.67..1.30** | **0.43..1.00** | 0.96..1.00 | - | - | - | - | - | 307 | 15 |
 
 ## ss125 (ss125: mos_ss hbt_wcs res_wcs 1.08 V 125 C)
 
 | cell | delay | transition | sense | power | leakage | capacitance | setup | hold | recovery | removal | min_pulse_width | compared | failing |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gtl_dfrbp_1 | **0.75** | **1.55** | ok | **0.00** | **1.38** | 1.04 | 0.97 | 0.97 | 0.95 | 0.97 | **5.18** | 260 | 36 |
-| gtl_inv_1 | 0.96 | 1.06 | ok | 0.97 | 1.00 | 1.02 | - | - | - | - | - | 81 | 0 |
-| gtl_inv_2 | 0.90 | 1.07 | ok | 0.93 | 1.00 | 1.03 | - | - | - | - | - | 81 | 0 |
-| gtl_inv_4 | 0.87 | 1.06 | ok | 0.94 | 1.00 | 1.02 | - | - | - | - | - | 87 | 0 |
-| gtl_inv_8 | 0.84 | 0.89 | ok | 1.07 | 1.00 | 0.98 | - | - | - | - | - | 87 | 0 |
-| gtl_sdfrbp_1 | **0.75** | **1.56** | ok | **0.00** | **1.38** | **1.15** | 0.98 | 1.02 | 0.95 | 0.96 | **5.11** | 334 | 57 |
-| gtl_sermux2_1 | 0.97 | **1.43** | ok | **0.00** | **1.23** | 1.07 | 0.99 | 0.96 | - | - | **3.85** | 287 | 41 |
-| gtl_xor2_1 | 1.04 | **1.30** | ok | **-0.09** | **1.14** | 1.04 | - | - | - | - | - | 307 | 17 |
+| gtl_dfrbp_1 | **0.96..1.33** | **0.65..1.00** | ok | **1.00..1.64, no group** | **0.72..1.00** | 0.96..1.01 | 1.00..1.03 | 0.98..1.03 | 1.00..1.05 | 1.00..1.03 | **0.19..1.01** | 260 | 36 |
+| gtl_inv_1 | 0.99..1.04 | 0.94..1.01 | ok | 0.97..1.04 | 1.00 | 0.98..1.01 | - | - | - | - | - | 81 | 0 |
+| gtl_inv_2 | 0.99..1.11 | 0.94..1.01 | ok | 0.97..1.08 | 1.00 | 0.97..1.01 | - | - | - | - | - | 81 | 0 |
+| gtl_inv_4 | 0.99..1.14 | 0.94..1.03 | ok | 0.98..1.06 | 1.00 | 0.98..1.02 | - | - | - | - | - | 87 | 0 |
+| gtl_inv_8 | 0.99..1.20 | 0.95..1.12 | ok | 0.93..1.02 | 1.00 | 0.98..1.02 | - | - | - | - | - | 87 | 0 |
+| gtl_sdfrbp_1 | **0.96..1.34** | **0.64..1.00** | ok | **0.98..1.66, no group** | **0.72..1.00** | **0.87..1.05** | 0.99..1.02 | 0.98..1.01 | 1.00..1.05 | 1.01..1.05 | **0.20..1.01** | 334 | 57 |
+| gtl_sermux2_1 | 0.98..1.03 | **0.70..1.00** | ok | **0.81..1.85, no group** | **0.82..1.04** | 0.94..1.00 | 1.00..1.01 | 0.98..1.05 | - | - | **0.26..2.11** | 287 | 41 |
+| gtl_xor2_1 | 0.96..1.02 | **0.77..1.00** | ok | **-10.61..26.99** | **0.87..1.00** | 0.96..1.00 | - | - | - | - | - | 307 | 17 |
 
 ## Failing entries
 
@@ -240,21 +244,21 @@ Every failing entry, worst first within its key (the keys NOT_MET.md names).
 
 ## Cost
 
-- gtl_dfrbp_1 tt25: 126 ngspice runs, 275 CPU-s
-- gtl_inv_1 tt25: 26 ngspice runs, 5 CPU-s
-- gtl_inv_2 tt25: 26 ngspice runs, 6 CPU-s
-- gtl_inv_4 tt25: 28 ngspice runs, 9 CPU-s
-- gtl_inv_8 tt25: 28 ngspice runs, 15 CPU-s
-- gtl_sdfrbp_1 tt25: 422 ngspice runs, 750 CPU-s
-- gtl_sermux2_1 tt25: 151 ngspice runs, 145 CPU-s
-- gtl_xor2_1 tt25: 100 ngspice runs, 39 CPU-s
-- all cells tt25: 1246 CPU-s
-- gtl_dfrbp_1 ss125: 126 ngspice runs, 286 CPU-s
-- gtl_inv_1 ss125: 26 ngspice runs, 6 CPU-s
-- gtl_inv_2 ss125: 26 ngspice runs, 7 CPU-s
-- gtl_inv_4 ss125: 28 ngspice runs, 12 CPU-s
-- gtl_inv_8 ss125: 28 ngspice runs, 19 CPU-s
-- gtl_sdfrbp_1 ss125: 422 ngspice runs, 807 CPU-s
-- gtl_sermux2_1 ss125: 151 ngspice runs, 144 CPU-s
-- gtl_xor2_1 ss125: 100 ngspice runs, 45 CPU-s
-- all cells ss125: 1326 CPU-s
+- gtl_dfrbp_1 tt25: 126 ngspice runs, 255 CPU-s (one thread each; this run 33 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_1 tt25: 26 ngspice runs, 5 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_2 tt25: 26 ngspice runs, 6 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_4 tt25: 28 ngspice runs, 9 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_8 tt25: 28 ngspice runs, 14 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sdfrbp_1 tt25: 422 ngspice runs, 674 CPU-s (one thread each; this run 85 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sermux2_1 tt25: 151 ngspice runs, 132 CPU-s (one thread each; this run 17 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_xor2_1 tt25: 100 ngspice runs, 37 CPU-s (one thread each; this run 5 s with 8 jobs on 8 cores, 0 runs from the cache)
+- all cells tt25: 1132 CPU-s
+- gtl_dfrbp_1 ss125: 126 ngspice runs, 308 CPU-s (one thread each; this run 40 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_1 ss125: 26 ngspice runs, 6 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_2 ss125: 26 ngspice runs, 7 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_4 ss125: 28 ngspice runs, 11 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_8 ss125: 28 ngspice runs, 19 CPU-s (one thread each; this run 3 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sdfrbp_1 ss125: 422 ngspice runs, 769 CPU-s (one thread each; this run 97 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sermux2_1 ss125: 151 ngspice runs, 137 CPU-s (one thread each; this run 18 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_xor2_1 ss125: 100 ngspice runs, 33 CPU-s (one thread each; this run 4 s with 8 jobs on 8 cores, 0 runs from the cache)
+- all cells ss125: 1289 CPU-s
