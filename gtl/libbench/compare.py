@@ -71,7 +71,7 @@ class Finding:
         return f"{self.cell}/{self.pin}{'<-' + self.rel if self.rel else ''}/{self.entry}"
 
     def line(self) -> str:
-        r = "" if math.isnan(self.ratio) else f" ratio {self.ratio:.3f}"
+        r = "" if math.isnan(self.ratio) else f" Liberty/bench {self.ratio:.3f}"
         return (f"{'ok ' if self.ok else 'BAD'} {self.corner} {self.key} {self.what}{r} "
                 f"(Liberty {self.lib:.4g}, bench {self.bench:.4g}; {self.allowed}) {self.where}")
 
