@@ -23,7 +23,7 @@ from pathlib import Path
 from . import cells as C
 from . import corners as K
 from .env import BUILD, ROOT, klayout_env, require_tool
-from .liberty_read import parse_file
+from .liberty_read import interp, parse_file
 
 OUT = ROOT / "reports" / "datasheet"
 PICS = BUILD / "datasheet"
@@ -33,30 +33,6 @@ CORNERS = tuple(K.corner_set("liberty"))      # corners.yaml: tt25, ss125, ffm40
 CORNER_TXT = {k: f"{k} {K.corner(k).vdd:.2f} V {K.corner(k).temp:g} C" for k in CORNERS}
 TYP = "tt25"                                  # pin capacitances, energy ratio
 LEAK_CORNERS = ("tt25", "ss125")              # leakage ratios in the summary
-
-
-def interp(g, x, y=None):
-    """Bilinear interpolation (linear extrapolation at the ends) in a table group."""
-    i1 = g.floats("index_1")
-    i2 = g.floats("index_2")
-    t = g.table()
-
-    def seg(idx, v):
-        k = 0
-        while k < len(idx) - 2 and v > idx[k + 1]:
-            k += 1
-        f = (v - idx[k]) / (idx[k + 1] - idx[k]) if len(idx) > 1 else 0.0
-        return k, f
-
-    if not i2 or y is None:
-        row = t[0]
-        k, f = seg(i1, x)
-        return row[k] + f * (row[k + 1] - row[k])
-    a, fa = seg(i1, x)
-    b, fb = seg(i2, y)
-    v0 = t[a][b] + fb * (t[a][b + 1] - t[a][b])
-    v1 = t[a + 1][b] + fb * (t[a + 1][b + 1] - t[a + 1][b])
-    return v0 + fa * (v1 - v0)
 
 
 def libs(prefix: str, kit: bool) -> dict:

@@ -71,6 +71,31 @@ class Group:
             yield from g.walk(kind)
 
 
+def interp(g, x, y=None):
+    """A table group's value at (x, y) (x only for a 1-D table): bilinear inside the grid, linear
+    extrapolation at the ends (gtl/datasheet.py, gtl/libbench/compare.py)."""
+    i1 = g.floats("index_1")
+    i2 = g.floats("index_2")
+    t = g.table()
+
+    def seg(idx, v):
+        k = 0
+        while k < len(idx) - 2 and v > idx[k + 1]:
+            k += 1
+        f = (v - idx[k]) / (idx[k + 1] - idx[k]) if len(idx) > 1 else 0.0
+        return k, f
+
+    if not i2 or y is None:
+        row = t[0]
+        k, f = seg(i1, x)
+        return row[k] + f * (row[k + 1] - row[k])
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    v0 = t[a][b] + fb * (t[a][b + 1] - t[a][b])
+    v1 = t[a + 1][b] + fb * (t[a + 1][b + 1] - t[a + 1][b])
+    return v0 + fa * (v1 - v0)
+
+
 _TOKEN = re.compile(r'''
     (?P<ws>[ \t\r]+|\\\n|\n)
   | (?P<comment>/\*.*?\*/|//[^\n]*)

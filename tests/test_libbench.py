@@ -27,7 +27,6 @@ from gtl.libbench import compare, logic  # noqa: E402
 from gtl.libbench.__main__ import KEY_RE, not_met_keys  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "libbench_mutations.yaml"
-FORBIDDEN = {"gtl.char", "gtl.char_seq", "gtl.charspec", "char", "char_seq", "charspec"}
 
 
 # ------------------------------------------------------------------------------------ independence

@@ -106,13 +106,6 @@ def spread(fs, tol=None) -> str:
     return txt + (", no group" if nog else "")
 
 
-def bench_over_lib(f) -> str:
-    """The issue's ratio, bench / Liberty, of a finding."""
-    if f.ratio == 0:
-        return "no group"
-    return f"{1 / f.ratio:.2f}"
-
-
 def report(res: dict, cells, corners, cost: dict) -> str:
     lines = ["# The independent Liberty check", "",
              "Our Liberty (lib/gtl_stdcell_*.lib) entry by entry against gtl/libbench, a bench that shares no",

@@ -31,7 +31,6 @@ import numpy as np
 
 from .. import cells as C
 from .. import corners as K
-from .. import spice
 from ..env import BUILD, ROOT
 from ..liberty_read import parse_file
 from . import events as E
@@ -98,17 +97,10 @@ def _work(item: dict):
     if kind == "search":
         res = S.search(item["sc"])
     else:
-        text = sim.deck(item["cell"], item["ports"], item["outputs"], item["corner"], [item["inst"]],
+        text = sim.deck(item["cell"], item["ports"], item["outputs"], item["corner"], item["inst"],
                         item["tstop"], item["tmax"], item.get("options", ""))
-        r = spice.run(text, files={f"{item['cell']}.spice": item["netlist"]}, tag=f"libbench {item['tag']}")
-        cols = [ln.split()[2:] for ln in text.splitlines() if ln.startswith("wrdata ")]
-        data = {}
-        for n, names in enumerate(cols):
-            arr = r["data"][f"w{n:03d}.txt"]
-            data["time"] = arr[:, 0]
-            for i, h in enumerate(names, start=1):
-                data[h] = arr[:, i]
-        res = E.measure(data, {"insts": [item["inst"]["m"]]})[0] if kind == "event" else _leak(data, item)
+        data = sim.simulate(item["cell"], item["netlist"], text, item["tag"])
+        res = E.measure(data, item["inst"]["m"]) if kind == "event" else _leak(data, item)
     c1 = os.times()
     sec = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
     res["cpu"] = sec
@@ -119,9 +111,9 @@ def _work(item: dict):
 def _leak(data: dict, item: dict) -> dict:
     t = data["time"]
     vdd = item["vdd"]
-    p = -vdd * data["i(vs_0)"]
+    p = -vdd * data["i(vs)"]
     for pin in item["inputs"]:
-        p = p - data[f"v({pin}_0)"] * data[f"i(vi_{pin}_0)"]
+        p = p - data[f"v({pin})"] * data[f"i(vi_{pin})"]
     T = float(t[-1])
     last = sim.mean(t, p, T - LEAK_AVG, T)
     before = sim.mean(t, p, T - 2 * LEAK_AVG, T - LEAK_AVG)

@@ -33,7 +33,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from ..liberty_read import parse_file
+from ..liberty_read import interp, parse_file
 from . import logic as L
 
 HERE = Path(__file__).resolve().parent
@@ -77,27 +77,6 @@ class Finding:
 
 
 # ------------------------------------------------------------------------------------------------
-def interp2(g, x: float, y: float | None = None) -> float:
-    """Liberty table at (x, y) (ns / pF): bilinear inside the grid, linear extrapolation out."""
-    i1 = g.floats("index_1")
-    v = np.array(g.table())
-    if y is None or not g.floats("index_2"):
-        row = v.reshape(-1)
-        return float(_lin(i1, row, x))
-    i2 = g.floats("index_2")
-    col = [float(_lin(i2, v[i], y)) for i in range(len(i1))]
-    return float(_lin(i1, np.array(col), x))
-
-
-def _lin(idx, vals, x):
-    idx = list(idx)
-    if len(idx) == 1:
-        return vals[0]
-    j = int(np.clip(np.searchsorted(idx, x) - 1, 0, len(idx) - 2))
-    a, b = idx[j], idx[j + 1]
-    return vals[j] + (vals[j + 1] - vals[j]) * (x - a) / (b - a)
-
-
 def env_of(logic: L.CellLogic, st: dict) -> dict:
     e = dict(st)
     e.update(logic.out(st))
@@ -274,7 +253,7 @@ class Check:
             worst_e, b = max(lst, key=lambda x: x[1])
             b = b / unit
             s, c = worst_e["slew"], worst_e["load"]
-            lib = interp2(g, s / NS, c / PF)
+            lib = interp(g, s / NS, c / PF)
             extra = 0.0
             if pt.startswith("o"):
                 extra = self.interp_err(evs, pt, get) or 0.0
@@ -365,8 +344,7 @@ class Check:
                     extra = self.interp_err([x for x, _ in lst], pt, lambda x: x["energy"]) or 0.0
 
                 def lib_of(ch):
-                    return sum(interp2(t, s / NS) if not t.floats("index_2") else interp2(t, s / NS, c / PF)
-                               for _, _, t in ch)
+                    return sum(interp(t, s / NS, c / PF) for _, _, t in ch)
                 b = worst["energy"] / PJ
                 lib = lib_of(wch)
                 ok, allowed = within(lib, b, tol, extra)
@@ -506,13 +484,13 @@ class Check:
                         w = max(lst, key=lambda c: c["value"])
                         b = w["value"] / NS
                         if kind == "mpw":
-                            lib = interp2(g, w["cslew"] / NS)
+                            lib = interp(g, w["cslew"] / NS)
                             t = tol["min_pulse_width"]
                             ok = b * (1 - t["under"]) <= lib <= b * (1 + t["over"]) + t.get("abs", 0.0)
                             allowed = f"{(1 - t['under']):.2f} x .. {1 + t['over']:.2f} x bench + {t.get('abs', 0):g} ns"
                             lim = b * t["under"]
                         else:
-                            lib = interp2(g, w["cslew"] / NS, w["rslew"] / NS)
+                            lib = interp(g, w["cslew"] / NS, w["rslew"] / NS)
                             ok, allowed = within(lib, b, tol[kind])
                             allowed += " ns"
                             lim = limit(b, tol[kind])

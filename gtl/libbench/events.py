@@ -35,7 +35,7 @@ SETTLE = 1.5e-9       # quiet time after the edge and the output's own settling
 TAU_PER_PF = 30e-9    # output settling time per pF of load per unit drive (~7 RC of a drive-1 cell)
 SS_STRETCH = 1.8      # ... longer at a slow corner
 LEVEL_TOL = 0.02      # end-of-window output within 2 % of its rail
-DECK_MAX = 24         # instances per ngspice run
+GRID = [(0, 0), (0, 6), (3, 3), (6, 6)]   # (slew, load) table indices every moving event is run at
 
 
 def stretch(corner: str) -> float:
@@ -65,69 +65,66 @@ def build_instance(logic, corner: str, ev, slew: float, load: float, drive: int)
                   "moves": ev.moves, "final": logic.out(ev.after), "vdd": vdd, "load_of": loads}}
 
 
-def measure(data: dict, arg: dict) -> list:
-    """Worker-side measurement of every instance of one run (see the module docstring)."""
+def measure(data: dict, m: dict) -> dict:
+    """The measurements of one event's run (see the module docstring); m = build_instance()['m']."""
     t = data["time"]
-    out = []
     T = float(t[-1])
-    for k, m in enumerate(arg["insts"]):
-        vdd, p = m["vdd"], m["pin"]
-        vin = data[f"v({p}_{k})"]
-        iin = data[f"i(vi_{p}_{k})"]
-        pin_e = -vin * iin                       # the input source's power, recorded apart
-        res = {"delay": {}, "trans": {}, "dir": {}, "level": {}}
-        # levels at the end and the moves seen
-        for o, want in m["final"].items():
-            vo = data[f"v({o}_{k})"]
-            end = float(vo[-1]) / vdd
-            res["level"][o] = end
-            if abs(end - want) > LEVEL_TOL:
-                res.setdefault("bad", []).append(f"{o} ends at {end:.3f} VDD, the model says {want}")
-        t0, t50 = m["t0"], m["t50"]
+    vdd, p = m["vdd"], m["pin"]
+    vin = data[f"v({p})"]
+    iin = data[f"i(vi_{p})"]
+    pin_e = -vin * iin                       # the input source's power, recorded apart
+    res = {"delay": {}, "trans": {}, "dir": {}, "level": {}}
+    # levels at the end and the moves seen
+    for o, want in m["final"].items():
+        vo = data[f"v({o})"]
+        end = float(vo[-1]) / vdd
+        res["level"][o] = end
+        if abs(end - want) > LEVEL_TOL:
+            res.setdefault("bad", []).append(f"{o} ends at {end:.3f} VDD, the model says {want}")
+    t0, t50 = m["t0"], m["t50"]
+    for o in m["final"]:
+        vo = data[f"v({o})"] / vdd
+        v_before = float(np.interp(t0, t, vo))
+        end = float(vo[-1])
+        if abs(end - v_before) < 0.5:
+            continue
+        rise = int(end > v_before)
+        to = sim.cross(t, vo, 0.5, rise, after=t0)
+        a = sim.cross(t, vo, 0.2 if rise else 0.8, rise, after=t0, last=False)
+        b = sim.cross(t, vo, 0.8 if rise else 0.2, rise, after=t0, last=True)
+        res["delay"][o] = to - t50
+        res["trans"][o] = b - a
+        res["dir"][o] = 1 if rise else -1
+    # energy, drawn from VDD (less what charges rising loads) and returned through VSS (less
+    # what discharges falling loads), each less its leakage before and after; their mean
+    ws = t0 - 0.1e-9
+    rails = {}
+    for rail, src, sgn in (("vdd", "i(vs)", -1.0), ("vss", "i(vg)", 1.0)):
+        pw = sgn * vdd * data[src]
+        load_e = 0.0
+        pcorr = pw.copy()
         for o in m["final"]:
-            vo = data[f"v({o}_{k})"] / vdd
-            v_before = float(np.interp(t0, t, vo))
-            end = float(vo[-1])
-            if abs(end - v_before) < 0.5:
-                continue
-            rise = int(end > v_before)
-            to = sim.cross(t, vo, 0.5, rise, after=t0)
-            a = sim.cross(t, vo, 0.2 if rise else 0.8, rise, after=t0, last=False)
-            b = sim.cross(t, vo, 0.8 if rise else 0.2, rise, after=t0, last=True)
-            res["delay"][o] = to - t50
-            res["trans"][o] = b - a
-            res["dir"][o] = 1 if rise else -1
-        # energy, drawn from VDD (less what charges rising loads) and returned through VSS (less
-        # what discharges falling loads), each less its leakage before and after; their mean
-        ws = t0 - 0.1e-9
-        rails = {}
-        for rail, src, sgn in (("vdd", f"i(vs_{k})", -1.0), ("vss", f"i(vg_{k})", 1.0)):
-            pw = sgn * vdd * data[src]
-            load_e = 0.0
-            pcorr = pw.copy()
-            for o in m["final"]:
-                vo = data[f"v({o}_{k})"]
-                cl = m["load_of"][o]
-                dv = float(np.interp(T, t, vo)) - float(np.interp(ws, t, vo))
-                slope = np.gradient(vo, t)
-                if rail == "vdd":
-                    load_e += vdd * cl * max(0.0, dv)
-                    pcorr = pcorr - vdd * cl * np.maximum(slope, 0.0)
-                else:
-                    load_e += vdd * cl * max(0.0, -dv)
-                    pcorr = pcorr + vdd * cl * np.minimum(slope, 0.0)
-            pre = sim.mean(t, pw, t0 - 0.6e-9, t0 - 0.1e-9)
-            post = sim.mean(t, pcorr, T - 0.3e-9, T)
-            rails[rail] = sim.integral(t, pw, ws, T) - pre * (t50 - ws) - post * (T - t50) - load_e
-            res[f"leak_{rail}"] = [pre, post]
-        res["energy"] = 0.5 * (rails["vdd"] + rails["vss"])
-        res["energy_rails"] = rails
-        res["input_energy"] = sim.integral(t, pin_e, ws, T)
-        # input capacitance: charge from the edge start to the 50 % point over VDD/2
-        q = sim.integral(t, -iin, t0, t50)
-        res["cap"] = (q if m["rise"] else -q) / (vdd / 2)
-        out.append(res)
-    return out
+            vo = data[f"v({o})"]
+            cl = m["load_of"][o]
+            dv = float(np.interp(T, t, vo)) - float(np.interp(ws, t, vo))
+            slope = np.gradient(vo, t)
+            if rail == "vdd":
+                load_e += vdd * cl * max(0.0, dv)
+                pcorr = pcorr - vdd * cl * np.maximum(slope, 0.0)
+            else:
+                load_e += vdd * cl * max(0.0, -dv)
+                pcorr = pcorr + vdd * cl * np.minimum(slope, 0.0)
+        pre = sim.mean(t, pw, t0 - 0.6e-9, t0 - 0.1e-9)
+        post = sim.mean(t, pcorr, T - 0.3e-9, T)
+        rails[rail] = sim.integral(t, pw, ws, T) - pre * (t50 - ws) - post * (T - t50) - load_e
+        res[f"leak_{rail}"] = [pre, post]
+    res["energy"] = 0.5 * (rails["vdd"] + rails["vss"])
+    res["energy_rails"] = rails
+    res["input_energy"] = sim.integral(t, pin_e, ws, T)
+    # input capacitance: charge from the edge start to the 50 % point over VDD/2
+    q = sim.integral(t, -iin, t0, t50)
+    res["cap"] = (q if m["rise"] else -q) / (vdd / 2)
+    return res
 
 
 def plan_points(index_1: list, index_2: list, off: list, neighbours: bool):
@@ -152,5 +149,3 @@ def plan_points(index_1: list, index_2: list, off: list, neighbours: bool):
             uniq.append(p)
     return uniq
 
-
-GRID = [(0, 0), (0, 6), (3, 3), (6, 6)]

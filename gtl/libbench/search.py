@@ -27,7 +27,6 @@ import math
 import numpy as np
 
 from .. import corners as K
-from .. import spice
 from . import sim
 
 PUSHOUT = 0.10
@@ -70,14 +69,11 @@ def _trial(sc: dict, tau: float) -> dict:
         trig = tc + (tau if sc["trigger"] == "trailing" else 0.0)
         last = tc + tau
     tstop = last + 2 * max(sim.edge_len(corner, 1, cs), sim.edge_len(corner, 1, rs)) + AFTER * sc["stretch"]
-    insts = [{"wave": {p: w.text() for p, w in waves.items()}, "load": {o: sc["load"] for o in sc["outputs"]}}]
-    text = sim.deck(sc["cell"], sc["ports"], sc["outputs"], corner, insts, tstop, 20e-12)
-    r = spice.run(text, files={f"{sc['cell']}.spice": sc["netlist"]}, tag=f"libbench {sc['name']}")
-    d = r["data"]["w000.txt"]
-    cols = [ln.split()[2:] for ln in text.splitlines() if ln.startswith("wrdata ")][0]
-    tt = d[:, 0]
-    o = sc["out"]
-    vo = d[:, 1 + cols.index(f"v({o}_0)")] / vdd
+    inst = {"wave": {p: w.text() for p, w in waves.items()}, "load": {o: sc["load"] for o in sc["outputs"]}}
+    text = sim.deck(sc["cell"], sc["ports"], sc["outputs"], corner, inst, tstop, 20e-12)
+    data = sim.simulate(sc["cell"], sc["netlist"], text, sc["name"])
+    tt = data["time"]
+    vo = data[f"v({sc['out']})"] / vdd
     want = sc["out_final"]
     ok_level = abs(float(vo[-1]) - want) <= 0.1
     res = {"ok_level": ok_level, "delay": float("nan"), "still": False}

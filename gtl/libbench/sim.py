@@ -9,10 +9,9 @@ A pulse of 50 %-50 % width W is a leading edge that turns around: the trailing e
 level the leading edge has reached and follows the trailing shape from there, so a pulse narrower
 than its edges is a real (triangular) driver pulse, as a gate driving the pin would make it.
 
-Deck: instances of the cell's extracted netlist, each with its own supply sources (VDD and a 0 V
-source in VSS, so its energy is its own), its own input sources and its own loads (the bench runs
-one instance per deck: several instances in one deck share every time step and cost more than
-their separate runs).  Runs are cached by the SHA-256 of the deck, the kit model files and the bench's simulating code
+Deck: one instance of the cell's extracted netlist with its own supply sources (VDD and a 0 V
+source in VSS), input sources and loads (several instances in one deck share every time step and
+cost more than their separate runs).  Runs are cached by the SHA-256 of the deck, the kit model files and the bench's simulating code
 (sim.py, events.py, search.py, logic.py).
 """
 from __future__ import annotations
@@ -235,33 +234,39 @@ def ports(netlist: str, cell: str) -> list[str]:
     raise BenchError(f"{cell}: no .subckt {cell} in its extracted netlist")
 
 
-def deck(cell: str, pins: list[str], outputs: list[str], corner: str, insts: list[dict],
+def deck(cell: str, pins: list[str], outputs: list[str], corner: str, inst: dict,
          tstop: float, tmax: float, options: str = "") -> str:
-    """insts: [{'wave': {pin: Wave text}, 'load': {out: C}}]; `pins` are the subcircuit's ports in
-    its own order (ports()), ending with VDD VSS.  Saved vectors: per instance k the inputs v(<pin>_k), the outputs
-    v(<out>_k), the supply currents i(vs_k) (VDD) and i(vg_k) (VSS, a 0 V source) and the input source currents i(vi_<pin>_k)."""
+    """One instance, inst = {'wave': {pin: Wave text}, 'load': {out: C}}; `pins` are the
+    subcircuit's ports in its own order (ports()), ending with VDD VSS.  Saved vectors: the inputs
+    v(<pin>) and their sources' currents i(vi_<pin>), the outputs v(<out>), the supply currents
+    i(vs) (VDD) and i(vg) (VSS, a 0 V source)."""
     c = K.corner(corner)
-    lines = [f"* libbench {cell} {corner} {len(insts)} instance(s)", spice.model_lines(c.mos).strip(),
-             f".temp {c.temp}", f".option reltol=1e-3 {options}".strip(), f".include {cell}.spice"]
+    nodes = ["vdd" if p == "VDD" else "vss" if p == "VSS" else p for p in pins]
+    lines = [f"* libbench {cell} {corner}", spice.model_lines(c.mos).strip(), f".temp {c.temp}",
+             f".option reltol=1e-3 {options}".strip(), f".include {cell}.spice",
+             f"vs vdd 0 {c.vdd}", "vg vss 0 0", f"X1 {' '.join(nodes)} {cell}"]
     vecs = []
-    for k, ins in enumerate(insts):
-        nodes = [f"vdd_{k}" if p == "VDD" else f"vss_{k}" if p == "VSS" else f"{p}_{k}" for p in pins]
-        lines.append(f"vs_{k} vdd_{k} 0 {c.vdd}")
-        lines.append(f"vg_{k} vss_{k} 0 0")
-        lines.append(f"X{k} {' '.join(nodes)} {cell}")
-        for p, w in ins["wave"].items():
-            lines.append(f"vi_{p}_{k} {p}_{k} 0 {w}")
-            vecs += [f"v({p}_{k})", f"i(vi_{p}_{k})"]
-        for o in outputs:
-            lines.append(f"co_{o}_{k} {o}_{k} 0 {fmt(ins['load'][o])}")
-            vecs.append(f"v({o}_{k})")
-        vecs += [f"i(vs_{k})", f"i(vg_{k})"]
-    lines += [".control", "set wr_singlescale", f"tran 1p {fmt(tstop)} 0 {fmt(tmax)}"]
-    # wrdata with many vectors: ngspice takes one command line, so write in chunks of 40
-    for n in range(0, len(vecs), 40):
-        lines.append(f"wrdata w{n // 40:03d}.txt {' '.join(vecs[n:n + 40])}")
-    lines += [".endc", ".end"]
+    for p, w in inst["wave"].items():
+        lines.append(f"vi_{p} {p} 0 {w}")
+        vecs += [f"v({p})", f"i(vi_{p})"]
+    for o in outputs:
+        lines.append(f"co_{o} {o} 0 {fmt(inst['load'][o])}")
+        vecs.append(f"v({o})")
+    vecs += ["i(vs)", "i(vg)"]
+    lines += [".control", "set wr_singlescale", f"tran 1p {fmt(tstop)} 0 {fmt(tmax)}",
+              f"wrdata wave.txt {' '.join(vecs)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(cell: str, netlist: str, text: str, tag: str) -> dict:
+    """Run a deck() on the cell's netlist -> {'time': t, '<vector>': values} (gtl/spice.py, the
+    kit's .spiceinit, one ngspice thread)."""
+    r = spice.run(text, files={f"{cell}.spice": netlist}, tag=f"libbench {tag}")
+    names = next(ln.split()[2:] for ln in text.splitlines() if ln.startswith("wrdata "))
+    arr = r["data"]["wave.txt"]
+    if arr.shape[1] != len(names) + 1:
+        raise BenchError(f"{tag}: {arr.shape[1]} columns written, {len(names) + 1} expected")
+    return {"time": arr[:, 0], **{h: arr[:, i] for i, h in enumerate(names, start=1)}}
 
 
 # ------------------------------------------------------------------------------------------------

@@ -244,21 +244,21 @@ Every failing entry, worst first within its key (the keys NOT_MET.md names).
 
 ## Cost
 
-- gtl_dfrbp_1 tt25: 126 ngspice runs, 255 CPU-s (one thread each; this run 33 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_1 tt25: 26 ngspice runs, 5 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_2 tt25: 26 ngspice runs, 6 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_4 tt25: 28 ngspice runs, 9 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_8 tt25: 28 ngspice runs, 14 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_sdfrbp_1 tt25: 422 ngspice runs, 674 CPU-s (one thread each; this run 85 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_sermux2_1 tt25: 151 ngspice runs, 132 CPU-s (one thread each; this run 17 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_xor2_1 tt25: 100 ngspice runs, 37 CPU-s (one thread each; this run 5 s with 8 jobs on 8 cores, 0 runs from the cache)
-- all cells tt25: 1132 CPU-s
-- gtl_dfrbp_1 ss125: 126 ngspice runs, 308 CPU-s (one thread each; this run 40 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_1 ss125: 26 ngspice runs, 6 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_2 ss125: 26 ngspice runs, 7 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_4 ss125: 28 ngspice runs, 11 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_8 ss125: 28 ngspice runs, 19 CPU-s (one thread each; this run 3 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_sdfrbp_1 ss125: 422 ngspice runs, 769 CPU-s (one thread each; this run 97 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_sermux2_1 ss125: 151 ngspice runs, 137 CPU-s (one thread each; this run 18 s with 8 jobs on 8 cores, 0 runs from the cache)
-- gtl_xor2_1 ss125: 100 ngspice runs, 33 CPU-s (one thread each; this run 4 s with 8 jobs on 8 cores, 0 runs from the cache)
-- all cells ss125: 1289 CPU-s
+- gtl_dfrbp_1 tt25: 126 ngspice runs, 180 CPU-s (one thread each; this run 23 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_1 tt25: 26 ngspice runs, 3 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_2 tt25: 26 ngspice runs, 4 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_4 tt25: 28 ngspice runs, 6 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_8 tt25: 28 ngspice runs, 9 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sdfrbp_1 tt25: 422 ngspice runs, 432 CPU-s (one thread each; this run 55 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sermux2_1 tt25: 151 ngspice runs, 92 CPU-s (one thread each; this run 12 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_xor2_1 tt25: 100 ngspice runs, 24 CPU-s (one thread each; this run 3 s with 8 jobs on 8 cores, 0 runs from the cache)
+- all cells tt25: 750 CPU-s
+- gtl_dfrbp_1 ss125: 126 ngspice runs, 257 CPU-s (one thread each; this run 33 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_1 ss125: 26 ngspice runs, 4 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_2 ss125: 26 ngspice runs, 5 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_4 ss125: 28 ngspice runs, 9 CPU-s (one thread each; this run 1 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_8 ss125: 28 ngspice runs, 15 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sdfrbp_1 ss125: 422 ngspice runs, 798 CPU-s (one thread each; this run 101 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sermux2_1 ss125: 151 ngspice runs, 140 CPU-s (one thread each; this run 18 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_xor2_1 ss125: 100 ngspice runs, 36 CPU-s (one thread each; this run 5 s with 8 jobs on 8 cores, 0 runs from the cache)
+- all cells ss125: 1266 CPU-s
