@@ -129,6 +129,8 @@ def _select(lib, m):
     assert cell is not None, m
     if m["group"] == "leakage_power":
         gs = [g for g in cell.all("leakage_power") if g.attr("when") == m["when"]]
+    elif m["group"] == "pin":
+        gs = [cell.group("pin", m["pin"])]
     else:
         pin = cell.group("pin", m["pin"])
         assert pin is not None, m
@@ -213,7 +215,11 @@ def mutate(lib, m, bench, base):
         for c in cs:
             i = min(range(len(idx)), key=lambda k: abs(idx[k] - c["cslew"] * 1e9))
             if abs(idx[i] - c["cslew"] * 1e9) < 1e-6 and c["tag"] == "s0":
-                want[i] = m["factor"] * by[c["tag"]]
+                w = by[c["tag"]]
+                if m.get("side") == "over":        # the pessimistic limit: (1 + over) x bench + abs
+                    tl = compare.tolerances()["min_pulse_width"]
+                    w = w * (1 + tl["over"]) + tl.get("abs", 0.0)
+                want[i] = m["factor"] * w
         assert want, f"{m['name']}: no bench pulse width at a table point"
         _set_values(t, lambda i, j, v: want.get(j if len(idx) > 1 and i == 0 else i, v))
     elif op == "edge":
@@ -232,6 +238,8 @@ def mutate(lib, m, bench, base):
         s = min(cands) if up else max(cands)
         if m["group"] == "leakage_power":
             _set_attr(g, "value", f"{float(g.attr('value')) * s:.6g}")
+        elif m["group"] == "pin":
+            _set_attr(g, m["table"], f"{float(g.attr(m['table'])) * s:.6g}")
         else:
             _scale(_table(g, m["table"]), s)
     else:
@@ -244,6 +252,8 @@ def _table_findings(base, m):
         return [f for f in base if f.entry == "leakage" and f.what == f"when {m['when']}"]
     if m["group"] == "internal_power":
         return [f for f in base if f.entry == "power" and f"{m['pin']}:{m['table']}" in f.what]
+    if m["group"] == "pin":
+        return [f for f in base if f.entry == "capacitance" and f.pin == m["pin"] and f.what == m["table"]]
     return [f for f in base if f.what.startswith(f"{m['pin']} ") and f" {m['table']}" in f.what
             and all(m[k] in f.what for k in ("related_pin", "timing_type") if k in m)]
 
@@ -298,3 +308,41 @@ def test_verdict_follows_not_met(tmp_path):
     assert p.returncode == 1 and "NEW failures not in NOT_MET.md: gtl_xor2_1/-/leakage" in p.stdout, p.stdout
     p = _check_with(tmp_path, text.replace(key, key + ", `gtl_inv_1/Y<-A/delay`"))
     assert p.returncode == 1 and "met now, remove from NOT_MET.md: gtl_inv_1/Y<-A/delay" in p.stdout, p.stdout
+
+
+# ------------------------------------------------------------------------------------ more gates
+@pytest.mark.parametrize("drift,settled", [(0.019, True), (0.021, False), (-0.021, False)])
+def test_leakage_settled_gate(drift, settled):
+    """A state's leakage counts as settled when the mean over the last LEAK_AVG and the one before
+    agree within LEAK_SETTLED (2 %): just inside passes, just past on either side does not."""
+    import numpy as np
+    t = np.linspace(0.0, B.LEAK_T, 20001)
+    p = np.where(t < B.LEAK_T - B.LEAK_AVG, 500e-12 * (1 + drift), 500e-12)
+    data = {"time": t, "i(vs)": -p / 1.2, "v(A)": np.zeros_like(t), "i(vi_A)": np.zeros_like(t)}
+    r = B._leak(data, {"vdd": 1.2, "inputs": ["A"]})
+    assert r["settled"] is settled and abs(r["power"] - 500e-12) < 1e-15
+
+
+@pytest.mark.parametrize("fj,fails", [(0.29, False), (0.31, True)])
+def test_no_group_threshold(fj, fails):
+    """An input edge that moves no output and has no internal_power group fails once it costs more
+    than the power tolerance's absolute term (0.3 fJ): gtl_sermux2_1's D0 edges with CLK high."""
+    bench = json.loads(json.dumps(_bench("gtl_sermux2_1", "tt25")))
+    libp = B.lib_path("tt25")
+    lg = logic.CellLogic.of(C.get("gtl_sermux2_1"))
+    base = compare.check(libp, bench, lg)
+    nog = [f for f in base if f.key == "gtl_sermux2_1/D0/power" and "no internal_power group" in f.what]
+    assert nog, "the committed Liberty charges every D0 edge: pick another case"
+    for e in bench["events"]:
+        if e["pin"] == "D0" and not e["moves"] and abs(e["energy"]) < 1e-15:
+            e["energy"] = fj * 1e-15
+    after = [f for f in compare.check(libp, bench, lg) if "no internal_power group" in f.what
+             and f.key == "gtl_sermux2_1/D0/power"]
+    assert (not all(f.ok for f in after)) is fails
+
+
+def test_nothing_measured_fails():
+    """A bench that measured nothing cannot pass a cell: every Liberty entry is then unmatched."""
+    empty = {"cell": "gtl_inv_1", "corner": "tt25", "events": [], "leak": [], "constraints": []}
+    fs = compare.check(B.lib_path("tt25"), empty, logic.CellLogic.of(C.get("gtl_inv_1")))
+    assert fs and not any(f.ok for f in fs)

@@ -430,7 +430,8 @@ class Check:
                 lib = float(a) * PF
                 ok, allowed = within(lib / PF, med[k] / PF, tol)
                 self.add(entry="capacitance", pin=pname, what=name, ok=ok, ratio=lib / med[k], lib=lib / PF * 1e3,
-                         bench=med[k] / PF * 1e3, allowed=allowed, where=f"median of {len(vals[k])} edges (fF)")
+                         bench=med[k] / PF * 1e3, allowed=allowed, where=f"median of {len(vals[k])} edges (fF)",
+                         limit=limit(med[k] / PF, tol) * 1e3)
                 rng = pin.cattr(f"{name}_range")
                 if rng:
                     lo, hi = (float(x) * PF for x in ",".join(rng).split(","))
@@ -446,7 +447,8 @@ class Check:
                 b = 0.5 * (med[0] + med[1])
                 ok, allowed = within(lib / PF, b / PF, tol)
                 self.add(entry="capacitance", pin=pname, what="capacitance", ok=ok, ratio=lib / b, lib=lib / PF * 1e3,
-                         bench=b / PF * 1e3, allowed=allowed, where="mean of the rise and fall medians (fF)")
+                         bench=b / PF * 1e3, allowed=allowed, where="mean of the rise and fall medians (fF)",
+                         limit=limit(b / PF, tol) * 1e3)
 
     # -- constraints -------------------------------------------------------------------------------
     def constraints(self):

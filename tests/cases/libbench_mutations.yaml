@@ -8,8 +8,10 @@
 #   op: scale (table x factor)   swap (two tables of the group exchanged)
 #       set (attribute := value) swap_types (two timing groups' timing_type exchanged)
 #       min_case (table x the bench's fastest case / its slowest, at the first grid point)
-#       edge (table scaled until its worst compared point sits at `at` x its allowance:
-#             0.9 just inside, 1.1 just past; `side` up or down)
+#       edge (table, or a pin's attribute, scaled until its worst compared point sits at `at` x
+#             its allowance: 0.9 just inside, 1.1 just past; `side` up or down)
+#       scale_to_bench (a pulse-width table at the first slew := factor x the bench's capture
+#             limit, or with side: over, factor x the pessimistic limit (1 + over) x bench + abs)
 case: libbench_mutations
 check: lib_bench
 kind: libbench
@@ -58,3 +60,22 @@ mutations:
      op: edge, table: value, at: 0.9, side: up, catch: none}
   - {name: leakage_just_past, corner: tt25, cell: gtl_inv_8, pin: "-", group: leakage_power, when: A,
      op: edge, table: value, at: 1.1, side: up, catch: gtl_inv_8/-/leakage}
+  # the other side of each: over where the cases above go under, and under where they go over
+  - {name: transition_just_past_over, corner: ss125, cell: gtl_inv_2, pin: Y, group: timing, related_pin: A,
+     op: edge, table: rise_transition, at: 1.1, side: up, catch: gtl_inv_2/Y<-A/transition}
+  - {name: power_just_past_under, corner: tt25, cell: gtl_inv_1, pin: Y, group: internal_power, related_pin: A,
+     op: edge, table: fall_power, at: 1.1, side: down, catch: gtl_inv_1/Y<-A/power}
+  - {name: setup_just_past_over, corner: tt25, cell: gtl_dfrbp_1, pin: D, group: timing, related_pin: CLK,
+     timing_type: setup_rising, op: edge, table: rise_constraint, at: 1.1, side: up, catch: gtl_dfrbp_1/D/setup}
+  - {name: leakage_just_past_under, corner: tt25, cell: gtl_inv_8, pin: "-", group: leakage_power, when: A,
+     op: edge, table: value, at: 1.1, side: down, catch: gtl_inv_8/-/leakage}
+  - {name: mpw_over_just_inside, corner: tt25, cell: gtl_sdfrbp_1, pin: CLK, group: timing, timing_type: min_pulse_width,
+     op: scale_to_bench, table: rise_constraint, side: over, factor: 0.99, catch: none}
+  - {name: mpw_over_just_past, corner: tt25, cell: gtl_sdfrbp_1, pin: CLK, group: timing, timing_type: min_pulse_width,
+     op: scale_to_bench, table: rise_constraint, side: over, factor: 1.01, catch: gtl_sdfrbp_1/CLK/min_pulse_width}
+  - {name: capacitance_just_inside, corner: tt25, cell: gtl_inv_1, pin: A, group: pin,
+     op: edge, table: rise_capacitance, at: 0.9, side: up, catch: none}
+  - {name: capacitance_just_past, corner: tt25, cell: gtl_inv_1, pin: A, group: pin,
+     op: edge, table: rise_capacitance, at: 1.1, side: up, catch: gtl_inv_1/A/capacitance}
+  - {name: capacitance_just_past_under, corner: tt25, cell: gtl_inv_1, pin: A, group: pin,
+     op: edge, table: rise_capacitance, at: 1.1, side: down, catch: gtl_inv_1/A/capacitance}
