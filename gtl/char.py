@@ -14,26 +14,44 @@ Method (stated once, used everywhere):
     index of the kit's TIMING_DELAY_7x7ds1 template and, per cell, the load index of the kit cell
     it is compared with (read from the kit Liberty, so tables compare one to one).
   * Delay 50 % -> 50 %, transition 20-80 %, on the extracted netlist with an ideal C load on the
-    measured output and the smallest table load on any other output.
-  * Internal energy of an output edge = the energy delivered into the cell through its supply and
-    its switching input over the edge's window (integral of VDD*i(VDD) + v(in)*i(in)), minus the
-    leakage over that window, minus C_L * VDD^2 for every output that rises (the share that goes
-    into the load, which the STA tool counts as switching power); when several outputs move on
-    one input edge the energy is split evenly between their internal_power groups.  Unit: pJ
-    (Liberty: voltage_unit^2 * capacitive_load_unit).  Input edges that move no output give the
-    pin's passive power (7 x 1 over slew).
+    measured output and the smallest table load on any other output.  ngspice's truncation-error
+    tolerance is tightened (TRTOL 0.1; default 7) so that an output edge is read with enough time
+    steps: a 25 ps edge read 20-45 % long at the default, < 2 % at 0.1, for ~20 % more run time.
+  * Cases: a timing group covers every state from which its pin's edge moves its output (a
+    clear with the clock low or high, a scan flop's clock edge whatever SCD is, a latch-mux's
+    clock edge that does or does not flip the reopened latch); no `when` tells them apart, so
+    every case runs at every table point and each table holds the worst (largest) of them.
+  * Internal energy of an edge, from the waveforms of its window (window_energy()): per rail, the
+    charge the rail delivers times VDD, less its leakage (the mean current before the edge up to
+    the input's 50 % point, the settled current after it), less V x C_L x the actual swing of each
+    output's load (the switching energy a tool books apart); the mean of the VDD and VSS rails
+    (it cancels the gate charge an input edge pushes into one rail and pulls from the other).
+    The window ends when the outputs have settled, judged by a count of samples (N_SETTLED
+    samples up to the step's end with every output within EPS_V of its level and the rails'
+    internal currents within EPS_I of their settled value); a point that has not settled by the
+    end of its step runs again with its quiet times doubled (SETTLE_TRIES).  When several outputs
+    move on one edge the energy is split evenly between their internal_power groups.  Unit: pJ
+    (Liberty: voltage_unit^2 * capacitive_load_unit).
+  * Input pins: one deck per pin walks through every state the cell can rest in and flips the
+    pin there, at each table slew.  An edge that moves no output gives the pin's own internal
+    power in that state (a group per state, `when` = the other inputs and the stored bit, named by
+    the output that shows it as the kit does, else IQ; 0 where the edge moves an output, which the
+    output's group charges; plus a default group, the mean over the states).
   * Input capacitance: the charge the input source delivers from the start of its edge until the
     input crosses 50 %, divided by VDD/2 (the capacitance a driver sees up to its delay threshold),
-    rise and fall separately, at every slew and (for pins that drive an arc) every load; the
-    rise/fall capacitance is the middle of its range, `capacitance` the mean of the two.
+    rise and fall separately, in every state, at every slew and (for pins that drive an arc) every
+    load; the rise/fall capacitance is the middle of its range, `capacitance` the mean of the two.
   * Leakage: one instance walks through every reachable (inputs, stored bit) state; per state the
-    mean supply power over 20 ns at the end of a 200 ns dwell (a flop's supply current settles
-    over ~100 ns), VDD*I(VDD) plus the power the input sources deliver (gate leakage).
+    mean supply power over the last LEAK_AVG of a LEAK_DWELL hold (stack and pass-gate nodes
+    settle over ~20 us; Gear integration), VDD*I(VDD) plus the power the input sources deliver
+    (gate leakage); it must agree with the LEAK_AVG before within LEAK_SETTLED, or the run fails.
+    `when` names the inputs and the stored bit.
   * Every point's output must reach the rail the logic model predicts by the end of its window,
     or the run fails naming the cell, corner, arc and point.
   * Many points per ngspice run: all 49 (slew, load) points of an arc are instances of one deck;
     decks run in a process pool (GTL_JOBS, default 2) and are cached by the SHA-256 of the deck
-    text (which contains the netlist and the whole bench) plus the kit model files.
+    text (which contains the netlist and the whole bench) plus the kit model files (and, for a
+    deck with energy windows, the windows and the code that evaluates them).
 """
 from __future__ import annotations
 
@@ -61,14 +79,24 @@ OUT = BUILD / "char"
 # in the kit's style.
 LIB_CORNERS = {n: dict(K.corner(n).as_dict(), libname=K.corner(n).liberty, kitlib=K.corner(n).kit_liberty)
                for n in K.corner_set("liberty")}
-SETTLE = {"tt25": 6e-9, "ss125": 10e-9, "ffm40": 5e-9}     # quiet time after an edge that moves a loaded output
-SETTLE_MIN = {"tt25": 2e-9, "ss125": 3e-9, "ffm40": 2e-9}  # ... an output with the smallest table load
+SETTLE = {"tt25": 12e-9, "ss125": 20e-9, "ffm40": 10e-9}   # quiet time after an edge that moves the
+SETTLE_MIN = {"tt25": 2e-9, "ss125": 3e-9, "ffm40": 2e-9}  # largest table load ... the smallest (first try)
 SHORT = 2e-9                                       # quiet time after an edge that moves no output
-LEAK_DWELL = 200e-9                                # leakage: the supply current of a flop still
-LEAK_AVG = 20e-9                                   # falls for ~100 ns after an edge; average the last
-LEAK_TMAX = 1e-9                                   # 20 ns (ending 1 ns early) of a 200 ns dwell
-SEQ_START = 1e-9                                   # settling time of a sequential cell (uic start)
+SETTLE_TRIES = 3                                   # quiet times double until every energy window settles
+EPS_V = 0.002                                      # settled: outputs within 0.2 % of VDD of their level,
+EPS_I = 50e-9                                      # internal rail currents within 50 nA of the settled one,
+N_SETTLED = 10                                     # for this many samples up to the step's end
+PRE = 0.5e-9                                       # leakage before an edge: mean over this long
+TAIL = 0.3e-9                                      # settled current: mean over the step's last TAIL
+LEAK_DWELL = 60e-6                                 # leakage: a state is held 60 us (stack and pass-gate
+LEAK_AVG = 10e-6                                   # nodes settle over ~20 us); the mean of the last 10 us
+LEAK_SETTLED = 0.02                                # must agree with the 10 us before within 2 %
+LEAK_TMAX = 1e-6                                   # (Gear integration, steps up to 1 us while held)
+SEQ_START = 1e-9                                   # settling time before the first edge (uic start)
 TMAX = 100e-12                                     # transient max step
+TRTOL = 0.1                                        # ngspice truncation-error tolerance (default 7): an
+                                                   # output edge is read with enough steps (a 25 ps edge
+                                                   # read 20-45 % long at the default, < 2 % at 0.1)
 EDGE_LEAD = 50e-12                                 # edge starts this long after its step starts
 DEFAULT_SLEW_INDEX = 1                             # other pins switch with the 2nd table slew
 LEVEL_TOL = 0.05                                   # end-of-window output within 5 % of its rail
@@ -209,8 +237,17 @@ def _kit_fingerprint() -> str:
     return h.hexdigest()
 
 
-def _hash(deck: str) -> str:
-    return hashlib.sha256((_kit_fingerprint() + "\n" + deck).encode()).hexdigest()[:24]
+@lru_cache(maxsize=None)
+def _energy_method() -> str:
+    """The energy evaluation's code and limits: part of the cache key of a deck with windows."""
+    import inspect
+    src = inspect.getsource(window_energy) + inspect.getsource(energies) + inspect.getsource(_mean)
+    return src + repr((EPS_V, EPS_I, N_SETTLED, PRE, TAIL))
+
+
+def _hash(deck: str, post=None) -> str:
+    extra = "" if not post else "\n" + _energy_method() + json.dumps(post, sort_keys=True)
+    return hashlib.sha256((_kit_fingerprint() + "\n" + deck + extra).encode()).hexdigest()[:24]
 
 
 def _atomic_json(path: Path, obj):
@@ -221,30 +258,35 @@ def _atomic_json(path: Path, obj):
 
 
 def _run_one(args):
-    key, deck, tag = args
+    key, deck, tag, post = args
     f = CACHE / f"{key}.json"
     if f.is_file():
         return key, json.loads(f.read_text()), True, 0.0
     t0 = time.time()
     try:
         r = spice.run(deck, tag=tag)
-    except spice.SpiceError as e:
+        meas = r["meas"]
+        if post:
+            meas.update(energies(r["data"], post))
+    except (spice.SpiceError, CharError) as e:
         keep = BUILD / "char" / "failed"
         keep.mkdir(parents=True, exist_ok=True)
         (keep / f"{key}.sp").write_text(deck)
         return key, {"__error__": f"{e} (deck kept in {keep / (key + '.sp')})"}, False, time.time() - t0
-    meas = r["meas"]
     _atomic_json(f, meas)
     return key, meas, False, time.time() - t0
 
 
-def run_decks(decks: list[tuple[str, str]], label: str = "char") -> dict:
-    """decks: [(tag, deck_text)] -> {tag: meas dict}.  Cached by content hash; GTL_JOBS workers."""
+def run_decks(decks: list[tuple], label: str = "char") -> dict:
+    """decks: [(tag, deck_text[, post])] -> {tag: meas dict}.  `post` (Bench.post()) names the
+    energy windows evaluated from the deck's waveforms (energies()).  Cached by content hash;
+    GTL_JOBS workers."""
     work, seen = [], {}
-    for tag, deck in decks:
-        k = _hash(deck)
+    for d in decks:
+        tag, deck, post = (tuple(d) + (None,))[:3]
+        k = _hash(deck, post)
         seen[tag] = k
-        work.append((k, deck, tag))
+        work.append((k, deck, tag, post))
     uniq = list({w[0]: w for w in work}.values())
     res = {}
     t0 = time.time()
@@ -284,11 +326,153 @@ def run_decks(decks: list[tuple[str, str]], label: str = "char") -> dict:
     return {tag: res[k] for tag, k in seen.items()}
 
 
+def run_jobs(jobs_: list[dict], label: str) -> dict:
+    """jobs_: [{'tag', 'build': (scale, points) -> (deck text, post, extra)}] -> {tag: (meas,
+    extra)}.  `points` (None: all) names the table points to run, by the part of a window's tag
+    before '_'.  The points of a deck whose energy windows have not all settled (energies():
+    'eok' = 0) run again with their quiet times doubled, at most SETTLE_TRIES times in all; then
+    it is an error naming the windows."""
+    out = {}
+    todo = [(j, 1.0, None) for j in jobs_]
+    for attempt in range(SETTLE_TRIES):
+        built = {j["tag"]: j["build"](sc, pts) for j, sc, pts in todo}
+        meas = run_decks([(t, b[0], b[1]) for t, b in built.items()], label)
+        again = []
+        for j, sc, pts in todo:
+            t = j["tag"]
+            if t in out:
+                out[t][0].update(meas[t])              # the points run again replace the first run's
+            else:
+                out[t] = (dict(meas[t]), built[t][2])
+            bad = sorted(k[3:] for k, v in meas[t].items() if k.startswith("eok") and not v)
+            if not bad:
+                continue
+            if attempt + 1 == SETTLE_TRIES:
+                raise CharError(f"{t}: energy window(s) {', '.join(bad[:6])} not settled with the quiet "
+                                f"times x {sc:g} (outputs within {EPS_V * 100:g} % of their level "
+                                f"and internal supply currents within {EPS_I * 1e9:g} nA for "
+                                f"{N_SETTLED} samples)")
+            again.append((j, 2 * sc, {b.split("_")[0] for b in bad}))
+        if again:
+            print(f"  [{label}] {sum(len(p) for _, _, p in again)} point(s) of {len(again)} deck(s) not settled, "
+                  f"run again with their quiet times doubled: " + ", ".join(j["tag"] for j, _, _ in again[:6]),
+                  flush=True)
+        todo = again
+        if not todo:
+            break
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# energy of an edge, from the deck's waveforms
+# ------------------------------------------------------------------------------------------------
+def _mean(t, y, a, b) -> float:
+    """Time average of the sampled y over [a, b] (trapezoids, end points interpolated)."""
+    import numpy as np
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
+    return float(np.trapezoid(yy, tt) / (b - a))
+
+
+def window_energy(c: dict, w: dict, V: float) -> tuple[float, bool, float]:
+    """Internal energy (J) of one edge, whether its window settled, and where it ended.
+
+    c: the point's waveforms (t, the charge of each rail's meter, each rail's current, every
+    output's voltage); w: {ts (step start), t50 (the edge's 50 % point), te (step end),
+    outs: {node: [C_load, final level or None]}}.
+      * settled: from some sample on, to the end of the step, for at least N_SETTLED samples, every
+        output is within EPS_V of its final level and each rail's internal current (less the
+        current that charges or discharges the loads, C dv/dt) within EPS_I of its settled value
+        (its mean over the step's last TAIL); before the edge, over PRE, the rails were just as
+        steady.  The window ends at that sample: it ends when the outputs have settled, however
+        long that takes, and the quiet time after the edge is only its upper bound;
+      * per rail: V x (the charge it delivered over the window) less its leakage (the mean current
+        over PRE before the edge, up to t50; the settled current after it) less the energy that
+        charges (VDD) or discharges (VSS) each output's load, V x C x the output's actual swing;
+      * the energy is the mean of the two rails: it cancels the gate charge that an input edge
+        pushes into one rail and pulls from the other."""
+    import numpy as np
+    ts, t50, te = w["ts"], w["t50"], w["te"]
+    # the window's own samples, its ends interpolated: nothing after the step's end (where the
+    # next step's edge begins) enters a difference or a mean
+    t0 = c["t"]
+    m = (t0 > ts - PRE) & (t0 < te)
+    t = np.concatenate(([ts - PRE], t0[m], [te]))
+    c = {k: np.concatenate(([np.interp(ts - PRE, t0, v)], v[m], [np.interp(te, t0, v)]))
+         for k, v in c.items() if k != "t"}
+    dv = {}
+    for node, (cl, _) in w["outs"].items():
+        dv[node] = cl * np.gradient(c[node], t)
+    rails = {}
+    ok = True
+    end = te
+    for rail, up in (("vdd", 1), ("vss", 0)):
+        q = c[f"q_{rail}"] * 1e-15                       # the meter integrates on 1 fF
+        i_int = c[f"i_{rail}"].copy()
+        for node, d in dv.items():
+            i_int = i_int - (np.maximum(d, 0.0) if up else np.maximum(-d, 0.0))
+        pre = (np.interp(ts, t, q) - np.interp(ts - PRE, t, q)) / PRE
+        post = _mean(t, i_int, te - TAIL, te)
+        m = (t >= ts - PRE) & (t <= ts)
+        if np.any(np.abs(c[f"i_{rail}"][m] - pre) > EPS_I):
+            ok = False
+        rails[rail] = (q, pre, post, i_int)
+    # the settled run: the last samples of the step in which everything holds still
+    idx = np.nonzero((t > t50) & (t <= te + 1e-15))[0]
+    good = np.ones(len(idx), bool)
+    for node, (_, final) in w["outs"].items():
+        lvl = c[node][idx[-1]] if final is None else final * V
+        good &= np.abs(c[node][idx] - lvl) <= EPS_V * V
+    for rail, (q, pre, post, i_int) in rails.items():
+        good &= np.abs(i_int[idx] - post) <= EPS_I
+    n_run = 0
+    for g in good[::-1]:
+        if not g:
+            break
+        n_run += 1
+    if n_run < N_SETTLED:
+        ok = False
+    else:
+        end = float(t[idx[len(idx) - n_run]])
+    e = []
+    for rail, (q, pre, post, _) in rails.items():
+        en = V * (np.interp(end, t, q) - np.interp(ts, t, q)) - V * (pre * (t50 - ts) + post * (end - t50))
+        for node, (cl, _) in w["outs"].items():
+            sw = np.interp(end, t, c[node]) - np.interp(ts, t, c[node])
+            en -= V * cl * (max(sw, 0.0) if rail == "vdd" else max(-sw, 0.0))
+        e.append(en)
+    return 0.5 * (e[0] + e[1]), ok, end
+
+
+def energies(data: dict, post: dict) -> dict:
+    """The energy windows of a deck (Bench.post()) from its waveform files -> meas entries
+    e<tag> (J), eok<tag> (1 settled / 0), eend<tag> (s)."""
+    import numpy as np
+    out = {}
+    names = ["t"] + post["cols"]
+    for n, wins in post["windows"].items():
+        f = f"w{n}.txt"
+        if f not in data:
+            raise CharError(f"waveform file {f} missing")
+        arr = data[f]
+        # ngspice writes a breakpoint's time twice: keep the later sample of each time
+        keep = np.append(np.diff(arr[:, 0]) > 0, True)
+        arr = arr[keep]
+        c = {k: arr[:, i] for i, k in enumerate(names)}
+        for w in wins:
+            e, ok, end = window_energy(c, w, post["vdd"])
+            out[f"e{w['tag']}"] = float(e)
+            out[f"eok{w['tag']}"] = 1.0 if ok else 0.0
+            out[f"eend{w['tag']}"] = float(end)
+    return out
+
+
 # ------------------------------------------------------------------------------------------------
 # deck building
 # ------------------------------------------------------------------------------------------------
 def fmt(x: float) -> str:
-    return f"{x:.6g}"
+    return f"{x:.10g}"
 
 
 class Lin:
@@ -342,18 +526,25 @@ class Step:
 class Bench:
     """One ngspice deck: one instance of the cell, one input sequence, and a list of points; each
     point sets the deck parameters (slew `s`, load `cl`, offset `tau`, ...), re-runs the transient
-    and measures (a .control section unrolled point by point: alterparam, reset, tran, meas)."""
+    and measures (a .control section unrolled point by point: alterparam, reset, tran, meas).
+    A point with energy windows also writes its waveforms (the rails' charge meters and currents,
+    the outputs), from which energies() takes each window's energy.  `scale` multiplies every
+    quiet time (run_jobs doubles it where a window has not settled)."""
 
-    def __init__(self, cc: S.CharCell, corner: str, title: str, params: dict | None = None):
+    def __init__(self, cc: S.CharCell, corner: str, title: str, params: dict | None = None,
+                 scale: float = 1.0):
         self.cc, self.corner, self.title = cc, corner, title
         self.cor = LIB_CORNERS[corner]
         self.vdd = self.cor["vdd"]
         self.lines: list[str] = []
-        self.points: list[tuple[dict, list[str]]] = []
+        self.points: list[tuple] = []
         self.params = dict(params or {})
         self.tmax = TMAX
+        self.scale = scale
         self.model = S.Model(cc)
         self.subckt = cc.subckt_text()          # also reads the port order
+        self.port: dict = {}
+        self.ics: list[str] = []
 
     def header(self, abstol="1e-12") -> str:
         ps = [f".param {k}={fmt(v)}" for k, v in sorted(self.params.items())]
@@ -361,7 +552,7 @@ class Bench:
             f"* {self.title}",
             spice.model_lines(self.cor["mos"]).rstrip(),
             f".temp {self.cor['temp']}",
-            f".option reltol=2e-4 abstol={abstol} method=gear"] + ps + [
+            f".option reltol=2e-4 abstol={abstol} trtol={fmt(TRTOL)} method=gear"] + ps + [
             self.subckt.rstrip(),
             f"VDD vdd 0 {fmt(self.vdd)}",
             "VSS vss 0 0"])
@@ -369,20 +560,22 @@ class Bench:
     def schedule(self, steps: list[Step], slew_of_step, settle, t_start=None) -> Lin:
         """Assign start/end times (Lin: they may depend on the swept slew and load) to the steps.
         slew_of_step(step) -> slew of its edge (seconds, or a Lin of the slew parameter);
-        settle(step) (or a constant) -> quiet time after an edge that moves an output."""
-        t = _lin(t_start if t_start is not None else (SEQ_START if self.cc.seq else 100e-12))
+        settle(step) (or a constant) -> quiet time after an edge that moves an output; every
+        quiet time is multiplied by the bench's scale.  A step without a flip is a leakage dwell."""
+        t = _lin(t_start if t_start is not None else SEQ_START)
         for st in steps:
             st.t0 = t
             ramp = _lin(slew_of_step(st)) * shape_len(self.corner) if st.flips else Lin(0.0)
-            quiet = (settle(st) if callable(settle) else settle) if st.moves else SHORT
+            quiet = _lin((settle(st) if callable(settle) else settle) if st.moves else SHORT) * self.scale
             if not st.flips:
-                quiet = LEAK_DWELL
+                quiet = Lin(LEAK_DWELL)
             st.t1 = t + EDGE_LEAD + ramp + quiet
             t = st.t1
         return t
 
-    def pwl(self, name: str, node: str, init: int, edges) -> str:
-        """edges: (t_start, new value, slew); times and slews may be Lin / parameter names."""
+    def pwl(self, name: str, node: str, init: int, edges, tail=()) -> str:
+        """edges: (t_start, new value, slew); times and slews may be Lin / parameter names;
+        tail: further (t, volts) points after the last edge (a pulse's own shape)."""
         sh = shape(self.corner)
         pts = [(Lin(0.0), init * self.vdd)]
         for t0, val, s in edges:
@@ -391,6 +584,7 @@ class Bench:
             pts.append((t0, pts[-1][1]))
             for u, v in sh["rise" if val else "fall"][1:]:
                 pts.append((t0 + sl * u, v * self.vdd))
+        pts += [(_lin(t), v) for t, v in tail]
         txt = " ".join(f"{t.text()} {fmt(v)}" for t, v in pts)
         return f"{name} {node} 0 pwl({txt})"
 
@@ -398,6 +592,7 @@ class Bench:
         port = {"VDD": "vdd_x", "VSS": "vss_x"}
         for p, d in self.cc.pins.items():
             port[p] = pin_nodes.get(p, p.lower())
+        self.port = port
         self.lines += ["Vddm vdd vdd_x 0", "Vssm vss_x vss 0",
                        "X0 " + " ".join(port[p] for p in self.cc.ports) + f" {self.cc.name}"]
         self.charge_meter("Vddm")
@@ -408,29 +603,52 @@ class Bench:
     def charge_meter(self, src: str) -> str:
         """Integrate the current of voltage source `src` inside the circuit (a CCCS into 1 fF):
         the solver's own integration, accurate where the saved points are sparse.  Returns the
-        node whose voltage is charge / 1 fF."""
+        node whose voltage is charge / 1 fF (held at 0 V by .ic until the transient starts, so
+        that the operating point's current does not charge it to a large offset)."""
         n = f"q_{src.lower()}"
         self.lines += [f"F{n} 0 {n} {src} 1", f"C{n} {n} 0 1f", f"R{n} {n} 0 1e15"]
+        self.ics.append(f"v({n})=0")
         return n
 
-    def point(self, assign: dict, meas: list[str], tstop: float):
-        self.points.append((assign, meas, tstop))
+    def window(self, tag: str, ts: float, t50: float, te: float, finals: dict, loads: dict) -> dict:
+        """An energy window (window_energy()): finals {output: level after the step or None},
+        loads {output: pF}."""
+        return dict(tag=tag, ts=ts, t50=t50, te=te,
+                    outs={f"v({self.port[o]})": [loads[o] * 1e-12, finals.get(o)] for o in self.cc.outputs})
+
+    def cols(self) -> list[str]:
+        return ["q_vdd", "q_vss", "i_vdd", "i_vss"] + [f"v({self.port[o]})" for o in self.cc.outputs]
+
+    def point(self, assign: dict, meas: list[str], tstop: float, windows=()):
+        self.points.append((assign, meas, tstop, list(windows)))
+
+    def post(self) -> dict | None:
+        """What energies() needs to evaluate this deck's windows (None: no window)."""
+        wins = {n: p[3] for n, p in enumerate(self.points) if p[3]}
+        if not wins:
+            return None
+        return dict(vdd=self.vdd, cols=self.cols(), windows=wins)
 
     def text(self, abstol="1e-12") -> str:
         # a sequential cell has no unique operating point: start from all nodes at 0 V (uic)
         # with the supplies on, and let it settle for SEQ_START before the first edge
         uic = " uic" if self.cc.seq else ""
-        ctl = [".control", "set noaskquit"]
-        for assign, meas, tstop in self.points:
+        ctl = [".control", "set noaskquit", "set wr_singlescale"]
+        vec = " ".join(["v(q_vddm)", "v(q_vssm)", "i(Vddm)", "i(Vssm)"] +
+                       [f"v({self.port[o]})" for o in self.cc.outputs]) if self.port else ""
+        for n, (assign, meas, tstop, wins) in enumerate(self.points):
             for k, v in sorted(assign.items()):
                 ctl.append(f"alterparam {k} = {fmt(v)}")
             if assign:
                 ctl.append("reset")
             ctl.append(f"tran 10p {fmt(tstop + 50e-12)} 0 {fmt(self.tmax)}{uic}")
             ctl += [f"meas tran {m}" for m in meas]
+            if wins:
+                ctl.append(f"wrdata w{n}.txt {vec}")
             ctl.append("destroy all")
         ctl.append(".endc")
-        return "\n".join([self.header(abstol)] + self.lines + ctl + [".end"]) + "\n"
+        ic = [".ic " + " ".join(self.ics)] if self.ics else []
+        return "\n".join([self.header(abstol)] + self.lines + ic + ctl + [".end"]) + "\n"
 
 
 def plan(model: S.Model, goals: list[tuple[S.State, str]], start: S.State | None = None):
@@ -495,38 +713,19 @@ def _q(meas, name) -> float:
     return (b - a) * 1e-15
 
 
-def _energy_meas(tag, ts, te) -> list[str]:
-    out = []
-    for rail, src in (("", "Vddm"), ("s", "Vssm")):
-        out += _charge(f"q{rail}{tag}", src, ts, te) + [
-                f"l{rail}a{tag} AVG i({src}) FROM={fmt(ts - 0.5e-9)} TO={fmt(ts)}",
-                f"l{rail}b{tag} AVG i({src}) FROM={fmt(te - 0.5e-9)} TO={fmt(te)}"]
-    return out
-
-
-def _energy(meas, tag, V, ts, te, rising: dict, falling: dict) -> float:
-    """Internal energy (J) of one edge: the mean of the energy drawn from VDD (less C*V^2 of each
-    rising output's load) and the energy returned through VSS (less C*V^2 of each falling output's
-    load), each less its leakage over the window.  Averaging the two rails cancels the gate charge
-    that an input edge pushes into one rail and pulls from the other."""
-    dt = te - ts
-    vals = []
-    for rail, lds in (("", rising), ("s", falling)):
-        q, la, lb = (_q(meas, f"q{rail}{tag}"), meas.get(f"l{rail}a{tag}"), meas.get(f"l{rail}b{tag}"))
-        if any(x is None or not math.isfinite(x) for x in (q, la, lb)):
-            return float("nan")
-        vals.append(V * (q - 0.5 * (la + lb) * dt) - sum(c * 1e-12 * V * V for c in lds.values()))
-    return 0.5 * (vals[0] + vals[1])
-
-
 # ------------------------------------------------------------------------------------------------
-# arc decks: one deck per arc, the 7 x 7 (slew, load) points run one after the other
+# arc decks: one deck per arc, the 7 x 7 (slew, load) points run one after the other; every case
+# the arc covers (each state from which its pin's edge moves its output) is measured at every
+# point, and the tables hold the worst (no `when` tells the cases apart)
 # ------------------------------------------------------------------------------------------------
-def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None):
-    """Deck for one arc over the (slew, load) table; `only=(i, j)` runs that one point."""
+def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None, scale=1.0):
+    """Deck for one arc over the (slew, load) table; `only` (a set of "ij" point names) runs
+    those points."""
     model = S.Model(cc)
-    b = Bench(cc, corner, f"{cc.name} {corner} arc {arc.key}", params=dict(s=slews[0] * 1e-9, cl=loads[0] * 1e-12))
-    goals = [(ev.before, arc.pin) for d, ev in sorted(arc.events.items(), reverse=True)]
+    b = Bench(cc, corner, f"{cc.name} {corner} arc {arc.key}", params=dict(s=slews[0] * 1e-9, cl=loads[0] * 1e-12),
+              scale=scale)
+    cases = arc.cases or {d: [ev] for d, ev in arc.events.items()}
+    goals = [(ev.before, arc.pin) for d in (1, 0) for ev in cases.get(d, [])]
     steps, _ = plan(model, goals)
     dflt = slew_index()[DEFAULT_SLEW_INDEX] * 1e-9
     k_cl = SETTLE[corner] / (loads[-1] * 1e-12)
@@ -545,9 +744,9 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None):
     pn, on = f"v({arc.pin.lower()})", f"v({arc.out.lower()})"
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            if only is not None and (i, j) != tuple(only):
+            if only is not None and f"{i}{j}" not in only:
                 continue
-            ms = []
+            ms, wins = [], []
             pv = dict(s=s * 1e-9, cl=c * 1e-12)
             for m, st in enumerate(msteps):
                 d = st.moves.get(arc.out)
@@ -565,23 +764,36 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None):
                      if d else
                      f"tr{tag} TRIG {on} VAL={fmt(hi)} TD={fmt(ts)} FALL=1 TARG {on} VAL={fmt(lo)} TD={fmt(ts)} FALL=1"),
                     f"ve{tag} FIND {on} AT={fmt(te)}",
-                ] + _charge(f"c{tag}", "Vm", ts, t50) + _energy_meas(tag, ts, te)
+                ] + _charge(f"c{tag}", "Vm", ts, t50)
                 ldv = {o: (c if o == arc.out else minload) for o in cc.outputs}
+                after = _after(model, steps, st)
+                wins.append(b.window(tag, ts, t50, te, after, ldv))
                 points.append(dict(i=i, j=j, m=m, dir=d, ts=ts, te=te, tag=tag, pin_dir=pdir,
-                                   rising={o: ldv[o] for o, v in st.moves.items() if v == 1},
-                                   falling={o: ldv[o] for o, v in st.moves.items() if v == 0},
                                    nmoves=len(st.moves)))
-            b.point(pv, ms, tstop.eval(pv))
-    return b.text(), points
+            b.point(pv, ms, tstop.eval(pv), wins)
+    return b.text(), points, b.post()
+
+
+def _after(model, steps, target) -> dict:
+    """The outputs' levels the model gives after step `target` (None where unknown)."""
+    st = model.initial()
+    for x in steps:
+        for p in x.flips:
+            st = model.flip(st, p)
+        if x is target:
+            return model.outputs(st)
+    raise CharError("step not in sequence")
 
 
 def reduce_arc(cc, corner, arc, points, meas, slews, loads, partial=False) -> dict:
-    """Tables of one arc from its deck's measurements (`partial`: only some points were run)."""
+    """Tables of one arc from its deck's measurements (`partial`: only some points were run):
+    per point the worst (largest) delay, transition and energy of the cases it covers."""
     V = LIB_CORNERS[corner]["vdd"]
     n, m = len(slews), len(loads)
     tabs = {"_cap": {1: [], 0: []}}
+    cases = arc.cases or {d: [ev] for d, ev in arc.events.items()}
     for d, nm in ((1, "rise"), (0, "fall")):
-        if d not in arc.events:
+        if d not in cases:
             continue
         for t in (f"cell_{nm}", f"{nm}_transition", f"{nm}_power"):
             tabs[t] = [[None] * m for _ in range(n)]
@@ -596,83 +808,112 @@ def reduce_arc(cc, corner, arc, points, meas, slews, loads, partial=False) -> di
             raise CharError(f"{where}: output ended at {ve:.3f} V, expected {want:.2f} V (window too short?)")
         if dl <= 0 or tr <= 0:
             raise CharError(f"{where}: non-positive delay {dl} / transition {tr}")
-        e = _energy(meas, tag, V, p["ts"], p["te"], p["rising"], p["falling"]) / max(1, p["nmoves"])
+        e = meas.get(f"e{tag}", float("nan")) / max(1, p["nmoves"])
         if not math.isfinite(e):
             raise CharError(f"{where}: energy measurement failed")
         c = _q(meas, f"c{tag}")
         if math.isfinite(c):
             tabs["_cap"][p["pin_dir"]].append(abs(c) / (V / 2) * 1e12)
-        tabs[f"cell_{nm}"][p["i"]][p["j"]] = dl * 1e9
-        tabs[f"{nm}_transition"][p["i"]][p["j"]] = tr * 1e9
-        tabs[f"{nm}_power"][p["i"]][p["j"]] = e * 1e12
+        for t, v in ((f"cell_{nm}", dl * 1e9), (f"{nm}_transition", tr * 1e9), (f"{nm}_power", e * 1e12)):
+            old = tabs[t][p["i"]][p["j"]]
+            tabs[t][p["i"]][p["j"]] = v if old is None else max(old, v)
     return tabs
 
 
 # ------------------------------------------------------------------------------------------------
-# pin capacitance + passive input power
+# input pins: capacitance and internal energy of every edge, in every state
 # ------------------------------------------------------------------------------------------------
-def pin_state(model: S.Model, pin: str):
-    """A stable state from which flipping `pin` (both ways) moves no output, if one exists
-    (passive power); else the first state where it moves one (capacitance only)."""
-    cands = []
+def pin_deck(cc: S.CharCell, corner: str, pin: str, slews, loads, scale=1.0, only=None):
+    """One deck per input pin: a walk through every state the cell can rest in, flipping the pin
+    there (measured), at each table slew.  Each measured edge gives the pin's charge to its 50 %
+    point (capacitance) and, where it moves no output, its internal energy (the pin's own
+    internal_power, keyed by the state's `when`: the other inputs and the stored bit); an edge
+    that moves an output is charged through the output's tables (gtl/liberty.py writes 0 here)."""
+    model = S.Model(cc)
+    goals = []
     for st in model.stable_states():
         a = model.flip(st, pin)
         if a.iq is None:
             continue
-        back = model.flip(a, pin)
-        quiet = not _moves(model, st, a) and not _moves(model, a, back) and back == st
-        cands.append((not quiet, S._pref(S.Event(pin, st, a, 0, {}, "")), st, quiet))
-    if not cands:
-        raise CharError(f"{model.cc.name}: no state to toggle {pin} in")
-    cands.sort(key=lambda x: x[:2])
-    return cands[0][2], cands[0][3]
-
-
-def pin_deck(cc: S.CharCell, corner: str, pin: str, slews, loads):
-    model = S.Model(cc)
-    st0, quiet = pin_state(model, pin)
-    b = Bench(cc, corner, f"{cc.name} {corner} pin {pin}", params=dict(s=slews[0] * 1e-9))
-    a = model.flip(st0, pin)
-    steps, _ = plan(model, [(st0, pin), (a, pin)])
+        goals.append((st, pin))
+    if not goals:
+        raise CharError(f"{cc.name}: no state to toggle {pin} in")
+    b = Bench(cc, corner, f"{cc.name} {corner} pin {pin}", params=dict(s=slews[0] * 1e-9), scale=scale)
+    steps, _ = plan(model, goals)
     dflt = slew_index()[DEFAULT_SLEW_INDEX] * 1e-9
-    tstop = b.schedule(steps, lambda st: Lin(0, s=1) if pin in st.flips else dflt, SETTLE_MIN[corner])
+    tstop = b.schedule(steps, lambda st: Lin(0, s=1) if st.measured else dflt, SETTLE_MIN[corner])
     edges, init = _sources(b, steps, {pin: "s"}, model.initial(), skip=(pin,))
-    b.lines.append(b.pwl(f"V{pin}", f"{pin.lower()}_src", init[pin], edges[pin]))
+    # the pin's own edges: the measured ones at the swept slew, the others (walking between
+    # states) at the default slew
+    pe = []
+    k = 0
+    for st in steps:
+        if pin in st.flips:
+            pe.append((edges[pin][k][0], edges[pin][k][1], "s" if st.measured else dflt))
+            k += 1
+    b.lines.append(b.pwl(f"V{pin}", f"{pin.lower()}_src", init[pin], pe))
     b.lines.append(f"Vm {pin.lower()}_src {pin.lower()} 0")
     b.charge_meter("Vm")
     b.instance({}, {o: loads[0] for o in cc.outputs})
     points = []
-    msteps = [s for s in steps if s.measured]
+    msteps = [(m, st) for m, st in enumerate(steps) if st.measured]
     for i, s in enumerate(slews):
-        ms = []
+        if only is not None and f"{i}" not in only:
+            continue
+        ms, wins = [], []
         pv = dict(s=s * 1e-9)
-        for m, st in enumerate(msteps):
+        for m, st in msteps:
             d = _pin_dir(model, steps, st, pin)
+            before = _state_before(model, steps, st)
             tag = f"{i}_{m}"
             ts, te = st.t0.eval(pv), st.t1.eval(pv)
             t50 = ts + EDGE_LEAD + u50(corner, d) * s * 1e-9
-            ms += _charge(f"c{tag}", "Vm", ts, t50) + _energy_meas(tag, ts, te)
-            points.append(dict(i=i, dir=d, tag=tag, ts=ts, te=te,
-                               rising={o: loads[0] for o, v in st.moves.items() if v == 1},
-                               falling={o: loads[0] for o, v in st.moves.items() if v == 0}))
-        b.point(pv, ms, tstop.eval(pv))
-    return b.text(), points, quiet, st0
+            ms += _charge(f"c{tag}", "Vm", ts, t50)
+            if not st.moves:
+                wins.append(b.window(tag, ts, t50, te, _after(model, steps, st), {o: loads[0] for o in cc.outputs}))
+            points.append(dict(i=i, dir=d, tag=tag, moves=bool(st.moves),
+                               when=model.state_when(before, pin)))
+        b.point(pv, ms, tstop.eval(pv), wins)
+    return b.text(), points, b.post()
 
 
-def reduce_pin(cc, corner, pin, points, meas, slews, quiet, loads) -> dict:
+def _state_before(model, steps, target) -> S.State:
+    st = model.initial()
+    for x in steps:
+        if x is target:
+            return st
+        for p in x.flips:
+            st = model.flip(st, p)
+    raise CharError("step not in sequence")
+
+
+def reduce_pin(cc, corner, pin, points, meas, slews) -> dict:
+    """Capacitance samples and the pin's internal-power groups: {when: {'rise': [per slew] or
+    None (charged through an output, or no such state), 'fall': ...}} and a default group (the
+    mean over the states, an edge charged through an output counting 0)."""
     V = LIB_CORNERS[corner]["vdd"]
-    cap = {1: [None] * len(slews), 0: [None] * len(slews)}
-    pw = {1: [None] * len(slews), 0: [None] * len(slews)}
+    cap = {1: [], 0: []}
+    groups: dict = {}
     for p in points:
         c = _q(meas, f"c{p['tag']}")
-        e = _energy(meas, p["tag"], V, p["ts"], p["te"], p["rising"], p["falling"])
-        if not (math.isfinite(c) and math.isfinite(e)):
-            raise CharError(f"{cc.name} {corner} pin {pin}: capacitance / energy measurement failed")
-        cap[p["dir"]][p["i"]] = abs(c) / (V / 2) * 1e12
-        pw[p["dir"]][p["i"]] = e * 1e12
+        if not math.isfinite(c):
+            raise CharError(f"{cc.name} {corner} pin {pin}: capacitance measurement failed ({p['tag']})")
+        cap[p["dir"]].append(abs(c) / (V / 2) * 1e12)
+        g = groups.setdefault(p["when"], {"rise": None, "fall": None})
+        key = "rise" if p["dir"] else "fall"
+        if p["moves"]:
+            continue
+        e = meas.get(f"e{p['tag']}")
+        if e is None or not math.isfinite(e):
+            raise CharError(f"{cc.name} {corner} pin {pin}: energy measurement failed ({p['tag']})")
+        if g[key] is None:
+            g[key] = [None] * len(slews)
+        g[key][p["i"]] = e * 1e12
     out = dict(cap_rise=cap[1], cap_fall=cap[0])
-    if quiet:
-        out["passive_rise_power"], out["passive_fall_power"] = pw[1], pw[0]
+    if any(g["rise"] or g["fall"] for g in groups.values()):
+        out["power_groups"] = {w: g for w, g in sorted(groups.items())}
+        out["power_default"] = {k: [sum((g[k][i] if g[k] else 0.0) for g in groups.values()) / len(groups)
+                                    for i in range(len(slews))] for k in ("rise", "fall")}
     return out
 
 
@@ -680,6 +921,9 @@ def reduce_pin(cc, corner, pin, points, meas, slews, quiet, loads) -> dict:
 # leakage
 # ------------------------------------------------------------------------------------------------
 def leak_deck(cc: S.CharCell, corner: str):
+    """One transient through every state the cell can rest in, each held LEAK_DWELL (Gear steps
+    up to LEAK_TMAX): the mean supply power over the last LEAK_AVG (VDD x I(VDD) plus what the
+    input sources deliver: gate leakage) must agree with the LEAK_AVG before within LEAK_SETTLED."""
     model = S.Model(cc)
     b = Bench(cc, corner, f"{cc.name} {corner} leakage")
     states = model.stable_states()
@@ -705,10 +949,11 @@ def leak_deck(cc: S.CharCell, corner: str):
     b.tmax = LEAK_TMAX
     ms = []
     for n, (goal, s) in enumerate(visits):
-        a, e = s.t1.eval({}) - LEAK_AVG - 1e-9, s.t1.eval({}) - 1e-9
-        ms.append(f"ld{n} AVG i(Vddm) FROM={fmt(a)} TO={fmt(e)}")
-        for p in model.inputs:
-            ms.append(f"li{n}_{p.lower()} AVG i(Vi_{p}) FROM={fmt(a)} TO={fmt(e)}")
+        e = s.t1.eval({})
+        for w, (a, z) in (("", (e - LEAK_AVG, e)), ("p", (e - 2 * LEAK_AVG, e - LEAK_AVG))):
+            ms.append(f"ld{w}{n} AVG i(Vddm) FROM={fmt(a)} TO={fmt(z)}")
+            for p in model.inputs:
+                ms.append(f"li{w}{n}_{p.lower()} AVG i(Vi_{p}) FROM={fmt(a)} TO={fmt(z)}")
         for o in cc.outputs:
             ms.append(f"lv{n}_{o.lower()} FIND v({o.lower()}) AT={fmt(e)}")
     b.point({}, ms, tstop.eval({}))
@@ -720,25 +965,24 @@ def reduce_leak(cc, corner, visits, meas) -> list:
     model = S.Model(cc)
     out = []
     for n, (goal, _) in enumerate(visits):
-        idd = meas.get(f"ld{n}")
-        if idd is None or not math.isfinite(idd):
-            raise CharError(f"{cc.name} {corner} leakage state {n}: measurement failed")
-        pw = V * idd
-        for p, v in zip(model.inputs, goal.inp):
-            # an input at VDD: its source delivers V * (the current it sends into the cell)
-            pw += (v * V) * meas.get(f"li{n}_{p.lower()}", 0.0)
+        pw = {}
+        for w in ("", "p"):
+            idd = meas.get(f"ld{w}{n}")
+            if idd is None or not math.isfinite(idd):
+                raise CharError(f"{cc.name} {corner} leakage state {n}: measurement failed")
+            pw[w] = V * idd
+            for p, v in zip(model.inputs, goal.inp):
+                # an input at VDD: its source delivers V * (the current it sends into the cell)
+                pw[w] += (v * V) * meas.get(f"li{w}{n}_{p.lower()}", 0.0)
+        if abs(pw[""] - pw["p"]) > LEAK_SETTLED * abs(pw[""]):
+            raise CharError(f"{cc.name} {corner} leakage state {goal}: not settled after {LEAK_DWELL * 1e6:g} us "
+                            f"({pw['p'] * 1e12:.4g} then {pw[''] * 1e12:.4g} pW)")
         exp = model.outputs(goal)
         for o in cc.outputs:
             got = meas.get(f"lv{n}_{o.lower()}")
             if exp[o] is not None and (got is None or abs(got - exp[o] * V) > LEVEL_TOL * V):
                 raise CharError(f"{cc.name} {corner} leakage state {goal}: {o} at {got} V, model says {exp[o]}")
-        conds = [(p if v else f"!{p}") for p, v in zip(model.inputs, goal.inp)]
-        if cc.seq:
-            for o, f in cc.functions.items():
-                if f.strip() in ("IQ", "IQN"):
-                    conds.append(o if exp[o] else f"!{o}")
-                    break
-        out.append(dict(when="&".join(conds), value=pw * 1e12))   # pW
+        out.append(dict(when=model.state_when(goal), value=pw[""] * 1e12))   # pW
     return out
 
 
@@ -746,50 +990,62 @@ def reduce_leak(cc, corner, visits, meas) -> list:
 # one cell at one corner
 # ------------------------------------------------------------------------------------------------
 def plan_cell(cc: S.CharCell, corner: str, drive=None):
+    """The cell's jobs (run_jobs): one deck per arc, per input pin, and the leakage deck."""
     slews = list(slew_index())
     loads = list(load_index(cc.kit_ref, drive))
     model = S.Model(cc)
     arcs = S.arcs(model)
-    decks, post = [], []
+    jobs_ = []
     for a in arcs:
-        txt, pts = arc_deck(cc, corner, a, slews, loads)
-        tag = f"{cc.name}/{corner}/arc/{a.key}"
-        decks.append((tag, txt))
-        post.append(("arc", tag, a, pts))
+        jobs_.append(arc_job(cc, corner, a, slews, loads, f"{cc.name}/{corner}/arc/{a.key}"))
     for p in cc.inputs:
-        txt, pts, quiet, st = pin_deck(cc, corner, p, slews, loads)
-        tag = f"{cc.name}/{corner}/pin/{p}"
-        decks.append((tag, txt))
-        post.append(("pin", tag, p, (pts, quiet, st)))
+        jobs_.append(dict(tag=f"{cc.name}/{corner}/pin/{p}", kind="pin", obj=p,
+                          build=lambda sc, pts=None, p=p: _pin_job(cc, corner, p, slews, loads, sc, pts)))
+    jobs_.append(dict(tag=f"{cc.name}/{corner}/leak", kind="leak", obj=None,
+                      build=lambda sc, pts=None: _leak_job(cc, corner)))
+    return dict(cell=cc, corner=corner, slews=slews, loads=loads, arcs=arcs, jobs=jobs_)
+
+
+def arc_job(cc, corner, arc, slews, loads, tag, only=None) -> dict:
+    """A run_jobs() job for one arc's deck (all points, or the set `only` of "ij" names)."""
+    def build(sc, pts=None):
+        sel = pts if only is None else (set(only) if pts is None else set(only) & set(pts))
+        txt, points, post = arc_deck(cc, corner, arc, slews, loads, only=sel, scale=sc)
+        return txt, post, points
+    return dict(tag=tag, kind="arc", obj=arc, build=build)
+
+
+def _pin_job(cc, corner, p, slews, loads, sc, only=None):
+    txt, pts, post = pin_deck(cc, corner, p, slews, loads, scale=sc, only=only)
+    return txt, post, pts
+
+
+def _leak_job(cc, corner):
     txt, visits = leak_deck(cc, corner)
-    tag = f"{cc.name}/{corner}/leak"
-    decks.append((tag, txt))
-    post.append(("leak", tag, None, visits))
-    return dict(cell=cc, corner=corner, slews=slews, loads=loads, arcs=arcs, decks=decks, post=post)
+    return txt, None, visits
 
 
-def reduce_cell(pl, meas: dict) -> dict:
+def reduce_cell(pl, res_: dict) -> dict:
+    """res_: run_jobs() output for the plan's jobs."""
     cc, corner, slews, loads = pl["cell"], pl["corner"], pl["slews"], pl["loads"]
     model = S.Model(cc)
     res = dict(cell=cc.name, corner=corner, vdd=LIB_CORNERS[corner]["vdd"], temp=LIB_CORNERS[corner]["temp"],
                slews=slews, loads=loads, area=cc.area, pins=cc.pins, functions=cc.functions, seq=cc.seq,
                footprint=cc.footprint, kit_ref=cc.kit_ref, arcs=[], pin_data={}, leakage=[],
                clock_pins=sorted(S.clock_pins(model) | set(getattr(cc, "clock_pins", set()))))
-    for kind, tag, obj, extra in pl["post"]:
-        m = meas[tag]
-        if kind == "arc":
+    for j in pl["jobs"]:
+        m, extra = res_[j["tag"]]
+        obj = j["obj"]
+        if j["kind"] == "arc":
             t = reduce_arc(cc, corner, obj, extra, m, slews, loads)
             res["arcs"].append(dict(pin=obj.pin, out=obj.out, timing_type=obj.ttype, sense=obj.sense,
                                     when=obj.when, key=obj.key, tables=t))
-        elif kind == "pin":
-            pts, quiet, st = extra
-            res["pin_data"][obj] = reduce_pin(cc, corner, obj, pts, m, slews, quiet, loads)
-            if quiet:
-                res["pin_data"][obj]["passive_when"] = model.when(st, obj)
+        elif j["kind"] == "pin":
+            res["pin_data"][obj] = reduce_pin(cc, corner, obj, extra, m, slews)
         else:
             res["leakage"] = reduce_leak(cc, corner, extra, m)
-    # input capacitance: every measurement of a pin's input charge (its pin deck at the smallest
-    # load, and every point of every arc it drives); value = middle of the range
+    # input capacitance: every measurement of a pin's input charge (its pin deck, every state, at
+    # the smallest load, and every point of every arc it drives); value = middle of the range
     for p, d in res["pin_data"].items():
         cr, cf = list(d.pop("cap_rise")), list(d.pop("cap_fall"))
         for a in res["arcs"]:
@@ -813,10 +1069,10 @@ def characterise(cells: list[S.CharCell], corner: str, seq=True, drives=None, la
     label = label or f"char {corner}"
     drives = drives or {}
     plans = [plan_cell(c, corner, drives.get(c.name)) for c in cells]
-    decks = [d for pl in plans for d in pl["decks"]]
-    print(f"[{label}] {len(cells)} cell(s), {len(decks)} table decks, {jobs()} job(s)", flush=True)
-    meas = run_decks(decks, label)
-    out = {pl["cell"].name: reduce_cell(pl, meas) for pl in plans}
+    jobs_ = [j for pl in plans for j in pl["jobs"]]
+    print(f"[{label}] {len(cells)} cell(s), {len(jobs_)} table decks, {jobs()} job(s)", flush=True)
+    res_ = run_jobs(jobs_, label)
+    out = {pl["cell"].name: reduce_cell(pl, res_) for pl in plans}
     seq_cells = [c for c in cells if c.seq]
     if seq and seq_cells:
         from . import char_seq

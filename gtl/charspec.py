@@ -405,6 +405,22 @@ class Model:
     def when(self, st: State, exclude: str) -> str:
         return "&".join((p if v else f"!{p}") for p, v in zip(self.inputs, st.inp) if p != exclude)
 
+    def stored_literal(self, iq: int) -> str:
+        """The stored bit as a `when` literal: an output that shows it (function IQ or IQN), as
+        the kit names it ("Q", "!Q_N"), else the ff/latch variable itself ("IQ", "!IQ")."""
+        for o, f in self.cc.functions.items():
+            if f.strip() in ("IQ", "IQN"):
+                v = iq if f.strip() == "IQ" else 1 - iq
+                return o if v else f"!{o}"
+        return "IQ" if iq else "!IQ"
+
+    def state_when(self, st: State, exclude: str | None = None) -> str:
+        """`when` of a state: its inputs (but `exclude`) and, for a sequential cell, the stored bit."""
+        w = self.when(st, exclude)
+        if self.seq and st.iq is not None:
+            w = "&".join(x for x in (w, self.stored_literal(st.iq)) if x)
+        return w
+
     # shortest input sequence from `start` to `goal` (single-pin flips), through known states
     def path(self, start: State, goal: State) -> list[str]:
         if start == goal:
@@ -447,7 +463,10 @@ class Arc:
     ttype: str               # combinational | rising_edge | falling_edge | clear | preset
     sense: str               # positive_unate | negative_unate | non_unate
     when: str | None         # condition on the other inputs (combinational arcs with several states)
-    events: dict             # out_dir (1/0) -> Event measured for it
+    events: dict             # out_dir (1/0) -> the representative Event (fewest inputs high)
+    cases: dict = field(default_factory=dict)   # out_dir -> every Event the group covers: its
+                                                # tables hold the worst of them (no `when` tells
+                                                # them apart)
 
     @property
     def key(self):
@@ -493,20 +512,22 @@ def arcs(model: Model) -> list[Arc]:
                 lits = [set(sd.split("&")) if sd else set() for sd, _ in sides]
                 common = set.intersection(*lits) if lits else set()
                 when = "&".join(l for l in (model.when(items[0][0].before, pin).split("&")) if l in common) or None
-                evd = {}
+                evd, cases = {}, {}
                 for ev, d in sorted(items, key=lambda x: _pref(x[0])):
                     evd.setdefault(d, ev)
-                out.append(Arc(pin, o, tt, sense, when if multi else None, evd))
+                    cases.setdefault(d, []).append(ev)
+                out.append(Arc(pin, o, tt, sense, when if multi else None, evd, cases))
         else:
-            evd = {}
+            evd, cases = {}, {}
             for ev, d in sorted(lst, key=lambda x: _pref(x[0])):
                 evd.setdefault(d, ev)
+                cases.setdefault(d, []).append(ev)
             if tt in ("rising_edge", "falling_edge"):
                 sense = "non_unate"
             else:
                 ev = next(iter(evd.values()))
                 sense = "positive_unate" if ev.pin_dir == next(iter(evd)) else "negative_unate"
-            out.append(Arc(pin, o, tt, sense, None, evd))
+            out.append(Arc(pin, o, tt, sense, None, evd, cases))
     order = {p: i for i, p in enumerate(model.cc.pins)}
     out.sort(key=lambda a: (order[a.out], order[a.pin], a.ttype, a.when or ""))
     return out

@@ -97,11 +97,10 @@ def cell_numbers(cell, ours: dict, kit: dict) -> dict:
             for kind in ("cell_rise", "cell_fall"):
                 g = t.group(kind)
                 r[kind] = interp(g, SLEW, load) if g else None
-            ip = [i for i in cg.group("pin", out).all("internal_power") if i.attr("related_pin") == t.attr("related_pin")]
-            pw = [interp(i.group(kk), SLEW, load) for i in ip[:1] for kk in ("rise_power", "fall_power") if i.group(kk)]
-            r["power"] = sum(pw) / len(pw) if pw else None
+            r["power"] = arc_energy(cg, t.attr("related_pin"), load)
         r["leak"] = float(cg.attr("cell_leakage_power"))
         r["setup"] = _setup(cg)
+        r["idle"] = idle_clock_energy(cg)
         # kit
         kr = {"leak": 0.0}
         for ref in refs:
@@ -117,17 +116,52 @@ def cell_numbers(cell, ours: dict, kit: dict) -> dict:
                     for kind in ("cell_rise", "cell_fall"):
                         g = kt.group(kind)
                         kr[kind] = interp(g, SLEW, load) if g else None
-                    kp = kc.group("pin", kmap.get(out, out))
-                    ip = [i for i in kp.all("internal_power")
-                          if i.attr("related_pin") == kmap.get(t.attr("related_pin"), t.attr("related_pin"))]
-                    pw = [interp(i.group(kk), SLEW, load) for i in ip[:1] for kk in ("rise_power", "fall_power")
-                          if i.group(kk)]
-                    kr["power"] = sum(pw) / len(pw) if pw else None
+                    kr["power"] = arc_energy(kc, kmap.get(t.attr("related_pin"), t.attr("related_pin")), load,
+                                             [kmap.get(o, o) for o in _outputs(cg)])
             if kr.get("setup") is None:
                 kr["setup"] = _setup(kc)
+            if kr.get("idle") is None:
+                kr["idle"] = idle_clock_energy(kc)
         r["kit"] = kr
         res[k] = r
     return res
+
+
+def _outputs(cg) -> list[str]:
+    return [p.name for p in cg.all("pin") if p.attr("direction") == "output"]
+
+
+def arc_energy(cg, pin: str, load: float, outs: list[str] | None = None):
+    """Internal energy of one output transition of the arc from `pin`, as a power tool charges it:
+    the first internal_power group related to `pin` of every output (`outs`, default all: a
+    flop's Q and Q_N both move on a clock edge), mean of rise and fall, summed over the outputs."""
+    tot, any_ = 0.0, False
+    for o in outs or _outputs(cg):
+        p = cg.group("pin", o)
+        ip = [i for i in (p.all("internal_power") if p is not None else []) if i.attr("related_pin") == pin]
+        pw = [interp(i.group(kk), SLEW, load) for i in ip[:1] for kk in ("rise_power", "fall_power") if i.group(kk)]
+        if pw:
+            tot += sum(pw) / len(pw)
+            any_ = True
+    return tot if any_ else None
+
+
+def idle_clock_energy(cg):
+    """Energy of one clock cycle (a rise and a fall) that moves no output, from the clock pin's own
+    internal_power: the mean over its groups (states) whose rise and fall are both tables, i.e.
+    in which neither clock edge moves an output.  None for a cell without a clock pin."""
+    for p in cg.all("pin"):
+        if p.attr("clock") != "true":
+            continue
+        vals = []
+        for ip in p.all("internal_power"):
+            if ip.attr("when") is None:
+                continue
+            r, f = ip.group("rise_power"), ip.group("fall_power")
+            if r is not None and f is not None and r.floats("index_1") and f.floats("index_1"):
+                vals.append(interp(r, SLEW) + interp(f, SLEW))
+        return sum(vals) / len(vals) if vals else None
+    return None
 
 
 def _setup(cg):
@@ -180,8 +214,8 @@ def page(cell, ours, kit) -> str:
     L += ["| VDD / VSS | power / ground (Metal1 rails, SHAPE ABUTMENT) | - | - |", "",
           f"## Key figures (slew {SLEW * 1e3:.1f} ps, load {load * 1e3:.0f} fF)", "",
           "| corner | arc | rise (ps) | fall (ps) | kit rise / fall (ps) | delay ratio | leakage (pW) | kit (pW) | "
-          "int. energy (fJ) | kit (fJ) | setup (ps) | kit setup (ps) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "int. energy (fJ) | kit (fJ) | idle clock (fJ/cycle) | kit (fJ/cycle) | setup (ps) | kit setup (ps) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for k, r in nums.items():
         kr = r["kit"]
         mine = _mean(r.get("cell_rise"), r.get("cell_fall"))
@@ -189,11 +223,14 @@ def page(cell, ours, kit) -> str:
         L.append(f"| {CORNER_TXT[k]} | {r['arc']} | {fmt_ps(r.get('cell_rise'))} | {fmt_ps(r.get('cell_fall'))} | "
                  f"{fmt_ps(kr.get('cell_rise'))} / {fmt_ps(kr.get('cell_fall'))} | {ratio(mine, theirs)} | "
                  f"{r['leak']:.1f} | {kr['leak']:.1f} | {_fj(r.get('power'))} | {_fj(kr.get('power'))} | "
-                 f"{fmt_ps(r.get('setup'))} | {fmt_ps(kr.get('setup'))} |")
+                 f"{_fj(r.get('idle'))} | {_fj(kr.get('idle'))} | {fmt_ps(r.get('setup'))} | {fmt_ps(kr.get('setup'))} |")
     L += ["", "Delays and energies from the committed Liberty (lib/gtl_stdcell_*.lib, our characteriser on the "
           "Magic RC-extracted netlist), the kit's from libs.ref/sg13g2_stdcell/lib; interpolated at the stated point. "
-          "Internal energy: mean of rise and fall of the arc's internal_power group (our definition splits an event's "
-          "energy between the outputs that switch and removes C_L*V^2; see gtl/char.py)."]
+          "Internal energy: one output transition of the arc as a power tool charges it, the mean of rise and fall of "
+          "the internal_power group related to the arc's pin on every output (a flop's Q and Q_N both move; the "
+          "energy of an edge is split between the outputs that switch and excludes C_L*V^2; see gtl/char.py). "
+          "Idle clock: one clock cycle that moves no output, the clock pin's own rise + fall energy, the mean over "
+          "the states in which neither edge moves an output."]
     return "\n".join(L) + "\n"
 
 
@@ -235,10 +272,11 @@ def summary(cells, ours, kit) -> str:
     L = ["# GoTapLink row cells against sg13g2_stdcell", "",
          f"Generated by `make datasheet` (gtl/datasheet.py) from the committed Liberty and LEF. Point: slew "
          f"{SLEW * 1e3:.1f} ps, load 10 fF x drive; ratios = ours / nearest kit cell (delay: mean of rise and fall "
-         "of the main arc; internal energy: mean of its rise and fall power; leakage: cell_leakage_power).", "",
+         "of the main arc; internal energy: one transition of the main arc, every output's group, mean of rise and "
+         "fall; idle clock: a clock cycle that moves no output; leakage: cell_leakage_power).", "",
          "| cell | kit cell | area ratio | " + " | ".join(f"delay ratio {k}" for k in CORNERS) + " | "
-         + " | ".join(f"leakage ratio {k}" for k in LEAK_CORNERS) + f" | int. energy ratio {TYP} |",
-         "|---" * (4 + len(CORNERS) + len(LEAK_CORNERS)) + "|"]
+         + " | ".join(f"leakage ratio {k}" for k in LEAK_CORNERS) + f" | int. energy ratio {TYP} | idle clock ratio {TYP} |",
+         "|---" * (5 + len(CORNERS) + len(LEAK_CORNERS)) + "|"]
     tot = {"a": [], "d": []}
     for c in cells:
         refs = kit_refs(c)
@@ -254,6 +292,7 @@ def summary(cells, ours, kit) -> str:
             row.append(ratio(r.get("leak"), r.get("kit", {}).get("leak")))
         r = n.get(TYP, {})
         row.append(ratio(r.get("power"), r.get("kit", {}).get("power")))
+        row.append(ratio(r.get("idle"), r.get("kit", {}).get("idle")))
         L.append("| " + " | ".join(row) + " |")
     L += ["", "Per-cell pages: " + ", ".join(f"[{c.name}]({c.name}.md)" for c in cells) + "."]
     return "\n".join(L) + "\n"

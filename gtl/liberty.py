@@ -54,6 +54,10 @@ def _table(ind: str, kind: str, tmpl: str, i1, i2, rows) -> list[str]:
     return out
 
 
+def _scalar(ind: str, kind: str, v: float) -> list[str]:
+    return [f"{ind}{kind} (scalar) {{", f'{ind}  values ("{g(v)}");', f"{ind}}}"]
+
+
 def _q(s: str) -> str:
     return f'"{s}"'
 
@@ -144,12 +148,21 @@ def cell_text(r: dict) -> str:
                 else:
                     lines += _table(I + "      ", c["table"], "constraint_4x4", c["index_1"], c["index_2"], c["values"])
             lines.append(f"{I}    }}")
-        if "passive_rise_power" in d:
+        # the pin's own internal power: one group per state (`when`: the other inputs and the
+        # stored bit), 0 (scalar) for an edge that moves an output (charged through the output's
+        # tables) or that the state cannot make, and a default group (the mean over the states)
+        if d.get("power_groups"):
+            for w, pg in d["power_groups"].items():
+                lines.append(f"{I}    internal_power () {{")
+                if w:
+                    lines.append(f"{I}      when : {_q(_lib_when(w))};")
+                for k in ("rise", "fall"):
+                    lines += (_table(I + "      ", f"{k}_power", "passive_power_7", slews, None, [pg[k]])
+                              if pg[k] else _scalar(I + "      ", f"{k}_power", 0.0))
+                lines.append(f"{I}    }}")
             lines.append(f"{I}    internal_power () {{")
-            if d.get("passive_when"):
-                lines.append(f"{I}      when : {_q(_lib_when(d['passive_when']))};")
-            lines += _table(I + "      ", "rise_power", "passive_power_7", slews, None, [d["passive_rise_power"]])
-            lines += _table(I + "      ", "fall_power", "passive_power_7", slews, None, [d["passive_fall_power"]])
+            for k in ("rise", "fall"):
+                lines += _table(I + "      ", f"{k}_power", "passive_power_7", slews, None, [d["power_default"][k]])
             lines.append(f"{I}    }}")
         lines.append(f"{I}  }}")
     if seq:

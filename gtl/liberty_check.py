@@ -152,6 +152,10 @@ def struct(path: Path, corner: str | None = None, cells: dict | None = None, che
                 rp = ip.attr("related_pin")
                 if rp is not None and rp not in pins:
                     probs.append(f"{pw} internal_power: related pin {rp} does not exist")
+                w = ip.attr("when") or ""
+                bad = set(re.findall(r"[A-Za-z_]\w*", w)) - set(pins) - ({"IQ", "IQN"} if state else set())
+                if bad:
+                    probs.append(f"{pw} internal_power when '{w}' uses unknown {sorted(bad)}")
                 for g in ip.groups:
                     _table(g, f"{pw} internal_power {g.kind}", templates, probs)
         if uses_state and not state:
@@ -173,7 +177,7 @@ def struct(path: Path, corner: str | None = None, cells: dict | None = None, che
         for lk in c.all("leakage_power"):
             _num(lk.attr("value"), f"{where} leakage_power", probs)
             w = lk.attr("when") or ""
-            bad = set(re.findall(r"[A-Za-z_]\w*", w)) - set(pins)
+            bad = set(re.findall(r"[A-Za-z_]\w*", w)) - set(pins) - ({"IQ", "IQN"} if state else set())
             if bad:
                 probs.append(f"{where} leakage when '{w}' uses unknown {sorted(bad)}")
         _num(c.attr("cell_leakage_power"), f"{where} cell_leakage_power", probs)

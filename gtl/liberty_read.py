@@ -72,11 +72,14 @@ class Group:
 
 
 def interp(g, x, y=None):
-    """A table group's value at (x, y) (x only for a 1-D table): bilinear inside the grid, linear
-    extrapolation at the ends (gtl/datasheet.py, gtl/libbench/compare.py)."""
+    """A table group's value at (x, y) (x only for a 1-D table; a scalar table, template `scalar`,
+    has one value and no index): bilinear inside the grid, linear extrapolation at the ends
+    (gtl/datasheet.py, gtl/libbench/compare.py)."""
     i1 = g.floats("index_1")
     i2 = g.floats("index_2")
     t = g.table()
+    if not i1:
+        return t[0][0]
 
     def seg(idx, v):
         k = 0

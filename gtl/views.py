@@ -381,9 +381,10 @@ def arc_check(cell, corner: str, lib_path: Path | None = None) -> tuple[bool, st
     slews = list(char.slew_index())
     loads = list(char.load_index(cc.kit_ref, cell.drive))
     i, j = ARC_POINT
-    txt, pts = char.arc_deck(cc, corner, arc, slews, loads, only=(i, j))
-    meas = char.run_decks([(f"{cell.name}/{corner}/arccheck/{arc.key}", txt)], f"arc {corner}")
-    tabs = char.reduce_arc(cc, corner, arc, pts, next(iter(meas.values())), slews, loads, partial=True)
+    job = char.arc_job(cc, corner, arc, slews, loads, f"{cell.name}/{corner}/arccheck/{arc.key}",
+                       only={f"{i}{j}"})
+    meas, pts = char.run_jobs([job], f"arc {corner}")[job["tag"]]
+    tabs = char.reduce_arc(cc, corner, arc, pts, meas, slews, loads, partial=True)
     pin = lc.group("pin", arc.out)
     tg = None
     for t in pin.all("timing"):

@@ -32,6 +32,29 @@ def test_kit_flop_arcs_and_constraints():
     assert ("recovery", "RESET_B", 1) in kinds and ("removal", "RESET_B", 1) in kinds
     assert ("recovery", "RESET_B", 0) not in kinds      # asserting a clear is an arc, not a constraint
     assert {("mpw", "CLK", 1), ("mpw", "CLK", 0), ("mpw", "RESET_B", 0)} <= kinds
+    # no `when` separates the cases of a table: the clear runs from every state with Q = 1
+    # (CLK and D either way), a clear pulse likewise, and the tables hold the worst
+    arcs = {a.key: a for a in S.arcs(m)}
+    assert len(arcs["RESET_B_Q_clear"].cases[0]) == 4 and 1 not in arcs["RESET_B_Q_clear"].cases
+    assert len(arcs["CLK_Q_rising_edge"].cases[1]) == 1
+    cases = [sc for sc in char_seq.scenarios(m) if sc.key == "mpw_RESET_B_f"]
+    assert sorted(sc.case for sc in cases) == [0, 1, 2, 3]
+    assert {sc.s0.inp[m.inputs.index("CLK")] for sc in cases} == {0, 1}
+
+
+def test_when_names_the_stored_bit():
+    """Leakage and pin-power `when`s name the stored value: by the output that shows it (kit
+    style), else IQ (a latch-mux whose output is not the latch)."""
+    m = S.Model(S.kit_cell("sg13g2_dfrbp_1"))
+    st = S.State((0, 1, 1), 1)                            # CLK D RESET_B, IQ = 1
+    assert m.state_when(st) == "!CLK&D&RESET_B&Q"
+    assert m.state_when(st, "CLK") == "D&RESET_B&Q"
+    cc = S.CharCell("mux", {"Z": "output", "D0": "input", "D1": "input", "CLK": "input"},
+                    {"Z": "(CLK*IQ)+(!CLK*D0)"}, Path("x"), 1.0,
+                    seq=dict(type="latch", enable="!CLK", data_in="D1"))
+    mm = S.Model(cc)
+    whens = [mm.state_when(s) for s in mm.stable_states()]
+    assert len(whens) == len(set(whens)) == 12 and all(w.endswith("IQ") for w in whens)
 
 
 def test_latch_arcs():
@@ -80,3 +103,102 @@ def test_lib_corners_come_from_the_corner_table():
         assert d["libname"] == c.liberty and d["kitlib"] == c.kit_liberty
         assert liberty.lib_path(n).name == f"gtl_stdcell_{c.liberty}.lib"
     assert set(char.SETTLE) == set(char.SETTLE_MIN) == set(char.LIB_CORNERS)
+
+
+# ------------------------------------------------------------------------------------------------
+# the energy window's settling gate (char.window_energy): a count of settled samples, each output
+# within EPS_V of its level and each rail's internal current within EPS_I of its settled value
+# ------------------------------------------------------------------------------------------------
+def _window_waves(v_dev=0.0, i_dev=0.0, n_bad_from_end=None, load_in_window=True):
+    """A synthetic edge sampled every 50 ps: VDD delivers 10 fC (internal) around t = 1 ns while
+    the output rises into 20 fF; leakage 1 nA on each rail.  Sample n_bad_from_end (counted from
+    the end, 1 = the last) carries an output deviation v_dev (V, from there to the end) or an
+    internal current deviation i_dev (A, that sample alone).  The step's TAIL (0.3 ns, 6 samples)
+    is shorter than N_SETTLED samples, so a deviation N_SETTLED from the end does not move the
+    settled current it is compared with."""
+    import numpy as np
+    t = np.linspace(0.0, 4e-9, 81)
+    V, cl = 1.2, 20e-15
+    box = ((t >= 1e-9) & (t < 1.1e-9)).astype(float)     # integrates to 0.1 ns
+    i_int = 1e-9 + 10e-15 / 0.1e-9 * box
+    i_vdd = i_int + cl * V / 0.1e-9 * box                # the load's C dV/dt ...
+    v = V * np.clip(np.cumsum(box) / box.sum(), 0, 1)    # ... and the output it charges
+    i_vss = np.full_like(t, 1e-9)
+    if n_bad_from_end is not None:
+        k = len(t) - n_bad_from_end
+        v = v.copy()
+        v[k:] += v_dev
+        i_vdd = i_vdd.copy()
+        i_vdd[k] += i_dev
+    q = lambda i: np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))) / 1e-15  # noqa: E731
+    c = {"t": t, "q_vdd": q(i_vdd), "q_vss": q(i_vss), "i_vdd": i_vdd, "i_vss": i_vss, "v(y)": v}
+    w = dict(tag="x", ts=0.9e-9, t50=1.05e-9, te=4e-9, outs={"v(y)": [cl if load_in_window else 0.0, 1]})
+    return c, w, V
+
+
+def test_energy_window_settled_and_its_value():
+    c, w, V = _window_waves()
+    e, ok, end = char.window_energy(c, w, V)
+    assert ok
+    assert abs(e - 0.5 * V * 10e-15) < 1e-18           # VDD's internal 12 fJ, VSS none: the mean, 6 fJ
+
+
+def test_energy_window_output_just_inside_and_past_eps_v():
+    # (no load in the window: the step in the output would read as a load current)
+    for dev, want in ((0.99, True), (1.01, False)):
+        for sign in (1, -1):
+            c, w, V = _window_waves(v_dev=sign * dev * char.EPS_V * 1.2, n_bad_from_end=char.N_SETTLED + 1,
+                                    load_in_window=False)
+            assert char.window_energy(c, w, V)[1] is want, (dev, sign)
+
+
+def test_energy_window_current_just_inside_and_past_eps_i():
+    for dev, want in ((0.99, True), (1.01, False)):
+        for sign in (1, -1):
+            c, w, V = _window_waves(i_dev=sign * dev * char.EPS_I, n_bad_from_end=char.N_SETTLED)
+            assert char.window_energy(c, w, V)[1] is want, (dev, sign)
+
+
+def test_energy_window_count_of_settled_samples():
+    # a disturbance N_SETTLED samples from the end leaves N_SETTLED - 1 settled samples: not
+    # settled; one sample earlier leaves N_SETTLED: settled
+    c, w, V = _window_waves(i_dev=1e-6, n_bad_from_end=char.N_SETTLED)
+    assert not char.window_energy(c, w, V)[1]
+    c, w, V = _window_waves(i_dev=1e-6, n_bad_from_end=char.N_SETTLED + 1)
+    assert char.window_energy(c, w, V)[1]
+
+
+def test_leakage_settled_gate():
+    """reduce_leak: the last LEAK_AVG agrees with the one before within LEAK_SETTLED (2 %)."""
+    cc = S.kit_cell("sg13g2_inv_1")
+    st = S.State((0,), 0)
+    for prev, ok in ((1.019, True), (0.981, True), (1.021, False), (0.979, False)):
+        meas = {"ld0": 1e-10, "ldp0": prev * 1e-10, "li0_a": 0.0, "lip0_a": 0.0, "lv0_y": 1.2}
+        if ok:
+            assert char.reduce_leak(cc, "tt25", [(st, None)], meas)[0]["value"] == pytest.approx(120.0)
+        else:
+            with pytest.raises(char.CharError, match="not settled"):
+                char.reduce_leak(cc, "tt25", [(st, None)], meas)
+
+
+def test_pulse_width_is_the_50_percent_crossings_and_turns_around():
+    """char_seq.pulse: the 50 % crossings are `width` apart, also where the edges overlap (the
+    leading edge turns around below the rail; a narrow pulse barely crosses 50 %), and no pulse of
+    a negative width."""
+    import numpy as np
+    slew = 0.5e-9
+    for rise in (1, 0):
+        for width in (2e-9, 0.6e-9, 0.3e-9):
+            pts = char_seq.pulse("tt25", 5e-9, rise, width, slew)
+            t = np.array([p[0] for p in pts])
+            v = np.array([p[1] for p in pts])
+            assert np.all(np.diff(t) > 0)
+            x = (v - 0.5) * (1 if rise else -1)
+            cross = [t[k] + (t[k + 1] - t[k]) * (-x[k]) / (x[k + 1] - x[k]) for k in range(len(t) - 1)
+                     if (x[k] < 0) != (x[k + 1] < 0)]
+            assert len(cross) == 2 and abs(cross[0] - 5e-9) < 2e-12 and abs(cross[1] - cross[0] - width) < 2e-12
+            peak = v.max() if rise else 1 - v.min()
+            assert (peak < 0.999) == (width < 1.0e-9)      # overlapping edges turn below the rail
+        narrow = char_seq.pulse("tt25", 5e-9, rise, 0.02e-9, slew)     # barely over 50 %
+        assert 0.5 < max(abs(p[1] - (1 - rise)) for p in narrow) < 0.6
+        assert char_seq.pulse("tt25", 5e-9, rise, -0.01e-9, slew) is None
