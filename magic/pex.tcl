@@ -14,6 +14,10 @@ if {[info exists ::env(GTL_CDL)]} {
         quit -noprompt
     }
 }
+# readspice loads every cell of the schematic it annotates and leaves the last one current: in a
+# library GDS (the kit's, for build/kitcells/) that is another cell, so load ours again
+load $cell
+select top cell
 extract do local
 extract do resistance
 extract all

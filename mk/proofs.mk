@@ -1,7 +1,7 @@
 # Issue 3 proofs: PRBS7 chain of our cells' Verilog models vs a Python LFSR (Icarus), the planted
-# faults of the latch-mux and the flop (tests/cases/proof_*.yaml), and the timing comparison with
-# the kit cells (reports/logic_vs_kit.md).
-#   make prbs7 | proof-faults | logic-vs-kit
+# faults of the latch-mux and the flop (tests/cases/proof_*.yaml), and the comparison with the kit
+# cells, both sides extracted (reports/logic_vs_kit.md).
+#   make prbs7 | proof-faults | kitcells | logic-vs-kit
 # A check that ran records its verdict (build/results/...); exit code 3 = recorded failure ($(OK_IF_RECORDED)), so make
 # goes on and gtl.checktable reports it; exit code 2 (bad input, missing tool) stops make.
 PROOF_MODELS := $(wildcard cells/*/*.v)
@@ -16,9 +16,23 @@ $(STAMP)/proof-faults: tests/test_proofs.py proofs/faults.py proofs/prbs7.py pro
 	@$(PY) -m pytest -q tests/test_proofs.py
 	@touch $@
 
+# the kit cells it compares with, extracted from the kit's GDS by the same Magic flow as ours
+# (proofs/kitcells.py -> build/kitcells/<cell>.pex.spice, devices checked against the kit CDL; a
+# failed extraction stops make and leaves no netlist).  The list (KIT_PEX) comes from proofs/timing.py.
+build/kitcells.mk: proofs/timing.py proofs/kitcells.py $(wildcard cells/*/cells.yaml) $(STAMP)/venv
+	@mkdir -p build
+	@$(PY) -m proofs.kitcells --make > $@.tmp && mv $@.tmp $@
+-include build/kitcells.mk
+KIT_SC := $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell
+build/kitcells/%.pex.spice: $(KIT_SC)/gds/sg13g2_stdcell.gds $(KIT_SC)/cdl/sg13g2_stdcell.cdl magic/pex.tcl gtl/pex.py \
+		proofs/kitcells.py $(STAMP)/venv
+	@$(PY) -m proofs.kitcells $*
+kitcells: $(KIT_PEX)
+.PHONY: kitcells
+
 # the report: make test writes it under build/reports/ and compares it with the committed copy
 # (report_fresh, gtl/reportfresh.py); make (logic-vs-kit) rewrites the committed reports/ copy
-build/reports/logic_vs_kit.md: proofs/timing.py corners.yaml $(RES_pex) $(STAMP)/venv
+build/reports/logic_vs_kit.md: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) $(STAMP)/venv
 	@$(PY) -m proofs.timing --report $@
 build/results/report_fresh/logic_vs_kit.md.json: build/reports/logic_vs_kit.md $(wildcard reports/logic_vs_kit.md) gtl/reportfresh.py
 	@$(PY) -m gtl.reportfresh logic_vs_kit.md $(OK_IF_RECORDED)

@@ -105,6 +105,69 @@ def test_timing_names_missing_netlist(monkeypatch, tmp_path):
         timing.ours(c.name)
 
 
+# --- the comparison with the kit: the kit side is the kit's layout, extracted like ours -----------
+FAKE_INV = (".subckt sg13g2_inv_1 Y A VDD VSS\n"
+            "X0 Y.t0 A.t0 VSS.t0 VSS.t1 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.74u l=0.13u\n"
+            "X1 Y.t1 A.t1 VDD.t0 VDD.t1 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1.12u l=0.13u\n"
+            "R0 Y.t0 Y 1.0\nC0 A VSS 0.1f\n.ends\n")
+
+
+def test_timing_kit_side_is_the_extracted_kit_cell(monkeypatch, tmp_path):
+    """The kit Dut includes build/kitcells/<cell>.pex.spice, never the kit's schematic netlist."""
+    from proofs import kitcells
+    monkeypatch.setattr(kitcells, "DIR", tmp_path)
+    with pytest.raises(timing.TimingError, match="sg13g2_inv_1: extracted kit netlist .* missing"):
+        timing.kit("sg13g2_inv_1")
+    (tmp_path / "sg13g2_inv_1.pex.spice").write_text(FAKE_INV)
+    d = timing.kit("sg13g2_inv_1")
+    assert d.include == f".include {(tmp_path / 'sg13g2_inv_1.pex.spice').resolve()}"
+    assert d.ports == ["Y", "A", "VDD", "VSS"] and "stdcell.spice" not in d.include
+
+
+def test_kit_extraction_with_other_devices_is_refused(monkeypatch, tmp_path):
+    """An extracted kit cell whose devices differ from the kit CDL's, or that has no parasitics,
+    is an error, not a comparison."""
+    from proofs import kitcells
+    monkeypatch.setattr(kitcells, "DIR", tmp_path)
+    net = tmp_path / "sg13g2_inv_1.pex.spice"
+    net.write_text(FAKE_INV)
+    assert kitcells.check("sg13g2_inv_1")["devices"] == 2
+    net.write_text("".join(ln + "\n" for ln in FAKE_INV.splitlines() if not ln.startswith("X1")))
+    with pytest.raises(kitcells.KitPexError, match="Magic extracted devices"):
+        kitcells.check("sg13g2_inv_1")
+    net.write_text("".join(ln + "\n" for ln in FAKE_INV.splitlines() if not ln.startswith(("R0", "C0"))))
+    with pytest.raises(kitcells.KitPexError, match="no parasitic"):
+        kitcells.check("sg13g2_inv_1")
+
+
+def test_kit_cells_cover_every_comparison():
+    ks = timing.kit_cells()
+    assert set(ks) >= {"sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_xor2_1", "sg13g2_dfrbp_1", "sg13g2_sdfrbp_1",
+                       "sg13g2_mux2_1", "sg13g2_dlhq_1"} and len(ks) == len(set(ks))
+
+
+def test_leakage_states_are_every_reachable_state():
+    """Equal-weight leakage means over (inputs, stored bit): a reset flop stores 0 only while reset
+    is low; the latch-mux's bit equals D1 while its latch is transparent (CLK low)."""
+    from gtl import cells as C
+
+    def n(cell):
+        clock, capture, reset, reach, _ = timing.LEAK[cell]
+        inputs = [p for p, d in C.get(cell).pins.items() if d in ("input", "clock")]
+        return len(timing.leak_states(inputs, clock, capture, reset, reach))
+    assert (n("gtl_inv_1"), n("gtl_xor2_1"), n("gtl_dfrbp_1"), n("gtl_sdfrbp_1"), n("gtl_sermux2_1")) == (2, 4, 12, 48, 12)
+
+
+def test_setup_and_hold_stimuli_are_valid_waveforms():
+    """Every D waveform of the setup/hold grids, at both ends, is a PWL with rising times."""
+    for kind in ("settled",) + timing.KINDS:
+        g = timing.GRIDS[kind.split("_")[0]] if kind != "settled" else (0, 0, 1)
+        for x in (g[0], g[1]):
+            w = timing.pwl(timing.d_points(kind, x), 1.0)
+            ts = [float(v) for v in w[4:-1].split()[0::2]]
+            assert all(b > a for a, b in zip(ts, ts[1:])), (kind, x, w)
+
+
 # --- the planted faults (each must be caught; recorded as check 'damage') -------------------------
 @pytest.mark.parametrize("path", faults.cases(), ids=lambda p: p.stem)
 def test_planted_fault_is_caught(path):

@@ -49,6 +49,14 @@ check table and the list of figures not met:
 - **Reports.** `make test` writes the reports it makes (logic_vs_kit.md, pnr.md) under
   `build/reports/` and compares each with the committed copy (`report_fresh`; run times and core
   counts aside); `make` rewrites the committed copies. Reports name files relative to the repository.
+- **Our cells against the kit's, on equal terms.** `reports/logic_vs_kit.md` (`make logic-vs-kit`,
+  proofs/timing.py) compares each cell with the kit cell(s) it replaces with both sides extracted by
+  the same Magic flow: ours from our layout, the kit's from the kit's own GDS (proofs/kitcells.py,
+  `build/kitcells/`, each extraction's devices checked against the kit CDL; a failed one stops make,
+  there is no fallback to the kit's schematic netlist). Both are instances of one ngspice deck, same
+  stimulus and loads, each with its own VDD source: delays, setup and hold, energy per output
+  transition, idle clock energy, settled leakage, area, ours / kit, at tt27 and ss125 (about
+  700 CPU-s: 4 minutes with 3 ngspice processes at once).
 - **Figures not met.** `NOT_MET.md` lists every stated figure not met yet (figure, target,
   measured, where); `make test` prints it, and `make release` refuses while it holds a row.
 - **Our Liberty against an independent bench.** `make lib-bench` (gtl/libbench, which shares no
@@ -120,7 +128,8 @@ are already on the machine, one cell extracts in about a second, and the probe f
 Magic engine gives the same netlist while its bundled IHP LVS deck has drifted from the kit's
 (klayout-pex issue #174) and it needs a separate Python 3.12 venv. Magic 8.3.629 is older than the
 8.3.679 that klayout-pex asks for (sidewall capacitance counted twice), so our extracted delays are
-pessimistic, not optimistic.
+pessimistic, not optimistic; the kit cells we compare with (reports/logic_vs_kit.md) go through the
+same flow, so the comparison carries the same error on both sides.
 
 ## Cells
 
