@@ -17,10 +17,11 @@ Method (stated once, used everywhere):
     measured output and the smallest table load on any other output.  ngspice's truncation-error
     tolerance is tightened (TRTOL 0.1; default 7) so that an output edge is read with enough time
     steps: a 25 ps edge read 20-45 % long at the default, < 2 % at 0.1, for ~20 % more run time.
-  * Cases: a timing group covers every state from which its pin's edge moves its output (a
-    clear with the clock low or high, a scan flop's clock edge whatever SCD is, a latch-mux's
-    clock edge that does or does not flip the reopened latch); no `when` tells them apart, so
-    every case runs at every table point and each table holds the worst (largest) of them.
+  * Cases: an arc covers every state from which its pin's edge moves its output (a clear with the
+    clock low or high, a scan flop's clock edge whatever SCD is, a latch-mux's clock edge that
+    does or does not flip the reopened latch); every case runs at every table point.  Cases whose
+    tables agree within CLUSTER_REL share one group holding the worst of them; where they do not,
+    the arc splits into groups (per output direction) whose `when`s separate them (arc_groups()).
   * Internal energy of an edge, from the waveforms of its window (window_energy()): per rail, the
     charge the rail delivers times VDD, less its leakage (the mean current before the edge up to
     the input's 50 % point, the settled current after it), less V x C_L x the actual swing of each
@@ -32,15 +33,18 @@ Method (stated once, used everywhere):
     end of its step runs again with its quiet times doubled (SETTLE_TRIES).  When several outputs
     move on one edge the energy is split evenly between their internal_power groups.  Unit: pJ
     (Liberty: voltage_unit^2 * capacitive_load_unit).
-  * Input pins: one deck per pin walks through every state the cell can rest in and flips the
-    pin there, at each table slew.  An edge that moves no output gives the pin's own internal
+  * Input pins: one deck per pin and state the cell can rest in, at each table slew: a fresh
+    instance brought into the state by the shortest input sequence from power-up, then the pin
+    flipped (nodes that float between stacked transistors keep what the way there left them: a
+    walk through every state in one run measured some edges 1-2 fJ away from a fresh instance).  An edge that moves no output gives the pin's own internal
     power in that state (a group per state, `when` = the other inputs and the stored bit, named by
     the output that shows it as the kit does, else IQ; 0 where the edge moves an output, which the
     output's group charges; plus a default group, the mean over the states).
   * Input capacitance: the charge the input source delivers from the start of its edge until the
     input crosses 50 %, divided by VDD/2 (the capacitance a driver sees up to its delay threshold),
     rise and fall separately, in every state, at every slew and (for pins that drive an arc) every
-    load; the rise/fall capacitance is the middle of its range, `capacitance` the mean of the two.
+    load; the rise/fall capacitance is the median of them, its range their span, `capacitance` the
+    mean of the two.
   * Leakage: one instance walks through every reachable (inputs, stored bit) state; per state the
     mean supply power over the last LEAK_AVG of a LEAK_DWELL hold (stack and pass-gate nodes
     settle over ~20 us; Gear integration), VDD*I(VDD) plus the power the input sources deliver
@@ -60,6 +64,7 @@ import hashlib
 import json
 import math
 import os
+import statistics
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -99,6 +104,9 @@ TRTOL = 0.1                                        # ngspice truncation-error to
                                                    # read 20-45 % long at the default, < 2 % at 0.1)
 EDGE_LEAD = 50e-12                                 # edge starts this long after its step starts
 DEFAULT_SLEW_INDEX = 1                             # other pins switch with the 2nd table slew
+ARC_SPLIT = 2                                      # an arc with more cases: one deck per slew row
+CLUSTER_REL = 0.02                                 # cases of an arc share a table within 2 % ...
+CLUSTER_ABS = {"time": 0.0005, "power": 0.00005}   # ... + 0.5 ps / 0.05 fJ, else `when`s separate them
 LEVEL_TOL = 0.05                                   # end-of-window output within 5 % of its rail
 
 
@@ -741,6 +749,7 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None, s
     V = b.vdd
     points = []
     msteps = [s for s in steps if s.measured]
+    case_of = [model.state_when(_state_before(model, steps, st), arc.pin) for st in msteps]
     pn, on = f"v({arc.pin.lower()})", f"v({arc.out.lower()})"
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
@@ -769,7 +778,7 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None, s
                 after = _after(model, steps, st)
                 wins.append(b.window(tag, ts, t50, te, after, ldv))
                 points.append(dict(i=i, j=j, m=m, dir=d, ts=ts, te=te, tag=tag, pin_dir=pdir,
-                                   nmoves=len(st.moves)))
+                                   nmoves=len(st.moves), case=case_of[m]))
             b.point(pv, ms, tstop.eval(pv), wins)
     return b.text(), points, b.post()
 
@@ -787,10 +796,11 @@ def _after(model, steps, target) -> dict:
 
 def reduce_arc(cc, corner, arc, points, meas, slews, loads, partial=False) -> dict:
     """Tables of one arc from its deck's measurements (`partial`: only some points were run):
-    per point the worst (largest) delay, transition and energy of the cases it covers."""
+    per point the worst (largest) delay, transition and energy of the cases it covers; '_cases'
+    holds each case's own tables ({case `when`: {table: rows}}, for arc_groups())."""
     V = LIB_CORNERS[corner]["vdd"]
     n, m = len(slews), len(loads)
-    tabs = {"_cap": {1: [], 0: []}}
+    tabs = {"_cap": {1: [], 0: []}, "_cases": {}}
     cases = arc.cases or {d: [ev] for d, ev in arc.events.items()}
     for d, nm in ((1, "rise"), (0, "fall")):
         if d not in cases:
@@ -814,24 +824,86 @@ def reduce_arc(cc, corner, arc, points, meas, slews, loads, partial=False) -> di
         c = _q(meas, f"c{tag}")
         if math.isfinite(c):
             tabs["_cap"][p["pin_dir"]].append(abs(c) / (V / 2) * 1e12)
+        own = tabs["_cases"].setdefault(p["case"], {})
         for t, v in ((f"cell_{nm}", dl * 1e9), (f"{nm}_transition", tr * 1e9), (f"{nm}_power", e * 1e12)):
             old = tabs[t][p["i"]][p["j"]]
             tabs[t][p["i"]][p["j"]] = v if old is None else max(old, v)
+            own.setdefault(t, [[None] * m for _ in range(n)])[p["i"]][p["j"]] = v
     return tabs
+
+
+def _close(a, b) -> bool:
+    """Two cases' tables agree where both have one (CLUSTER_REL of the larger, plus CLUSTER_ABS
+    in the table's unit)."""
+    for t, rows in a.items():
+        if t not in b:
+            continue
+        ab = CLUSTER_ABS["power" if t.endswith("power") else "time"]
+        for ra, rb in zip(rows, b[t]):
+            for x, y in zip(ra, rb):
+                if abs(x - y) > CLUSTER_REL * max(abs(x), abs(y)) + ab:
+                    return False
+    return True
+
+
+def _cover(mine: list[str], others: list[str]) -> str:
+    """A `when` true in every state of `mine` and in none of `others` (states as `when`s of
+    literals): the literals they share, if that excludes the others, else their disjunction."""
+    sets = [set(w.split("&")) for w in mine]
+    common = set.intersection(*sets)
+    order = mine[0].split("&")
+    cube = [x for x in order if x in common]
+    if cube and not any(set(cube) <= set(o.split("&")) for o in others):
+        return "&".join(cube)
+    if len(mine) == 1:
+        return mine[0]
+    return " | ".join(f"({w})" for w in mine)
+
+
+def arc_groups(arc: dict) -> list[dict]:
+    """The timing groups an arc's result becomes.  A case is a state of the other inputs and the
+    stored bit (the arc's pin excluded: one state may give an output rise for one edge of the pin
+    and a fall for the other).  Cases whose tables agree within the cluster tolerance share a
+    group that holds the worst of them; where one group would hold cases further apart, the arc
+    splits into groups whose `when`s separate them (a power or timing tool then takes each case's
+    own numbers, and without case analysis the worst)."""
+    cases = arc["tables"].get("_cases") or {}
+    plain = {k: v for k, v in arc["tables"].items() if not k.startswith("_")}
+    clusters: list = []
+    for w in sorted(cases):
+        for c in clusters:
+            if all(_close(cases[w], cases[x]) for x in c):
+                c.append(w)
+                break
+        else:
+            clusters.append([w])
+    if len(clusters) <= 1:
+        return [dict(arc, tables=plain)]
+    out = []
+    for c in clusters:
+        tabs = {}
+        for t in plain:
+            have = [cases[w][t] for w in c if t in cases[w]]
+            if have:
+                tabs[t] = [[max(h[i][j] for h in have) for j in range(len(have[0][i]))] for i in range(len(have[0]))]
+        out.append(dict(arc, when=_cover(c, [w for w in cases if w not in c]), tables=tabs, cases=len(c)))
+    return out
 
 
 # ------------------------------------------------------------------------------------------------
 # input pins: capacitance and internal energy of every edge, in every state
 # ------------------------------------------------------------------------------------------------
-def pin_deck(cc: S.CharCell, corner: str, pin: str, slews, loads, scale=1.0, only=None):
-    """One deck per input pin: a walk through every state the cell can rest in, flipping the pin
-    there (measured), at each table slew.  Each measured edge gives the pin's charge to its 50 %
+def pin_deck(cc: S.CharCell, corner: str, pin: str, slews, loads, scale=1.0, only=None, states=None, key=0):
+    """The edges of an input pin, at each table slew: `states` (default every state the cell can
+    rest in) visited in turn, the pin flipped in each (measured); `key` tells this deck's tags
+    apart from the pin's other decks'.  Each measured edge gives the pin's charge to its 50 %
     point (capacitance) and, where it moves no output, its internal energy (the pin's own
     internal_power, keyed by the state's `when`: the other inputs and the stored bit); an edge
-    that moves an output is charged through the output's tables (gtl/liberty.py writes 0 here)."""
+    that moves an output is charged through the output's tables (gtl/liberty.py writes 0 here).
+    plan_cell() gives each state a deck of its own (pin_states())."""
     model = S.Model(cc)
     goals = []
-    for st in model.stable_states():
+    for st in (states if states is not None else model.stable_states()):
         a = model.flip(st, pin)
         if a.iq is None:
             continue
@@ -865,7 +937,7 @@ def pin_deck(cc: S.CharCell, corner: str, pin: str, slews, loads, scale=1.0, onl
         for m, st in msteps:
             d = _pin_dir(model, steps, st, pin)
             before = _state_before(model, steps, st)
-            tag = f"{i}_{m}"
+            tag = f"{i}_{key}_{m}"
             ts, te = st.t0.eval(pv), st.t1.eval(pv)
             t50 = ts + EDGE_LEAD + u50(corner, d) * s * 1e-9
             ms += _charge(f"c{tag}", "Vm", ts, t50)
@@ -997,10 +1069,18 @@ def plan_cell(cc: S.CharCell, corner: str, drive=None):
     arcs = S.arcs(model)
     jobs_ = []
     for a in arcs:
-        jobs_.append(arc_job(cc, corner, a, slews, loads, f"{cc.name}/{corner}/arc/{a.key}"))
+        tag = f"{cc.name}/{corner}/arc/{a.key}"
+        if sum(len(v) for v in a.cases.values()) <= ARC_SPLIT:
+            jobs_.append(arc_job(cc, corner, a, slews, loads, tag))
+        else:       # many cases: a deck per slew row, so that the rows run side by side
+            for i in range(len(slews)):
+                jobs_.append(arc_job(cc, corner, a, slews, loads, f"{tag}/s{i}",
+                                     only={f"{i}{j}" for j in range(len(loads))}))
     for p in cc.inputs:
-        jobs_.append(dict(tag=f"{cc.name}/{corner}/pin/{p}", kind="pin", obj=p,
-                          build=lambda sc, pts=None, p=p: _pin_job(cc, corner, p, slews, loads, sc, pts)))
+        for k, st in enumerate(pin_states(model, p)):
+            jobs_.append(dict(tag=f"{cc.name}/{corner}/pin/{p}/{model.state_when(st)}", kind="pin", obj=p,
+                              build=lambda sc, pts=None, p=p, st=st, k=k:
+                              _pin_job(cc, corner, p, slews, loads, sc, pts, st, k)))
     jobs_.append(dict(tag=f"{cc.name}/{corner}/leak", kind="leak", obj=None,
                       build=lambda sc, pts=None: _leak_job(cc, corner)))
     return dict(cell=cc, corner=corner, slews=slews, loads=loads, arcs=arcs, jobs=jobs_)
@@ -1015,8 +1095,19 @@ def arc_job(cc, corner, arc, slews, loads, tag, only=None) -> dict:
     return dict(tag=tag, kind="arc", obj=arc, build=build)
 
 
-def _pin_job(cc, corner, p, slews, loads, sc, only=None):
-    txt, pts, post = pin_deck(cc, corner, p, slews, loads, scale=sc, only=only)
+def pin_states(model: S.Model, pin: str) -> list:
+    """The states in which `pin` can be flipped (each measured on a fresh instance: the nodes that
+    float in a state, between stacked transistors, keep what the way there left them, and a walk
+    through every state in one run measured some edges 1-2 fJ away from a fresh instance brought
+    in by the shortest input sequence from power-up)."""
+    out = [st for st in model.stable_states() if model.flip(st, pin).iq is not None]
+    if not out:
+        raise CharError(f"{model.cc.name}: no state to toggle {pin} in")
+    return out
+
+
+def _pin_job(cc, corner, p, slews, loads, sc, only, st, k):
+    txt, pts, post = pin_deck(cc, corner, p, slews, loads, scale=sc, only=only, states=[st], key=k)
     return txt, post, pts
 
 
@@ -1033,19 +1124,33 @@ def reduce_cell(pl, res_: dict) -> dict:
                slews=slews, loads=loads, area=cc.area, pins=cc.pins, functions=cc.functions, seq=cc.seq,
                footprint=cc.footprint, kit_ref=cc.kit_ref, arcs=[], pin_data={}, leakage=[],
                clock_pins=sorted(S.clock_pins(model) | set(getattr(cc, "clock_pins", set()))))
+    arcs: dict = {}
+    pins: dict = {}
     for j in pl["jobs"]:
         m, extra = res_[j["tag"]]
         obj = j["obj"]
-        if j["kind"] == "arc":
-            t = reduce_arc(cc, corner, obj, extra, m, slews, loads)
-            res["arcs"].append(dict(pin=obj.pin, out=obj.out, timing_type=obj.ttype, sense=obj.sense,
-                                    when=obj.when, key=obj.key, tables=t))
-        elif j["kind"] == "pin":
-            res["pin_data"][obj] = reduce_pin(cc, corner, obj, extra, m, slews)
+        if j["kind"] == "arc":          # (an arc may come in several decks, one per slew row)
+            meas, pts = arcs.setdefault(obj.key, (obj, {}, []))[1:]
+            meas.update(m)
+            pts += extra
+        elif j["kind"] == "pin":        # (a pin comes in a deck per state)
+            meas, pts = pins.setdefault(obj, ({}, []))
+            meas.update(m)
+            pts += extra
         else:
             res["leakage"] = reduce_leak(cc, corner, extra, m)
+    for p, (meas, pts) in pins.items():
+        res["pin_data"][p] = reduce_pin(cc, corner, p, pts, meas, slews)
+    for obj, meas, pts in arcs.values():
+        t = reduce_arc(cc, corner, obj, pts, meas, slews, loads)
+        cap = t.pop("_cap")
+        for n, g in enumerate(arc_groups(dict(pin=obj.pin, out=obj.out, timing_type=obj.ttype, sense=obj.sense,
+                                                when=obj.when, key=obj.key, tables=t))):
+            g["tables"]["_cap"] = cap if n == 0 else {1: [], 0: []}
+            res["arcs"].append(g)
     # input capacitance: every measurement of a pin's input charge (its pin deck, every state, at
-    # the smallest load, and every point of every arc it drives); value = middle of the range
+    # the smallest load, and every point of every arc it drives); value = their median, range =
+    # their span
     for p, d in res["pin_data"].items():
         cr, cf = list(d.pop("cap_rise")), list(d.pop("cap_fall"))
         for a in res["arcs"]:
@@ -1054,8 +1159,8 @@ def reduce_cell(pl, res_: dict) -> dict:
                 cf += a["tables"]["_cap"][0]
         d["rise_capacitance_range"] = [min(cr), max(cr)]
         d["fall_capacitance_range"] = [min(cf), max(cf)]
-        d["rise_capacitance"] = 0.5 * (min(cr) + max(cr))
-        d["fall_capacitance"] = 0.5 * (min(cf) + max(cf))
+        d["rise_capacitance"] = statistics.median(cr)
+        d["fall_capacitance"] = statistics.median(cf)
         d["capacitance"] = 0.5 * (d["rise_capacitance"] + d["fall_capacitance"])
     for a in res["arcs"]:
         a["tables"].pop("_cap", None)

@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -67,11 +68,9 @@ def _lib_when(w: str) -> str:
 
 
 def _sdf_cond(w: str) -> str:
-    terms = []
-    for lit in w.split("&"):
-        lit = lit.strip()
-        terms.append(f"{lit[1:]} == 1'b0" if lit.startswith("!") else f"{lit} == 1'b1")
-    return " && ".join(terms)
+    """A `when` of literals joined by & and | (with parentheses) in SDF's syntax."""
+    out = re.sub(r"(!?)([A-Za-z_]\w*)", lambda m: f"{m.group(2)} == 1'b{0 if m.group(1) else 1}", w)
+    return out.replace("&", " && ").replace("|", " || ").replace("  ", " ")
 
 
 def cell_text(r: dict) -> str:

@@ -123,7 +123,10 @@ def test_corner_table_loads():
     assert (K.corner("tt25").temp, K.corner("ffm40").temp) == (25.0, -40.0)
     assert K.corner_set("ci") == ["tt27", "ss125"]
     assert K.corner_set("liberty") == ["tt25", "ss125", "ffm40"]
-    for s in ("liberty", "ci", "arc", "signoff"):
+    # the independent Liberty check: CI's two corners, the committed report every Liberty corner
+    assert K.corner_set("libbench") == ["tt25", "ss125"]
+    assert K.corner_set("libbench_all") == K.corner_set("liberty")
+    for s in ("liberty", "ci", "arc", "signoff", "libbench", "libbench_all"):
         assert all(K.corner(n).name == n for n in K.corner_set(s))
     for n in K.corner_set("liberty") + K.corner_set("signoff"):
         c = K.corner(n)

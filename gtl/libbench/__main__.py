@@ -1,10 +1,11 @@
 """The independent Liberty check: our Liberty files against a bench that shares no code with the
 characteriser (gtl/char.py, char_seq.py, charspec.py are not imported by this package).
 
-    python -m gtl.libbench run   [--cells ..] [--corners ..] [--jobs N]   simulate (cached)
-    python -m gtl.libbench check [--lib-dir DIR] [--record] [--report FILE] [--not-met FILE]
+    python -m gtl.libbench run   [--cells ..] [--corners .. | --set NAME] [--jobs N]   simulate (cached)
+    python -m gtl.libbench check [--corners .. | --set NAME] [--lib-dir DIR] [--record] [--report FILE] [--not-met FILE]
 
-`run` writes build/libbench/<corner>/<cell>.json (corners.yaml set libbench: tt25, ss125).  `check`
+`run` writes build/libbench/<corner>/<cell>.json (corners.yaml set libbench: tt25, ss125, what CI
+runs in its 60-minute budget; --set libbench_all adds ffm40, for the committed report).  `check`
 compares every entry of lib/gtl_stdcell_<corner>.lib with them (gtl/libbench/compare.py, the
 tolerances in gtl/libbench/tolerances.yaml), prints every finding that fails and the worst ratio
 (Liberty / bench) per cell, entry type and corner, and writes the report.  A failing entry is
@@ -162,10 +163,12 @@ def main(argv=None) -> int:
     r = sub.add_parser("run")
     r.add_argument("--cells", nargs="*")
     r.add_argument("--corners", nargs="*")
+    r.add_argument("--set", default="libbench", help="corners.yaml set of corners (without --corners)")
     r.add_argument("--jobs", type=int, default=2)
     c = sub.add_parser("check")
     c.add_argument("--cells", nargs="*")
     c.add_argument("--corners", nargs="*")
+    c.add_argument("--set", default="libbench", help="corners.yaml set of corners (without --corners)")
     c.add_argument("--lib-dir", default=str(ROOT / "lib"))
     c.add_argument("--record", action="store_true")
     c.add_argument("--report", default=str(BUILD / "reports" / "lib_bench.md"))
@@ -175,7 +178,7 @@ def main(argv=None) -> int:
         cells = a.cells or sorted(C.all_cells())
         for x in cells:
             C.get(x)
-        corners = a.corners or K.corner_set("libbench")
+        corners = a.corners or K.corner_set(a.set)
         for x in corners:
             K.corner(x)
     except Exception as e:  # noqa: BLE001 - unknown cell / corner: bad input

@@ -14,8 +14,9 @@ pool, cached by content):
     takes ~20 us to settle; the mean over the last LEAK_AVG, and the same mean LEAK_AVG earlier,
     which must agree within LEAK_SETTLED; Gear integration, whose long steps do not ring);
   * constraints (search.py) of a flop or latch at PAIR_POINTS (constrained, related slew) and
-    pulses at PULSE_POINTS: every scenario's first case at all of them, further cases and the
-    data pins after the first (a scan flop's SCD, SCE) at the first point.
+    pulses at PULSE_POINTS: every case of every scenario (each sensitising assignment of the other
+    data pins, a clear pulse with the clock low and high, ...) at all of them, the data pins after
+    the first (a scan flop's SCD, SCE) at the first point.
 Table points are the committed Liberty's indices (the question the bench answers); the states,
 edges and scenarios come from the cell's description, not from the Liberty.
 """

@@ -175,16 +175,15 @@ def scenarios(logic, cell, netlist: str, ports: list[str], corner: str, points: 
     q = [o for o, e in logic.outputs.items() if e.text.strip() in ("IQ",)] or list(logic.outputs)
     qo = q[0]
 
-    first = set()
-
     def add(kind, x, x_rise, st, out_final, criterion="pushout", c_pin=None, c_rise=1, trigger="leading",
             case="", one_point=False):
+        # every case of a table at every point (the table must hold the worst of them: comparing
+        # it with some cases only would call a correct worst case pessimistic); the data pins
+        # after the first (a scan flop's SCD, SCE) at the first point
         path = logic.path(st)
         pts = points["pulse"] if kind == "mpw" else points["pair"]
-        k = (kind, x, x_rise)
-        if k in first or one_point:  # a further case of the same table, a further data pin: first point
+        if one_point:
             pts = pts[:1]
-        first.add(k)
         for p in pts:
             if kind == "mpw":
                 cs, rs, tag = p[0], p[0], p[1]
@@ -218,10 +217,7 @@ def scenarios(logic, cell, netlist: str, ports: list[str], corner: str, points: 
                 n1 = logic.next({**st, x: 1})
                 if n0 == n1:
                     continue
-                case = " ".join(f"{p}={v}" for p, v in zip(rest, vals))
-                if (x, "sens") in first:
-                    continue          # the first sensitising assignment of the other data pins only
-                first.add((x, "sens"))
+                case = " ".join(f"{p}={v}" for p, v in zip(rest, vals))       # every sensitising one
                 for xr in (1, 0):
                     # setup: x moves to xr before the edge, captured value next(x=xr); IQ the other
                     v_new = logic.next({**st, x: xr})

@@ -29,8 +29,9 @@ mutations:
      op: set, attr: timing_sense, value: positive_unate, catch: gtl_xor2_1/X<-A/sense}
   - {name: setup_as_hold, corner: tt25, cell: gtl_dfrbp_1, pin: D, group: timing, related_pin: CLK,
      op: swap_types, types: [setup_rising, hold_rising], catch: gtl_dfrbp_1/D/setup}
+  # (the clear splits by `when` into the cases that differ: CLK high is the slow one)
   - {name: min_for_max_clear, corner: tt25, cell: gtl_dfrbp_1, pin: Q, group: timing, related_pin: RESET_B,
-     op: min_case, table: cell_fall, catch: gtl_dfrbp_1/Q<-RESET_B/delay}
+     when: "CLK & Q", op: min_case, table: cell_fall, catch: gtl_dfrbp_1/Q<-RESET_B/delay}
   - {name: mpw_10pc_under, corner: tt25, cell: gtl_sdfrbp_1, pin: CLK, group: timing, timing_type: min_pulse_width,
      op: scale_to_bench, table: rise_constraint, factor: 0.9, catch: gtl_sdfrbp_1/CLK/min_pulse_width}
   # just inside / just past each side of the tolerances, on entries the committed Liberty meets

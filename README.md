@@ -61,7 +61,9 @@ check table and the list of figures not met:
   measured, where); `make test` prints it, and `make release` refuses while it holds a row.
 - **Our Liberty against an independent bench.** `make lib-bench` (gtl/libbench, which shares no
   code with the characteriser) simulates every state, input edge and constraint of every cell at
-  tt25 and ss125 and compares every Liberty entry with it (reports/lib_bench.md). An entry that
+  tt25 and ss125 and compares every Liberty entry with it; the committed report
+  (reports/lib_bench.md, `make lib-bench-report`, part of `make`) covers ffm40 as well (about
+  680 CPU-s more, which CI's 60 minutes on 2 cores do not hold). An entry that
   fails passes only where a NOT_MET.md row names its key (`lib_bench: `<cell>/<pin>[<-pin]/<entry>``):
   a failure no row names fails the run, and so does a row whose entry passes now (remove it, with
   the measurement). It is the longest part of `make test`: about 2600 CPU-s (one ngspice thread
@@ -69,7 +71,7 @@ check table and the list of figures not met:
 
 Corners: `corners.yaml` is the one table of named corners (tt25, tt27, ss125, ffm40: process,
 temperature, supply, Liberty names), its sets (`liberty` tt25/ss125/ffm40, `ci` tt27/ss125, `arc`,
-`signoff` and `libbench` tt25/ss125) and the `make corners` sweep; every tool reads it through `gtl/corners.py`
+`signoff` and `libbench` tt25/ss125, `libbench_all` tt25/ss125/ffm40) and the `make corners` sweep; every tool reads it through `gtl/corners.py`
 (`python -m gtl.corners` prints it) and nothing else defines a corner. A name says process and
 temperature: tt is 25 C in the Liberty (the kit's point) and 27 C in CI, so they are two names.
 
@@ -81,14 +83,30 @@ reports/demo_corners.md).
 Views: LEF abstracts sit beside each cell (`cells/<family>/<cell>.lef`, `blocks/<block>.lef`);
 Liberty for the kit's three points (tt25 1.20 V 25 C, ss125 1.08 V 125 C, ffm40 1.32 V -40 C) is in
 `lib/gtl_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, written by our own
-characteriser (`gtl/char.py`, `make lib`; the sequential searches take about an hour on 8 cores,
-so CI checks the committed files against `lib/manifest.json` and re-simulates what fits).
+characteriser (`gtl/char.py`, `make lib`; about an hour on 8 cores, so CI checks the committed
+files against `lib/manifest.json` and re-simulates what fits). What it tables, in a tool's terms:
+- **the worst case** where a table has no `when` that separates its cases: a timing group runs
+  every state from which its pin moves its output (a clear with CLK low and high, a scan flop's
+  clock edge whatever SCD is, the latch-mux clock edge that flips the reopened latch) at every
+  point; a constraint table the worst of its cases (searched at the first and last points, the
+  worst at all);
+- **every input edge's energy**: each input pin has an internal_power group per state it can
+  rest in (`when` = the other inputs and the stored bit, named by Q as the kit does, else `IQ`),
+  0 where the edge moves an output (its output group charges it), and a default group (the mean);
+- **energy windows that end when the outputs have settled**, judged from the waveforms by a
+  count of samples (every output within 0.2 % of its level and the rails' internal currents within
+  50 nA for 10 samples); a point not settled by the end of its step runs again with its quiet
+  times doubled; the load's share is taken by its actual swing;
+- **settled leakage**: each state held 60 us (Gear), the last 10 us within 2 % of the 10 us before;
+- **min_pulse_width** = the narrowest pulse (50 %-50 %; where its edges overlap the leading edge
+  turns around) whose capture shows within 10 % push-out at the edge that shows it, the output's
+  last 50 % crossing judged (a glitch back counts);
+- output edges read with ngspice's truncation-error tolerance at 0.1 (short edges had read 20-45 %
+  long at the default).
 Magic writes a cell's coupling capacitors in hash-table order and, rarely, one value differs in its
 5th digit between runs; `gtl/pex.py` writes them in one canonical order and the manifest records the
 netlist's topology hash plus its values, compared to 0.1 % (tests/cases/view_lib_netlist_changed.yaml:
-a Magic-like rerun passes, one capacitor +2 % is caught). The internal-power tables resolve energy to
-about 5e-6 pJ (reruns on reordered netlists moved entries by that constant step); delays and
-transitions reproduce to < 0.005 %. Every ngspice run uses one OpenMP thread (`set num_threads=1`,
+a Magic-like rerun passes, one capacitor +2 % is caught). Every ngspice run uses one OpenMP thread (`set num_threads=1`,
 gtl/spice.py): ngspice's default of two spinning threads made a 15 s deck take 5 minutes once
 several ran per core.
 
