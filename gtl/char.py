@@ -402,13 +402,14 @@ def window_energy(c: dict, w: dict, V: float) -> tuple[float, bool, float]:
         pushes into one rail and pulls from the other."""
     import numpy as np
     ts, t50, te = w["ts"], w["t50"], w["te"]
-    # the window's own samples, its ends interpolated: nothing after the step's end (where the
-    # next step's edge begins) enters a difference or a mean
+    # the window's own samples, from PRE before the edge (interpolated there) to the step's last
+    # sample: nothing after the step's end (where the next step's edge begins) enters a
+    # difference, a mean or an interpolation
     t0 = c["t"]
-    m = (t0 > ts - PRE) & (t0 < te)
-    t = np.concatenate(([ts - PRE], t0[m], [te]))
-    c = {k: np.concatenate(([np.interp(ts - PRE, t0, v)], v[m], [np.interp(te, t0, v)]))
-         for k, v in c.items() if k != "t"}
+    m = (t0 > ts - PRE) & (t0 <= te)
+    t = np.concatenate(([ts - PRE], t0[m]))
+    c = {k: np.concatenate(([np.interp(ts - PRE, t0, v)], v[m])) for k, v in c.items() if k != "t"}
+    te = float(t[-1])
     dv = {}
     for node, (cl, _) in w["outs"].items():
         dv[node] = cl * np.gradient(c[node], t)
