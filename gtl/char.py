@@ -43,8 +43,9 @@ Method (stated once, used everywhere):
   * Input capacitance: the charge the input source delivers from the start of its edge until the
     input crosses 50 %, divided by VDD/2 (the capacitance a driver sees up to its delay threshold),
     rise and fall separately, in every state, at every slew and (for pins that drive an arc) every
-    load; the rise/fall capacitance is the median of them, its range their span, `capacitance` the
-    mean of the two.
+    load; the rise/fall capacitance is the middle of their span at the typical (2nd) slew (the
+    charge to 50 % grows with the slew, by up to 15 % over the table), its range their span over
+    every slew, `capacitance` the mean of the two.
   * Leakage: one instance walks through every reachable (inputs, stored bit) state; per state the
     mean supply power over the last LEAK_AVG of a LEAK_DWELL hold (stack and pass-gate nodes
     settle over ~20 us; Gear integration), VDD*I(VDD) plus the power the input sources deliver
@@ -64,7 +65,6 @@ import hashlib
 import json
 import math
 import os
-import statistics
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -824,7 +824,7 @@ def reduce_arc(cc, corner, arc, points, meas, slews, loads, partial=False) -> di
             raise CharError(f"{where}: energy measurement failed")
         c = _q(meas, f"c{tag}")
         if math.isfinite(c):
-            tabs["_cap"][p["pin_dir"]].append(abs(c) / (V / 2) * 1e12)
+            tabs["_cap"][p["pin_dir"]].append((p["i"], abs(c) / (V / 2) * 1e12))
         own = tabs["_cases"].setdefault(p["case"], {})
         for t, v in ((f"cell_{nm}", dl * 1e9), (f"{nm}_transition", tr * 1e9), (f"{nm}_power", e * 1e12)):
             old = tabs[t][p["i"]][p["j"]]
@@ -971,7 +971,7 @@ def reduce_pin(cc, corner, pin, points, meas, slews) -> dict:
         c = _q(meas, f"c{p['tag']}")
         if not math.isfinite(c):
             raise CharError(f"{cc.name} {corner} pin {pin}: capacitance measurement failed ({p['tag']})")
-        cap[p["dir"]].append(abs(c) / (V / 2) * 1e12)
+        cap[p["dir"]].append((p["i"], abs(c) / (V / 2) * 1e12))
         g = groups.setdefault(p["when"], {"rise": None, "fall": None})
         key = "rise" if p["dir"] else "fall"
         if p["moves"]:
@@ -1149,19 +1149,22 @@ def reduce_cell(pl, res_: dict) -> dict:
                                                 when=obj.when, key=obj.key, tables=t))):
             g["tables"]["_cap"] = cap if n == 0 else {1: [], 0: []}
             res["arcs"].append(g)
-    # input capacitance: every measurement of a pin's input charge (its pin deck, every state, at
-    # the smallest load, and every point of every arc it drives); value = their median, range =
-    # their span
+    # input capacitance: every measurement of a pin's input charge (its pin decks, every state, at
+    # the smallest load, and every point of every arc it drives); value = the middle of their span
+    # at the typical slew (DEFAULT_SLEW_INDEX: the charge to 50 % grows with the slew, by up to
+    # 15 % over the table; the middle keeps every state nearest, where a median of a pin whose
+    # states fall in two groups, a scan pin with SCE low or high, lands on either), range = their
+    # span over every slew
     for p, d in res["pin_data"].items():
         cr, cf = list(d.pop("cap_rise")), list(d.pop("cap_fall"))
         for a in res["arcs"]:
             if a["pin"] == p and "_cap" in a["tables"]:
                 cr += a["tables"]["_cap"][1]
                 cf += a["tables"]["_cap"][0]
-        d["rise_capacitance_range"] = [min(cr), max(cr)]
-        d["fall_capacitance_range"] = [min(cf), max(cf)]
-        d["rise_capacitance"] = statistics.median(cr)
-        d["fall_capacitance"] = statistics.median(cf)
+        for k, v in (("rise", cr), ("fall", cf)):
+            d[f"{k}_capacitance_range"] = [min(x for _, x in v), max(x for _, x in v)]
+            typ = [x for i, x in v if i == DEFAULT_SLEW_INDEX]
+            d[f"{k}_capacitance"] = 0.5 * (min(typ) + max(typ))
         d["capacitance"] = 0.5 * (d["rise_capacitance"] + d["fall_capacitance"])
     for a in res["arcs"]:
         a["tables"].pop("_cap", None)

@@ -156,6 +156,17 @@ def report(rows: list[dict], corner: str, seconds: float, jobs: int) -> str:
     return "\n".join(lines) + "\n"
 
 
+def arcs_only(ccs, corner: str) -> dict:
+    """The CI subset: the characteriser's arc decks only (the tables the criterion judges: delay
+    and transition, with the arcs' internal power beside them); no input-pin, leakage or
+    constraint decks, which the criterion does not judge and CI's time does not hold."""
+    plans = [char.plan_cell(c, corner) for c in ccs]
+    for pl in plans:
+        pl["jobs"] = [j for j in pl["jobs"] if j["kind"] == "arc"]
+    res = char.run_jobs([j for pl in plans for j in pl["jobs"]], f"kit {corner}")
+    return {pl["cell"].name: char.reduce_cell(pl, res) for pl in plans}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt25", choices=sorted(char.LIB_CORNERS))
@@ -163,14 +174,17 @@ def main(argv=None):
     ap.add_argument("--report")
     ap.add_argument("--no-seq", action="store_true")
     ap.add_argument("--ci", action="store_true",
-                    help="CI subset: delay/transition/power/leakage/capacitance, no sequential constraints "
-                    "(at --corner, tt25 by default; records char_accuracy/tt25_ci)")
+                    help="CI subset: the arcs' delay/transition (judged) and internal power; no pin, "
+                    "leakage or constraint decks (at --corner, tt25 by default; records char_accuracy/tt25_ci)")
     ap.add_argument("--record", action="store_true", help="record the verdict (gtl.check.record)")
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
         ccs = [S.kit_cell(n) for n in a.cells.split(",")]
-        res = char.characterise(ccs, a.corner, seq=not (a.no_seq or a.ci), label=f"kit {a.corner}")
+        if a.ci:
+            res = arcs_only(ccs, a.corner)
+        else:
+            res = char.characterise(ccs, a.corner, seq=not a.no_seq, label=f"kit {a.corner}")
         char.save(res, char.BUILD / "char_kit")
         rows = compare(res, a.corner)
     except (char.CharError, S.CharSpecError) as e:

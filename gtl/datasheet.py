@@ -294,7 +294,14 @@ def summary(cells, ours, kit) -> str:
         row.append(ratio(r.get("power"), r.get("kit", {}).get("power")))
         row.append(ratio(r.get("idle"), r.get("kit", {}).get("idle")))
         L.append("| " + " | ".join(row) + " |")
-    L += ["", "Per-cell pages: " + ", ".join(f"[{c.name}]({c.name}.md)" for c in cells) + "."]
+    L += ["", "These are the two Liberty files as a power tool reads them. The flops' internal energy ratio is not "
+          "the cells': the kit's flops put the whole energy of a clock edge on Q's and again on Q_N's "
+          "internal_power (sg13g2_dfrbp_1 at tt25, 18.6 ps, 1 fF: 30.1 fJ on Q and 30.8 fJ on Q_N for an edge that "
+          "costs 30.8 fJ in all), and add the load's 1/2 C V^2 on top, so a tool charges a kit flop's capture about "
+          "twice; ours split the edge's energy between the outputs that switch, without the load's share. Both "
+          "cells extracted, in one deck, are compared in [logic_vs_kit.md](../logic_vs_kit.md): energy per "
+          "transition, idle clock energy, leakage, delays, setup and hold.",
+          "", "Per-cell pages: " + ", ".join(f"[{c.name}]({c.name}.md)" for c in cells) + "."]
     return "\n".join(L) + "\n"
 
 

@@ -105,14 +105,24 @@ def test_tolerances_stated_with_reasons():
     assert t["delay"]["rel"] < 0.5 and t["power"]["rel"] < 0.5   # a factor of 2 must fail
 
 
-def test_not_met_keys_named():
+def _not_met_with(text: str, rows: list[str]) -> str:
+    """NOT_MET.md's text with more table rows at the end of its table."""
+    return text.rstrip("\n") + "\n" + "".join(r + "\n" for r in rows)
+
+
+def test_not_met_keys_named(tmp_path):
+    """Every key NOT_MET.md names is a cell's entry (since issue 13 it names none); the parser reads
+    the keys of a row, two at a time."""
     keys = not_met_keys(ROOT / "NOT_MET.md")
-    assert keys, "NOT_MET.md names no lib_bench key"
     cells = set(C.all_cells())
     for k in keys:
         cell, pin, entry = k.split("/")
         assert cell in cells and entry in ("delay", "transition", "sense", "power", "leakage", "capacitance",
                                            "setup", "hold", "recovery", "removal", "min_pulse_width"), k
+    f = tmp_path / "NOT_MET.md"
+    f.write_text(_not_met_with((ROOT / "NOT_MET.md").read_text(),
+                               ["| x (lib_bench: `gtl_inv_1/Y<-A/delay`, `gtl_xor2_1/-/leakage`) | t | m | w |"]))
+    assert set(not_met_keys(f)) == set(keys) | {"gtl_inv_1/Y<-A/delay", "gtl_xor2_1/-/leakage"}
     assert KEY_RE.search("x (lib_bench: `a/b/c`, `d/e/f`)")
 
 
@@ -288,26 +298,48 @@ def test_mutations_caught():
 
 
 # ------------------------------------------------------------------------------------ the verdict
-def _check_with(tmp_path, text):
+def _check_with(tmp_path, text, lib_dir=None):
     import subprocess
     nm = tmp_path / "NOT_MET.md"
     nm.write_text(text)
     return subprocess.run([sys.executable, "-m", "gtl.libbench", "check", "--not-met", str(nm),
-                           "--report", str(tmp_path / "r.md")], cwd=ROOT, capture_output=True, text=True)
+                           "--lib-dir", str(lib_dir or ROOT / "lib"), "--report", str(tmp_path / "r.md")],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def _libs_with_inv1_delay_doubled(tmp_path) -> Path:
+    """A copy of the three Liberty files with gtl_inv_1's A->Y cell_rise doubled at tt25."""
+    import re
+    d = tmp_path / "lib"
+    d.mkdir()
+    for f in (ROOT / "lib").glob("*.lib"):
+        text = f.read_text()
+        if f.name == B.lib_path("tt25").name:
+            a = text.index("cell (gtl_inv_1)")
+            v = text.index("values", text.index("cell_rise", a))
+            c = text.index(");", v)
+            vals = re.sub(r"[-+0-9.eE]+(?=[,\"])", lambda m: f"{float(m.group(0)) * 2:.6g}", text[v:c])
+            text = text[:v] + vals + text[c:]
+        (d / f.name).write_text(text)
+    return d
 
 
 def test_verdict_follows_not_met(tmp_path):
-    """Passes with today's list; a failing key the list does not name fails (new failure); a key
-    the list names that no longer fails fails (met now: remove the row); nothing else moves it."""
+    """Passes with today's list and Liberty; a failing key the list does not name fails (a new
+    failure) and passes once a row names it; a key a row names that no longer fails fails (met
+    now: remove the row)."""
     text = (ROOT / "NOT_MET.md").read_text()
     p = _check_with(tmp_path, text)
     assert p.returncode == 0, p.stdout + p.stderr
-    key = "`gtl_xor2_1/-/leakage`"
-    assert key in text
-    p = _check_with(tmp_path, text.replace(key, "`gtl_xor2_1/-/leakag`"))
-    assert p.returncode == 1 and "NEW failures not in NOT_MET.md: gtl_xor2_1/-/leakage" in p.stdout, p.stdout
-    p = _check_with(tmp_path, text.replace(key, key + ", `gtl_inv_1/Y<-A/delay`"))
-    assert p.returncode == 1 and "met now, remove from NOT_MET.md: gtl_inv_1/Y<-A/delay" in p.stdout, p.stdout
+    key = "gtl_inv_1/Y<-A/delay"
+    row = f"| inv_1 delay (lib_bench: `{key}`) | t | m | w |"
+    bad = _libs_with_inv1_delay_doubled(tmp_path)
+    p = _check_with(tmp_path, text, bad)
+    assert p.returncode == 1 and f"NEW failures not in NOT_MET.md: {key}" in p.stdout, p.stdout
+    p = _check_with(tmp_path, _not_met_with(text, [row]), bad)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = _check_with(tmp_path, _not_met_with(text, [row]))
+    assert p.returncode == 1 and f"met now, remove from NOT_MET.md: {key}" in p.stdout, p.stdout
 
 
 # ------------------------------------------------------------------------------------ more gates
@@ -326,19 +358,23 @@ def test_leakage_settled_gate(drift, settled):
 @pytest.mark.parametrize("fj,fails", [(0.29, False), (0.31, True)])
 def test_no_group_threshold(fj, fails):
     """An input edge that moves no output and has no internal_power group fails once it costs more
-    than the power tolerance's absolute term (0.3 fJ): gtl_sermux2_1's D0 edges with CLK high."""
+    than the power tolerance's absolute term (0.3 fJ): gtl_sermux2_1's D0 edges with CLK high,
+    against a copy of the Liberty whose D0 pin has lost its internal_power groups."""
     bench = json.loads(json.dumps(_bench("gtl_sermux2_1", "tt25")))
-    libp = B.lib_path("tt25")
+    lib = parse_file(B.lib_path("tt25"))
+    pin = lib.group("cell", "gtl_sermux2_1").group("pin", "D0")
+    assert pin.all("internal_power"), "the committed Liberty has no D0 power group to take away"
+    pin.groups = [g for g in pin.groups if g.kind != "internal_power"]
     lg = logic.CellLogic.of(C.get("gtl_sermux2_1"))
-    base = compare.check(libp, bench, lg)
-    nog = [f for f in base if f.key == "gtl_sermux2_1/D0/power" and "no internal_power group" in f.what]
-    assert nog, "the committed Liberty charges every D0 edge: pick another case"
+    n = 0
     for e in bench["events"]:
-        if e["pin"] == "D0" and not e["moves"] and abs(e["energy"]) < 1e-15:
+        if e["pin"] == "D0" and not e["moves"]:
             e["energy"] = fj * 1e-15
-    after = [f for f in compare.check(libp, bench, lg) if "no internal_power group" in f.what
+            n += 1
+    assert n
+    after = [f for f in compare.check(lib, bench, lg) if "no internal_power group" in f.what
              and f.key == "gtl_sermux2_1/D0/power"]
-    assert (not all(f.ok for f in after)) is fails
+    assert after and (not all(f.ok for f in after)) is fails
 
 
 def test_nothing_measured_fails():

@@ -215,7 +215,7 @@ def test_char_accuracy_criterion_fails_on_scaled_kit(tmp_path):
     from gtl.liberty_read import parse_file
     t0 = time.time()
     case = load("view_char_kit_scaled")
-    res = char.characterise([S.kit_cell(case["cell"])], case["corner"], label="damage kit")
+    res = char_kit.arcs_only([S.kit_cell(case["cell"])], case["corner"])      # what CI's check runs
     rows = char_kit.compare(res, case["corner"])
     assert all(r["ok"] for r in rows if r["timing"]), "the characteriser fails against the real kit Liberty"
     src = char.kit_path(f"libs.ref/sg13g2_stdcell/lib/{char.LIB_CORNERS[case['corner']]['kitlib']}").read_text()

@@ -63,11 +63,13 @@ check table and the list of figures not met:
   code with the characteriser) simulates every state, input edge and constraint of every cell at
   tt25 and ss125 and compares every Liberty entry with it; the committed report
   (reports/lib_bench.md, `make lib-bench-report`, part of `make`) covers ffm40 as well (about
-  680 CPU-s more, which CI's 60 minutes on 2 cores do not hold). An entry that
+  850 CPU-s more, which CI's 60 minutes on 2 cores do not hold). An entry that
   fails passes only where a NOT_MET.md row names its key (`lib_bench: `<cell>/<pin>[<-pin]/<entry>``):
   a failure no row names fails the run, and so does a row whose entry passes now (remove it, with
-  the measurement). It is the longest part of `make test`: about 2600 CPU-s (one ngspice thread
-  per run), cached by content in build/libbench/.
+  the measurement). It measures every case a table covers at every point it compares (a scan
+  flop's setup with SCD at 0 and at 1, a clear pulse with the clock low and high): a table must
+  hold the worst of them. It is the longest part of `make test`: about 1900 CPU-s for tt25 and
+  ss125 (one ngspice thread per run), cached by content in build/libbench/.
 
 Corners: `corners.yaml` is the one table of named corners (tt25, tt27, ss125, ffm40: process,
 temperature, supply, Liberty names), its sets (`liberty` tt25/ss125/ffm40, `ci` tt27/ss125, `arc`,
