@@ -625,8 +625,10 @@ class Bench:
         return dict(tag=tag, ts=ts, t50=t50, te=te,
                     outs={f"v({self.port[o]})": [loads[o] * 1e-12, finals.get(o)] for o in self.cc.outputs})
 
-    def cols(self) -> list[str]:
-        return ["q_vdd", "q_vss", "i_vdd", "i_vss"] + [f"v({self.port[o]})" for o in self.cc.outputs]
+    def waves(self) -> list[tuple[str, str]]:
+        """The columns a point with windows writes: (name in energies(), ngspice vector)."""
+        return [("q_vdd", "v(q_vddm)"), ("q_vss", "v(q_vssm)"), ("i_vdd", "i(Vddm)"), ("i_vss", "i(Vssm)")] + \
+            [(f"v({self.port[o]})", f"v({self.port[o]})") for o in self.cc.outputs]
 
     def point(self, assign: dict, meas: list[str], tstop: float, windows=()):
         self.points.append((assign, meas, tstop, list(windows)))
@@ -636,15 +638,14 @@ class Bench:
         wins = {n: p[3] for n, p in enumerate(self.points) if p[3]}
         if not wins:
             return None
-        return dict(vdd=self.vdd, cols=self.cols(), windows=wins)
+        return dict(vdd=self.vdd, cols=[c for c, _ in self.waves()], windows=wins)
 
     def text(self, abstol="1e-12") -> str:
         # a sequential cell has no unique operating point: start from all nodes at 0 V (uic)
         # with the supplies on, and let it settle for SEQ_START before the first edge
         uic = " uic" if self.cc.seq else ""
         ctl = [".control", "set noaskquit", "set wr_singlescale"]
-        vec = " ".join(["v(q_vddm)", "v(q_vssm)", "i(Vddm)", "i(Vssm)"] +
-                       [f"v({self.port[o]})" for o in self.cc.outputs]) if self.port else ""
+        vec = " ".join(v for _, v in self.waves()) if self.port else ""
         for n, (assign, meas, tstop, wins) in enumerate(self.points):
             for k, v in sorted(assign.items()):
                 ctl.append(f"alterparam {k} = {fmt(v)}")
@@ -698,15 +699,16 @@ def _sources(bench: Bench, steps: list[Step], swept: dict, start: S.State, skip=
     return edges, init
 
 
-def _pin_dir(model, steps, target, pin):
-    """Direction of `pin` at step `target`."""
-    v = dict(zip(model.inputs, model.initial().inp))
-    for st in steps:
-        for p in st.flips:
-            v[p] = 1 - v[p]
-        if st is target:
-            return v[pin]
-    raise CharError("step not in sequence")
+def _walk(model, steps) -> dict:
+    """{id(step): (the model's state before it, after it)} along the sequence."""
+    out, st = {}, model.initial()
+    for x in steps:
+        nxt = st
+        for p in x.flips:
+            nxt = model.flip(nxt, p)
+        out[id(x)] = (st, nxt)
+        st = nxt
+    return out
 
 
 def _charge(name, src, ta, tb) -> list[str]:
@@ -750,7 +752,8 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None, s
     V = b.vdd
     points = []
     msteps = [s for s in steps if s.measured]
-    case_of = [model.state_when(_state_before(model, steps, st), arc.pin) for st in msteps]
+    walk = _walk(model, steps)
+    case_of = [model.state_when(walk[id(st)][0], arc.pin) for st in msteps]
     pn, on = f"v({arc.pin.lower()})", f"v({arc.out.lower()})"
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
@@ -762,7 +765,7 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None, s
                 d = st.moves.get(arc.out)
                 if d is None:
                     continue
-                pdir = _pin_dir(model, steps, st, arc.pin)
+                pdir = walk[id(st)][1].inp[model.inputs.index(arc.pin)]
                 pd, od = ("RISE" if pdir else "FALL"), ("RISE" if d else "FALL")
                 ts, te = st.t0.eval(pv), st.t1.eval(pv)
                 lo, hi = (0.2 * V, 0.8 * V)
@@ -776,23 +779,11 @@ def arc_deck(cc: S.CharCell, corner: str, arc: S.Arc, slews, loads, only=None, s
                     f"ve{tag} FIND {on} AT={fmt(te)}",
                 ] + _charge(f"c{tag}", "Vm", ts, t50)
                 ldv = {o: (c if o == arc.out else minload) for o in cc.outputs}
-                after = _after(model, steps, st)
-                wins.append(b.window(tag, ts, t50, te, after, ldv))
+                wins.append(b.window(tag, ts, t50, te, model.outputs(walk[id(st)][1]), ldv))
                 points.append(dict(i=i, j=j, m=m, dir=d, ts=ts, te=te, tag=tag, pin_dir=pdir,
                                    nmoves=len(st.moves), case=case_of[m]))
             b.point(pv, ms, tstop.eval(pv), wins)
     return b.text(), points, b.post()
-
-
-def _after(model, steps, target) -> dict:
-    """The outputs' levels the model gives after step `target` (None where unknown)."""
-    st = model.initial()
-    for x in steps:
-        for p in x.flips:
-            st = model.flip(st, p)
-        if x is target:
-            return model.outputs(st)
-    raise CharError("step not in sequence")
 
 
 def reduce_arc(cc, corner, arc, points, meas, slews, loads, partial=False) -> dict:
@@ -930,34 +921,25 @@ def pin_deck(cc: S.CharCell, corner: str, pin: str, slews, loads, scale=1.0, onl
     b.instance({}, {o: loads[0] for o in cc.outputs})
     points = []
     msteps = [(m, st) for m, st in enumerate(steps) if st.measured]
+    walk = _walk(model, steps)
     for i, s in enumerate(slews):
         if only is not None and f"{i}" not in only:
             continue
         ms, wins = [], []
         pv = dict(s=s * 1e-9)
         for m, st in msteps:
-            d = _pin_dir(model, steps, st, pin)
-            before = _state_before(model, steps, st)
+            before, after = walk[id(st)]
+            d = after.inp[model.inputs.index(pin)]
             tag = f"{i}_{key}_{m}"
             ts, te = st.t0.eval(pv), st.t1.eval(pv)
             t50 = ts + EDGE_LEAD + u50(corner, d) * s * 1e-9
             ms += _charge(f"c{tag}", "Vm", ts, t50)
             if not st.moves:
-                wins.append(b.window(tag, ts, t50, te, _after(model, steps, st), {o: loads[0] for o in cc.outputs}))
+                wins.append(b.window(tag, ts, t50, te, model.outputs(after), {o: loads[0] for o in cc.outputs}))
             points.append(dict(i=i, dir=d, tag=tag, moves=bool(st.moves),
                                when=model.state_when(before, pin)))
         b.point(pv, ms, tstop.eval(pv), wins)
     return b.text(), points, b.post()
-
-
-def _state_before(model, steps, target) -> S.State:
-    st = model.initial()
-    for x in steps:
-        if x is target:
-            return st
-        for p in x.flips:
-            st = model.flip(st, p)
-    raise CharError("step not in sequence")
 
 
 def reduce_pin(cc, corner, pin, points, meas, slews) -> dict:
