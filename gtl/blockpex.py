@@ -36,6 +36,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from collections import Counter
 from pathlib import Path
 
 from .env import ROOT, EnvError, kit_path, require_tool
@@ -206,6 +207,80 @@ def drop_floating(lines: list[str], ports: set[str]) -> tuple[list[str], set[str
     return out, floating
 
 
+DEVICE = re.compile(r"^\$?\[?(sg13_\w+|npn13G2\w*|rppd|rhigh|rsil|cap_cmim)\]?$", re.I)
+
+
+def _model(tokens: list[str]) -> str | None:
+    return next((DEVICE.match(t).group(1) for t in tokens if DEVICE.match(t)), None)
+
+
+def schematic_devices(text: str, top: str) -> dict[str, int]:
+    """Devices of `top` in a CDL, per model, counted as Magic extracts them: a MOS with m=M ng=N is
+    M*N fingers; npn13G2 (any Nx), rppd/rhigh/rsil and cap_cmim one each (times m); an instance of a
+    subcircuit defined in the same text counts that subcircuit's devices (flattened)."""
+    text = text.replace("\n+", " ")
+    subs = {m.group(1): m.group(2) for m in
+            re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)}
+    if top not in subs:
+        raise PexError(f"no .subckt {top} in the schematic")
+
+    def count(name: str, depth: int) -> Counter:
+        if depth > 20:
+            raise PexError(f"subcircuit nesting too deep at {name}")
+        n = Counter()
+        for ln in subs[name].splitlines():
+            w = ln.split()
+            if not w or w[0][0] in "*.":
+                continue
+            kv = {k.lower(): v for k, v in (t.split("=", 1) for t in w if "=" in t)}
+            model = _model(w[1:])
+            if model is None:
+                sub = next((t for t in reversed(w[1:]) if "=" not in t), None)
+                if w[0][0] in "Xx" and sub in subs:
+                    n.update({k: v * int(float(kv.get("m", 1))) for k, v in count(sub, depth + 1).items()})
+                    continue
+                raise PexError(f"{name}: device line '{ln.strip()[:60]}' has no known model or subcircuit")
+            k = int(float(kv.get("m", 1)))
+            if model.lower().startswith("sg13_"):
+                k *= int(float(kv.get("ng", 1)))
+            n[model] += k
+        return n
+    return dict(count(top, 0))
+
+
+def extracted_devices(body: list[str]) -> dict[str, int]:
+    """Device lines of a flat Magic netlist per model (one line per MOS finger); an X line of no
+    known model counts under its last token, so it differs from the schematic."""
+    n = Counter()
+    for ln in body:
+        w = ln.split()
+        if not w or w[0][0] not in "Xx":
+            continue
+        n[_model(w[1:]) or next((t for t in reversed(w) if "=" not in t), "?")] += 1
+    return dict(n)
+
+
+def judge(info: dict) -> tuple[bool, str]:
+    """blk_pex's verdict from extract()'s info: the devices per model equal the schematic's, and at
+    least one parasitic R and one C were extracted."""
+    got, want = info.get("by_model") or {}, info.get("schematic") or {}
+    probs = []
+    if not want:
+        probs.append("the schematic has no device: nothing to compare")
+    if got != want:
+        keys = sorted(set(got) | set(want))
+        probs.append("extracted devices differ from the schematic's: " +
+                     ", ".join(f"{k} {got.get(k, 0)} vs {want.get(k, 0)}" for k in keys if got.get(k, 0) != want.get(k, 0)))
+    if not info.get("R"):
+        probs.append("no parasitic R extracted")
+    if not info.get("C"):
+        probs.append("no parasitic C extracted")
+    if probs:
+        return False, "; ".join(probs)
+    return True, (f"Magic RC: {info['R']} R, {info['C']} C; {info['devices']} devices = schematic "
+                  f"({', '.join(f'{k} x{v}' for k, v in sorted(got.items()))})")
+
+
 def extract(b, out: Path | None = None, gds: Path | None = None) -> tuple[Path, dict]:
     from .blocks import lvs_netlist
     gds = Path(gds or b.gds)
@@ -239,7 +314,8 @@ def extract(b, out: Path | None = None, gds: Path | None = None) -> tuple[Path, 
     tmp.write_text(net)
     tmp.replace(out)
     info = {"R": sum(1 for ln in body if re.match(r"^R", ln)), "C": sum(1 for ln in body if re.match(r"^C", ln)),
-            "devices": sum(1 for ln in body if re.match(r"^X", ln)), "fixups": notes}
+            "devices": sum(1 for ln in body if re.match(r"^X", ln)), "fixups": notes,
+            "by_model": extracted_devices(body), "schematic": schematic_devices(cdl.read_text(), b.name)}
     return out, info
 
 

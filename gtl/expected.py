@@ -38,6 +38,9 @@ def damage_subjects(path) -> list[str]:
         return [f"{d['case']}_{x['cell']}_{x['corner']}" for x in d["damages"]]
     if d.get("kind") == "lib_edit":
         return [f"{d['case']}_{x['name']}" for x in d["edits"]]
+    if d.get("kind") == "lvs_faults":                 # every row cell and tap block x every fault
+        from .lvsfaults import record_names
+        return record_names()
     if d.get("kind") == "libbench":
         return [f"{d['case']}_{x['name']}" for x in d["mutations"]]
     return [d["case"]]

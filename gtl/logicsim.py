@@ -32,6 +32,7 @@ from .pex import subckt_ports
 LOAD_F = 5e-15        # each output loaded with 5 fF
 SLEW = 50e-12         # input 0-100 % ramp
 LEVEL_OK = 0.10       # a logic level must be within 10 % of VDD of its rail
+STOP_RTOL = 1e-9      # a waveform must reach the stop time (ngspice's last point is tstop to rounding)
 
 
 def corner(name: str) -> dict:
@@ -102,10 +103,8 @@ def model_outputs(cell: C.Cell, vecs: list[dict], verilog: Path | None = None, s
     return [dict(zip(cell.outputs, r)) for r in rows]
 
 
-def spice_outputs(cell: C.Cell, vecs: list[dict], netlist: Path, cor: dict, step=1e-9) -> tuple[list[dict], list[dict], list[dict]]:
-    """ngspice on the extracted netlist; returns (logic values, voltages) at the end of each step,
-    and per step the lowest / highest voltage of each output from the previous sample on
-    ({p: (vmin, vmax)}), for the glitch check."""
+def spice_outputs(cell: C.Cell, vecs: list[dict], netlist: Path, cor: dict, step=1e-9):
+    """ngspice on the extracted netlist; returns sample_steps() of its waveforms."""
     ports = subckt_ports(netlist, cell.name)
     known = set(cell.pins) | {"VDD", "VSS"}
     extra = [p for p in ports if p not in known]
@@ -150,22 +149,37 @@ wrdata out.txt {probe}
 """
     r = spice.run(deck, tag=f"{cell.name} logic sim")
     d = r["data"]["out.txt"]
-    t = d[:, 0]
+    return sample_steps(d[:, 0], d[:, 1:], len(vecs), step, tstop, cell.outputs, vdd)
+
+
+def sample_steps(t, y, nvec: int, step: float, tstop: float, outputs: list[str], vdd: float):
+    """Sample the waveforms (t, one column of y per output) at each step: returns (logic values,
+    voltages) at 90 % of each step, per step the lowest / highest voltage of each output from the
+    previous sample on ({p: (vmin, vmax)}), and the problems that leave a step unjudged: a waveform
+    that stops before tstop (np.interp would hold its last value), a step with no sample."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float).reshape(len(t), len(outputs))
+    problems = []
+    if not len(t) or not t[-1] >= tstop * (1 - STOP_RTOL):
+        end = t[-1] * 1e9 if len(t) else float("nan")
+        problems.append(f"waveform stops at {end:.6g} ns, before the stop time {tstop * 1e9:.6g} ns")
     logic, volts, spans = [], [], []
-    for i in range(len(vecs)):
+    for i in range(nvec):
         lo_t, hi_t = (i - 0.1) * step, (i + 0.9) * step
         sel = (t >= lo_t) & (t <= hi_t)
-        spans.append({p: (float(d[sel, 1 + k].min()), float(d[sel, 1 + k].max())) if sel.any() else (None, None)
-                      for k, p in enumerate(cell.outputs)})
+        if not sel.any():
+            problems.append(f"step {i}: no sample between {lo_t * 1e9:.4g} and {hi_t * 1e9:.4g} ns")
+        spans.append({p: (float(y[sel, k].min()), float(y[sel, k].max())) if sel.any() else (None, None)
+                      for k, p in enumerate(outputs)})
         ts = (i + 0.9) * step
         row_l, row_v = {}, {}
-        for k, p in enumerate(cell.outputs):
-            v = float(np.interp(ts, t, d[:, 1 + k]))
+        for k, p in enumerate(outputs):
+            v = float(np.interp(ts, t, y[:, k])) if len(t) else float("nan")
             row_v[p] = v
             row_l[p] = "1" if v >= (1 - LEVEL_OK) * vdd else "0" if v <= LEVEL_OK * vdd else "x"
         logic.append(row_l)
         volts.append(row_v)
-    return logic, volts, spans
+    return logic, volts, spans, problems
 
 
 def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = None) -> dict:
@@ -173,9 +187,14 @@ def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = 
     vecs = vectors_for(cell)
     step = float(cell.spec.get("sim_step_ns", 1.0)) * 1e-9
     want = model_outputs(cell, vecs, verilog, step_ns=step * 1e9)
-    got, volts, spans = spice_outputs(cell, vecs, netlist, cor, step=step)
-    mism = []
-    vdd = cor["vdd"]
+    got, volts, spans, problems = spice_outputs(cell, vecs, netlist, cor, step=step)
+    return judge(cell, vecs, want, got, volts, spans, problems, cor["vdd"], corner_name)
+
+
+def judge(cell, vecs, want, got, volts, spans, problems, vdd, corner_name="") -> dict:
+    """The verdict from the model's outputs and the sampled waveforms: every step sampled and the
+    waveform complete (else the step is not judged, and that fails), levels equal, no glitch."""
+    mism = list(problems)
     glitches = []
     # glitch check: where the model holds an output at the same level from one sample to the next,
     # the extracted cell's output must stay within LEVEL_OK of that rail over the whole interval
@@ -186,7 +205,7 @@ def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = 
                 continue
             lo, hi = spans[i][p]
             if lo is None:
-                continue
+                continue        # a step with no sample: already a problem (sample_steps)
             if w1 == "1" and lo < (1 - LEVEL_OK) * vdd:
                 glitches.append(f"step {i} inputs {vecs[i]}: {p} held 1 by the model dips to {lo:.3f} V")
             if w1 == "0" and hi > LEVEL_OK * vdd:
@@ -200,6 +219,7 @@ def check(cell: C.Cell, corner_name: str, netlist: Path, verilog: Path | None = 
     compared = sum(1 for w in want for p in cell.outputs if w[p] in "01")
     mism += glitches
     return {"cell": cell.name, "corner": corner_name, "ok": not mism and compared > 0,
+            "problems": list(problems),
             "vectors": len(vecs), "compared": compared, "mismatches": mism[:10], "glitches": len(glitches),
             "vmin_high": min([v[p] for w, v in zip(want, volts) for p in cell.outputs if w[p] == "1"], default=None),
             "vmax_low": max([v[p] for w, v in zip(want, volts) for p in cell.outputs if w[p] == "0"], default=None)}

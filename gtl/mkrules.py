@@ -31,7 +31,7 @@ def rules() -> str:
             f"{res('gds')}: {gds}",
             f"{res('drc')}: {gds}",
             f"\t@$(PY) -m gtl.check drc {n} $(OK_IF_RECORDED)",
-            f"{res('lvs')}: {gds} {rel(c.cdl)} gtl/lvs.py",
+            f"{res('lvs')}: {gds} {rel(c.cdl)} {rel(c.dir / 'cells.yaml')} gtl/lvs.py klayout/lvsdb_read.py",
             f"\t@$(PY) -m gtl.check lvs {n} $(OK_IF_RECORDED)",
             f"{res('pex')}: {gds} {rel(c.cdl)} magic/pex.tcl gtl/pex.py",
             f"\t@$(PY) -m gtl.check pex {n} $(OK_IF_RECORDED)",

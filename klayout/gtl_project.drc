@@ -5,7 +5,9 @@
 #   klayout -b -r klayout/gtl_project.drc -rd input=<gds> -rd topcell=<cell> -rd report=<lyrdb>
 #           [-rd sym=1] [-rd hbt=1] [-rd bias=NET,NET...]
 # gtl/blocks.py passes sym/hbt/bias from blocks/blocks.yaml.  Each rule prints "GTL-RULE: <name>" when it
-# runs, and its violations go to the report under the rule's name.
+# has run to its end (its violations are in the report under the rule's name by then), and the deck
+# prints "GTL-DECK: done" as its last line; gtl/blocks.py fails a block unless every rule its
+# description asks for printed its line and the deck reached its end.
 #
 # HBT.a   npn13G2 spacing: the TRANS regions of two different npn13G2 devices are at least 2.00 um
 #         apart (they never overlap or merge).  Why: each HBT keeps its own substrate-tie ring between
@@ -57,7 +59,6 @@ end
 
 # ---------------------------------------------------------------------------------- HBT.a
 if $hbt.to_s == "1"
-  puts "GTL-RULE: HBT.a"
   trans = input(26, 0)
   trans.space(HBT_SPACE.um).output("HBT.a", "npn13G2 TRANS regions of two devices closer than #{HBT_SPACE} um")
   # overlapping TRANS regions merge into one polygon and escape a space check: count them
@@ -67,19 +68,19 @@ if $hbt.to_s == "1"
   if merged.count < npn
     as_layer(merged).output("HBT.a", "npn13G2 TRANS regions overlap: #{npn} devices, #{merged.count} separate TRANS regions")
   end
-  puts "GTL-RULE: HBT.b"
+  puts "GTL-RULE: HBT.a"
   turned = RBA::Region.new
   top.each_inst do |i|
     next unless i.cell.name =~ /^npn13G2/
     i.cell_inst.each_trans { |t| turned.insert(i.cell.bbox.transformed(t)) if t.rot != 0 || t.is_mirror? }
   end
   as_layer(turned).output("HBT.b", "npn13G2 rotated or mirrored (must stay R0 as drawn: kit LVS, IHP-Open-PDK#896)")
+  puts "GTL-RULE: HBT.b"
 end
 
 # ---------------------------------------------------------------------------------- SYM.a / SYM.b
 if $sym.to_s == "1"
   mirror = RBA::Trans.new(RBA::Trans::M90, bnd.left + bnd.right, 0)      # x -> W - x
-  puts "GTL-RULE: SYM.a"
   insts = []
   top.each_inst do |i|
     i.cell_inst.each_trans { |t| insts << [i.cell_index, i.cell.name, i.cell.bbox.transformed(t)] }
@@ -91,8 +92,8 @@ if $sym.to_s == "1"
     bad.insert(bb)
   end
   as_layer(bad).output("SYM.a", "device without a mirror-image partner (same cell and parameters) about x = W/2")
+  puts "GTL-RULE: SYM.a"
 
-  puts "GTL-RULE: SYM.b"
   keys = [[8, 0], [8, 2], [19, 0], [10, 0], [10, 2], [29, 0], [30, 0], [30, 2], [49, 0], [50, 0], [50, 2],
           [66, 0], [67, 0], [67, 2], [125, 0], [126, 0], [5, 0], [6, 0], [1, 0], [14, 0], [31, 0]]
   keys.each do |ln, dt|
@@ -103,14 +104,12 @@ if $sym.to_s == "1"
     diff = r ^ r.transformed(mirror)
     as_layer(diff).output("SYM.b", "layer #{ln}/#{dt}: drawn shapes not mirror-symmetric about x = W/2")
   end
+  puts "GTL-RULE: SYM.b"
 end
 
 # ---------------------------------------------------------------------------------- BIAS.*
 bias = $bias.to_s.split(",").map(&:strip).reject(&:empty?)
 unless bias.empty?
-  puts "GTL-RULE: BIAS.a"
-  puts "GTL-RULE: BIAS.b"
-  puts "GTL-RULE: BIAS.c"
   poly = input(5, 0); cont = input(6, 0)
   metals = { 1 => input(8, 0), 2 => input(10, 0), 3 => input(30, 0), 4 => input(50, 0), 5 => input(67, 0),
              6 => input(126, 0) }
@@ -195,4 +194,8 @@ unless bias.empty?
       end
     end
   end
+  puts "GTL-RULE: BIAS.a"
+  puts "GTL-RULE: BIAS.b"
+  puts "GTL-RULE: BIAS.c"
 end
+puts "GTL-DECK: done"

@@ -22,6 +22,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -86,10 +87,16 @@ STA_CORNER = {n: K.corner(n).orfs for n in K.corner_set("signoff")}
 
 
 def sta_script(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Path, sdf: Path | None,
-               data_check_pins: list[str] = ()) -> str:
+               data_check_pins: list[str] = (), top: str = TOP) -> str:
     L = [f"read_liberty {l}" for l in libs]
-    L += [f"read_verilog {netlist}", f"link_design {TOP}", f"read_sdc {sdc}", f"read_spef {spef}",
+    L += [f"read_verilog {netlist}", f"link_design {top}", f"read_sdc {sdc}", f"read_spef {spef}",
           "set_propagated_clock [all_clocks]",
+          # the evidence that something is timed: the clocks, and check_setup's list of unclocked
+          # register pins and unconstrained endpoints (empty on a fully constrained block)
+          'puts "GTL-STA clocks [llength [all_clocks]]"',
+          'puts "GTL-STA check_setup_begin"',
+          "check_setup -verbose -no_clock -unconstrained_endpoints",
+          'puts "GTL-STA check_setup_end"',
           'puts "GTL-STA setup_wns [sta::format_time [sta::worst_slack_cmd max] 4]"',
           'puts "GTL-STA hold_wns [sta::format_time [sta::worst_slack_cmd min] 4]"',
           'puts "GTL-STA setup_tns [sta::format_time [sta::total_negative_slack_cmd max] 4]"',
@@ -121,20 +128,28 @@ def sta_script(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Pat
 
 
 def run_sta(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Path, run_dir: Path,
-            sdf: Path | None = None, data_check_pins: list[str] = ()) -> dict:
+            sdf: Path | None = None, data_check_pins: list[str] = (), top: str = TOP) -> dict:
     require_tool("sta")
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / f"sta_{corner}.tcl"
     tcl.write_text(sta_script(corner, libs, need(netlist, "routed netlist"), need(sdc, "SDC"), need(spef, "SPEF"), sdf,
-                               data_check_pins))
+                               data_check_pins, top))
     p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     text = p.stdout + p.stderr
     log = run_dir / f"sta_{corner}.log"
     log.write_text(text)
+    r = judge_sta(text, p.returncode, data_check_pins)
+    return dict(r, log=log, sdf=sdf)
+
+
+def judge_sta(text: str, returncode: int, data_check_pins: list[str] = ()) -> dict:
+    """The verdict from an sta run of sta_script(): ok only with its evidence -- at least one clock,
+    every endpoint constrained (check_setup), finite setup and hold slacks >= 0, and the rest of
+    the script's sections (Liberty for every instance, parasitics, slew/cap limits, data checks)."""
     val = dict(re.findall(r"^GTL-STA (\w+) (\S+)", text, re.M))
     problems = []
-    if p.returncode:
-        problems.append(f"sta exited {p.returncode}")
+    if returncode:
+        problems.append(f"sta exited {returncode}")
     for pat, what in ((r"Warning 198|black box", "black-boxed cell (module not found in any Liberty)"),
                       (r"^Error", "sta error"),
                       (r"^Warning", "sta warning")):
@@ -147,14 +162,30 @@ def run_sta(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Path, 
     elif int(m.group(1)):
         problems.append(f"{m.group(1)} instance(s) without a Liberty cell: {text[m.end():].splitlines()[0].strip()}")
     try:
+        clocks = int(val["clocks"])
+    except (KeyError, ValueError):
+        clocks = None
+        problems.append("no clock count reported")
+    if clocks == 0:
+        problems.append("no clock defined: nothing is timed")
+    if "GTL-STA check_setup_begin" in text and "GTL-STA check_setup_end" in text:
+        cs = [ln.strip() for ln in text.split("GTL-STA check_setup_begin")[1].split("GTL-STA check_setup_end")[0]
+              .splitlines() if ln.strip()]
+        if cs:
+            problems.append(f"check_setup (unclocked or unconstrained): {' | '.join(cs[:4])[:240]}"
+                            + (f" (+{len(cs) - 4} lines)" if len(cs) > 4 else ""))
+    else:
+        problems.append("no check_setup report")
+    try:
         setup, hold = float(val["setup_wns"]), float(val["hold_wns"])
     except (KeyError, ValueError):
         setup = hold = float("nan")
         problems.append("no slack reported")
-    if not setup >= 0:
-        problems.append(f"setup slack {setup} ns < 0")
-    if not hold >= 0:
-        problems.append(f"hold slack {hold} ns < 0")
+    for name, v in (("setup", setup), ("hold", hold)):
+        if math.isinf(v):
+            problems.append(f"{name} slack {v}: no path is constrained")
+        elif not v >= 0:
+            problems.append(f"{name} slack {v} ns < 0")
     ct = text.split("GTL-STA check_types_end")[0]
     viol = re.findall(r"^\s*(max slew|max capacitance)", ct, re.M | re.I)
     if re.search(r"VIOLATED", ct.split("Slack")[-1] if "Slack" in ct else "") or viol:
@@ -174,7 +205,7 @@ def run_sta(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Path, 
             n = len(re.findall(rf"^{re.escape(pin)} ", sec, re.M))
             if n < 2:
                 problems.append(f"serialiser data check at {pin} not timed (setup and hold expected, {n} found)")
-    return dict(ok=not problems, setup=setup, hold=hold, problems=problems, log=log, sdf=sdf,
+    return dict(ok=not problems, setup=setup, hold=hold, clocks=clocks, problems=problems,
                 setup_tns=val.get("setup_tns"), hold_tns=val.get("hold_tns"))
 
 

@@ -12,7 +12,7 @@ import yaml
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gtl import blockdamage, blocks as BL  # noqa: E402
+from gtl import blockdamage, blocks as BL, cells as C  # noqa: E402
 from taps import bench as TB  # noqa: E402
 
 CASES = blockdamage.cases()
@@ -106,3 +106,38 @@ def test_generator_error_leaves_no_gds(tmp_path):
     with pytest.raises(BL.BlockError, match="gtl_term_rppd_2m: generator term_rppd.rb failed: .*do not fit"):
         BL.build(b, out, params=p)
     assert not out.exists() and not list(tmp_path.glob("*.gds"))
+
+
+# ---------------------------------------------------------------- issue 28: verdicts need evidence
+def test_deck_with_a_flag_dropped_fails(tmp_path):
+    """The project deck run on gtl_tap_bcml_2m with its hbt flag left off (a copy of the
+    description, not the product) reports no HBT rule; judged against the real description
+    (hbt: true) that fails, while the full run passes."""
+    import dataclasses
+    b = BL.get("gtl_tap_bcml_2m")
+    assert b.hbt and b.gds.is_file()
+    r = BL.run_deck(dataclasses.replace(b, hbt=False), b.gds, tmp_path / "deck")
+    assert r["done"] and r["errors"] == 0 and "HBT.a" not in r["ran"]
+    miss = BL.deck_missing(b, r)
+    assert len(miss) == 2 and all("HBT." in m for m in miss), miss
+    full = BL.run_deck(b, b.gds, tmp_path / "deck_full")
+    assert BL.deck_missing(b, full) == [] and full["errors"] == 0
+
+
+@pytest.mark.parametrize("name", ["gtl_tap_bcml_2m", "gtl_term_rppd_2m", "gtl_tail_2m"])
+def test_blk_pex_fails_a_schematic_one_device_off(name):
+    """The good extracted netlist judged against a copy of the schematic with one device's
+    multiplier raised by one (m=1 -> m=2, or m=2 added): the device count differs by that device."""
+    from gtl import blockpex as BP
+    b = BL.get(name)
+    assert b.pex_netlist.is_file(), "make test-blocks extracts the blocks first"
+    text = b.cdl.read_text() + "".join("\n" + C.get(c).cdl.read_text() for c in b.cells)
+    body = [ln for ln in b.pex_netlist.read_text().splitlines() if not ln.startswith("*")]
+    good = {"R": 1, "C": 1, "devices": 0, "by_model": BP.extracted_devices(body),
+            "schematic": BP.schematic_devices(text, name)}
+    assert BP.judge(good)[0], BP.judge(good)[1]
+    dev = next(ln for ln in b.cdl.read_text().splitlines() if ln[:1] in "MQRC")
+    bad = text.replace(dev, dev.replace(" m=1 ", " m=2 ", 1) if " m=1 " in dev else dev + " m=2", 1)
+    assert bad != text
+    ok, why = BP.judge(dict(good, schematic=BP.schematic_devices(bad, name)))
+    assert not ok and "differ" in why, why
