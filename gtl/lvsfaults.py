@@ -169,22 +169,26 @@ def damaged_device(text: str, cell: str, fault: dict) -> str | None:
 # ---------------------------------------------------------------------------------- the verdict
 
 def verdict(fault: dict, r: dict, device: str | None) -> tuple[bool, str]:
-    """Caught (or, for a must-pass copy, matched) for the fault's own reason only."""
+    """Caught (or, for a must-pass copy, matched) for the fault's own reason only.  A size fault's
+    own reason is a 'device parameters' finding that names the damaged device or, where KLayout
+    cannot pair the device at all (gtl_decap: a circuit of one device), an 'unmatched device'
+    finding that names it; a port swap's is a 'port order' finding."""
     reasons = r["reasons"]
     text = "; ".join(reasons)[:400]
     if fault["must"] == "pass":
         return (True, "match (as it must)") if r["ok"] else (False, f"NOT matched: {text}")
     if r["ok"]:
         return False, "match (NOT caught)"
-    own = [x for x in reasons if x.startswith(fault["reason"])]
+    kinds = [fault["reason"]] + (["unmatched device"] if fault["reason"] == "device parameters" else [])
+    own = [x for x in reasons if any(re.match(rf"(\d+ )?{k}", x) for k in kinds)]
     other = [x for x in reasons if any(x.startswith(k) for k in REASON if k != fault["reason"])]
     if not own:
         return False, f"failed, but not for '{fault['reason']}' (NOT caught for its own reason): {text}"
     if other:
         return False, f"failed for '{fault['reason']}' and also for another reason: {text}"
     if device is not None:
-        if not any(re.search(rf"\s{re.escape(device)}\s", x, re.I) for x in own):
-            return False, f"'device parameters' names another device than {device}: {text}"
+        if not any(re.search(rf"[\s:]{re.escape(device)}(\s|;|$)", x, re.I) for x in own):
+            return False, f"'{fault['reason']}' names another device than {device}: {text}"
     return True, f"caught: {text}"
 
 

@@ -8,6 +8,9 @@ Case keys: case, check (pnr_lvs | pnr_sta | pnr_drc | pnr_gls | pnr_cover), and 
   pnr_lvs:   cdl_master: [INSTANCE, NEW_MASTER]      an instance of ours given another cell in
              cdl_pins:   [INSTANCE, PIN_A, PIN_B]    the LVS schematic / two of its pins swapped
   pnr_sta:   drop_liberty: gtl                       our Liberty left out (black box must be seen)
+             sdc_drop: [REGEX, ...]                  a copy of the routed SDC without the commands
+             sdc_keep: [REGEX, ...]                  matching (drop) / with only those (keep)
+             expect: TEXT                            a problem STA reports must contain TEXT
   pnr_drc:   gds_box: [LAYER, DATATYPE, DX, DY, W, H] a box added at (DX, DY) from the lower left
              corner of an instance of ours (INSTANCE given as 'near')
   pnr_gls:   model: [CELL, FROM, TO]                 our cell's Verilog model with FROM -> TO
@@ -189,6 +192,19 @@ def _netlist_swap(text: str, a: str, b: str, pin: str) -> str:
 
 
 # ---------------------------------------------------------------------------------------------
+def _sdc_edit(text: str, drop: list | None, keep: list | None, name: str) -> str:
+    """A copy of an SDC (continuation lines joined) without the commands matching `drop`, or with
+    only those matching `keep`; it fails unless at least one command was removed."""
+    cmds = [c for c in re.sub(r"\\\n", " ", text).splitlines() if c.strip() and not c.lstrip().startswith("#")]
+    if drop:
+        out = [c for c in cmds if not any(re.search(x, c) for x in drop)]
+    else:
+        out = [c for c in cmds if any(re.search(x, c) for x in keep)]
+    if len(out) == len(cmds):
+        raise CaseError(f"{name}: the SDC edit removed no command")
+    return f"# DELIBERATE TEST BUG ({name}): a damaged copy of the routed SDC\n" + "\n".join(out) + "\n"
+
+
 def run_case(case: dict) -> tuple[bool, str]:
     """Build the damaged copy, run the check on it; returns (caught, detail)."""
     R = results_dir()
@@ -216,12 +232,19 @@ def run_case(case: dict) -> tuple[bool, str]:
         return (not r["ok"]), ("LVS: " + "; ".join(r["reasons"]) if not r["ok"] else "LVS still matches")[:300]
     if chk == "pnr_sta":
         libs = S.corner_libs(man, CORNER)
+        sdc = R / "6_final.sdc"
         if case.get("drop_liberty") == "gtl":
             libs = [l for l in libs if "gtl" not in Path(l).name]
+        elif "sdc_drop" in case or "sdc_keep" in case:
+            sdc = work / "damaged.sdc"
+            sdc.write_text(_sdc_edit((R / "6_final.sdc").read_text(), case.get("sdc_drop"), case.get("sdc_keep"),
+                                     case["case"]))
         else:
-            raise CaseError(f"{case['case']}: pnr_sta needs drop_liberty: gtl")
-        r = S.run_sta(CORNER, libs, R / "6_final.v", R / "6_final.sdc", R / "6_final.spef", work)
-        return (not r["ok"]), ("STA: " + "; ".join(r["problems"]) if not r["ok"] else "STA still passes")[:300]
+            raise CaseError(f"{case['case']}: pnr_sta needs drop_liberty: gtl, sdc_drop or sdc_keep")
+        r = S.run_sta(CORNER, libs, R / "6_final.v", sdc, R / "6_final.spef", work)
+        want = case.get("expect")
+        caught = not r["ok"] and (not want or any(want in p for p in r["problems"]))
+        return caught, ("STA: " + "; ".join(r["problems"]) if not r["ok"] else "STA still passes")[:300]
     if chk == "pnr_drc":
         l, d, dx, dy, w, h = case["gds_box"]
         x, y = _def_origin(R / "6_final.def", case["near"])

@@ -382,3 +382,13 @@ def test_sta_verdict_fails_on_a_check_setup_line(sta_ok):
     bad = text.replace("GTL-STA check_setup_end", "u_ff/D\nGTL-STA check_setup_end")
     r = _judged(bad)
     assert not r["ok"] and any(p.startswith("check_setup") for p in r["problems"])
+
+
+R_UNPAIRED = {"ok": False, "reasons": ["kit LVS status FAIL: Netlists don't match", "circuit(s) not matched: x=NoMatch",
+                                       "4 unmatched net(s): x:None / x:VCC", "2 unmatched device(s): x:None / x:C; x:$1 / x:None"]}
+
+
+@pytest.mark.parametrize("dev,caught", [("C", True), ("N0", False)])
+def test_an_unpaired_damaged_device_is_its_own_reason(dev, caught):
+    """A circuit of one device (gtl_decap): KLayout leaves the resized device unpaired."""
+    assert LF.verdict(F_DEV, R_UNPAIRED, dev)[0] is caught

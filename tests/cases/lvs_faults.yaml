@@ -7,7 +7,9 @@
 #          first_two = the first two ports of the line (two signal ports; gtl_decap, which has
 #          none, exchanges VCC and VDD), or two named ports
 #   must   fail: our `lvs` check must fail, for `reason` (a failure for another reason is not a
-#          catch); pass: the copy must match
+#          catch; a size fault's reason names the damaged device: a parameter mismatch, or, where
+#          KLayout cannot pair it at all -- gtl_decap, a circuit of one device -- that device left
+#          unmatched); pass: the copy must match
 # The tolerance: the kit deck sets none for these devices, so KLayout's default relative 1e-6
 # applies (gtl/lvs.py REL_TOL): 1.2e-6 is just past it on each side, 0.8e-6 just inside.
 case: lvs

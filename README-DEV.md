@@ -13,7 +13,7 @@
 | `klayout/gtl_row.rb` | shared row-template library (`GTL::RowCell`): boundary, rails, tie strips, wells, PCell placement, pins, atomic write |
 | `klayout/*.py` | KLayout Python helpers run by `$PYTHON_EXE` (abutment arrays, XOR vs kit, lvsdb reader, rendering) |
 | `magic/pex.tcl` | Magic RC extraction |
-| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs`, `pex`, `corners` (the corner table), `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules` |
+| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs` (kit LVS + port order against the descriptions), `lvsfaults` (the LVS fault list on every cell and block), `pex`, `corners` (the corner table), `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules` |
 | `mk/*.mk` | Make fragments, one per area, included by `Makefile`. A fragment adds its goals to `ALL_TARGETS` (make), `TEST_TARGETS` (make test) and `CORNER_TARGETS` (make corners). |
 | `taps/` | release 0.2 tap circuits (schematic level, ngspice benches), `taps/supply.yaml` (the tap supply) |
 | `blocks/` | release 0.2 tap blocks (layout, LEF) |
@@ -21,7 +21,7 @@
 | `lib/` | Liberty files (generated, committed) |
 | `gtl/libbench/` | the independent Liberty check: its own logic model (`logic.py`), stimulus, deck writer and measurements (`sim.py`), events (`events.py`), constraint searches (`search.py`), the plan and pool (`bench.py`), the comparison (`compare.py`) and its tolerances (`tolerances.yaml`); it must not import gtl/char*.py (tests/test_libbench.py) |
 | `reports/` | short committed reports (markdown) |
-| `tests/` | pytest tests; `tests/cases/` damaged inputs we wrote; `tests/fixtures/` inputs taken from elsewhere |
+| `tests/` | pytest tests (`test_evidence.py`: each verdict's evidence, no layout needed); `tests/cases/` damaged inputs we wrote; `tests/fixtures/` inputs taken from elsewhere |
 | `build/` | everything generated and not committed (GDS, extraction, logs, results) |
 
 ## Recording a check
