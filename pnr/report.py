@@ -127,9 +127,12 @@ def main(argv=None):
           "TM1/TM2 ring and stripes), our LEF/Liberty/GDS via ADDITIONAL_*; our instances are dont_touch; CTS roots "
           "CLK, c2, c4; timing repair sees the typ and slow corners.",
           "- DRC: kit `run_drc.py --no_density` on the merged GDS (our GDS built from source + kit cells).",
-          "- LVS: kit `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + `cells/*/*.cdl` + kit CDL.",
+          "- LVS: kit `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + `cells/*/*.cdl` + kit CDL; "
+          "every `.subckt` line of our cells in the port order of its description, no unmatched net or device.",
           "- STA: OpenSTA, kit + our Liberty, routed netlist, routed SPEF (one extraction, used at both corners), "
-          "final SDC; the latch-mux select is a clock: D->Z arcs are false paths, D0 windows are data checks.",
+          "final SDC; the latch-mux select is a clock: D->Z arcs are false paths, D0 windows are data checks. "
+          "A pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite "
+          "slacks.",
           "- Gate-level: Icarus on the routed netlist with the SDF of each corner; SER and every tap equal the "
           "Python PRBS7 reference (proofs/prbs7.py) over two periods; scan shift through tap 0.", ""]
     out = Path(a.out)

@@ -20,15 +20,15 @@ Every role uses our cell with its committed LEF and Liberty.
 | kit fill / decap | 197: sg13g2_decap_4 x18, sg13g2_decap_8 x139, sg13g2_fill_1 x23, sg13g2_fill_2 x17 |
 | worst slack tt25 (typ 1.20 V 25 C) | setup +0.913 ns, hold +0.196 ns (closes) |
 | worst slack ss125 (slow 1.08 V 125 C) | setup +0.267 ns, hold +0.308 ns (closes) |
-| flow runtime | 161 s on 6 core(s) (ORFS synth .. GDS merge) |
-| sign-off runtime | 87 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
+| flow runtime | 237 s on 8 core(s) (ORFS synth .. GDS merge) |
+| sign-off runtime | 190 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
 
 ## Checks
 
 | check | verdict | summary |
 |---|---|---|
 | pnr_lef | PASS | the LEF of each of our 8 cells covers its layout's Metal1-5/Via1-4 shapes |
-| pnr_flow | PASS | ORFS synth..route..fill..merge in 161 s on 6 core(s) |
+| pnr_flow | PASS | ORFS synth..route..fill..merge in 237 s on 8 core(s) |
 | pnr_cover | PASS | all 8 row cells placed (37 instances of ours, 234 kit incl. fill); renamed by the flow: user0->user0_22, user1->user1_23 |
 | pnr_sta_tt25 | PASS | clk 2.5 ns: setup WNS +0.913 ns, hold WNS +0.196 ns |
 | pnr_sta_ss125 | PASS | clk 2.5 ns: setup WNS +0.267 ns, hold WNS +0.308 ns |
@@ -49,12 +49,14 @@ Every role uses our cell with its committed LEF and Liberty.
 | pnr_lef_obs_dropped | caught | caught by pnr_lef: LEF coverage: layout shapes missing from the LEF (the router may cross them): gtl_inv_4 Metal1 0.0156 um2 at [0.23, 1.4, 0.29, 1.66] |
 | pnr_lvs_master_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
 | pnr_lvs_pin_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
+| pnr_sta_no_clock | caught | caught by pnr_sta: STA: sta warning: Warning: There are 15 unclocked register/latch pins. (+1); no clock defined: nothing is timed; check_setup (unclocked or un |
 | pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 183, module |
+| pnr_sta_unconstrained_tap | caught | caught by pnr_sta: STA: sta warning: Warning: There is 1 unconstrained endpoint.; check_setup (unclocked or unconstrained): Warning: There is 1 unconstrained en |
 
 ## How it is checked
 
 - Flow: ORFS from `pnr/config.mk` (platform ihp-sg13g2, PDN = platform pdn.tcl: Metal1 follow-pin rails, TM1/TM2 ring and stripes), our LEF/Liberty/GDS via ADDITIONAL_*; our instances are dont_touch; CTS roots CLK, c2, c4; timing repair sees the typ and slow corners.
 - DRC: kit `run_drc.py --no_density` on the merged GDS (our GDS built from source + kit cells).
-- LVS: kit `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + `cells/*/*.cdl` + kit CDL.
-- STA: OpenSTA, kit + our Liberty, routed netlist, routed SPEF (one extraction, used at both corners), final SDC; the latch-mux select is a clock: D->Z arcs are false paths, D0 windows are data checks.
+- LVS: kit `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + `cells/*/*.cdl` + kit CDL; every `.subckt` line of our cells in the port order of its description, no unmatched net or device.
+- STA: OpenSTA, kit + our Liberty, routed netlist, routed SPEF (one extraction, used at both corners), final SDC; the latch-mux select is a clock: D->Z arcs are false paths, D0 windows are data checks. A pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks.
 - Gate-level: Icarus on the routed netlist with the SDF of each corner; SER and every tap equal the Python PRBS7 reference (proofs/prbs7.py) over two periods; scan shift through tap 0.
