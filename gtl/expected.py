@@ -22,6 +22,7 @@ from .env import ROOT
 CASES = ROOT / "tests" / "cases"
 # per-cell checks of mk/views.mk (gtl/views.py); those of mk/cells.mk come from gtl/mkrules.py
 VIEW_CHECKS = ("lef", "lef_regen", "lib_fresh", "arc", "lib_bench")    # lib_bench: mk/libbench.mk
+ROUTE_CHECKS = ("pins", "route")                                          # mk/route.mk
 PNR_CHECKS = ("pnr_lef", "pnr_flow", "pnr_cover", "pnr_drc", "pnr_lvs")
 # reports `make test` regenerates under build/reports and compares with the committed ones
 FRESH_REPORTS = ("logic_vs_kit.md", "pnr.md")
@@ -49,7 +50,7 @@ def damage_subjects(path) -> list[str]:
 def expected() -> set[tuple[str, str]]:
     from . import mkrules, views
     from .blocks import CHECKS as BLOCK_CHECKS, all_blocks
-    cell_checks = ("gds",) + mkrules.checks(K.corner_set("ci")) + VIEW_CHECKS
+    cell_checks = ("gds",) + mkrules.checks(K.corner_set("ci")) + VIEW_CHECKS + ROUTE_CHECKS
     out: set[tuple[str, str]] = set()
     for name, cell in C.all_cells().items():
         out |= {(c, name) for c in cell_checks}

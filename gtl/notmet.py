@@ -30,6 +30,27 @@ def cells(line):
     return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", body)]
 
 
+def keys(path, tag: str) -> dict:
+    """{key: line} of every key a row's figure names as `tag: `key``, e.g. route: `gtl_dfrbp_1`."""
+    out = {}
+    for r in parse(path):
+        for m in re.finditer(rf"{re.escape(tag)}:\s*((?:`[^`]+`[\s,]*)+)", r["figure"]):
+            for k in re.findall(r"`([^`]+)`", m.group(1)):
+                out[k] = r["line"]
+    return out
+
+
+def listed_verdict(ok: bool, summary: str, key: str, listed: dict, path) -> tuple[bool, str]:
+    """A check's verdict against the list: a failure NOT_MET.md names passes as a listed miss (the
+    list holds it, so no release), a pass the list still names fails (meet it: remove the row)."""
+    line = listed.get(key)
+    if line is None:
+        return ok, summary
+    if ok:
+        return False, f"met now, but {Path(path).name} line {line} still lists it: remove the row ({summary})"
+    return True, f"listed miss ({Path(path).name} line {line}): {summary}"
+
+
 def parse(path):
     """The rows of the one table in `path`, each a dict of COLUMNS; NotMetError names file and line."""
     path = Path(path)

@@ -174,13 +174,14 @@ def test_exit_code_constant_matches_makefile():
 
 def _recipes() -> list[tuple[str, str]]:
     """(where, recipe line) of every Make recipe that runs a project module, generated rules too."""
-    from gtl import blocks, lvsfaults, mkrules
+    from gtl import blocks, lvsfaults, mkrules, routecheck
     out = []
     for f in [ROOT / "Makefile", *sorted((ROOT / "mk").glob("*.mk"))]:
         out += [(f.name, ln) for ln in f.read_text().splitlines() if ln.startswith("\t")]
     out += [("build/cells.mk", ln) for ln in mkrules.rules().splitlines() if ln.startswith("\t")]
     out += [("build/blocks.mk", ln) for ln in blocks.mk_rules().splitlines() if ln.startswith("\t")]
     out += [("build/lvsfaults.mk", ln) for ln in lvsfaults.mk_rules().splitlines() if ln.startswith("\t")]
+    out += [("build/routecheck.mk", ln) for ln in routecheck.mk_rules().splitlines() if ln.startswith("\t")]
     return out
 
 
@@ -193,7 +194,7 @@ def test_every_check_recipe_accepts_only_recorded():
     """Every recipe that runs a check accepts its recorded failure (3) and nothing else; a layout
     build (gds) accepts nothing, so nothing downstream runs without its layout."""
     checks = re.compile(r"-m (gtl\.check (?!gds)|gtl\.blocks (?!gds|mk)|gtl\.views (lef-check|lib-check|arc)|"
-                        r"gtl\.char_kit --ci|gtl\.damage|gtl\.lvsfaults (?!mk)|gtl\.reportfresh|pnr\.(flow|signoff|gls|damage)|proofs\.prbs7)")
+                        r"gtl\.char_kit --ci|gtl\.damage|gtl\.lvsfaults (?!mk)|gtl\.routecheck (?!mk)|gtl\.reportfresh|pnr\.(flow|signoff|gls|damage)|proofs\.prbs7)")
     seen = [(w, ln) for w, ln in _recipes() if checks.search(ln)]
     assert len(seen) > 20, f"only {len(seen)} check recipes found: the scan is broken"
     missing = [f"{w}: {ln.strip()}" for w, ln in seen if "OK_IF_RECORDED" not in ln]
@@ -222,7 +223,7 @@ def _assume_made(target: str) -> list[str]:
             deps = ln.split(":", 1)[1].replace("|", " ").split()      # normal and order-only
             break
     opts = []
-    for d in deps + ["build/cells.mk", "build/blocks.mk", "build/lvsfaults.mk", "build/.stamps/venv"]:
+    for d in deps + ["build/cells.mk", "build/blocks.mk", "build/lvsfaults.mk", "build/routecheck.mk", "build/.stamps/venv"]:
         opts += ["-o", d]
     return opts
 

@@ -10,7 +10,8 @@
 #   NMOS     VSS  n1   X    B    na   A    VSS  VSS  VSS  A    n1   B    VSS
 #   PMOS     X    n1   pz   B    VDD  A    pz   |    VDD  A    px   B    n1
 #
-# Routing (Metal1 + GatPoly only): X on the left edge (P k0 down, N k2 up, track y1); n1 on track
+# Routing (Metal1 + GatPoly only): X near the left edge, its pin 0.22 um from it (P k0 down, N k2
+# up, track y1); n1 on track
 # y2 from the poly contact on g1 to N k10 / P k12; B on track y3 (poly contacts g3, g11); the two
 # A gates g5 / g9 are joined by a GatPoly bar with the A pin over its contact (track y4); the
 # PMOS node pz (k2, k6) on track y5.
@@ -22,7 +23,10 @@ GTL.main do
   c = GTL::RowCell.new(name, Integer(p.fetch("sites")))
 
   pitch = 0.255                     # S/D contact to gate centre (0.08 + 0.11 + 0.065)
-  x0 = 0.26                         # first S/D column: Activ 0.11 from the cell edge (pSD.c)
+  # first S/D column: Activ 0.15 from the cell edge, so that the X wire on it (0.22 .. 0.38) keeps
+  # 0.22 um from the edge, the clearance a router's Via1 pad on a pin needs beside any kit cell
+  # (gtl/routecheck.py PIN_EDGE); the last column's Activ ends 0.11 from the right edge (pSD.c)
+  x0 = 0.30
   # extra room where a poly contact sits next to a vertical wire: 0.085 for a 0.16 wide pad (g1),
   # 0.135 for a 0.26 wide one (g11)
   x = (0..12).map { |k| GTL.snap(x0 + k * pitch + (k >= 1 ? 0.085 : 0) + (k >= 12 ? 0.135 : 0)) }
@@ -55,7 +59,10 @@ GTL.main do
 
   # X: P k0 down to y1, across to k2, down to N k2
   c.path([[x[0], ypc], [x[0], y1], [x[2], y1], [x[2], ync]])
-  c.pin("X", x[0] - 0.13, y1, x[0] + 0.08, ypc)          # 0.21 wide: room for a via1
+  # the X pin: the left wire, widened to the right (room for a via1) above track y3, clear of the
+  # n1 contact on g1 at track y2
+  c.pin("X", x[0] - 0.08, y1, x[0] + 0.08, ypc)
+  c.pin("X", x[0] - 0.08, y3 - 0.08, x[0] + 0.13, ypc)
   # n1: poly contact on g1, track y2 to k12; N k10 up, P k12 down
   c.pcont(x[1], y2, dir: :v)
   c.hwire(x[1], x[12], y2, ext: 0.08)

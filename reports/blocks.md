@@ -30,7 +30,7 @@ gtl_inv_2, with a flipped row below and a row above.  Kit LVS: `run_lvs.py --run
 hand-written blocks/<block>.cdl (+ the row cells' CDL); the npn13G2 Nx is compared (tests/cases/
 block_bcml_wrong_nx.yaml fails LVS).
 
-## Extracted checks in `make test` (27 C typical, 125 C slow)
+## Extracted checks in `make test` (corners.yaml set ci: tt27 = 27 C typical, ss125 = 125 C slow)
 
 - **gtl_tap_bcml_2m**: pass -- tt27: swing 593 mV, tail 1.95 mA, rise/fall 19.6/19.3 ps, VCE max 1.172 V; ss125: swing 630 mV, tail 1.92 mA, rise/fall 24.1/24.0 ps, VCE max 1.161 V
 - **gtl_tap_bcml_5m**: pass -- tt27: swing 593 mV, tail 4.85 mA, rise/fall 18.2/18.0 ps, VCE max 1.172 V; ss125: swing 629 mV, tail 4.78 mA, rise/fall 22.5/22.4 ps, VCE max 1.160 V
@@ -127,14 +127,14 @@ extracted capacitance on OUTP (tap + termination blocks).  Simulated: base cross
 | case | caught | by |
 |---|---|---|
 | block_bcml_edge_nwell | yes | gtl_tap_bcml_2m: caught by kit abut: gtl_tap_bcml_2m ['NW.b', 'NW.d', 'NW.e', 'pSD.d'], good neighbour gtl_tap_bcml_5m [] |
-| block_bcml_emitter_cut | yes | gtl_tap_bcml_2m: caught by kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tap_bcml_2m=NoMatch; pin names: unpaired pin None / E |
+| block_bcml_emitter_cut | yes | gtl_tap_bcml_2m: caught by kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tap_bcml_2m=NoMatch; 1 unmatched net(s): gtl_tap_bcml |
 | block_bcml_hbt_asym | yes | gtl_tap_bcml_2m: caught by project deck: 2 errors ['SYM.a'] |
 | block_bcml_hbt_rotated | yes | gtl_tap_bcml_2m: caught by project deck: 4 errors ['HBT.a', 'HBT.b', 'SYM.a'] |
 | block_bcml_hbt_spacing | yes | gtl_tap_bcml_2m: caught by project deck: 1 errors ['HBT.a'] |
 | block_bcml_lef_pin_moved | yes | gtl_tap_bcml_2m: caught by lef check: FAIL gtl_tap_bcml_2m.lef differs from the regenerated abstract at line 15: committed 'RECT 7.955 4.485 9.705 4.885 ;' vs ' |
 | block_bcml_m3_spacing | yes | gtl_tap_bcml_2m: caught by kit drc: gtl_tap_bcml_2m ['M3.b'], good neighbour gtl_tap_bcml_5m [] |
 | block_bcml_wire_asym | yes | gtl_tap_bcml_2m: caught by project deck: 2 errors ['SYM.b'] |
-| block_bcml_wrong_nx | yes | gtl_tap_bcml_2m: caught by kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tap_bcml_2m=NoMatch; pin names: unpaired pin None / E |
+| block_bcml_wrong_nx | yes | gtl_tap_bcml_2m: caught by kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tap_bcml_2m=NoMatch; 6 unmatched net(s): gtl_tap_bcml |
 | block_tail_bias_m2_run | yes | gtl_tail_2m: caught by project deck: 1 errors ['BIAS.b'] |
 | block_tail_bias_on_rail | yes | gtl_tail_2m: caught by project deck: 1 errors ['BIAS.c'] |
 | block_tail_bias_pin_m2 | yes | gtl_tail_2m: caught by project deck: 3 errors ['BIAS.a'] |
@@ -145,6 +145,6 @@ extracted capacitance on OUTP (tap + termination blocks).  Simulated: base cross
 ## CI time (`make test-blocks`)
 
 Recorded check times (seconds, summed over blocks; the kit DRC of all blocks alone and of all abutment
-arrays each run once, the time split over the blocks): gds 24, drc 45, lvs 41, deck 20, abut 60, pex 6, ext 32, lef 2, damage 92; total 321 s.
+arrays each run once, the time split over the blocks): gds 46, drc 141, lvs 100, deck 27, abut 114, pex 7, ext 81, lef 2, damage 345; total 863 s.
 
-_Report generated in 240 s with 2 processes on a 8-core machine._
+_Report generated in 250 s with 2 processes on a 8-core machine._

@@ -83,4 +83,4 @@ Differential output over two symbols per trace, every symbol of the PRBS7 period
 - tt27: `build/demo/eye_tt27.png`
 - ss125: `build/demo/eye_ss125.png`
 
-Runtime of this report: 238 s with 6 ngspice processes on 8 cores.
+Runtime of this report: 403 s with 2 ngspice processes on 8 cores.

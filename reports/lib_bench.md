@@ -34,7 +34,7 @@ point and 0.25 / 0.08 ns; pulse widths at the first two slews.
 | gtl_inv_8 | 1.00..1.19 | 0.98..1.13 | ok | 0.93..1.02 | 1.00 | 1.00..1.02 | - | - | - | - | - | 87 | 0 |
 | gtl_sdfrbp_1 | 0.96..1.03 | 0.97..1.04 | ok | 0.98..1.17 | 1.00 | 0.97..1.04 | 1.00..1.02 | 1.00..1.01 | 0.99..1.02 | 1.00..1.02 | 0.99..1.01 | 564 | 0 |
 | gtl_sermux2_1 | 0.99..1.03 | 0.97..1.01 | ok | 0.98..1.02 | 1.00 | 0.98..1.01 | 0.99..1.01 | 0.99..1.05 | - | - | 1.00 | 321 | 0 |
-| gtl_xor2_1 | 0.99..1.02 | 0.99..1.00 | ok | 0.99..1.02 | 1.00 | 0.98..1.01 | - | - | - | - | - | 307 | 0 |
+| gtl_xor2_1 | 1.00..1.02 | 0.99..1.00 | ok | 0.99..1.02 | 1.00 | 0.98..1.01 | - | - | - | - | - | 307 | 0 |
 
 ## ffm40 (ffm40: mos_ff hbt_bcs res_bcs 1.32 V -40 C)
 
@@ -56,30 +56,30 @@ Every failing entry, worst first within its key (the keys NOT_MET.md names).
 
 ## Cost
 
-- gtl_dfrbp_1 tt25: 129 ngspice runs, 168 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 129 runs from the cache)
-- gtl_inv_1 tt25: 26 ngspice runs, 3 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 26 runs from the cache)
-- gtl_inv_2 tt25: 26 ngspice runs, 3 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 26 runs from the cache)
-- gtl_inv_4 tt25: 28 ngspice runs, 5 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 28 runs from the cache)
-- gtl_inv_8 tt25: 28 ngspice runs, 8 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 28 runs from the cache)
-- gtl_sdfrbp_1 tt25: 441 ngspice runs, 522 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 441 runs from the cache)
-- gtl_sermux2_1 tt25: 152 ngspice runs, 81 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 152 runs from the cache)
-- gtl_xor2_1 tt25: 100 ngspice runs, 20 CPU-s (one thread each; this run 0 s with 3 jobs on 8 cores, 100 runs from the cache)
-- all cells tt25: 811 CPU-s
-- gtl_dfrbp_1 ss125: 129 ngspice runs, 205 CPU-s (one thread each; this run 5 s with 3 jobs on 8 cores, 127 runs from the cache)
-- gtl_inv_1 ss125: 26 ngspice runs, 3 CPU-s (one thread each; this run 1 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_2 ss125: 26 ngspice runs, 4 CPU-s (one thread each; this run 1 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_4 ss125: 28 ngspice runs, 6 CPU-s (one thread each; this run 2 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_8 ss125: 28 ngspice runs, 11 CPU-s (one thread each; this run 4 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_sdfrbp_1 ss125: 441 ngspice runs, 697 CPU-s (one thread each; this run 235 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_sermux2_1 ss125: 152 ngspice runs, 101 CPU-s (one thread each; this run 34 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_xor2_1 ss125: 100 ngspice runs, 26 CPU-s (one thread each; this run 9 s with 3 jobs on 8 cores, 0 runs from the cache)
-- all cells ss125: 1053 CPU-s
-- gtl_dfrbp_1 ffm40: 129 ngspice runs, 177 CPU-s (one thread each; this run 60 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_1 ffm40: 26 ngspice runs, 3 CPU-s (one thread each; this run 1 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_2 ffm40: 26 ngspice runs, 3 CPU-s (one thread each; this run 1 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_4 ffm40: 28 ngspice runs, 5 CPU-s (one thread each; this run 2 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_inv_8 ffm40: 28 ngspice runs, 8 CPU-s (one thread each; this run 3 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_sdfrbp_1 ffm40: 441 ngspice runs, 550 CPU-s (one thread each; this run 185 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_sermux2_1 ffm40: 152 ngspice runs, 82 CPU-s (one thread each; this run 28 s with 3 jobs on 8 cores, 0 runs from the cache)
-- gtl_xor2_1 ffm40: 100 ngspice runs, 20 CPU-s (one thread each; this run 7 s with 3 jobs on 8 cores, 0 runs from the cache)
-- all cells ffm40: 848 CPU-s
+- gtl_dfrbp_1 tt25: 129 ngspice runs, 330 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 129 runs from the cache)
+- gtl_inv_1 tt25: 26 ngspice runs, 6 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 26 runs from the cache)
+- gtl_inv_2 tt25: 26 ngspice runs, 6 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 26 runs from the cache)
+- gtl_inv_4 tt25: 28 ngspice runs, 10 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 28 runs from the cache)
+- gtl_inv_8 tt25: 28 ngspice runs, 16 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 28 runs from the cache)
+- gtl_sdfrbp_1 tt25: 441 ngspice runs, 1058 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 441 runs from the cache)
+- gtl_sermux2_1 tt25: 152 ngspice runs, 158 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 152 runs from the cache)
+- gtl_xor2_1 tt25: 100 ngspice runs, 31 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 100 runs from the cache)
+- all cells tt25: 1616 CPU-s
+- gtl_dfrbp_1 ss125: 129 ngspice runs, 430 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 129 runs from the cache)
+- gtl_inv_1 ss125: 26 ngspice runs, 6 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 26 runs from the cache)
+- gtl_inv_2 ss125: 26 ngspice runs, 8 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 26 runs from the cache)
+- gtl_inv_4 ss125: 28 ngspice runs, 13 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 28 runs from the cache)
+- gtl_inv_8 ss125: 28 ngspice runs, 22 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 28 runs from the cache)
+- gtl_sdfrbp_1 ss125: 441 ngspice runs, 1493 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 441 runs from the cache)
+- gtl_sermux2_1 ss125: 152 ngspice runs, 211 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 152 runs from the cache)
+- gtl_xor2_1 ss125: 100 ngspice runs, 38 CPU-s (one thread each; this run 0 s with 8 jobs on 8 cores, 100 runs from the cache)
+- all cells ss125: 2222 CPU-s
+- gtl_dfrbp_1 ffm40: 129 ngspice runs, 259 CPU-s (one thread each; this run 69 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_1 ffm40: 26 ngspice runs, 4 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_2 ffm40: 26 ngspice runs, 5 CPU-s (one thread each; this run 2 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_4 ffm40: 28 ngspice runs, 7 CPU-s (one thread each; this run 3 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_inv_8 ffm40: 28 ngspice runs, 12 CPU-s (one thread each; this run 6 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sdfrbp_1 ffm40: 441 ngspice runs, 788 CPU-s (one thread each; this run 210 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_sermux2_1 ffm40: 152 ngspice runs, 114 CPU-s (one thread each; this run 30 s with 8 jobs on 8 cores, 0 runs from the cache)
+- gtl_xor2_1 ffm40: 100 ngspice runs, 28 CPU-s (one thread each; this run 8 s with 8 jobs on 8 cores, 0 runs from the cache)
+- all cells ffm40: 1218 CPU-s

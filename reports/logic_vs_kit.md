@@ -30,7 +30,7 @@ Ratios are ours / kit.
   integration): each state set in the first 2.4 ns, then held to 40 us; the power of the
   cell's VDD source plus the input sources held high (gate leakage), averaged over
   30-40 us (it differs from the 20-30 us mean by at most 0.48%).
-- Run time: 238 s wall, CPU time 693 s (ngspice and Python), with 3 ngspice processes at
+- Run time: 730 s wall, CPU time 1621 s (ngspice and Python), with 3 ngspice processes at
   most at once on 8 cores.
 
 ## Netlists (extracted)
@@ -41,7 +41,7 @@ Ratios are ours / kit.
 | gtl_inv_2 | 4 | 22 | 17 | sg13g2_inv_2 | 4 | 21 | 16 |
 | gtl_inv_4 | 8 | 39 | 23 | sg13g2_inv_4 | 8 | 40 | 24 |
 | gtl_inv_8 | 16 | 73 | 35 | sg13g2_inv_8 | 16 | 75 | 37 |
-| gtl_xor2_1 | 10 | 45 | 31 | sg13g2_xor2_1 | 10 | 43 | 31 |
+| gtl_xor2_1 | 10 | 44 | 30 | sg13g2_xor2_1 | 10 | 43 | 31 |
 | gtl_dfrbp_1 | 34 | 163 | 108 | sg13g2_dfrbp_1 | 34 | 128 | 90 |
 | gtl_sdfrbp_1 | 46 | 224 | 142 | sg13g2_sdfrbp_1 | 46 | 187 | 132 |
 | gtl_sermux2_1 | 22 | 127 | 86 | sg13g2_mux2_1 | 12 | 58 | 45 |
@@ -73,7 +73,7 @@ Ratios are ours / kit.
 | gtl_inv_4 | sg13g2_inv_4 | A->Y | ss125 | 65 / 66 (0.99) | 66 / 69 (0.96) | 15.4 / 15.8 (0.97) | -4.54 / -4.32 (1.05) | 10.9 / 11.5 (0.94) | 1.27 / 1.22 (1.04) |
 | gtl_inv_8 | sg13g2_inv_8 | A->Y | ss125 | 57 / 57 (1.00) | 58 / 59 (0.97) | 30.5 / 30.4 (1.00) | -9.33 / -8.86 (1.05) | 21.2 / 21.6 (0.98) | 2.53 / 2.43 (1.04) |
 | gtl_xor2_1 | sg13g2_xor2_1 | A->X (B=0) | tt27 | 176 / 166 (1.06) | 162 / 153 (1.06) | 2.25 / 2.78 (0.81) | 12.6 / 14.6 (0.86) | 14.8 / 17.4 (0.85) | 0.153 / 0.185 (0.82) |
-| gtl_xor2_1 | sg13g2_xor2_1 | A->X (B=0) | ss125 | 258 / 241 (1.07) | 242 / 227 (1.07) | 2.05 / 2.49 (0.82) | 9.90 / 11.5 (0.86) | 12.0 / 14.0 (0.85) | 0.697 / 0.854 (0.82) |
+| gtl_xor2_1 | sg13g2_xor2_1 | A->X (B=0) | ss125 | 258 / 241 (1.07) | 242 / 227 (1.07) | 2.05 / 2.49 (0.83) | 9.90 / 11.5 (0.86) | 12.0 / 14.0 (0.85) | 0.697 / 0.854 (0.82) |
 
 ## Flops: timing (ps), ours / kit (ratio)
 

@@ -12,8 +12,8 @@
 
 | pin | direction | capacitance tt25 (fF) | LEF antenna |
 |---|---|---|---|
-| A | input | 3.35 | gate 0.2496 um2 |
 | Y | output | - | diff 0.6528 um2 |
+| A | input | 3.35 | gate 0.2496 um2 |
 | VDD / VSS | power / ground (Metal1 rails, SHAPE ABUTMENT) | - | - |
 
 ## Key figures (slew 96.6 ps, load 10 fF)

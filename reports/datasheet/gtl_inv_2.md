@@ -12,8 +12,8 @@
 
 | pin | direction | capacitance tt25 (fF) | LEF antenna |
 |---|---|---|---|
-| A | input | 6.43 | gate 0.4992 um2 |
 | Y | output | - | diff 0.7296 um2 |
+| A | input | 6.43 | gate 0.4992 um2 |
 | VDD / VSS | power / ground (Metal1 rails, SHAPE ABUTMENT) | - | - |
 
 ## Key figures (slew 96.6 ps, load 20 fF)

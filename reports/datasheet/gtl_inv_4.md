@@ -12,8 +12,8 @@
 
 | pin | direction | capacitance tt25 (fF) | LEF antenna |
 |---|---|---|---|
-| A | input | 12.61 | gate 0.9984 um2 |
 | Y | output | - | diff 1.4592 um2 |
+| A | input | 12.61 | gate 0.9984 um2 |
 | VDD / VSS | power / ground (Metal1 rails, SHAPE ABUTMENT) | - | - |
 
 ## Key figures (slew 96.6 ps, load 40 fF)

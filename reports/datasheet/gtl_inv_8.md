@@ -12,8 +12,8 @@
 
 | pin | direction | capacitance tt25 (fF) | LEF antenna |
 |---|---|---|---|
-| A | input | 24.91 | gate 1.9968 um2 |
 | Y | output | - | diff 2.9184 um2 |
+| A | input | 24.91 | gate 1.9968 um2 |
 | VDD / VSS | power / ground (Metal1 rails, SHAPE ABUTMENT) | - | - |
 
 ## Key figures (slew 96.6 ps, load 80 fF)
