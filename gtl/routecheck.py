@@ -61,15 +61,9 @@ def flow_file(rel: str) -> Path:
 
 
 def lef_pins(lef: Path, macro: str) -> tuple[float, list[str]]:
-    """(width, signal pins) of a macro in a LEF file."""
-    text = Path(lef).read_text()
-    m = re.search(rf"^MACRO {re.escape(macro)}\b(.*?)^END {re.escape(macro)}\b", text, re.M | re.S)
-    if not m:
-        raise EnvError(f"{lef}: no MACRO {macro}")
-    w = float(re.search(r"SIZE\s+([\d.]+)", m.group(1)).group(1))
-    pins = [p for p, body in re.findall(r"^\s*PIN (\S+)(.*?)^\s*END \1", m.group(1), re.M | re.S)
-            if not re.search(r"USE (POWER|GROUND)", body)]
-    return w, pins
+    """(width, signal pins in LEF order) of a macro in a LEF file."""
+    mac = lef_macro(Path(lef).read_text(), macro)
+    return mac["w"], list(mac["pins"])
 
 
 # ---------------------------------------------------------------------------------- static: pins
@@ -281,7 +275,7 @@ def parse_drc(path: Path) -> list[dict]:
 
 
 def owners(marker: dict, insts: list[dict]) -> list[str]:
-    """Instances whose box (or whose net, by the srcs) the marker touches."""
+    """Instances whose placed box the marker's box touches (an abutted edge counts for both sides)."""
     x1, y1, x2, y2 = marker["bbox"]
     hit = [i["name"] for i in insts if x1 <= i["x"] + i["w"] + 1e-6 and x2 >= i["x"] - 1e-6
            and y1 <= i["y"] + ROW + 1e-6 and y2 >= i["y"] - 1e-6]

@@ -25,4 +25,3 @@ their section; "issue N" where the measurement was made in an issue).
 | static pin rules of the row cells (pins: `gtl_dfrbp_1`, `gtl_sdfrbp_1`, `gtl_sermux2_1`) | every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 - 0.105 of the kit's nearest pin, sg13g2_and2_1 A, + 0.145 of a Via1_XX Metal1 pad); no more Metal2+ obstruction than the kit's comparable cell (sg13g2_dfrbp_1, sg13g2_sdfrbp_1, sg13g2_mux2_1: none) | gtl_dfrbp_1: 25 Metal2/Via1 obstruction rectangles (Metal2 jumpers); gtl_sdfrbp_1: pin Q 0.130 um from the right edge, 34 Metal2/Via1 rectangles; gtl_sermux2_1: 9 Metal2/Via1 rectangles; the other five cells pass (gtl_xor2_1 redrawn: X 0.130 -> 0.220 um) | stated: issue 39, Deliver 1; measured: issue 39 (`python -m gtl.routecheck pins`, make test-route), cells/dfrbp/*.lef, cells/sermux/gtl_sermux2_1.lef |
 | router check, every pin of the cell as reachable as the kit's comparable cell's and nothing left after routing (route: `gtl_inv_1`, `gtl_inv_2`, `gtl_inv_8`, `gtl_dfrbp_1`, `gtl_sdfrbp_1`) | no violation left after detailed routing at our cell in any of 28 contexts between sg13g2_and2_1 neighbours; no pin with fewer access points per context than the kit's comparable pin | access points per context, ours vs kit: gtl_inv_1 Y 4.61 vs 4.96, A 11.36 vs 15.43; gtl_inv_2 Y 4.68 vs 5.89, A 11.29 vs 13.50; gtl_inv_8 Y 8.46 vs 9.25; gtl_dfrbp_1 CLK 9.64 vs 10.14; gtl_sdfrbp_1 Q 4.71 vs 5.50, Q_N 6.14 vs 6.75, and 2 Metal1 spacing violations left at its Q pin (offsets 0 and 5); gtl_inv_4, gtl_xor2_1 (after its redraw; before: 2 violations left at X) and gtl_sermux2_1 pass | stated: issue 39, Deliver 2; measured: issue 39 (`python -m gtl.routecheck route`, OpenROAD 26Q2, seed 42, 16 iterations) |
 | a real design through ORFS in CI: ORFS's own ihp-sg13g2 gcd, kit-only and with our cells (the kit's equivalents dont_use) | both DRC 0 and LVS match, timing met at typ, and a table of area, power, first-iteration violations and detailed-route CPU, ours / kit | not built | stated: issue 39, Deliver 3 |
-| CI time on 2 cores | `.ci/run` ends within 60 minutes (the request, shared/REQUEST.md: CI) | 4723 s on 2 cores at 342ad60 (`CI=true NPROC=2 taskset -c 0,1 bash .ci/run` on a clean clone, run beside a 6-core CI on the other six cores; 2015 s on those 6); the landing before took 2569 s on 2 cores | stated: the request; measured: issue 28's closing note |
