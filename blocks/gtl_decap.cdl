@@ -1,4 +1,4 @@
-* gtl_decap: rail and decap block (hand-written schematic, kit CDL style).  One NMOS, 13 fingers of
+* gtl_decap: rail and decap block (layout-independent schematic, kit CDL style).  One NMOS, 13 fingers of
 * 5.9 um x 1 um, gates on the tap rail VCC, source/drain and bulk on VSS: a MOS capacitor.
 .SUBCKT gtl_decap VCC VDD VSS
 *.PININFO VCC:B VDD:B VSS:B

@@ -1,4 +1,4 @@
-* gtl_tail_5m: tail current source with its bias mirror for 5 mA (hand-written schematic, kit CDL
+* gtl_tail_5m: tail current source with its bias mirror for 5 mA (layout-independent schematic, kit CDL
 * style; circuit of taps/circuits/tail_reg.sp with wt=150u ngt=150 lt=0.26u wpb=1u lpb=0.5u rf=20k).
 * MT (150u, 150 fingers) is laid out as 5 parallel bands of 30 fingers (LVS adds them up).
 * H (the mirror's gate line) is a pin, so that other tails may share the mirror.

@@ -1,4 +1,4 @@
-* gtl_tap_bcml_2m: BCML tap for 2 mA (hand-written schematic, kit CDL style; circuit of
+* gtl_tap_bcml_2m: BCML tap for 2 mA (layout-independent schematic, kit CDL style; circuit of
 * taps/circuits/tap_bcml.sp).  Two gtl_inv_4 pre-drivers drive the bases of an npn13G2 pair (Nx=1).
 * DP high -> Q_P base low -> Q_P off -> OUTP high.  Substrate (4th HBT terminal) is VSS.
 .SUBCKT gtl_tap_bcml_2m OUTP OUTN DP DN E VDD VSS

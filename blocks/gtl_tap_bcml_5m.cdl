@@ -1,4 +1,4 @@
-* gtl_tap_bcml_5m: BCML tap for 5 mA (hand-written schematic, kit CDL style; circuit of
+* gtl_tap_bcml_5m: BCML tap for 5 mA (layout-independent schematic, kit CDL style; circuit of
 * taps/circuits/tap_bcml.sp).  Two gtl_inv_8 pre-drivers drive the bases of an npn13G2 pair (Nx=2).
 * DP high -> Q_P base low -> Q_P off -> OUTP high.  Substrate (4th HBT terminal) is VSS.
 .SUBCKT gtl_tap_bcml_5m OUTP OUTN DP DN E VDD VSS

@@ -1,4 +1,4 @@
-* gtl_tap_c3mos_5m: C3MOS tap for 5 mA (hand-written schematic, kit CDL style; circuit of
+* gtl_tap_c3mos_5m: C3MOS tap for 5 mA (layout-independent schematic, kit CDL style; circuit of
 * taps/circuits/tap_c3mos.sp).  Two gtl_inv_8 pre-drivers drive the gates of an NMOS pair.
 .SUBCKT gtl_tap_c3mos_5m OUTP OUTN DP DN E VDD VSS
 *.PININFO OUTP:O OUTN:O DP:I DN:I E:B VDD:B VSS:B

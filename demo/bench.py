@@ -13,7 +13,7 @@ Circuit (one deck per corner; everything from demo/demo.yaml, rails from taps/su
     the gtl_inv sizes) from ideal flop outputs Q_N (the driver's input) and, for the complementary tap
     input, a second driver of the same drive from Q.  A coefficient of sign -1 swaps DP/DN.
 
-The six-tap swing (the generalisation of seed 001 eqs. (1)/(2), taps/fir.py's reading): each output
+The six-tap swing (the generalisation of “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” eqs. (1)/(2), taps/fir.py's reading): each output
 node sees R_L/2 (on-chip || far end), so tap k adds (R_L/2) * s_k * I_k * d_k to v(outp) - v(outn),
 with s_k = +-1 its sign and d_k = +1/-1 the bit it holds.  The single-ended amplitude V = vd/2 for
 the six-bit window w = (TAP0..TAP5) = (b[n+1], b[n], b[n-1], ..., b[n-4]) is
@@ -33,7 +33,7 @@ The mean over the whole transient is lower for the main tap (about -3 % at 27 C)
 the common emitter dips, the large tail device drops into deeper triode and its current sags for a
 few ps; that sag is not in any sampled level.  taps/fir.py used the transient mean (three small taps,
 where the sag is small); the report shows both readings.
-Static power: vcc*I(vcc) + vdd*I(vdd) at the DC point vs sum(I_tap,DC) * vcc (seed 000 eq. (1)).
+Static power: vcc*I(vcc) + vdd*I(vdd) at the DC point vs sum(I_tap,DC) * vcc (“A Low Switching Time BiCMOS CML Transmitter” eq. (1)).
 V_CE: per tap max over the whole transient of v(OUTP) - v(E) and v(OUTN) - v(E) at the block pins; in
 the extracted netlists the npn13G2 collectors sit on OUTP/OUTN and the emitters on E directly.
 """

@@ -9,7 +9,7 @@ use of blocks.yaml (VDD/VSS as the kit's cells: USE POWER/GROUND, SHAPE ABUTMENT
 rails), and OBS = all metal of each layer except its pin shapes, in rectangles.
 
 check_lef (the blk_lef check) regenerates the abstract and fails when
-  * the committed blocks/<block>.lef differs from the regenerated one (a LEF edited by hand, a pin
+  * the committed blocks/<block>.lef differs from the regenerated one (a LEF edited apart from its layout, a pin
     moved off its shape, a stale file),
   * the pins differ from blocks.yaml (a pin missing, an extra one),
   * the size is not whole rows x sites,

@@ -9,7 +9,7 @@ PCell instances are named like the kit's model subcircuits -- rppd, npn13G2 -- a
 Known kit problems in Magic's npn13G2 extraction (IHP-Open-PDK#994: the npn13G2 emitter is left
 unconnected and Nx is not extracted; #1010: we/le swapped) are repaired here, and only here, from
 the kit's KLayout LVS of the same layout (build/blocks/<block>/lvs/*_extracted.cir, which a passing
-blk_lvs has already matched against the hand-written schematic): for every npn13G2 in the Magic
+blk_lvs has already matched against the layout-independent schematic): for every npn13G2 in the Magic
 netlist, found by its collector net, the dangling emitter node is renamed to the LVS emitter net and
 the device gets the LVS Nx (the ngspice model scales with Nx only).  A Magic npn whose collector is
 not found in the LVS netlist is an error, not a guess.
@@ -17,7 +17,7 @@ not found in the LVS netlist is an error, not a guess.
 Multi-finger MOS (fix_fingers): Magic writes every finger of an SG13_dev nmos/pmos PCell as its own
 ng=1 device.  The kit's PSP card is not finger-additive: its outer-fringe capacitance is
 `cfrw = 2e-16 / ng` (sg13g2_moslv_parm.lib), so N separate ng=1 fingers carry N times the gate-to-S/D
-fringe that the kit's model gives the drawn device (one PCell, ng = N, as the hand-written CDL and the
+fringe that the kit's model gives the drawn device (one PCell, ng = N, as the layout-independent CDL and the
 kit LVS describe it): a 20 um / ng=10 nmos has Cgg 30.5 fF as ng=10 and 37.7 fF as ten ng=1 fingers
 (same DC current).  Magic also writes a shared S/D node's area on one finger and as=0 on the others,
 and the kit card reads as=0 as "not given, compute the default" -- the zero-area fingers get a second,

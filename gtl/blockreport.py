@@ -161,7 +161,7 @@ def pex_caps(text: str, node: str) -> float:
 
 
 def eq2_rows(name, log=print) -> list[dict]:
-    """Eq. (2) of seed 000 from the tap helper's taps/eq2.py: once with the schematic's values and
+    """Eq. (2) of “A Low Switching Time BiCMOS CML Transmitter” from the tap helper's taps/eq2.py: once with the schematic's values and
     once with the extracted ones (collector load R_C from the extracted termination at the corner,
     C_L + the extracted capacitance on OUTP from the tap and termination blocks), each only compared
     with the simulated delay of the same netlist (base crossing -> differential output 50 %)."""
@@ -270,7 +270,7 @@ def write(out: Path, procs: int, log=print):
     L += ["", "Kit DRC: `run_drc.py --no_density` (full rule set incl. the maximal deck), each block alone and each",
           "block's rows abutted left and right by sg13g2_inv_1 / sg13g2_dfrbp_1 / sg13g2_xor2_1 and our gtl_inv_1 /",
           "gtl_inv_2, with a flipped row below and a row above.  Kit LVS: `run_lvs.py --run_mode=deep` against the",
-          "hand-written blocks/<block>.cdl (+ the row cells' CDL); the npn13G2 Nx is compared (tests/cases/",
+          "layout-independent blocks/<block>.cdl (+ the row cells' CDL); the npn13G2 Nx is compared (tests/cases/",
           "block_bcml_wrong_nx.yaml fails LVS).", ""]
     # extracted checks
     L += ["## Extracted checks in `make test` (corners.yaml set ci: tt27 = 27 C typical, ss125 = 125 C slow)", ""]
@@ -320,7 +320,7 @@ def write(out: Path, procs: int, log=print):
           "within 10 % of the schematic device and >= 0.9 pF; tail I_tail / I_b at E = 0.30 V and 0.15 V within 5 % of",
           "the schematic and I_tail at 27 C within 5 % of the design current.", ""]
     # eq2
-    L += ["## Eq. (2) of seed 000 with extracted parasitics (compared, never judged)", "",
+    L += ["## Eq. (2) of “A Low Switching Time BiCMOS CML Transmitter” with extracted parasitics (compared, never judged)", "",
           "taps/eq2.py (the tap helper's code) at 27 C typical, N = 1: the HBT small-signal values at the operating",
           "point; schematic: R_C and C_L of the bench; extracted: R_C of the extracted termination and C_L plus the",
           "extracted capacitance on OUTP (tap + termination blocks).  Simulated: base crossing -> differential output",

@@ -1,7 +1,7 @@
 """The release-0.2 tap blocks (issue 8): registry, build and per-block checks.
 
 blocks/blocks.yaml is the one description of each block (generator, size in sites x rows, generator
-parameters, pins, bias nets); beside it lie the KLayout Ruby generators and the hand-written
+parameters, pins, bias nets); beside it lie the KLayout Ruby generators and the layout-independent
 schematics blocks/<name>.cdl.  Layout and results go to build/blocks/<name>/ (never committed);
 the LEF abstract is written to blocks/<name>.lef (committed, compared with the regenerated one).
 
@@ -193,7 +193,7 @@ def build(b: Block, out: Path | None = None, gen: Path | None = None, params: di
 
 
 def lvs_netlist(b: Block, cdl: Path | None = None, out: Path | None = None) -> Path:
-    """The LVS schematic: the block's hand-written CDL followed by the hand-written CDL of every row
+    """The LVS schematic: the block's layout-independent CDL followed by the layout-independent CDL of every row
     cell it instantiates (cells/<family>/<cell>.cdl)."""
     from . import cells as C
     cdl = Path(cdl or b.cdl)

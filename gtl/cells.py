@@ -2,7 +2,7 @@
 
 A family file names the generator, the function, the pins and the kit cell it is compared with;
 each cell entry gives its drive, width in sites and the generator parameters.  Beside the yaml
-lie, per cell: <cell>.cdl (hand-written schematic), <cell>.v (Verilog model), <cell>.lef
+lie, per cell: <cell>.cdl (layout-independent schematic), <cell>.v (Verilog model), <cell>.lef
 (generated, committed).  Generated layout and check results go to build/cells/<cell>/.
 
     python -m gtl.cells            list the cells and where each view lives

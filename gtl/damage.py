@@ -78,7 +78,7 @@ def damaged_layout(case: dict, cell: C.Cell, work: Path) -> Path:
 
 
 def schematic_netlist(cell: C.Cell, edits: list, out: Path) -> Path:
-    """The cell's hand-written CDL as an ngspice netlist (the kit's MOS models are subcircuits:
+    """The cell's layout-independent CDL as an ngspice netlist (the kit's MOS models are subcircuits:
     M -> XM) after `edits`: each [device, 'delete'] or [device, pin_index, new_net]."""
     lines = cell.cdl.read_text().splitlines()
     done = set()

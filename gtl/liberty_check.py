@@ -190,7 +190,7 @@ def struct(path: Path, corner: str | None = None, cells: dict | None = None, che
 
 
 def _views(spec, pins: set) -> list[str]:
-    """The Liberty pins against the cell's committed LEF and its hand-written CDL."""
+    """The Liberty pins against the cell's committed LEF and its layout-independent CDL."""
     from .lef import parse as parse_lef
     out = []
     want = pins | {"VDD", "VSS"}

@@ -1,4 +1,4 @@
-"""Kit LVS: the kit's run_lvs.py (--run_mode=deep) against a hand-written schematic, plus the port
+"""Kit LVS: the kit's run_lvs.py (--run_mode=deep) against a layout-independent schematic, plus the port
 order of every schematic header that one of our descriptions covers.
 
     python -m gtl.lvs <gds> <cdl> <topcell> <run_dir>

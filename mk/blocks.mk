@@ -1,5 +1,5 @@
 # Release 0.2 tap blocks (issue 8): layout from source (blocks/*.rb), kit DRC alone and abutted to
-# rows of our and the kit's cells, kit LVS against the hand-written schematics, the project deck
+# rows of our and the kit's cells, kit LVS against the layout-independent schematics, the project deck
 # (klayout/gtl_project.drc), Magic PEX, the issue-7 tap checks / DC tests on the extracted netlists
 # at corners.yaml's set ci (tt27, ss125), LEF abstracts, and the damaged copies (tests/test_blocks.py).
 # Rules per block are generated from blocks/blocks.yaml into build/blocks.mk.

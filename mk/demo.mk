@@ -1,6 +1,6 @@
 # Release 0.3: the six-tap pre-emphasis demonstrator, analogue proof (demo/).
 #   make demo          CI corners + planted faults -> reports/demo.md, eye plots build/demo/eye_*.png
-#   make test-demo     CI checks (corners.yaml set ci: tt27, ss125): swing 010/111 vs seed 001 (six-tap form),
+#   make test-demo     CI checks (corners.yaml set ci: tt27, ss125): swing 010/111 vs “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” (six-tap form),
 #                      static power, V_CE, planted fault tests/cases/demo_*.yaml must fail the swing check
 #   make corners-demo  the full corner set (-40 .. 175 C, rails +-10 %) -> reports/demo_corners.md
 # Inputs: the extracted tap / load blocks named in demo/demo.yaml (build/blocks/<b>/<b>.pex.spice from

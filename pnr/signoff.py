@@ -4,7 +4,7 @@
 
   drc    kit run_drc.py --no_density (full rule set, --mp=1) on the merged GDS: zero errors
   lvs    kit run_lvs.py --run_mode=deep on the merged GDS against the flow's netlist written with
-         fillers (openroad write_cdl -include_fillers) expanded with our hand-written CDL
+         fillers (openroad write_cdl -include_fillers) expanded with our layout-independent CDL
          (cells/*/<cell>.cdl) and the kit's CDL
   sta    OpenSTA at corners.yaml's set signoff, tt25 (ORFS typ, 1.20 V 25 C) and ss125 (slow,
          1.08 V 125 C): our Liberty + the kit Liberty, the routed netlist, the final SDC and the

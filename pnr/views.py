@@ -3,7 +3,7 @@
     python -m pnr.views [--standin auto|all|none]
 
 For every role of pnr/block.yaml the cell is ours when it has landed: described in
-cells/*/cells.yaml, with its hand-written CDL, Verilog model and a GDS built from source by
+cells/*/cells.yaml, with its layout-independent CDL, Verilog model and a GDS built from source by
 `make cells` (build/cells/<cell>/<cell>.gds).  A role whose cell has not landed is filled by the
 kit stand-in (development only; the pnr_cover check fails while any stand-in is used).
 

@@ -4,7 +4,7 @@ the damaged copy is made fresh under build/damage/<case>/ by a script, never sto
 Case keys: case, cell, check, and
     check: prbs7      swap: [PIN_A, PIN_B]   swap two inputs in a copy of the cell's Verilog model;
                                              the PRBS7 chain built with the copy must mismatch
-    check: lvs_swap   swap: [PIN_A, PIN_B]   the same swap in a copy of the hand-written CDL;
+    check: lvs_swap   swap: [PIN_A, PIN_B]   the same swap in a copy of the layout-independent CDL;
                                              kit LVS of the built GDS against it must fail
     check: lvs_cut                           remove the Metal1 polygon of an inner net from a copy of
                                              the built GDS (proofs/cut_inner_m1.py); kit LVS against

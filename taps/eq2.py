@@ -1,10 +1,10 @@
-"""Seed 000, eq. (2): the pencil-and-paper BCML propagation delay, coded from extracted values and
+"""“A Low Switching Time BiCMOS CML Transmitter”, eq. (2): the pencil-and-paper BCML propagation delay, coded from extracted values and
 only *compared* with simulation (never used to pass or fail anything).
 
   tau_PD ~ 0.69 * [ (r_c + r_b)/(1 + g_m r_e) * C_be
                     + r_b C_bci (1 + g_m (r_c + R_C)/(1 + g_m r_e))
                     + N (r_c + R_C)(C_bci + C_bcx + C_cs)
-                    + R_C C_L ]                                     (as printed in seed 000)
+                    + R_C C_L ]                                     (as printed in “A Low Switching Time BiCMOS CML Transmitter”)
 
 Extraction (ngspice op of the ON device of the tap at its tail current, VBIC level 9 of the kit):
   g_m  = @q[gm];  C_be = @q[cbe] + @q[cbex];  C_bci = @q[cbc];

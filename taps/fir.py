@@ -1,6 +1,6 @@
-"""Seed 001's swing formulas on an N-tap FIR (three taps here; six in the demonstrator later).
+"""the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas on an N-tap FIR (three taps here; six in the demonstrator later).
 
-Interpretation (seed 001, eqs. (1) and (2)).  The driver is a CML output stage doubly terminated:
+Interpretation (“A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications”, eqs. (1) and (2)).  The driver is a CML output stage doubly terminated:
 R_L on chip per side (our rppd loads) and R_L at the far end per side, so each output node sees
 R_L/2.  I_tail is the *total* current of the output stage, I_tail = I_main + I_pre + I_post (eq. (2)
 shows R_L*(I_main - I_pre - I_post)/4 = R_L*(I_tail/4 - I_pre/2 - I_post/2), which holds only with that
@@ -14,7 +14,7 @@ We measure V_010 = (vd(010) - vd(101))/4 and V_111 = (vd(111) - vd(000))/4 at th
 recompute the formulas from the *simulated* tap currents (each tail's sense source) and the simulated
 R_L: the on-chip rppd (probe at the corner) in parallel with the far-end R_L, R_L,eff = 2*(R_on || R_far),
 which is R_L when they match.
-Static power: P = vcc*I(vcc) + vdd*I(vdd) at the DC point vs sum(I_tap) * supply (seed 000, eq. (1)).
+Static power: P = vcc*I(vcc) + vdd*I(vdd) at the DC point vs sum(I_tap) * supply (“A Low Switching Time BiCMOS CML Transmitter”, eq. (1)).
 """
 from __future__ import annotations
 

@@ -3,8 +3,8 @@
 Per tap (BCML, C3MOS), load (50, 70 fF), tail (2, 5 mA), temperature (-40, 27, 125 C):
 differential swing, tail current, 20-80 % rise/fall, propagation delay at the process of the
 corners tt27, ss125 and ffm40 (corners.yaml; MOS/HBT/RES tt/typ/typ, ss/wcs/wcs, ff/bcs/bcs); maximum
-NRZ rate (PRBS7 eye >= 80 % of the full swing) at the typical process.  Beside them: seed 000's Table 1, the eq. (2)
-estimate vs simulation, seed 001's swing formulas, the tail's compliance and the termination.
+NRZ rate (PRBS7 eye >= 80 % of the full swing) at the typical process.  Beside them: the Low Switching Time BiCMOS CML Transmitter paper's Table 1, the eq. (2)
+estimate vs simulation, the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas, the tail's compliance and the termination.
 Eye diagrams go to build/taps/plots/ (not committed).
 """
 from __future__ import annotations
@@ -25,7 +25,7 @@ from taps.bench import Case, Corner, fmt, si
 REPORT = bench.ROOT / "reports" / "taps" / "taps.md"
 PLOTS = bench.BUILD / "plots"
 
-# seed 000, Table 1 (rise/fall times, ps): C3MOS, BCML, optimal C3MOS, optimal BCML
+# “A Low Switching Time BiCMOS CML Transmitter”, Table 1 (rise/fall times, ps): C3MOS, BCML, optimal C3MOS, optimal BCML
 PAPER_T1 = {(50, 2): (32.3, 21.2, 12.2, 13.7), (70, 2): (32.3, 30.9, 13.2, 14.9),
             (50, 5): (32.1, 20.3, 17.1, 11.6), (70, 5): (50.8, 21.2, 18.1, 12.7)}
 UNMATCHED = "gtl_inv_2"
@@ -294,7 +294,7 @@ def write_report(res, errors, ctx, elapsed, procs):
                           f"{ps(r['rise'])} | {ps(r['fall'])} | {ps(r['tpd'])} | {rate} |")
         a("")
     # Table 1
-    a("## Seed 000 Table 1 beside ours (tt27: typical, 27 °C)")
+    a("## “A Low Switching Time BiCMOS CML Transmitter” Table 1 beside ours (tt27: typical, 27 °C)")
     a("")
     a("Rise/fall = the larger of the 20–80 % rise and fall (the paper does not state its thresholds). "
       f"\"Unmatched\": both taps driven by {UNMATCHED} (the paper's non-optimal columns); \"optimal\": the "
@@ -316,7 +316,7 @@ def write_report(res, errors, ctx, elapsed, procs):
           f"{(pv[0]-pv[1])/pv[0]:+.0%} / {imp(uc, ub)} | {(pv[2]-pv[3])/pv[2]:+.0%} / {imp(oc, ob)} |")
     a("")
     # eq 2
-    a("## Seed 000 eq. (2) estimate vs simulation (tt27: typical, 27 °C, BCML switch with ideal base drive)")
+    a("## “A Low Switching Time BiCMOS CML Transmitter” eq. (2) estimate vs simulation (tt27: typical, 27 °C, BCML switch with ideal base drive)")
     a("")
     for ma, p in ctx["eq_p"].items():
         a(f"- {ma} mA, Nx={p['nx']}: g_m {p['gm']*1e3:.1f} mS, C_be {p['cbe']*1e15:.1f} fF, C_bci {p['cbci']*1e15:.2f} fF, "
@@ -336,13 +336,13 @@ def write_report(res, errors, ctx, elapsed, procs):
                 a(f"| {ma} mA | {cl*1e15:.0f} fF | {n} | {e['tau']*1e12:.1f} | {e['t_l']*1e12:.1f} | {e['t_n']*1e12:.1f} | "
                   f"{r['sim']*1e12:.1f} | {e['tau']/r['sim']:.2f} |")
     a("")
-    a("Seed 000 reports eq. (2) over-estimating by about 50 % at N = 1; here the N = 1 ratio is in the rows above. "
+    a("“A Low Switching Time BiCMOS CML Transmitter” reports eq. (2) over-estimating by about 50 % at N = 1; here the N = 1 ratio is in the rows above. "
       "The N term grows much faster in eq. (2) than in simulation: most of npn13G2's C_cs is the kit's substrate "
       "capacitor behind R_sub (400 Ω), which the formula takes as a plain capacitor at the collector.")
     a("")
-    # seed 001
+    # “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications”
     f3 = d["fir3"]
-    a("## Seed 001 swing formulas (three taps into one load pair)")
+    a("## “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” swing formulas (three taps into one load pair)")
     a("")
     a(f"Taps (BCML): " + ", ".join(f"{t['name']} {t['ma']} mA ({t['design']} mA design)" for t in f3["taps"]) +
       f"; on-chip rppd R_L = {f3['r_l']} Ω per side plus an ideal far-end {f3['r_l']} Ω per side to vcc; UI "

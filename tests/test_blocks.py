@@ -42,7 +42,7 @@ def test_every_project_rule_has_a_damaged_copy():
 
 
 def test_blocks_follow_the_tap_design():
-    """blocks.yaml and the hand-written schematics use the sizes of taps/design.yaml."""
+    """blocks.yaml and the layout-independent schematics use the sizes of taps/design.yaml."""
     d = TB.design()
     for b in BL.all_blocks().values():
         cdl = b.cdl.read_text()

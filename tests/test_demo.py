@@ -3,7 +3,7 @@
 CI corners (corners.yaml set ci): tt27 = 27 C typical and ss125 = 125 C slow.  Per corner one ngspice run of
 the macro (six extracted BCML taps, shared extracted rppd load + far-end termination, the row
 block's TAP0..TAP5 streams over one PRBS7 period; demo/bench.py), judged by:
-  (1) swing: patterns 010 and 111 within demo.yaml swing_tol of seed 001's formulas, generalised to
+  (1) swing: patterns 010 and 111 within demo.yaml swing_tol of the 33 mW 12.5 Gbps BiCMOS transmitter paper's formulas, generalised to
       six taps, recomputed from the simulated tap currents;
   (2) static power within power_tol of sum(I_tap) * vcc;
   (3) every npn13G2 V_CE below taps/supply.yaml vce_limit over the whole transient;
@@ -127,7 +127,7 @@ def test_measured_period_holds_every_window():
         assert w in seen and tuple(1 - x for x in w) in seen
 
 
-def test_six_tap_formula_reduces_to_seed001():
+def test_six_tap_formula_reduces_to_the_backplane_paper_formulas():
     """V(w) = (R/4) sum s_k I_k d_k gives eq. (1) for the all-adding window and eq. (2), with
     I_post = the sum of the post taps, for 111111."""
     cur = [float(t["ma"]) * 1e-3 for t in D.taps()]

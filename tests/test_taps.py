@@ -3,7 +3,7 @@
 Corners: corners.yaml's set ci, tt27 = 27 C typical (nominal rails) and ss125 = 125 C slow
 (mos_ss / hbt_wcs / res_wcs) at nominal rails and
 at every independent +-10 % crossing of vcc and vdd.  Checks: V_CE (max over the transient, .meas),
-swing (spec window, R_L*I_tail consistency, symmetry), the planted cut load, seed 001's formulas.
+swing (spec window, R_L*I_tail consistency, symmetry), the planted cut load, the 33 mW 12.5 Gbps BiCMOS transmitter paper's formulas.
 The simulations run once per session in a Pool (GTL_TAPS_PROCS, default 2); each test reads its record.
 """
 from __future__ import annotations
@@ -80,7 +80,7 @@ def test_cut_load_case_is_one_cut():
 
 
 @pytest.mark.parametrize("corner", CUT_CORNERS, ids=[c.name for c in CUT_CORNERS])
-def test_seed001_formulas(corner):
+def test_backplane_paper_formulas(corner):
     r = fir.run_fir(corner, keep=bench.BUILD / "logs" / re.sub(r"[^A-Za-z0-9.+-]+", "_", "fir3 " + corner.name))
     print(fir.line(r))
     assert abs(r["err010"]) <= 0.10, f"fir3 {corner.name}: pattern 010 {r['err010']:+.1%} from R_L*I_tail/4"

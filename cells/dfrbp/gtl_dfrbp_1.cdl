@@ -1,5 +1,5 @@
 * gtl_dfrbp_1: D flip-flop on the rising CLK edge, active-low asynchronous reset RESET_B,
-* outputs Q and Q_N, drive 1.  Hand-written schematic, kit CDL style.
+* outputs Q and Q_N, drive 1.  Layout-independent schematic, kit CDL style.
 .SUBCKT gtl_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
 * clock: cn = !CLK, cp = !cn

@@ -1,5 +1,5 @@
 * gtl_sdfrbp_1: scan D flip-flop on the rising CLK edge (SCE = 1 selects SCD), active-low asynchronous reset RESET_B,
-* outputs Q and Q_N, drive 1.  Hand-written schematic, kit CDL style.
+* outputs Q and Q_N, drive 1.  Layout-independent schematic, kit CDL style.
 .SUBCKT gtl_sdfrbp_1 Q Q_N CLK D RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
 * scan select: sceb = !SCE

@@ -1,4 +1,4 @@
-* gtl_sermux2_1: 2:1 serialiser latch-mux, drive 1.  Hand-written schematic, kit CDL style.
+* gtl_sermux2_1: 2:1 serialiser latch-mux, drive 1.  Layout-independent schematic, kit CDL style.
 *   Z = CLK ? L : D0, L = latch of D1 (transparent while CLK = 0, holds from the rising edge)
 *   cn = !CLK;  l1 = !D1 while CLK=0;  l2 = !l1;  l1 = !l2 while CLK=1 (keeper)
 *   y = !D0 while CLK=0, y = !l2 while CLK=1;  Z = !y

@@ -1,4 +1,4 @@
-* gtl_xor2_1: 2-input XOR, drive 1 (PRBS7 feedback).  Hand-written schematic, kit CDL style.
+* gtl_xor2_1: 2-input XOR, drive 1 (PRBS7 feedback).  Layout-independent schematic, kit CDL style.
 *   n1 = !(A | B)            (NOR2)
 *   X  = !((A & B) | n1)     (AOI21)  =  A ^ B
 .SUBCKT gtl_xor2_1 X A B VDD VSS

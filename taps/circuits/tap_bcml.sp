@@ -1,4 +1,4 @@
-* tap_bcml: BiCMOS current-mode tap (seed 000, Fig. 5).
+* tap_bcml: BiCMOS current-mode tap ("A Low Switching Time BiCMOS CML Transmitter", Fig. 5).
 * Two minimum-length CMOS inverters drive the bases of an npn13G2 differential current switch:
 * the PMOS sources base current, the NMOS pulls the base charge out.  The tail (pin e) and the
 * collector loads (pins outp/outn) are separate blocks (tail_reg.sp, term_rppd.sp).

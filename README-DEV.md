@@ -7,7 +7,7 @@
 | `corners.yaml` | **the one table of named corners** (tt25, tt27, ss125, ffm40), their sets (liberty, ci, arc, signoff) and the `make corners` sweep. Every tool reads it via `gtl/corners.py` (`corner(name)`, `corner_set(name)`, `sweep()`); an unknown name is an error listing the known ones. No other file defines a corner (tests/test_tooling.py greps for one). |
 | `cells/<family>/cells.yaml` | **the one description of each row cell**: generator, function, pins (Verilog/CDL port order), kit cell compared with, width in sites, generator params, test vectors. Every tool reads it via `gtl/cells.py`. |
 | `cells/<family>/<gen>.rb` | KLayout Ruby generator (`klayout -zz -r gen.rb -rd cell=.. -rd out=.. -rd params=JSON`) |
-| `cells/<family>/<cell>.cdl` | hand-written schematic (kit CDL style) |
+| `cells/<family>/<cell>.cdl` | layout-independent schematic (kit CDL style) |
 | `cells/<family>/<cell>.v` | Verilog model (kit style: same port order as CDL, functional body, specify block) |
 | `cells/<family>/<cell>.lef` | generated LEF abstract (committed) |
 | `klayout/gtl_row.rb` | shared row-template library (`GTL::RowCell`): boundary, rails, tie strips, wells, PCell placement, pins, atomic write |

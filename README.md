@@ -116,7 +116,7 @@ several ran per core.
 
 `python -m gtl.cells [NAME]` (with `PYTHONPATH=.`, or `.venv/bin/python -m gtl.cells`) prints, for
 each cell, its generator, schematic, Verilog model, LEF and built GDS. The one description of a cell
-is `cells/<family>/cells.yaml`; beside it are the generator (`*.rb`), the hand-written schematic
+is `cells/<family>/cells.yaml`; beside it are the generator (`*.rb`), the layout-independent schematic
 (`<cell>.cdl`), the Verilog model (`<cell>.v`) and the LEF (`<cell>.lef`). Liberty files are in
 `lib/`, reports in `reports/`, everything built in `build/` (GDS, extraction, logs, check records
 in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of the repository.
@@ -128,7 +128,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `cells` | the KLayout Ruby generator builds the layout from source (SG13_dev PCells + drawn wiring) | `make cells CELL=gtl_inv_1` |
 | `drc` | the kit's `run_drc.py --no_density`, full rule set (main + maximal deck): zero errors | `make drc CELL=gtl_inv_1` |
 | `abut` | the cell abutted to itself, flipped left-right, in mirrored rows above and below, and between kit cells (inv_1, dfrbp_1, xor2_1): kit DRC zero errors | `make abut CELL=...` |
-| `lvs` | the kit's `run_lvs.py --run_mode=deep` against the hand-written schematic. A match needs its evidence (gtl/lvs.py): the log's PASS line; in the `.lvsdb`, the top circuit with devices and pins compared, every circuit matched, no unmatched net or device, no device pair whose parameters differ, every pin on the net of its own name (the kit script exits 0 on a mismatch and its pin check alone misses a topologically symmetric swap); and every `.subckt` line of a cell or block we describe lists its ports in the description's order (cells.yaml pins then VDD VSS; blocks.yaml pins), which the Verilog, LEF and Liberty follow: KLayout pairs the top pins by name, a netlister by position. Device sizes: the kit deck sets no tolerance for MOS, npn13G2 or rppd, so KLayout's default applies, 1e-6 relative (gtl/lvs.py `REL_TOL`) | `make lvs CELL=...` |
+| `lvs` | the kit's `run_lvs.py --run_mode=deep` against the layout-independent schematic. A match needs its evidence (gtl/lvs.py): the log's PASS line; in the `.lvsdb`, the top circuit with devices and pins compared, every circuit matched, no unmatched net or device, no device pair whose parameters differ, every pin on the net of its own name (the kit script exits 0 on a mismatch and its pin check alone misses a topologically symmetric swap); and every `.subckt` line of a cell or block we describe lists its ports in the description's order (cells.yaml pins then VDD VSS; blocks.yaml pins), which the Verilog, LEF and Liberty follow: KLayout pairs the top pins by name, a netlister by position. Device sizes: the kit deck sets no tolerance for MOS, npn13G2 or rppd, so KLayout's default applies, 1e-6 relative (gtl/lvs.py `REL_TOL`) | `make lvs CELL=...` |
 | `test-lvs-faults` | for every row cell and tap block, LVS alone catches a fixed list of damaged schematic copies (tests/cases/lvs_faults.yaml, gtl/lvsfaults.py): one device's W, and in another copy its L, scaled 1 +- 1.2e-6 (just past the tolerance, each side) fails for a device-parameter mismatch naming that device; W and L scaled 1 +- 0.8e-6 match; two signal ports, and the supply pair, exchanged on the `.subckt` line fail for port order. A copy that fails for another reason is not a catch | `.venv/bin/python -m gtl.lvsfaults gtl_inv_1` |
 | `pex` | Magic RC extraction (`magic/pex.tcl`, kit magicrc) | `make pex CELL=...` |
 | `sim` | ngspice on the extracted netlist follows the Verilog model (Icarus) over vectors that cover every transition, with full logic levels (within 10 % of the rails), and no glitch (an output the model holds stays within 10 % of its rail between samples); a step with no sample, or a waveform that stops before the stop time, fails; at tt27 (1.20 V 27 C) and ss125 (1.08 V 125 C), recorded as `sim_tt27` and `sim_ss125` | `make sim CELL=...` |
@@ -140,7 +140,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |
 | `test-views` | the LEF regenerated from the layout equals the committed one, our LEF checker (grid, SIZE, pins on their layout shapes, Metal1/Via1/Metal2 obstructions) and openroad read it; OpenSTA and our structural check read each Liberty with no warning; the committed Liberty comes from today's extracted netlists (lib/manifest.json); combinational cells re-characterised equal the committed text; one arc per cell re-simulates within 10 % at tt25 and ss125; the characteriser run on sg13g2_inv_1/inv_4/dfrbp_1 matches the kit's Liberty (median within 10 %); a LEF pin moved, a Liberty delay halved and other damaged views are caught | `make view-arc` |
 | `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its key; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
-| `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, seed 001's swing formulas on three taps | `make test-taps` |
+| `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas on three taps | `make test-taps` |
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only; it fails unless every rule the block's description asks for reports that it ran and the deck reached its end), Magic RC extraction (devices per model equal the flattened schematic's, at least one R and one C), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
 | `test-pnr` | the OpenROAD block `txrow` (PRBS7 -> 4:1 serialiser -> six-tap delay line, every gtl_ cell): merged GDS kit DRC zero errors and kit LVS match, OpenSTA at tt25 and ss125 (`pnr_sta_tt25`, `pnr_sta_ss125`) with our Liberty and routed parasitics (a pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks: tests/test_evidence.py runs a tiny block without its clock and without an output delay), gate-level Icarus simulation of the routed netlist (`pnr_gls_tt25`, `pnr_gls_ss125`) equals the PRBS7 reference at SER and every tap; damaged copies caught | `make pnr` |

@@ -31,7 +31,7 @@ DP/DN. The differential tap needs both polarities: `txrow` exports TAPk (= inv(Q
 (= inv(Q)) through drivers of the same drive, and the bench drives DP/DN from the two.
 
 
-Six-tap formula (the reading of seed 001 eqs. (1)/(2) in taps/fir.py, generalised; details in
+Six-tap formula (the reading of “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” eqs. (1)/(2) in taps/fir.py, generalised; details in
 bench.py and reports/demo.md): V(w) = (R_L/4)·Σ s_k·I_k·d_k(w) for the six-bit window w; "010" = the
 window where every tap adds (010000) gives R_L·I_tail/4; "111" = 111111 gives
 R_L·(I_tail/4 − I_pre/2 − I_post/2) with I_post the sum of the four post taps.

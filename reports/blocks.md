@@ -27,7 +27,7 @@ Tap supply (taps/supply.yaml): vcc 1.2 V, vdd 1.2 V.
 Kit DRC: `run_drc.py --no_density` (full rule set incl. the maximal deck), each block alone and each
 block's rows abutted left and right by sg13g2_inv_1 / sg13g2_dfrbp_1 / sg13g2_xor2_1 and our gtl_inv_1 /
 gtl_inv_2, with a flipped row below and a row above.  Kit LVS: `run_lvs.py --run_mode=deep` against the
-hand-written blocks/<block>.cdl (+ the row cells' CDL); the npn13G2 Nx is compared (tests/cases/
+layout-independent blocks/<block>.cdl (+ the row cells' CDL); the npn13G2 Nx is compared (tests/cases/
 block_bcml_wrong_nx.yaml fails LVS).
 
 ## Extracted checks in `make test` (corners.yaml set ci: tt27 = 27 C typical, ss125 = 125 C slow)
@@ -108,7 +108,7 @@ corner, within 3 % of R_L = swing_se / I_tail at 27 C, OUTP/OUTN within 0.5 %; d
 within 10 % of the schematic device and >= 0.9 pF; tail I_tail / I_b at E = 0.30 V and 0.15 V within 5 % of
 the schematic and I_tail at 27 C within 5 % of the design current.
 
-## Eq. (2) of seed 000 with extracted parasitics (compared, never judged)
+## Eq. (2) of “A Low Switching Time BiCMOS CML Transmitter” with extracted parasitics (compared, never judged)
 
 taps/eq2.py (the tap helper's code) at 27 C typical, N = 1: the HBT small-signal values at the operating
 point; schematic: R_C and C_L of the bench; extracted: R_C of the extracted termination and C_L plus the

@@ -28,8 +28,8 @@ Each output node sees R_L/2 (on-chip ∥ far end), so tap k adds (R_L/2)·s_k·I
 
     V(w) = (R_L/4) · Σ_k s_k · I_k · d_k(w)
 
-- **010** is the window in which every tap adds: main bit 1, the pre bit and all four post bits 0 (w = 010000, an isolated one after four zeros): V = R_L·I_tail/4 with I_tail the sum of all six tails (seed 001 eq. (1)). A three-bit 010 alone does not fix the four further taps; with other older bits V is smaller by R_L·I_k/2 for every post tap whose bit is 1.
-- **111** is the all-ones window (w = 111111): V = R_L·(I_main − I_pre − ΣI_post,j)/4 = R_L·(I_tail/4 − I_pre/2 − I_post/2) with I_post = ΣI_post,j (seed 001 eq. (2), post generalised to the sum).
+- **010** is the window in which every tap adds: main bit 1, the pre bit and all four post bits 0 (w = 010000, an isolated one after four zeros): V = R_L·I_tail/4 with I_tail the sum of all six tails (“A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” eq. (1)). A three-bit 010 alone does not fix the four further taps; with other older bits V is smaller by R_L·I_k/2 for every post tap whose bit is 1.
+- **111** is the all-ones window (w = 111111): V = R_L·(I_main − I_pre − ΣI_post,j)/4 = R_L·(I_tail/4 − I_pre/2 − I_post/2) with I_post = ΣI_post,j (“A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” eq. (2), post generalised to the sum).
 
 Measured V(w) = (v_diff(w) − v_diff(~w))/4, mean over the occurrences of w and its complement. Formula: R_L,eff = 2·(R_on ∥ R_far), R_on read at the corner by an independent kit rppd of the load's size; I_k = each tail's sense current at the same sampling instants. (The mean of the sense current over the whole transient is lower for the main tap: every crossover dips the common emitter and sags the big tail for a few ps; both readings are in the table.)
 

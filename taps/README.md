@@ -15,8 +15,8 @@ ngspice benches. Issue 8 lays these circuits out; the netlists here are the LVS 
 | `circuits/term_rppd.sp` | `term_rppd outp outn vcc vss w l`: two rppd loads from vcc |
 | `bench.py` | deck builders, calibration (Ib for the nominal tail, rppd length for R_L), measurements, eye / max-rate |
 | `checks.py` | V_CE and swing checks, the CI corner set (corners.yaml set ci: tt27, ss125 with rails ±10 %), the planted-cut override |
-| `fir.py` | three taps into one load pair: seed 001's swing formulas and static power |
-| `eq2.py` | seed 000 eq. (2) from extracted VBIC values vs ideal-drive simulation |
+| `fir.py` | three taps into one load pair: the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas and static power |
+| `eq2.py` | “A Low Switching Time BiCMOS CML Transmitter” eq. (2) from extracted VBIC values vs ideal-drive simulation |
 | `tables.py` | `make taps` → `reports/taps/taps.md` (+ eye plots in `build/taps/plots/`) |
 | `corners.py` | `make corners-taps` → `reports/taps/corners.md` (+ `build/taps/corners.csv`), over corners.yaml's sweep |
 

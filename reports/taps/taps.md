@@ -91,7 +91,7 @@ Sizes: 2 mA: BCML npn13G2 Nx=1 + gtl_inv_4, C3MOS NMOS 16u/0.13u + gtl_inv_8, R_
 | 70 fF | 5 mA | 125 | ss | 639 | 4.763 | 27.4 | 27.4 | 50.7 | — |
 | 70 fF | 5 mA | 125 | ff | 558 | 4.969 | 17.6 | 17.6 | 35.3 | — |
 
-## Seed 000 Table 1 beside ours (tt27: typical, 27 °C)
+## “A Low Switching Time BiCMOS CML Transmitter” Table 1 beside ours (tt27: typical, 27 °C)
 
 Rise/fall = the larger of the 20–80 % rise and fall (the paper does not state its thresholds). "Unmatched": both taps driven by gtl_inv_2 (the paper's non-optimal columns); "optimal": the pre-driver of design.yaml (chosen from a sweep of gtl_inv_4/8 and the switch size). Improvement = (C3MOS − BCML)/C3MOS at equal swing (600 mVppd) and equal tail current.
 
@@ -102,7 +102,7 @@ Rise/fall = the larger of the 20–80 % rise and fall (the paper does not state 
 | 50 fF, 5 mA | 32.1 | 20.3 | 17.1 | 11.6 | 68.9 | 31.0 | 20.1 | 14.6 | +37% / +55% | +32% / +27% |
 | 70 fF, 5 mA | 50.8 | 21.2 | 18.1 | 12.7 | 69.0 | 31.2 | 20.5 | 14.9 | +58% / +55% | +30% / +27% |
 
-## Seed 000 eq. (2) estimate vs simulation (tt27: typical, 27 °C, BCML switch with ideal base drive)
+## “A Low Switching Time BiCMOS CML Transmitter” eq. (2) estimate vs simulation (tt27: typical, 27 °C, BCML switch with ideal base drive)
 
 - 2 mA, Nx=1: g_m 50.4 mS, C_be 13.7 fF, C_bci 0.51 fF, C_bcx 1.07 fF, C_cs 22.7 fF, r_c 104.8 Ω, r_b 112.6 Ω, r_e 28.0 Ω (device +14.3 K self-heating), R_C 150.0 Ω
 - 5 mA, Nx=2: g_m 119.1 mS, C_be 31.9 fF, C_bci 1.10 fF, C_bcx 2.22 fF, C_cs 22.1 fF, r_c 52.6 Ω, r_b 59.2 Ω, r_e 13.9 Ω (device +19.8 K self-heating), R_C 60.0 Ω
@@ -122,9 +122,9 @@ Rise/fall = the larger of the 20–80 % rise and fall (the paper does not state 
 | 5 mA | 70 fF | 3 | 10.0 | 2.9 | 5.9 | 5.2 | 1.93 |
 | 5 mA | 70 fF | 6 | 16.0 | 2.9 | 11.9 | 5.5 | 2.91 |
 
-Seed 000 reports eq. (2) over-estimating by about 50 % at N = 1; here the N = 1 ratio is in the rows above. The N term grows much faster in eq. (2) than in simulation: most of npn13G2's C_cs is the kit's substrate capacitor behind R_sub (400 Ω), which the formula takes as a plain capacitor at the collector.
+“A Low Switching Time BiCMOS CML Transmitter” reports eq. (2) over-estimating by about 50 % at N = 1; here the N = 1 ratio is in the rows above. The N term grows much faster in eq. (2) than in simulation: most of npn13G2's C_cs is the kit's substrate capacitor behind R_sub (400 Ω), which the formula takes as a plain capacitor at the collector.
 
-## Seed 001 swing formulas (three taps into one load pair)
+## “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” swing formulas (three taps into one load pair)
 
 Taps (BCML): pre 1.0 mA (2 mA design), main 5.0 mA (5 mA design), post 1.0 mA (2 mA design); on-chip rppd R_L = 50 Ω per side plus an ideal far-end 50 Ω per side to vcc; UI 200p. I_tail = I_pre + I_main + I_post (simulated tail currents), R_L,eff = 2·(R_on ∥ R_far) with R_on from the corner's rppd probe; V = single-ended amplitude = differential / 2, measured as (vd(010) − vd(101))/4 and (vd(111) − vd(000))/4 at ¾ of the bit. See taps/fir.py for the reading of the paper.
 
