@@ -5,41 +5,53 @@
 # master's input is a clocked NAND2 of D and RESET_B, so the reset holds the master in both clock
 # phases; the slave node s1 = !D drives Q through one inverter, Q_N = !s2 with s2 = !s1).
 # DRAWN DEVICES: every transistor is drawn (Activ strips + GatPoly gates + Cont), not PCells: the
-# clocked stacks share diffusion.  One row of gate columns.  The two clocks run on two Metal1
-# tracks from the clock buffers to the last clocked column: cp on L2, cn on L4.  A "straight"
-# split column (NMOS cp, PMOS cn: master keeper, slave input) contacts its NMOS half on L2 and its
-# PMOS half on L4; a "crossing" split column (NMOS cn, PMOS cp: master input, slave keeper) jogs its
-# two halves 0.20 um apart so that each reaches the other track.  A crossing column needs narrow
-# devices (NMOS 0.36, PMOS <= 0.66); the slave input is a straight column and is wide (0.82 / 1.08):
-# being the last clocked column, its contacts sit just inside L2 / L4 (y 1.52 / 2.00).
+# clocked stacks share diffusion.  One row of gate columns.  Metal1 and GatPoly only: no Metal2, no
+# Via1 (the kit's comparable cells have none, gtl/routecheck.py pins).
 #
-# Metal1 levels in the channel (0.34 pitch): L1 1.06 (reached from NMOS contacts), L2 1.40 cp,
-# L3 1.74 (gate-to-gate between the clocks), L4 2.08 cn, L5 2.42 and L6 2.76 (from PMOS contacts).
-# Gate contacts sit on L1 only over a narrow NMOS (top 0.84), on L5 only over a PMOS no wider than
-# 0.66 (bottom 2.64), on L2/L4 only over an NMOS up to 0.70 / a PMOS up to 1.00.  Where the width
-# steps inside one strip, the wide part keeps 0.23 um (Act.c) past its gate.
-# Nodes whose NMOS and PMOS contacts must not block the channel are joined by a short vertical
-# Metal2 jumper (via1 on both contacts); besides these (and the scan mux's x jumper) the only
-# Metal2 is the master input's a1 strap (horizontal, at the PMOS contact row).  Pins are Metal1.
+# Metal1 levels in the channel (0.34 pitch): L1 1.06 .. L6 2.76; S/D contacts on rows 0.63 / 3.15.
+# The two clocks run on Metal1 from the clock buffers to the slave keeper: cp on L1 under the D pin,
+# then L2; cn on L4.  A "straight" split column (NMOS cp, PMOS cn: master keeper) contacts its NMOS
+# half on L2 and its PMOS half on L4; a "crossing" split column (NMOS cn, PMOS cp: master input, slave
+# keeper) jogs its two halves 0.20 um apart so that each reaches the other track; the slave input's
+# clock column (wide devices) has its two half-gate contacts at 1.52 / 2.00, beside the gate.
+# A node with NMOS and PMOS drains that other wires must pass is not joined by a straight Metal1
+# column: its NMOS contact goes to one poly contact and its PMOS contact to another, on a poly line
+# that the wires between them cross (a "jumper"), or on a gate column of the same net:
+#   m1  drains x3a (master input) | jumper j1 | x3b (master keeper): L1 below, L6 above; the clocks and
+#       RESET_B pass between (L2-L4); m1 on L5 to the m2 inverter gate.
+#   m2  drain xm2 | jumper j2 in the break before it: NMOS side on the contact row (RESET_B passes on
+#       L1), PMOS side on L6; j2's poly also runs under b1b to the keeper's m2 gate and, from its L3
+#       contact, Metal1 goes to the slave input's m2 gate.
+#   s1  drain s1 (shared by slave input and keeper): NMOS contact along the contact row over the
+#       keeper's uncontacted stack to its VSS end, up to L1; PMOS contact down to L5; both end on the
+#       s2 inverter's gate, whose poly closes the loop and runs on in the channel to the Q gate.
+#   s2  drain s2 | jumper js2 in the break before it (contact row / L6): s1's L1 and L5 pass; s2 on L3
+#       left to the keeper's s2 gate and right to a poly contact inside Q's drain Metal1 (a "C"),
+#       whose poly runs under Q's Metal1 and the Q_N source to the Q_N gate.
+#   cn  (clock buffers) the cn drain column is at the cell's left edge; cn reaches the cp inverter
+#       gate on L3 and, by that gate's poly bridged under the cp drain column, L4 in the next break.
+# RESET_B: L3 from the master input to the master keeper gate, which carries it in poly down to L1
+# (RESET_B pin: L1 and below over the keeper's uncontacted NMOS stack); L1 / L2 to the slave keeper.
+# PMOS-only nodes a1, b1, f1 (two contacts around a VDD contact) are joined on L6.  Pins are Metal1
+# pads 0.32-0.50 um high (Q: the "C" of its drain; Q_N: its drain column with a tab), 0.22 um or more
+# from the cell edges: OpenROAD's pin access finds more access points on such pads than on tall
+# narrow columns (gtl/routecheck.py route).
 #
-# Columns of gtl_dfrbp_1 (S/D "c", gate "g"; N/P where they differ; * = Metal2 jumper):
-#   clock   cp | g cn | rail | g CLK | cn*                       (NMOS 0.90, PMOS 1.00 | 0.66)
-#   master  P:a1 N:VSS | g D | P:VDD | g RESET_B | P:a1 | g X1 (crossing) | m1* | g X2 (straight) |
-#           P:b1 | g RESET_B | P:VDD | g m2 | P:b1 N:VSS          (0.36 / 0.66; input NMOS D and
-#           RESET_B 0.70, stepping down to 0.36 0.23 past the RESET_B gate)
-#   m2      rail | g m1 | m2*                                    (0.70 / 0.66)
-#   keeper  P:f1 N:VSS | g RESET_B | P:VDD | g s2 | P:f1 | g X1 (crossing) | s1*   (0.36 / 0.50)
-#   slave   (s1*) | g X2 (straight) | e | g m2 | rail            (0.82 / 1.08, shares s1)
-#   s2      s2* | g s1 | rail                                    (0.36 / 0.50)
-#   outputs Q_N* | g s2 | rail | g s1 | Q                        (0.74 / 1.24)
-# Wiring: m1 L5 (m1 -> g m1), m2 L1 (g m2 <- m2 -> g m2 of the slave, which it reaches on L3
-# past the clocks), RESET_B L3 (master input, both keepers; pin on L1 at the master keeper), a1 by a
-# horizontal Metal2 strap over its two PMOS contacts (L6 is kept free over the D pin), b1 / f1 L6 inside
-# the keepers, s1 L6 (slave -> s2 inverter on L5 -> Q gate on L3), s2 L5 (back to the keeper)
-# and L3 (to the Q_N gate).  Q_N's pin hangs off its NMOS contact below L3.
-# gtl_sdfrbp_1 inserts the scan front end (SCE inverter 0.36 / 0.50, AOI22 0.50 / 0.66, inverter
-# 0.70 / 1.00 -> dm) before the clock buffers; dm runs on L3 through the clock buffers to the
-# master's input gate, so there cp is a jumper too.
+# Columns (S/D columns and gates "g_"; N/P where they differ):
+#   clock   cn | g_clk | r0 | g_cn | cp                       (NMOS 0.90, PMOS 0.66 | 1.00)
+#   master  r0m (N VSS, P a1) | g_d | r1 (P VDD) | g_rbi | a (P a1) | g_x1m crossing | x3a (m1) | j1 |
+#           x3b (m1) | g_x2m straight | b1a (P b1) | g_rbm | c14 (P VDD) | g_m2 | b1b (N VSS, P b1)
+#           (input NMOS D and RESET_B 0.70 stepping to 0.36 0.23 past g_rbi; PMOS 0.66)
+#   m2      j2 | xm2 | g_m1 | r2                            (0.70 / 0.66)
+#   slave   r3 | g_m2s | g_x2s (0.31, uncontacted between) | s1 | g_x1s crossing | f1a | g_s2 | c3 |
+#           g_rbs | f1b                                      (input 0.82 / 1.08, keeper 0.36 / 0.50)
+#   outputs js2 | s2 | g_s1 | r4 | g_q | q (Q) | r5 | g_qn | qn (Q_N)   (s2 0.36 / 0.50, Q, Q_N 0.74 / 1.24)
+# gtl_sdfrbp_1 puts the scan mux before the clock buffers: sceb | g_sce | r (0.36 / 0.50), AOI22
+# (0.50 / 0.66: NMOS VSS | D | n1 | sceb | x | SCD | n2 | SCE | VSS, PMOS p | D | VDD | sceb | p | SCD |
+# x | SCE | p), dm inverter (0.70 / 1.00).  p on L4; x's NMOS contact runs along the contact row to a
+# jumper jx beside its PMOS contact (which comes down to L5, above p); SCE on L3 from the inverter to
+# the AOI22's SCE gate.  dm reaches the master's D gate by a poly bus above the clock buffers' PMOS
+# (lowered 0.23 um for it) under the VDD rail, from a poly riser in the break after the dm drain.
 load File.join(File.dirname(__FILE__), "../../klayout/gtl_row.rb")
 
 GTL.main do
@@ -48,85 +60,101 @@ GTL.main do
   c = GTL::RowCell.new(name, Integer(p.fetch("sites")))
 
   # ---- rows and Metal1 levels
-  yn0 = 0.48; yp1 = 3.30
-  ntop = { narrow: 0.84, m2: 1.18, slave: 1.30, clock: 1.38, out: 1.22 }         # NMOS Activ tops
-  pbot = { narrow: 2.64, slave: 2.22, cp: 2.30, small: 2.80, out: 2.06 }   # PMOS Activ bottoms
-  ync = 0.63; ypc = 3.15
+  yn0 = 0.48; yp1 = 3.30                             # NMOS Activ bottom, PMOS Activ top
+  ync = 0.63; ypc = 3.15                             # S/D contact rows
   l1, l2, l3, l4, l5, l6 = 1.06, 1.40, 1.74, 2.08, 2.42, 2.76
   gb = yn0 - 0.18; gt = yp1 + 0.18                   # gate end-caps
   dx = 0.20                                          # crossing-column jog
-  ysn = 1.52; ysp = 2.00                             # slave input's split gate contacts (cp, cn)
+  ybr = 1.74                                         # poly bridges through the channel (centre)
 
-  # ---- column plan: [name, kind, extra space before]
-  plan = []
-  add = ->(nm, kind, sl = 0.0) { plan << [nm, kind, sl] }
+  # ---- columns: [name, distance from the previous one]
+  cols = []
   if scan
-    # scan mux (static, outside the clock tracks): SCE inverter | AOI22 | inverter -> dm
-    #   NMOS  sceb SCE VSS | VSS D n1 sceb X  SCD n2 SCE VSS | VSS x dm
-    #   PMOS  sceb SCE VDD | p   D VDD sceb p SCD X  SCE p   | VDD x dm
-    add.(:sceb, :sd); add.(:g_sce, :g, 0.135); add.(:rz, :sd); add.(:brkz1, :brk)
-    add.(:z4, :sd); add.(:g_dz, :g); add.(:z6, :sd); add.(:g_sebz, :g); add.(:z8, :sd, 0.135)
-    add.(:g_scd, :g, 0.135); add.(:z10, :sd, 0.40); add.(:g_sce2, :g); add.(:z12, :sd); add.(:brkz2, :brk)
-    add.(:rz2, :sd); add.(:g_x, :g); add.(:dm, :sd, 0.135); add.(:brkz3, :brk)
+    cols += [
+      # scan select sceb = !SCE (sceb drain at the left edge)
+      [:sceb, 0.26], [:g_sce, 0.305], [:rz, 0.255],
+      # AOI22 x = !(D.sceb + SCD.SCE): NMOS VSS | D | n1 | sceb | x | SCD | n2 | SCE | VSS,
+      # PMOS p | D | VDD | sceb | p | SCD | x | SCE | p; jx: x's poly jumper beside the SCD/SCE node
+      [:z4, 0.51], [:g_dz, 0.305], [:z6, 0.255], [:g_sebz, 0.255], [:z8, 0.255], [:g_scd, 0.255],
+      [:z10, 0.255], [:jx, 0.14], [:g_sce2, 0.395], [:z12, 0.255],
+      # dm = !x (drain dm, then the riser of dm's poly bus over the clock buffers)
+      [:rz2, 0.51], [:g_x, 0.255], [:dm, 0.255]
+    ]
   end
-  # clock buffers
-  add.(:cp, :sd); add.(:g_cn, :g, scan ? 0.0 : 0.135); add.(:r0, :sd); add.(:g_clk, :g, 0.02); add.(:cn, :sd, 0.135)
-  add.(:brk0, :brk)
-  # master
-  add.(:r0m, :sd); add.(:g_d, :g); add.(:r1, :sd); add.(:g_rbi, :g); add.(:a, :sd); add.(:g_x1m, :g, 0.17); add.(:m1, :sd)
-  add.(:g_x2m, :g, 0.10); add.(:b1a, :sd); add.(:g_rbm, :g); add.(:c14, :sd); add.(:g_m2, :g); add.(:b1b, :sd)
-  add.(:brk1, :brk)
-  # master forward inverter
-  add.(:r2, :sd); add.(:g_m1, :g); add.(:m2, :sd)
-  add.(:brk2, :brk)
-  # slave keeper and slave input (sharing s1)
-  add.(:f1b, :sd); add.(:g_rbs, :g); add.(:c3, :sd); add.(:g_s2, :g); add.(:f1a, :sd)
-  add.(:g_x1s, :g, 0.17); add.(:s1, :sd, 0.205)
-  add.(:g_x2s, :g); add.(:e, :sd); add.(:g_m2s, :g); add.(:r3, :sd)
-  add.(:brk3, :brk)
-  # s2 inverter
-  add.(:s2, :sd); add.(:g_s1, :g, 0.085); add.(:r4, :sd)
-  add.(:brk4, :brk)
-  # outputs
-  add.(:qn, :sd); add.(:g_qn, :g); add.(:r5, :sd); add.(:g_q, :g); add.(:q, :sd, 0.085)
-
+  cols += [
+    # clock buffers: cn = !CLK (left), cp = !cn (right)
+    [:cn, scan ? 0.57 : 0.26], [:g_clk, 0.34], [:r0, 0.275], [:g_cn, 0.255], [:cp, 0.34],
+    # master input (clocked NAND2 of D and RESET_B): m1 drain x3a
+    [:r0m, 0.53], [:g_d, 0.255], [:r1, 0.255], [:g_rbi, 0.255], [:a, 0.255], [:g_x1m, 0.375], [:x3a, 0.255],
+    # m1 jumper (poly, between the two m1 drains), master keeper: m1 drain x3b
+    [:j1, 0.34], [:x3b, 0.305], [:g_x2m, 0.295], [:b1a, 0.255], [:g_rbm, 0.255], [:c14, 0.255],
+    [:g_m2, 0.255], [:b1b, 0.255],
+    # m2 jumper (contact row), m2 = !m1 (drain first)
+    [:j2, 0.39], [:xm2, 0.37], [:g_m1, 0.255], [:r2, 0.255],
+    # slave input (m2, cp / cn) and slave keeper sharing s1
+    [:r3, 0.51], [:g_m2s, 0.255], [:g_x2s, 0.31], [:s1, 0.255],
+    [:g_x1s, 0.51], [:f1a, 0.34], [:g_s2, 0.255], [:c3, 0.255], [:g_rbs, 0.255], [:f1b, 0.255],
+    # s2 jumper (contact row); s2 = !s1 and Q = !s1 sharing their rail; Q_N = !s2
+    [:js2, 0.39], [:s2, 0.37], [:g_s1, 0.255], [:r4, 0.255], [:g_q, 0.255], [:q, 0.255],
+    [:r5, scan ? 0.76 : 0.51], [:g_qn, 0.255], [:qn, 0.255]
+  ]
+  # (the scan flop's spare 0.25 um goes before Q_N: its pin then sits 0.225 um from the right edge,
+  # on the same M2 track phase as gtl_dfrbp_1's, where OpenROAD finds the most access points)
   x = {}
-  xc = 0.26
-  plan.each_with_index do |(nm, _k, sl), i|
-    xc += 0.255 + sl if i > 0
-    x[nm] = GTL.snap(xc)
-  end
-  xend = x[:q] + 0.15 + 0.11
+  xc = 0.0
+  cols.each { |nm, d| xc += d; x[nm] = GTL.snap(xc) }
+  xend = x[:qn] + 0.08 + 0.22
   raise GTL::GenError, "#{name}: needs #{xend.round(3)} um, cell is #{c.width}" if xend > c.width + 1e-9
 
-  # ---- diffusion strips (from the first to the last S/D column of each block)
-  strip = ->(a, b, n1, p0) {
-    c.activ(x[a] - 0.15, yn0, x[b] + 0.15, n1)
-    c.activ(x[a] - 0.15, p0, x[b] + 0.15, yp1)
-  }
+  # ---- diffusion
+  box = ->(a, b, y0, y1) { c.activ(a, y0, b, y1) }
   if scan
-    strip.(:sceb, :rz, 0.84, 2.80)                    # SCE inverter 0.36 / 0.50
-    strip.(:z4, :z12, 0.98, 2.64)                     # AOI22 0.50 / 0.66
-    strip.(:rz2, :dm, 1.18, 2.30)                     # dm inverter 0.70 / 1.00
+    # SCE inverter 0.36 / 0.50, AOI22 0.50 / 0.66, dm inverter 0.70 / 1.00
+    box.(x[:sceb] - 0.15, x[:rz] + 0.15, yn0, 0.84)
+    box.(x[:sceb] - 0.15, x[:rz] + 0.15, 2.80, yp1)
+    box.(x[:z4] - 0.15, x[:z12] + 0.15, yn0, 0.98)
+    box.(x[:z4] - 0.15, x[:z12] + 0.15, 2.64, yp1)
+    box.(x[:rz2] - 0.15, x[:dm] + 0.15, yn0, 1.18)
+    box.(x[:rz2] - 0.15, x[:dm] + 0.15, 2.30, yp1)
   end
-  strip.(:cp, :cn, ntop[:clock], pbot[:narrow])
-  c.activ(x[:cp] - 0.15, pbot[:cp], x[:r0] + 0.04, yp1)     # cp inverter PMOS 1.00 (Act.c 0.23 past g cn)
-  strip.(:r0m, :b1b, ntop[:narrow], pbot[:narrow])
-  c.activ(x[:r0m] - 0.15, yn0, x[:g_rbi] + 0.065 + 0.23, ntop[:m2])   # input NMOS D, RESET_B 0.70
-  strip.(:r2, :m2, ntop[:m2], pbot[:narrow])
-  strip.(:f1b, :r3, ntop[:narrow], pbot[:small])
-  c.activ(x[:s1] - 0.04, yn0, x[:r3] + 0.15, ntop[:slave])      # slave input NMOS 0.82 (Act.c 0.23)
-  c.activ(x[:s1] - 0.04, pbot[:slave], x[:r3] + 0.15, yp1)      # slave input PMOS 1.08
-  strip.(:s2, :r4, ntop[:narrow], pbot[:small])
-  strip.(:qn, :q, ntop[:out], pbot[:out])
+  # clock buffers: NMOS 0.90; PMOS 0.66 (cn inverter) / 1.00 (cp inverter, 0.23 past g_cn). In the
+  # scan flop the PMOS tops are 0.23 lower (ypt): dm's poly bus runs above them, under the VDD rail
+  ypt = scan ? 3.07 : yp1
+  box.(x[:cn] - 0.15, x[:cp] + 0.15, yn0, 1.38)
+  box.(x[:cn] - 0.15, x[:r0] + 0.15, ypt - 0.66, ypt)
+  box.(x[:g_cn] - 0.295, x[:cp] + 0.15, ypt - 1.00, ypt)
+  # master input: NMOS D, RESET_B 0.70 (to 0.23 past g_rbi), clocked 0.36; PMOS 0.66
+  box.(x[:r0m] - 0.15, x[:g_rbi] + 0.295, yn0, 1.18)
+  box.(x[:r0m] - 0.15, x[:x3a] + 0.15, yn0, 0.84)
+  box.(x[:r0m] - 0.15, x[:x3a] + 0.15, 2.64, yp1)
+  # master keeper 0.36 / 0.66; the PMOS drain x3b only as wide as its contact needs (the m1
+  # jumper's L6 contact beside it)
+  box.(x[:x3b] - 0.15, x[:b1b] + 0.15, yn0, 0.84)
+  box.(x[:g_x2m] - 0.295, x[:b1b] + 0.15, 2.64, yp1)
+  box.(x[:x3b] - 0.15, x[:g_x2m], 3.00, yp1)
+  # m2 inverter 0.70 / 0.66
+  box.(x[:xm2] - 0.15, x[:r2] + 0.15, yn0, 1.18)
+  box.(x[:xm2] - 0.15, x[:r2] + 0.15, 2.64, yp1)
+  # slave input 0.82 / 1.08 (to 0.23 past g_x2s), slave keeper 0.36 / 0.50
+  box.(x[:r3] - 0.15, x[:s1] + 0.04, yn0, 1.30)
+  box.(x[:r3] - 0.15, x[:s1] + 0.04, 2.22, yp1)
+  box.(x[:r3] - 0.15, x[:f1b] + 0.15, yn0, 0.84)
+  box.(x[:r3] - 0.15, x[:f1b] + 0.15, 2.80, yp1)
+  # s2 inverter 0.36 / 0.50 and Q inverter 0.74 / 1.24 (0.23 past g_q) on one strip, Q_N inverter
+  box.(x[:s2] - 0.15, x[:q] + 0.15, yn0, 0.84)
+  box.(x[:s2] - 0.15, x[:q] + 0.15, 2.80, yp1)
+  box.(x[:g_q] - 0.295, x[:q] + 0.15, yn0, 1.22)
+  box.(x[:g_q] - 0.295, x[:q] + 0.15, 2.06, yp1)
+  box.(x[:r5] - 0.15, x[:qn] + 0.15, yn0, 1.22)
+  box.(x[:r5] - 0.15, x[:qn] + 0.15, 2.06, yp1)
 
   # ---- gate columns
   full = ->(g) { c.gate(x[g], gb, gt) }
-  straight = ->(g, yn = l2, yp = l4) {  # NMOS half contacted at yn (cp), PMOS half at yp (cn)
+  straight = ->(g, yn, yp) {            # NMOS half contacted at yn, PMOS half at yp
     c.gate(x[g], gb, yn); c.pcont(x[g], yn)
     c.gate(x[g], yp, gt); c.pcont(x[g], yp)
   }
-  crossing = ->(g, pjog) {              # NMOS half contacted on L4 (cn), PMOS half on L2 (cp);
+  crossing = ->(g, pjog) {              # NMOS half (cn) contacted on L4, PMOS half (cp) on L2;
     xg = x[g]                           # pjog: top of the PMOS jog, 0.07 below the PMOS Activ
     c.gate(xg, gb, 1.065)                         # NMOS gate, jog left at y 0.935
     c.poly(xg - dx - 0.065, 0.935, xg + 0.065, 1.065)
@@ -135,181 +163,199 @@ GTL.main do
     c.poly(xg - 0.065, pjog - 0.13, xg + dx + 0.065, pjog)
     c.gate(xg + dx, l2, pjog); c.pcont(xg + dx, l2)
   }
-  [:g_cn, :g_clk, :g_rbi, :g_d, :g_rbm, :g_m2, :g_m1, :g_rbs, :g_s2, :g_m2s, :g_s1, :g_qn, :g_q].each { |g| full.(g) }
-  crossing.(:g_x1m, pbot[:narrow] - 0.07); crossing.(:g_x1s, pbot[:small] - 0.07)
-  straight.(:g_x2m)
-  straight.(:g_x2s, ysn, ysp)        # wide slave input (NMOS 0.82, PMOS 1.08): contacts just off L2 / L4
-  # the master crossing's PMOS pad and the next straight column's NMOS pad are both cp, 0.11
-  # apart: bridged in GatPoly (in the slave the wide NMOS lies under that gap; the columns are
-  # spaced instead)
-  c.poly(x[:g_x1m] + dx, l2 - 0.15, x[:g_x2m], l2 + 0.15)
-
-  # ---- helpers
-  both = ->(k) { c.sdcont(x[k], ync); c.sdcont(x[k], ypc) }
-  vss = ->(k) { c.stub(x[k], ync, 0.0) }
-  vdd = ->(k) { c.stub(x[k], ypc, GTL::ROW_H) }
-  # Metal2 jumper (NMOS contact to PMOS contact).  small_p: a low PMOS-side pad (L6 passes under)
-  jumper = ->(k, small_p: false) {
-    c.via1(x[k], ync)
-    c.m1(x[k] - 0.125, 0.40, x[k] + 0.125, 0.80)       # NMOS-side pad: Metal1 minimum area
-    if small_p
-      c.via1(x[k], ypc, dir: :h)
-      c.m1(x[k] - 0.19, 3.045, x[k] + 0.19, 3.285)
+  # poly contact beside its gate (s = +1 right, -1 left): pad flush with the gate's far edge
+  side_pcont = ->(xg, y, s, dir: :v) {
+    xc = xg + s * 0.085
+    c.cont(xc, y)
+    c.poly([xg - s * 0.065, xc + s * 0.15].min, y - 0.15, [xg - s * 0.065, xc + s * 0.15].max, y + 0.15)
+    if dir == :v
+      c.m1(xc - 0.08, y - 0.13, xc + 0.08, y + 0.13)
     else
-      c.via1(x[k], ypc)
-      c.m1(x[k] - 0.13, 3.02, x[k] + 0.13, 3.38)
+      c.m1(xc - 0.13, y - 0.08, xc + 0.13, y + 0.08)
     end
-    c.m2(x[k] - 0.10, ync - 0.145, x[k] + 0.10, ypc + 0.145)
+  }
+  # free poly jumper at x through the channel: poly from the lowest to the highest contact
+  jumper = ->(xj, ys, dirs) {
+    c.poly(xj - 0.065, ys.min - 0.15, xj + 0.065, ys.max + 0.15)
+    ys.each_with_index { |y, i| c.pcont(xj, y, dir: dirs[i]) }
   }
 
-  # ---- clock buffers: cn = !CLK (NMOS 0.80, PMOS 0.66), cp = !cn (NMOS 0.80, PMOS 1.00)
-  [0.63, 1.01].each { |y| c.sdcont(x[:cp], y); c.sdcont(x[:r0], y); c.sdcont(x[:cn], y) }
-  (scan ? [2.81, 3.15] : [2.47, 2.81, 3.15]).each { |y| c.sdcont(x[:cp], y) }
-  c.sdcont(x[:r0], ypc); c.sdcont(x[:cn], ypc)
-  c.m1(x[:r0] - 0.08, 0.0, x[:r0] + 0.08, 1.14); vdd.(:r0)
-  if scan
-    # L3 carries dm through the clock buffers: cp is a jumper, reaching L2 from its NMOS side
-    # (the g cn contact on L4 then sits one plain column pitch away)
-    jumper.(:cp)
-    c.m1(x[:cp] - 0.08, 0.50, x[:cp] + 0.08, 1.14)
-    c.m1(x[:cp] - 0.08, 2.68, x[:cp] + 0.08, 3.28)
-    c.stub(x[:cp], 1.01, l2)
-  else
-    c.path([[x[:cp], ync], [x[:cp], ypc]])
-    c.m1(x[:cp] - 0.08, 2.32, x[:cp] + 0.08, 3.28)
-  end
-  jumper.(:cn)
-  c.m1(x[:cn] - 0.125, 0.40, x[:cn] + 0.125, 1.14)
-  c.stub(x[:cn], ypc, l4)                            # cn from its PMOS side down to L4
-  c.pcont(x[:g_cn], l4)
-  # CLK on L5; the pin reaches left over the rail column, away from the cn stub
-  c.pcont(x[:g_clk], l5)
-  c.pin("CLK", x[:g_clk] - 0.50, l5 - 0.08, x[:g_clk] + 0.13, l5 + 0.20)
-  c.hwire(x[:cp], x[:g_x2s], l2, ext: 0.08)          # cp
-  c.hwire(x[:g_cn], x[:g_x2s], l4)                   # cn
+  [:g_d, :g_rbi, :g_rbm, :g_m2, :g_m1, :g_m2s, :g_s2, :g_rbs, :g_s1, :g_q, :g_qn].each { |g| full.(g) }
+  [:g_clk, :g_cn].each { |g| c.gate(x[g], gb, ypt + 0.18) }
+  crossing.(:g_x1m, 2.64 - 0.07)
+  crossing.(:g_x1s, 2.80 - 0.07)
+  straight.(:g_x2m, l2, l4)
+  # slave input clock column (wide devices): cp half contacted at 1.52, cn half at 2.00, both pads
+  # beside the gate towards s1 (g_m2s is 0.31 away on the other side)
+  c.gate(x[:g_x2s], gb, 1.52 + 0.15); side_pcont.(x[:g_x2s], 1.52, +1, dir: :h)
+  c.gate(x[:g_x2s], 2.00 - 0.15, gt); side_pcont.(x[:g_x2s], 2.00, +1, dir: :h)
 
-  # ---- master: contacts and rails.  Input stage = clocked NAND2 m1 = !(D & RESET_B):
-  # NMOS VSS(r0m) | D | r1 | RESET_B | a | cn | m1    (D, RESET_B 0.70; cn 0.36)
-  # PMOS a1(r0m)  | D | VDD(r1) | RESET_B | a1(a) | cp | m1   (0.66)
-  # a1's two PMOS contacts are joined by a short horizontal Metal2 strap at the contact row, so
-  # that L6 stays free over the D gate (the D pin reaches up towards it)
-  c.sdcont(x[:r0m], ync); c.sdcont(x[:r0m], 1.01); vss.(:r0m)
-  c.m1(x[:r0m] - 0.08, 0.50, x[:r0m] + 0.08, 1.14)
-  c.sdcont(x[:r1], ypc); vdd.(:r1)
-  [:r0m, :a].each do |k|
-    c.sdcont(x[k], ypc); c.via1(x[k], ypc, dir: :h)
-    c.m1(x[k] - 0.19, 3.045, x[k] + 0.19, 3.285)      # pad: Metal1 minimum area
-  end
-  c.m2(x[:r0m] - 0.145, ypc - 0.10, x[:a] + 0.145, ypc + 0.10)
-  both.(:m1); jumper.(:m1)
-  [:b1a, :c14, :b1b].each { |k| c.sdcont(x[k], ypc) }
-  c.sdcont(x[:b1b], ync); vss.(:b1b); vdd.(:c14)
-  # D (plain flop: pin on L5) or dm (scan flop: on L3 from the mux, ending at the D gate).
-  # The input stage's RESET_B gate (right of D) sits on the RESET_B wire on L3
+  # ---- helpers
+  vss = ->(k, ys = [ync]) { ys.each { |y| c.sdcont(x[k], y) }; c.stub(x[k], ys.max, 0.0) }
+  vdd = ->(k, ys = [ypc]) { ys.each { |y| c.sdcont(x[k], y) }; c.stub(x[k], ys.min, GTL::ROW_H) }
+  column = ->(k, yns, yps) {            # drain column: contacts joined NMOS to PMOS in Metal1
+    (yns + yps).each { |y| c.sdcont(x[k], y) }
+    c.path([[x[k], yns.min], [x[k], yps.max]])
+  }
+  strap = ->(a, b) {                    # PMOS contacts a, b joined on L6
+    [a, b].each { |k| c.sdcont(x[k], ypc); c.stub(x[k], ypc, l6) }
+    c.hwire(x[a], x[b], l6, ext: 0.08)
+  }
+
+  # ---- clock buffers
+  yc = ypt - 0.15                                    # top PMOS contact row of the clock buffers
+  column.(:cn, [ync, 1.01], [yc - 0.35, yc])
+  vss.(:r0, [ync, 1.01]); vdd.(:r0, [yc])
+  column.(:cp, [ync, 1.01], [yc - 0.70, yc - 0.35, yc])
+  # cn: to the cp inverter gate on L3; under the cp column by a poly bridge to brk0 and on L4
+  c.hwire(x[:cn], x[:g_cn], l3, ext: 0.08)
+  c.pcont(x[:g_cn], l3, dir: :v)
+  xcn = x[:cp] + 0.39
+  c.poly(x[:g_cn], 1.87, xcn, 2.00)                 # flush with the l3 pad: no poly notch
+  c.pcont(xcn, l4)
+  # CLK: pin over the rail column between the two drain columns, above the cn wire
+  yclk = scan ? 2.19 : l5
+  c.pcont(x[:g_clk], yclk, dir: :v)
+  c.pin("CLK", x[:g_clk] - 0.08, yclk - 0.13, x[:cp] - 0.26, yclk + 0.20)
+
+  # ---- master input: NMOS VSS | D | a3 | RESET_B | a2 | cn | m1,  PMOS a1 | D | VDD | RESET_B | a1 | cp | m1
+  vss.(:r0m); vdd.(:r1)
+  strap.(:r0m, :a)
   if scan
-    c.pcont(x[:g_d], l3)
-    c.hwire(x[:dm], x[:g_d], l3, ext: 0.08)
+    # dm: from the dm drain column by a poly riser to a poly bus above the clock buffers' PMOS,
+    # ending on the D-input gate's end-cap
+    xrs = x[:dm] + 0.285
+    c.pcont(x[:dm] + 0.14, l3, dir: :v)
+    c.poly(xrs - 0.065, l3 - 0.15, xrs + 0.065, 3.56)
+    c.poly(x[:dm] + 0.14, l3 - 0.15, xrs + 0.065, l3 + 0.15)
+    c.poly(xrs - 0.065, 3.43, x[:g_d] + 0.065, 3.56)
+    c.gate(x[:g_d], gt, 3.56)
   else
-    c.pcont(x[:g_d], l5)
-    c.pin("D", x[:g_d] - 0.335, l5 - 0.08, x[:g_d] + 0.335, l5 + 0.20)
+    side_pcont.(x[:g_d], l2, -1, dir: :h)
+    c.pin("D", x[:r0m] - 0.25, l2 - 0.08, x[:g_d] + 0.115, l3 + 0.08)
   end
-  c.pcont(x[:g_rbi], l3)
-  # m1: PMOS side of the jumper down to L5, along L5 to the forward inverter gate
-  c.stub(x[:m1], ypc, l5)
-  c.hwire(x[:m1], x[:g_m1], l5)
+  side_pcont.(x[:g_rbi], l3, -1, dir: :h)           # clear of the crossing column's cn pad
+  # cp: L1 from the cp column under the D pin, up to L2 at column a, on to the clocked columns
+  c.hwire(x[:cp], x[:a], l1, ext: 0.08)
+  c.vwire(x[:a], l1, l2, ext: 0.08)
+  c.hwire(x[:a], x[:g_x1s] + dx, l2, ext: 0.08)
+  # cn: L4 from the bridge end to the slave keeper's clocked column
+  c.hwire(xcn, x[:g_x1s] - dx, l4, ext: 0.13)
+  # RESET_B: L3 from the master input to the master keeper, where it dives to L1 in poly
+  c.hwire(x[:g_rbi], x[:g_rbm], l3)
+  c.pcont(x[:g_rbm], l3); c.pcont(x[:g_rbm], l1)
+
+  # ---- m1: two drain columns (x3a, x3b) joined through a poly jumper on L1 (NMOS) and L6 (PMOS);
+  # on L5 to the m2 inverter gate
+  [:x3a, :x3b].each { |k| c.sdcont(x[k], ync); c.sdcont(x[k], ypc); c.stub(x[k], ync, l1) }
+  c.stub(x[:x3a], ypc, l6); c.stub(x[:x3b], ypc, l5)
+  c.poly(x[:j1] - 0.065, l1 - 0.15, x[:j1] + 0.065, l6 + 0.15)     # jumper, contacts beside it (right)
+  side_pcont.(x[:j1], l1, +1, dir: :h); side_pcont.(x[:j1], l6, +1, dir: :h)
+  c.hwire(x[:x3a], x[:x3b], l1, ext: 0.08)
+  c.hwire(x[:x3a], x[:x3b], l6, ext: 0.08)
+  c.hwire(x[:x3b], x[:g_m1], l5, ext: 0.08)
   c.pcont(x[:g_m1], l5)
-  # b1 (keeper PMOS node, two contacts) on L6
-  c.stub(x[:b1a], ypc, l6); c.stub(x[:b1b], ypc, l6)
-  c.hwire(x[:b1a], x[:b1b], l6, ext: 0.08)
-  # RESET_B: master keeper gate on L1 (the pin: nothing else on L1 here, no NMOS contact on
-  # either side) and on L3, along L3 to the slave keeper gate
-  c.pcont(x[:g_rbm], l1); c.pcont(x[:g_rbm], l3); c.pcont(x[:g_rbs], l3)
-  c.hwire(x[:g_rbi], x[:g_rbs], l3)
-  c.pin("RESET_B", x[:g_rbm] - 0.19, 0.90, x[:g_rbm] + 0.19, l1 + 0.08)
 
-  # ---- m2: NMOS side of the jumper up to L1; L1 left to the keeper gate, right to the slave
-  # input gate, which it reaches on L3 past the clock tracks
-  both.(:r2); vss.(:r2); vdd.(:r2)
-  c.sdcont(x[:m2], ync); c.sdcont(x[:m2], ypc); jumper.(:m2)
-  c.stub(x[:m2], ync, l1)
-  c.pcont(x[:g_m2], l1)
-  c.hwire(x[:g_m2], x[:g_m2s], l1)
-  c.vwire(x[:g_m2s], l1, l3, ext: 0.08)
-  c.pcont(x[:g_m2s], l3)
+  # ---- master keeper: NMOS m1 | cp | b2 | RESET_B | b3 | m2 | VSS,  PMOS m1 | cn | b1 | RESET_B | VDD | m2 | b1
+  strap.(:b1a, :b1b); vdd.(:c14); vss.(:b1b)
+  c.pin("RESET_B", x[:x3b] + 0.26, l1 - 0.24, x[:g_rbm] + 0.45, l1 + 0.08)
+  xj = x[:g_x1s] + 0.64                              # RESET_B on L1 to the slave keeper, up to L2
+  c.m1(x[:g_rbm], l1 - 0.08, xj + 0.08, l1 + 0.08)
+  c.vwire(xj, l1, l2, ext: 0.08)
+  c.hwire(xj, x[:g_rbs], l2, ext: 0.08)
+  side_pcont.(x[:g_rbs], l2, +1, dir: :h)
 
-  # ---- slave keeper
-  c.sdcont(x[:f1b], ync); vss.(:f1b)
-  [:f1b, :c3, :f1a].each { |k| c.sdcont(x[k], ypc) }
-  vdd.(:c3)
-  c.stub(x[:f1b], ypc, l6); c.stub(x[:f1a], ypc, l6)
-  c.hwire(x[:f1b], x[:f1a], l6, ext: 0.08)
-  c.pcont(x[:g_s2], l5)
+  # ---- m2: drain column xm2 joined through a poly jumper on the contact row (NMOS) and L6 (PMOS);
+  # the jumper's poly reaches the keeper gate g_m2 under b1b and, on L3, the slave input gate
+  c.sdcont(x[:xm2], ync); c.sdcont(x[:xm2], ypc); c.stub(x[:xm2], ypc, l6)
+  jumper.(x[:j2], [ync, l3, l6], [:v, :h, :h])
+  c.hwire(x[:j2], x[:xm2], ync, ext: 0.08)
+  c.hwire(x[:j2], x[:xm2], l6, ext: 0.08)
+  c.poly(x[:g_m2], ybr - 0.065, x[:j2], ybr + 0.065)
+  vss.(:r2); vdd.(:r2)
+  c.hwire(x[:j2], x[:g_m2s] - 0.085, l3, ext: 0.13)
+  side_pcont.(x[:g_m2s], l3, -1, dir: :h)
 
-  # ---- s1: jumper; PMOS side down to L6, along L6 to the s2 inverter gate and the Q gate
-  both.(:s1); jumper.(:s1)
-  c.m1(x[:s1] - 0.13, l6 - 0.08, x[:s1] + 0.13, 3.38)     # stub to L6 as wide as the pad (no notch)
-  c.hwire(x[:s1], x[:g_q], l6, ext: 0.08)
-  both.(:r3); vss.(:r3); vdd.(:r3)
+  # ---- slave: SI NMOS VSS | m2 | e2 | cp | s1, PMOS VDD | m2 | e1 | cn | s1;
+  #             SK NMOS s1 | cn | f2 | s2 | f3 | RESET_B | VSS, PMOS s1 | cp | f1 | s2 | VDD | RESET_B | f1
+  vss.(:r3); vdd.(:r3, [2.47, 2.81, ypc])
+  strap.(:f1a, :f1b); vdd.(:c3); vss.(:f1b)
+  side_pcont.(x[:g_s2], l3, +1, dir: :h)      # beside the gate, clear of the crossing's cp pad
+  # s1: NMOS contact along the contact row to the keeper's end, up to L1; PMOS contacts down to L5;
+  # both to the s2 inverter gate (which closes the loop), then in poly on to the Q gate
+  c.sdcont(x[:s1], ync); c.sdcont(x[:s1], ypc)
+  c.stub(x[:s1], ypc, l5)
+  xr = x[:f1b] - 0.34
+  c.hwire(x[:s1], xr, ync, ext: 0.08)
+  c.vwire(xr, ync, l1, ext: 0.08)
+  c.m1(xr - 0.08, l1 - 0.08, x[:g_s1], l1 + 0.08)
+  c.m1(x[:s1] - 0.08, l5 - 0.08, x[:g_s1], l5 + 0.08)
+  side_pcont.(x[:g_s1], l1, -1, dir: :h); side_pcont.(x[:g_s1], l5, -1, dir: :h)   # clear of Q's wide Activ
+  c.poly(x[:g_s1], ybr - 0.065, x[:g_q], ybr + 0.065)
 
-  # ---- s2 inverter: s2 jumper; NMOS side up to L5 (left along L5 to the keeper gate) and L3
-  # (right to the Q_N gate)
-  c.sdcont(x[:s2], ync); c.sdcont(x[:s2], ypc); jumper.(:s2, small_p: true)
-  c.m1(x[:s2] - 0.08, 0.50, x[:s2] + 0.08, l5 + 0.08)
-  c.hwire(x[:g_s2], x[:s2], l5, ext: 0.08)
-  c.pcont(x[:g_s1], l5, dir: :v)
-  c.vwire(x[:g_s1], l5, l6, ext: 0.08)
-  both.(:r4); vss.(:r4); vdd.(:r4)
-  c.hwire(x[:s2], x[:g_qn], l3, ext: 0.08)
-  c.pcont(x[:g_qn], l3)
+  # ---- s2 inverter, Q, Q_N
+  vss.(:r4); vdd.(:r4)
+  # s2: drain column joined through a poly jumper (js2) on the contact row (NMOS) and L6 (PMOS), so
+  # that s1's L1 / L5 wires pass; on L3 left to the keeper gate and right to a poly contact inside
+  # Q's drain Metal1 ("C" shape), whose poly runs under Q's Metal1 and the Q_N source to the Q_N gate
+  c.sdcont(x[:s2], ync); c.sdcont(x[:s2], ypc); c.stub(x[:s2], ypc, l6)
+  jumper.(x[:js2], [ync, l3, l6], [:v, :h, :h])
+  c.hwire(x[:js2], x[:s2], ync, ext: 0.08)
+  c.hwire(x[:js2], x[:s2], l6, ext: 0.08)
+  xs2p = x[:q] + 0.14
+  c.m1(x[:g_s2] - 0.13, l3 - 0.08, xs2p + 0.08, l3 + 0.08)
+  c.pcont(xs2p, l3, dir: :v)
+  c.poly(xs2p, ybr - 0.065, x[:g_qn], ybr + 0.065)
+  [ync, 1.01].each { |y| c.sdcont(x[:q], y) }
+  [2.39, 2.77, ypc].each { |y| c.sdcont(x[:q], y) }
+  xqv = x[:q] + 0.48
+  c.pin("Q", x[:q] - 0.08, 0.50, x[:q] + 0.08, 1.14)
+  c.pin("Q", x[:q] - 0.08, 0.94, xqv + 0.08, 1.14)
+  c.pin("Q", xqv - 0.08, 0.94, xqv + 0.08, 2.46)
+  c.pin("Q", x[:q] - 0.08, 2.10, xqv + 0.08, 2.46)
+  c.pin("Q", x[:q] - 0.08, 2.10, x[:q] + 0.08, 3.28)
+  vss.(:r5); vdd.(:r5, [2.77, ypc])
+  [ync, 1.01].each { |y| c.sdcont(x[:qn], y) }
+  [2.39, 2.77, ypc].each { |y| c.sdcont(x[:qn], y) }
+  c.pin("Q_N", x[:qn] - 0.08, 0.50, x[:qn] + 0.08, 3.28)
+  c.pin("Q_N", x[:qn] - 0.25, 1.60, x[:qn] + 0.08, 1.92)
 
-  # ---- outputs: Q_N (jumper; pin off its NMOS contact, reaching right for a via1 landing clear
-  # of the jumper) and Q (full column at the right edge)
-  c.sdcont(x[:qn], ync); c.sdcont(x[:qn], 1.01); c.sdcont(x[:qn], ypc); jumper.(:qn, small_p: true)
-  c.pin("Q_N", x[:qn] - 0.08, 0.50, x[:qn] + 0.08, 1.30)
-  c.pin("Q_N", x[:qn] - 0.08, 1.02, x[:qn] + 0.66, 1.30)
-  both.(:r5); vss.(:r5); vdd.(:r5)
-  c.pcont(x[:g_q], l3, dir: :v)
-  c.vwire(x[:g_q], l3, l6, ext: 0.08)
-  [0.63, 1.01].each { |y| c.sdcont(x[:q], y) }
-  [2.39, 2.77, 3.15].each { |y| c.sdcont(x[:q], y) }
-  c.path([[x[:q], ync], [x[:q], ypc]])
-  c.pin("Q", x[:q] - 0.08, ync, x[:q] + 0.13, ypc)
-
-  # ---- scan mux
+  # ---- scan mux (left of the clock buffers)
   if scan
     [:g_sce, :g_dz, :g_sebz, :g_scd, :g_sce2, :g_x].each { |g| full.(g) }
-    [:sceb, :rz, :rz2, :dm].each { |k| both.(k) }
-    c.sdcont(x[:dm], 1.01); c.sdcont(x[:dm], 2.47); c.sdcont(x[:dm], 2.81)
-    [:z4, :z12].each { |k| c.sdcont(x[k], ync); c.sdcont(x[k], ypc) }
-    c.sdcont(x[:z6], ypc); c.sdcont(x[:z8], ync); c.sdcont(x[:z8], ypc); c.sdcont(x[:z10], ypc)
-    [:rz, :rz2].each { |k| vss.(k); vdd.(k) }
+    # sceb: drain column at the left edge, on L2 to the AOI22's sceb gate
+    column.(:sceb, [ync], [ypc])
+    vss.(:rz); vdd.(:rz)
+    c.m1(x[:sceb] - 0.08, l2 - 0.08, x[:g_sebz] + 0.045, l2 + 0.08)
+    side_pcont.(x[:g_sebz], l2, -1, dir: :h)
+    # SCE: inverter gate and the AOI22's SCE gate on L3; pin over the inverter
+    side_pcont.(x[:g_sce], l3, +1, dir: :h)
+    c.m1(x[:g_sce], l3 - 0.08, x[:g_sce2] + 0.085 + 0.13, l3 + 0.08)
+    side_pcont.(x[:g_sce2], l3, +1, dir: :h)
+    c.pin("SCE", x[:sceb] + 0.26, l3 - 0.08, x[:z4] - 0.26, l3 + 0.24)
+    # p: the three PMOS contacts on L4
+    [:z4, :z8, :z12].each { |k| c.sdcont(x[k], ypc); c.stub(x[k], ypc, l4) }
+    c.hwire(x[:z4], x[:z12], l4, ext: 0.08)
     vss.(:z4); vss.(:z12); vdd.(:z6)
-    # sceb: left edge column, NMOS to PMOS, on L2 to the AOI22 gate
-    c.path([[x[:sceb], ync], [x[:sceb], ypc]])
-    c.hwire(x[:sceb], x[:g_sebz], l2, ext: 0.08)
-    c.pcont(x[:g_sebz], l2)
-    # SCE: inverter gate and AOI22 gate on L5 (the SCE pin)
-    c.pcont(x[:g_sce], l5); c.pcont(x[:g_sce2], l5)
-    c.hwire(x[:g_sce], x[:g_sce2], l5)
-    c.pin("SCE", x[:g_sce] - 0.13, l5 - 0.08, x[:g_sce2] + 0.13, l5 + 0.08)
-    c.pin("SCE", x[:g_sce] - 0.13, l5 - 0.08, x[:rz] + 0.20, l5 + 0.20)   # via1 landing
-    # D on L4 (landing reaches down, L3 is free here), SCD on L2 (landing reaches down to L1)
-    c.pcont(x[:g_dz], l4); c.hwire(x[:z4], x[:z6], l4, ext: 0.20)
-    c.pin("D", x[:z4] - 0.20, l4 - 0.21, x[:z6] + 0.20, l4 + 0.08)
-    c.pcont(x[:g_scd], l2)
-    c.pin("SCD", x[:g_scd] - 0.13, l2 - 0.21, x[:g_scd] + 0.30, l2 + 0.08)
-    # p (three PMOS contacts) on L6
-    [:z4, :z8, :z12].each { |k| c.stub(x[k], ypc, l6) }
-    c.hwire(x[:z4], x[:z12], l6, ext: 0.08)
-    # x: NMOS z8 up to L3, along L3 to the inverter gate; PMOS z10 by a Metal2 jumper to L3
-    c.stub(x[:z8], ync, l3)
-    c.hwire(x[:z8], x[:g_x], l3, ext: 0.08)
-    c.pcont(x[:g_x], l3)
-    c.via1(x[:z10], ypc, dir: :h); c.via1(x[:z10], l3, dir: :h)
-    c.m1(x[:z10] - 0.13, 3.02, x[:z10] + 0.13, 3.38)
-    c.m2(x[:z10] - 0.10, l3 - 0.10, x[:z10] + 0.10, ypc + 0.145)
-    # dm: NMOS to PMOS, then L3 (drawn above) to the master
-    c.path([[x[:dm], ync], [x[:dm], ypc]])
+    # D: beside its gate on L5, pin above the p wire
+    side_pcont.(x[:g_dz], l5, +1, dir: :h)
+    c.pin("D", x[:z4] + 0.26, l5 - 0.08, x[:z8] - 0.26, l5 + 0.24)
+    # SCD: on L2 between sceb's end and x's riser
+    side_pcont.(x[:g_scd], l2, -1, dir: :h)
+    c.pin("SCD", x[:g_sebz] + 0.23, l2 - 0.24, x[:jx] - 0.31, l2 + 0.08)
+    # x: NMOS contact along the contact row to the jumper jx, up to L2; PMOS contact (z10) down to L5;
+    # jx joins them (L2 / L5) under the p wire; on L2 to the dm inverter gate
+    c.sdcont(x[:z8], ync)
+    c.hwire(x[:z8], x[:jx], ync, ext: 0.08)
+    c.vwire(x[:jx], ync, l2, ext: 0.08)
+    c.sdcont(x[:z10], ypc); c.stub(x[:z10], ypc, l5)
+    c.hwire(x[:z10], x[:jx], l5, ext: 0.08)
+    jumper.(x[:jx], [l2, l5], [:h, :h])
+    c.m1(x[:jx] - 0.08, l2 - 0.08, x[:g_x] - 0.085, l2 + 0.08)
+    side_pcont.(x[:g_x], l2, -1, dir: :v)
+    # dm inverter
+    vss.(:rz2); vdd.(:rz2, [2.47, 2.81, ypc])
+    column.(:dm, [ync, 1.01], [2.47, 2.81, ypc])
   end
 
   c.write(out)
