@@ -149,7 +149,9 @@ def comparable(cell) -> tuple[str, dict]:
     ref = (cell.kit_ref or "").split("+")[0]
     if not ref:
         raise EnvError(f"{cell.name}: no kit_ref in its description")
-    return ref, dict(cell.spec.get("kit_pins") or {})
+    # the description's kit_pins (our pin -> the kit pin it is compared with) sit in its liberty
+    # section, which the datasheet reads too
+    return ref, dict((cell.spec.get("liberty") or {}).get("kit_pins") or {})
 
 
 def contexts() -> list[dict]:

@@ -69,6 +69,15 @@ def test_every_cell_has_a_comparable_kit_cell():
         ref, pins = RC.comparable(c)
         RC.lef_macro(kit, ref)
         assert set(pins) <= set(c.pins)
+        kit_pins = RC.lef_macro(kit, ref)["pins"]
+        assert set(pins.values()) <= set(kit_pins), (c.name, pins)
+
+
+def test_the_description_maps_pins_to_the_kit_cell():
+    """The latch-mux's D0 and Z are compared with sg13g2_mux2_1's A0 and X (its cells.yaml), not
+    with the kit cell's least-accessible pin."""
+    ref, pins = RC.comparable(C.get("gtl_sermux2_1"))
+    assert ref == "sg13g2_mux2_1" and pins == {"D0": "A0", "Z": "X"}
 
 
 def test_contexts_cover_every_track_offset_and_flip():
