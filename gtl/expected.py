@@ -70,6 +70,8 @@ def expected() -> set[tuple[str, str]]:
     for k in K.corner_set("signoff"):
         out |= {(f"pnr_sta_{k}", top), (f"pnr_gls_{k}", top)}
     out.add(("prbs7", "chain_127_seeds"))
+    gcd = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())          # mk/gcd.mk
+    out |= {("gcd", v) for v in gcd["variants"]}
     out |= {("report_fresh", r) for r in FRESH_REPORTS}
     return out
 

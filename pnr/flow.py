@@ -56,30 +56,25 @@ def record_lef(man: dict):
            lefs={n: v["lef"] for n, v in man["cells"].items()})
 
 
-def run_flow(jobs: int, quiet: bool = False) -> dict:
+def orfs_make(config: Path, work: Path, jobs: int, log: Path, cwd: Path, label: str, quiet: bool = False,
+              extra: tuple[str, ...] = ()) -> tuple[int, str, float]:
+    """ORFS's Makefile on one design config: (exit code, last stage started, seconds).  The make
+    is a build of its own (none of our make's flags or jobserver), OpenMP bounded to `jobs`; one
+    progress line per ORFS stage; the whole output in `log`."""
     fh = flow_home()
-    require_tool("openroad")
-    require_tool("yosys")
-    require_tool("klayout")
-    man = V.prepare("auto", {r for r in os.environ.get("GTL_PNR_STANDIN", "").split(",") if r})
-    record_lef(man)
-    if ORFS.exists():
-        shutil.rmtree(ORFS)           # every run from scratch: ORFS does not track LEF/Liberty changes
-    ORFS.mkdir(parents=True)
-    tmp = V.private_tmp("flow")
+    tmp = V.private_tmp(label.replace(" ", "_"))
     env = dict(os.environ, TMPDIR=str(tmp), OMP_NUM_THREADS=str(jobs), OMP_WAIT_POLICY="PASSIVE")
-    # the ORFS make is a separate build: it must not inherit our make's -k / -j / jobserver
     for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
         env.pop(k, None)
-    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={ROOT / 'pnr' / 'config.mk'}",
-           f"WORK_HOME={ORFS}", f"NUM_CORES={jobs}"]
-    log = V.PNR / "flow.log"
+    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
+           f"NUM_CORES={jobs}", *extra]
     t0 = time.time()
     stage = "start"
+    log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as lf:
         lf.write(" ".join(cmd) + "\n")
         p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env,
-                             cwd=str(V.PNR))
+                             cwd=str(cwd))
         for line in p.stdout:
             lf.write(line)
             m = re.search(r"synth\.sh \S+/(synth\w*)\.tcl", line) or re.search(r"flow\.sh (\d\S+) ", line)
@@ -89,22 +84,39 @@ def run_flow(jobs: int, quiet: bool = False) -> dict:
                 stage = {"synth_canonicalize": "1_1_yosys_canonicalize", "synth": "1_2_yosys",
                          "def2stream": "6_1_merge"}.get(m.group(1), m.group(1))
                 if not quiet:
-                    print(f"[pnr flow] {time.time() - t0:6.1f} s  {stage}", flush=True)
+                    print(f"[{label}] {time.time() - t0:6.1f} s  {stage}", flush=True)
         rc = p.wait()
-    dt = time.time() - t0
+    return rc, stage, time.time() - t0
+
+
+def flow_error(text: str, rc: int) -> str:
+    """Why an ORFS run stopped short of the merged GDS, from its output: the first ERROR line, or
+    every cell pin the router found no access point on."""
+    errs = re.findall(r"^(?:\[ERROR [^\]]+\].*|Error: .*)$", text, re.M)
+    err = errs[0] if errs else f"make exited {rc} without the merged GDS"
+    noacc = sorted(set(re.findall(r"No access point for \S+/(\S+) \((\S+)\)", text)))
+    if noacc:   # pin access: name every cell pin the router could not reach
+        by = {}
+        for pin, cell in noacc:
+            by.setdefault(cell, []).append(pin)
+        err = ("router found no access point (no Via1 landing) on pins: "
+               + "; ".join(f"{c} {'/'.join(sorted(set(p)))}" for c, p in sorted(by.items())))
+    return err
+
+
+def run_flow(jobs: int, quiet: bool = False) -> dict:
+    require_tool("openroad")
+    require_tool("yosys")
+    require_tool("klayout")
+    man = V.prepare("auto", {r for r in os.environ.get("GTL_PNR_STANDIN", "").split(",") if r})
+    record_lef(man)
+    if ORFS.exists():
+        shutil.rmtree(ORFS)           # every run from scratch: ORFS does not track LEF/Liberty changes
+    ORFS.mkdir(parents=True)
+    log = V.PNR / "flow.log"
+    rc, stage, dt = orfs_make(ROOT / "pnr" / "config.mk", ORFS, jobs, log, V.PNR, "pnr flow", quiet)
     gds = results_dir() / "6_final.gds"
-    err = ""
-    if rc or not gds.is_file():
-        text = log.read_text()
-        errs = re.findall(r"^(?:\[ERROR [^\]]+\].*|Error: .*)$", text, re.M)
-        err = errs[0] if errs else f"make exited {rc}"
-        noacc = sorted(set(re.findall(r"No access point for \S+/(\S+) \((\S+)\)", text)))
-        if noacc:   # pin access: name every cell pin the router could not reach
-            by = {}
-            for pin, cell in noacc:
-                by.setdefault(cell, []).append(pin)
-            err = ("router found no access point (no Via1 landing) on pins: "
-                   + "; ".join(f"{c} {'/'.join(sorted(set(p)))}" for c, p in sorted(by.items())))
+    err = flow_error(log.read_text(), rc) if rc or not gds.is_file() else ""
     return dict(ok=not err, seconds=dt, stage=stage, error=err, log=log, manifest=man, jobs=jobs)
 
 

@@ -112,10 +112,13 @@ def sta_script(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Pat
           'if {$n != "" && $n != "NULL"} { set loads [expr {[llength [get_pins -quiet -of_objects $n -filter "direction == input"]] '
           '+ [llength [get_ports -quiet -of_objects $n -filter "direction == output"]]}] }; '
           'if {$loads == 0} { puts "GTL-STA floating [get_full_name $p]" } }',
-          'puts "GTL-STA cells [llength [get_cells *]]"',
-          # instances whose master has no Liberty cell (black boxes) have no timing arcs
+          # leaf instances at every level (a hierarchical netlist's module instances hold no arcs of
+          # their own); one whose master has no Liberty cell (a black box) has no timing arcs
+          'set leaves {}',
+          'foreach c [get_cells -hierarchical *] { if {![get_property $c is_hierarchical]} { lappend leaves $c } }',
+          'puts "GTL-STA cells [llength $leaves]"',
           'set bb {}',
-          'foreach c [get_cells *] { if {[llength [get_lib_cells -quiet */[get_property $c ref_name]]] == 0} { lappend bb [get_name $c] } }',
+          'foreach c $leaves { if {[llength [get_lib_cells -quiet */[get_property $c ref_name]]] == 0} { lappend bb [get_full_name $c] } }',
           'puts "GTL-STA no_liberty [llength $bb] [lrange $bb 0 5]"']
     if data_check_pins:   # the serialiser's D0 windows must be timed (setup and hold data checks)
         L += ['puts "GTL-STA datachecks_begin"',

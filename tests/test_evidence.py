@@ -321,9 +321,9 @@ def test_deck_verdict_needs_every_asked_rule(ran, done, n):
 
 
 # ---------------------------------------------------------------- the sign-off STA --------------
-def _sta(sdc, tmp_path):
+def _sta(sdc, tmp_path, netlist="sta_tiny.v"):
     from pnr import signoff as S, views as V
-    return S.run_sta("tt25", [str(V.kit_lib("typ"))], CASES / "sta_tiny.v", CASES / sdc, CASES / "sta_tiny_spef.txt",
+    return S.run_sta("tt25", [str(V.kit_lib("typ"))], CASES / netlist, CASES / sdc, CASES / "sta_tiny_spef.txt",
                      tmp_path, top="sta_tiny")
 
 
@@ -349,6 +349,19 @@ def test_sta_with_an_unconstrained_endpoint_fails(tmp_path):
     r = _sta("sta_tiny_unconstrained.sdc", tmp_path)
     assert not r["ok"] and r["clocks"] == 1 and r["setup"] >= 0      # slacks finite: the endpoint list fails it
     assert any(p.startswith("check_setup") and "unconstrained endpoint" in p for p in r["problems"]), r["problems"]
+
+
+def test_sta_counts_the_leaves_of_a_hierarchical_netlist(tmp_path):
+    r = _sta("sta_tiny_ok.sdc", tmp_path, "sta_tiny_hier.v")
+    log = r["log"].read_text()
+    assert "GTL-STA cells 3" in log and "GTL-STA no_liberty 0" in log, log[-600:]
+    assert not any("without a Liberty cell" in p for p in r["problems"]), r["problems"]
+
+
+def test_sta_with_a_black_box_fails(tmp_path):
+    r = _sta("sta_tiny_ok.sdc", tmp_path, "sta_tiny_blackbox.v")
+    assert not r["ok"]
+    assert any("without a Liberty cell" in p and "u_buf" in p for p in r["problems"]), r["problems"]
 
 
 def _judged(text):
