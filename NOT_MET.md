@@ -24,4 +24,4 @@ their section; "issue N" where the measurement was made in an issue).
 | characterisation cost of a flop per corner | at least 3 x lower than at 3b7c623: <= 383 CPU-s per flop and corner | gtl_dfrbp_1 2190 CPU-s, gtl_sdfrbp_1 12640 CPU-s at ffm40 (issue 13's full run, 8 ngspice jobs on 8 cores: every case of every arc at every point, every input edge in every state on a fresh instance, every case of every constraint; sdfrbp: arcs 4190, pins 2010, constraints 6450); 1150 CPU-s per flop before issue 13 | stated: issue 21, Deliver 2; measured: issue 21, issue 13 (`make lib-full` log) |
 | static pin rules of the row cells (pins: `gtl_dfrbp_1`, `gtl_sdfrbp_1`) | every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 - 0.105 of the kit's nearest pin, sg13g2_and2_1 A, + 0.145 of a Via1_XX Metal1 pad); no more Metal2+ obstruction than the kit's comparable cell (sg13g2_dfrbp_1, sg13g2_sdfrbp_1: none) | gtl_dfrbp_1: 25 Metal2/Via1 obstruction rectangles (Metal2 jumpers); gtl_sdfrbp_1: pin Q 0.130 um from the right edge, 34 Metal2/Via1 rectangles; the other six cells pass (gtl_xor2_1 redrawn: X 0.130 -> 0.220 um; gtl_sermux2_1 redrawn in Metal1/GatPoly/Activ only: 9 Metal2/Via1 rectangles -> 0, pins Z 0.290, D0 1.020, D1 0.520, CLK 2.160 um from the edges) | stated: issue 39, Deliver 1; measured: issue 39 (`python -m gtl.routecheck pins`, make test-route), cells/dfrbp/*.lef |
 | router check, every pin of the cell as reachable as the kit's comparable cell's and nothing left after routing (route: `gtl_inv_1`, `gtl_inv_2`, `gtl_inv_8`, `gtl_dfrbp_1`, `gtl_sdfrbp_1`) | no violation left after detailed routing at our cell in any of 28 contexts between sg13g2_and2_1 neighbours; no pin with fewer access points per context than the kit's comparable pin | access points per context, ours vs kit: gtl_inv_1 Y 4.61 vs 4.96, A 11.36 vs 15.43; gtl_inv_2 Y 4.68 vs 5.89, A 11.29 vs 13.50; gtl_inv_8 Y 8.46 vs 9.25; gtl_dfrbp_1 CLK 9.64 vs 10.14; gtl_sdfrbp_1 Q 4.71 vs 5.50, Q_N 6.14 vs 6.75, and 2 Metal1 spacing violations left at its Q pin (offsets 0 and 5); gtl_inv_4, gtl_xor2_1 (after its redraw; before: 2 violations left at X) and gtl_sermux2_1 (also after its redraw without Metal2: Z 5.14, D0 4.43, D1 5.50, CLK 5.00 vs 3.64, nothing left) pass | stated: issue 39, Deliver 2; measured: issue 39 (`python -m gtl.routecheck route`, OpenROAD 26Q2, seed 42, 16 iterations) |
-| a real design through ORFS in CI: ORFS's own ihp-sg13g2 gcd, kit-only and with our cells (the kit's equivalents dont_use) | both DRC 0 and LVS match, timing met at typ, and a table of area, power, first-iteration violations and detailed-route CPU, ours / kit | not built | stated: issue 39, Deliver 3 |
+| ORFS's own ihp-sg13g2 gcd, kit cells only, kit DRC of the merged GDS (gcd: `kit`) | 0 errors (both runs DRC 0, issue 39) | 1 error, M1.b (0.165 um against 0.18 um): the router's Via1 Metal1 pad on sg13g2_and2_1 pin A (a kit pin 0.105 um from its cell's left edge) against the Metal1 of the sg13g2_decap_4 abutting it, at x 102.72 um; kit cells, kit LEF and ORFS platform files only, none of ours (public issue IHP-Open-PDK#734 reports M1.b at the same and2_1 pin from the 0.42 um Metal2 tracks); LVS match, tt25 setup / hold WNS +0.381 / +0.295 ns | stated: issue 39, Deliver 3 (pnr/gcd.yaml limits); measured: issue 39 (`python -m pnr.gcd run kit`, OR_SEED 42, 2 cores) |
