@@ -195,8 +195,9 @@ module GTL
 
     public
 
-    # Metal1 pin: drawn Metal1 + Metal1.pin shape + one label per name.  Several boxes may share a
-    # name.  Pins are recorded so that write() can re-create them after the PCells' pin shapes go.
+    # Metal1 pin: drawn Metal1 + Metal1.pin shape + one label per name (at the box centre, or at
+    # label: [x, y]).  Several boxes may share a name.  Pins are recorded so that write() can
+    # re-create them after the PCells' pin shapes go.
     def pin(name, x1, y1, x2, y2, label: true)
       m1(x1, y1, x2, y2)
       x1, x2 = [x1, x2].minmax
@@ -204,7 +205,8 @@ module GTL
       @own_pins << RBA::Box.new((GTL.snap(x1) / 0.001).round, (GTL.snap(y1) / 0.001).round,
                                 (GTL.snap(x2) / 0.001).round, (GTL.snap(y2) / 0.001).round)
       if label && !@pins[name]
-        @cell.shapes(li(:metal1_txt)).insert(RBA::DText.new(name, RBA::DTrans.new(GTL.snap((x1 + x2) / 2), GTL.snap((y1 + y2) / 2))))
+        lx, ly = label.is_a?(Array) ? label : [(x1 + x2) / 2, (y1 + y2) / 2]
+        @cell.shapes(li(:metal1_txt)).insert(RBA::DText.new(name, RBA::DTrans.new(GTL.snap(lx), GTL.snap(ly))))
       end
       @pins[name] = true
     end

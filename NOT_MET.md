@@ -23,5 +23,5 @@ their section; "issue N" where the measurement was made in an issue).
 | first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
 | characterisation cost of a flop per corner | at least 3 x lower than at 3b7c623: <= 383 CPU-s per flop and corner | gtl_dfrbp_1 2190 CPU-s, gtl_sdfrbp_1 12640 CPU-s at ffm40 (issue 13's full run, 8 ngspice jobs on 8 cores: every case of every arc at every point, every input edge in every state on a fresh instance, every case of every constraint; sdfrbp: arcs 4190, pins 2010, constraints 6450); 1150 CPU-s per flop before issue 13 | stated: issue 21, Deliver 2; measured: issue 21, issue 13 (`make lib-full` log) |
 | static pin rules of the row cells (pins: `gtl_dfrbp_1`, `gtl_sdfrbp_1`, `gtl_sermux2_1`) | every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 - 0.105 of the kit's nearest pin, sg13g2_and2_1 A, + 0.145 of a Via1_XX Metal1 pad); no more Metal2+ obstruction than the kit's comparable cell (sg13g2_dfrbp_1, sg13g2_sdfrbp_1, sg13g2_mux2_1: none) | gtl_dfrbp_1: 25 Metal2/Via1 obstruction rectangles (Metal2 jumpers); gtl_sdfrbp_1: pin Q 0.130 um from the right edge, 34 Metal2/Via1 rectangles; gtl_sermux2_1: 9 Metal2/Via1 rectangles; the other five cells pass (gtl_xor2_1 redrawn: X 0.130 -> 0.220 um) | stated: issue 39, Deliver 1; measured: issue 39 (`python -m gtl.routecheck pins`, make test-route), cells/dfrbp/*.lef, cells/sermux/gtl_sermux2_1.lef |
-| router check, every pin of the cell as reachable as the kit's comparable cell's and nothing left after routing (route: `gtl_inv_1`, `gtl_inv_2`, `gtl_inv_8`, `gtl_dfrbp_1`, `gtl_sdfrbp_1`) | no violation left after detailed routing at our cell in any of 28 contexts between sg13g2_and2_1 neighbours; no pin with fewer access points per context than the kit's comparable pin | access points per context, ours vs kit: gtl_inv_1 Y 4.61 vs 4.96, A 11.36 vs 15.43; gtl_inv_2 Y 4.68 vs 5.89, A 11.29 vs 13.50; gtl_inv_8 Y 8.46 vs 9.25; gtl_dfrbp_1 CLK 9.64 vs 10.14; gtl_sdfrbp_1 Q 4.71 vs 5.50, Q_N 6.14 vs 6.75, and 2 Metal1 spacing violations left at its Q pin (offsets 0 and 5); gtl_inv_4, gtl_xor2_1 (after its redraw; before: 2 violations left at X) and gtl_sermux2_1 pass | stated: issue 39, Deliver 2; measured: issue 39 (`python -m gtl.routecheck route`, OpenROAD 26Q2, seed 42, 16 iterations) |
+| router check, every pin of the cell as reachable as the kit's comparable cell's and nothing left after routing (route: `gtl_dfrbp_1`, `gtl_sdfrbp_1`) | no violation left after detailed routing at our cell in any of 28 contexts between sg13g2_and2_1 neighbours; no pin with fewer access points per context than the kit's comparable pin | access points per context, ours vs kit: gtl_dfrbp_1 CLK 9.64 vs 10.14; gtl_sdfrbp_1 Q 4.71 vs 5.50, Q_N 6.14 vs 6.75, and 2 Metal1 spacing violations left at its Q pin (offsets 0 and 5); gtl_inv_1/2/4/8 (after their redraw: Y 5.18 vs 4.96, A 25.07 vs 15.43; Y 6.29 vs 5.89, A 24.07 vs 13.50; Y 7.36 vs 4.82, A 24.36 vs 3.57; Y 15.32 vs 9.25, A 26.00 vs 3.86; before: inv_1 Y 4.61, A 11.36; inv_2 Y 4.68, A 11.29; inv_8 Y 8.46), gtl_xor2_1 (after its redraw; before: 2 violations left at X) and gtl_sermux2_1 pass | stated: issue 39, Deliver 2; measured: issue 39 (`python -m gtl.routecheck route`, OpenROAD 26Q2, seed 42, 16 iterations) |
 | a real design through ORFS in CI: ORFS's own ihp-sg13g2 gcd, kit-only and with our cells (the kit's equivalents dont_use) | both DRC 0 and LVS match, timing met at typ, and a table of area, power, first-iteration violations and detailed-route CPU, ours / kit | not built | stated: issue 39, Deliver 3 |
