@@ -28,7 +28,7 @@ MACRO gtl_tap_bcml_2m
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.340 0.830 1.540 1.635 ;
+        RECT 1.315 0.830 1.515 1.635 ;
     END
   END DP
   PIN DN
@@ -36,7 +36,7 @@ MACRO gtl_tap_bcml_2m
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.020 0.830 21.220 1.635 ;
+        RECT 21.045 0.830 21.245 1.635 ;
     END
   END DN
   PIN E
@@ -69,15 +69,16 @@ MACRO gtl_tap_bcml_2m
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.190 1.400 1.630 1.660 ;
+      RECT 1.250 1.400 1.580 1.700 ;
       RECT 1.300 0.220 1.460 1.220 ;
       RECT 1.300 2.060 1.460 3.560 ;
-      RECT 1.810 0.480 1.970 1.400 ;
-      RECT 1.810 1.400 2.830 1.660 ;
-      RECT 1.810 1.660 1.970 3.240 ;
+      RECT 1.760 0.480 2.020 1.400 ;
+      RECT 1.760 1.400 2.780 1.700 ;
+      RECT 1.760 1.700 2.020 3.240 ;
       RECT 2.320 0.220 2.480 1.220 ;
       RECT 2.320 2.060 2.480 3.560 ;
-      RECT 2.830 0.480 2.990 3.240 ;
+      RECT 2.780 0.480 3.040 3.240 ;
+      RECT 3.040 1.400 3.580 1.700 ;
       RECT 3.340 0.220 3.500 1.220 ;
       RECT 3.340 2.060 3.500 3.560 ;
       RECT 6.855 2.295 8.805 2.535 ;
@@ -86,25 +87,25 @@ MACRO gtl_tap_bcml_2m
       RECT 13.755 2.295 15.705 2.535 ;
       RECT 13.805 4.565 15.655 4.805 ;
       RECT 14.380 2.770 15.080 4.325 ;
+      RECT 18.980 1.400 20.540 1.700 ;
       RECT 19.060 0.220 19.220 1.220 ;
       RECT 19.060 2.060 19.220 3.560 ;
-      RECT 19.570 0.480 19.730 1.400 ;
-      RECT 19.570 1.400 20.590 1.660 ;
-      RECT 19.570 1.660 19.730 3.240 ;
+      RECT 19.520 0.480 19.780 1.400 ;
+      RECT 19.520 1.700 19.780 3.240 ;
       RECT 20.080 0.220 20.240 1.220 ;
       RECT 20.080 2.060 20.240 3.560 ;
-      RECT 20.590 0.480 20.750 3.240 ;
-      RECT 20.930 1.400 21.370 1.660 ;
+      RECT 20.540 0.480 20.800 3.240 ;
+      RECT 20.980 1.400 21.310 1.700 ;
       RECT 21.100 0.220 21.260 1.220 ;
       RECT 21.100 2.060 21.260 3.560 ;
     LAYER Metal2 ;
       RECT 0.060 -0.145 0.260 7.705 ;
       RECT 0.560 3.580 0.960 3.980 ;
-      RECT 1.295 1.425 1.340 1.635 ;
-      RECT 1.540 1.425 1.585 1.635 ;
-      RECT 2.255 1.425 2.545 1.635 ;
-      RECT 2.300 1.635 2.500 2.315 ;
-      RECT 2.300 2.315 8.410 2.515 ;
+      RECT 1.270 1.425 1.315 1.635 ;
+      RECT 1.515 1.425 1.560 1.635 ;
+      RECT 2.525 1.425 2.815 1.635 ;
+      RECT 2.570 1.635 2.770 2.315 ;
+      RECT 2.570 2.315 8.410 2.515 ;
       RECT 6.905 2.770 8.755 4.325 ;
       RECT 6.905 4.565 8.755 4.805 ;
       RECT 6.960 2.310 7.250 2.315 ;
@@ -113,14 +114,14 @@ MACRO gtl_tap_bcml_2m
       RECT 13.805 2.770 15.655 4.325 ;
       RECT 13.805 4.565 15.655 4.805 ;
       RECT 13.860 2.310 14.150 2.315 ;
-      RECT 13.860 2.315 20.060 2.515 ;
+      RECT 13.860 2.315 19.790 2.515 ;
       RECT 13.860 2.515 14.150 2.520 ;
       RECT 15.310 2.310 15.600 2.315 ;
       RECT 15.310 2.515 15.600 2.520 ;
-      RECT 20.015 1.425 20.305 1.635 ;
-      RECT 20.060 1.635 20.260 2.515 ;
-      RECT 20.975 1.425 21.020 1.635 ;
-      RECT 21.220 1.425 21.265 1.635 ;
+      RECT 19.745 1.425 20.035 1.635 ;
+      RECT 19.790 1.635 19.990 2.515 ;
+      RECT 21.000 1.425 21.045 1.635 ;
+      RECT 21.245 1.425 21.290 1.635 ;
       RECT 21.600 3.580 22.000 3.980 ;
       RECT 22.300 -0.145 22.500 7.705 ;
     LAYER Metal3 ;

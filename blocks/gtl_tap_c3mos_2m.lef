@@ -28,7 +28,7 @@ MACRO gtl_tap_c3mos_2m
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.280 0.830 1.480 1.635 ;
+        RECT 1.255 0.830 1.455 1.635 ;
     END
   END DP
   PIN DN
@@ -36,7 +36,7 @@ MACRO gtl_tap_c3mos_2m
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.160 0.830 19.360 1.635 ;
+        RECT 19.185 0.830 19.385 1.635 ;
     END
   END DN
   PIN E
@@ -69,23 +69,24 @@ MACRO gtl_tap_c3mos_2m
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.130 1.400 1.570 1.660 ;
+      RECT 1.190 1.400 1.520 1.700 ;
       RECT 1.240 0.220 1.400 1.220 ;
       RECT 1.240 2.060 1.400 3.560 ;
-      RECT 1.750 0.480 1.910 1.400 ;
-      RECT 1.750 1.400 4.810 1.660 ;
-      RECT 1.750 1.660 1.910 3.240 ;
+      RECT 1.700 0.480 1.960 1.400 ;
+      RECT 1.700 1.400 4.760 1.700 ;
+      RECT 1.700 1.700 1.960 3.240 ;
       RECT 2.260 0.220 2.420 1.220 ;
       RECT 2.260 2.060 2.420 3.560 ;
-      RECT 2.770 0.480 2.930 1.400 ;
-      RECT 2.770 1.660 2.930 3.240 ;
+      RECT 2.720 0.480 2.980 1.400 ;
+      RECT 2.720 1.700 2.980 3.240 ;
       RECT 3.280 0.220 3.440 1.220 ;
       RECT 3.280 2.060 3.440 3.560 ;
-      RECT 3.790 0.480 3.950 1.400 ;
-      RECT 3.790 1.660 3.950 3.240 ;
+      RECT 3.740 0.480 4.000 1.400 ;
+      RECT 3.740 1.700 4.000 3.240 ;
       RECT 4.300 0.220 4.460 1.220 ;
       RECT 4.300 2.060 4.460 3.560 ;
-      RECT 4.810 0.480 4.970 3.240 ;
+      RECT 4.760 0.480 5.020 3.240 ;
+      RECT 5.020 1.400 5.500 1.700 ;
       RECT 5.320 0.220 5.480 1.220 ;
       RECT 5.320 2.060 5.480 3.560 ;
       RECT 6.970 1.580 9.820 1.880 ;
@@ -126,33 +127,33 @@ MACRO gtl_tap_c3mos_2m
       RECT 13.415 2.835 13.625 3.125 ;
       RECT 13.440 2.180 13.600 2.835 ;
       RECT 13.440 3.125 13.600 5.380 ;
+      RECT 15.140 1.400 18.680 1.700 ;
       RECT 15.160 0.220 15.320 1.220 ;
       RECT 15.160 2.060 15.320 3.560 ;
-      RECT 15.670 0.480 15.830 1.400 ;
-      RECT 15.670 1.400 18.730 1.660 ;
-      RECT 15.670 1.660 15.830 3.240 ;
+      RECT 15.620 0.480 15.880 1.400 ;
+      RECT 15.620 1.700 15.880 3.240 ;
       RECT 16.180 0.220 16.340 1.220 ;
       RECT 16.180 2.060 16.340 3.560 ;
-      RECT 16.690 0.480 16.850 1.400 ;
-      RECT 16.690 1.660 16.850 3.240 ;
+      RECT 16.640 0.480 16.900 1.400 ;
+      RECT 16.640 1.700 16.900 3.240 ;
       RECT 17.200 0.220 17.360 1.220 ;
       RECT 17.200 2.060 17.360 3.560 ;
-      RECT 17.710 0.480 17.870 1.400 ;
-      RECT 17.710 1.660 17.870 3.240 ;
+      RECT 17.660 0.480 17.920 1.400 ;
+      RECT 17.660 1.700 17.920 3.240 ;
       RECT 18.220 0.220 18.380 1.220 ;
       RECT 18.220 2.060 18.380 3.560 ;
-      RECT 18.730 0.480 18.890 3.240 ;
-      RECT 19.070 1.400 19.510 1.660 ;
+      RECT 18.680 0.480 18.940 3.240 ;
+      RECT 19.120 1.400 19.450 1.700 ;
       RECT 19.240 0.220 19.400 1.220 ;
       RECT 19.240 2.060 19.400 3.560 ;
     LAYER Metal2 ;
       RECT 0.060 -0.145 0.260 7.705 ;
       RECT 0.560 3.580 0.960 3.980 ;
-      RECT 1.235 1.425 1.280 1.635 ;
-      RECT 1.480 1.425 1.525 1.635 ;
-      RECT 3.215 1.425 3.505 1.630 ;
-      RECT 3.215 1.630 6.975 1.635 ;
-      RECT 3.260 1.635 6.975 1.830 ;
+      RECT 1.210 1.425 1.255 1.635 ;
+      RECT 1.455 1.425 1.500 1.635 ;
+      RECT 3.455 1.425 3.745 1.630 ;
+      RECT 3.455 1.630 6.975 1.635 ;
+      RECT 3.500 1.635 6.975 1.830 ;
       RECT 6.975 1.625 7.265 1.635 ;
       RECT 6.975 1.635 7.265 1.835 ;
       RECT 7.015 2.835 9.265 3.125 ;
@@ -161,11 +162,11 @@ MACRO gtl_tap_c3mos_2m
       RECT 11.375 2.835 13.625 3.125 ;
       RECT 13.375 1.625 13.665 1.630 ;
       RECT 13.375 1.630 13.665 1.835 ;
-      RECT 13.665 1.630 17.135 1.830 ;
-      RECT 17.135 1.425 17.425 1.635 ;
-      RECT 17.135 1.635 17.380 1.830 ;
-      RECT 19.115 1.425 19.160 1.635 ;
-      RECT 19.360 1.425 19.405 1.635 ;
+      RECT 13.665 1.630 16.895 1.830 ;
+      RECT 16.895 1.425 17.185 1.635 ;
+      RECT 16.895 1.635 17.140 1.830 ;
+      RECT 19.140 1.425 19.185 1.635 ;
+      RECT 19.385 1.425 19.430 1.635 ;
       RECT 19.680 3.580 20.080 3.980 ;
       RECT 20.380 -0.145 20.580 7.705 ;
     LAYER Metal3 ;

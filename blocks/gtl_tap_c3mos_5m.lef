@@ -28,7 +28,7 @@ MACRO gtl_tap_c3mos_5m
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.280 0.830 1.480 1.635 ;
+        RECT 1.255 0.830 1.455 1.635 ;
     END
   END DP
   PIN DN
@@ -36,7 +36,7 @@ MACRO gtl_tap_c3mos_5m
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 23.960 0.830 24.160 1.635 ;
+        RECT 23.985 0.830 24.185 1.635 ;
     END
   END DN
   PIN E
@@ -69,23 +69,24 @@ MACRO gtl_tap_c3mos_5m
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.130 1.400 1.570 1.660 ;
+      RECT 1.190 1.400 1.520 1.700 ;
       RECT 1.240 0.220 1.400 1.220 ;
       RECT 1.240 2.060 1.400 3.560 ;
-      RECT 1.750 0.480 1.910 1.400 ;
-      RECT 1.750 1.400 4.810 1.660 ;
-      RECT 1.750 1.660 1.910 3.240 ;
+      RECT 1.700 0.480 1.960 1.400 ;
+      RECT 1.700 1.400 4.760 1.700 ;
+      RECT 1.700 1.700 1.960 3.240 ;
       RECT 2.260 0.220 2.420 1.220 ;
       RECT 2.260 2.060 2.420 3.560 ;
-      RECT 2.770 0.480 2.930 1.400 ;
-      RECT 2.770 1.660 2.930 3.240 ;
+      RECT 2.720 0.480 2.980 1.400 ;
+      RECT 2.720 1.700 2.980 3.240 ;
       RECT 3.280 0.220 3.440 1.220 ;
       RECT 3.280 2.060 3.440 3.560 ;
-      RECT 3.790 0.480 3.950 1.400 ;
-      RECT 3.790 1.660 3.950 3.240 ;
+      RECT 3.740 0.480 4.000 1.400 ;
+      RECT 3.740 1.700 4.000 3.240 ;
       RECT 4.300 0.220 4.460 1.220 ;
       RECT 4.300 2.060 4.460 3.560 ;
-      RECT 4.810 0.480 4.970 3.240 ;
+      RECT 4.760 0.480 5.020 3.240 ;
+      RECT 5.020 1.400 5.500 1.700 ;
       RECT 5.320 0.220 5.480 1.220 ;
       RECT 5.320 2.060 5.480 3.560 ;
       RECT 6.820 1.180 12.220 1.480 ;
@@ -156,33 +157,33 @@ MACRO gtl_tap_c3mos_5m
       RECT 18.365 2.635 18.575 2.925 ;
       RECT 18.390 1.780 18.550 2.635 ;
       RECT 18.390 2.925 18.550 5.780 ;
+      RECT 19.940 1.400 23.480 1.700 ;
       RECT 19.960 0.220 20.120 1.220 ;
       RECT 19.960 2.060 20.120 3.560 ;
-      RECT 20.470 0.480 20.630 1.400 ;
-      RECT 20.470 1.400 23.530 1.660 ;
-      RECT 20.470 1.660 20.630 3.240 ;
+      RECT 20.420 0.480 20.680 1.400 ;
+      RECT 20.420 1.700 20.680 3.240 ;
       RECT 20.980 0.220 21.140 1.220 ;
       RECT 20.980 2.060 21.140 3.560 ;
-      RECT 21.490 0.480 21.650 1.400 ;
-      RECT 21.490 1.660 21.650 3.240 ;
+      RECT 21.440 0.480 21.700 1.400 ;
+      RECT 21.440 1.700 21.700 3.240 ;
       RECT 22.000 0.220 22.160 1.220 ;
       RECT 22.000 2.060 22.160 3.560 ;
-      RECT 22.510 0.480 22.670 1.400 ;
-      RECT 22.510 1.660 22.670 3.240 ;
+      RECT 22.460 0.480 22.720 1.400 ;
+      RECT 22.460 1.700 22.720 3.240 ;
       RECT 23.020 0.220 23.180 1.220 ;
       RECT 23.020 2.060 23.180 3.560 ;
-      RECT 23.530 0.480 23.690 3.240 ;
-      RECT 23.870 1.400 24.310 1.660 ;
+      RECT 23.480 0.480 23.740 3.240 ;
+      RECT 23.920 1.400 24.250 1.700 ;
       RECT 24.040 0.220 24.200 1.220 ;
       RECT 24.040 2.060 24.200 3.560 ;
     LAYER Metal2 ;
       RECT 0.060 -0.145 0.260 7.705 ;
       RECT 0.560 3.580 0.960 3.980 ;
-      RECT 1.235 1.425 1.280 1.635 ;
-      RECT 1.480 1.425 1.525 1.635 ;
-      RECT 3.215 1.425 6.825 1.430 ;
-      RECT 3.215 1.430 3.505 1.635 ;
-      RECT 3.260 1.230 6.825 1.425 ;
+      RECT 1.210 1.425 1.255 1.635 ;
+      RECT 1.455 1.425 1.500 1.635 ;
+      RECT 3.455 1.425 6.825 1.430 ;
+      RECT 3.455 1.430 3.745 1.635 ;
+      RECT 3.500 1.230 6.825 1.425 ;
       RECT 6.825 1.225 7.115 1.425 ;
       RECT 6.825 1.425 7.115 1.435 ;
       RECT 6.865 2.635 12.175 2.925 ;
@@ -191,11 +192,11 @@ MACRO gtl_tap_c3mos_5m
       RECT 13.775 4.635 18.065 4.925 ;
       RECT 18.325 1.225 18.615 1.430 ;
       RECT 18.325 1.430 18.615 1.435 ;
-      RECT 18.615 1.230 21.935 1.430 ;
-      RECT 21.935 1.230 22.180 1.425 ;
-      RECT 21.935 1.425 22.225 1.635 ;
-      RECT 23.915 1.425 23.960 1.635 ;
-      RECT 24.160 1.425 24.205 1.635 ;
+      RECT 18.615 1.230 21.695 1.430 ;
+      RECT 21.695 1.230 21.940 1.425 ;
+      RECT 21.695 1.425 21.985 1.635 ;
+      RECT 23.940 1.425 23.985 1.635 ;
+      RECT 24.185 1.425 24.230 1.635 ;
       RECT 24.480 3.580 24.880 3.980 ;
       RECT 25.180 -0.145 25.380 7.705 ;
     LAYER Metal3 ;
