@@ -196,8 +196,10 @@ def judge_sta(text: str, returncode: int, data_check_pins: list[str] = ()) -> di
     un = re.search(r"Found (\d+) unannotated drivers\.\n((?:[ \t]+\S+\n)*)", text)
     if un and int(un.group(1)):
         names = un.group(2).split()
-        floating = set(re.findall(r"^GTL-STA floating (\S+)", text, re.M))
-        real = [n for n in names if n not in floating]
+        # the annotation report escapes brackets in instance names (a\[1\]/Q), get_full_name does
+        # not (a[1]/Q): compared without the escapes
+        floating = {n.replace("\\", "") for n in re.findall(r"^GTL-STA floating (\S+)", text, re.M)}
+        real = [n for n in names if n.replace("\\", "") not in floating]
         if real:
             problems.append(f"{len(real)} driver(s) with loads but without parasitics: {real[:4]}")
     elif not un:

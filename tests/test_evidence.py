@@ -405,3 +405,18 @@ R_UNPAIRED = {"ok": False, "reasons": ["kit LVS status FAIL: Netlists don't matc
 def test_an_unpaired_damaged_device_is_its_own_reason(dev, caught):
     """A circuit of one device (gtl_decap): KLayout leaves the resized device unpaired."""
     assert LF.verdict(F_DEV, R_UNPAIRED, dev)[0] is caught
+
+
+def test_sta_unannotated_driver_floating_or_not(sta_ok):
+    """A driver without parasitics passes only when the script found it driving nothing, whatever
+    the escaping of its name (the annotation report writes a\\[1\\]/Q, get_full_name a[1]/Q)."""
+    text = Path(sta_ok["log"]).read_text()
+    un = "Found 1 unannotated drivers.\n a\\[1\\]$_DFF_P_/Q_N\n"
+    head = re.sub(r"Found \d+ unannotated drivers\.\n(?:[ \t]+\S+\n)*", lambda m: un, text, count=1)
+    assert head != text
+    floating = head.replace("GTL-STA cells", "GTL-STA floating a[1]$_DFF_P_/Q_N\nGTL-STA cells", 1)
+    assert _judged(floating)["ok"], _judged(floating)["problems"]
+    r = _judged(head)                       # the same driver, not reported floating: it has loads
+    assert not r["ok"] and any("without parasitics" in p for p in r["problems"]), r["problems"]
+    other = head.replace("GTL-STA cells", "GTL-STA floating a[2]$_DFF_P_/Q_N\nGTL-STA cells", 1)
+    assert not _judged(other)["ok"]         # another pin floating does not excuse this one
