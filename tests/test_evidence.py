@@ -321,9 +321,9 @@ def test_deck_verdict_needs_every_asked_rule(ran, done, n):
 
 
 # ---------------------------------------------------------------- the sign-off STA --------------
-def _sta(sdc, tmp_path):
+def _sta(sdc, tmp_path, netlist="sta_tiny.v"):
     from pnr import signoff as S, views as V
-    return S.run_sta("tt25", [str(V.kit_lib("typ"))], CASES / "sta_tiny.v", CASES / sdc, CASES / "sta_tiny_spef.txt",
+    return S.run_sta("tt25", [str(V.kit_lib("typ"))], CASES / netlist, CASES / sdc, CASES / "sta_tiny_spef.txt",
                      tmp_path, top="sta_tiny")
 
 
@@ -349,6 +349,19 @@ def test_sta_with_an_unconstrained_endpoint_fails(tmp_path):
     r = _sta("sta_tiny_unconstrained.sdc", tmp_path)
     assert not r["ok"] and r["clocks"] == 1 and r["setup"] >= 0      # slacks finite: the endpoint list fails it
     assert any(p.startswith("check_setup") and "unconstrained endpoint" in p for p in r["problems"]), r["problems"]
+
+
+def test_sta_counts_the_leaves_of_a_hierarchical_netlist(tmp_path):
+    r = _sta("sta_tiny_ok.sdc", tmp_path, "sta_tiny_hier.v")
+    log = r["log"].read_text()
+    assert "GTL-STA cells 3" in log and "GTL-STA no_liberty 0" in log, log[-600:]
+    assert not any("without a Liberty cell" in p for p in r["problems"]), r["problems"]
+
+
+def test_sta_with_a_black_box_fails(tmp_path):
+    r = _sta("sta_tiny_ok.sdc", tmp_path, "sta_tiny_blackbox.v")
+    assert not r["ok"]
+    assert any("without a Liberty cell" in p and "u_buf" in p for p in r["problems"]), r["problems"]
 
 
 def _judged(text):
@@ -392,3 +405,18 @@ R_UNPAIRED = {"ok": False, "reasons": ["kit LVS status FAIL: Netlists don't matc
 def test_an_unpaired_damaged_device_is_its_own_reason(dev, caught):
     """A circuit of one device (gtl_decap): KLayout leaves the resized device unpaired."""
     assert LF.verdict(F_DEV, R_UNPAIRED, dev)[0] is caught
+
+
+def test_sta_unannotated_driver_floating_or_not(sta_ok):
+    """A driver without parasitics passes only when the script found it driving nothing, whatever
+    the escaping of its name (the annotation report writes a\\[1\\]/Q, get_full_name a[1]/Q)."""
+    text = Path(sta_ok["log"]).read_text()
+    un = "Found 1 unannotated drivers.\n a\\[1\\]$_DFF_P_/Q_N\n"
+    head = re.sub(r"Found \d+ unannotated drivers\.\n(?:[ \t]+\S+\n)*", lambda m: un, text, count=1)
+    assert head != text
+    floating = head.replace("GTL-STA cells", "GTL-STA floating a[1]$_DFF_P_/Q_N\nGTL-STA cells", 1)
+    assert _judged(floating)["ok"], _judged(floating)["problems"]
+    r = _judged(head)                       # the same driver, not reported floating: it has loads
+    assert not r["ok"] and any("without parasitics" in p for p in r["problems"]), r["problems"]
+    other = head.replace("GTL-STA cells", "GTL-STA floating a[2]$_DFF_P_/Q_N\nGTL-STA cells", 1)
+    assert not _judged(other)["ok"]         # another pin floating does not excuse this one
