@@ -15,9 +15,9 @@ their section; "issue N" where the measurement was made in an issue).
 
 | figure | target | measured | where |
 |---|---|---|---|
-| extracted BCML tap 20-80 % edge, 5 mA, 50 fF, tt 27 C | <= 8 ps | gtl_tap_bcml_5m 18.2 / 18.0 ps rise / fall (issue 23's own bench: 18.6 / 18.2 ps) | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables, gtl_tap_bcml_5m) |
-| extracted BCML tap 20-80 % edge, 2 mA, 50 fF, tt 27 C | <= 12 ps | gtl_tap_bcml_2m 19.6 / 19.3 ps rise / fall (issue 23's own bench: 19.9 / 19.5 ps) | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables, gtl_tap_bcml_2m) |
-| BCML tap against the pure-MOS tap, equal swing and tail, extracted, tt 27 C | BCML at least 30 % faster than C3MOS at 2 mA and at 5 mA | 5 mA: 18.2 vs 23.0 ps rise at 50 fF (21 % faster); 2 mA: 19.6 vs 16.6 ps (18 % slower; 11 % slower at 70 fF); issue 23: 23 % faster / 9-15 % slower | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables), reports/taps/taps.md (“A Low Switching Time BiCMOS CML Transmitter” Table 1 beside ours: +27 % / -9 % schematic) |
+| extracted BCML tap 20-80 % edge, 5 mA, 50 fF, tt 27 C | <= 8 ps | gtl_tap_bcml_5m 18.5 / 18.3 ps rise / fall since the inverters' pin redraw (issue 39; 18.2 / 18.0 before; issue 23's own bench: 18.6 / 18.2 ps) | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables, gtl_tap_bcml_5m) |
+| extracted BCML tap 20-80 % edge, 2 mA, 50 fF, tt 27 C | <= 12 ps | gtl_tap_bcml_2m 19.9 / 19.7 ps rise / fall since the inverters' pin redraw (issue 39; 19.6 / 19.3 before; issue 23's own bench: 19.9 / 19.5 ps) | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables, gtl_tap_bcml_2m) |
+| BCML tap against the pure-MOS tap, equal swing and tail, extracted, tt 27 C | BCML at least 30 % faster than C3MOS at 2 mA and at 5 mA | 5 mA: 18.5 vs 23.2 ps rise at 50 fF (20 % faster); 2 mA: 19.9 vs 16.7 ps (19 % slower; 12 % slower at 70 fF: 21.0 vs 18.7 ps), since the inverters' pin redraw (issue 39; before: 21 % faster / 18 % slower); issue 23: 23 % faster / 9-15 % slower | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables), reports/taps/taps.md (“A Low Switching Time BiCMOS CML Transmitter” Table 1 beside ours: +27 % / -9 % schematic) |
 | maximum NRZ rate of the BCML tap, 5 mA | >= 40 Gb/s (PRBS7 eye keeps 80 % of the swing) | 20.0 Gb/s extracted (25.0 schematic) at 50 and 70 fF, 27 C; issue 23: 20.6-21.5 Gb/s | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables, gtl_tap_bcml_5m, max rate) |
 | tap differential swing over PVT, -40 to 125 C, rails +-10 % | 600 mV (2 x swing_se) within +-10 %, the request's figure as issue 14 reads it (taps/checks.py allows +-20 %) | 501-665 mV (-16.5 % / +10.8 %) over the schematic sweep (worst: BCML 5 mA 501 mV at -40 C); extracted blocks worst -10.6 % (gtl_tap_bcml_5m) | stated: taps/design.yaml (swing_se), issue 14, Deliver 3; measured: reports/taps/corners.md (swing min...max), reports/blocks_corners.md (worst swing deviation) |
 | first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
