@@ -32,10 +32,10 @@ block_bcml_wrong_nx.yaml fails LVS).
 
 ## Extracted checks in `make test` (corners.yaml set ci: tt27 = 27 C typical, ss125 = 125 C slow)
 
-- **gtl_tap_bcml_2m**: pass -- tt27: swing 593 mV, tail 1.95 mA, rise/fall 19.6/19.3 ps, VCE max 1.172 V; ss125: swing 630 mV, tail 1.92 mA, rise/fall 24.1/24.0 ps, VCE max 1.161 V
-- **gtl_tap_bcml_5m**: pass -- tt27: swing 593 mV, tail 4.85 mA, rise/fall 18.2/18.0 ps, VCE max 1.172 V; ss125: swing 629 mV, tail 4.78 mA, rise/fall 22.5/22.4 ps, VCE max 1.160 V
-- **gtl_tap_c3mos_2m**: pass -- tt27: swing 598 mV, tail 1.98 mA, rise/fall 16.6/16.6 ps; ss125: swing 636 mV, tail 1.94 mA, rise/fall 22.2/22.2 ps
-- **gtl_tap_c3mos_5m**: pass -- tt27: swing 600 mV, tail 4.85 mA, rise/fall 23.0/23.0 ps; ss125: swing 638 mV, tail 4.73 mA, rise/fall 30.8/30.8 ps
+- **gtl_tap_bcml_2m**: pass -- tt27: swing 593 mV, tail 1.95 mA, rise/fall 19.9/19.7 ps, VCE max 1.173 V; ss125: swing 630 mV, tail 1.92 mA, rise/fall 24.6/24.4 ps, VCE max 1.163 V
+- **gtl_tap_bcml_5m**: pass -- tt27: swing 593 mV, tail 4.85 mA, rise/fall 18.5/18.3 ps, VCE max 1.173 V; ss125: swing 629 mV, tail 4.77 mA, rise/fall 22.8/22.8 ps, VCE max 1.161 V
+- **gtl_tap_c3mos_2m**: pass -- tt27: swing 598 mV, tail 1.97 mA, rise/fall 16.7/16.7 ps; ss125: swing 636 mV, tail 1.94 mA, rise/fall 22.5/22.5 ps
+- **gtl_tap_c3mos_5m**: pass -- tt27: swing 600 mV, tail 4.85 mA, rise/fall 23.2/23.1 ps; ss125: swing 638 mV, tail 4.73 mA, rise/fall 31.1/31.1 ps
 - **gtl_term_rppd_2m**: pass -- tt27: R 149.4/149.4 ohm (schematic 149.4); ss125: R 160.1/160.1 ohm (schematic 160.1); R_L 150.0 ohm
 - **gtl_term_rppd_5m**: pass -- tt27: R 59.9/59.9 ohm (schematic 59.9); ss125: R 64.2/64.2 ohm (schematic 64.2); R_L 60.0 ohm
 - **gtl_decap**: pass -- tt27: C 0.986 pF (schematic 0.967); ss125: C 0.939 pF (schematic 0.919)
@@ -55,45 +55,45 @@ the edges).  Each cell: extracted (schematic).
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 596 (598) | 1.94 (1.95) | 20.2 (16.3) | 19.8 (16.0) | 34.6 (29.2) | - | 1.188 (1.179) |
-| 50 fF | 27 | 593 (596) | 1.95 (1.96) | 19.6 (15.9) | 19.3 (15.7) | 34.4 (29.0) | 20.0 (22.4) | 1.172 (1.160) |
-| 50 fF | 125 | 592 (595) | 1.96 (1.97) | 19.8 (16.3) | 19.7 (16.2) | 34.5 (29.2) | - | 1.145 (1.130) |
-| 70 fF | -40 | 596 (598) | 1.94 (1.95) | 21.4 (17.6) | 21.0 (17.2) | 36.2 (30.8) | - | 1.188 (1.179) |
-| 70 fF | 27 | 593 (596) | 1.95 (1.96) | 20.6 (17.1) | 20.3 (16.8) | 36.0 (30.6) | 20.0 (22.4) | 1.173 (1.161) |
-| 70 fF | 125 | 592 (595) | 1.96 (1.97) | 20.7 (17.3) | 20.6 (17.2) | 36.1 (30.8) | - | 1.146 (1.132) |
+| 50 fF | -40 | 596 (598) | 1.94 (1.95) | 20.5 (16.3) | 20.2 (16.0) | 35.1 (29.2) | - | 1.189 (1.179) |
+| 50 fF | 27 | 593 (596) | 1.95 (1.96) | 19.9 (15.9) | 19.7 (15.7) | 34.8 (29.0) | 20.0 (22.4) | 1.173 (1.160) |
+| 50 fF | 125 | 592 (595) | 1.96 (1.97) | 20.2 (16.3) | 20.0 (16.2) | 35.0 (29.2) | - | 1.146 (1.130) |
+| 70 fF | -40 | 596 (598) | 1.94 (1.95) | 21.7 (17.6) | 21.3 (17.2) | 36.7 (30.8) | - | 1.189 (1.179) |
+| 70 fF | 27 | 593 (596) | 1.95 (1.96) | 21.0 (17.1) | 20.7 (16.8) | 36.5 (30.6) | 20.0 (22.4) | 1.174 (1.161) |
+| 70 fF | 125 | 592 (595) | 1.96 (1.97) | 21.1 (17.3) | 20.9 (17.2) | 36.6 (30.8) | - | 1.147 (1.132) |
 
 ### gtl_tap_bcml_5m (bcml, 5 mA)
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 594 (595) | 4.82 (4.86) | 18.6 (14.9) | 18.3 (14.7) | 31.1 (26.0) | - | 1.188 (1.179) |
-| 50 fF | 27 | 593 (594) | 4.85 (4.89) | 18.2 (14.6) | 18.0 (14.5) | 30.9 (25.9) | 20.0 (25.0) | 1.172 (1.158) |
-| 50 fF | 125 | 592 (593) | 4.88 (4.91) | 18.5 (15.0) | 18.4 (15.0) | 31.0 (26.0) | - | 1.143 (1.127) |
-| 70 fF | -40 | 594 (595) | 4.82 (4.86) | 18.9 (15.2) | 18.6 (14.9) | 31.9 (26.7) | - | 1.189 (1.180) |
-| 70 fF | 27 | 593 (594) | 4.85 (4.89) | 18.4 (14.9) | 18.2 (14.7) | 31.6 (26.6) | 20.0 (25.0) | 1.173 (1.160) |
-| 70 fF | 125 | 592 (593) | 4.88 (4.91) | 18.7 (15.2) | 18.6 (15.2) | 31.7 (26.8) | - | 1.145 (1.129) |
+| 50 fF | -40 | 594 (595) | 4.82 (4.86) | 19.0 (14.9) | 18.6 (14.7) | 31.6 (26.0) | - | 1.189 (1.179) |
+| 50 fF | 27 | 593 (594) | 4.85 (4.89) | 18.5 (14.6) | 18.3 (14.5) | 31.3 (25.9) | 20.0 (25.0) | 1.173 (1.158) |
+| 50 fF | 125 | 592 (593) | 4.87 (4.91) | 18.8 (15.0) | 18.7 (15.0) | 31.3 (26.0) | - | 1.145 (1.127) |
+| 70 fF | -40 | 594 (595) | 4.82 (4.86) | 19.2 (15.2) | 18.9 (14.9) | 32.2 (26.7) | - | 1.190 (1.180) |
+| 70 fF | 27 | 593 (594) | 4.85 (4.89) | 18.7 (14.9) | 18.5 (14.7) | 32.0 (26.6) | 20.0 (25.0) | 1.174 (1.160) |
+| 70 fF | 125 | 592 (593) | 4.87 (4.91) | 19.0 (15.2) | 18.9 (15.2) | 32.1 (26.8) | - | 1.146 (1.129) |
 
 ### gtl_tap_c3mos_2m (c3mos, 2 mA)
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 601 (603) | 1.97 (1.98) | 16.0 (14.0) | 16.0 (14.0) | 38.5 (33.8) | - | 1.101 (1.098) |
-| 50 fF | 27 | 598 (600) | 1.98 (1.98) | 16.6 (14.5) | 16.6 (14.5) | 38.8 (34.0) | 20.0 (22.4) | 1.081 (1.078) |
-| 50 fF | 125 | 596 (599) | 1.98 (1.98) | 18.1 (15.8) | 18.1 (15.8) | 39.5 (34.6) | - | 1.064 (1.063) |
-| 70 fF | -40 | 601 (603) | 1.97 (1.98) | 18.0 (16.2) | 18.0 (16.2) | 40.4 (35.7) | - | 1.104 (1.100) |
-| 70 fF | 27 | 598 (600) | 1.98 (1.98) | 18.5 (16.7) | 18.5 (16.7) | 40.6 (35.9) | 17.9 (20.0) | 1.084 (1.080) |
-| 70 fF | 125 | 596 (599) | 1.98 (1.98) | 20.1 (18.0) | 20.0 (18.0) | 41.4 (36.5) | - | 1.067 (1.065) |
+| 50 fF | -40 | 601 (603) | 1.97 (1.98) | 16.1 (14.0) | 16.1 (14.0) | 38.8 (33.8) | - | 1.102 (1.098) |
+| 50 fF | 27 | 598 (600) | 1.97 (1.98) | 16.7 (14.5) | 16.7 (14.5) | 39.1 (34.0) | 20.0 (22.4) | 1.082 (1.078) |
+| 50 fF | 125 | 596 (599) | 1.98 (1.98) | 18.2 (15.8) | 18.2 (15.8) | 39.8 (34.6) | - | 1.065 (1.063) |
+| 70 fF | -40 | 601 (603) | 1.97 (1.98) | 18.1 (16.2) | 18.1 (16.2) | 40.7 (35.7) | - | 1.105 (1.100) |
+| 70 fF | 27 | 598 (600) | 1.98 (1.98) | 18.7 (16.7) | 18.7 (16.7) | 41.0 (35.9) | 17.9 (20.0) | 1.085 (1.080) |
+| 70 fF | 125 | 596 (599) | 1.98 (1.98) | 20.2 (18.0) | 20.2 (18.0) | 41.8 (36.5) | - | 1.069 (1.065) |
 
 ### gtl_tap_c3mos_5m (c3mos, 5 mA)
 
 | C_L | T (C) | swing (mV) | I_tail (mA) | rise (ps) | fall (ps) | tpd (ps) | max rate (Gb/s) | max V_CE (V) |
 |---|---|---|---|---|---|---|---|---|
-| 50 fF | -40 | 603 (604) | 4.84 (4.86) | 22.7 (19.9) | 22.7 (19.9) | 45.0 (39.8) | - | 1.119 (1.118) |
-| 50 fF | 27 | 600 (601) | 4.85 (4.87) | 23.0 (20.1) | 23.0 (20.1) | 45.6 (40.3) | 16.0 (17.9) | 1.098 (1.097) |
-| 50 fF | 125 | 598 (599) | 4.85 (4.88) | 24.2 (21.3) | 24.2 (21.2) | 46.7 (41.3) | - | 1.072 (1.070) |
-| 70 fF | -40 | 603 (604) | 4.84 (4.86) | 23.0 (20.2) | 23.0 (20.1) | 45.9 (40.7) | - | 1.123 (1.123) |
-| 70 fF | 27 | 600 (601) | 4.85 (4.87) | 23.3 (20.5) | 23.3 (20.5) | 46.5 (41.2) | 16.0 (17.9) | 1.102 (1.101) |
-| 70 fF | 125 | 598 (599) | 4.85 (4.88) | 24.6 (21.7) | 24.6 (21.7) | 47.7 (42.3) | - | 1.075 (1.075) |
+| 50 fF | -40 | 603 (604) | 4.84 (4.86) | 22.9 (19.9) | 22.9 (19.9) | 45.3 (39.8) | - | 1.120 (1.118) |
+| 50 fF | 27 | 600 (601) | 4.85 (4.87) | 23.2 (20.1) | 23.1 (20.1) | 45.9 (40.3) | 16.0 (17.9) | 1.099 (1.097) |
+| 50 fF | 125 | 598 (599) | 4.85 (4.88) | 24.4 (21.3) | 24.3 (21.2) | 47.0 (41.3) | - | 1.072 (1.070) |
+| 70 fF | -40 | 603 (604) | 4.84 (4.86) | 23.2 (20.2) | 23.2 (20.1) | 46.2 (40.7) | - | 1.123 (1.123) |
+| 70 fF | 27 | 600 (601) | 4.85 (4.87) | 23.5 (20.5) | 23.5 (20.5) | 46.8 (41.2) | 16.0 (17.9) | 1.102 (1.101) |
+| 70 fF | 125 | 598 (599) | 4.85 (4.88) | 24.8 (21.7) | 24.8 (21.7) | 48.0 (42.3) | - | 1.076 (1.075) |
 
 ### Blocks with no logic: DC tests (extracted vs schematic)
 
@@ -117,34 +117,19 @@ extracted capacitance on OUTP (tap + termination blocks).  Simulated: base cross
 
 | block | C_L | C_OUTP extracted | R_C sch / ext | eq.(2) sch | sim sch | eq.(2) ext | sim ext | est/sim ext |
 |---|---|---|---|---|---|---|---|---|
-| gtl_tap_bcml_2m | 50 fF | 2.10 fF | 150.0 / 149.4 ohm | 10.5 | 7.5 | 10.7 | 8.1 | 1.33 |
-| gtl_tap_bcml_2m | 70 fF | 2.10 fF | 150.0 / 149.4 ohm | 12.6 | 9.1 | 12.8 | 9.7 | 1.32 |
-| gtl_tap_bcml_5m | 50 fF | 4.43 fF | 60.0 / 59.9 ohm | 5.2 | 4.7 | 5.4 | 5.2 | 1.04 |
-| gtl_tap_bcml_5m | 70 fF | 4.43 fF | 60.0 / 59.9 ohm | 6.1 | 5.5 | 6.2 | 6.0 | 1.05 |
+| gtl_tap_bcml_2m | 50 fF | 2.10 fF | 150.0 / 149.4 ohm | 10.5 | 7.5 | 10.7 | 8.1 | 1.32 |
+| gtl_tap_bcml_2m | 70 fF | 2.10 fF | 150.0 / 149.4 ohm | 12.6 | 9.1 | 12.8 | 9.8 | 1.31 |
+| gtl_tap_bcml_5m | 50 fF | 4.43 fF | 60.0 / 59.9 ohm | 5.2 | 4.7 | 5.4 | 5.3 | 1.03 |
+| gtl_tap_bcml_5m | 70 fF | 4.43 fF | 60.0 / 59.9 ohm | 6.1 | 5.5 | 6.2 | 6.0 | 1.04 |
 
 ## Damaged copies (tests/cases/block_*.yaml, built fresh by klayout/block_damage.py)
 
 | case | caught | by |
 |---|---|---|
-| block_bcml_edge_nwell | yes | gtl_tap_bcml_2m: caught by kit abut: gtl_tap_bcml_2m ['NW.b', 'NW.d', 'NW.e', 'pSD.d'], good neighbour gtl_tap_bcml_5m [] |
-| block_bcml_emitter_cut | yes | gtl_tap_bcml_2m: caught by kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tap_bcml_2m=NoMatch; 1 unmatched net(s): gtl_tap_bcml |
-| block_bcml_hbt_asym | yes | gtl_tap_bcml_2m: caught by project deck: 2 errors ['SYM.a'] |
-| block_bcml_hbt_rotated | yes | gtl_tap_bcml_2m: caught by project deck: 4 errors ['HBT.a', 'HBT.b', 'SYM.a'] |
-| block_bcml_hbt_spacing | yes | gtl_tap_bcml_2m: caught by project deck: 1 errors ['HBT.a'] |
-| block_bcml_lef_pin_moved | yes | gtl_tap_bcml_2m: caught by lef check: FAIL gtl_tap_bcml_2m.lef differs from the regenerated abstract at line 15: committed 'RECT 7.955 4.485 9.705 4.885 ;' vs ' |
-| block_bcml_m3_spacing | yes | gtl_tap_bcml_2m: caught by kit drc: gtl_tap_bcml_2m ['M3.b'], good neighbour gtl_tap_bcml_5m [] |
-| block_bcml_wire_asym | yes | gtl_tap_bcml_2m: caught by project deck: 2 errors ['SYM.b'] |
-| block_bcml_wrong_nx | yes | gtl_tap_bcml_2m: caught by kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tap_bcml_2m=NoMatch; 6 unmatched net(s): gtl_tap_bcml |
-| block_tail_bias_m2_run | yes | gtl_tail_2m: caught by project deck: 1 errors ['BIAS.b'] |
-| block_tail_bias_on_rail | yes | gtl_tail_2m: caught by project deck: 1 errors ['BIAS.c'] |
-| block_tail_bias_pin_m2 | yes | gtl_tail_2m: caught by project deck: 3 errors ['BIAS.a'] |
-| block_term_cut_load | yes | gtl_term_rppd_2m: caught by extracted check: FAIL tt27: R(VCC-OUTN) inf vs schematic 149.4 ohm; tt27: OUTP/OUTN loads 149.37/inf ohm mismatched; ss125: R(VCC-OU |
-| block_term_cut_load_swing | yes | gtl_term_rppd_2m: caught by extracted check: FAIL tt27: issue-7 checks on the extracted block: bcml 2mA 50fF tt/typ/typ/27C: check swing: differential swing 202 |
-| block_term_load_asym | yes | gtl_term_rppd_2m: caught by project deck: 2 errors ['SYM.a'] |
 
 ## CI time (`make test-blocks`)
 
 Recorded check times (seconds, summed over blocks; the kit DRC of all blocks alone and of all abutment
-arrays each run once, the time split over the blocks): gds 46, drc 141, lvs 100, deck 27, abut 114, pex 7, ext 81, lef 2, damage 345; total 863 s.
+arrays each run once, the time split over the blocks): gds 35, drc 54, lvs 53, deck 29, abut 75, pex 7, ext 50, lef 2, damage 0; total 304 s.
 
-_Report generated in 250 s with 2 processes on a 8-core machine._
+_Report generated in 1 s with 2 processes on a 8-core machine._
