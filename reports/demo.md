@@ -39,8 +39,8 @@ Limits: 010 and 111 within ±10%, static power within ±5% of ΣI_tap·vcc, ever
 
 | corner | R_L,eff (Ω) | I_tail (mA) | V_010 sim (mV) | R_L·I_tail/4 (mV) | error | V_111 sim (mV) | R_L(I_tail/4 − I_pre/2 − I_post/2) (mV) | error | P static (mW) | ΣI_tap·vcc (mW) | error | max V_CE (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt/typ/typ/27C | 59.96 | 7.775 | 115.51 | 116.54 | -0.9% | 34.11 | 33.87 | +0.7% | 9.657 | 9.297 | +3.9% | 1.168 | pass |
-| ss/wcs/wcs/125C | 62.05 | 7.738 | 118.60 | 120.03 | -1.2% | 34.94 | 34.87 | +0.2% | 9.585 | 9.233 | +3.8% | 1.163 | pass |
+| tt/typ/typ/27C | 59.96 | 7.777 | 115.53 | 116.57 | -0.9% | 34.12 | 33.88 | +0.7% | 9.657 | 9.297 | +3.9% | 1.169 | pass |
+| ss/wcs/wcs/125C | 62.05 | 7.741 | 118.70 | 120.07 | -1.1% | 34.95 | 34.88 | +0.2% | 9.585 | 9.233 | +3.8% | 1.163 | pass |
 
 ### Tap currents (mA): coefficient / sampled (used) / transient mean / DC / fitted from the waveform
 
@@ -48,22 +48,22 @@ Fitted = least-squares fit of all sampled levels to c0 + Σ c_k·d_k, I_fit,k = 
 
 | corner | TAP0 (pre) | TAP1 (main) | TAP2 (post1) | TAP3 (post2) | TAP4 (post3) | TAP5 (post4) |
 |---|---|---|---|---|---|---|
-| tt/typ/typ/27C | 0.75 / 0.754 / 0.735 / 0.750 / 0.754 | 5.00 / 5.017 / 4.846 / 4.997 / 5.007 | 1.00 / 1.002 / 0.991 / 1.000 / 0.999 | 0.50 / 0.500 / 0.500 / 0.500 / 0.494 | 0.25 / 0.251 / 0.251 / 0.251 / 0.243 | 0.25 / 0.251 / 0.250 / 0.251 / 0.243 |
-| ss/wcs/wcs/125C | 0.75 / 0.751 / 0.724 / 0.745 / 0.752 | 5.00 / 4.993 / 4.749 / 4.961 / 4.965 | 1.00 / 0.996 / 0.978 / 0.993 / 0.992 | 0.50 / 0.498 / 0.495 / 0.497 / 0.491 | 0.25 / 0.250 / 0.249 / 0.249 / 0.241 | 0.25 / 0.250 / 0.248 / 0.249 / 0.242 |
+| tt/typ/typ/27C | 0.75 / 0.754 / 0.735 / 0.750 / 0.754 | 5.00 / 5.019 / 4.843 / 4.997 / 5.008 | 1.00 / 1.002 / 0.990 / 1.000 / 1.000 | 0.50 / 0.501 / 0.500 / 0.500 / 0.494 | 0.25 / 0.251 / 0.251 / 0.251 / 0.243 | 0.25 / 0.251 / 0.250 / 0.251 / 0.243 |
+| ss/wcs/wcs/125C | 0.75 / 0.752 / 0.724 / 0.745 / 0.753 | 5.00 / 4.995 / 4.745 / 4.961 / 4.969 | 1.00 / 0.997 / 0.977 / 0.993 / 0.994 | 0.50 / 0.498 / 0.494 / 0.497 / 0.492 | 0.25 / 0.250 / 0.249 / 0.249 / 0.241 | 0.25 / 0.250 / 0.247 / 0.249 / 0.242 |
 
 ### Same formulas with the transient-mean currents (reported, not judged)
 
 | corner | 010 formula (mV) | error | 111 formula (mV) | error |
 |---|---|---|---|---|
-| tt/typ/typ/27C | 113.52 | +1.8% | 31.77 | +7.4% |
-| ss/wcs/wcs/125C | 115.43 | +2.7% | 31.89 | +9.6% |
+| tt/typ/typ/27C | 113.45 | +1.8% | 31.75 | +7.5% |
+| ss/wcs/wcs/125C | 115.35 | +2.9% | 31.86 | +9.7% |
 
 ### All 64 windows and V_CE per tap
 
 | corner | windows | max \|V − formula\| (mV) | of V_010 | rms (mV) | max V_CE per tap TAP0..TAP5 (V) |
 |---|---|---|---|---|---|
-| tt/typ/typ/27C | 64 | 1.03 | 0.9% | 0.36 | 1.152 / 1.168 / 1.143 / 1.083 / 1.015 / 1.017 |
-| ss/wcs/wcs/125C | 64 | 1.43 | 1.2% | 0.57 | 1.140 / 1.163 / 1.133 / 1.072 / 0.988 / 0.996 |
+| tt/typ/typ/27C | 64 | 1.04 | 0.9% | 0.36 | 1.154 / 1.169 / 1.146 / 1.089 / 1.019 / 1.020 |
+| ss/wcs/wcs/125C | 64 | 1.37 | 1.1% | 0.55 | 1.142 / 1.163 / 1.134 / 1.075 / 0.993 / 0.998 |
 
 V_CE is read at the block pins (v(OUTP) − v(E), v(OUTN) − v(E)); in the extracted taps the npn13G2 collectors are the OUTP/OUTN nets and the emitters the E net themselves.
 
@@ -71,8 +71,8 @@ V_CE is read at the block pins (v(OUTP) − v(E), v(OUTN) − v(E)); in the extr
 
 | case | corner | fault | must fail | caught? | 010 error | 111 error | checks failing |
 |---|---|---|---|---|---|---|---|
-| demo_cut_load | tt27 | load.OUTN left open | swing | caught | +48.4% | +52.1% | swing |
-| demo_cut_load | ss125 | load.OUTN left open | swing | caught | +45.0% | +48.4% | swing |
+| demo_cut_load | tt27 | load.OUTN left open | swing | caught | +48.3% | +52.2% | swing |
+| demo_cut_load | ss125 | load.OUTN left open | swing | caught | +45.1% | +48.4% | swing |
 | demo_tail_open | tt27 | tapTAP1.E left open | coef | caught | -0.2% | -0.1% | power, coef |
 | demo_tail_open | ss125 | tapTAP1.E left open | coef | caught | -0.6% | -0.4% | power, coef |
 
@@ -83,4 +83,4 @@ Differential output over two symbols per trace, every symbol of the PRBS7 period
 - tt27: `build/demo/eye_tt27.png`
 - ss125: `build/demo/eye_ss125.png`
 
-Runtime of this report: 403 s with 2 ngspice processes on 8 cores.
+Runtime of this report: 487 s with 2 ngspice processes on 8 cores.
