@@ -342,6 +342,27 @@ def test_verdict_follows_not_met(tmp_path):
     assert p.returncode == 1 and f"met now, remove from NOT_MET.md: {key}" in p.stdout, p.stdout
 
 
+def test_a_key_listed_at_one_corner(tmp_path):
+    """A row naming `key@corner` covers that corner's failure only: the doubled tt25 delay is a NEW
+    failure against a row for ffm40, and is excused by one for tt25; a row for a corner this check
+    did not compare (ffm40, CI's set is tt25/ss125) is not judged met, one for a compared corner
+    that no longer fails is; a corner the Liberty does not have is refused."""
+    text = (ROOT / "NOT_MET.md").read_text()
+    key = "gtl_inv_1/Y<-A/delay"
+    bad = _libs_with_inv1_delay_doubled(tmp_path)
+    at = lambda c: f"| inv_1 delay (lib_bench: `{key}@{c}`) | t | m | w |"
+    p = _check_with(tmp_path, _not_met_with(text, [at("ffm40")]), bad)
+    assert p.returncode == 1 and f"NEW failures not in NOT_MET.md: {key}" in p.stdout, p.stdout
+    p = _check_with(tmp_path, _not_met_with(text, [at("tt25")]), bad)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = _check_with(tmp_path, _not_met_with(text, [at("ffm40")]))
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = _check_with(tmp_path, _not_met_with(text, [at("tt25")]))
+    assert p.returncode == 1 and f"met now, remove from NOT_MET.md: {key}@tt25" in p.stdout, p.stdout
+    p = _check_with(tmp_path, _not_met_with(text, [at("tt99")]))
+    assert p.returncode == 2 and "a corner the Liberty lacks" in p.stderr, p.stderr
+
+
 # ------------------------------------------------------------------------------------ more gates
 @pytest.mark.parametrize("drift,settled", [(0.019, True), (0.021, False), (-0.021, False)])
 def test_leakage_settled_gate(drift, settled):

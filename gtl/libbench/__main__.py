@@ -223,9 +223,13 @@ def main(argv=None) -> int:
     for cell in cells:
         fs = [f for corner in corners for f in res[(cell, corner)]]
         failing = sorted({f.key for f in fs if not f.ok})
+        # a row may name a key at one corner (`key@ffm40`): it covers that corner's failure only,
+        # and is judged met only where that corner was compared
+        bad_at = {(f.key, corner) for corner in corners for f in res[(cell, corner)] if not f.ok}
         mine = sorted(k for k in known if k.split("/")[0] == cell)
-        new = [k for k in failing if k not in known]
-        met = [k for k in mine if k not in failing]
+        new = sorted({k for k, c in bad_at if k not in known and f"{k}@{c}" not in known})
+        met = [k for k in mine if ("@" not in k and k not in failing)
+               or ("@" in k and k.split("@")[1] in corners and tuple(k.split("@")) not in bad_at)]
         for f in fs:
             if not f.ok and f.key in new:
                 print(f"  [lib_bench] {f.line()}")
@@ -245,9 +249,10 @@ def main(argv=None) -> int:
             record("lib_bench", cell, ok, summ, rp if not ok else None, time.time() - t0)
         else:
             print(f"[lib_bench] {cell:18s} {'PASS' if ok else 'FAIL'}  {summ}")
-    stale = [k for k in known if k.split("/")[0] not in C.all_cells()]
+    stale = [k for k in known if k.split("/")[0] not in C.all_cells()
+             or ("@" in k and k.split("@")[1] not in K.corner_set("liberty"))]
     if stale:
-        print(f"gtl.libbench: NOT_MET.md names keys of no cell: {stale}", file=sys.stderr)
+        print(f"gtl.libbench: NOT_MET.md names keys of no cell or of a corner the Liberty lacks: {stale}", file=sys.stderr)
         return 2
     print(f"[lib_bench] report {repo_relative(str(rp))}")
     return exit_code(ok_all) if a.record else (0 if ok_all else 1)

@@ -23,4 +23,4 @@ their section; "issue N" where the measurement was made in an issue).
 | first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations; issue 39's gcd run (flops redrawn without Metal2, reports/gcd.md): whole block 147 vs 119, per instance not measured | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
 | characterisation cost of a flop per corner | at least 3 x lower than at 3b7c623: <= 383 CPU-s per flop and corner | gtl_dfrbp_1 2190 CPU-s, gtl_sdfrbp_1 12640 CPU-s at ffm40 (issue 13's full run, 8 ngspice jobs on 8 cores: every case of every arc at every point, every input edge in every state on a fresh instance, every case of every constraint; sdfrbp: arcs 4190, pins 2010, constraints 6450); 1150 CPU-s per flop before issue 13; issue 39's `make lib` of the two redrawn flops: 45 300 CPU-s for both at the three corners (6288 s, 8 ngspice jobs on 8 cores), 7550 CPU-s per flop and corner on average | stated: issue 21, Deliver 2; measured: issue 21, issue 13 (`make lib-full` log) |
 | ORFS's own ihp-sg13g2 gcd, kit cells only, kit DRC of the merged GDS (gcd: `kit`) | 0 errors (both runs DRC 0, issue 39) | 1 error, M1.b (0.165 um against 0.18 um): the router's Via1 Metal1 pad on sg13g2_and2_1 pin A (a kit pin 0.105 um from its cell's left edge) against the Metal1 of the sg13g2_decap_4 abutting it, at x 102.72 um; kit cells, kit LEF and ORFS platform files only, none of ours (public issue IHP-Open-PDK#734 reports M1.b at the same and2_1 pin from the 0.42 um Metal2 tracks); LVS match, tt25 setup / hold WNS +0.381 / +0.295 ns | stated: issue 39, Deliver 3 (pnr/gcd.yaml limits); measured: issue 39 (`python -m pnr.gcd run kit`, OR_SEED 42, 2 cores) |
-| Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md) |
+| Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold@ffm40`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md) |
