@@ -111,11 +111,14 @@ def _not_met_with(text: str, rows: list[str]) -> str:
 
 
 def test_not_met_keys_named(tmp_path):
-    """Every key NOT_MET.md names is a cell's entry (since issue 13 it names none); the parser reads
-    the keys of a row, two at a time."""
+    """Every key NOT_MET.md names is a cell's entry, at a corner of the Liberty where it names one;
+    the parser reads the keys of a row, two at a time."""
+    from gtl import corners as K
     keys = not_met_keys(ROOT / "NOT_MET.md")
     cells = set(C.all_cells())
     for k in keys:
+        k, _, corner = k.partition("@")
+        assert not corner or corner in K.corner_set("liberty"), k
         cell, pin, entry = k.split("/")
         assert cell in cells and entry in ("delay", "transition", "sense", "power", "leakage", "capacitance",
                                            "setup", "hold", "recovery", "removal", "min_pulse_width"), k
