@@ -22,7 +22,7 @@ from .env import ROOT
 CASES = ROOT / "tests" / "cases"
 # per-cell checks of mk/views.mk (gtl/views.py); those of mk/cells.mk come from gtl/mkrules.py
 VIEW_CHECKS = ("lef", "lef_regen", "lib_fresh", "arc", "lib_bench")    # lib_bench: mk/libbench.mk
-ROUTE_CHECKS = ("pins", "route")                                          # mk/route.mk
+ROUTE_CHECKS = ("pins", "access", "route")                                # mk/route.mk
 PNR_CHECKS = ("pnr_lef", "pnr_flow", "pnr_cover", "pnr_drc", "pnr_lvs")
 # reports `make test` regenerates under build/reports and compares with the committed ones
 FRESH_REPORTS = ("logic_vs_kit.md", "pnr.md")
@@ -44,6 +44,8 @@ def damage_subjects(path) -> list[str]:
         return record_names()
     if d.get("kind") == "libbench":
         return [f"{d['case']}_{x['name']}" for x in d["mutations"]]
+    if d.get("kind") == "pinaccess":                  # recorded by tests/test_pinaccess.py
+        return [f"{d['case']}_{x['name']}" for x in d["cases"]]
     return [d["case"]]
 
 

@@ -40,25 +40,33 @@ PADS = ((0.145, 0.105), (0.105, 0.145))
 # the pad keeps 0.18 um from the Metal1 of a neighbour whose pin comes 0.105 um from its edge
 # (sg13g2_and2_1 A, the nearest of any kit cell): 0.18 - 0.105
 EDGE_PAD = 0.075
-ROW_H = 3.78
 SITE = 0.48            # CoreSite width
 
 
-def track_pitches() -> list[tuple[str, float]]:
-    """The Metal2 track pitches: ORFS's make_tracks.tcl (the router's) and the tech LEF's PITCH."""
-    from .routecheck import flow_file
-    mt = flow_file("make_tracks.tcl").read_text()
-    m = re.search(r"make_tracks\s+Metal2\b.*?-x_pitch\s+([\d.]+)", mt)
-    if not m:
-        raise EnvError("make_tracks.tcl: no Metal2 -x_pitch")
-    tech = flow_file("lef/sg13g2_tech.lef").read_text()
-    t = re.search(r"^LAYER Metal2\s*$(.*?)^END Metal2", tech, re.M | re.S)
+def parse_pitches(make_tracks: str, tech_lef: str) -> list[tuple[str, float, float]]:
+    """[(source, pitch, offset)] of the Metal2 tracks: make_tracks.tcl's (the router's) and the tech
+    LEF's LAYER Metal2 PITCH (offset 0)."""
+    m = re.search(r"^\s*make_tracks\s+Metal2\b(.*)$", make_tracks, re.M)
+    pitch = re.search(r"-x_pitch\s+([\d.]+)", m.group(1)) if m else None
+    off = re.search(r"-x_offset\s+([\d.]+)", m.group(1)) if m else None
+    if not pitch:
+        raise EnvError("make_tracks.tcl: no `make_tracks Metal2 ... -x_pitch`")
+    t = re.search(r"^LAYER Metal2\s*$(.*?)^END Metal2", tech_lef, re.M | re.S)
     p = re.search(r"^\s*PITCH\s+([\d.]+)", t.group(1), re.M) if t else None
     if not p:
         raise EnvError("sg13g2_tech.lef: no PITCH in LAYER Metal2")
-    off = re.search(r"make_tracks\s+Metal2\b.*?-x_offset\s+([\d.]+)", mt)
-    return [("make_tracks.tcl", float(m.group(1)), float(off.group(1)) if off else 0.0),
-            ("sg13g2_tech.lef", float(p.group(1)), 0.0)]
+    out = [("make_tracks", float(pitch.group(1)), float(off.group(1)) if off else 0.0),
+           ("tech_lef", float(p.group(1)), 0.0)]
+    for src, pv, _ in out:
+        if not pv > 0:
+            raise EnvError(f"{src}: Metal2 pitch {pv}")
+    return out
+
+
+def track_pitches() -> list[tuple[str, float, float]]:
+    """The Metal2 track grids of the ORFS ihp-sg13g2 platform files."""
+    from .routecheck import flow_file
+    return parse_pitches(flow_file("make_tracks.tcl").read_text(), flow_file("lef/sg13g2_tech.lef").read_text())
 
 
 def _dist(a, b) -> float:
@@ -78,13 +86,13 @@ def legal_x(mac: dict, pin: str) -> list[tuple[int, int]]:
     m2pin = [r[1:] for r in mac["pins"][pin] if r[0] == "Metal2"]
     other1 = [r[1:] for r in mac["obs"] if r[0] == "Metal1"]
     other2 = [r[1:] for r in mac["obs"] if r[0] in ("Metal2", "Via1")]
-    for p, rs in list(mac["pins"].items()) + list(mac.get("supply", {}).items()):
+    for p, rs in list(mac["pins"].items()) + list(mac["supply"].items()):
         if p == pin:
             continue
         other1 += [r[1:] for r in rs if r[0] == "Metal1"]
         other2 += [r[1:] for r in rs if r[0] == "Metal2"]
     w = mac["w"]
-    top = mac.get("h", ROW_H)
+    top = mac["h"]
     ok = set()
 
     def exits(x, y):
@@ -172,25 +180,8 @@ def count(mac: dict, pin: str, pitches) -> dict:
 
 
 def macro(lef_text: str, name: str) -> dict:
-    """The routecheck LEF reader's macro plus its supply pins' shapes (other nets for the pad)."""
     from .routecheck import lef_macro
-    mac = lef_macro(lef_text, name)
-    body = re.search(rf"^MACRO {re.escape(name)}\b(.*?)^END {re.escape(name)}\b", lef_text, re.M | re.S).group(1)
-    size = re.search(r"SIZE\s+[\d.]+\s+BY\s+([\d.]+)", body)
-    mac["h"] = float(size.group(1))
-    sup = {}
-    for pn, pb in re.findall(r"^\s*PIN (\S+)(.*?)^\s*END \1\b", body, re.M | re.S):
-        if re.search(r"USE (POWER|GROUND)", pb):
-            rs, layer = [], None
-            for ln in pb.splitlines():
-                t = ln.split()
-                if t[:1] == ["LAYER"]:
-                    layer = t[1]
-                elif t[:1] == ["RECT"]:
-                    rs.append((layer, *map(float, t[1:5])))
-            sup[pn] = rs
-    mac["supply"] = sup
-    return mac
+    return lef_macro(lef_text, name)
 
 
 def check(lef_text: str, name: str, pitches=None) -> dict:
@@ -208,11 +199,13 @@ def check(lef_text: str, name: str, pitches=None) -> dict:
 
 def main(argv=None) -> int:
     from .check import exit_code, record
+    from .notmet import NotMetError, keys, listed_verdict
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--lef")
-    ap.add_argument("--macro")
+    ap.add_argument("--macro", help="count any macro of --lef (a kit cell): print, no verdict")
     ap.add_argument("--subject")
+    ap.add_argument("--not-met", default=str(ROOT / "NOT_MET.md"))
     ap.add_argument("--no-record", action="store_true")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -232,16 +225,19 @@ def main(argv=None) -> int:
         lef = Path(a.lef or cell.lef)
         if not lef.is_file():
             raise EnvError(f"{lef}: no LEF")
+        listed = keys(a.not_met, "access")
         r = check(lef.read_text(), cell.name)
-    except (EnvError, ValueError, OSError) as e:
+    except (EnvError, ValueError, OSError, NotMetError) as e:
         print(f"pinaccess: error: {e}", file=sys.stderr)
         return 2
-    summ = r["summary"] if r["ok"] else "; ".join(r["problems"])
+    subject = a.subject or a.cell
+    ok, summ = listed_verdict(r["ok"], r["summary"] if r["ok"] else "; ".join(r["problems"]) + "; " + r["summary"],
+                              subject, listed, a.not_met)
     if a.no_record:
-        print(("PASS " if r["ok"] else "FAIL ") + summ)
+        print(("PASS " if ok else "FAIL ") + summ)
     else:
-        record("access", a.subject or a.cell, r["ok"], summ[:900], None, time.time() - t0, detail=r)
-    return exit_code(r["ok"])
+        record("access", subject, ok, summ[:900], None, time.time() - t0, detail=r)
+    return exit_code(ok)
 
 
 if __name__ == "__main__":

@@ -2,14 +2,16 @@
 #   pins   the LEF's static pin rules: every signal pin 0.22 um or more from the cell edges (the
 #          clearance a router's Via1 pad needs beside the kit cell whose pins come nearest their
 #          edge), no more Metal2+ obstruction than the kit's comparable cell
+#   access Via1 access points per signal pin on the Metal2 track grids (gtl/pinaccess.py, issue 18):
+#          at least 2 at every placement of the cell on the site grid, from the LEF
 #   route  the router check: the cell between kit cells in 28 contexts, OpenROAD pin access and
 #          detailed routing (seed 42), against the kit's comparable cell in the same design
-# A failure passes only where a NOT_MET.md row names it (pins: `cell`, route: `cell`).
+# A failure passes only where a NOT_MET.md row names it (pins: `cell`, access: `cell`, route: `cell`).
 build/routecheck.mk: $(wildcard cells/*/cells.yaml) gtl/routecheck.py $(STAMP)/venv
 	@mkdir -p build
 	@$(PY) -m gtl.routecheck mk > $@.tmp && mv $@.tmp $@
 -include build/routecheck.mk
-test-route: $(RES_pins) $(RES_route)
+test-route: $(RES_pins) $(RES_access) $(RES_route)
 .PHONY: test-route
 ALL_TARGETS  += test-route
 TEST_TARGETS += test-route
