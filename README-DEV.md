@@ -13,7 +13,7 @@
 | `klayout/gtl_row.rb` | shared row-template library (`GTL::RowCell`): boundary, rails, tie strips, wells, PCell placement, pins, atomic write |
 | `klayout/*.py` | KLayout Python helpers run by `$PYTHON_EXE` (abutment arrays, XOR vs kit, lvsdb reader, rendering) |
 | `magic/pex.tcl` | Magic RC extraction |
-| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs` (kit LVS + port order against the descriptions), `lvsfaults` (the LVS fault list on every cell and block), `routecheck` (static pin rules and the OpenROAD router check per cell), `pex`, `corners` (the corner table), `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules` |
+| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs` (kit LVS + port order against the descriptions), `lvsfaults` (the LVS fault list on every cell and block), `routecheck` (static pin rules and the OpenROAD router check per cell), `pinaccess` (Via1 access points per pin on the Metal2 track grids), `pex`, `corners` (the corner table), `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules` |
 | `mk/*.mk` | Make fragments, one per area, included by `Makefile`. A fragment adds its goals to `ALL_TARGETS` (make), `TEST_TARGETS` (make test) and `CORNER_TARGETS` (make corners). |
 | `taps/` | release 0.2 tap circuits (schematic level, ngspice benches), `taps/supply.yaml` (the tap supply) |
 | `blocks/` | release 0.2 tap blocks (layout, LEF) |

@@ -135,7 +135,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `xor` | KLayout XOR of Activ, GatPoly, Metal1 against all 84 kit cells in all 8 orientations: no cell of ours equals a kit cell | `make xor CELL=...` |
 | `test-damage` | every damaged copy in `tests/cases/` is caught by the check meant for it (spacing cut, only contact removed, A/Y swap in the schematic, model swap, edge shape in abutment, kit cells fed to the XOR check, the flop without reset gating of its master — a glitch) | `.venv/bin/python -m gtl.damage CASE` |
 | `test-unit` | bad input (unknown cell, malformed spec, missing tool, empty generator) gives a clear error and no half-written output; the CI itself (tests/test_ci.py, cases tests/cases/ci_*.yaml): KLayout runs the thread count asked, a kit named `nokit` is refused by make, set-up and a check, set-up and one check pass with an empty HOME, a check made to crash fails make while a recorded failure does not, a deleted or stray record fails the check table, a NaN measurement fails its check, every fixture is committed with its source named | |
-| `pins`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in the same design: fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
+| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in the same design: fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `access: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
 | `report_fresh` | the reports `make test` regenerates under build/reports/ equal the committed ones (run times and core counts aside) and name no machine path | |
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |
 | `test-views` | the LEF regenerated from the layout equals the committed one, our LEF checker (grid, SIZE, pins on their layout shapes, Metal1/Via1/Metal2 obstructions) and openroad read it; OpenSTA and our structural check read each Liberty with no warning; the committed Liberty comes from today's extracted netlists (lib/manifest.json); combinational cells re-characterised equal the committed text; one arc per cell re-simulates within 10 % at tt25 and ss125; the characteriser run on sg13g2_inv_1/inv_4/dfrbp_1 matches the kit's Liberty (median within 10 %); a LEF pin moved, a Liberty delay halved and other damaged views are caught | `make view-arc` |
