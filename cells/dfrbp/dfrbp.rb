@@ -8,12 +8,45 @@
 # clocked stacks share diffusion.  One row of gate columns.  Metal1 and GatPoly only: no Metal2, no
 # Via1 (the kit's comparable cells have none, gtl/routecheck.py pins).
 #
+# INPUT PIN BARS (gtl_dfrbp_1, issue 18).  A router reaches a Metal1 pin by a Via1 on a Metal2 track
+# (0.42 um pitch, or the tech LEF's 0.48); the via's Metal1 pad (0.29 x 0.21) must keep M1.b from
+# every other net (gtl/pinaccess.py counts the tracks, least over every placement and flip).  Two
+# tracks everywhere take some 0.8 um of x positions where the pad fits, with two multiples of
+# 0.48 um among them: a horizontal bar free of other nets' Metal1 for about 1 um, not a pad between
+# two drain columns (0.48 um at most between cn's and cp's).
+#   CLK and D: two bars over the clock buffers from x 0.52 (M1.b from the cn drain column), with cn
+#   between them at ycn 1.99 from its drain column to the cp inverter gate (a contact beside it),
+#   stepping up to L4 at xk (clear of bar B and of RESET_B's contact on L3):
+#     bar A (CLK) y 1.27-1.73, to xa 1.47, its contact beside g_clk at 1.60 (Cnt.e above the NMOS).
+#       A via's pad fits from x 0.625 to 1.47: two tracks of either grid wherever the cell stands,
+#       never three.  OpenROAD's pin access (as seen in build/routecheck) stops adding points once
+#       it has three apart (3 tracks, or 2 tracks at two heights), and gtl/routecheck.py route wants
+#       as many per context as the kit's CLK pad has; so bar A is centred at 1.50, 0.06 from 1.44
+#       and 1.56 where Metal1 tracks (0.48 um, or half-way between) cross it, and OpenROAD goes on
+#       to the heights that put a via's pad on the bar's edges.  Its 0.46 um height needs the NMOS
+#       pads under it to end at 1.09 (end-caps sideways; cp's L1 wire on its drain's upper contact
+#       at ycp 1.01), and it is short enough for M1.e (0.22 um beside a line wider than 0.30 um
+#       only along a run over 1 um).
+#     bar B (D) y 2.25-2.47, to 1.95, on at yd 2.42 (between L4 and the a1 strap) to a contact on g_d.
+#   No drain column crosses the bars: cp's NMOS drain leaves on L1 (under bar A, to the master), its
+#   PMOS drain (contacts 2.80 / 3.15 only) on a pad at yjt 2.78, and the poly jumper jcp in the break
+#   before the master joins them (contacts on L1 and at yjt).  The break holds jcp because r0m's
+#   diffusion reaches out only round its contacts (0.23 past g_d elsewhere) and the clock buffers
+#   sit at the least pitch (0.255): the master starts at the same x as before, nothing after it moves.
+#   RESET_B: its pad over the keeper's NMOS stack (0.30 high: M1.e) runs on to 0.17 um from b1b's
+#   VSS stub, the pin on along its L1 wire past the stub (Metal1 outside a pin is an obstruction in
+#   the LEF, for gtl/pinaccess.py of another net).
+#   (The pads described below are the output pins' and gtl_sdfrbp_1's.)
+# gtl_sdfrbp_1 keeps the drawing it had (CLK pad between the cn and cp drain columns, the cn poly
+# bridge, the shorter RESET_B pad): its Liberty was characterised from that layout.
+#
 # Metal1 levels in the channel (0.34 pitch): L1 1.06 .. L6 2.76; S/D contacts on rows 0.63 / 3.15.
-# The two clocks run on Metal1 from the clock buffers to the slave keeper: cp on L1 under the D pin,
-# then L2; cn on L4.  A "straight" split column (NMOS cp, PMOS cn: master keeper) contacts its NMOS
-# half on L2 and its PMOS half on L4; a "crossing" split column (NMOS cn, PMOS cp: master input, slave
-# keeper) jogs its two halves 0.20 um apart so that each reaches the other track; the slave input's
-# clock column (wide devices) has its two half-gate contacts at 1.52 / 2.00, beside the gate.
+# The two clocks run on Metal1 from the clock buffers to the slave keeper: cp on L1 under the bars
+# (gtl_sdfrbp_1: under the D pin), then L2; cn on L4.  A "straight" split column (NMOS cp, PMOS cn:
+# master keeper) contacts its NMOS half on L2 and its PMOS half on L4; a "crossing" split column
+# (NMOS cn, PMOS cp: master input, slave keeper) jogs its two halves 0.20 um apart so that each
+# reaches the other track; the slave input's clock column (wide devices) has its two half-gate
+# contacts at 1.52 / 2.00, beside the gate.
 # A node with NMOS and PMOS drains that other wires must pass is not joined by a straight Metal1
 # column: its NMOS contact goes to one poly contact and its PMOS contact to another, on a poly line
 # that the wires between them cross (a "jumper"), or on a gate column of the same net:
@@ -29,7 +62,9 @@
 #       left to the keeper's s2 gate and right to a poly contact inside Q's drain Metal1 (a "C"),
 #       whose poly runs under Q's Metal1 and the Q_N source to the Q_N gate.
 #   cn  (clock buffers) the cn drain column is at the cell's left edge; cn reaches the cp inverter
-#       gate on L3 and, by that gate's poly bridged under the cp drain column, L4 in the next break.
+#       gate (gtl_dfrbp_1: between the pin bars, then L4) or, in gtl_sdfrbp_1, the gate on L3 and,
+#       by that gate's poly bridged under the cp drain column, L4 in the next break.
+#   cp  gtl_dfrbp_1: drain cp | jumper jcp in the break after it (L1 / yjt); gtl_sdfrbp_1: a column.
 # RESET_B: L3 from the master input to the master keeper gate, which carries it in poly down to L1
 # (RESET_B pin: L1 and below over the keeper's uncontacted NMOS stack); L1 / L2 to the slave keeper.
 # PMOS-only nodes a1, b1, f1 (two contacts around a VDD contact) are joined on L6.  Pins are Metal1
@@ -38,7 +73,7 @@
 # narrow columns (gtl/routecheck.py route).
 #
 # Columns (S/D columns and gates "g_"; N/P where they differ):
-#   clock   cn | g_clk | r0 | g_cn | cp                       (NMOS 0.90, PMOS 0.66 | 1.00)
+#   clock   cn | g_clk | r0 | g_cn | cp (| jcp)                (NMOS 0.90, PMOS 0.66 | 1.00)
 #   master  r0m (N VSS, P a1) | g_d | r1 (P VDD) | g_rbi | a (P a1) | g_x1m crossing | x3a (m1) | j1 |
 #           x3b (m1) | g_x2m straight | b1a (P b1) | g_rbm | c14 (P VDD) | g_m2 | b1b (N VSS, P b1)
 #           (input NMOS D and RESET_B 0.70 stepping to 0.36 0.23 past g_rbi; PMOS 0.66)
@@ -58,6 +93,7 @@ GTL.main do
   name, out, p = GTL.args
   scan = p.fetch("scan", false) == true
   c = GTL::RowCell.new(name, Integer(p.fetch("sites")))
+  bars = !scan                                       # input pin bars (gtl_dfrbp_1, see above)
 
   # ---- rows and Metal1 levels
   yn0 = 0.48; yp1 = 3.30                             # NMOS Activ bottom, PMOS Activ top
@@ -81,11 +117,16 @@ GTL.main do
       [:rz2, 0.51], [:g_x, 0.255], [:dm, 0.255]
     ]
   end
+  cols += if bars
+    # clock buffers at the least pitch; jcp: the poly jumper joining cp's two drains
+    [[:cn, 0.26], [:g_clk, 0.255], [:r0, 0.255], [:g_cn, 0.255], [:cp, 0.255], [:jcp, 0.37], [:r0m, 0.35]]
+  else
+    # clock buffers: cn = !CLK (left), cp = !cn (right), as drawn before the pin bars
+    [[:cn, 0.57], [:g_clk, 0.34], [:r0, 0.275], [:g_cn, 0.255], [:cp, 0.34], [:r0m, 0.53]]
+  end
   cols += [
-    # clock buffers: cn = !CLK (left), cp = !cn (right)
-    [:cn, scan ? 0.57 : 0.26], [:g_clk, 0.34], [:r0, 0.275], [:g_cn, 0.255], [:cp, 0.34],
     # master input (clocked NAND2 of D and RESET_B): m1 drain x3a
-    [:r0m, 0.53], [:g_d, 0.255], [:r1, 0.255], [:g_rbi, 0.255], [:a, 0.255], [:g_x1m, 0.375], [:x3a, 0.255],
+    [:g_d, 0.255], [:r1, 0.255], [:g_rbi, 0.255], [:a, 0.255], [:g_x1m, 0.375], [:x3a, 0.255],
     # m1 jumper (poly, between the two m1 drains), master keeper: m1 drain x3b
     [:j1, 0.34], [:x3b, 0.305], [:g_x2m, 0.295], [:b1a, 0.255], [:g_rbm, 0.255], [:c14, 0.255],
     [:g_m2, 0.255], [:b1b, 0.255],
@@ -106,6 +147,26 @@ GTL.main do
   xend = x[:qn] + 0.08 + 0.22
   raise GTL::GenError, "#{name}: needs #{xend.round(3)} um, cell is #{c.width}" if xend > c.width + 1e-9
 
+  # ---- input pins: gtl_dfrbp_1's bars A (CLK) and B (D) over the clock buffers, cn between them;
+  # gtl_sdfrbp_1 keeps its pads (CLK above the cn bridge, no bars)
+  if bars
+    ycp = 1.01                 # cp's L1 wire, on its drain's upper contact (pads end at 1.09)
+    bar_a = [1.27, 1.73]       # M1.b above the NMOS pads (1.09) and below cn; centre 1.50
+    yclk = 1.60                # CLK contact: Cnt.e above the clock buffers' NMOS (1.38)
+    ycn = 1.99                 # cn: M1.b from both bars
+    bar_b = [2.25, 2.47]       # D: M1.b above cn .. below cp's PMOS drain metal (2.65)
+    yd = 2.42                  # D contact on its gate: Cnt.e below the master's PMOS (2.64)
+    yjt = 2.78                 # jcp's upper contact (Cnt.e / Gat.d to r0m's notched PMOS)
+    xa = x[:cn] + 1.21         # right end of bar A (see above)
+    xbar = x[:jcp] + 0.30      # right end of bar B
+    xk = xbar + 0.24           # cn steps up to L4 here (before RESET_B's contact on L3)
+    xcn = xk
+  else
+    ycp = l1
+    yclk = 2.19
+    xcn = x[:cp] + 0.39
+  end
+
   # ---- diffusion
   box = ->(a, b, y0, y1) { c.activ(a, y0, b, y1) }
   if scan
@@ -123,10 +184,16 @@ GTL.main do
   box.(x[:cn] - 0.15, x[:cp] + 0.15, yn0, 1.38)
   box.(x[:cn] - 0.15, x[:r0] + 0.15, ypt - 0.66, ypt)
   box.(x[:g_cn] - 0.295, x[:cp] + 0.15, ypt - 1.00, ypt)
-  # master input: NMOS D, RESET_B 0.70 (to 0.23 past g_rbi), clocked 0.36; PMOS 0.66
-  box.(x[:r0m] - 0.15, x[:g_rbi] + 0.295, yn0, 1.18)
-  box.(x[:r0m] - 0.15, x[:x3a] + 0.15, yn0, 0.84)
-  box.(x[:r0m] - 0.15, x[:x3a] + 0.15, 2.64, yp1)
+  # master input: NMOS D, RESET_B 0.70 (to 0.23 past g_rbi), clocked 0.36; PMOS 0.66.  With the
+  # jumper jcp beside it, r0m's Activ reaches out to its contacts only (0.23 past g_d elsewhere)
+  xs = bars ? x[:g_d] - 0.295 : x[:r0m] - 0.15
+  box.(xs, x[:g_rbi] + 0.295, yn0, 1.18)
+  box.(xs, x[:x3a] + 0.15, yn0, 0.84)
+  box.(xs, x[:x3a] + 0.15, 2.64, yp1)
+  if bars
+    box.(x[:r0m] - 0.15, xs, yn0, ync + 0.15)
+    box.(x[:r0m] - 0.15, xs, ypc - 0.15, yp1)
+  end
   # master keeper 0.36 / 0.66; the PMOS drain x3b only as wide as its contact needs (the m1
   # jumper's L6 contact beside it)
   box.(x[:x3b] - 0.15, x[:b1b] + 0.15, yn0, 0.84)
@@ -197,6 +264,15 @@ GTL.main do
     (yns + yps).each { |y| c.sdcont(x[k], y) }
     c.path([[x[k], yns.min], [x[k], yps.max]])
   }
+  vss_lo = ->(k, ys) {                  # VSS contacts, the top one's pad with its end-caps sideways
+    ys.each { |y| c.cont(x[k], y) }     # (0.05 lower than an sdcont pad)
+    c.m1(x[k] - 0.08, 0.0, x[k] + 0.08, ys.max + 0.08)
+    c.m1(x[k] - 0.13, ys.max - 0.08, x[k] + 0.13, ys.max + 0.08)
+  }
+  drain = ->(k, ys) {                   # contacts of one drain joined (no column through the channel)
+    ys.each { |y| c.sdcont(x[k], y) }
+    c.path([[x[k], ys.min], [x[k], ys.max]])
+  }
   strap = ->(a, b) {                    # PMOS contacts a, b joined on L6
     [a, b].each { |k| c.sdcont(x[k], ypc); c.stub(x[k], ypc, l6) }
     c.hwire(x[a], x[b], l6, ext: 0.08)
@@ -205,21 +281,39 @@ GTL.main do
   # ---- clock buffers
   yc = ypt - 0.15                                    # top PMOS contact row of the clock buffers
   column.(:cn, [ync, 1.01], [yc - 0.35, yc])
-  vss.(:r0, [ync, 1.01]); vdd.(:r0, [yc])
-  column.(:cp, [ync, 1.01], [yc - 0.70, yc - 0.35, yc])
-  # cn: to the cp inverter gate on L3; under the cp column by a poly bridge to brk0 and on L4
-  c.hwire(x[:cn], x[:g_cn], l3, ext: 0.08)
-  c.pcont(x[:g_cn], l3, dir: :v)
-  xcn = x[:cp] + 0.39
-  c.poly(x[:g_cn], 1.87, xcn, 2.00)                 # flush with the l3 pad: no poly notch
-  c.pcont(xcn, l4)
-  # CLK: pin over the rail column between the two drain columns, above the cn wire
-  yclk = scan ? 2.19 : l5
-  c.pcont(x[:g_clk], yclk, dir: :v)
-  c.pin("CLK", x[:g_clk] - 0.08, yclk - 0.13, x[:cp] - 0.26, yclk + 0.20)
+  bars ? vss_lo.(:r0, [ync, 1.01]) : vss.(:r0, [ync, 1.01])
+  vdd.(:r0, [yc])
+  if bars
+    # cp: NMOS drain on L1 (on to the master), PMOS drain (two contacts, clear of bar B) on a pad at
+    # yjt to the jumper jcp, whose poly joins them under the bars (contacts on L1 and at yjt)
+    [ync, ycp].each { |y| c.cont(x[:cp], y) }
+    c.m1(x[:cp] - 0.08, ync - 0.13, x[:cp] + 0.08, ycp + 0.08)   # up to its L1 wire (its end-cap)
+    drain.(:cp, [yc - 0.35, yc])
+    c.poly(x[:jcp] - 0.065, ycp - 0.15, x[:jcp] + 0.065, yjt + 0.15)
+    c.pcont(x[:jcp], ycp)
+    c.cont(x[:jcp], yjt); c.poly(x[:jcp] - 0.15, yjt - 0.15, x[:jcp] + 0.15, yjt + 0.15)
+    c.m1(x[:cp] - 0.08, yjt - 0.13, x[:jcp] + 0.08, yjt + 0.13)   # end-caps up/down, none right
+    # cn: from its column on ycn between the bars, through the cp inverter gate, up to L4 at xk
+    c.hwire(x[:cn], xk, ycn, ext: 0.08)
+    side_pcont.(x[:g_cn], ycn, +1, dir: :h)         # Gat.b from the CLK contact
+    # CLK: bar A, its contact beside the gate (the bar keeps M1.b from the cn column)
+    side_pcont.(x[:g_clk], yclk, +1)
+    c.pin("CLK", x[:cn] + 0.26, bar_a[0], xa, bar_a[1])
+  else
+    column.(:cp, [ync, 1.01], [yc - 0.70, yc - 0.35, yc])
+    # cn: to the cp inverter gate on L3; under the cp column by a poly bridge to brk0 and on L4
+    c.hwire(x[:cn], x[:g_cn], l3, ext: 0.08)
+    c.pcont(x[:g_cn], l3, dir: :v)
+    c.poly(x[:g_cn], 1.87, xcn, 2.00)               # flush with the l3 pad: no poly notch
+    c.pcont(xcn, l4)
+    # CLK: pin over the rail column between the two drain columns, above the cn wire
+    c.pcont(x[:g_clk], yclk, dir: :v)
+    c.pin("CLK", x[:g_clk] - 0.08, yclk - 0.13, x[:cp] - 0.26, yclk + 0.20)
+  end
 
   # ---- master input: NMOS VSS | D | a3 | RESET_B | a2 | cn | m1,  PMOS a1 | D | VDD | RESET_B | a1 | cp | m1
-  vss.(:r0m); vdd.(:r1)
+  bars ? vss_lo.(:r0m, [ync]) : vss.(:r0m)
+  vdd.(:r1)
   strap.(:r0m, :a)
   if scan
     # dm: from the dm drain column by a poly riser to a poly bus above the clock buffers' PMOS,
@@ -231,16 +325,18 @@ GTL.main do
     c.poly(xrs - 0.065, 3.43, x[:g_d] + 0.065, 3.56)
     c.gate(x[:g_d], gt, 3.56)
   else
-    side_pcont.(x[:g_d], l2, -1, dir: :h)
-    c.pin("D", x[:r0m] - 0.25, l2 - 0.08, x[:g_d] + 0.115, l3 + 0.08)
+    # D: bar B over the clock buffers, on to a contact on its gate at yd (between L4 and the a1 strap)
+    c.pcont(x[:g_d], yd)
+    c.pin("D", x[:cn] + 0.26, bar_b[0], xbar, bar_b[1])
+    c.pin("D", x[:jcp] + 0.18, yd - 0.08, x[:g_d] + 0.13, yd + 0.08)
   end
   side_pcont.(x[:g_rbi], l3, -1, dir: :h)           # clear of the crossing column's cn pad
-  # cp: L1 from the cp column under the D pin, up to L2 at column a, on to the clocked columns
-  c.hwire(x[:cp], x[:a], l1, ext: 0.08)
-  c.vwire(x[:a], l1, l2, ext: 0.08)
+  # cp: L1 from the cp drain under the D pin (or both bars), up to L2 at column a, on to the clocked columns
+  c.m1(x[:cp] - (bars ? 0.13 : 0.08), ycp - 0.08, x[:a] + 0.08, ycp + 0.08)
+  c.vwire(x[:a], ycp, l2, ext: 0.08)
   c.hwire(x[:a], x[:g_x1s] + dx, l2, ext: 0.08)
-  # cn: L4 from the bridge end to the slave keeper's clocked column
-  c.hwire(xcn, x[:g_x1s] - dx, l4, ext: 0.13)
+  # cn: L4 from the bridge end (bars: from the step up at xk) to the slave keeper's clocked column
+  c.m1(xcn - (bars ? 0.08 : 0.13), l4 - 0.08, x[:g_x1s] - dx + 0.13, l4 + 0.08)
   # RESET_B: L3 from the master input to the master keeper, where it dives to L1 in poly
   c.hwire(x[:g_rbi], x[:g_rbm], l3)
   c.pcont(x[:g_rbm], l3); c.pcont(x[:g_rbm], l1)
@@ -258,7 +354,12 @@ GTL.main do
 
   # ---- master keeper: NMOS m1 | cp | b2 | RESET_B | b3 | m2 | VSS,  PMOS m1 | cn | b1 | RESET_B | VDD | m2 | b1
   strap.(:b1a, :b1b); vdd.(:c14); vss.(:b1b)
-  c.pin("RESET_B", x[:x3b] + 0.26, l1 - 0.24, x[:g_rbm] + 0.45, l1 + 0.08)
+  if bars    # the pad runs on to 0.17 um from the VSS stub of b1b, the pin on along L1 past it
+    c.pin("RESET_B", x[:x3b] + 0.26, l1 - 0.22, x[:b1b] - 0.25, l1 + 0.08)
+    c.pin("RESET_B", x[:g_rbm], l1 - 0.08, x[:b1b] + 0.26, l1 + 0.08)
+  else
+    c.pin("RESET_B", x[:x3b] + 0.26, l1 - 0.24, x[:g_rbm] + 0.45, l1 + 0.08)
+  end
   xj = x[:g_x1s] + 0.64                              # RESET_B on L1 to the slave keeper, up to L2
   c.m1(x[:g_rbm], l1 - 0.08, xj + 0.08, l1 + 0.08)
   c.vwire(xj, l1, l2, ext: 0.08)
