@@ -1,5 +1,9 @@
 # encoding: utf-8
-# Generator for the reset flops gtl_dfrbp_1 and gtl_sdfrbp_1 (KLayout Ruby, run with klayout -zz -r).
+# Generator for the reset flops gtl_dfrbp_1 / _2, the Q-only gtl_dfrbpq_1 / _2 and the scan flop
+# gtl_sdfrbp_1 (KLayout Ruby, run with klayout -zz -r).  Parameters (cells.yaml params):
+#   scan  (false) the scan mux in front; the scan flop keeps the output stage drawn before issue 18
+#   qn    (true)  the Q_N inverter; false: Q only (gtl_dfrbpq_*), s2 then feeds the slave keeper only
+#   ng    (1)     fingers of each output inverter: 1 (NMOS 0.74 / PMOS 1.24) or 2 (1.48 / 2.48)
 #
 # Circuit: <cell>.cdl (master-slave, rising CLK, RESET_B active low; cn = !CLK, cp = !cn; the
 # master's input is a clocked NAND2 of D and RESET_B, so the reset holds the master in both clock
@@ -25,9 +29,10 @@
 #   s1  drain s1 (shared by slave input and keeper): NMOS contact along the contact row over the
 #       keeper's uncontacted stack to its VSS end, up to L1; PMOS contact down to L5; both end on the
 #       s2 inverter's gate, whose poly closes the loop and runs on in the channel to the Q gate.
-#   s2  drain s2 | jumper js2 in the break before it (contact row / L6): s1's L1 and L5 pass; s2 on L3
-#       left to the keeper's s2 gate and right to a poly contact inside Q's drain Metal1 (a "C"),
-#       whose poly runs under Q's Metal1 and the Q_N source to the Q_N gate.
+#   s2  drain s2 | jumper js2 in the break before it (contact row / L6, YJ6 = L6 + 0.05 in the non-scan
+#       flops): s1's L1 and L5 pass; s2 on L3 left to the keeper's s2 gate and, with Q_N, right to a
+#       poly contact inside Q's drain Metal1 (a "C"), whose poly runs under the C and the Q_N rail to
+#       the Q_N gate(s).
 #   cn  (clock buffers) the cn drain column is at the cell's left edge; cn reaches the cp inverter
 #       gate on L3 and, by that gate's poly bridged under the cp drain column, L4 in the next break.
 # RESET_B: L3 from the master input to the master keeper gate, which carries it in poly down to L1
@@ -37,6 +42,24 @@
 # from the cell edges: OpenROAD's pin access finds more access points on such pads than on tall
 # narrow columns (gtl/routecheck.py route).
 #
+# Output stage of the non-scan flops (issue 18; the scan flop keeps the Q "C" and the Q_N column with
+# a tab just described): every output pin offers a router two Via1 access points or more on the
+# Metal2 tracks, 0.42 and 0.48 um grids, at any placement and flip (gtl/pinaccess.py).
+# A pin needs ~0.84 um of x positions where a Via1 pad (0.29 x 0.21) lands 0.18 from other Metal1,
+# so the outputs are horizontal bars, not columns:
+#   Q with Q_N (gtl_dfrbp_*): Q's NMOS drain column, a bottom bar (0.94-1.15, just above the VSS
+#       stubs) and a top bar (2.06-2.34, over Q's single PMOS drain contact at 2.21) from 0.18 right of
+#       s1's pads on g_s1 to the C's vertical (0.48 past the last Q column); the bars pass over g_q,
+#       r4 (and g_q2, r5) in the channel, s2's L3 wire enters the C between them.
+#   Q_N: its drain column(s) and an upper bar (2.52-2.82, 0.30 high: no wide-line space M1.e) from
+#       g_q over Q's top bar and the C, under the VDD stubs of r4 / r5 / rn (their PMOS contacts at
+#       3.15 only, stubs from 3.02), to the Q_N column (ng 2: on to 0.22 from the right edge).
+#   Q only (gtl_dfrbpq_*): no C (s2's L3 wire ends at js2); Q's full drain column and a channel bar
+#       (1.59-1.89) from g_s1 - 0.13 to 0.22 from the right edge.
+#   Drive 2 (ng 2): the Q inverter r4 | g_q | q | g_q2 | r5 (q between the fingers, s1's poly bridge
+#       on under q to g_q2), the Q_N inverter rn | g_qn | qn | g_qn2 | rn2 (s2's poly on to g_qn2).
+#   The last column's Activ keeps 0.11 from the right edge (as cn's at the left).
+#
 # Columns (S/D columns and gates "g_"; N/P where they differ):
 #   clock   cn | g_clk | r0 | g_cn | cp                       (NMOS 0.90, PMOS 0.66 | 1.00)
 #   master  r0m (N VSS, P a1) | g_d | r1 (P VDD) | g_rbi | a (P a1) | g_x1m crossing | x3a (m1) | j1 |
@@ -45,7 +68,10 @@
 #   m2      j2 | xm2 | g_m1 | r2                            (0.70 / 0.66)
 #   slave   r3 | g_m2s | g_x2s (0.31, uncontacted between) | s1 | g_x1s crossing | f1a | g_s2 | c3 |
 #           g_rbs | f1b                                      (input 0.82 / 1.08, keeper 0.36 / 0.50)
-#   outputs js2 | s2 | g_s1 | r4 | g_q | q (Q) | r5 | g_qn | qn (Q_N)   (s2 0.36 / 0.50, Q, Q_N 0.74 / 1.24)
+#   outputs js2 | s2 | g_s1 | r4 | g_q | q (Q) [| g_q2 | r5] [|| rn | g_qn | qn (Q_N) [| g_qn2 | rn2]]
+#           (s2 0.36 / 0.50, Q and Q_N 0.74 / 1.24 per finger; js2 0.37 past f1b)
+#   scan    js2 | s2 | g_s1 | r4 | g_q | q (Q) | r5 | g_qn | qn (Q_N): as drawn before issue 18 (js2 0.39
+#           past f1b, Q a "C" 0.32-0.36 high, Q_N its column with a tab, r5 0.76 past q)
 # gtl_sdfrbp_1 puts the scan mux before the clock buffers: sceb | g_sce | r (0.36 / 0.50), AOI22
 # (0.50 / 0.66: NMOS VSS | D | n1 | sceb | x | SCD | n2 | SCE | VSS, PMOS p | D | VDD | sceb | p | SCD |
 # x | SCE | p), dm inverter (0.70 / 1.00).  p on L4; x's NMOS contact runs along the contact row to a
@@ -57,6 +83,10 @@ load File.join(File.dirname(__FILE__), "../../klayout/gtl_row.rb")
 GTL.main do
   name, out, p = GTL.args
   scan = p.fetch("scan", false) == true
+  qn = p.fetch("qn", true) == true                   # Q_N output (false: the Q-only gtl_dfrbpq_*)
+  ng = Integer(p.fetch("ng", 1))                     # output inverter fingers (drive 1 or 2)
+  raise GTL::GenError, "#{name}: ng must be 1 or 2 (got #{ng})" unless [1, 2].include?(ng)
+  raise GTL::GenError, "#{name}: the scan flop has drive 1 with Q and Q_N only" if scan && (ng != 1 || !qn)
   c = GTL::RowCell.new(name, Integer(p.fetch("sites")))
 
   # ---- rows and Metal1 levels
@@ -94,16 +124,34 @@ GTL.main do
     # slave input (m2, cp / cn) and slave keeper sharing s1
     [:r3, 0.51], [:g_m2s, 0.255], [:g_x2s, 0.31], [:s1, 0.255],
     [:g_x1s, 0.51], [:f1a, 0.34], [:g_s2, 0.255], [:c3, 0.255], [:g_rbs, 0.255], [:f1b, 0.255],
-    # s2 jumper (contact row); s2 = !s1 and Q = !s1 sharing their rail; Q_N = !s2
-    [:js2, 0.39], [:s2, 0.37], [:g_s1, 0.255], [:r4, 0.255], [:g_q, 0.255], [:q, 0.255],
-    [:r5, scan ? 0.76 : 0.51], [:g_qn, 0.255], [:qn, 0.255]
   ]
-  # (the scan flop's spare 0.25 um goes before Q_N: its pin then sits 0.225 um from the right edge,
-  # on the same M2 track phase as gtl_dfrbp_1's, where OpenROAD finds the most access points)
+  if scan
+    # scan flop: the output stage as drawn before issue 18 (its Liberty comes from this layout).
+    # s2 jumper (contact row); s2 = !s1 and Q = !s1 sharing their rail; Q_N = !s2
+    cols += [[:js2, 0.39], [:s2, 0.37], [:g_s1, 0.255], [:r4, 0.255], [:g_q, 0.255], [:q, 0.255],
+             [:r5, 0.76], [:g_qn, 0.255], [:qn, 0.255]]
+    # (the scan flop's spare 0.25 um goes before Q_N: its pin then sits 0.225 um from the right edge,
+    # on the same M2 track phase as gtl_dfrbp_1's, where OpenROAD finds the most access points)
+  else
+    # output stage (issue 18): s2 jumper (0.37 from f1b: its PMOS contact raised to YJ6), s2 = !s1
+    # and Q = !s1 sharing rail r4; Q of ng fingers (ng 2: q between g_q and g_q2, rail r5 after);
+    # Q_N = !s2 (qn: true) of ng fingers after a diffusion break, its rail rn under Q's "C"
+    cols += [[:js2, 0.37], [:s2, 0.37], [:g_s1, 0.255], [:r4, 0.255], [:g_q, 0.255], [:q, 0.255]]
+    cols += [[:g_q2, 0.255], [:r5, 0.255]] if ng == 2
+    if qn
+      cols += [[:rn, 0.51], [:g_qn, 0.255], [:qn, 0.255]]
+      cols += [[:g_qn2, 0.255], [:rn2, 0.255]] if ng == 2
+    end
+  end
   x = {}
   xc = 0.0
   cols.each { |nm, d| xc += d; x[nm] = GTL.snap(xc) }
-  xend = x[:qn] + 0.08 + 0.22
+  if scan
+    xend = x[:qn] + 0.08 + 0.22
+  else
+    # last column's Activ 0.11 from the edge (as the cn column's at the left); the pins keep 0.22
+    xend = x[cols.last[0]] + 0.15 + 0.11
+  end
   raise GTL::GenError, "#{name}: needs #{xend.round(3)} um, cell is #{c.width}" if xend > c.width + 1e-9
 
   # ---- diffusion
@@ -140,13 +188,18 @@ GTL.main do
   box.(x[:r3] - 0.15, x[:s1] + 0.04, 2.22, yp1)
   box.(x[:r3] - 0.15, x[:f1b] + 0.15, yn0, 0.84)
   box.(x[:r3] - 0.15, x[:f1b] + 0.15, 2.80, yp1)
-  # s2 inverter 0.36 / 0.50 and Q inverter 0.74 / 1.24 (0.23 past g_q) on one strip, Q_N inverter
-  box.(x[:s2] - 0.15, x[:q] + 0.15, yn0, 0.84)
-  box.(x[:s2] - 0.15, x[:q] + 0.15, 2.80, yp1)
-  box.(x[:g_q] - 0.295, x[:q] + 0.15, yn0, 1.22)
-  box.(x[:g_q] - 0.295, x[:q] + 0.15, 2.06, yp1)
-  box.(x[:r5] - 0.15, x[:qn] + 0.15, yn0, 1.22)
-  box.(x[:r5] - 0.15, x[:qn] + 0.15, 2.06, yp1)
+  # s2 inverter 0.36 / 0.50 and Q inverter 0.74 / 1.24 per finger (0.23 past g_q) on one strip,
+  # Q_N inverter on its own
+  ql = scan || ng == 1 ? :q : :r5                    # the Q inverter's last column
+  box.(x[:s2] - 0.15, x[ql] + 0.15, yn0, 0.84)
+  box.(x[:s2] - 0.15, x[ql] + 0.15, 2.80, yp1)
+  box.(x[:g_q] - 0.295, x[ql] + 0.15, yn0, 1.22)
+  box.(x[:g_q] - 0.295, x[ql] + 0.15, 2.06, yp1)
+  if scan || qn
+    rn, qnl = scan ? [:r5, :qn] : [:rn, ng == 2 ? :rn2 : :qn]
+    box.(x[rn] - 0.15, x[qnl] + 0.15, yn0, 1.22)
+    box.(x[rn] - 0.15, x[qnl] + 0.15, 2.06, yp1)
+  end
 
   # ---- gate columns
   full = ->(g) { c.gate(x[g], gb, gt) }
@@ -180,7 +233,9 @@ GTL.main do
     ys.each_with_index { |y, i| c.pcont(xj, y, dir: dirs[i]) }
   }
 
-  [:g_d, :g_rbi, :g_rbm, :g_m2, :g_m1, :g_m2s, :g_s2, :g_rbs, :g_s1, :g_q, :g_qn].each { |g| full.(g) }
+  [:g_d, :g_rbi, :g_rbm, :g_m2, :g_m1, :g_m2s, :g_s2, :g_rbs, :g_s1, :g_q, :g_qn, :g_q2, :g_qn2].each do |g|
+    full.(g) if x[g]
+  end
   [:g_clk, :g_cn].each { |g| c.gate(x[g], gb, ypt + 0.18) }
   crossing.(:g_x1m, 2.64 - 0.07)
   crossing.(:g_x1s, 2.80 - 0.07)
@@ -294,31 +349,86 @@ GTL.main do
   c.poly(x[:g_s1], ybr - 0.065, x[:g_q], ybr + 0.065)
 
   # ---- s2 inverter, Q, Q_N
-  vss.(:r4); vdd.(:r4)
-  # s2: drain column joined through a poly jumper (js2) on the contact row (NMOS) and L6 (PMOS), so
-  # that s1's L1 / L5 wires pass; on L3 left to the keeper gate and right to a poly contact inside
-  # Q's drain Metal1 ("C" shape), whose poly runs under Q's Metal1 and the Q_N source to the Q_N gate
-  c.sdcont(x[:s2], ync); c.sdcont(x[:s2], ypc); c.stub(x[:s2], ypc, l6)
-  jumper.(x[:js2], [ync, l3, l6], [:v, :h, :h])
-  c.hwire(x[:js2], x[:s2], ync, ext: 0.08)
-  c.hwire(x[:js2], x[:s2], l6, ext: 0.08)
-  xs2p = x[:q] + 0.14
-  c.m1(x[:g_s2] - 0.13, l3 - 0.08, xs2p + 0.08, l3 + 0.08)
-  c.pcont(xs2p, l3, dir: :v)
-  c.poly(xs2p, ybr - 0.065, x[:g_qn], ybr + 0.065)
-  [ync, 1.01].each { |y| c.sdcont(x[:q], y) }
-  [2.39, 2.77, ypc].each { |y| c.sdcont(x[:q], y) }
-  xqv = x[:q] + 0.48
-  c.pin("Q", x[:q] - 0.08, 0.50, x[:q] + 0.08, 1.14)
-  c.pin("Q", x[:q] - 0.08, 0.94, xqv + 0.08, 1.14)
-  c.pin("Q", xqv - 0.08, 0.94, xqv + 0.08, 2.46)
-  c.pin("Q", x[:q] - 0.08, 2.10, xqv + 0.08, 2.46)
-  c.pin("Q", x[:q] - 0.08, 2.10, x[:q] + 0.08, 3.28)
-  vss.(:r5); vdd.(:r5, [2.77, ypc])
-  [ync, 1.01].each { |y| c.sdcont(x[:qn], y) }
-  [2.39, 2.77, ypc].each { |y| c.sdcont(x[:qn], y) }
-  c.pin("Q_N", x[:qn] - 0.08, 0.50, x[:qn] + 0.08, 3.28)
-  c.pin("Q_N", x[:qn] - 0.25, 1.60, x[:qn] + 0.08, 1.92)
+  if scan
+    # the scan flop's output stage, as drawn before issue 18
+    vss.(:r4); vdd.(:r4)
+    # s2: drain column joined through a poly jumper (js2) on the contact row (NMOS) and L6 (PMOS), so
+    # that s1's L1 / L5 wires pass; on L3 left to the keeper gate and right to a poly contact inside
+    # Q's drain Metal1 ("C" shape), whose poly runs under Q's Metal1 and the Q_N source to the Q_N gate
+    c.sdcont(x[:s2], ync); c.sdcont(x[:s2], ypc); c.stub(x[:s2], ypc, l6)
+    jumper.(x[:js2], [ync, l3, l6], [:v, :h, :h])
+    c.hwire(x[:js2], x[:s2], ync, ext: 0.08)
+    c.hwire(x[:js2], x[:s2], l6, ext: 0.08)
+    xs2p = x[:q] + 0.14
+    c.m1(x[:g_s2] - 0.13, l3 - 0.08, xs2p + 0.08, l3 + 0.08)
+    c.pcont(xs2p, l3, dir: :v)
+    c.poly(xs2p, ybr - 0.065, x[:g_qn], ybr + 0.065)
+    [ync, 1.01].each { |y| c.sdcont(x[:q], y) }
+    [2.39, 2.77, ypc].each { |y| c.sdcont(x[:q], y) }
+    xqv = x[:q] + 0.48
+    c.pin("Q", x[:q] - 0.08, 0.50, x[:q] + 0.08, 1.14)
+    c.pin("Q", x[:q] - 0.08, 0.94, xqv + 0.08, 1.14)
+    c.pin("Q", xqv - 0.08, 0.94, xqv + 0.08, 2.46)
+    c.pin("Q", x[:q] - 0.08, 2.10, xqv + 0.08, 2.46)
+    c.pin("Q", x[:q] - 0.08, 2.10, x[:q] + 0.08, 3.28)
+    vss.(:r5); vdd.(:r5, [2.77, ypc])
+    [ync, 1.01].each { |y| c.sdcont(x[:qn], y) }
+    [2.39, 2.77, ypc].each { |y| c.sdcont(x[:qn], y) }
+    c.pin("Q_N", x[:qn] - 0.08, 0.50, x[:qn] + 0.08, 3.28)
+    c.pin("Q_N", x[:qn] - 0.25, 1.60, x[:qn] + 0.08, 1.92)
+  else
+    # s2 inverter, Q and Q_N (issue 18: output pins a router reaches on two Metal2 tracks or more).
+    # s2: drain column joined through a poly jumper (js2) on the contact row (NMOS) and YJ6 (PMOS), so
+    # that s1's L1 / L5 wires pass; on L3 left to the keeper gate and, with Q_N, right to a poly
+    # contact inside Q's "C", whose poly runs under the C and the Q_N rail to the Q_N gate(s).
+    yj6 = l6 + 0.05                                  # js2's PMOS contact: 0.18 above the L5 wire
+    vss.(:r4); vdd.(:r4)
+    c.sdcont(x[:s2], ync); c.sdcont(x[:s2], ypc); c.stub(x[:s2], ypc, yj6)
+    jumper.(x[:js2], [ync, l3, yj6], [:v, :h, :v])
+    c.hwire(x[:js2], x[:s2], ync, ext: 0.08)
+    c.hwire(x[:js2], x[:s2], yj6, ext: 0.08)
+    if ng == 2
+      c.poly(x[:g_q], ybr - 0.065, x[:g_q2], ybr + 0.065)   # s1 to the second Q finger, under q
+      vss.(:r5); vdd.(:r5)
+    end
+    xlp = x[:g_s1] - 0.085 + 0.13 + 0.18             # 0.18 right of s1's L1 / L5 pads on g_s1
+    [ync, 1.01].each { |y| c.sdcont(x[:q], y) }
+    if qn
+      # Q: the NMOS drain column, a bottom bar (0.94-1.15, above the VSS stubs) and a top bar (2.06-2.34,
+      # over its one PMOS contact at 2.21) from xlp to the C's vertical at xqv; the s2 poly contact
+      # sits in the C's mouth.  Q_N: its drain column and an upper bar (2.52-2.82) from g_q over the C,
+      # under the VDD stubs (contacts at 3.15 only), so both pins span ~1 um of Via1 positions.
+      xs2p = x[ql] + 0.14
+      xqv = x[ql] + 0.48
+      c.m1(x[:g_s2] - 0.13, l3 - 0.08, xs2p + 0.08, l3 + 0.08)
+      c.pcont(xs2p, l3, dir: :v)
+      c.poly(xs2p, ybr - 0.065, x[ng == 2 ? :g_qn2 : :g_qn], ybr + 0.065)
+      c.sdcont(x[:q], 2.21)
+      c.pin("Q", x[:q] - 0.08, 0.50, x[:q] + 0.08, 1.14)
+      c.pin("Q", xlp, 0.94, xqv + 0.08, 1.15)
+      c.pin("Q", xqv - 0.08, 0.94, xqv + 0.08, 2.34)
+      c.pin("Q", xlp, 2.06, xqv + 0.08, 2.34)
+      vss.(:rn); vdd.(:rn)
+      [ync, 1.01].each { |y| c.sdcont(x[:qn], y) }
+      [2.39, 2.77, ypc].each { |y| c.sdcont(x[:qn], y) }
+      c.pin("Q_N", x[:qn] - 0.08, 0.50, x[:qn] + 0.08, 3.28)
+      if ng == 2
+        vss.(:rn2); vdd.(:rn2)
+        xqr = c.width - 0.22                          # the upper bar runs on to 0.22 from the edge
+      else
+        xqr = x[:qn] + 0.08
+      end
+      c.pin("Q_N", x[:g_q], 2.52, xqr, 2.82)     # 0.30 high: no wide-line space (M1.e)
+    else
+      # Q only: a full drain column and a channel bar (1.59-1.89) from xlq to 0.22 from the right edge,
+      # clear of s2's L3 wire (it ends at js2) and of s1's pads on g_s1
+      c.m1(x[:g_s2] - 0.13, l3 - 0.08, x[:js2] + 0.13, l3 + 0.08)
+      [2.39, 2.77, ypc].each { |y| c.sdcont(x[:q], y) }
+      xlq = x[:g_s1] - 0.13
+      c.pin("Q", x[:q] - 0.08, 0.50, x[:q] + 0.08, 3.28)
+      c.pin("Q", xlq, 1.59, c.width - 0.22, 1.89)
+    end
+  end
 
   # ---- scan mux (left of the clock buffers)
   if scan
