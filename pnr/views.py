@@ -144,7 +144,9 @@ def interim_liberty(corner: str, cells: list[C.Cell], out: Path) -> Path:
         lib = c.spec.get("liberty") or {}
         est = COMB_EST.get(c.family, SEQ_EST)
         d0, r, cin = est[0], est[1] / drive, est[2] * drive
-        L += [f"  cell ({c.name}) {{", f"    area : {c.area};", f'    cell_footprint : "gtl_{c.family}";']
+        # the description's footprint where it names one (gtl_sdfrbp, gtl_dfrbpq), as gtl/charspec.py
+        L += [f"  cell ({c.name}) {{", f"    area : {c.area};",
+              f'    cell_footprint : "{lib.get("footprint") or "gtl_" + c.family}";']
         clocks = [p for p, d in c.pins.items() if d == "clock"]
         if "ff" in lib:
             ff = lib["ff"]
