@@ -46,16 +46,21 @@
 # a tab just described): every output pin offers a router two Via1 access points or more on the
 # Metal2 tracks, 0.42 and 0.48 um grids, at any placement and flip (gtl/pinaccess.py).
 # A pin needs ~0.84 um of x positions where a Via1 pad (0.29 x 0.21) lands 0.18 from other Metal1,
-# so the outputs are horizontal bars, not columns:
+# so the outputs get horizontal bars besides their drain columns:
 #   Q with Q_N (gtl_dfrbp_*): Q's NMOS drain column, a bottom bar (0.94-1.15, just above the VSS
 #       stubs) and a top bar (2.06-2.34, over Q's single PMOS drain contact at 2.21) from 0.18 right of
 #       s1's pads on g_s1 to the C's vertical (0.48 past the last Q column); the bars pass over g_q,
 #       r4 (and g_q2, r5) in the channel, s2's L3 wire enters the C between them.
-#   Q_N: its drain column(s) and an upper bar (2.52-2.82, 0.30 high: no wide-line space M1.e) from
-#       g_q over Q's top bar and the C, under the VDD stubs of r4 / r5 / rn (their PMOS contacts at
-#       3.15 only, stubs from 3.02), to the Q_N column (ng 2: on to 0.22 from the right edge).
+#   Q_N: its drain column (ng 1: widened to 0.28, from 0.28 past the C to 0.225 from the right edge)
+#       and an upper bar (2.52-2.82, 0.30 high: no wide-line space M1.e) from the same x as Q's bars
+#       over Q's top bar and the C, under the VDD stubs of r4 / r5 / rn (their PMOS contacts at 3.15
+#       only, stubs from 3.02), to the Q_N column (ng 2: on to 0.22 from the right edge).
 #   Q only (gtl_dfrbpq_*): no C (s2's L3 wire ends at js2); Q's full drain column and a channel bar
-#       (1.59-1.89) from g_s1 - 0.13 to 0.22 from the right edge.
+#       (1.59-1.89) from g_s1 - 0.13 to 0.22 from the right edge; ng 2: the column 0.50 wide between
+#       the fingers (0.18 from the r4 / r5 stubs) and the bar 1.32-2.16 from 0.18 past s1's pads.
+#   Besides the x span that gtl/pinaccess.py counts, OpenROAD's pin access wants tall columns and
+#   wide pads (it counts points per track crossing); the widened columns keep every output at or
+#   above the kit cell's count in the router check (gtl/routecheck.py route).
 #   Drive 2 (ng 2): the Q inverter r4 | g_q | q | g_q2 | r5 (q between the fingers, s1's poly bridge
 #       on under q to g_q2), the Q_N inverter rn | g_qn | qn | g_qn2 | rn2 (s2's poly on to g_qn2).
 #   The last column's Activ keeps 0.11 from the right edge (as cn's at the left).
@@ -396,7 +401,7 @@ GTL.main do
     if qn
       # Q: the NMOS drain column, a bottom bar (0.94-1.15, above the VSS stubs) and a top bar (2.06-2.34,
       # over its one PMOS contact at 2.21) from xlp to the C's vertical at xqv; the s2 poly contact
-      # sits in the C's mouth.  Q_N: its drain column and an upper bar (2.52-2.82) from g_q over the C,
+      # sits in the C's mouth.  Q_N: its drain column and an upper bar (2.52-2.82) from xlp over the C,
       # under the VDD stubs (contacts at 3.15 only), so both pins span ~1 um of Via1 positions.
       xs2p = x[ql] + 0.14
       xqv = x[ql] + 0.48
@@ -412,13 +417,14 @@ GTL.main do
       [ync, 1.01].each { |y| c.sdcont(x[:qn], y) }
       [2.39, 2.77, ypc].each { |y| c.sdcont(x[:qn], y) }
       c.pin("Q_N", x[:qn] - 0.08, 0.50, x[:qn] + 0.08, 3.28)
+      c.pin("Q_N", xqv + 0.36, 0.50, c.width - 0.225, 3.28) if ng == 1   # 0.28 wide, 0.28 from the C
       if ng == 2
         vss.(:rn2); vdd.(:rn2)
         xqr = c.width - 0.22                          # the upper bar runs on to 0.22 from the edge
       else
         xqr = x[:qn] + 0.08
       end
-      c.pin("Q_N", x[:g_q], 2.52, xqr, 2.82)     # 0.30 high: no wide-line space (M1.e)
+      c.pin("Q_N", xlp, 2.52, xqr, 2.82)         # 0.30 high: no wide-line space (M1.e)
     else
       # Q only: a full drain column and a channel bar (1.59-1.89) from xlq to 0.22 from the right edge,
       # clear of s2's L3 wire (it ends at js2) and of s1's pads on g_s1
@@ -426,7 +432,9 @@ GTL.main do
       [2.39, 2.77, ypc].each { |y| c.sdcont(x[:q], y) }
       xlq = x[:g_s1] - 0.13
       c.pin("Q", x[:q] - 0.08, 0.50, x[:q] + 0.08, 3.28)
+      c.pin("Q", x[:q] - 0.25, 0.50, x[:q] + 0.25, 3.28) if ng == 2   # 0.50 wide: 0.18 from r4 / r5
       c.pin("Q", xlq, 1.59, c.width - 0.22, 1.89)
+      c.pin("Q", xlp, 1.32, c.width - 0.22, 2.16) if ng == 2   # 0.18 from s1's L1 / L5 pads
     end
   end
 
