@@ -12,7 +12,8 @@ own VDD source, so each cell's supply energy is integrated on its own.
 Measured for each pair:
   * combinational cells (gtl_inv_N vs sg13g2_inv_N, gtl_xor2_1 vs sg13g2_xor2_1): input -> output
     delay for a rising and a falling input (other inputs held as stated per arc);
-  * flops (gtl_dfrbp_1, gtl_sdfrbp_1 vs sg13g2_dfrbp_1, sg13g2_sdfrbp_1): CLK -> Q rise and fall
+  * flops (gtl_dfrbp_1/_2, gtl_dfrbpq_1/_2, gtl_sdfrbp_1 vs the kit's sg13g2_ cell of the same name
+    after the prefix): CLK -> Q rise and fall
     with D settled 0.7 ns before the edge; setup and hold of D for Q rising and for Q falling, by
     search on CLK->Q push-out: setup = the smallest D-to-CLK lead (50 %-50 %) at which Q still
     takes the new D with CLK->Q at most 10 % above its settled value; hold = the smallest delay of
@@ -482,19 +483,29 @@ def leakage(pairs: list, cor: dict, tag: str) -> dict:
 # what is compared with what
 INV_CELLS = ("gtl_inv_1", "gtl_inv_2", "gtl_inv_4", "gtl_inv_8")
 FLOPS = {"gtl_dfrbp_1": ("sg13g2_dfrbp_1", {}),
+         "gtl_dfrbp_2": ("sg13g2_dfrbp_2", {}),
+         "gtl_dfrbpq_1": ("sg13g2_dfrbpq_1", {}),
+         "gtl_dfrbpq_2": ("sg13g2_dfrbpq_2", {}),
          "gtl_sdfrbp_1": ("sg13g2_sdfrbp_1", {"SCE": 0, "SCD": 0})}
 XORS = {"gtl_xor2_1": ("sg13g2_xor2_1", ("A", {"B": 0}, "X"))}
 # the latch-mux: our cell, its pins in the roles of the reference (Z, D0 = low-phase bit,
 # D1 = retimed bit, CLK)
 SERMUX = ("gtl_sermux2_1", {"Z": "Z", "D0": "D0", "D1": "D1", "CLK": "CLK"})
-FLOP_PINS = {"CLK": "CLK", "D": "D", "Q": "Q", "extra_out": {"Q_N": "qn"}}
+def flop_pins(cell: str) -> dict:
+    """The pins a flop bench drives and probes: Q_N too where the cell has one (the Q-only flops and
+    their kit cells have none)."""
+    return {"CLK": "CLK", "D": "D", "Q": "Q", "extra_out": {"Q_N": "qn"} if "Q_N" in C.get(cell).pins else {}}
 # leakage states: clock, the pins a stored bit is captured from, reset, which (levels, bit) states
 # the cell can be in, and the outputs each state gives
 _flop_reach = lambda v, q: v["RESET_B"] or not q            # noqa: E731
 _flop_out = lambda v, q: {"Q": q, "Q_N": 1 - q}              # noqa: E731
+_flopq_out = lambda v, q: {"Q": q}                           # noqa: E731
 LEAK = {**{n: (None, (), None, None, lambda v, q: {"Y": 1 - v["A"]}) for n in INV_CELLS},
         "gtl_xor2_1": (None, (), None, None, lambda v, q: {"X": v["A"] ^ v["B"]}),
         "gtl_dfrbp_1": ("CLK", ("D",), "RESET_B", _flop_reach, _flop_out),
+        "gtl_dfrbp_2": ("CLK", ("D",), "RESET_B", _flop_reach, _flop_out),
+        "gtl_dfrbpq_1": ("CLK", ("D",), "RESET_B", _flop_reach, _flopq_out),
+        "gtl_dfrbpq_2": ("CLK", ("D",), "RESET_B", _flop_reach, _flopq_out),
         "gtl_sdfrbp_1": ("CLK", ("D", "SCD"), "RESET_B", _flop_reach, _flop_out),
         "gtl_sermux2_1": ("CLK", ("D1",), None, lambda v, q: v["CLK"] or q == v["D1"],
                           lambda v, q: {"Z": q if v["CLK"] else v["D0"]})}
@@ -564,9 +575,10 @@ def task_flop(cell, corner, mode):
     cor = bench_corner(corner)
     k, static = FLOPS[cell]
     duts = {"ours": ours(cell), "kit": kit(k)}
-    r = seq_search(duts, FLOP_PINS, static, cor, f"{cell} vs {k} {corner}", mode)
+    pins = flop_pins(cell)
+    r = seq_search(duts, pins, static, cor, f"{cell} vs {k} {corner}", mode)
     if mode == "setup":
-        idle = idle_energy(duts, FLOP_PINS, static, ["D"], cor, f"{cell} vs {k} idle clock {corner}")
+        idle = idle_energy(duts, pins, static, ["D"], cor, f"{cell} vs {k} idle clock {corner}")
         for side in duts:
             r[side]["idle"] = idle[side]
     return ("flop", cell), corner, r
