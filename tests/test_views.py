@@ -244,3 +244,57 @@ def test_every_view_case_is_exercised():
     used = {"view_lef_pin_moved", "view_lef_off_grid", "view_lef_bad_layer", "view_lib_delay_halved",
             "view_lib_structure", "view_char_kit_scaled", "view_lib_netlist_changed"}
     assert names == used, f"cases without a test, or tests without a case: {names ^ used}"
+
+
+def footprint_problems(footprints: dict, signatures: dict) -> list:
+    """Cells whose Liberty footprint does not group exactly the drives of one function: a footprint
+    shared by two functions (the resizer would swap one for the other), or one function under two
+    footprints (the resizer could not swap its drives).  footprints: {cell: footprint};
+    signatures: {cell: what a swap must keep (pins and their directions, the Liberty function)}."""
+    probs = []
+    for a in footprints:
+        for b in footprints:
+            if a < b:
+                same_fp, same_sig = footprints[a] == footprints[b], signatures[a] == signatures[b]
+                if same_fp and not same_sig:
+                    probs.append(f"{a} and {b} share footprint {footprints[a]} but differ in function or pins")
+                if same_sig and not same_fp:
+                    probs.append(f"{a} ({footprints[a]}) and {b} ({footprints[b]}): one function, two footprints")
+    return probs
+
+
+def _signature(cell):
+    lib = cell.spec.get("liberty") or {}
+    return json.dumps({"pins": cell.pins, "function": cell.function,
+                       **{k: lib.get(k) for k in ("ff", "latch", "functions")}}, sort_keys=True)
+
+
+def test_footprints_group_the_drives_of_one_function():
+    """Every committed Liberty: the cells sharing a cell_footprint are the drives of one function
+    (gtl_inv_1..8, gtl_dfrbp_1/_2, gtl_dfrbpq_1/_2), and no two functions share one (issue 18).  A
+    problem naming a cell that NOT_MET.md lists (`footprint: `cell``) is a listed miss; a listed cell
+    with no problem fails (remove its row)."""
+    from gtl.notmet import keys
+    listed = keys(ROOT / "NOT_MET.md", "footprint")
+    cells = C.all_cells()
+    sig = {n: _signature(c) for n, c in cells.items()}
+    for corner in views.CORNERS:
+        groups = views.committed_groups(corner)
+        assert set(groups) == set(cells), f"{corner}: Liberty cells {sorted(groups)} vs the descriptions"
+        fp = {n: re.search(r'cell_footprint : "([^"]+)"', g).group(1) for n, g in groups.items()}
+        probs = footprint_problems(fp, sig)
+        assert [p for p in probs if not any(k in p.split() for k in listed)] == [], corner
+        assert all(any(k in p.split() for p in probs) for k in listed), f"{corner}: met now, remove the row: {listed}"
+        assert fp["gtl_dfrbp_1"] == fp["gtl_dfrbp_2"] and fp["gtl_dfrbpq_1"] == fp["gtl_dfrbpq_2"]
+
+
+def test_footprint_rule_catches_a_shared_and_a_split_footprint():
+    sig = {"a_1": "f", "a_2": "f", "b_1": "g"}
+    assert footprint_problems({"a_1": "A", "a_2": "A", "b_1": "B"}, sig) == []
+    # one function's drives under two footprints, each order of the pair
+    for fp in ({"a_1": "A", "a_2": "A2", "b_1": "B"}, {"a_1": "A2", "a_2": "A", "b_1": "B"}):
+        p = footprint_problems(fp, sig)
+        assert len(p) == 1 and "one function, two footprints" in p[0]
+    # two functions under one footprint (the scan flop under the plain flop's, as before issue 18)
+    p = footprint_problems({"a_1": "A", "a_2": "A", "b_1": "A"}, sig)
+    assert len(p) == 2 and all("share footprint A" in x for x in p)
