@@ -26,4 +26,4 @@ their section; "issue N" where the measurement was made in an issue).
 | Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold@ffm40`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md) |
 | Via1 access points per signal pin on the Metal2 track grids, least over every placement on the site grid (access: `gtl_sdfrbp_1`, `gtl_inv_1`, `gtl_inv_2`, `gtl_inv_4`, `gtl_inv_8`, `gtl_xor2_1`, `gtl_sermux2_1`) | at least 2 per signal pin (gtl/pinaccess.py, MIN_POINTS) | gtl_sdfrbp_1 Q 1, Q_N 0, CLK 1, D 0, RESET_B 1, SCD 0, SCE 0 (not redrawn: its Liberty was being re-characterised from its drawing in issue 18); gtl_inv_1 A 0, Y 0; gtl_inv_2 A 0 (Y 2); gtl_inv_4 A 0 (Y 4); gtl_inv_8 A 0 (Y 8); gtl_xor2_1 X 0, A 1, B 0; gtl_sermux2_1 Z 0, D0 1, D1 1, CLK 1 (issue 18 redrew the plain flops only: gtl_dfrbp_1 from Q 1, Q_N 0, CLK 1, D 1, RESET_B 1 to 2, 3, 2, 2, 2). The kit's cells by the same count: sg13g2_dfrbpq_1 D 0, Q 0, CLK 1, RESET_B 1; sg13g2_dfrbp_2 D 0, RESET_B 1, CLK 1, Q 2, Q_N 1; sg13g2_inv_1 A 0, Y 0 | stated: gtl/pinaccess.py; measured: issue 18 (`python -m gtl.pinaccess <cell>`, make test-route) |
 | OpenROAD access points per pin-access context, our drive-2 flops' D against the kit's (route: `gtl_dfrbp_2`, `gtl_dfrbpq_2`) | no fewer than the kit's comparable pin (gtl/routecheck.py, the router check) | D 4.43 per context against 6.14 for sg13g2_dfrbp_2 / sg13g2_dfrbpq_2 D (their D pin is larger than the drive-1 flops', where the kit has 3.0 and ours passes); every other pin of both cells at or above the kit's (gtl_dfrbp_2 Q 5.29 vs 4.57, Q_N 6.14 vs 4.57, CLK 10.57 vs 5.93, RESET_B 8.43 vs 6.71), no violation after routing, 0 first-iteration violations at ours; gtl.pinaccess counts D 2 on both track grids | stated: gtl/routecheck.py; measured: issue 18 (`python -m gtl.routecheck route gtl_dfrbp_2`, seed 42, 28 contexts) |
-| Liberty footprints group the drives of one function, and no two functions share one (footprint: `gtl_sdfrbp_1`) | the scan flop under its own footprint, as the kit's sdfrbp (tests/test_views.py, test_footprints_group_the_drives_of_one_function) | gtl_sdfrbp_1's committed Liberty still says cell_footprint gtl_dfrbp, the plain flops' (issue 18 re-characterises it with gtl_sdfrbp from its unchanged layout); the resizer does not swap it for gtl_dfrbp_1/_2, whose pins differ | stated: issue 18, Deliver 2; measured: lib/gtl_stdcell_*.lib (gtl_sdfrbp_1 cell_footprint) |
+| Liberty footprints group the drives of one function, and no two functions share one (footprint: `gtl_sdfrbp_1`) | the scan flop under its own footprint, as the kit's sdfrbp (tests/test_views.py, test_footprints_group_the_drives_of_one_function) | gtl_sdfrbp_1's Liberty says cell_footprint gtl_dfrbp, the plain flops' (the family's default): its own footprint in its description makes its Liberty stale, and issue 18's re-characterisation of it (unchanged layout, 7 ngspice jobs at low priority beside the new flops') was stopped unfinished, tt25 done and ss125 in part, so that the new flops' Liberty and reports could finish; the resizer does not swap it for gtl_dfrbp_1/_2, whose pins differ | stated: issue 18, Deliver 2; measured: lib/gtl_stdcell_*.lib (gtl_sdfrbp_1 cell_footprint) |

@@ -159,7 +159,7 @@ same flow, so the comparison carries the same error on both sides.
 | family | cells | what for |
 |---|---|---|
 | inv | gtl_inv_1, gtl_inv_2, gtl_inv_4, gtl_inv_8 | pre-drivers of the npn13G2 bases, sized by the sweep in `reports/sizing.md` (`make sizing`) |
-| dfrbp | gtl_dfrbp_1, gtl_dfrbp_2, gtl_dfrbpq_1, gtl_dfrbpq_2, gtl_sdfrbp_1 | the tap delay: reset D flop (RESET_B gates the master as well as the slave, so no clock edge leaks through a reset) at drive 1 and 2, with Q and Q_N or Q only (Liberty footprints gtl_dfrbp and gtl_dfrbpq: the resizer swaps drives within each), and its scan-enable version (SCD/SCE, footprint gtl_sdfrbp) |
+| dfrbp | gtl_dfrbp_1, gtl_dfrbp_2, gtl_dfrbpq_1, gtl_dfrbpq_2, gtl_sdfrbp_1 | the tap delay: reset D flop (RESET_B gates the master as well as the slave, so no clock edge leaks through a reset) at drive 1 and 2, with Q and Q_N or Q only (Liberty footprints gtl_dfrbp and gtl_dfrbpq: the resizer swaps drives within each), and its scan-enable version (SCD/SCE; its Liberty footprint is still gtl_dfrbp, NOT_MET.md) |
 | sermux | gtl_sermux2_1 | 2:1 serialiser latch-mux: two parallel bits out on both clock phases, the second retimed by the cell's own latch |
 | xor2 | gtl_xor2_1 | the PRBS7 feedback XOR |
 
