@@ -103,7 +103,7 @@ def load(path: Path = BLOCK_YAML) -> Block:
                   out_drives=list(d["out_drives"]), roles=roles, clock_port=d["clock"]["port"], spec=d)
     except (KeyError, TypeError, ValueError) as e:
         raise BlockError(f"{path}: missing or bad entry: {e}") from None
-    for need in ("flop", "sflop", "xor", "sermux", "inv"):
+    for need in ("flop", "flop2", "qflop", "qflop2", "sflop", "xor", "sermux", "inv"):
         if need not in roles:
             raise BlockError(f"{path}: role '{need}' not described")
     if not 1 <= b.seed <= 127:
@@ -141,8 +141,8 @@ def verilog(b: Block, standin: set[str]) -> str:
          "  wire " + ", ".join(f"t{k}, tn{k}" for k in range(taps)) + ";",
          "  // clock division: CLK/2 and CLK/4 from our flops"]
     ck = b.clock_port
-    L.append(inst("flop", "udiv2", dict(Q="c2", QN="c2n", CLK=ck, D="c2n", R="RESET_B")))
-    L.append(inst("flop", "udiv4", dict(Q="c4", QN="c4n", CLK="c2", D="c4n", R="RESET_B")))
+    L.append(inst("flop2", "udiv2", dict(Q="c2", QN="c2n", CLK=ck, D="c2n", R="RESET_B")))
+    L.append(inst("flop2", "udiv4", dict(Q="c4", QN="c4n", CLK="c2", D="c4n", R="RESET_B")))
     L.append("  // PRBS7 x^7+x^6+1, four bits per c4 clock: w[i] = s[4k+i]")
     nxt = {0: "w4", 1: "w5", 2: "w6", 3: "x3", 4: "x4", 5: "x5", 6: "x6"}
     for j in range(4):
@@ -153,10 +153,12 @@ def verilog(b: Block, standin: set[str]) -> str:
             L.append(inst("inv", f"useed{i}", dict(Y=f"d{i}", A=nxt[i]), _seed_inv_drive(k)))
             k += 1
             L.append(f"  assign w{i} = qn{i};")
-        else:
+            L.append(inst("flop", f"ulfsr{i}", dict(Q=f"q{i}", QN=f"qn{i}", CLK="c4", D=f"d{i}", R="RESET_B")))
+        else:            # Q alone: drive 2 where w[i] feeds two XORs and a latch-mux (i = 1..3)
             L.append(f"  assign d{i} = {nxt[i]};")
             L.append(f"  assign w{i} = q{i};")
-        L.append(inst("flop", f"ulfsr{i}", dict(Q=f"q{i}", QN=f"qn{i}", CLK="c4", D=f"d{i}", R="RESET_B")))
+            L.append(inst("qflop2" if 1 <= i <= 3 else "qflop", f"ulfsr{i}",
+                          dict(Q=f"q{i}", CLK="c4", D=f"d{i}", R="RESET_B")))
     L.append("  // 4:1 serialiser: two levels of the 2:1 latch-mux")
     L.append(inst("sermux", "umuxa", dict(Z="za", D0="w0", D1="w2", CLK="c4")))
     L.append(inst("sermux", "umuxb", dict(Z="zb", D0="w1", D1="w3", CLK="c4")))
@@ -182,7 +184,7 @@ def verilog(b: Block, standin: set[str]) -> str:
 
 
 def sdc(b: Block, standin: set[str]) -> str:
-    q = b.roles["flop"].pins["Q"]
+    q = b.roles["flop2"].pins["Q"]          # the dividers udiv2 / udiv4
     p = b.period
     io = round(b.io_frac * p, 4)
     ck = b.clock_port

@@ -13,36 +13,36 @@ Every role uses our cell with its committed LEF and Liberty.
 | item | value |
 |---|---|
 | die | 100.0 x 100.0 um (core 60.0 x 60.0 um, rows 3.78 um, CoreSite 0.48 um) |
-| utilisation | 1435 um² of standard cells, 43 % of the core |
+| utilisation | 1410 um² of standard cells, 42 % of the core |
 | clock target | CLK 2.5 ns (one symbol; 400 Mb/s serial), c2 = CLK/2, c4 = CLK/4; I/O delay 0.50 ns |
-| instances of ours | 37: gtl_dfrbp_1 x14, gtl_inv_1 x3, gtl_inv_2 x4, gtl_inv_4 x5, gtl_inv_8 x3, gtl_sdfrbp_1 x1, gtl_sermux2_1 x3, gtl_xor2_1 x4 |
-| kit logic / glue | 37: sg13g2_buf_1 x16, sg13g2_buf_2 x15, sg13g2_buf_4 x2, sg13g2_buf_8 x1, sg13g2_dlygate4sd3_1 x3 |
-| kit fill / decap | 204: sg13g2_decap_4 x13, sg13g2_decap_8 x133, sg13g2_fill_1 x30, sg13g2_fill_2 x28 |
-| worst slack tt25 (typ 1.20 V 25 C) | setup +1.049 ns, hold +0.209 ns (closes) |
-| worst slack ss125 (slow 1.08 V 125 C) | setup +0.494 ns, hold +0.328 ns (closes) |
-| flow runtime | 148 s on 4 core(s) (ORFS synth .. GDS merge) |
-| sign-off runtime | 134 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
+| instances of ours | 37: gtl_dfrbp_1 x6, gtl_dfrbp_2 x2, gtl_dfrbpq_1 x3, gtl_dfrbpq_2 x3, gtl_inv_1 x3, gtl_inv_2 x4, gtl_inv_4 x5, gtl_inv_8 x3, gtl_sdfrbp_1 x1, gtl_sermux2_1 x3, gtl_xor2_1 x4 |
+| kit logic / glue | 36: sg13g2_buf_1 x16, sg13g2_buf_2 x15, sg13g2_buf_4 x2, sg13g2_buf_8 x1, sg13g2_dlygate4sd3_1 x2 |
+| kit fill / decap | 202: sg13g2_decap_4 x15, sg13g2_decap_8 x135, sg13g2_fill_1 x26, sg13g2_fill_2 x26 |
+| worst slack tt25 (typ 1.20 V 25 C) | setup +0.749 ns, hold +0.199 ns (closes) |
+| worst slack ss125 (slow 1.08 V 125 C) | setup +0.015 ns, hold +0.312 ns (closes) |
+| flow runtime | 57 s on 4 core(s) (ORFS synth .. GDS merge) |
+| sign-off runtime | 40 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
 
 ## Checks
 
 | check | verdict | summary |
 |---|---|---|
-| pnr_lef | PASS | the LEF of each of our 8 cells covers its layout's Metal1-5/Via1-4 shapes |
-| pnr_flow | PASS | ORFS synth..route..fill..merge in 148 s on 4 core(s) |
-| pnr_cover | **FAIL** | row cells not in the block: gtl_dfrbp_2, gtl_dfrbpq_1, gtl_dfrbpq_2; renamed by the flow: user0->user0_22, user1->user1_23 |
-| pnr_sta_tt25 | PASS | clk 2.5 ns: setup WNS +1.049 ns, hold WNS +0.209 ns |
-| pnr_sta_ss125 | PASS | clk 2.5 ns: setup WNS +0.494 ns, hold WNS +0.328 ns |
+| pnr_lef | PASS | the LEF of each of our 11 cells covers its layout's Metal1-5/Via1-4 shapes |
+| pnr_flow | PASS | ORFS synth..route..fill..merge in 57 s on 4 core(s) |
+| pnr_cover | PASS | all 11 row cells placed (37 instances of ours, 238 kit incl. fill); renamed by the flow: user0->user0_23, user1->user1_24 |
+| pnr_sta_tt25 | PASS | clk 2.5 ns: setup WNS +0.749 ns, hold WNS +0.199 ns |
+| pnr_sta_ss125 | PASS | clk 2.5 ns: setup WNS +0.015 ns, hold WNS +0.312 ns |
 | pnr_drc | PASS | 0 errors (kit run_drc.py --no_density, merged GDS) |
 | pnr_lvs | PASS | match (kit LVS deep; write_cdl -include_fillers + our CDL + kit CDL) |
-| pnr_gls_tt25 | PASS | tt25 SDF, clk 2.5 ns: SER and TAP0..5 == PRBS7 x^7+x^6+1 (seed 0x01) for >= 259 bits each (2 periods), taps one symbol apart; scan shift OK; wire delays <= 6 ps not annotated (Icarus) |
-| pnr_gls_ss125 | PASS | ss125 SDF, clk 2.5 ns: SER and TAP0..5 == PRBS7 x^7+x^6+1 (seed 0x01) for >= 259 bits each (2 periods), taps one symbol apart; scan shift OK; wire delays <= 6 ps not annotated (Icarus) |
+| pnr_gls_tt25 | PASS | tt25 SDF, clk 2.5 ns: SER and TAP0..5 == PRBS7 x^7+x^6+1 (seed 0x01) for >= 259 bits each (2 periods), taps one symbol apart; scan shift OK; wire delays <= 8 ps not annotated (Icarus) |
+| pnr_gls_ss125 | PASS | ss125 SDF, clk 2.5 ns: SER and TAP0..5 == PRBS7 x^7+x^6+1 (seed 0x01) for >= 259 bits each (2 periods), taps one symbol apart; scan shift OK; wire delays <= 8 ps not annotated (Icarus) |
 
 ## Damaged copies (each must be caught)
 
 | case | verdict | detail |
 |---|---|---|
-| pnr_cover_drop | caught | caught by pnr_cover: cover: row cells not in the block: gtl_dfrbp_2, gtl_dfrbpq_1, gtl_dfrbpq_2, gtl_inv_2; instances of ours lost or changed by the flow: utapd |
-| pnr_drc_metal5_sliver | caught | caught by pnr_drc: DRC: 4 errors (M5.a, M5.d, M5Fil.c) |
+| pnr_cover_drop | caught | caught by pnr_cover: cover: row cells not in the block: gtl_inv_2; instances of ours lost or changed by the flow: utapdrv1 (gtl_inv_2), utapdrv5 (gtl_inv_2), ut |
+| pnr_drc_metal5_sliver | caught | caught by pnr_drc: DRC: 3 errors (M5.a, M5.d) |
 | pnr_gls_model_buffer | caught | caught by pnr_gls: GLS: 807 mismatches, first: SER in bit period 0: got 0, want 1 |
 | pnr_gls_sermux_swap | caught | caught by pnr_gls: GLS: 1706 mismatches, first: SER in bit period 0: got 0, want 1 |
 | pnr_gls_tap_swap | caught | caught by pnr_gls: GLS: 285 mismatches, first: TAP2 in bit period 3: got 0, want 1 |
@@ -50,7 +50,7 @@ Every role uses our cell with its committed LEF and Liberty.
 | pnr_lvs_master_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
 | pnr_lvs_pin_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
 | pnr_sta_no_clock | caught | caught by pnr_sta: STA: sta warning: Warning: There are 15 unclocked register/latch pins. (+1); no clock defined: nothing is timed; check_setup (unclocked or un |
-| pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 183, module |
+| pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 174, module |
 | pnr_sta_unconstrained_tap | caught | caught by pnr_sta: STA: sta warning: Warning: There is 1 unconstrained endpoint.; check_setup (unclocked or unconstrained): Warning: There is 1 unconstrained en |
 
 ## How it is checked

@@ -15,17 +15,17 @@
 |---|---|---|---|
 | Q | output | - | diff 0.6732 um2 |
 | Q_N | output | - | diff 0.6732 um2 |
-| CLK | clock | 2.98 | gate 0.2028 um2 |
-| D | input | 2.93 | gate 0.1768 um2 |
-| RESET_B | input | 8.99 | gate 0.4212 um2 |
+| CLK | clock | 3.21 | gate 0.2028 um2 |
+| D | input | 3.30 | gate 0.1768 um2 |
+| RESET_B | input | 8.92 | gate 0.4212 um2 |
 | VDD / VSS | power / ground (Metal1 rails, SHAPE ABUTMENT) | - | - |
 
 ## Key figures (slew 96.6 ps, load 10 fF)
 
 | corner | arc | rise (ps) | fall (ps) | kit rise / fall (ps) | delay ratio | leakage (pW) | kit (pW) | int. energy (fJ) | kit (fJ) | idle clock (fJ/cycle) | kit (fJ/cycle) | setup (ps) | kit setup (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt25 1.20 V 25 C | CLK->Q | 241.2 | 215.3 | 251.4 / 230.8 | 0.95 | 503.1 | 567.0 | 36.34 | 73.71 | 31.60 | 23.77 | 150.0 | 125.8 |
-| ss125 1.08 V 125 C | CLK->Q | 362.6 | 320.4 | 374.3 / 347.7 | 0.95 | 2232.4 | 2633.7 | 28.99 | 58.75 | 25.30 | 19.29 | 234.6 | 205.2 |
-| ffm40 1.32 V -40 C | CLK->Q | 168.0 | 149.1 | 172.2 / 161.8 | 0.95 | 1125.6 | 1160.7 | 45.25 | 92.31 | 39.26 | 29.24 | 98.0 | 84.0 |
+| tt25 1.20 V 25 C | CLK->Q | 242.8 | 217.7 | 251.4 / 230.8 | 0.95 | 503.1 | 567.0 | 37.41 | 73.71 | 31.70 | 23.77 | 149.3 | 125.8 |
+| ss125 1.08 V 125 C | CLK->Q | 364.5 | 324.2 | 374.3 / 347.7 | 0.95 | 2232.4 | 2633.7 | 29.84 | 58.75 | 25.33 | 19.29 | 233.5 | 205.2 |
+| ffm40 1.32 V -40 C | CLK->Q | 169.4 | 150.8 | 172.2 / 161.8 | 0.96 | 1125.7 | 1160.7 | 46.54 | 92.31 | 39.43 | 29.24 | 98.1 | 84.0 |
 
 Delays and energies from the committed Liberty (lib/gtl_stdcell_*.lib, our characteriser on the Magic RC-extracted netlist), the kit's from libs.ref/sg13g2_stdcell/lib; interpolated at the stated point. Internal energy: one output transition of the arc as a power tool charges it, the mean of rise and fall of the internal_power group related to the arc's pin on every output (a flop's Q and Q_N both move; the energy of an edge is split between the outputs that switch and excludes C_L*V^2; see gtl/char.py). Idle clock: one clock cycle that moves no output, the clock pin's own rise + fall energy, the mean over the states in which neither edge moves an output.
