@@ -363,22 +363,29 @@ def _job(a):
     return a[0], run(*a[1])
 
 
-def run_many(jobs: list[tuple], procs: int = 2, log=print) -> list[dict]:
-    """jobs: argument tuples for run(); Pool(procs) (ngspice is single-threaded)."""
-    from multiprocessing import Pool
+def run_many(jobs: list[tuple], procs: int | None = None, log=print) -> list[dict]:
+    """jobs: argument tuples for run(), at most `procs` at once (gtl.jobs: within make's job slots;
+    ngspice is single-threaded)."""
+    from gtl import jobs as J
     TB.calibration()                            # once in the parent; children inherit it on fork
     row_block()
     out = [None] * len(jobs)
-    with Pool(max(1, min(procs, len(jobs)))) as p:
-        for k, (i, rec) in enumerate(p.imap_unordered(_job, list(enumerate(jobs))), 1):
-            out[i] = rec
-            if log:
-                log(f"[{k}/{len(jobs)}] {line(rec)}")
+    for k, (i, rec) in enumerate(J.imap(_job1, jobs, procs), 1):
+        out[i] = rec
+        if log:
+            log(f"[{k}/{len(jobs)}] {line(rec)}")
     return out
 
 
-def procs(default: int = 2) -> int:
-    return max(1, int(os.environ.get("GTL_DEMO_PROCS", default)))
+def _job1(a):
+    return run(*a)
+
+
+def procs(default: int | None = None) -> int:
+    """GTL_DEMO_PROCS, else `default`, else NPROC (gtl.jobs.workers)."""
+    from gtl import jobs as J
+    v = os.environ.get("GTL_DEMO_PROCS")
+    return max(1, int(v)) if v else J.workers(default)
 
 
 def line(rec: dict) -> str:

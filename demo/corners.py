@@ -41,7 +41,7 @@ def corners() -> list[Corner]:
 def main():
     t0 = time.time()
     cs = corners()
-    procs = D.procs(2)
+    procs = D.procs()
     print(f"corners-demo: {len(cs)} runs on {procs} processes", flush=True)
     recs = D.run_many([(c,) for c in cs], procs=procs)
     elapsed = time.time() - t0
@@ -79,10 +79,8 @@ def main():
         L.append(f"| {r['corner']} | {r['vcc']:.2f} / {r['vdd']:.2f} | {f(r['i_tail'] and r['i_tail']*1e3, '.3f')} | "
                  f"{f(r['err010'], '+.1%')} | {f(r['err111'], '+.1%')} | {f(r['err_p'], '+.1%')} | {f(r['vce_max'], '.3f')} | "
                  f"{verdict} |")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    tmp = REPORT.with_name(REPORT.name + ".tmp")
-    tmp.write_text("\n".join(L) + "\n")
-    tmp.replace(REPORT)
+    from gtl.reportfresh import write_if_changed
+    write_if_changed(REPORT, "\n".join(L) + "\n")
     print(f"wrote {REPORT} ({sum(r['ok'] for r in rows)}/{len(rows)} pass)")
     return 0 if all(r["ok"] for r in rows) else 1
 

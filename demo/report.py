@@ -201,7 +201,7 @@ def main(argv=None):
     ap.add_argument("--out", default=str(REPORT))
     a = ap.parse_args(argv)
     t_start = time.time()
-    procs = D.procs(2)
+    procs = D.procs()
     corners = D.ci_corners()
     jobs = [(c, None, None, True) for c in corners] + [(c, p) for p in D.fault_cases() for c in corners]
     recs = D.run_many(jobs, procs=procs)
@@ -212,11 +212,9 @@ def main(argv=None):
     D.write_json(D.BUILD / "report.json", [D.strip_wave(r) for r in recs])
     text = render(good, faults, time.time() - t_start, procs)
     out = Path(a.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
-    print(f"wrote {out}")
+    from gtl.reportfresh import write_if_changed
+    wrote = write_if_changed(out, text)
+    print(f"{out}: " + ("written" if wrote else "unchanged but for run times: not rewritten"))
     ok = all(r.get("ok") for r in good) and all(
         "checks" in r and not r["checks"][D.load_case(D.CASES / f"{r['fault']}.yaml").get("must_fail", "swing")]["ok"]
         for r in faults)

@@ -80,9 +80,14 @@ def run_case(case: dict) -> tuple[bool, str]:
         caught = bool(rules) and (not case.get("expect") or case["expect"] in rules) and not per[other]
         return caught, f"kit {chk}: {b.name} {rules}, good neighbour {other} {sorted(per[other])}"
     if chk == "lvs":
-        from .lvs import run_lvs
+        from .lvs import extracted, run_lvs
         cdl = BL.lvs_netlist(b, CASES / case["schematic"] if "schematic" in case else None, work / "lvs.cdl")
-        r = run_lvs(gds, cdl, b.name, work / "lvs")
+        # a schematic-only damage is compared with the layout netlist the block's own LVS run
+        # extracted (the kit's --layout_netlist flow); a damaged layout is extracted afresh
+        net = extracted(b.build / "lvs", b.name) if gds == b.gds else None
+        if net is not None and not net.is_file():
+            raise FileNotFoundError(f"{b.name}: the good LVS run's extracted netlist {net} missing (make blocks)")
+        r = run_lvs(gds, cdl, b.name, work / "lvs", layout_netlist=net)
         return (not r["ok"]), "kit lvs: " + ("match (NOT caught)" if r["ok"] else "; ".join(r["reasons"])[:240])
     if chk in ("ext", "ext_load"):
         from .blockbench import check_block, check_tap

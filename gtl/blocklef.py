@@ -175,10 +175,8 @@ def check_lef(b, gds: Path | None = None, lef_path: Path | None = None) -> dict:
 
 
 def write(b) -> Path:
-    text = lef_text(b, read_layout(b))
-    tmp = b.lef.with_suffix(".lef.tmp")
-    tmp.write_text(text)
-    tmp.replace(b.lef)
+    from .reportfresh import write_if_changed
+    write_if_changed(b.lef, lef_text(b, read_layout(b)), normal=lambda t: t)   # only when it changed
     return b.lef
 
 

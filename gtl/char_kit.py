@@ -179,12 +179,14 @@ def main(argv=None):
     ap.add_argument("--record", action="store_true", help="record the verdict (gtl.check.record)")
     a = ap.parse_args(argv)
     t0 = time.time()
+    from .jobs import char_jobs
     try:
         ccs = [S.kit_cell(n) for n in a.cells.split(",")]
-        if a.ci:
-            res = arcs_only(ccs, a.corner)
-        else:
-            res = char.characterise(ccs, a.corner, seq=not a.no_seq, label=f"kit {a.corner}")
+        with char_jobs() as jobs_used:
+            if a.ci:
+                res = arcs_only(ccs, a.corner)
+            else:
+                res = char.characterise(ccs, a.corner, seq=not a.no_seq, label=f"kit {a.corner}")
         char.save(res, char.BUILD / "char_kit")
         rows = compare(res, a.corner)
     except (char.CharError, S.CharSpecError) as e:
@@ -195,12 +197,10 @@ def main(argv=None):
             return EXIT_RECORDED
         return 1
     sec = time.time() - t0
-    text = report(rows, a.corner, sec, char.jobs())
+    text = report(rows, a.corner, sec, jobs_used)
     out = Path(a.report) if a.report else char.BUILD / "char_kit" / f"accuracy_{a.corner}{'_ci' if a.ci else ''}.md"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    from .reportfresh import write_if_changed
+    write_if_changed(out, text)
     print(text)
     bad = [r for r in rows if r["ok"] is False]
     tim = [r for r in rows if r["timing"]]

@@ -114,9 +114,15 @@ def run_case(case: dict) -> tuple[bool, str]:
         return caught, f"drc: {r['errors']} errors {rules}"
     if chk == "lvs":
         from .lvs import run_lvs
+        from .lvs import extracted
         gds = damaged_layout(case, cell, work) if "layout" in case else cell.gds
         cdl = CASES / case["schematic"] if "schematic" in case else cell.cdl
-        r = run_lvs(gds, cdl, cell.name, work / "lvs")
+        # a schematic-only damage is compared with the layout netlist the cell's own LVS run
+        # extracted (the kit's --layout_netlist flow); a damaged layout is extracted afresh
+        net = None if "layout" in case else extracted(cell.build / "lvs", cell.name)
+        if net is not None and not net.is_file():
+            raise FileNotFoundError(f"{cell.name}: the good LVS run's extracted netlist {net} missing (make lvs)")
+        r = run_lvs(gds, cdl, cell.name, work / "lvs", layout_netlist=net)
         return (not r["ok"]), "lvs: " + ("match (NOT caught)" if r["ok"] else "; ".join(r["reasons"])[:200])
     if chk == "sim":
         from .logicsim import check

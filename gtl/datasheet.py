@@ -306,10 +306,9 @@ def summary(cells, ours, kit) -> str:
 
 
 def write(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
+    """A committed page: written only when it changes (gtl.reportfresh.write_if_changed)."""
+    from .reportfresh import write_if_changed
+    write_if_changed(path, text)
 
 
 def main(argv=None):

@@ -5,7 +5,8 @@
 The sources: cells/*/cells.yaml (per-cell checks), corners.yaml (the CI and Liberty corner sets),
 blocks/blocks.yaml (per-block checks), tests/cases/*.yaml (one 'damage' record per damaged copy,
 or one per entry of a case that lists several), the demonstrator at the CI corners,
-pnr/block.yaml (the routed block), and the committed reports that `make test` regenerates.
+pnr/block.yaml (the routed block), the committed reports that `make test` checks for freshness, and
+the cost budget of the run (.ci/budget.yaml).
 gtl.checktable fails on a record missing from a run and on one that is not expected (left from an
 earlier run, or written by a check nobody declared here).
 """
@@ -75,6 +76,7 @@ def expected() -> set[tuple[str, str]]:
     gcd = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())          # mk/gcd.mk
     out |= {("gcd", v) for v in gcd["variants"]}
     out |= {("report_fresh", r) for r in FRESH_REPORTS}
+    out.add(("budget", "make_test"))          # gtl/cost.py: the run's cost against .ci/budget.yaml
     return out
 
 

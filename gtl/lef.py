@@ -126,7 +126,9 @@ def write(cell, out: Path | None = None, gds: Path | None = None) -> Path:
     if not gds.is_file():
         raise LefError(f"{cell.name}: layout {gds} missing (run `make cells`)")
     out = Path(out or cell.lef)
-    atomic_write(out, lef_text(cell, shapes(gds, cell.name)))
+    text = lef_text(cell, shapes(gds, cell.name))
+    if not (out.is_file() and out.read_text() == text):     # a committed file: only when it changed
+        atomic_write(out, text)
     return out
 
 

@@ -122,9 +122,20 @@ def xref_problems(xref: dict, top: str) -> list[str]:
     return probs
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
+def extracted(run_dir: Path, top: str) -> Path:
+    """The layout netlist a run of run_lvs() extracted (the kit deck writes <top>_extracted.cir)."""
+    return Path(run_dir) / f"{top}_extracted.cir"
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, layout_netlist: Path | None = None) -> dict:
+    """The kit's LVS of `gds` against `cdl`.  With `layout_netlist` (the netlist an earlier run
+    extracted from the same layout: extracted()), the kit's netlist-vs-netlist flow instead
+    (run_lvs.py --layout_netlist: the deck's own alignment, netlist options and compare on the
+    read netlist, its extraction skipped); the evidence asked of a match is the same."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
-    for f, what in ((gds, "layout"), (cdl, "schematic")):
+    inputs = [(cdl, "schematic"), (Path(layout_netlist).resolve(), "extracted layout netlist") if layout_netlist
+              else (gds, "layout")]
+    for f, what in inputs:
         if not f.is_file():
             raise FileNotFoundError(f"LVS {top}: {what} {f} missing")
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -132,7 +143,8 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
         old.unlink()
     reasons = port_order_problems(cdl, top)
     script = kit_path("libs.tech/klayout/tech/lvs/run_lvs.py")
-    cmd = [kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+    src = f"--layout_netlist={inputs[1][0]}" if layout_netlist else f"--layout={gds}"
+    cmd = [kit_python(), str(script), src, f"--netlist={cdl}", f"--topcell={top}",
            "--run_mode=deep", f"--run_dir={run_dir}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     text = p.stdout + p.stderr

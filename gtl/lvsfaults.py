@@ -1,8 +1,10 @@
 """LVS against damaged schematic copies of every row cell and every tap block (issue 28).
 
 tests/cases/lvs_faults.yaml holds one fixed list of faults; each is applied to a copy of the
-subject's schematic (never to the product), and our `lvs` check (gtl/lvs.py run_lvs, the same call
-as `make lvs`) runs on the good layout against the copy:
+subject's schematic (never to the product), and our `lvs` check (gtl/lvs.py run_lvs, the same
+evidence as `make lvs`) compares the copy with the layout netlist that the subject's own LVS run
+extracted from the good layout (the kit's run_lvs.py --layout_netlist: the deck's alignment,
+netlist options and compare, its extraction not repeated for a schematic-only damage):
   * a device's W or L scaled just past the compare's tolerance, up and down: must fail with a
     'device parameters' finding that names that device;
   * W and L scaled just inside it, up and down: must match;
@@ -65,14 +67,18 @@ def load(path: Path = CASE) -> dict:
 
 
 def subjects() -> dict[str, dict]:
-    """Every row cell and tap block -> {kind, cdl (its own schematic), gds, good (its LVS record)}."""
+    """Every row cell and tap block -> {kind, cdl (its own schematic), gds, good (its LVS record),
+    extracted (the layout netlist its LVS run wrote)}."""
     from . import blocks as BL
     from . import cells as C
+    from .lvs import extracted
     out = {}
     for n, c in C.all_cells().items():
-        out[n] = {"kind": "cell", "cdl": c.cdl, "gds": c.gds, "good": BUILD / "results" / "lvs" / f"{n}.json"}
+        out[n] = {"kind": "cell", "cdl": c.cdl, "gds": c.gds, "good": BUILD / "results" / "lvs" / f"{n}.json",
+                  "extracted": extracted(c.build / "lvs", n)}
     for n, b in BL.all_blocks().items():
-        out[n] = {"kind": "block", "cdl": b.cdl, "gds": b.gds, "good": BUILD / "results" / "blk_lvs" / f"{n}.json"}
+        out[n] = {"kind": "block", "cdl": b.cdl, "gds": b.gds, "good": BUILD / "results" / "blk_lvs" / f"{n}.json",
+                  "extracted": extracted(b.build / "lvs", n)}
     return out
 
 
@@ -222,7 +228,7 @@ def run(subject: str, only: list[str] | None = None) -> int:
             cdl.write_text(bad)
             if s["kind"] == "block":
                 cdl = BL.lvs_netlist(BL.get(subject), cdl=cdl, out=work / f"{subject}.lvs.cdl")
-            r = run_lvs(s["gds"], cdl, subject, work / "lvs")
+            r = run_lvs(s["gds"], cdl, subject, work / "lvs", layout_netlist=s["extracted"])
             ok, detail = verdict(f, r, damaged_device(text, subject, f))
             detail = f"{note}: {detail}"
         except Exception as e:  # noqa: BLE001 - a case that cannot run is recorded as not caught

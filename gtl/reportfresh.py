@@ -1,6 +1,8 @@
 """Committed reports equal the ones `make test` regenerates (check `report_fresh`).
 
     python -m gtl.reportfresh NAME [NAME ...]     NAME: a file under reports/, e.g. logic_vs_kit.md
+    python -m gtl.reportfresh --install SRC DST   write SRC to DST only if it differs in more than
+                                                  run times and core counts (write_if_changed)
 
 `make test` writes its reports under build/reports/ (it writes nothing into the repository);
 this compares each with the committed reports/NAME and records report_fresh/NAME.  Run times
@@ -16,6 +18,7 @@ import difflib
 import re
 import sys
 import time
+from pathlib import Path
 
 from .check import exit_code, record
 from .env import BUILD, ROOT
@@ -37,6 +40,19 @@ def normal(text: str) -> str:
             ln = _COUNT.sub(r"\1 <n> \2", _SECONDS.sub("<time>", ln))
         out.append(ln)
     return "\n".join(out)
+
+
+def write_if_changed(path: Path, text: str, normal=normal) -> bool:
+    """Write a committed file only when its content changes for a reason other than run times and
+    core or job counts (normal() of both equal: left as it is).  Atomic.  True if written."""
+    path = Path(path)
+    if path.is_file() and normal(path.read_text()) == normal(text):
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return True
 
 
 def absolute_paths(text: str) -> list[str]:
@@ -64,6 +80,13 @@ def compare(name: str) -> tuple[bool, str]:
 
 def main(argv=None) -> int:
     names = list(argv if argv is not None else sys.argv[1:])
+    if names[:1] == ["--install"]:          # make's study targets: a regenerated report into reports/
+        if len(names) != 3 or not Path(names[1]).is_file():
+            print("reportfresh: --install SRC DST (SRC a regenerated report)", file=sys.stderr)
+            return 2
+        wrote = write_if_changed(Path(names[2]), Path(names[1]).read_text())
+        print(f"reportfresh: {names[2]} {'written' if wrote else 'unchanged but for run times: not rewritten'}")
+        return 0
     if not names or any("/" in n or not n.endswith(".md") for n in names):
         print(__doc__, file=sys.stderr)
         return 2

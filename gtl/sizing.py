@@ -24,7 +24,6 @@ import math
 import json
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -159,16 +158,17 @@ def choose(rows):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=None, help="most at once (default NPROC, within make's slots)")
     a = ap.parse_args(argv)
     pts = list(itertools.product(NGS, WN_F, RATIOS, NXS))
     t0 = time.time()
-    rows = []
-    with ProcessPoolExecutor(a.jobs) as ex:
-        for i, r in enumerate(ex.map(run_point, pts), 1):
-            rows.append(r)
-            print(f"[sizing {i}/{len(pts)}] ng={r['ng']} wnf={r['wnf']} ratio={r['ratio']} Nx={r['nx']}: "
-                  f"base {r['base_edge_ps']:.1f} ps, out {r['out_edge_ps']:.1f} ps", flush=True)
+    from .jobs import imap
+    got = {}
+    for i, (j, r) in enumerate(imap(run_point, pts, a.jobs), 1):
+        got[j] = r
+        print(f"[sizing {i}/{len(pts)}] ng={r['ng']} wnf={r['wnf']} ratio={r['ratio']} Nx={r['nx']}: "
+              f"base {r['base_edge_ps']:.1f} ps, out {r['out_edge_ps']:.1f} ps", flush=True)
+    rows = [got[j] for j in range(len(pts))]
     ch = choose(rows)
     out = BUILD / "sizing"
     out.mkdir(parents=True, exist_ok=True)
@@ -196,10 +196,8 @@ def main(argv=None):
                      f"{f('best_ps')} | {f('out_edge_ps')} |")
     lines += ["", f"Sweep: {len(pts)} ngspice runs in {time.time() - t0:.0f} s with {a.jobs} jobs.", ""]
     rep = ROOT / "reports" / "sizing.md"
-    rep.parent.mkdir(exist_ok=True)
-    tmp = rep.with_suffix(".tmp")
-    tmp.write_text("\n".join(lines))
-    tmp.replace(rep)
+    from .reportfresh import write_if_changed
+    write_if_changed(rep, "\n".join(lines))
     print(f"sizing: wrote {rep}")
     for d in (1, 2, 4, 8):
         print(f"  gtl_inv_{d}: ng={ch[d]['ng']} wn={ch[d]['wn']}u wp={ch[d]['wp']}u")

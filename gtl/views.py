@@ -443,15 +443,19 @@ def main(argv=None):
             return do_lef_write(cells)
         if a.cmd == "lef-check":
             return do_lef_check(cells)
+        from .jobs import char_jobs
         if a.cmd == "lib":
             bad = [k for k in a.corners.split(",") if k not in CORNERS]
             if bad:
                 raise K.CornerError(f"--corners {','.join(bad)}: not in corners.yaml's set liberty "
                                     f"({', '.join(CORNERS)})")
-            return do_lib(cells, a.corners.split(","), a.if_stale)
+            with char_jobs():
+                return do_lib(cells, a.corners.split(","), a.if_stale)
         if a.cmd == "lib-check":
-            return do_lib_check(cells, regen=not a.no_regen)
-        return do_arc(cells)
+            with char_jobs():
+                return do_lib_check(cells, regen=not a.no_regen)
+        with char_jobs():
+            return do_arc(cells)
     except (C.SpecError, EnvError, FileNotFoundError, K.CornerError) as e:
         print(f"views {a.cmd}: error: {e}", file=sys.stderr)
         return 2

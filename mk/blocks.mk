@@ -3,7 +3,8 @@
 # (klayout/gtl_project.drc), Magic PEX, the issue-7 tap checks / DC tests on the extracted netlists
 # at corners.yaml's set ci (tt27, ss125), LEF abstracts, and the damaged copies (tests/test_blocks.py).
 # Rules per block are generated from blocks/blocks.yaml into build/blocks.mk.
-#   make blocks            build + check every block, write the LEFs' check and reports/blocks.md
+#   make blocks            the views a user receives: every block's GDS and its LEF (written when changed)
+#   make blocks-report     reports/blocks.md: every check, the damaged copies and the measured tables
 #   make test-blocks       the CI part: every check and every damaged copy
 #   make corners-blocks    the extracted taps over the full corner set (reports/blocks_corners.md)
 #   make blocks-lef        rewrite the committed blocks/*.lef after a deliberate layout change
@@ -26,20 +27,23 @@ $(STAMP)/test-blocks-damage: tests/test_blocks.py gtl/blockdamage.py klayout/blo
 	@$(PY) -m pytest -q -p no:cacheprovider tests/test_blocks.py
 	@touch $@
 
-reports/blocks.md: gtl/blockreport.py $(BLK_drc) $(BLK_lvs) $(BLK_deck) $(BLK_abut) $(BLK_ext) $(BLK_lef) $(STAMP)/venv
-	@$(PY) -m gtl.blockreport --out $@
+# written only when its content changes (gtl/reportfresh.py write_if_changed)
+blocks-report: gtl/blockreport.py $(BLK_drc) $(BLK_lvs) $(BLK_deck) $(BLK_abut) $(BLK_ext) $(BLK_lef) $(STAMP)/test-blocks-damage $(STAMP)/venv
+	@$(PY) -m gtl.blockreport --out reports/blocks.md
 
 reports/blocks_corners.md: gtl/blockreport.py $(BLK_pex) $(STAMP)/venv
 	@$(PY) -m gtl.blockreport --corners --out $@
 
-blocks: $(BLK_drc) $(BLK_lvs) $(BLK_deck) $(BLK_abut) $(BLK_ext) $(BLK_lef) reports/blocks.md
+blocks: $(BLK_gds) blocks-lef
 test-blocks: $(BLK_drc) $(BLK_lvs) $(BLK_deck) $(BLK_abut) $(BLK_ext) $(BLK_lef) $(STAMP)/test-blocks-damage
 corners-blocks: reports/blocks_corners.md
-# after a deliberate layout change: rewrite the committed LEF abstracts (blk_lef fails until then)
+# the committed LEF abstracts from the layouts (each written only when it changed; blk_lef fails
+# until a deliberate layout change is written)
 blocks-lef: $(BLK_gds)
 	@for b in $(BLOCKS); do $(PY) -m gtl.blocklef $$b --write; done
-.PHONY: blocks test-blocks corners-blocks blocks-lef
+.PHONY: blocks blocks-report test-blocks corners-blocks blocks-lef
 
 ALL_TARGETS    += blocks
+REPORT_TARGETS += blocks-report
 TEST_TARGETS   += test-blocks
 CORNER_TARGETS += corners-blocks

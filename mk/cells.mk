@@ -18,17 +18,17 @@ xor:   $(call pick,xor)
 cell-checks: drc lvs sim abut xor
 .PHONY: cells drc lvs pex sim abut xor cell-checks
 
-ALL_TARGETS  += cell-checks
+ALL_TARGETS  += cells
 TEST_TARGETS += cell-checks
 
 # The pre-driver sizing sweep (reports/sizing.md); not part of `make test` (the sizes it chose are
 # in cells/inv/cells.yaml).
 sizing: $(STAMP)/venv
-	@$(PY) -m gtl.sizing --jobs $(NPROC)
+	@$(PY) -m gtl.sizing
 .PHONY: sizing
 
 # Full PVT sweep of the row cells' functional check (reports/corners_cells.md)
 corners-cells: $(RES_pex)
-	@$(PY) -m gtl.cell_sweep --jobs $(NPROC)
+	@$(PY) -m gtl.cell_sweep
 .PHONY: corners-cells
 CORNER_TARGETS += corners-cells

@@ -4,9 +4,11 @@ test-damage: $(RES_gds) $(RES_pex) $(STAMP)/venv
 # Unit tests of the tooling itself (registry, bad input, atomic writes), of the verdicts' evidence
 # (tests/test_evidence.py: LVS port order and cross-reference, STA, sim sampling, blk_pex, deck) and of the CI (thread
 # counts, the kit's name, set-up with an empty HOME, exit codes, the check table, fixtures), of the
-# router checks (tests/test_route.py) and of the pin access count (tests/test_pinaccess.py).
+# router checks (tests/test_route.py), of the pin access count (tests/test_pinaccess.py), of the pools
+# that share make's job slots (tests/test_jobs.py), of CI's cost table and budget (tests/test_cost.py)
+# and of logic_vs_kit.md's freshness without its regeneration (tests/test_timing_fresh.py).
 test-unit: $(STAMP)/venv build/cells.mk build/blocks.mk
-	@$(PY) -m pytest -q -p no:cacheprovider tests/test_tooling.py tests/test_ci.py tests/test_evidence.py tests/test_route.py tests/test_pinaccess.py
+	@$(PY) -m pytest -q -p no:cacheprovider tests/test_tooling.py tests/test_ci.py tests/test_evidence.py tests/test_route.py tests/test_pinaccess.py tests/test_jobs.py tests/test_cost.py tests/test_timing_fresh.py
 .PHONY: test-damage test-unit
 TEST_TARGETS += test-damage test-unit
 # LVS against damaged schematic copies of every row cell and tap block (tests/cases/lvs_faults.yaml,

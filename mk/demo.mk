@@ -5,8 +5,8 @@
 #   make corners-demo  the full corner set (-40 .. 175 C, rails +-10 %) -> reports/demo_corners.md
 # Inputs: the extracted tap / load blocks named in demo/demo.yaml (build/blocks/<b>/<b>.pex.spice from
 # `make test-blocks`), the row block's tap streams (pnr/block.yaml), taps/ circuits and supply.
-# GTL_DEMO_PROCS sets the ngspice process count (default 2).
-ALL_TARGETS    += demo
+# GTL_DEMO_PROCS sets the most ngspice processes at once (default NPROC, within make's job slots).
+REPORT_TARGETS += demo
 TEST_TARGETS   += test-demo
 CORNER_TARGETS += corners-demo
 DEMO_BLOCKS := $(sort $(shell sed -n 's/.*block: *\(gtl_[A-Za-z0-9_]*\).*/\1/p' demo/demo.yaml))
@@ -18,7 +18,7 @@ demo: $(STAMP)/venv $(DEMO_PEX)
 
 test-demo: $(STAMP)/venv $(DEMO_PEX)
 	@mkdir -p $(BUILD)/demo
-	GTL_DEMO_PROCS=$${GTL_DEMO_PROCS:-2} $(PY) -m pytest -q -s -p no:cacheprovider tests/test_demo.py
+	$(PY) -m pytest -q -s -p no:cacheprovider tests/test_demo.py
 
 corners-demo: $(STAMP)/venv $(DEMO_PEX)
 	@mkdir -p $(BUILD)/demo

@@ -12,11 +12,11 @@ build/results/gcd/gtl.json: $(GCD_SRCS) $(RES_gds) $(wildcard cells/*/*.lef cell
 build/reports/gcd.md: build/results/gcd/kit.json build/results/gcd/gtl.json
 	@$(PY) -m pnr.gcd report --out $@
 gcd: build/reports/gcd.md
-	@cp $< reports/gcd.md
+	@$(PY) -m gtl.reportfresh --install $< reports/gcd.md
 gcd-unit: $(STAMP)/venv
 	@$(PY) -m pytest -q -p no:cacheprovider tests/test_gcd.py
 test-gcd: build/reports/gcd.md gcd-unit
 	@cat $<
 .PHONY: gcd gcd-unit test-gcd
-ALL_TARGETS  += gcd
+REPORT_TARGETS += gcd
 TEST_TARGETS += test-gcd

@@ -9,15 +9,15 @@
 LIBBENCH_SRC := $(wildcard gtl/libbench/*.py) gtl/libbench/tolerances.yaml
 
 lib-bench-run: $(RES_pex) $(STAMP)/venv
-	@$(PY) -m gtl.libbench run --jobs $(NPROC)
+	@$(PY) -m gtl.libbench run
 lib-bench: lib-bench-run
 	@$(PY) -m gtl.libbench check --record $(OK_IF_RECORDED)
 lib-bench-damage: lib-bench-run
 	@$(PY) -m pytest -q -p no:cacheprovider tests/test_libbench.py
 lib-bench-report: lib-bench-run
-	@$(PY) -m gtl.libbench run --set libbench_all --jobs $(NPROC)
+	@$(PY) -m gtl.libbench run --set libbench_all
 	@$(PY) -m gtl.libbench check --set libbench_all --report reports/lib_bench.md
 .PHONY: lib-bench-run lib-bench lib-bench-damage lib-bench-report
 
-ALL_TARGETS  += lib-bench-report
+REPORT_TARGETS += lib-bench-report
 TEST_TARGETS += lib-bench lib-bench-damage

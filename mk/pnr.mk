@@ -45,12 +45,12 @@ build/results/report_fresh/pnr.md.json: build/reports/pnr.md $(wildcard reports/
 
 pnr-flow: $(call pnr_rec,pnr_flow)
 pnr: build/reports/pnr.md
-	@cp $< reports/pnr.md
+	@$(PY) -m gtl.reportfresh --install $< reports/pnr.md
 pnr-damage: $(STAMP)/pnr-damage
 pnr-unit: $(STAMP)/venv
 	@$(PY) -m pytest -q tests/test_pnr.py
 test-pnr: build/results/report_fresh/pnr.md.json pnr-damage pnr-unit
 .PHONY: pnr pnr-flow pnr-damage pnr-unit test-pnr
 
-ALL_TARGETS  += pnr
+REPORT_TARGETS += pnr
 TEST_TARGETS += test-pnr

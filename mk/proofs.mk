@@ -1,6 +1,6 @@
 # Issue 3 proofs: PRBS7 chain of our cells' Verilog models vs a Python LFSR (Icarus), the planted
 # faults of the latch-mux and the flop (tests/cases/proof_*.yaml), and the comparison with the kit
-# cells, both sides extracted (reports/logic_vs_kit.md).
+# cells, both sides extracted (reports/logic_vs_kit.md, a study: `make logic-vs-kit`).
 #   make prbs7 | proof-faults | kitcells | logic-vs-kit
 # A check that ran records its verdict (build/results/...); exit code 3 = recorded failure ($(OK_IF_RECORDED)), so make
 # goes on and gtl.checktable reports it; exit code 2 (bad input, missing tool) stops make.
@@ -30,19 +30,21 @@ build/kitcells/%.pex.spice: $(KIT_SC)/gds/sg13g2_stdcell.gds $(KIT_SC)/cdl/sg13g
 kitcells: $(KIT_PEX)
 .PHONY: kitcells
 
-# the report: make test writes it under build/reports/ and compares it with the committed copy
-# (report_fresh, gtl/reportfresh.py); make (logic-vs-kit) rewrites the committed reports/ copy
-build/reports/logic_vs_kit.md: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) $(STAMP)/venv
-	@$(PY) -m proofs.timing --report $@
-build/results/report_fresh/logic_vs_kit.md.json: build/reports/logic_vs_kit.md $(wildcard reports/logic_vs_kit.md) gtl/reportfresh.py
-	@$(PY) -m gtl.reportfresh logic_vs_kit.md $(OK_IF_RECORDED)
+# the report (about 2500 CPU-s): `make logic-vs-kit` writes reports/logic_vs_kit.md and its manifest
+# reports/logic_vs_kit.json (the inputs' prints and every figure), each only when its content changed
+# for a reason other than the run time.  make test does not regenerate it: report_fresh checks the
+# committed report against today's inputs and a fixed sample of its simulations re-run
+# (proofs/timing.py --fresh, about 120 CPU-s).
+logic-vs-kit: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) $(STAMP)/venv
+	@$(PY) -m proofs.timing --report reports/logic_vs_kit.md
+build/results/report_fresh/logic_vs_kit.md.json: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) \
+		$(wildcard reports/logic_vs_kit.md reports/logic_vs_kit.json cells/*/cells.yaml) $(STAMP)/venv
+	@$(PY) -m proofs.timing --fresh $(OK_IF_RECORDED)
 
 prbs7: build/results/prbs7/chain_127_seeds.json
 proof-faults: $(STAMP)/proof-faults
-logic-vs-kit: build/reports/logic_vs_kit.md
-	@cp $< reports/logic_vs_kit.md
 logic-vs-kit-fresh: build/results/report_fresh/logic_vs_kit.md.json
 .PHONY: prbs7 proof-faults logic-vs-kit logic-vs-kit-fresh
 
-ALL_TARGETS  += prbs7 logic-vs-kit
+REPORT_TARGETS += logic-vs-kit
 TEST_TARGETS += prbs7 proof-faults logic-vs-kit-fresh

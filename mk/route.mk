@@ -13,5 +13,4 @@ build/routecheck.mk: $(wildcard cells/*/cells.yaml) gtl/routecheck.py $(STAMP)/v
 -include build/routecheck.mk
 test-route: $(RES_pins) $(RES_access) $(RES_route)
 .PHONY: test-route
-ALL_TARGETS  += test-route
 TEST_TARGETS += test-route

@@ -14,7 +14,7 @@
 #                       vs kit (delay / transition tables of sg13g2_inv_1, inv_4, dfrbp_1 at tt25); the
 #                       damaged copies (tests/test_views.py, tests/cases/view_*.yaml)
 # Exit code 3 of a check = a recorded failure ($(OK_IF_RECORDED)) (make goes on, gtl.checktable reports it).
-# ngspice jobs: GTL_JOBS (default 2).
+# ngspice jobs: GTL_JOBS (default NPROC, within make's job slots).
 VIEW_SRC := gtl/lef.py gtl/views.py klayout/lef_shapes.py
 CHAR_SRC := gtl/char.py gtl/char_seq.py gtl/charspec.py gtl/liberty.py gtl/liberty_read.py gtl/liberty_check.py
 
@@ -44,5 +44,6 @@ view-damage: $(RES_gds) $(RES_pex) $(STAMP)/venv | view-lib-check view-char-accu
 test-views: view-lef-check view-lib-check view-arc view-char-accuracy view-damage
 .PHONY: view-lef-check view-lib-check view-arc view-char-accuracy view-damage test-views
 
-ALL_TARGETS  += lef lib datasheet
+ALL_TARGETS    += lef lib datasheet
+REPORT_TARGETS += char-accuracy
 TEST_TARGETS += test-views

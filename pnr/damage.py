@@ -228,7 +228,10 @@ def run_case(case: dict) -> tuple[bool, str]:
             raise CaseError(f"{case['case']}: pnr_lvs needs cdl_master or cdl_pins")
         bad = work / f"{b.top}.cdl"
         bad.write_text(text)
-        r = S.run_lvs(R / "6_final.gds", bad, work / "lvs")
+        # a schematic-only damage: compared with the layout netlist the good run extracted from the
+        # same GDS (the kit's --layout_netlist flow), its extraction not repeated
+        from gtl.lvs import extracted
+        r = S.run_lvs(R / "6_final.gds", bad, work / "lvs", layout_netlist=extracted(S.SIGNOFF / "lvs", b.top))
         return (not r["ok"]), ("LVS: " + "; ".join(r["reasons"]) if not r["ok"] else "LVS still matches")[:300]
     if chk == "pnr_sta":
         libs = S.corner_libs(man, CORNER)

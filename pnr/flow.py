@@ -60,7 +60,14 @@ def orfs_make(config: Path, work: Path, jobs: int, log: Path, cwd: Path, label: 
               extra: tuple[str, ...] = ()) -> tuple[int, str, float]:
     """ORFS's Makefile on one design config: (exit code, last stage started, seconds).  The make
     is a build of its own (none of our make's flags or jobserver), OpenMP bounded to `jobs`; one
-    progress line per ORFS stage; the whole output in `log`."""
+    progress line per ORFS stage; the whole output in `log`.  Under our make it runs on this
+    recipe's job slot plus those free at its start (gtl.jobs.slots), up to `jobs` threads."""
+    from gtl.jobs import slots
+    with slots(jobs) as n:       # this recipe's slot and the ones make has free, up to `jobs`
+        return _orfs_make(config, work, n, log, cwd, label, quiet, extra)
+
+
+def _orfs_make(config, work, jobs, log, cwd, label, quiet, extra):
     fh = flow_home()
     tmp = V.private_tmp(label.replace(" ", "_"))
     env = dict(os.environ, TMPDIR=str(tmp), OMP_NUM_THREADS=str(jobs), OMP_WAIT_POLICY="PASSIVE")

@@ -76,9 +76,13 @@ def write_cdl(odb: Path, out: Path, cdls: list[str]) -> Path:
     return out
 
 
-def run_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP) -> dict:
+def run_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP, layout_netlist: Path | None = None) -> dict:
+    """The kit's LVS of the merged GDS; with layout_netlist (the netlist the good run extracted from
+    the same GDS), its netlist-vs-netlist flow (gtl.lvs.run_lvs)."""
     from gtl.lvs import run_lvs as kit_lvs
-    return kit_lvs(need(gds, "merged GDS"), need(cdl, "LVS schematic"), top, run_dir)
+    if layout_netlist is not None:
+        need(layout_netlist, "extracted layout netlist of the good LVS run")
+    return kit_lvs(need(gds, "merged GDS"), need(cdl, "LVS schematic"), top, run_dir, layout_netlist=layout_netlist)
 
 
 # ---------------------------------------------------------------------------------------------

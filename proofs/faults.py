@@ -5,7 +5,9 @@ Case keys: case, cell, check, and
     check: prbs7      swap: [PIN_A, PIN_B]   swap two inputs in a copy of the cell's Verilog model;
                                              the PRBS7 chain built with the copy must mismatch
     check: lvs_swap   swap: [PIN_A, PIN_B]   the same swap in a copy of the layout-independent CDL;
-                                             kit LVS of the built GDS against it must fail
+                                             kit LVS against it must fail (compared with the layout
+                                             netlist the cell's own LVS run extracted: the kit's
+                                             --layout_netlist flow)
     check: lvs_cut                           remove the Metal1 polygon of an inner net from a copy of
                                              the built GDS (proofs/cut_inner_m1.py); kit LVS against
                                              the good CDL must fail
@@ -140,7 +142,13 @@ def run_case(case: dict) -> tuple[bool, str, Path | None]:
         cdl = work / cell.cdl.name
         cdl.write_text(text)
         gds, what = cell.gds, f"{a}<->{b} swapped on {n} device terminals of the CDL"
+        # a schematic-only damage: compared with the layout netlist the cell's own LVS run extracted
+        from gtl.lvs import extracted
+        net = extracted(cell.build / "lvs", cell.name)
+        if not net.is_file():
+            raise CaseError(f"{cell.name}: the good LVS run's extracted netlist {net} missing (make lvs)")
     else:
+        net = None                       # the layout is damaged: a full LVS run
         gds = work / f"{cell.name}.gds"
         with tempfile.TemporaryDirectory(prefix="gtl_cut_") as td:     # private TMPDIR for klayout
             p = subprocess.run([kit_python(), str(ROOT / "proofs" / "cut_inner_m1.py"), str(cell.gds), cell.name,
@@ -150,7 +158,7 @@ def run_case(case: dict) -> tuple[bool, str, Path | None]:
         info = json.loads(p.stdout.strip().splitlines()[-1])
         cdl, what = cell.cdl, (f"Metal1 polygon {info['removed_box_um']} um removed ({info['contacts']} contacts, "
                                f"{info['device_shapes_joined']} device shapes of an unlabelled net; {info['inner_nets']} inner nets)")
-    r = run_lvs(gds, cdl, cell.name, work / "lvs")
+    r = run_lvs(gds, cdl, cell.name, work / "lvs", layout_netlist=net)
     if not ok_base:
         return False, f"{what}; verdict meaningless: {why}", r["log"]
     if r["ok"]:

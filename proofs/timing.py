@@ -37,13 +37,13 @@ from __future__ import annotations
 
 import argparse
 import itertools
+import json
 import math
 import os
 import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,7 +52,8 @@ import numpy as np
 from gtl import cells as C
 from gtl import corners as K
 from gtl import spice
-from gtl.env import BUILD, EnvError
+from gtl.env import BUILD, ROOT, EnvError
+from gtl.jobs import workers
 from gtl.kitref import kit_area
 from gtl.pex import PexError
 from proofs import kitcells
@@ -68,7 +69,7 @@ CORNERS = tuple(K.corner_set("ci"))       # the default: tt27, ss125
 RAMP = 161e-12            # 0-100 % input ramp (20-80 % = 96.6 ps)
 LOAD = 10e-15             # per output
 PUSHOUT = 0.10            # setup/hold criterion: CLK->Q <= (1 + PUSHOUT) x settled CLK->Q
-JOBS = 3                  # at most 3 ngspice runs at once (shared machine)
+JOBS = None               # most ngspice runs at once: NPROC, within make's job slots (gtl/jobs.py)
 TLEAK = 40e-6             # leakage run: states set by 2.4 ns, then held (a flop settles in ~20 us)
 LEAK_AVG = (30e-6, 40e-6)   # the leakage is the mean over this window ...
 LEAK_PREV = (20e-6, 30e-6)  # ... and the report states how far it is from the mean over this one
@@ -621,10 +622,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--only", default="inv,xor,flop,sermux")
-    ap.add_argument("--report", default=str(BUILD / "reports" / "logic_vs_kit.md"),
-                    help="where to write the report (make test: build/reports/, compared with the committed "
-                         "reports/logic_vs_kit.md by gtl.reportfresh; make: reports/)")
+    ap.add_argument("--report", default=str(REPORT),
+                    help="where to write the report and, beside it, its manifest (.json: the inputs' prints "
+                         "and every figure); make logic-vs-kit: reports/")
+    ap.add_argument("--fresh", action="store_true",
+                    help="make test: the committed report against today's inputs and a re-simulated sample "
+                         "(record report_fresh/logic_vs_kit.md)")
     a = ap.parse_args(argv)
+    if a.fresh:
+        return fresh_main()
     t0 = time.time()
     only = set(a.only.split(","))
     corners = a.corners.split(",")
@@ -649,34 +655,228 @@ def main(argv=None):
             tasks.append((task_xor, (cor,)))
     results, errors = {}, []
     done = 0
-    with ThreadPoolExecutor(JOBS) as ex:
-        futs = {ex.submit(f, *args): (f.__name__, args) for f, args in tasks}
-        for fu in as_completed(futs):
-            name, args = futs[fu]
-            try:
-                key, cor, r = fu.result()
-                if key[0] == "leak":
-                    results.update({(("leak", c, s), cor): v for (c, s), v in r.items()})
-                else:                           # {side or cell: {figure: value}}, merged over the tasks
-                    for k, v in r.items():
-                        results.setdefault((key, cor), {}).setdefault(k, {}).update(v)
-            except (TimingError, spice.SpiceError, EnvError, C.SpecError) as e:
-                errors.append(f"{name}{args}: {str(e).splitlines()[0]}")
-            done += 1
-            print(f"[timing] {done}/{len(tasks)} {name}{args} ({time.time() - t0:.0f} s)", flush=True)
+
+    def call(task):
+        f, args = task
+        try:
+            return f(*args), None
+        except (TimingError, spice.SpiceError, EnvError, C.SpecError) as e:
+            return None, e
+
+    from gtl.jobs import imap
+    for i, (res, err) in imap(call, tasks, JOBS, threads=True):
+        name, args = tasks[i][0].__name__, tasks[i][1]
+        if err is not None:
+            errors.append(f"{name}{args}: {str(err).splitlines()[0]}")
+        else:
+            key, cor, r = res
+            if key[0] == "leak":
+                results.update({(("leak", c, s), cor): v for (c, s), v in r.items()})
+            else:                           # {side or cell: {figure: value}}, merged over the tasks
+                for k, v in r.items():
+                    results.setdefault((key, cor), {}).setdefault(k, {}).update(v)
+        done += 1
+        print(f"[timing] {done}/{len(tasks)} {name}{args} ({time.time() - t0:.0f} s)", flush=True)
     errors.sort()
-    text = report(results, corners, errors, time.time() - t0, cpu_seconds())
+    seconds, cpu, jobs, cores = time.time() - t0, cpu_seconds(), JOBS or workers(), os.cpu_count()
+    text = report(results, corners, errors, seconds, cpu, jobs, cores)
     out = Path(a.report)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    man = {"inputs": inputs(), "corners": corners, "errors": errors, "seconds": seconds, "cpu": cpu,
+           "jobs": jobs, "cores": cores, "results": dump_results(results)}
+    from gtl.reportfresh import write_if_changed
+    wrote = write_if_changed(out, text)
+    wrote |= write_if_changed(out.with_suffix(".json"), json.dumps(man, indent=0, sort_keys=True) + "\n",
+                              normal=_man_normal)
     print(text)
+    print(f"timing: {out} and its manifest " + ("written" if wrote else "unchanged but for run times: not rewritten"))
     if errors:
         print("timing: errors:\n  " + "\n  ".join(errors), file=sys.stderr)
     # a report, not a check: it states no bound of its own (ratios against the kit are figures; one
     # that misses a stated goal goes in NOT_MET.md).  A comparison that did not run fails the run.
     return 1 if errors else 0
+
+
+# ---------------------------------------------------------------------------------------------
+# Freshness in make test (check report_fresh, subject logic_vs_kit.md).  The full comparison costs
+# about 2500 CPU-s, so CI does not regenerate it: the committed report's manifest
+# (reports/logic_vs_kit.json) holds the prints of every input and every figure the report shows.
+# CI checks that (1) the inputs are today's: the code and descriptions that make the report, the
+# kit's model files, GDS and CDL by SHA-256, and every extracted netlist (ours and the kit's) by its
+# topology and values within gtl.views.NETLIST_RTOL, as lib/manifest.json does; (2) the committed
+# report is what the manifest's figures render to, character for character; (3) a fixed sample of
+# the simulations, re-run now, gives the manifest's figures within SAMPLE_RTOL.
+REPORT = ROOT / "reports" / "logic_vs_kit.md"
+CODE = ("proofs/timing.py", "proofs/kitcells.py", "gtl/spice.py", "gtl/pex.py", "magic/pex.tcl", "gtl/kitref.py",
+        "gtl/corners.py", "corners.yaml")
+KIT_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+             "libs.tech/ngspice/.spiceinit", kitcells.KIT_GDS, kitcells.KIT_CDL)
+# the sample: the inverters at tt27, the xor at ss125, the leakage of every combinational cell at
+# tt27, a flop's CLK->Q, setup and energies at tt27 (about 120 CPU-s of the report's 2500)
+SAMPLE = (("task_inv", ("tt27",)), ("task_xor", ("ss125",)),
+          ("task_leak", (("gtl_inv_1", "gtl_inv_2", "gtl_inv_4", "gtl_inv_8", "gtl_xor2_1"), "tt27")),
+          ("task_flop", ("gtl_dfrbp_1", "tt27", "setup")))
+SAMPLE_RTOL = 2e-3
+
+
+def _sha_file(p: Path) -> str:
+    import hashlib
+    return hashlib.sha256(p.read_bytes()).hexdigest()
+
+
+def report_cells() -> list:
+    return [n for n in (*INV_CELLS, *XORS, *FLOPS, SERMUX[0]) if n in C.all_cells()]
+
+
+def inputs() -> dict:
+    """The prints of everything the report is made from (see above)."""
+    from gtl.env import kit_path
+    from gtl.views import netlist_print
+    code = {rel: _sha_file(ROOT / rel) for rel in CODE}
+    code |= {str(p.relative_to(ROOT)): _sha_file(p) for p in sorted(ROOT.glob("cells/*/cells.yaml"))}
+    kit = {rel: _sha_file(kit_path(rel)) for rel in KIT_FILES}
+    nets = {}
+    for n in report_cells():
+        p = C.get(n).build / f"{n}.pex.spice"
+        if not p.is_file():
+            raise TimingError(f"{n}: extracted netlist {p} missing (run `make pex CELL={n}`)")
+        nets[n] = netlist_print(p)
+    for k in kit_cells():
+        kitcells.check(k)
+        nets[k] = netlist_print(kitcells.netlist(k))
+    return {"code": code, "kit": kit, "netlists": nets}
+
+
+def inputs_changed(old: dict, now: dict) -> list[str]:
+    """Why today's inputs are not the ones the committed report was made from ([] if they are)."""
+    from gtl.views import NETLIST_RTOL
+    why = []
+    for part in ("code", "kit"):
+        a, b = old.get(part) or {}, now[part]
+        for k in sorted(set(a) | set(b)):
+            if a.get(k) != b.get(k):
+                why.append(f"{k} {'added' if k not in a else 'removed' if k not in b else 'changed'}")
+    a, b = old.get("netlists") or {}, now["netlists"]
+    for k in sorted(set(a) | set(b)):
+        if k not in a or k not in b:
+            why.append(f"extracted netlist of {k} {'added' if k not in a else 'removed'}")
+            continue
+        if a[k].get("topology") != b[k]["topology"]:
+            why.append(f"extracted netlist of {k} changed (devices, nodes or parameters)")
+            continue
+        va, vb = [float(x) for x in a[k]["values"].split()], [float(x) for x in b[k]["values"].split()]
+        bad = [i for i, (x, y) in enumerate(zip(va, vb)) if abs(x - y) > NETLIST_RTOL * max(abs(x), abs(y))]
+        if len(va) != len(vb) or bad:
+            why.append(f"extracted netlist of {k} changed (value #{bad[0] if bad else len(va)})")
+    return why
+
+
+def _key_out(k):
+    return [_key_out(x) for x in k] if isinstance(k, tuple) else k
+
+
+def _key_in(k):
+    return tuple(_key_in(x) for x in k) if isinstance(k, list) else k
+
+
+def dump_results(results: dict) -> list:
+    return sorted(([_key_out(k), c, v] for (k, c), v in results.items()), key=lambda r: json.dumps(r[:2]))
+
+
+def load_results(rows: list) -> dict:
+    return {(_key_in(k), c): v for k, c, v in rows}
+
+
+def _man_normal(text: str) -> str:
+    """A manifest without its run time, job and core counts (what write_if_changed compares)."""
+    d = json.loads(text)
+    for k in ("seconds", "cpu", "jobs", "cores"):
+        d.pop(k, None)
+    return json.dumps(d, sort_keys=True)
+
+
+def _flat(v, path=()):
+    """(path, number) of every number in a figure's value."""
+    if isinstance(v, dict):
+        for k in sorted(v):
+            yield from _flat(v[k], path + (k,))
+    elif isinstance(v, (list, tuple)):
+        for i, x in enumerate(v):
+            yield from _flat(x, path + (i,))
+    elif isinstance(v, (int, float)):
+        yield path, float(v)
+
+
+def sample_problems(committed: dict, fresh: dict) -> list[str]:
+    """Each figure of the re-simulated sample against the manifest's: equal within SAMPLE_RTOL
+    (NaN only where the manifest has NaN); a figure missing on either side is a problem."""
+    probs = []
+    for key, v in fresh.items():
+        if key not in committed:
+            probs.append(f"{key}: not in the manifest")
+            continue
+        a, b = dict(_flat(committed[key])), dict(_flat(v))
+        for p in sorted(set(a) | set(b), key=str):
+            if p not in a or p not in b:
+                probs.append(f"{key} {'/'.join(map(str, p))}: {'not re-simulated' if p not in b else 'not in the manifest'}")
+                continue
+            x, y = a[p], b[p]
+            if math.isnan(x) or math.isnan(y):
+                if not (math.isnan(x) and math.isnan(y)):
+                    probs.append(f"{key} {'/'.join(map(str, p))}: {x:g} committed, {y:g} now")
+            elif abs(x - y) > SAMPLE_RTOL * max(abs(x), abs(y)) and abs(x - y) > 1e-30:
+                probs.append(f"{key} {'/'.join(map(str, p))}: {x:.6g} committed, {y:.6g} now")
+    return probs
+
+
+def run_sample() -> dict:
+    out = {}
+    for name, args in SAMPLE:
+        key, cor, r = globals()[name](*args)
+        if key[0] == "leak":
+            out.update({(("leak", c, s), cor): list(v) for (c, s), v in r.items()})
+        else:
+            for k, v in r.items():
+                out.setdefault((key, cor), {}).setdefault(k, {}).update(v)
+    return out
+
+
+def fresh(md: Path = REPORT) -> tuple[bool, str]:
+    """(fresh, why) for the committed report md and its manifest beside it."""
+    man_p = md.with_suffix(".json")
+    for p in (md, man_p):
+        if not p.is_file():
+            return False, f"{p.relative_to(ROOT) if p.is_relative_to(ROOT) else p} missing (run `make logic-vs-kit`)"
+    try:
+        man = json.loads(man_p.read_text())
+        results = load_results(man["results"])
+        again = report(results, man["corners"], man["errors"], man["seconds"], man["cpu"], man["jobs"], man["cores"])
+    except (ValueError, KeyError, TypeError) as e:
+        return False, f"manifest {man_p.name} unreadable: {type(e).__name__}: {e}"
+    if again != md.read_text():
+        return False, f"{md.name} is not what its manifest's figures render to (edited, or written by other code)"
+    why = inputs_changed(man["inputs"], inputs())
+    if why:
+        return False, (f"made from other inputs than today's ({len(why)}: " + "; ".join(why[:3])
+                       + "): run `make logic-vs-kit`")
+    sample = run_sample()
+    probs = sample_problems(results, sample)
+    if probs:
+        return False, f"the re-simulated sample differs from the committed figures ({len(probs)}): " + "; ".join(probs[:3])
+    n = sum(1 for v in sample.values() for _ in _flat(v))
+    return True, (f"committed reports/{md.name} = its manifest's figures; inputs unchanged (code, kit files, "
+                  f"{len(man['inputs']['netlists'])} extracted netlists); {n} figures of a fixed sample "
+                  f"({len(SAMPLE)} tasks) re-simulated within {SAMPLE_RTOL:.1%}")
+
+
+def fresh_main() -> int:
+    from gtl.check import exit_code, record
+    t0 = time.time()
+    try:
+        ok, why = fresh()
+    except (TimingError, spice.SpiceError, EnvError, C.SpecError, kitcells.KitPexError, PexError) as e:
+        ok, why = False, f"could not run: {type(e).__name__}: {str(e).splitlines()[0]}"
+    record("report_fresh", REPORT.name, ok, why, REPORT, time.time() - t0)
+    return exit_code(ok)
 
 
 def _pair(o, k, f):
@@ -686,7 +886,8 @@ def _pair(o, k, f):
     return f"{f(o)} / {f(k)} ({ratio(o, k)})"
 
 
-def report(results: dict, corners: list, errors: list, seconds: float, cpu: float) -> str:
+def report(results: dict, corners: list, errors: list, seconds: float, cpu: float, jobs: int | None = None,
+           cores: int | None = None) -> str:
     ps, fj, nw = fmt_ps, (lambda x: fmt3(x, 1e15)), (lambda x: fmt3(x, 1e9))
     leak = {(key[1], key[2], cor): v for (key, cor), v in results.items() if key[0] == "leak"}
     get = lambda key, cor: results.get((key, cor)) or {}    # noqa: E731
@@ -725,8 +926,8 @@ def report(results: dict, corners: list, errors: list, seconds: float, cpu: floa
          f"  integration): each state set in the first 2.4 ns, then held to {TLEAK * 1e6:.0f} us; the power of the",
          "  cell's VDD source plus the input sources held high (gate leakage), averaged over",
          f"  {us(LEAK_AVG)} (it differs from the {us(LEAK_PREV)} mean by at most {settle:.2%}).",
-         f"- Run time: {seconds:.0f} s wall, CPU time {cpu:.0f} s (ngspice and Python), with {JOBS} ngspice processes at",
-         f"  most at once on {os.cpu_count()} cores.", ""]
+         f"- Run time: {seconds:.0f} s wall, CPU time {cpu:.0f} s (ngspice and Python), with {jobs or JOBS or workers()} ngspice processes at",
+         f"  most at once on {cores or os.cpu_count()} cores.", ""]
     # netlists
     L += ["## Netlists (extracted)", "", "| cell | devices | R | C | kit cell | devices | R | C |",
           "|---|---|---|---|---|---|---|---|"]

@@ -124,26 +124,21 @@ def _check_job(args):
     return check(case, override=override, logdir=logdir, ui=ui, keep_ok=keep_ok, step=step)
 
 
-def run_many(cases, *, procs: int = 2, override=None, log=print, logroot: Path | None = None,
+def run_many(cases, *, procs: int | None = None, override=None, log=print, logroot: Path | None = None,
              ui: float = 100e-12, keep_ok: bool = True, step: float | None = None):
-    """Check many cases in a Pool(procs); prints a line per finished job; returns records in order."""
-    from multiprocessing import Pool
+    """Check many cases, at most `procs` at once (gtl.jobs: within make's job slots); prints a line
+    per finished job; returns records in order."""
+    from gtl import jobs as J
     logroot = logroot or bench.BUILD / "logs"
     bench.calibration()                        # once in the parent (the children inherit it on fork)
     jobs = [(c, override, logroot / slug(c), ui, keep_ok, step) for c in cases]
     out = [None] * len(jobs)
     n = len(jobs)
-    with Pool(procs) as p:
-        for k, (i, rec) in enumerate(p.imap_unordered(_indexed, list(enumerate(jobs))), 1):
-            out[i] = rec
-            if log:
-                log(f"[{k}/{n}] {line(rec)}")
+    for k, (i, rec) in enumerate(J.imap(_check_job, jobs, procs), 1):
+        out[i] = rec
+        if log:
+            log(f"[{k}/{n}] {line(rec)}")
     return out
-
-
-def _indexed(a):
-    i, job = a
-    return i, _check_job(job)
 
 
 # ---------------------------------------------------------------- the CI corner set ----------------

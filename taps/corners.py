@@ -41,7 +41,8 @@ def cases() -> list[Case]:
 
 
 def main():
-    procs = int(os.environ.get("GTL_TAPS_PROCS", min(8, os.cpu_count() or 2)))
+    from gtl import jobs as J
+    procs = int(os.environ.get("GTL_TAPS_PROCS", 0)) or J.workers()
     t0 = time.time()
     cs = cases()
     print(f"corners-taps: {len(cs)} jobs on {procs} processes; logs in {bench.BUILD / 'corners'}", flush=True)
@@ -124,10 +125,8 @@ def write_report(cs, recs, elapsed, procs):
     else:
         L.append("No corner fails.")
     L.append("")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    tmp = REPORT.with_suffix(".md.tmp")
-    tmp.write_text("\n".join(L) + "\n")
-    tmp.replace(REPORT)
+    from gtl.reportfresh import write_if_changed
+    write_if_changed(REPORT, "\n".join(L) + "\n")
 
 
 if __name__ == "__main__":

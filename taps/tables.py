@@ -13,7 +13,6 @@ import os
 import sys
 import time
 from dataclasses import replace
-from multiprocessing import Pool
 from pathlib import Path
 
 import numpy as np
@@ -160,33 +159,31 @@ def run(procs: int, log=print):
     res = {}
     errors = []
     n = len(jobs)
-    with Pool(procs) as p:
-        # max-rate searches need the tt full swing: submit them as soon as their edge job is back
-        pending = {}
-        rate_results = []
-        for k, (kind, args, out, dt, err) in enumerate(p.imap_unordered(job, jobs), 1):
-            tag = job_name(kind, args)
-            if err:
-                errors.append(f"{tag}: {err}")
-                log(f"[{k}/{n}] FAIL {tag}: {err}")
-                continue
-            res[(kind, args_key(kind, args))] = out
-            log(f"[{k}/{n}] {tag} ({dt:.1f} s){summary(kind, out)}")
-            if kind == "edge" and args[0].corner.mos == "mos_tt" and args[0].inverter is None:
-                c = args[0]
-                # first guess: the rate whose UI is 3.3x the slower 20-80 % edge (walk from there)
-                guess = 1.0 / (3.3 * max(out["rise"], out["fall"]))
-                pending[c] = p.apply_async(job, (("rate", (c, out["swing"], guess)),))
-        m = len(pending)
-        for k, (c, ar) in enumerate(pending.items(), 1):
-            kind, args, out, dt, err = ar.get()
-            tag = job_name(kind, args)
-            if err:
-                errors.append(f"{tag}: {err}")
-                log(f"[rate {k}/{m}] FAIL {tag}: {err}")
-                continue
-            res[("rate", c)] = out
-            log(f"[rate {k}/{m}] {tag} ({dt:.1f} s): {out['rate']/1e9:.1f} Gb/s {out.get('note', '')}")
+    from gtl import jobs as J
+    # max-rate searches need the tt full swing: they run once every edge job is back
+    rates = []
+    for k, (_, (kind, args, out, dt, err)) in enumerate(J.imap(job, jobs, procs), 1):
+        tag = job_name(kind, args)
+        if err:
+            errors.append(f"{tag}: {err}")
+            log(f"[{k}/{n}] FAIL {tag}: {err}")
+            continue
+        res[(kind, args_key(kind, args))] = out
+        log(f"[{k}/{n}] {tag} ({dt:.1f} s){summary(kind, out)}")
+        if kind == "edge" and args[0].corner.mos == "mos_tt" and args[0].inverter is None:
+            c = args[0]
+            # first guess: the rate whose UI is 3.3x the slower 20-80 % edge (walk from there)
+            guess = 1.0 / (3.3 * max(out["rise"], out["fall"]))
+            rates.append(("rate", (c, out["swing"], guess)))
+    m = len(rates)
+    for k, (_, (kind, args, out, dt, err)) in enumerate(J.imap(job, rates, procs), 1):
+        tag = job_name(kind, args)
+        if err:
+            errors.append(f"{tag}: {err}")
+            log(f"[rate {k}/{m}] FAIL {tag}: {err}")
+            continue
+        res[("rate", args[0])] = out
+        log(f"[rate {k}/{m}] {tag} ({dt:.1f} s): {out['rate']/1e9:.1f} Gb/s {out.get('note', '')}")
     return res, errors, dict(cal=cal, eq_p=eq_p, edge_cases=edge_cases, unmatched=unmatched,
                              tail_corners=tail_corners, loads=loads, temps=temps)
 
@@ -399,14 +396,13 @@ def write_report(res, errors, ctx, elapsed, procs):
         for e in errors:
             a(f"- {e}")
         a("")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    tmp = REPORT.with_suffix(".md.tmp")
-    tmp.write_text("\n".join(L) + "\n")
-    tmp.replace(REPORT)
+    from gtl.reportfresh import write_if_changed
+    write_if_changed(REPORT, "\n".join(L) + "\n")
 
 
 def main():
-    procs = int(os.environ.get("GTL_TAPS_PROCS", min(8, os.cpu_count() or 2)))
+    from gtl import jobs as J
+    procs = int(os.environ.get("GTL_TAPS_PROCS", 0)) or J.workers()
     t0 = time.time()
     print(f"taps: tables on {procs} processes (GTL_TAPS_PROCS), logs of failed jobs in the lines below", flush=True)
     res, errors, ctx = run(procs, log=lambda s: print(s, flush=True))

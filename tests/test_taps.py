@@ -4,7 +4,8 @@ Corners: corners.yaml's set ci, tt27 = 27 C typical (nominal rails) and ss125 = 
 (mos_ss / hbt_wcs / res_wcs) at nominal rails and
 at every independent +-10 % crossing of vcc and vdd.  Checks: V_CE (max over the transient, .meas),
 swing (spec window, R_L*I_tail consistency, symmetry), the planted cut load, the 33 mW 12.5 Gbps BiCMOS transmitter paper's formulas.
-The simulations run once per session in a Pool (GTL_TAPS_PROCS, default 2); each test reads its record.
+The simulations run once per session, at most GTL_TAPS_PROCS (default NPROC) at once within make's
+job slots (gtl/jobs.py); each test reads its record.
 """
 from __future__ import annotations
 
@@ -17,7 +18,7 @@ import pytest
 from gtl.corners import corner_set
 from taps import bench, checks, fir
 
-PROCS = int(os.environ.get("GTL_TAPS_PROCS", "2"))
+PROCS = int(os.environ.get("GTL_TAPS_PROCS", "0")) or None      # None: gtl.jobs.workers() (NPROC)
 CASES = checks.ci_cases()
 CUT_CORNERS = [bench.Corner.named(n) for n in corner_set("ci")]     # tt27, ss125
 

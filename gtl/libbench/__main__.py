@@ -164,7 +164,7 @@ def main(argv=None) -> int:
     r.add_argument("--cells", nargs="*")
     r.add_argument("--corners", nargs="*")
     r.add_argument("--set", default="libbench", help="corners.yaml set of corners (without --corners)")
-    r.add_argument("--jobs", type=int, default=2)
+    r.add_argument("--jobs", type=int, default=None, help="most runs at once (default NPROC, within make's slots)")
     c = sub.add_parser("check")
     c.add_argument("--cells", nargs="*")
     c.add_argument("--corners", nargs="*")
@@ -215,10 +215,8 @@ def main(argv=None) -> int:
         cost[f"all cells {corner}"] = f"{tot:.0f} CPU-s"
     text = report(res, cells, corners, cost)
     rp = Path(a.report)
-    rp.parent.mkdir(parents=True, exist_ok=True)
-    tmp = rp.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(rp)
+    from ..reportfresh import write_if_changed
+    write_if_changed(rp, text)
     ok_all = True
     for cell in cells:
         fs = [f for corner in corners for f in res[(cell, corner)]]

@@ -25,7 +25,6 @@ from __future__ import annotations
 import json
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -138,10 +137,9 @@ def pool(items: list, jobs: int, label: str) -> dict:
         for it in items:
             note(*_work(it))
     else:
-        with ProcessPoolExecutor(jobs) as ex:
-            futs = [ex.submit(_work, it) for it in items]
-            for fu in as_completed(futs):
-                note(*fu.result())
+        from ..jobs import imap
+        for _, r in imap(_work, items, jobs):
+            note(*r)
     if hits:
         print(f"  [libbench {label}] {hits}/{n} runs from the cache", flush=True)
     return out, cpu, hits
