@@ -6,6 +6,7 @@ contexts.
     python -m gtl.routecheck route <cell> [--lef FILE] [--subject NAME] [--out DIR]
     python -m gtl.routecheck pins <cell> [--lef FILE]      the static pin rules (below), from the LEF
     python -m gtl.routecheck mk          Make rules (build/routecheck.mk)
+    python -m gtl.routecheck kit-ref [CELL ...]   the kit side of each cell's check into reports/route_kit.json
 
 Contexts: the M2 tracks of the ORFS ihp-sg13g2 platform (make_tracks.tcl) run at a 0.42 um pitch
 and the sites at 0.48 um, so where a cell's pins fall against the tracks repeats every 7 sites; the
@@ -15,6 +16,13 @@ way).  Each DUT sits between two NEIGHBOUR cells (sg13g2_and2_1: its A pin comes
 pin 0.125 um from the cell edge, the nearest of any kit cell on either side), abutting both.
 Every signal pin of every instance is a net of its own to an I/O pin of the block.
 
+Two OpenROAD jobs on one die, every instance where the whole design puts it: our 28 rows alone, and
+the kit cell's 28 rows alone (rows do not share nets, and pin access is found per master and
+context).  The kit's job uses nothing of ours but the die and row positions; `make route-kit-ref`
+runs it and commits its evidence with the job's print (netlist, placement, settings, the content of
+every file it reads, the script, OpenROAD's version) in reports/route_kit.json, and the check takes
+it from there while the print is today's (else it fails, naming the cause).
+
 Verdict (record 'route', subject the cell): fails on
   * any violation left after detailed routing that touches one of our instances;
   * a pin of ours with fewer access points than the kit's comparable pin (the same name, else the
@@ -22,7 +30,8 @@ Verdict (record 'route', subject the cell): fails on
     pattern (OpenROAD keeps one set of access points per master in each context) and averaged
     over the patterns: OpenROAD's database gives a master pin's access points over all its
     patterns, not per pattern;
-  * a run that did not finish (no result line, no route), or no access point data.
+  * a run that did not finish (no result line, no route), or no access point data;
+  * a kit side missing from the reference, or made by another job than today's.
 Printed and recorded: first-iteration violations per instance, ours against the kit's cell.
 """
 from __future__ import annotations
@@ -166,11 +175,13 @@ def contexts() -> list[dict]:
 ORIENT = {(0, False): "R0", (0, True): "MY", (1, False): "MX", (1, True): "R180"}
 
 
-def design(dut: list[tuple[str, float, list[str]]], nb_w: float, sink_w: float) -> tuple[str, list[dict], float]:
+def design(dut: list[tuple[str, float, list[str]]], nb_w: float, sink_w: float,
+           only: set | None = None) -> tuple[str, list[dict], float]:
     """The Verilog netlist and the placement: for each DUT master, one row per context.  Every signal
     pin of the DUT and of its two neighbours is a net to a pin of a SINK cell (sg13g2_nand4_1) placed
     GAP sites away in the same row, so every net is short and local; returns (verilog, instances,
-    row width in um)."""
+    row width in um).  With `only`, the rows of the other DUT masters stay empty: every instance
+    kept sits where it sits in the whole design, on the same die."""
     import math
     insts, lines, nets = [], [], 0
     row = 0
@@ -214,8 +225,12 @@ def design(dut: list[tuple[str, float, list[str]]], nb_w: float, sink_w: float) 
             for i in insts:
                 if i["row"] == r and i["name"] in conn:
                     lines.append(f"  {i['master']} {i['name']} ({', '.join(conn[i['name']])});")
+            if only is not None and master not in only:      # the row stays, empty; the names stay
+                insts = [i for i in insts if i["row"] != r]
+                lines = [ln for ln in lines if f" {tag}_" not in ln]
             row += 1
-    v = ["module rc_top ();"] + [f"  wire n{k};" for k in range(nets)] + lines + ["endmodule", ""]
+    used = sorted({int(n) for ln in lines for n in re.findall(r"\(n(\d+)\)", ln)})
+    v = ["module rc_top ();"] + [f"  wire n{k};" for k in used] + lines + ["endmodule", ""]
     return "\n".join(v), insts, width
 
 
@@ -284,29 +299,58 @@ def owners(marker: dict, insts: list[dict]) -> list[str]:
     return hit
 
 
-def run(cell_name: str, lef: Path | None = None, out: Path | None = None, subject: str | None = None,
-        iters: int = ITERS) -> dict:
-    from . import cells as C
-    require_tool("openroad")
-    cell = C.get(cell_name)
-    lef = Path(lef or cell.lef)
-    subject = subject or cell_name
-    work = Path(out or BUILD / "routecheck" / subject)
-    work.mkdir(parents=True, exist_ok=True)
+def _sha(b: bytes | str) -> str:
+    import hashlib
+    return hashlib.sha256(b.encode() if isinstance(b, str) else b).hexdigest()
+
+
+def openroad_version() -> str:
+    p = subprocess.run(["openroad", "-version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    v = (p.stdout + p.stderr).strip().splitlines()
+    if p.returncode or not v:
+        raise EnvError(f"openroad -version: no version (exit {p.returncode})")
+    return v[0].strip()
+
+
+def jobs(cell, lef: Path, work: Path, iters: int = ITERS) -> dict:
+    """The two OpenROAD jobs of a cell's router check, on one die with every instance where the
+    whole design (ours and the kit's comparable cell, 28 rows each) puts it: 'ours' holds our rows,
+    'kit' the kit's.  Each: (verilog, cfg, instances)."""
     kit_lef = flow_file("lef/sg13g2_stdcell.lef")
     ref, kit_pins = comparable(cell)
     ow, opins = lef_pins(lef, cell.name)
     kw, kpins = lef_pins(kit_lef, ref)
     nw, _ = lef_pins(kit_lef, NEIGHBOUR)
     sw, _ = lef_pins(kit_lef, SINK)
-    v, insts, row_w = design([(cell.name, ow, opins), (ref, kw, kpins)], nw, sw)
-    rows = max(i["row"] for i in insts) + 1 + MARGIN_ROWS
+    dut = [(cell.name, ow, opins), (ref, kw, kpins)]
+    _, every, row_w = design(dut, nw, sw)
+    rows = max(i["row"] for i in every) + 1 + MARGIN_ROWS
     die_w, die_h = round(row_w + MARGIN_SITES * SITE, 3), round(rows * ROW, 3)
+    out = {"ref": ref, "kit_pins": kit_pins, "opins": opins, "kpins": kpins}
+    for side, master, lefs in (("ours", cell.name, [flow_file("lef/sg13g2_tech.lef"), kit_lef, lef]),
+                               ("kit", ref, [flow_file("lef/sg13g2_tech.lef"), kit_lef])):
+        w = work / side
+        v, insts, _ = design(dut, nw, sw, only={master})
+        cfg = {"lefs": [str(x) for x in lefs], "verilog": str(w / "rc_top.v"), "die_w": die_w, "die_h": die_h,
+               "core": [MARGIN_SITES * SITE / 2, MARGIN_ROWS * ROW, die_w - MARGIN_SITES * SITE / 2, die_h - MARGIN_ROWS * ROW],
+               "tracks": str(flow_file("make_tracks.tcl")), "insts": insts, "seed": SEED, "iters": iters,
+               "drc": str(w / "drc.rpt")}
+        out[side] = (v, cfg, insts)
+    return out
+
+
+def job_print(v: str, cfg: dict) -> str:
+    """What decides an OpenROAD job's result: its netlist, its settings and placement, the content
+    of every file it reads, the script and OpenROAD's version (not where the files are)."""
+    c = {k: x for k, x in cfg.items() if k not in ("verilog", "drc", "lefs", "tracks")}
+    c["lefs"] = [_sha(Path(x).read_bytes()) for x in cfg["lefs"]]
+    c["tracks"] = _sha(Path(cfg["tracks"]).read_bytes())
+    return _sha("\n".join([v, json.dumps(c, sort_keys=True), SCRIPT, openroad_version()]))
+
+
+def run_job(v: str, cfg: dict, work: Path) -> tuple[int, str, float]:
+    work.mkdir(parents=True, exist_ok=True)
     (work / "rc_top.v").write_text(v)
-    cfg = {"lefs": [str(flow_file("lef/sg13g2_tech.lef")), str(kit_lef), str(lef)], "verilog": str(work / "rc_top.v"),
-           "die_w": die_w, "die_h": die_h,
-           "core": [MARGIN_SITES * SITE / 2, MARGIN_ROWS * ROW, die_w - MARGIN_SITES * SITE / 2, die_h - MARGIN_ROWS * ROW],
-           "tracks": str(flow_file("make_tracks.tcl")), "insts": insts, "seed": SEED, "iters": iters, "drc": str(work / "drc.rpt")}
     (work / "cfg.json").write_text(json.dumps(cfg, indent=1))
     (work / "rc.py").write_text(SCRIPT)
     for old in work.glob("drc.rpt*"):
@@ -314,9 +358,101 @@ def run(cell_name: str, lef: Path | None = None, out: Path | None = None, subjec
     t0 = time.time()
     p = subprocess.run(["openroad", "-python", "-no_splash", "-exit", str(work / "rc.py"), str(work / "cfg.json")],
                        capture_output=True, text=True, cwd=work)
-    log = work / "openroad.log"
-    log.write_text(p.stdout + p.stderr)
-    return judge(cell, ref, kit_pins, opins, kpins, insts, p.returncode, p.stdout + p.stderr, work, time.time() - t0)
+    (work / "openroad.log").write_text(p.stdout + p.stderr)
+    return p.returncode, p.stdout + p.stderr, time.time() - t0
+
+
+def side_result(master: str, pins: list[str], insts: list[dict], rc: int, text: str, work: Path) -> dict:
+    """One master's evidence from its job: access points per pin over its patterns, the patterns,
+    first-iteration and final violations touching its instances; 'problems' when the job gives none."""
+    m = re.search(r"^GTL-RC (.*)$", text, re.M)
+    if rc != 0 or not m:
+        tail = " | ".join(text.strip().splitlines()[-3:])[:300]
+        return {"problems": [f"openroad did not finish (rc={rc}): {tail}"]}
+    res = json.loads(m.group(1))
+    probs = []
+    errors = re.findall(r"^\[ERROR (\S+)\] (.*)$", text, re.M)
+    if errors:
+        probs.append(f"{len(errors)} OpenROAD error(s): " + "; ".join(f"{c} {t}" for c, t in errors[:3])[:300])
+    if res.get("routed_nets", 0) < res.get("nets", 1) - 2:      # all but the VDD/VSS special nets
+        probs.append(f"only {res.get('routed_nets')} of {res.get('nets')} nets routed")
+    if not res["aps"]:
+        probs.append("no access point data")
+    first_p = first_iter_report(work)
+    first = parse_drc(first_p) if first_p else None
+    if first is None and not re.search(r"Number of violations = 0", text):
+        probs.append("no first-iteration DRC report")
+    mine = {i["name"] for i in insts if i["master"] == master}
+    final = []
+    for mk in parse_drc(work / "drc.rpt"):
+        o = owners(mk, insts)
+        if any(x in mine for x in o):
+            ctx = next(i for i in insts if i["name"] in mine and i["name"] in o)
+            final.append(f"{mk['type']} on {mk['layer']} at ({mk['bbox'][0]:.3f}, {mk['bbox'][1]:.3f}) "
+                         f"[offset {ctx['offset']}, {'flipped' if ctx['flip'] else 'R0'}, neighbours "
+                         f"{'flipped' if ctx['nflip'] else 'R0'}]")
+    return {"problems": probs, "aps": {p: res["aps"].get(f"{master}/{p}") for p in pins},
+            "patterns": (res.get("patterns") or {}).get(master), "n": len(mine),
+            "first": None if first is None else sum(any(x in mine for x in owners(mk, insts)) for mk in first),
+            "left": final}
+
+
+REFERENCE = ROOT / "reports" / "route_kit.json"
+
+
+def kit_reference(cell_name: str, v: str, cfg: dict, path: Path = REFERENCE) -> tuple[dict | None, str]:
+    """The kit side of a cell's router check from the committed reference (reports/route_kit.json),
+    when its job is today's job (job_print), else (None, why)."""
+    if not path.is_file():
+        return None, f"{path.name} missing: run `make route-kit-ref`"
+    try:
+        ref = json.loads(path.read_text())["cells"][cell_name]
+        job, side = ref["job"], ref["kit"]
+        if not isinstance(side, dict) or "aps" not in side:
+            raise ValueError("no kit evidence")
+    except (ValueError, KeyError, TypeError) as e:
+        return None, f"{path.name}: no usable reference for {cell_name} ({type(e).__name__}: {e}): run `make route-kit-ref`"
+    if job != job_print(v, cfg):
+        return None, (f"{path.name}: the kit-side job of {cell_name} is not today's (its netlist, placement, LEF, "
+                      "tracks, script or OpenROAD changed): run `make route-kit-ref`")
+    return side, ""
+
+
+def run_kit(cell_name: str, lef: Path | None = None, out: Path | None = None) -> dict:
+    """The kit side of one cell's router check, run now: {'job': job_print, 'kit': side_result}."""
+    from . import cells as C
+    require_tool("openroad")
+    cell = C.get(cell_name)
+    work = Path(out or BUILD / "routecheck" / cell_name)
+    J = jobs(cell, Path(lef or cell.lef), work)
+    v, cfg, insts = J["kit"]
+    rc, text, _ = run_job(v, cfg, work / "kit")
+    return {"job": job_print(v, cfg), "kit": side_result(J["ref"], J["kpins"], insts, rc, text, work / "kit")}
+
+
+def run(cell_name: str, lef: Path | None = None, out: Path | None = None, subject: str | None = None,
+        iters: int = ITERS, kit_now: bool = False) -> dict:
+    """Our side of the router check run now; the kit's from the committed reference (its job must
+    be today's), or run now as well (kit_now; a damaged LEF of ours leaves the kit's job as it is)."""
+    from . import cells as C
+    require_tool("openroad")
+    cell = C.get(cell_name)
+    lef = Path(lef or cell.lef)
+    subject = subject or cell_name
+    work = Path(out or BUILD / "routecheck" / subject)
+    J = jobs(cell, lef, work, iters)
+    ref = J["ref"]
+    t0 = time.time()
+    v, cfg, insts = J["ours"]
+    rc, text, _ = run_job(v, cfg, work / "ours")
+    ours = side_result(cell.name, J["opins"], insts, rc, text, work / "ours")
+    kv, kcfg, kinsts = J["kit"]
+    if kit_now:
+        krc, ktext, _ = run_job(kv, kcfg, work / "kit")
+        kit, why = side_result(ref, J["kpins"], kinsts, krc, ktext, work / "kit"), ""
+    else:
+        kit, why = kit_reference(cell.name, kv, kcfg)
+    return judge(cell, ref, J["kit_pins"], J["opins"], J["kpins"], ours, kit, why, time.time() - t0)
 
 
 def first_iter_report(work: Path) -> Path | None:
@@ -325,66 +461,78 @@ def first_iter_report(work: Path) -> Path | None:
     return p if p.is_file() else None
 
 
-def judge(cell, ref, kit_pins, opins, kpins, insts, rc, text, work: Path, seconds: float) -> dict:
-    probs = []
-    m = re.search(r"^GTL-RC (.*)$", text, re.M)
-    if rc != 0 or not m:
-        tail = " | ".join(text.strip().splitlines()[-3:])[:300]
-        return {"ok": False, "problems": [f"openroad did not finish (rc={rc}): {tail}"], "seconds": seconds}
-    res = json.loads(m.group(1))
-    errors = re.findall(r"^\[ERROR (\S+)\] (.*)$", text, re.M)
-    if errors:
-        probs.append(f"{len(errors)} OpenROAD error(s): " + "; ".join(f"{c} {t}" for c, t in errors[:3])[:300])
-    if res.get("routed_nets", 0) < res.get("nets", 1) - 2:      # all but the VDD/VSS special nets
-        probs.append(f"only {res.get('routed_nets')} of {res.get('nets')} nets routed")
-    if not res["aps"]:
-        probs.append("no access point data")
-    final = parse_drc(work / "drc.rpt")
-    first_p = first_iter_report(work)
-    first = parse_drc(first_p) if first_p else None
-    if first is None and not re.search(r"Number of violations = 0", text):
-        probs.append("no first-iteration DRC report")
-    ours = {i["name"] for i in insts if i["master"] == cell.name}
-    kits = {i["name"] for i in insts if i["master"] == ref}
-    per_ours = per_kit = 0
-    for mk in first or []:
-        o = owners(mk, insts)
-        per_ours += any(x in ours for x in o)
-        per_kit += any(x in kits for x in o)
-    left = []
-    for mk in final:
-        o = owners(mk, insts)
-        if any(x in ours for x in o):
-            ctx = next(i for i in insts if i["name"] in ours and i["name"] in o)
-            left.append(f"{mk['type']} on {mk['layer']} at ({mk['bbox'][0]:.3f}, {mk['bbox'][1]:.3f}) "
-                        f"[offset {ctx['offset']}, {'flipped' if ctx['flip'] else 'R0'}, neighbours "
-                        f"{'flipped' if ctx['nflip'] else 'R0'}]")
+def judge(cell, ref, kit_pins, opins, kpins, ours: dict, kit: dict | None, kit_why: str, seconds: float) -> dict:
+    """The verdict from our side's evidence and the kit's (side_result; kit None: kit_why says why)."""
+    probs = list(ours.get("problems") or [])
+    if kit is None:
+        probs.append(f"kit side: {kit_why}")
+        kit = {}
+    probs += [f"kit side: {p}" for p in kit.get("problems") or []]
+    if "aps" not in ours:
+        return {"ok": False, "problems": probs, "seconds": seconds}
+    left = ours.get("left") or []
     if left:
         probs.append(f"{len(left)} violation(s) left after routing at our cell: " + "; ".join(left[:3]))
-    aps, pats = res["aps"], res.get("patterns") or {}
 
-    def fewest(master, pin):
+    def per_context(side, pin):
         """Access points of a master pin per pin-access pattern (context), averaged over them."""
-        n, k = aps.get(f"{master}/{pin}"), pats.get(master)
+        n, k = (side.get("aps") or {}).get(pin), side.get("patterns")
         return round(n / k, 2) if n and k else None
-    kmin = {p: fewest(ref, p) for p in kpins}
+    kmin = {p: per_context(kit, p) for p in kpins}
     table = {}
     for p in opins:
-        mine = fewest(cell.name, p)
+        mine = per_context(ours, p)
         kp = p if p in kpins else kit_pins.get(p)
         known = [v for v in kmin.values() if v is not None]
         theirs = kmin.get(kp) if kp in kmin else (min(known) if known else None)
-        table[p] = {"ours": mine, "kit_pin": kp or "(fewest)", "kit": theirs, "patterns": pats.get(cell.name)}
+        table[p] = {"ours": mine, "kit_pin": kp or "(fewest)", "kit": theirs, "patterns": ours.get("patterns")}
         if mine is None or theirs is None:
             probs.append(f"pin {p}: no access point data")
         elif not mine >= theirs:
             probs.append(f"pin {p}: {mine} access points per context, the kit's {ref} {kp or '(fewest)'} has {theirs}")
-    n_o, n_k = len(ours), len(kits)
-    first_txt = ("first-iteration violations per instance: ours "
-                 f"{per_ours / n_o:.2f} ({per_ours}/{n_o}), {ref} {per_kit / n_k:.2f} ({per_kit}/{n_k})"
-                 if first is not None else "first iteration clean")
-    return {"ok": not probs, "problems": probs, "first_ours": per_ours, "first_kit": per_kit, "n_ours": n_o,
+    n_o, n_k = ours.get("n") or 0, kit.get("n") or 0
+    f_o, f_k = ours.get("first"), kit.get("first")
+    if not n_o or not n_k:
+        probs.append(f"no instance counted (ours {n_o}, kit {n_k})")
+        first_txt = "no instances"
+    elif f_o is None and f_k is None:
+        first_txt = "first iteration clean"
+    else:
+        f_o, f_k = f_o or 0, f_k or 0
+        first_txt = ("first-iteration violations per instance: ours "
+                     f"{f_o / n_o:.2f} ({f_o}/{n_o}), {ref} {f_k / n_k:.2f} ({f_k}/{n_k})")
+    return {"ok": not probs, "problems": probs, "first_ours": f_o, "first_kit": f_k, "n_ours": n_o,
             "n_kit": n_k, "left": len(left), "aps": table, "kit": ref, "summary": first_txt, "seconds": seconds}
+
+
+def write_kit_reference(names: list[str]) -> int:
+    """make route-kit-ref: the kit side of every named cell's router check, run now, into
+    reports/route_kit.json (each cell's job print and evidence), written only when it changed."""
+    from . import cells as C
+    from .jobs import imap
+    from .reportfresh import write_if_changed
+    for n in names:
+        C.get(n)
+    old = json.loads(REFERENCE.read_text()) if REFERENCE.is_file() else {"cells": {}}
+    cells = dict(old.get("cells") or {})
+    bad = []
+    for i, r in imap(run_kit, names):
+        n = names[i]
+        if r["kit"].get("problems"):
+            bad.append(f"{n}: " + "; ".join(r["kit"]["problems"]))
+        cells[n] = r
+        print(f"[route kit-ref] {n}: {comparable(C.get(n))[0]} {r['kit'].get('aps')} per {r['kit'].get('patterns')} "
+              f"patterns, first-iteration {r['kit'].get('first')}", flush=True)
+    if bad:
+        print("routecheck kit-ref: not written, the kit side has problems: " + " | ".join(bad), file=sys.stderr)
+        return 1
+    cells = {k: v for k, v in sorted(cells.items()) if k in C.all_cells()}
+    text = json.dumps({"about": "the kit side of each row cell's router check (gtl/routecheck.py): the comparable "
+                                "kit cell alone in the cell's design, its job print and evidence; "
+                                "written by `make route-kit-ref`", "cells": cells}, indent=1, sort_keys=True) + "\n"
+    wrote = write_if_changed(REFERENCE, text, normal=lambda t: t)
+    print(f"routecheck: {REFERENCE.relative_to(ROOT)} " + ("written" if wrote else "unchanged"))
+    return 0
 
 
 def mk_rules() -> str:
@@ -396,7 +544,7 @@ def mk_rules() -> str:
            "RES_access := " + " ".join(f"build/results/access/{n}.json" for n in cells)]
     for n, c in cells.items():
         lef = c.lef.relative_to(ROOT)
-        out += [f"build/results/route/{n}.json: {lef} gtl/routecheck.py NOT_MET.md $(STAMP)/venv",
+        out += [f"build/results/route/{n}.json: {lef} gtl/routecheck.py NOT_MET.md $(wildcard reports/route_kit.json) $(STAMP)/venv",
                 f"\t@$(PY) -m gtl.routecheck route {n} $(OK_IF_RECORDED)",
                 f"build/results/pins/{n}.json: {lef} gtl/routecheck.py NOT_MET.md $(STAMP)/venv",
                 f"\t@$(PY) -m gtl.routecheck pins {n} $(OK_IF_RECORDED)",
@@ -413,6 +561,8 @@ def main(argv=None) -> int:
     if argv == ["mk"]:
         sys.stdout.write(mk_rules())
         return 0
+    if argv[:1] == ["kit-ref"]:
+        return write_kit_reference(argv[1:] or list(C.all_cells()))
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("what", choices=("route", "pins"))
     ap.add_argument("cell")

@@ -3,6 +3,9 @@ cells, each routed with a fixed seed and signed off; pnr/gcd.yaml is the spec.
 
     python -m pnr.gcd run kit|gtl [--jobs N]     flow + DRC + LVS + STA, check `gcd`, subject kit / gtl
     python -m pnr.gcd report [--out FILE]        the table, ours / kit, from the two runs' metrics
+    python -m pnr.gcd ref kit                    make test: the committed kit-only run (reports/gcd.json)
+                                                 stands for a run when today's inputs are its inputs
+    python -m pnr.gcd install-ref                make gcd: the kit-only run's reference into reports/
 
 A run writes everything under build/gcd/<variant>/: the design config (config.mk: ORFS's gcd
 config.mk included from $FLOW_HOME, the seed, and for gtl our views and the dont_use list), the ORFS
@@ -12,6 +15,12 @@ match (port order included); STA at the spec's corner with setup and hold slack 
 endpoint constrained (pnr.signoff.judge_sta); no violation left by the detailed router; for gtl, at
 least the spec's number of our instances and no instance of a dont_use kit cell.  A missing log or
 metric is a failure that names it, never a zero.
+The kit-only variant uses nothing of ours: its result is fixed by ORFS (its Makefile, scripts, the
+ihp-sg13g2 platform and the gcd design), the tools' versions, the kit's DRC and LVS decks and our
+flow and sign-off code (reference_inputs()).  `make gcd` runs it and commits its metrics and the
+SHA-256 of each of those inputs in reports/gcd.json; make test does not run it again (about 500
+CPU-s) while every input print equals the committed one, and records the committed verdict; a print
+that differs fails the record, naming the input (run `make gcd`).
 A failure that NOT_MET.md lists (`gcd: `kit`` / `gcd: `gtl``) is recorded as a listed miss and
 passes; a pass it still lists fails (remove the row).
 Exit 0 passed, 3 failed (recorded), 2 bad input (no flow, unknown variant, spec unreadable).
@@ -39,6 +48,11 @@ from . import views as V
 from .flow import flow_error, orfs_make
 
 SPEC = ROOT / "pnr" / "gcd.yaml"
+REFERENCE = ROOT / "reports" / "gcd.json"
+# our code the kit-only run goes through (its flow, sign-off and their readers)
+REF_CODE = ("pnr/gcd.py", "pnr/gcd.yaml", "pnr/flow.py", "pnr/signoff.py", "pnr/views.py", "gtl/drc.py", "gtl/lvs.py",
+            "gtl/env.py", "klayout/lvsdb_read.py", "corners.yaml")
+REF_TOOLS = (("openroad", "-version"), ("yosys", "-V"), ("klayout", "-v"), ("sta", "-version"))
 NOT_MET = ROOT / "NOT_MET.md"
 OUT = BUILD / "gcd"
 PLATFORM = "ihp-sg13g2"
@@ -189,6 +203,80 @@ def judge(variant: str, sp: dict, flow_err: str, drc: dict | None, lvs: dict | N
 
 
 # ---------------------------------------------------------------------------------------------
+def _tree_sha(root: Path) -> str:
+    import hashlib
+    if not root.exists():
+        raise GcdError(f"{root} missing")
+    h = hashlib.sha256()
+    for p in sorted(x for x in root.rglob("*") if x.is_file()):
+        h.update(str(p.relative_to(root)).encode() + b"\0" + p.read_bytes() + b"\0")
+    return h.hexdigest()
+
+
+def reference_inputs(sp: dict) -> dict:
+    """The SHA-256 of everything the kit-only run's result depends on, and the tools' versions."""
+    import hashlib
+    import subprocess
+    from gtl.env import kit_path
+    fh = flow_home()
+    design = (fh / sp["orfs_config"]).parent
+    if not (fh / "Makefile").is_file():
+        raise GcdError(f"{fh / 'Makefile'} missing")
+    out = {"flow Makefile": hashlib.sha256((fh / "Makefile").read_bytes()).hexdigest(),
+           "flow scripts": _tree_sha(fh / "scripts"), f"platform {PLATFORM}": _tree_sha(fh / "platforms" / PLATFORM),
+           f"design {design.relative_to(fh)}": _tree_sha(design),
+           f"design source designs/src/{sp['design']}": _tree_sha(fh / "designs" / "src" / sp["design"]),
+           "kit DRC decks": _tree_sha(kit_path("libs.tech/klayout/tech/drc")),
+           "kit LVS decks": _tree_sha(kit_path("libs.tech/klayout/tech/lvs"))}
+    for rel in REF_CODE:
+        out[rel] = hashlib.sha256((ROOT / rel).read_bytes()).hexdigest()
+    for tool, flag in REF_TOOLS:
+        require_tool(tool)
+        p = subprocess.run([tool, flag], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        v = (p.stdout + p.stderr).strip().splitlines()
+        if p.returncode or not v:
+            raise GcdError(f"{tool} {flag}: no version (exit {p.returncode})")
+        out[f"{tool} version"] = v[0].strip()
+    return out
+
+
+def write_reference(m: dict, sp: dict) -> Path:
+    """build/gcd/kit/reference.json: the kit-only run's metrics and its inputs' prints (`make gcd`
+    commits it as reports/gcd.json)."""
+    f = work("kit") / "reference.json"
+    f.write_text(json.dumps({"inputs": reference_inputs(sp), "metrics": m}, indent=1, sort_keys=True, default=str) + "\n")
+    return f
+
+
+def reference_normal(text: str) -> str:
+    """The reference without what a run's machine decides (its run time and thread count)."""
+    d = json.loads(text)
+    for k in ("jobs", "flow_seconds"):
+        d.get("metrics", {}).pop(k, None)
+    return json.dumps(d, sort_keys=True)
+
+
+def from_reference(sp: dict, path: Path = REFERENCE) -> tuple[dict | None, str]:
+    """(the committed kit-only metrics, '') when today's inputs are the ones it was made from, else
+    (None, why)."""
+    if not path.is_file():
+        return None, f"{path.name} missing: run `make gcd`"
+    try:
+        ref = json.loads(path.read_text())
+        old, m = ref["inputs"], ref["metrics"]
+        if not isinstance(old, dict) or not isinstance(m, dict) or "ok" not in m:
+            raise ValueError("inputs / metrics malformed")
+    except (ValueError, KeyError, TypeError) as e:
+        return None, f"{path.name} unreadable: {type(e).__name__}: {e}"
+    now = reference_inputs(sp)
+    changed = sorted(k for k in set(old) | set(now) if old.get(k) != now.get(k))
+    if changed:
+        return None, (f"the committed kit-only run was made from other inputs ({len(changed)} changed: "
+                      + ", ".join(changed[:4]) + "): run `make gcd`")
+    return m, ""
+
+
+# ---------------------------------------------------------------------------------------------
 def run(variant: str, jobs: int, sp: dict) -> dict:
     require_tool("openroad"); require_tool("yosys"); require_tool("klayout"); require_tool("sta")
     if variant not in sp["variants"]:
@@ -226,6 +314,8 @@ def run(variant: str, jobs: int, sp: dict) -> dict:
              setup_wns=sta["setup"] if sta else None, hold_wns=sta["hold"] if sta else None,
              ok=ok, problems=probs)
     (w / "metrics.json").write_text(json.dumps(m, indent=1, default=str))
+    if variant == "kit":
+        write_reference(m, sp)
     return m
 
 
@@ -277,17 +367,14 @@ def report(out: Path | None, sp: dict) -> str:
         if not f.is_file():
             raise GcdError(f"{f} missing: run `python -m pnr.gcd run {v}` first")
         ms[v] = json.loads(f.read_text())
-    jobs = {ms[v].get("jobs") for v in ms}
     head = (f"# {sp['design']} through ORFS, kit only and with our cells\n\n"
-            f"ORFS's own {PLATFORM} {sp['design']} ({sp['orfs_config']} under $FLOW_HOME), OR_SEED {sp['seed']}, "
-            f"NUM_CORES {'/'.join(str(j) for j in sorted(jobs))}; with ours the kit cells {', '.join(sorted(sp['dont_use']))} "
+            f"ORFS's own {PLATFORM} {sp['design']} ({sp['orfs_config']} under $FLOW_HOME), OR_SEED {sp['seed']}; "
+            f"with ours the kit cells {', '.join(sorted(sp['dont_use']))} "
             f"are dont_use (pnr/gcd.yaml). Written by `python -m pnr.gcd report` from build/gcd/*/metrics.json.\n\n")
     text = head + table(ms["kit"], ms["gtl"], sp)
     if out:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(".tmp")
-        tmp.write_text(text)
-        tmp.replace(out)
+        from gtl.reportfresh import write_if_changed
+        write_if_changed(out, text)
     return text
 
 
@@ -299,7 +386,19 @@ def main(argv=None) -> int:
     r.add_argument("--jobs", type=int, default=int(os.environ.get("NPROC", os.cpu_count() or 1)))
     rp = sub.add_parser("report")
     rp.add_argument("--out", type=Path)
+    rf = sub.add_parser("ref")
+    rf.add_argument("variant", choices=["kit"])
+    sub.add_parser("install-ref", help="make gcd: build/gcd/kit/reference.json into reports/gcd.json")
     a = ap.parse_args(argv)
+    if a.cmd == "install-ref":
+        src = work("kit") / "reference.json"
+        if not src.is_file():
+            print(f"pnr gcd: error: {src} missing: run `python -m pnr.gcd run kit`", file=sys.stderr)
+            return 2
+        from gtl.reportfresh import write_if_changed
+        wrote = write_if_changed(REFERENCE, src.read_text(), normal=reference_normal)
+        print(f"pnr gcd: {REFERENCE.relative_to(ROOT)} " + ("written" if wrote else "unchanged but for run time: not rewritten"))
+        return 0
     try:
         sp = spec()
         listed = keys(NOT_MET, "gcd")
@@ -307,12 +406,25 @@ def main(argv=None) -> int:
             print(report(a.out, sp), end="")
             return 0
         t0 = time.time()
-        m = run(a.variant, a.jobs, sp)
+        note = ""
+        if a.cmd == "ref":
+            m, why = from_reference(sp)
+            if m is None:
+                record("gcd", a.variant, False, why, REFERENCE, time.time() - t0)
+                return exit_code(False)
+            w = work(a.variant)
+            if w.exists():
+                shutil.rmtree(w)
+            w.mkdir(parents=True)
+            (w / "metrics.json").write_text(json.dumps(m, indent=1, default=str))
+            note = " (the committed kit-only run, reports/gcd.json: every input unchanged)"
+        else:
+            m = run(a.variant, a.jobs, sp)
     except (EnvError, GcdError, NotMetError) as e:
         print(f"pnr gcd: error: {e}", file=sys.stderr)
         return 2
     # a failure NOT_MET.md lists (gcd: `kit`) passes as a listed miss; a pass it still lists fails
-    ok, summ = listed_verdict(m["ok"], summary(m, sp), a.variant, listed, NOT_MET)
+    ok, summ = listed_verdict(m["ok"], summary(m, sp) + note, a.variant, listed, NOT_MET)
     record("gcd", a.variant, ok, summ[:700], work(a.variant) / "metrics.json", time.time() - t0,
            **{k: m.get(k) for k in ("first_iter_violations", "violations_left", "route_cpu_s", "area_um2",
                                     "power_w", "setup_wns", "hold_wns", "drc_errors", "lvs_ok", "jobs")})

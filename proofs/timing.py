@@ -703,10 +703,11 @@ def main(argv=None):
 # CI checks that (1) the inputs are today's: the code and descriptions that make the report, the
 # kit's model files, GDS and CDL by SHA-256, and every extracted netlist (ours and the kit's) by its
 # topology and values within gtl.views.NETLIST_RTOL, as lib/manifest.json does; (2) the committed
-# report is what the manifest's figures render to, character for character; (3) a fixed sample of
+# report is what the manifest's figures render to, character for character but the run-time line
+# (gtl.reportfresh.normal); (3) a fixed sample of
 # the simulations, re-run now, gives the manifest's figures within SAMPLE_RTOL.
 REPORT = ROOT / "reports" / "logic_vs_kit.md"
-CODE = ("proofs/timing.py", "proofs/kitcells.py", "gtl/spice.py", "gtl/pex.py", "magic/pex.tcl", "gtl/kitref.py",
+CODE = ("proofs/timing.py", "proofs/kitcells.py", "gtl/spice.py", "gtl/pex.py", "magic/pex.tcl", "gtl/kitref.py", "gtl/cells.py",
         "gtl/corners.py", "corners.yaml")
 KIT_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
              "libs.tech/ngspice/.spiceinit", kitcells.KIT_GDS, kitcells.KIT_CDL)
@@ -732,7 +733,11 @@ def inputs() -> dict:
     from gtl.env import kit_path
     from gtl.views import netlist_print
     code = {rel: _sha_file(ROOT / rel) for rel in CODE}
-    code |= {str(p.relative_to(ROOT)): _sha_file(p) for p in sorted(ROOT.glob("cells/*/cells.yaml"))}
+    # of the descriptions, what the report reads: the cells, their pins, kit cells and widths
+    import hashlib
+    desc = {n: {k: c.spec.get(k) for k in ("pins", "kit_ref", "sites", "drive")} for n, c in C.all_cells().items()}
+    code["cells/*/cells.yaml (pins, kit_ref, sites, drive)"] = hashlib.sha256(
+        json.dumps(desc, sort_keys=True, default=str).encode()).hexdigest()
     kit = {rel: _sha_file(kit_path(rel)) for rel in KIT_FILES}
     nets = {}
     for n in report_cells():
@@ -852,7 +857,8 @@ def fresh(md: Path = REPORT) -> tuple[bool, str]:
         again = report(results, man["corners"], man["errors"], man["seconds"], man["cpu"], man["jobs"], man["cores"])
     except (ValueError, KeyError, TypeError) as e:
         return False, f"manifest {man_p.name} unreadable: {type(e).__name__}: {e}"
-    if again != md.read_text():
+    from gtl.reportfresh import normal
+    if normal(again) != normal(md.read_text()):        # the run-time line aside
         return False, f"{md.name} is not what its manifest's figures render to (edited, or written by other code)"
     why = inputs_changed(man["inputs"], inputs())
     if why:

@@ -1,6 +1,7 @@
 """The gcd check (pnr/gcd.py, issue 39): its spec, its log parsers and its verdict, each term just past
 its limit on each side.  (The two ORFS runs themselves run from mk/gcd.mk.)"""
 import copy
+import json
 import sys
 from pathlib import Path
 
@@ -169,3 +170,61 @@ def test_table_ratio_is_ours_over_kit():
     assert "| 150.0 | 100.0 | 0.67 |" in t2
     missing = G.table(dict(kit, area_um2=None), gtl, SPEC)
     assert "| missing | 150.0 | - |" in missing
+
+
+# --- the kit-only run by reference (make test: reports/gcd.json while its inputs are today's) ------
+REF_INPUTS = {"flow scripts": "a", "platform ihp-sg13g2": "b", "pnr/gcd.py": "c", "openroad version": "26Q2"}
+REF_METRICS = {"ok": False, "problems": ["DRC: 1 errors > 0"], "area_um2": 5588.0}
+
+
+def _ref(tmp_path, inputs=REF_INPUTS, metrics=REF_METRICS, text=None):
+    p = tmp_path / "gcd.json"
+    p.write_text(text if text is not None else json.dumps({"inputs": inputs, "metrics": metrics}))
+    return p
+
+
+def test_reference_stands_for_the_run_when_inputs_equal(tmp_path, monkeypatch):
+    monkeypatch.setattr(G, "reference_inputs", lambda sp: dict(REF_INPUTS))
+    m, why = G.from_reference(G.spec(), _ref(tmp_path))
+    assert m == REF_METRICS and why == ""
+
+
+@pytest.mark.parametrize("change", ["changed", "added", "removed"])
+def test_reference_refused_when_an_input_changed(tmp_path, monkeypatch, change):
+    now = dict(REF_INPUTS)
+    if change == "changed":
+        now["platform ihp-sg13g2"] = "x"
+    elif change == "added":
+        now["yosys version"] = "0.70"
+    else:
+        del now["pnr/gcd.py"]
+    monkeypatch.setattr(G, "reference_inputs", lambda sp: now)
+    m, why = G.from_reference(G.spec(), _ref(tmp_path))
+    assert m is None and "1 changed" in why and "make gcd" in why
+
+
+@pytest.mark.parametrize("text", ["{not json", json.dumps({"inputs": REF_INPUTS}), json.dumps({"metrics": REF_METRICS}),
+                                  json.dumps({"inputs": REF_INPUTS, "metrics": {"area_um2": 1.0}})])
+def test_reference_garbled_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(G, "reference_inputs", lambda sp: dict(REF_INPUTS))
+    m, why = G.from_reference(G.spec(), _ref(tmp_path, text=text))
+    assert m is None and "unreadable" in why
+
+
+def test_reference_missing_fails(tmp_path):
+    m, why = G.from_reference(G.spec(), tmp_path / "none.json")
+    assert m is None and "missing" in why
+
+
+def test_reference_normal_ignores_run_time_only():
+    a = json.dumps({"inputs": REF_INPUTS, "metrics": dict(REF_METRICS, jobs=2, flow_seconds=300.0)})
+    b = json.dumps({"inputs": REF_INPUTS, "metrics": dict(REF_METRICS, jobs=8, flow_seconds=120.0)})
+    c = json.dumps({"inputs": REF_INPUTS, "metrics": dict(REF_METRICS, area_um2=5589.0, jobs=2, flow_seconds=300.0)})
+    assert G.reference_normal(a) == G.reference_normal(b) != G.reference_normal(c)
+
+
+def test_reference_inputs_cover_what_the_kit_run_reads():
+    keys = set(G.reference_inputs(G.spec()))
+    for k in ("flow Makefile", "flow scripts", "platform ihp-sg13g2", "kit DRC decks", "kit LVS decks",
+              "openroad version", "yosys version", "klayout version", "sta version", "pnr/gcd.py", "pnr/signoff.py"):
+        assert k in keys, k

@@ -101,7 +101,10 @@ def _planted(tmp_path, final=(), first=(), aps=None, rc=0, errors=""):
     aps = aps or {f"{cell.name}/Y": 28 * 5, f"{cell.name}/A": 28 * 12, f"{ref}/Y": 28 * 5, f"{ref}/A": 28 * 12}
     res = {"aps": aps, "patterns": {cell.name: 28, ref: 28}, "routed_nets": 10, "nets": 12}
     text = errors + ("" if rc else "GTL-RC " + json.dumps(res)) + ("\n[INFO DRT-0199]   Number of violations = 0.\n" if not first else "")
-    return RC.judge(cell, ref, kit_pins, ["Y", "A"], ["Y", "A"], insts, rc, text, tmp_path, 1.0), insts
+    # both sides read from one planted job here; gtl.routecheck.run reads each side from its own
+    ours = RC.side_result(cell.name, ["Y", "A"], insts, rc, text, tmp_path)
+    kit = RC.side_result(ref, ["Y", "A"], insts, rc, text, tmp_path)
+    return RC.judge(cell, ref, kit_pins, ["Y", "A"], ["Y", "A"], ours, kit, "", 1.0), insts
 
 
 def _at(insts, master_prefix, k=5):
@@ -142,6 +145,11 @@ def test_router_access_points_just_past(tmp_path, ours, kit, ok):
 def test_router_verdict_without_evidence_fails(tmp_path):
     r, _ = _planted(tmp_path, rc=1)
     assert not r["ok"] and "did not finish" in r["problems"][0]
+    cell = C.get("gtl_inv_1")
+    ref, kit_pins = RC.comparable(cell)
+    ours = {"aps": {"Y": 140, "A": 336}, "patterns": 28, "n": 28, "first": None, "left": [], "problems": []}
+    r = RC.judge(cell, ref, kit_pins, ["Y", "A"], ["Y", "A"], ours, None, "route_kit.json missing", 1.0)
+    assert not r["ok"] and any(p.startswith("kit side: route_kit.json missing") for p in r["problems"])
     r, _ = _planted(tmp_path, aps={"sg13g2_inv_1/Y": 5})
     assert not r["ok"] and any("no access point data" in p for p in r["problems"])
     r, _ = _planted(tmp_path, errors="[ERROR DRT-0073] No access point for o0_d/Y (gtl_inv_1).\n")
@@ -186,10 +194,13 @@ def test_xor2_pin_one_grid_step_nearer_the_edge_fails(tmp_path):
 
 def test_router_check_catches_the_old_xor2_pin(tmp_path):
     """A copy of gtl_xor2_1's LEF with X where it was before the redraw (0.13 um from the left
-    edge, the trap a gcd run met): violations are left after routing at our cell (4 iterations
-    here, to keep CI short: the trap is left after 16 as well, issue 39)."""
+    edge, the trap a gcd run met): violations are left after routing at our cell after the check's
+    16 iterations; the kit side comes from the committed reference (reports/route_kit.json)."""
     c = C.get("gtl_xor2_1")
     bad = tmp_path / "gtl_xor2_1.lef"
     bad.write_text(_moved(c.lef.read_text(), c.name, "X", -0.09))
-    r = RC.run(c.name, bad, tmp_path / "rc", "xor2_old_pin", iters=4)
-    assert not r["ok"] and r["left"] >= 1 and any("left after routing" in p for p in r["problems"]), r["problems"]
+    r = RC.run(c.name, bad, tmp_path / "rc", "xor2_old_pin")
+    assert not r["ok"] and r["left"] >= 1, r["problems"]
+    # caught for its own reason only: the kit side's evidence (the committed reference, its job
+    # unchanged by a LEF of ours) holds, and every pin keeps the kit's access count
+    assert all("left after routing" in p for p in r["problems"]), r["problems"]

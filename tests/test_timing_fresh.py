@@ -139,7 +139,8 @@ def test_committed_report_renders_from_its_manifest(committed):
     man = json.loads(committed.with_suffix(".json").read_text())
     again = T.report(T.load_results(man["results"]), man["corners"], man["errors"], man["seconds"], man["cpu"],
                      man["jobs"], man["cores"])
-    assert again == committed.read_text()
+    from gtl.reportfresh import normal
+    assert normal(again) == normal(committed.read_text())
 
 
 def test_edited_report_fails(committed):

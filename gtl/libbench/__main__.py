@@ -185,6 +185,8 @@ def main(argv=None) -> int:
         print(f"gtl.libbench: {e}", file=sys.stderr)
         return 2
     if a.cmd == "run":
+        from ..jobs import workers
+        a.jobs = a.jobs or workers()
         t0 = time.time()
         cpu = 0.0
         for corner in corners:
