@@ -1,6 +1,7 @@
 """Run one check on one cell and record its verdict in build/results/<check>/<cell>.json.
 
     python -m gtl.check <check> <cell> [corner]
+    python -m gtl.check drc-all | abut-all     every cell's drc / abut from ONE kit DRC run (make test)
 checks: gds drc lvs pex sim abut xor; sim takes a corner name from corners.yaml (the CI set is
 tt27 ss125) and records as sim_<corner> (sim_tt27, sim_ss125).
 The verdict file is written atomically.  Exit codes, the same for every check of the project:
@@ -143,8 +144,82 @@ def do_xor(cell: C.Cell):
 CHECKS = {"gds": do_gds, "drc": do_drc, "lvs": do_lvs, "pex": do_pex, "sim": do_sim, "abut": do_abut, "xor": do_xor}
 
 
+def many_drc(cells: list, mode: str, work: Path) -> tuple[dict, Path]:
+    """Every cell in ONE layout and one kit DRC run -- mode --bare: the cells alone; --many: each
+    cell's abutment array (klayout/abut.py; stacked 25 um apart, beyond the deck's farthest reach).
+    Returns ({cell: {rule: [count, first place]}}, report); a violation goes to the cell whose y
+    range holds it, one outside every range to every cell."""
+    import json as _json
+    import subprocess
+    from .drc import read_lyrdb, run_drc
+    work.mkdir(parents=True, exist_ok=True)
+    top = "abut_cells" if mode == "--many" else "cells_alone"
+    out = work / f"{top}.gds"
+    spec = ",".join(f"{c.gds}:{c.name}" for c in cells)
+    args = [spec, str(kit_path(KIT_GDS)), str(out), ABUT_KIT] if mode == "--many" else [spec, str(out)]
+    p = subprocess.run([kit_python(), str(Path(__file__).parent.parent / "klayout" / "abut.py"), mode, *args],
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise RuntimeError(f"test layout not built: {(p.stderr or p.stdout).strip()[-300:]}")
+    ranges = _json.loads(p.stdout.strip().splitlines()[-1])["ranges"]
+    r = run_drc(out, top, work / "drc")
+    return attribute(read_lyrdb(r["report"]), ranges, [c.name for c in cells]), r["report"]
+
+
+def attribute(markers: list, ranges: dict, names: list) -> dict:
+    """{cell: {rule: [count, first place]}} from DRC markers [(rule, geometry text)]: each goes to
+    the cell whose y range (+-1 um) holds its first point; one outside every range to every cell."""
+    import re
+    per = {n: {} for n in names}
+    for rule, g in markers:
+        m = re.search(r"\(([-0-9.]+),([-0-9.]+)", g)
+        yv = float(m.group(2)) if m else None
+        owner = next((n for n, (y0, y1) in ranges.items() if yv is not None and y0 - 1 <= yv <= y1 + 1), None)
+        for n in ([owner] if owner else list(per)):
+            got = per[n].setdefault(rule, [0, g])
+            got[0] += 1
+    return per
+
+
+def many_main(check: str) -> int:
+    """drc-all / abut-all: the check of every cell from one DRC run (records drc/<cell>, abut/<cell>)."""
+    mode = {"drc": "--bare", "abut": "--many"}[check]
+    t0 = time.time()
+    cells = list(C.all_cells().values())
+    for c in cells:
+        if not c.gds.is_file():
+            print(f"check {check}-all: error: {c.name}: layout {c.gds} missing (make cells)", file=sys.stderr)
+            return 2
+    try:
+        per, rep = many_drc(cells, mode, BUILD / "cells" / f"_{check}_all")
+    except RuntimeError as e:
+        for c in cells:
+            record(check, c.name, False, str(e)[:300], None, (time.time() - t0) / len(cells))
+        return EXIT_RECORDED
+    dt = (time.time() - t0) / len(cells)
+    ok_text = (f"0 errors: self, flipped, mirrored rows, with {ABUT_KIT} (kit run_drc.py --no_density, every cell's "
+               f"array in one run)" if check == "abut" else
+               f"0 errors (kit run_drc.py --no_density; all {len(cells)} cells in one run, 25 um apart)")
+    for c in cells:
+        rules = per[c.name]
+        if rules:
+            errs = sum(v[0] for v in rules.values())
+            record(check, c.name, False, f"{errs} errors: " + ", ".join(f"{k} x{v[0]} at {v[1]}" for k, v in sorted(rules.items())),
+                   rep, dt, detail={"errors": errs, "rules": {k: v[0] for k, v in rules.items()}})
+        else:
+            record(check, c.name, True, ok_text, rep, dt, detail={"errors": 0})
+    return exit_code(not any(per.values()))
+
+
 def main(argv=None):
     argv = list(argv if argv is not None else sys.argv[1:])
+    if argv in (["drc-all"], ["abut-all"]):
+        try:
+            pdk_root()
+        except EnvError as e:
+            print(f"check {argv[0]}: error: {e}", file=sys.stderr)
+            return 2
+        return many_main(argv[0][:-4])
     if len(argv) < 2 or argv[0] not in CHECKS:
         print(__doc__, file=sys.stderr)
         return 2

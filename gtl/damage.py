@@ -100,18 +100,31 @@ def schematic_netlist(cell: C.Cell, edits: list, out: Path) -> Path:
     return out
 
 
+def many_case(case: dict, cell: C.Cell, work: Path, chk: str) -> tuple[bool, str]:
+    """drc / abut as make test runs them (gtl/check.py many_drc: every cell in one layout, one kit
+    DRC run): the damaged cell beside a good one; the damage must be found (with the case's rule,
+    if it names one) AND given to the damaged cell, not to its good neighbour."""
+    from types import SimpleNamespace
+    from .check import many_drc
+    gds = damaged_layout(case, cell, work)
+    other = next(c for n, c in C.all_cells().items() if n != cell.name)
+    if not other.gds.is_file():
+        raise FileNotFoundError(f"{other.name}: good layout {other.gds} not built (make cells)")
+    per, _ = many_drc([SimpleNamespace(name=cell.name, gds=gds), other], "--bare" if chk == "drc" else "--many",
+                      work / chk)
+    rules = sorted(per[cell.name])
+    caught = bool(rules) and (not case.get("expect") or case["expect"] in rules) and not per[other.name]
+    return caught, (f"{chk}: {sum(v[0] for v in per[cell.name].values())} errors {rules} at the damaged cell; "
+                    f"good neighbour {other.name} {sorted(per[other.name])}")
+
+
 def run_case(case: dict) -> tuple[bool, str]:
     cell = C.get(case["cell"])
     work = BUILD / "damage" / case["case"]
     work.mkdir(parents=True, exist_ok=True)
     chk = case["check"]
-    if chk == "drc":
-        from .drc import run_drc
-        gds = damaged_layout(case, cell, work)
-        r = run_drc(gds, cell.name, work / "drc")
-        rules = sorted(r["rules"])
-        caught = r["errors"] > 0 and (not case.get("expect") or case["expect"] in rules)
-        return caught, f"drc: {r['errors']} errors {rules}"
+    if chk in ("drc", "abut"):
+        return many_case(case, cell, work, chk)
     if chk == "lvs":
         from .lvs import run_lvs
         from .lvs import extracted
@@ -138,19 +151,6 @@ def run_case(case: dict) -> tuple[bool, str]:
         bad = [r for r in res if not r["ok"]]
         return bool(bad), "sim: " + ("; ".join(b["mismatches"][0] if b["mismatches"] else "no samples" for b in bad)
                                      if bad else "model == extracted (NOT caught)")
-    if chk == "abut":
-        import json as _j
-        from .check import ABUT_KIT, KIT_GDS
-        from .drc import run_drc
-        from .env import kit_path
-        gds = damaged_layout(case, cell, work)
-        out = work / f"abut_{cell.name}.gds"
-        p = subprocess.run([kit_python(), str(ROOT / "klayout" / "abut.py"), str(gds), cell.name,
-                            str(kit_path(KIT_GDS)), str(out), ABUT_KIT], capture_output=True, text=True)
-        if p.returncode:
-            raise RuntimeError(p.stderr.strip()[-300:])
-        r = run_drc(out, f"abut_{cell.name}", work / "drc")
-        return r["errors"] > 0, f"abut drc: {r['errors']} errors {sorted(r['rules'])}"
     if chk == "xor":
         import json as _j
         from .check import KIT_GDS

@@ -82,13 +82,45 @@ def limit(want: int, js: JobServer) -> int:
     return max(1, want)
 
 
-def imap(fn, items, workers_: int | None = None, threads: bool = False, poll: float = 0.2):
+class _TokenWaiter:
+    """A thread that waits (select, no time limit) until make's fifo has a slot and takes it, or
+    until cancel(); `future` completes with True (a slot taken) or False (cancelled)."""
+
+    def __init__(self, js: JobServer):
+        import select
+        import threading
+        from concurrent.futures import Future
+        self.future = Future()
+        self.cancel_r, self.cancel_w = os.pipe()
+
+        def wait():
+            while True:
+                ready, _, _ = select.select([js.rfd, self.cancel_r], [], [])
+                if self.cancel_r in ready:
+                    self.future.set_result(False)
+                    return
+                if js.try_take():                 # another process may have taken it first
+                    self.future.set_result(True)
+                    return
+        self.thread = threading.Thread(target=wait, daemon=True)
+        self.thread.start()
+
+    def cancel(self):
+        os.write(self.cancel_w, b"x")
+        self.thread.join()
+        for fd in (self.cancel_r, self.cancel_w):
+            os.close(fd)
+
+
+def imap(fn, items, workers_: int | None = None, threads: bool = False):
     """Run fn(item) for every item; yield (index, result) in the order the tasks end.  An exception
-    in a task is raised here after the running tasks have ended and every slot is given back."""
+    in a task is raised here after the running tasks have ended and every slot is given back.
+    No time limit anywhere: it waits for a task to end or for make to free a slot."""
     items = list(items)
     if not items:
         return
     js = JobServer()
+    waiter = None
     try:
         most = min(len(items), limit(workers_ if workers_ is not None else workers(), js))
         if most == 1:
@@ -109,14 +141,32 @@ def imap(fn, items, workers_: int | None = None, threads: bool = False, poll: fl
                             slot = None
                         elif own:
                             slot, own = "own", False
+                        elif waiter is not None and waiter.future.done():
+                            took = waiter.future.result()
+                            waiter.cancel()
+                            waiter = None
+                            if not took:
+                                break
+                            slot = "taken"
                         elif js.try_take():
                             slot = "taken"
                         else:
                             break
                         i, it = todo.pop()
                         running[ex.submit(fn, it)] = (i, slot)
-                    done, _ = wait(running, timeout=poll if todo else None, return_when=FIRST_COMPLETED)
+                    hungry = bool(js.parallel and todo and len(running) < most)
+                    if hungry and waiter is None:
+                        waiter = _TokenWaiter(js)
+                    elif not hungry and waiter is not None:     # a slot we no longer need: back
+                        waiter.cancel()
+                        if waiter.future.result():
+                            js.give()
+                        waiter = None
+                    watch = set(running) | ({waiter.future} if hungry else set())
+                    done, _ = wait(watch, return_when=FIRST_COMPLETED)
                     for f in done:
+                        if f not in running:
+                            continue                # the waiter: a slot is ours, taken above
                         i, slot = running.pop(f)
                         if slot == "taken":
                             js.give()
@@ -127,6 +177,8 @@ def imap(fn, items, workers_: int | None = None, threads: bool = False, poll: fl
                 for f in running:
                     f.cancel()
     finally:
+        if waiter is not None:
+            waiter.cancel()          # a slot it took is among js.held: close() gives it back
         js.close()
 
 

@@ -22,6 +22,13 @@ def rules() -> str:
            f"SIM_CORNERS := {' '.join(sim_corners)}"]
     for chk in ("gds",) + checks(sim_corners):
         out.append(f"RES_{chk} := " + " ".join(f"build/results/{chk}/{n}.json" for n in cells))
+    # the kit DRC of every cell alone, and of every cell's abutment array, each in ONE run (the
+    # deck's fixed cost paid once: gtl/check.py many_drc)
+    gdss = " ".join(rel(c.gds) for c in cells.values())
+    out += [f"$(RES_drc) &: {gdss} klayout/abut.py gtl/check.py gtl/drc.py",
+            "\t@$(PY) -m gtl.check drc-all $(OK_IF_RECORDED)",
+            f"$(RES_abut) &: {gdss} klayout/abut.py gtl/check.py gtl/drc.py",
+            "\t@$(PY) -m gtl.check abut-all $(OK_IF_RECORDED)"]
     for n, c in cells.items():
         gds = rel(c.gds)
         res = lambda k: f"build/results/{k}/{n}.json"  # noqa: E731
@@ -29,8 +36,6 @@ def rules() -> str:
             f"{gds}: {rel(c.generator)} {rel(c.dir / 'cells.yaml')} klayout/gtl_row.rb $(STAMP)/venv",
             f"\t@$(PY) -m gtl.check gds {n}",
             f"{res('gds')}: {gds}",
-            f"{res('drc')}: {gds}",
-            f"\t@$(PY) -m gtl.check drc {n} $(OK_IF_RECORDED)",
             f"{res('lvs')}: {gds} {rel(c.cdl)} {rel(c.dir / 'cells.yaml')} gtl/lvs.py klayout/lvsdb_read.py",
             f"\t@$(PY) -m gtl.check lvs {n} $(OK_IF_RECORDED)",
             f"{res('pex')}: {gds} {rel(c.cdl)} magic/pex.tcl gtl/pex.py",
@@ -40,8 +45,6 @@ def rules() -> str:
             out += [f"{res('sim_' + k)}: {res('pex')} {rel(c.verilog)} gtl/logicsim.py corners.yaml",
                     f"\t@$(PY) -m gtl.check sim {n} {k} $(OK_IF_RECORDED)"]
         out += [
-            f"{res('abut')}: {gds} klayout/abut.py",
-            f"\t@$(PY) -m gtl.check abut {n} $(OK_IF_RECORDED)",
             f"{res('xor')}: {gds} klayout/xor_kit.py",
             f"\t@$(PY) -m gtl.check xor {n} $(OK_IF_RECORDED)",
         ]

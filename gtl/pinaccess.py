@@ -40,7 +40,7 @@ PADS = ((0.145, 0.105), (0.105, 0.145))
 # the pad keeps 0.18 um from the Metal1 of a neighbour whose pin comes 0.105 um from its edge
 # (sg13g2_and2_1 A, the nearest of any kit cell): 0.18 - 0.105
 EDGE_PAD = 0.075
-SITE = 0.48            # CoreSite width
+from .routecheck import SITE, lef_macro     # CoreSite width; a LEF macro's pins and obstructions
 
 
 def parse_pitches(make_tracks: str, tech_lef: str) -> list[tuple[str, float, float]]:
@@ -179,14 +179,9 @@ def count(mac: dict, pin: str, pitches) -> dict:
             "intervals": [[round(a * GRID, 3), round(b * GRID, 3)] for a, b in iv]}
 
 
-def macro(lef_text: str, name: str) -> dict:
-    from .routecheck import lef_macro
-    return lef_macro(lef_text, name)
-
-
 def check(lef_text: str, name: str, pitches=None) -> dict:
     pitches = pitches or track_pitches()
-    mac = macro(lef_text, name)
+    mac = lef_macro(lef_text, name)
     if not mac["pins"]:
         raise EnvError(f"MACRO {name}: no signal pin")
     pins = {p: count(mac, p, pitches) for p in mac["pins"]}

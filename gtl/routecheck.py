@@ -464,12 +464,11 @@ def first_iter_report(work: Path) -> Path | None:
 def judge(cell, ref, kit_pins, opins, kpins, ours: dict, kit: dict | None, kit_why: str, seconds: float) -> dict:
     """The verdict from our side's evidence and the kit's (side_result; kit None: kit_why says why)."""
     probs = list(ours.get("problems") or [])
-    if kit is None:
-        probs.append(f"kit side: {kit_why}")
-        kit = {}
+    if kit is None:           # nothing to compare ours with
+        return {"ok": False, "problems": probs + [f"kit side: {kit_why}"], "seconds": seconds, "kit": ref}
     probs += [f"kit side: {p}" for p in kit.get("problems") or []]
-    if "aps" not in ours:
-        return {"ok": False, "problems": probs, "seconds": seconds}
+    if "aps" not in ours or "aps" not in kit:
+        return {"ok": False, "problems": probs, "seconds": seconds, "kit": ref}
     left = ours.get("left") or []
     if left:
         probs.append(f"{len(left)} violation(s) left after routing at our cell: " + "; ".join(left[:3]))

@@ -194,7 +194,7 @@ def test_every_check_recipe_accepts_only_recorded():
     """Every recipe that runs a check accepts its recorded failure (3) and nothing else; a layout
     build (gds) accepts nothing, so nothing downstream runs without its layout."""
     checks = re.compile(r"-m (gtl\.check (?!gds)|gtl\.blocks (?!gds|mk)|gtl\.views (lef-check|lib-check|arc)|"
-                        r"gtl\.char_kit --ci|gtl\.damage|gtl\.lvsfaults (?!mk)|gtl\.routecheck (?!mk)|gtl\.reportfresh (?!--install)|"
+                        r"gtl\.char_kit --ci|gtl\.damage|gtl\.lvsfaults (?!mk)|gtl\.routecheck (?!mk|kit-ref)|gtl\.reportfresh (?!--install)|"
                         r"gtl\.cost --record|pnr\.(flow|signoff|gls|damage)|proofs\.prbs7|proofs\.timing --fresh)")
     seen = [(w, ln) for w, ln in _recipes() if checks.search(ln)]
     assert len(seen) > 20, f"only {len(seen)} check recipes found: the scan is broken"

@@ -420,3 +420,23 @@ def test_sta_unannotated_driver_floating_or_not(sta_ok):
     assert not r["ok"] and any("without parasitics" in p for p in r["problems"]), r["problems"]
     other = head.replace("GTL-STA cells", "GTL-STA floating a[2]$_DFF_P_/Q_N\nGTL-STA cells", 1)
     assert not _judged(other)["ok"]         # another pin floating does not excuse this one
+
+
+# --- drc / abut of every cell in one run: each marker goes to the cell whose rows hold it ----------
+def test_one_run_drc_gives_each_marker_to_its_cell():
+    from gtl.check import attribute
+    ranges = {"gtl_a": (0.0, 11.34), "gtl_b": (36.34, 47.68)}
+    one = [("M1.b", "edge-pair: (1.0,5.0;1.1,5.0)/(1.0,5.2;1.1,5.2)")]
+    assert attribute(one, ranges, ["gtl_a", "gtl_b"]) == {"gtl_a": {"M1.b": [1, one[0][1]]}, "gtl_b": {}}
+    two = [("M1.b", "edge-pair: (1.0,40.0;1.1,40.0)/(1.0,40.2;1.1,40.2)")]
+    assert attribute(two, ranges, ["gtl_a", "gtl_b"]) == {"gtl_a": {}, "gtl_b": {"M1.b": [1, two[0][1]]}}
+    # in either order of the ranges and of the markers
+    both = one + two + one
+    r1 = attribute(both, ranges, ["gtl_a", "gtl_b"])
+    r2 = attribute(both[::-1], dict(reversed(list(ranges.items()))), ["gtl_b", "gtl_a"])
+    assert r1["gtl_a"]["M1.b"][0] == r2["gtl_a"]["M1.b"][0] == 2 and r1["gtl_b"]["M1.b"][0] == r2["gtl_b"]["M1.b"][0] == 1
+    # just inside the 1 um margin of a range, and just past it (in the gap: every cell)
+    assert attribute([("X", "(0,12.3)")], ranges, ["gtl_a", "gtl_b"])["gtl_b"] == {}
+    gap = attribute([("X", "(0,12.4)")], ranges, ["gtl_a", "gtl_b"])
+    assert gap["gtl_a"] and gap["gtl_b"]
+    assert all(attribute([("X", "polygon: no point")], ranges, ["gtl_a", "gtl_b"]).values())

@@ -186,3 +186,15 @@ def test_char_jobs_sets_and_restores(monkeypatch):
     with J.char_jobs() as n:
         assert n == 2
     assert os.environ["GTL_JOBS"] == "2"
+
+
+def test_pool_takes_a_slot_freed_later(tmp_path):
+    """Under make -j2 a recipe that sleeps holds the second slot at first; the pool of the other
+    recipe waits for it (no time limit, a select on make's fifo) and then runs 2 at once."""
+    log = tmp_path / "tasks.log"
+    py = f'{sys.executable} -c "import sys; sys.path[:0] = [\'{ROOT}\', \'{ROOT}/tests\']; import test_jobs; test_jobs.probe(\'{log}\', 6, 2)"'
+    (tmp_path / "Makefile").write_text(f"all: a b\na:\n\t@sleep 1\nb:\n\t@{py}\n")
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "NPROC")}
+    p = subprocess.run(["make", "-j", "2", "-C", str(tmp_path)], env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert most_at_once(log) == 2

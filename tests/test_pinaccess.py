@@ -102,7 +102,7 @@ def test_case(case, pitches):
 def test_the_via_pad_keeps_its_clearance_from_each_cell_edge(side, pitches):
     w = CASES["width"]
     bar = [0.08, 1.5, 1.2, 1.8] if side == "left" else [w - 1.2, 1.5, w - 0.08, 1.8]
-    iv = PA.legal_x(PA.macro(lef({"A": [bar]}), "T"), "A")
+    iv = PA.legal_x(PA.lef_macro(lef({"A": [bar]}), "T"), "A")
     assert len(iv) == 1
     a, b = iv[0][0] * PA.GRID, iv[0][1] * PA.GRID
     edge = PA.EDGE_PAD + min(h for h, _ in PA.PADS)                 # 0.075 + 0.105: the nearest via centre

@@ -13,7 +13,9 @@
 | `klayout/gtl_row.rb` | shared row-template library (`GTL::RowCell`): boundary, rails, tie strips, wells, PCell placement, pins, atomic write |
 | `klayout/*.py` | KLayout Python helpers run by `$PYTHON_EXE` (abutment arrays, XOR vs kit, lvsdb reader, rendering) |
 | `magic/pex.tcl` | Magic RC extraction |
-| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs` (kit LVS + port order against the descriptions), `lvsfaults` (the LVS fault list on every cell and block), `routecheck` (static pin rules and the OpenROAD router check per cell), `pinaccess` (Via1 access points per pin on the Metal2 track grids), `pex`, `corners` (the corner table), `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules` |
+| `gtl/` | Python 3.11 drivers: `env` (kit/tool paths), `cells` (registry), `build`, `drc`, `lvs` (kit LVS + port order against the descriptions), `lvsfaults` (the LVS fault list on every cell and block), `routecheck` (static pin rules and the OpenROAD router check per cell), `pinaccess` (Via1 access points per pin on the Metal2 track grids), `pex`, `corners` (the corner table), `logicsim` (Verilog model vs ngspice on PEX), `spice` (ngspice runner with the kit .spiceinit), `check` (one check on one cell -> `build/results/<check>/<cell>.json`), `checktable`, `summary`, `sizing`, `mkrules`, `jobs` (every process pool: slots from make's jobserver), `cost` (the ledger's cost table and `.ci/budget.yaml`) |
+| `scripts/recipe.sh`, `scripts/counted`, `scripts/bin/` | make's SHELL and the tool links that write the cost ledger (`build/cost/`) |
+| `.ci/run`, `.ci/budget.yaml` | CI's entry point; each check's budget of tool runs, with its reason |
 | `mk/*.mk` | Make fragments, one per area, included by `Makefile`. A fragment adds its goals to `ALL_TARGETS` (make), `TEST_TARGETS` (make test) and `CORNER_TARGETS` (make corners). |
 | `taps/` | release 0.2 tap circuits (schematic level, ngspice benches), `taps/supply.yaml` (the tap supply) |
 | `blocks/` | release 0.2 tap blocks (layout, LEF) |
@@ -23,6 +25,15 @@
 | `reports/` | short committed reports (markdown) |
 | `tests/` | pytest tests (`test_evidence.py`: each verdict's evidence, no layout needed); `tests/cases/` damaged inputs we wrote; `tests/fixtures/` inputs taken from elsewhere |
 | `build/` | everything generated and not committed (GDS, extraction, logs, results) |
+
+## Pools and cost
+A process pool goes through `gtl.jobs.imap(fn, items, workers)` (threads with `threads=True`): under
+`make -jN` its first task runs on the recipe's own slot and each further one on a slot taken from
+make's jobserver, so N bounds the processes at work; a multi-threaded tool asks `gtl.jobs.slots(n)`.
+gtl/char.py keeps its own pool (its text is hashed into lib/manifest.json): its callers wrap it in
+`gtl.jobs.char_jobs()`, which sets GTL_JOBS from the free slots (tests/test_jobs.py checks both).
+A new check, or one that runs more tools, raises its entry in `.ci/budget.yaml` with the reason;
+`make test` fails (record `budget/make_test`) on a check over its budget or without one.
 
 ## Recording a check
 A check writes its verdict with `gtl.check.record(check, subject, ok, summary, report, seconds, **extra)`

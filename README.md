@@ -5,35 +5,78 @@ BiCMOS current-mode transmitter tap, where a minimum-length CMOS inverter drives
 switch and symbol-spaced taps sum into a shared load for FIR pre-emphasis. Around it: the CMOS
 pattern, serialiser and delay cells that feed it, in 3.78 um rows that abut `sg13g2_stdcell`.
 
-## Two commands
+## Commands
 
 ```
-make          # builds every cell and view from source, prints the summary table
-make test     # runs every check (what CI runs: tt27 = 27 C typical and ss125 = 125 C slow)
+make          # the library a user receives: every cell's and block's GDS, LEF, Liberty (as lib/manifest.json allows), datasheets
+make test     # every check (what CI runs: tt27 = 27 C typical and ss125 = 125 C slow)
+make reports  # the studies' committed reports (below, each with its cost)
+make corners  # the full PVT sweep (-40 ... 175 C)
 ```
 
-Both set themselves up on a fresh machine (`scripts/setup.sh`, idempotent, nothing read from or
+They set themselves up on a fresh machine (`scripts/setup.sh`, idempotent, nothing read from or
 written to `$HOME`): they check the kit and the tool variables, run `apt-get update` and install the
-Debian packages the project uses (`make`; `time`, which ORFS times its steps with; `git`, for CI's
-clean clone and its work-tree check), and build a Python 3.11 venv (`.venv`, pinned
-`requirements.txt`); any failed step stops with a message naming it. They need `PDK_ROOT` (holding
-`ihp-sg13g2`), `FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder) and `PYTHON_EXE` (a Python with
-the `klayout` module, for the kit's `run_drc.py` / `run_lvs.py`). GoTapLink is for `ihp-sg13g2`
-only: `make PDK=<another kit>`, or a `PDK_ROOT` without `ihp-sg13g2`, is refused with a message
-naming both (a `PDK` left in the environment for other projects is replaced by the Makefile).
-Use `make -jN` for N cores.
+Debian packages the project uses (`make`; `time`, which ORFS times its steps with and the cost
+ledger reads; `git`, for CI's clean clone and its work-tree check), and build a Python 3.11 venv
+(`.venv`, pinned `requirements.txt`); any failed step stops with a message naming it. They need
+`PDK_ROOT` (holding `ihp-sg13g2`), `FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder) and
+`PYTHON_EXE` (a Python with the `klayout` module, for the kit's `run_drc.py` / `run_lvs.py`).
+GoTapLink is for `ihp-sg13g2` only: `make PDK=<another kit>`, or a `PDK_ROOT` without `ihp-sg13g2`,
+is refused with a message naming both (a `PDK` left in the environment for other projects is
+replaced by the Makefile). Use `make -jN` for N cores: N is also the most processes at work at once,
+the pools inside recipes included (below).
+
+`make` builds and checks nothing else: it writes the committed LEF of a cell or block only when the
+layout changed it, re-characterises only the cells whose Liberty lib/manifest.json calls stale, and
+rewrites a datasheet page only when its content changed; it ends with the summary table (what the
+library holds, per cell and block) and the cost table. No target writes a committed file whose
+content changed only in a run time, a core or job count (`gtl/reportfresh.py` write_if_changed).
+
+The studies, each a named target (`make reports` runs them all); costs in CPU-seconds, one ngspice
+or KLayout thread each, as measured in the run named:
+
+| target | writes | cost |
+|---|---|---|
+| `make logic-vs-kit` | reports/logic_vs_kit.md and its manifest reports/logic_vs_kit.json: our cells against the kit's, both extracted, in one deck | about 2500 CPU-s (issue 31, 6 ngspice processes on 8 cores: 990 s) |
+| `make lib-bench-report` | reports/lib_bench.md: the independent Liberty check at tt25, ss125 and ffm40 | about 5500 CPU-s (tt25 and ss125 are in `make test`) |
+| `make blocks-report` | reports/blocks.md: the tap blocks' checks, damaged copies and measured tables | the tap tables' simulations, about 400 CPU-s, after `make test-blocks` |
+| `make taps` | reports/taps/taps.md: the tap circuits' measured tables | about 1000 CPU-s |
+| `make demo` | reports/demo.md: the six-tap demonstrator at the CI corners and its planted faults | about 500 CPU-s |
+| `make pnr` | reports/pnr.md: the routed block txrow | its flow and sign-off, as in `make test` |
+| `make gcd` | reports/gcd.md and reports/gcd.json: ORFS's gcd kit only and with ours; the kit-only run's reference | two ORFS runs with sign-off, about 1100 CPU-s |
+| `make route-kit-ref` | reports/route_kit.json: the kit side of every cell's router check | about 800 CPU-s |
+| `make char-accuracy` | reports/char_accuracy.md: the characteriser on the kit's own netlists against the kit's Liberty | about 400 CPU-s |
+| `make corners` | reports/corners_cells.md, reports/taps/corners.md, reports/blocks_corners.md, reports/demo_corners.md | hours |
 
 ## CI
 
 `.ci/run` (what CI runs on a clean clone; `NPROC` sets the make jobs, default `nproc`): set-up,
 `make -j$NPROC -k test`, then a check that the work tree is as it was. `make test` ends with the
-check table and the list of figures not met:
-- **Thread counts.** Every KLayout DRC runs with an explicit thread count, 1 by default
-  (`GTL_KLAYOUT_THREADS`; the kit's `run_drc.py --density_thr`, which sets KLayout's `threads` even
-  with `--no_density`, and is read back from its log), never "all cores": the kit's maximal deck
-  crashed in a KLayout worker-thread race on 8 cores and never on 2. The kit's `run_lvs.py` has no
-  thread option and its deck sets none, so KLayout's deep store runs one thread (tests/test_ci.py
-  pins both facts). ngspice runs one thread (`set num_threads=1`); parallelism is in `make -j`.
+cost table, the check table and the list of figures not met:
+- **Cost per check, held to a budget counted in runs.** make's SHELL is `scripts/recipe.sh` and the
+  tools are found through `scripts/bin` (links to `scripts/counted`): every recipe line and every run
+  of ngspice, KLayout, Magic, OpenROAD, OpenSTA, Yosys, Icarus and Netgen appends a line to the run's
+  ledger (`build/cost/ci.tsv` in CI). `gtl/cost.py` prints, per check (the make target's record
+  folder), the recipes, the runs of each tool (ngspice runs are the simulations), CPU-s (every
+  process a recipe waited for) and the summed wall seconds, and holds each check to
+  `.ci/budget.yaml`: a check that runs more of a tool than its budget, or that has none, fails the
+  record `budget/make_test` until the budget is raised in the same commit, with its reason. Counts,
+  not seconds: a shared machine's seconds vary by a factor of two (tests/test_cost.py).
+- **Every pool within make's cores.** A recipe holds one make job slot; every process pool inside
+  one (`gtl/jobs.py`: the characteriser's, the independent bench's, the tap and demonstrator
+  benches', the fair comparison's) runs further tasks only on slots taken from make's jobserver and
+  given back when they end, and ORFS's threads (`NUM_CORES`) are this slot plus the ones free when
+  the flow starts; outside make a pool runs at most NPROC at once (tests/test_jobs.py: three
+  recipes of 4-task pools under `make -j2` never run more than 2 at once).
+- **Less work, the same checks** (issue 31): a damaged copy that damages a schematic only is
+  compared with the layout netlist the good run already extracted, through the kit's own
+  netlist-vs-netlist flow (`run_lvs.py --layout_netlist`: the deck's alignment, netlist options and
+  compare; the LVS faults, the schematic swaps of the proofs, cells, blocks and the routed block);
+  reports/logic_vs_kit.md is not regenerated but checked against the prints of its inputs and a
+  fixed sample of its simulations re-run (`report_fresh`, below); ORFS's kit-only gcd and the kit
+  side of each router check use nothing of ours, so CI takes them from their committed references
+  (reports/gcd.json, reports/route_kit.json) while the print of every input is today's, and fails
+  naming the input otherwise.
 - **Exit codes.** A check exits 0 (passed), 3 (ran and recorded a failure) or anything else (bad
   input 2, a crash 1). Recipes accept 3 only (`$(OK_IF_RECORDED)`), so a recorded failure lets make
   go on to the table while a crash stops make.
@@ -46,9 +89,18 @@ check table and the list of figures not met:
 - **Bounded by count.** No wall-clock time-outs: an ngspice run is bounded by its stop time and
   ngspice's iteration limits and minimum step, a search by its rounds and points; ORFS's router
   seed is fixed (`OR_SEED` in pnr/config.mk).
-- **Reports.** `make test` writes the reports it makes (logic_vs_kit.md, pnr.md) under
-  `build/reports/` and compares each with the committed copy (`report_fresh`; run times and core
-  counts aside); `make` rewrites the committed copies. Reports name files relative to the repository.
+- **Reports.** `make test` writes the reports it makes (pnr.md, gcd.md) under `build/reports/` and
+  compares pnr.md with the committed copy (`report_fresh`; run times and core counts aside); the
+  study targets (above) rewrite the committed copies. reports/logic_vs_kit.md is not regenerated
+  (about 2500 CPU-s): its `report_fresh` (proofs/timing.py --fresh) passes when (1) the prints of its
+  inputs equal those its manifest reports/logic_vs_kit.json records (proofs/timing.py, the kit's model
+  files, GDS and CDL, the descriptions' pins, kit cells and widths by SHA-256; every extracted
+  netlist, ours and the kit's, by topology and values within 0.1 % as lib/manifest.json does), (2) the
+  committed report is what the manifest's figures render to, and (3) a fixed sample re-simulated now
+  (the inverters at tt27, the XOR at ss125, the combinational cells' leakage at tt27, gtl_dfrbp_1's
+  CLK->Q, setup and energies at tt27: about 120 CPU-s) gives the manifest's figures within 0.2 %
+  (tests/test_timing_fresh.py: each term just past and just inside, garbled manifests). Reports name
+  files relative to the repository.
 - **Our cells against the kit's, on equal terms.** `reports/logic_vs_kit.md` (`make logic-vs-kit`,
   proofs/timing.py) compares each cell with the kit cell(s) it replaces with both sides extracted by
   the same Magic flow: ours from our layout, the kit's from the kit's own GDS (proofs/kitcells.py,
@@ -56,20 +108,19 @@ check table and the list of figures not met:
   there is no fallback to the kit's schematic netlist). Both are instances of one ngspice deck, same
   stimulus and loads, each with its own VDD source: delays, setup and hold, energy per output
   transition, idle clock energy, settled leakage, area, ours / kit, at tt27 and ss125 (about
-  700 CPU-s: 4 minutes with 3 ngspice processes at once).
+  2500 CPU-s since the five flops: issue 31's run, 990 s with 6 ngspice processes on 8 cores).
 - **Figures not met.** `NOT_MET.md` lists every stated figure not met yet (figure, target,
   measured, where); `make test` prints it, and `make release` refuses while it holds a row.
 - **Our Liberty against an independent bench.** `make lib-bench` (gtl/libbench, which shares no
   code with the characteriser) simulates every state, input edge and constraint of every cell at
   tt25 and ss125 and compares every Liberty entry with it; the committed report
-  (reports/lib_bench.md, `make lib-bench-report`, part of `make`) covers ffm40 as well (about
-  850 CPU-s more, which CI's 60 minutes on 2 cores do not hold). An entry that
+  (reports/lib_bench.md, `make lib-bench-report`, a study) covers ffm40 as well (about a third more). An entry that
   fails passes only where a NOT_MET.md row names its key (`lib_bench: `<cell>/<pin>[<-pin]/<entry>``):
   a failure no row names fails the run, and so does a row whose entry passes now (remove it, with
   the measurement). It measures every case a table covers at every point it compares (a scan
   flop's setup with SCD at 0 and at 1, a clear pulse with the clock low and high): a table must
-  hold the worst of them. It is the longest part of `make test`: about 1900 CPU-s for tt25 and
-  ss125 (one ngspice thread per run), cached by content in build/libbench/.
+  hold the worst of them. It is the longest part of `make test` (its cost: the cost table), cached
+  by content in build/libbench/.
 
 Corners: `corners.yaml` is the one table of named corners (tt25, tt27, ss125, ffm40: process,
 temperature, supply, Liberty names), its sets (`liberty` tt25/ss125/ffm40, `ci` tt27/ss125, `arc`,
@@ -129,20 +180,21 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `drc` | the kit's `run_drc.py --no_density`, full rule set (main + maximal deck): zero errors | `make drc CELL=gtl_inv_1` |
 | `abut` | the cell abutted to itself, flipped left-right, in mirrored rows above and below, and between kit cells (inv_1, dfrbp_1, xor2_1): kit DRC zero errors | `make abut CELL=...` |
 | `lvs` | the kit's `run_lvs.py --run_mode=deep` against the layout-independent schematic. A match needs its evidence (gtl/lvs.py): the log's PASS line; in the `.lvsdb`, the top circuit with devices and pins compared, every circuit matched, no unmatched net or device, no device pair whose parameters differ, every pin on the net of its own name (the kit script exits 0 on a mismatch and its pin check alone misses a topologically symmetric swap); and every `.subckt` line of a cell or block we describe lists its ports in the description's order (cells.yaml pins then VDD VSS; blocks.yaml pins), which the Verilog, LEF and Liberty follow: KLayout pairs the top pins by name, a netlister by position. Device sizes: the kit deck sets no tolerance for MOS, npn13G2 or rppd, so KLayout's default applies, 1e-6 relative (gtl/lvs.py `REL_TOL`) | `make lvs CELL=...` |
-| `test-lvs-faults` | for every row cell and tap block, LVS alone catches a fixed list of damaged schematic copies (tests/cases/lvs_faults.yaml, gtl/lvsfaults.py): one device's W, and in another copy its L, scaled 1 +- 1.2e-6 (just past the tolerance, each side) fails for a device-parameter mismatch naming that device; W and L scaled 1 +- 0.8e-6 match; two signal ports, and the supply pair, exchanged on the `.subckt` line fail for port order. A copy that fails for another reason is not a catch | `.venv/bin/python -m gtl.lvsfaults gtl_inv_1` |
+| `test-lvs-faults` | for every row cell and tap block, LVS alone catches a fixed list of damaged schematic copies (tests/cases/lvs_faults.yaml, gtl/lvsfaults.py): one device's W, and in another copy its L, scaled 1 +- 1.2e-6 (just past the tolerance, each side) fails for a device-parameter mismatch naming that device; W and L scaled 1 +- 0.8e-6 match; two signal ports, and the supply pair, exchanged on the `.subckt` line fail for port order. A copy that fails for another reason is not a catch. Each copy is compared with the layout netlist the subject's own `lvs` run extracted, by the kit's netlist-vs-netlist flow (`run_lvs.py --layout_netlist`; the just-inside copies matching show that netlist carries the sizes the extraction found) | `.venv/bin/python -m gtl.lvsfaults gtl_inv_1` |
 | `pex` | Magic RC extraction (`magic/pex.tcl`, kit magicrc) | `make pex CELL=...` |
 | `sim` | ngspice on the extracted netlist follows the Verilog model (Icarus) over vectors that cover every transition, with full logic levels (within 10 % of the rails), and no glitch (an output the model holds stays within 10 % of its rail between samples); a step with no sample, or a waveform that stops before the stop time, fails; at tt27 (1.20 V 27 C) and ss125 (1.08 V 125 C), recorded as `sim_tt27` and `sim_ss125` | `make sim CELL=...` |
 | `xor` | KLayout XOR of Activ, GatPoly, Metal1 against all 84 kit cells in all 8 orientations: no cell of ours equals a kit cell | `make xor CELL=...` |
 | `test-damage` | every damaged copy in `tests/cases/` is caught by the check meant for it (spacing cut, only contact removed, A/Y swap in the schematic, model swap, edge shape in abutment, kit cells fed to the XOR check, the flop without reset gating of its master — a glitch) | `.venv/bin/python -m gtl.damage CASE` |
 | `test-unit` | bad input (unknown cell, malformed spec, missing tool, empty generator) gives a clear error and no half-written output; the CI itself (tests/test_ci.py, cases tests/cases/ci_*.yaml): KLayout runs the thread count asked, a kit named `nokit` is refused by make, set-up and a check, set-up and one check pass with an empty HOME, a check made to crash fails make while a recorded failure does not, a deleted or stray record fails the check table, a NaN measurement fails its check, every fixture is committed with its source named | |
-| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in the same design: fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `access: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
-| `report_fresh` | the reports `make test` regenerates under build/reports/ equal the committed ones (run times and core counts aside) and name no machine path | |
+| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in 28 rows of its own on the same die (two jobs, every instance where the whole design puts it: the split was checked to give the same access points and first-iteration counts on both sides for gtl_inv_1, gtl_dfrbp_1 and gtl_sermux2_1), the kit's job taken from reports/route_kit.json while its print (netlist, placement, settings, every file's content, the script, OpenROAD's version) is today's (`make route-kit-ref`): fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `access: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
+| `report_fresh` | reports/pnr.md regenerated under build/reports/ equals the committed one (run times and core counts aside) and names no machine path; reports/logic_vs_kit.md by the prints of its inputs, its manifest and a re-simulated sample (CI, above) | `python -m proofs.timing --fresh` |
+| `budget` | every check's runs of each tool within `.ci/budget.yaml` (CI, above) | `python -m gtl.cost` |
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |
 | `test-views` | the LEF regenerated from the layout equals the committed one, our LEF checker (grid, SIZE, pins on their layout shapes, Metal1/Via1/Metal2 obstructions) and openroad read it; OpenSTA and our structural check read each Liberty with no warning; the committed Liberty comes from today's extracted netlists (lib/manifest.json); combinational cells re-characterised equal the committed text; one arc per cell re-simulates within 10 % at tt25 and ss125; the characteriser run on sg13g2_inv_1/inv_4/dfrbp_1 matches the kit's Liberty (median within 10 %); a LEF pin moved, a Liberty delay halved and other damaged views are caught | `make view-arc` |
 | `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its key; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
 | `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas on three taps | `make test-taps` |
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only; it fails unless every rule the block's description asks for reports that it ran and the deck reached its end), Magic RC extraction (devices per model equal the flattened schematic's, at least one R and one C), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
-| `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must place at least one instance of ours and none of a dont_use kit cell (tests/test_gcd.py: each term just past its limit). The table ours / kit (area, power, first-iteration route violations, detailed-route CPU, slacks) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names it (`gcd: `kit``) | `make gcd` |
+| `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must place at least one instance of ours and none of a dont_use kit cell (tests/test_gcd.py: each term just past its limit). The table ours / kit (area, power, first-iteration route violations, detailed-route CPU, slacks) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names it (`gcd: `kit``) | `make gcd` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
 | `test-pnr` | the OpenROAD block `txrow` (PRBS7 -> 4:1 serialiser -> six-tap delay line, every gtl_ cell): merged GDS kit DRC zero errors and kit LVS match, OpenSTA at tt25 and ss125 (`pnr_sta_tt25`, `pnr_sta_ss125`) with our Liberty and routed parasitics (a pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks: tests/test_evidence.py runs a tiny block without its clock and without an output delay), gate-level Icarus simulation of the routed netlist (`pnr_gls_tt25`, `pnr_gls_ss125`) equals the PRBS7 reference at SER and every tap; damaged copies caught | `make pnr` |
 
