@@ -84,7 +84,7 @@ def run_case(case: dict) -> tuple[bool, str]:
         cdl = BL.lvs_netlist(b, CASES / case["schematic"] if "schematic" in case else None, work / "lvs.cdl")
         # a schematic-only damage is compared with the layout netlist the block's own LVS run
         # extracted (the kit's --layout_netlist flow); a damaged layout is extracted afresh
-        net = extracted(b.build / "lvs", b.name) if gds == b.gds else None
+        net = extracted(b.build / "lvs", b.gds) if gds == b.gds else None
         if net is not None and not net.is_file():
             raise FileNotFoundError(f"{b.name}: the good LVS run's extracted netlist {net} missing (make blocks)")
         r = run_lvs(gds, cdl, b.name, work / "lvs", layout_netlist=net)

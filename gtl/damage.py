@@ -132,7 +132,7 @@ def run_case(case: dict) -> tuple[bool, str]:
         cdl = CASES / case["schematic"] if "schematic" in case else cell.cdl
         # a schematic-only damage is compared with the layout netlist the cell's own LVS run
         # extracted (the kit's --layout_netlist flow); a damaged layout is extracted afresh
-        net = None if "layout" in case else extracted(cell.build / "lvs", cell.name)
+        net = None if "layout" in case else extracted(cell.build / "lvs", cell.gds)
         if net is not None and not net.is_file():
             raise FileNotFoundError(f"{cell.name}: the good LVS run's extracted netlist {net} missing (make lvs)")
         r = run_lvs(gds, cdl, cell.name, work / "lvs", layout_netlist=net)

@@ -122,9 +122,10 @@ def xref_problems(xref: dict, top: str) -> list[str]:
     return probs
 
 
-def extracted(run_dir: Path, top: str) -> Path:
-    """The layout netlist a run of run_lvs() extracted (the kit deck writes <top>_extracted.cir)."""
-    return Path(run_dir) / f"{top}_extracted.cir"
+def extracted(run_dir: Path, gds: Path) -> Path:
+    """The layout netlist a run of run_lvs() on `gds` extracted (the kit deck writes
+    <layout file stem>_extracted.cir into its run folder)."""
+    return Path(run_dir) / f"{Path(gds).stem}_extracted.cir"
 
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, layout_netlist: Path | None = None) -> dict:

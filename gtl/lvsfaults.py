@@ -75,10 +75,10 @@ def subjects() -> dict[str, dict]:
     out = {}
     for n, c in C.all_cells().items():
         out[n] = {"kind": "cell", "cdl": c.cdl, "gds": c.gds, "good": BUILD / "results" / "lvs" / f"{n}.json",
-                  "extracted": extracted(c.build / "lvs", n)}
+                  "extracted": extracted(c.build / "lvs", c.gds)}
     for n, b in BL.all_blocks().items():
         out[n] = {"kind": "block", "cdl": b.cdl, "gds": b.gds, "good": BUILD / "results" / "blk_lvs" / f"{n}.json",
-                  "extracted": extracted(b.build / "lvs", n)}
+                  "extracted": extracted(b.build / "lvs", b.gds)}
     return out
 
 

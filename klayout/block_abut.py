@@ -3,7 +3,7 @@
     block_abut.py <block.gds> <block> <kit.gds> <kit cells,comma> <our gds:cell,comma> <out.gds>
     block_abut.py --many <gds:block,gds:block,...> <kit.gds> <kit cells> <ours> <out.gds>
     block_abut.py --bare <gds:block,...> <out.gds>      the blocks alone, 25 um apart (one DRC run)
-With --many every block gets its own array, the arrays stacked 12 um apart in one layout (one kit
+With --many every block gets its own array, the arrays stacked 25 um apart in one layout (one kit
 DRC run for all); a JSON line gives each block's y range.
 
 The block sits at the origin on an even row line (VSS at its bottom and top, as blocks.yaml
@@ -106,7 +106,9 @@ y = 0.0
 for g, n in specs:
     rows = array(g, n, y + H)                     # the row below the block starts at y
     ranges[n] = [round(y, 3), round(y + (rows + 2) * H, 3)]
-    y += (rows + 2) * H + (25.0 if BARE else 12.0)
+    # 25 um: beyond the farthest reach of the kit deck's rules with --no_density (LU.a / LU.b: a tie
+    # 20 um away), so no shape of one block's array stands in for another's (it was 12 um)
+    y += (rows + 2) * H + 25.0
 tmp = out + ".tmp.gds"
 ly.write(tmp)
 os.replace(tmp, out)

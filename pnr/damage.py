@@ -231,7 +231,7 @@ def run_case(case: dict) -> tuple[bool, str]:
         # a schematic-only damage: compared with the layout netlist the good run extracted from the
         # same GDS (the kit's --layout_netlist flow), its extraction not repeated
         from gtl.lvs import extracted
-        r = S.run_lvs(R / "6_final.gds", bad, work / "lvs", layout_netlist=extracted(S.SIGNOFF / "lvs", b.top))
+        r = S.run_lvs(R / "6_final.gds", bad, work / "lvs", layout_netlist=extracted(S.SIGNOFF / "lvs", R / "6_final.gds"))
         return (not r["ok"]), ("LVS: " + "; ".join(r["reasons"]) if not r["ok"] else "LVS still matches")[:300]
     if chk == "pnr_sta":
         libs = S.corner_libs(man, CORNER)

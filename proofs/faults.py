@@ -144,7 +144,7 @@ def run_case(case: dict) -> tuple[bool, str, Path | None]:
         gds, what = cell.gds, f"{a}<->{b} swapped on {n} device terminals of the CDL"
         # a schematic-only damage: compared with the layout netlist the cell's own LVS run extracted
         from gtl.lvs import extracted
-        net = extracted(cell.build / "lvs", cell.name)
+        net = extracted(cell.build / "lvs", cell.gds)
         if not net.is_file():
             raise CaseError(f"{cell.name}: the good LVS run's extracted netlist {net} missing (make lvs)")
     else:
