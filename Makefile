@@ -4,7 +4,7 @@
 #   make test     run every check (what CI runs: corners.yaml set ci, tt27 = 27 C typical, ss125 = 125 C slow)
 #   make reports  the studies' committed reports (README: each with its cost)
 #   make corners  the full PVT sweep (-40 C .. 175 C)
-# One check on one cell:  make drc CELL=gtl_inv_1   (also lvs, pex, sim, abut)
+# One check on one cell:  make lvs CELL=gtl_inv_1   (also pex, sim, xor; drc and abut run every cell in one DRC run)
 # Every recipe line runs in bash through scripts/recipe.sh, which appends its cost to the run's
 # ledger; the tools are found through scripts/bin, which counts each run (gtl/cost.py, CI's table).
 SHELL      := $(CURDIR)/scripts/recipe.sh

@@ -52,7 +52,7 @@ failure; bad input is 2 and records nothing. Its Make recipe ends with `$(OK_IF_
 `report_fresh` check against the committed copy (gtl/reportfresh.py).
 
 ## Running
-- `make` / `make test` / `make corners`; one check on one cell: `make drc CELL=gtl_inv_1` (also lvs, pex, sim, abut, xor).
+- `make` / `make test` / `make reports` / `make corners`; one check on one cell: `make lvs CELL=gtl_inv_1` (also pex, sim, xor; `make drc` and `make abut` run every cell in one kit DRC run, `python -m gtl.check drc gtl_inv_1` one cell alone).
   `make sim` runs the cell's sim check at each corner of corners.yaml's set `ci`
   (`python -m gtl.check sim gtl_inv_1 tt27` -> `build/results/sim_tt27/gtl_inv_1.json`, likewise `sim_ss125`).
 - Corners: name one from corners.yaml (`tt27`, `ss125`, ...) or a set (`corner_set("ci")`); never write a

@@ -177,8 +177,8 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | check | guards | one cell |
 |---|---|---|
 | `cells` | the KLayout Ruby generator builds the layout from source (SG13_dev PCells + drawn wiring) | `make cells CELL=gtl_inv_1` |
-| `drc` | the kit's `run_drc.py --no_density`, full rule set (main + maximal deck): zero errors | `make drc CELL=gtl_inv_1` |
-| `abut` | the cell abutted to itself, flipped left-right, in mirrored rows above and below, and between kit cells (inv_1, dfrbp_1, xor2_1): kit DRC zero errors | `make abut CELL=...` |
+| `drc` | the kit's `run_drc.py --no_density`, full rule set (main + maximal deck): zero errors. In `make test` every cell in one layout, 25 um apart (beyond the deck's farthest reach, LU.a/LU.b's 20 um), one run; each marker goes to the cell whose rows hold it (gtl/check.py many_drc; the damaged copies run the same path beside a good cell, and must be given to the damaged one) | `.venv/bin/python -m gtl.check drc gtl_inv_1` (one cell alone) |
+| `abut` | the cell abutted to itself, flipped left-right, in mirrored rows above and below, and between kit cells (inv_1, dfrbp_1, xor2_1): kit DRC zero errors; in `make test` every cell's array in one layout, one run, as for `drc` | `.venv/bin/python -m gtl.check abut gtl_inv_1` |
 | `lvs` | the kit's `run_lvs.py --run_mode=deep` against the layout-independent schematic. A match needs its evidence (gtl/lvs.py): the log's PASS line; in the `.lvsdb`, the top circuit with devices and pins compared, every circuit matched, no unmatched net or device, no device pair whose parameters differ, every pin on the net of its own name (the kit script exits 0 on a mismatch and its pin check alone misses a topologically symmetric swap); and every `.subckt` line of a cell or block we describe lists its ports in the description's order (cells.yaml pins then VDD VSS; blocks.yaml pins), which the Verilog, LEF and Liberty follow: KLayout pairs the top pins by name, a netlister by position. Device sizes: the kit deck sets no tolerance for MOS, npn13G2 or rppd, so KLayout's default applies, 1e-6 relative (gtl/lvs.py `REL_TOL`) | `make lvs CELL=...` |
 | `test-lvs-faults` | for every row cell and tap block, LVS alone catches a fixed list of damaged schematic copies (tests/cases/lvs_faults.yaml, gtl/lvsfaults.py): one device's W, and in another copy its L, scaled 1 +- 1.2e-6 (just past the tolerance, each side) fails for a device-parameter mismatch naming that device; W and L scaled 1 +- 0.8e-6 match; two signal ports, and the supply pair, exchanged on the `.subckt` line fail for port order. A copy that fails for another reason is not a catch. Each copy is compared with the layout netlist the subject's own `lvs` run extracted, by the kit's netlist-vs-netlist flow (`run_lvs.py --layout_netlist`; the just-inside copies matching show that netlist carries the sizes the extraction found) | `.venv/bin/python -m gtl.lvsfaults gtl_inv_1` |
 | `pex` | Magic RC extraction (`magic/pex.tcl`, kit magicrc) | `make pex CELL=...` |
