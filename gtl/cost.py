@@ -163,7 +163,7 @@ def render(tab: dict, budget: dict | None = None) -> str:
         tot["wall"] += g["wall"]
         for t, n in g["runs"].items():
             tot["runs"][t] += n
-    L.append(f"| all | {tot['recipes']} | " + " | ".join(str(tot['runs'].get(t, 0)) for t in cols)
+    L.append(f"| **total** | {tot['recipes']} | " + " | ".join(str(tot['runs'].get(t, 0)) for t in cols)
              + f" | {tot['cpu']:.0f} | {tot['wall']:.0f} | |")
     return "\n".join(L)
 

@@ -340,9 +340,12 @@ def jobs(cell, lef: Path, work: Path, iters: int = ITERS) -> dict:
 
 
 def job_print(v: str, cfg: dict) -> str:
-    """What decides an OpenROAD job's result: its netlist, its settings and placement, the content
-    of every file it reads, the script and OpenROAD's version (not where the files are)."""
-    c = {k: x for k, x in cfg.items() if k not in ("verilog", "drc", "lefs", "tracks")}
+    """What decides an OpenROAD job's evidence: its netlist, its settings and placement, the content
+    of every file it reads, the script and OpenROAD's version (not where the files are, nor the
+    router's iteration limit)."""
+    # not the iteration limit: what the verdict reads of the kit side (access points, patterns, the
+    # first iteration's violations) is found before it counts
+    c = {k: x for k, x in cfg.items() if k not in ("verilog", "drc", "lefs", "tracks", "iters")}
     c["lefs"] = [_sha(Path(x).read_bytes()) for x in cfg["lefs"]]
     c["tracks"] = _sha(Path(cfg["tracks"]).read_bytes())
     return _sha("\n".join([v, json.dumps(c, sort_keys=True), SCRIPT, openroad_version()]))

@@ -34,10 +34,10 @@ kitcells: $(KIT_PEX)
 # reports/logic_vs_kit.json (the inputs' prints and every figure), each only when its content changed
 # for a reason other than the run time.  make test does not regenerate it: report_fresh checks the
 # committed report against today's inputs and a fixed sample of its simulations re-run
-# (proofs/timing.py --fresh, about 120 CPU-s).
+# (proofs/fresh.py via proofs/timing.py --fresh, about 200 CPU-s).
 logic-vs-kit: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) $(STAMP)/venv
 	@$(PY) -m proofs.timing --report reports/logic_vs_kit.md
-build/results/report_fresh/logic_vs_kit.md.json: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) \
+build/results/report_fresh/logic_vs_kit.md.json: proofs/timing.py proofs/fresh.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) \
 		$(wildcard reports/logic_vs_kit.md reports/logic_vs_kit.json cells/*/cells.yaml) $(STAMP)/venv
 	@$(PY) -m proofs.timing --fresh $(OK_IF_RECORDED)
 

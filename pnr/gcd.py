@@ -332,10 +332,11 @@ def summary(m: dict, sp: dict) -> str:
 
 
 # ---------------------------------------------------------------------------------------------
+# the committed table holds what the design decides; the detailed router's CPU seconds, which a
+# shared machine's load changes by a factor of two, are in each run's record and metrics.json only
 ROWS = (("area_um2", "cell area (um2, fill excluded)", "{:.1f}"),
         ("power_w", "power (mW, ORFS report_power at typ)", None),
         ("first_iter_violations", "detailed-route violations after the first iteration", "{:d}"),
-        ("route_cpu_s", "detailed-route step CPU (s)", "{:.0f}"),
         ("setup_wns", "setup WNS (ns)", "{:+.3f}"),
         ("hold_wns", "hold WNS (ns)", "{:+.3f}"))
 

@@ -165,7 +165,8 @@ def test_table_ratio_is_ours_over_kit():
                hold_wns=0.1, ok=True, masters={"gtl_inv_1": 3})
     t = G.table(kit, gtl, SPEC)
     assert "| 100.0 | 150.0 | 1.50 |" in t and "| 2.000 | 1.000 | 0.50 |" in t
-    assert "| 100 | 300 | 3.00 |" in t and "| 50 | 25 | 0.50 |" in t and "gtl_inv_1 x3" in t
+    assert "| 100 | 300 | 3.00 |" in t and "gtl_inv_1 x3" in t
+    assert "| 50 | 25 |" not in t                   # the router's CPU seconds: a machine's, not the design's
     t2 = G.table(gtl, kit, SPEC)                    # swapped runs give the inverse ratios
     assert "| 150.0 | 100.0 | 0.67 |" in t2
     missing = G.table(dict(kit, area_um2=None), gtl, SPEC)

@@ -1,4 +1,5 @@
-"""report_fresh of reports/logic_vs_kit.md without regenerating it (proofs/timing.py --fresh).
+"""report_fresh of reports/logic_vs_kit.md without regenerating it (proofs/fresh.py, run by
+proofs/timing.py --fresh).
 
 The gate has three terms, each with cases just past and just inside its limit and a garbled input:
   * the inputs' prints: an extracted netlist value moved 1.2 x NETLIST_RTOL fails, 0.8 x passes; a
@@ -19,7 +20,8 @@ from pathlib import Path
 import pytest
 
 from gtl.views import NETLIST_RTOL
-from proofs import timing as T
+from proofs import fresh as T
+from proofs import timing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -137,7 +139,7 @@ def committed(tmp_path):
 
 def test_committed_report_renders_from_its_manifest(committed):
     man = json.loads(committed.with_suffix(".json").read_text())
-    again = T.report(T.load_results(man["results"]), man["corners"], man["errors"], man["seconds"], man["cpu"],
+    again = timing.report(T.load_results(man["results"]), man["corners"], man["errors"], man["seconds"], man["cpu"],
                      man["jobs"], man["cores"])
     from gtl.reportfresh import normal
     assert normal(again) == normal(committed.read_text())

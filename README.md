@@ -92,13 +92,14 @@ cost table, the check table and the list of figures not met:
 - **Reports.** `make test` writes the reports it makes (pnr.md, gcd.md) under `build/reports/` and
   compares pnr.md with the committed copy (`report_fresh`; run times and core counts aside); the
   study targets (above) rewrite the committed copies. reports/logic_vs_kit.md is not regenerated
-  (about 2500 CPU-s): its `report_fresh` (proofs/timing.py --fresh) passes when (1) the prints of its
+  (about 2500 CPU-s): its `report_fresh` (proofs/fresh.py, `python -m proofs.timing --fresh`) passes when (1) the prints of its
   inputs equal those its manifest reports/logic_vs_kit.json records (proofs/timing.py, the kit's model
-  files, GDS and CDL, the descriptions' pins, kit cells and widths by SHA-256; every extracted
+  files, GDS and CDL, the descriptions' pins, kit cells and widths by SHA-256 -- the checker itself is
+  not among them, so its own edits do not stale the report; every extracted
   netlist, ours and the kit's, by topology and values within 0.1 % as lib/manifest.json does), (2) the
   committed report is what the manifest's figures render to, and (3) a fixed sample re-simulated now
   (the inverters at tt27, the XOR at ss125, the combinational cells' leakage at tt27, gtl_dfrbp_1's
-  CLK->Q, setup and energies at tt27: about 120 CPU-s) gives the manifest's figures within 0.2 %
+  CLK->Q, setup, hold and energies at tt27: about 200 CPU-s) gives the manifest's figures within 0.2 %
   (tests/test_timing_fresh.py: each term just past and just inside, garbled manifests). Reports name
   files relative to the repository.
 - **Our cells against the kit's, on equal terms.** `reports/logic_vs_kit.md` (`make logic-vs-kit`,
@@ -194,7 +195,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its key; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
 | `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas on three taps | `make test-taps` |
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only; it fails unless every rule the block's description asks for reports that it ran and the deck reached its end), Magic RC extraction (devices per model equal the flattened schematic's, at least one R and one C), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
-| `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must place at least one instance of ours and none of a dont_use kit cell (tests/test_gcd.py: each term just past its limit). The table ours / kit (area, power, first-iteration route violations, detailed-route CPU, slacks) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names it (`gcd: `kit``) | `make gcd` |
+| `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must place at least one instance of ours and none of a dont_use kit cell (tests/test_gcd.py: each term just past its limit). The table ours / kit (area, power, first-iteration route violations, slacks; the detailed router's CPU seconds, a machine's figure, only in each run's record) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names it (`gcd: `kit``) | `make gcd` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
 | `test-pnr` | the OpenROAD block `txrow` (PRBS7 -> 4:1 serialiser -> six-tap delay line, every gtl_ cell): merged GDS kit DRC zero errors and kit LVS match, OpenSTA at tt25 and ss125 (`pnr_sta_tt25`, `pnr_sta_ss125`) with our Liberty and routed parasitics (a pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks: tests/test_evidence.py runs a tiny block without its clock and without an output delay), gate-level Icarus simulation of the routed netlist (`pnr_gls_tt25`, `pnr_gls_ss125`) equals the PRBS7 reference at SER and every tap; damaged copies caught | `make pnr` |
 

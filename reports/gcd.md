@@ -1,13 +1,12 @@
 # gcd through ORFS, kit only and with our cells
 
-ORFS's own ihp-sg13g2 gcd (designs/ihp-sg13g2/gcd/config.mk under $FLOW_HOME), OR_SEED 42, NUM_CORES 2; with ours the kit cells sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2, sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_sdfrbp_1, sg13g2_xor2_1 are dont_use (pnr/gcd.yaml). Written by `python -m pnr.gcd report` from build/gcd/*/metrics.json.
+ORFS's own ihp-sg13g2 gcd (designs/ihp-sg13g2/gcd/config.mk under $FLOW_HOME), OR_SEED 42; with ours the kit cells sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2, sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_sdfrbp_1, sg13g2_xor2_1 are dont_use (pnr/gcd.yaml). Written by `python -m pnr.gcd report` from build/gcd/*/metrics.json.
 
 | gcd (seed 42) | kit only | with ours | ours / kit |
 |---|---|---|---|
 | cell area (um2, fill excluded) | 5588.4 | 5853.2 | 1.05 |
 | power (mW, ORFS report_power at typ) | 1.719 | 1.922 | 1.12 |
 | detailed-route violations after the first iteration | 119 | 220 | 1.85 |
-| detailed-route step CPU (s) | 125 | 188 | 1.51 |
 | setup WNS (ns) | +0.381 | +0.285 | - |
 | hold WNS (ns) | +0.295 | +0.307 | - |
 | verdict, kit only | FAIL: DRC: 1 errors > 0 (Counter({'M1.b': 1})) | | |
