@@ -13,6 +13,9 @@ build/<dir>/... -> <dir>; a phony goal -> its name).  The table gives, per check
 the tool runs (ngspice runs are the simulations), the CPU seconds of the recipes (every process
 they waited for) and the sum of their wall seconds.
 
+ORFS's Makefile runs OpenROAD, OpenSTA and Yosys by the paths of its own install, not through PATH:
+those runs are in their recipe's CPU-s, not in the tool columns (the flow's KLayout runs are).
+
 The budget (.ci/budget.yaml) holds each check to a number of runs per tool, counted, not timed:
 a check that runs more of a tool than its budget, a check that has no budget, or a tool a budget
 does not name fails, until the budget is raised in the same commit with the reason (`why`).  A

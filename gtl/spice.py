@@ -37,14 +37,8 @@ def model_lines(mos="mos_tt", hbt=None, res=None) -> str:
 
 
 def run(deck: str, *, files: dict[str, str] | None = None, keep: Path | None = None,
-        tag: str = "ngspice", commands: str | None = None, copy: dict[str, Path] | None = None) -> dict:
+        tag: str = "ngspice") -> dict:
     """Run `deck` (full ngspice text, with its own .control block).
-
-    With `commands`, ngspice reads them on its standard input instead (`ngspice -p`; the deck,
-    without a .control block, is then a file they name, deck.sp): for a transient continued from a
-    snapshot (`snload deck.sp <file>`, `resume`, ngspice's own snsave / snload).  `copy` are files
-    copied beside the deck under the given names (a snapshot), or back out of the run folder after
-    it when the name is absent from the folder at the start (written by the run).
 
     No wall-clock limit: a run is bounded by counts -- the deck's stop time and maximum step, and
     ngspice's own iteration limits (itl1/itl2 for the operating point, itl4 per time point) and its
@@ -70,17 +64,8 @@ def run(deck: str, *, files: dict[str, str] | None = None, keep: Path | None = N
         (td / "deck.sp").write_text(deck)
         for name, text in (files or {}).items():
             (td / name).write_text(text)
-        back = {}
-        for name, src in (copy or {}).items():
-            if Path(src).is_file():
-                shutil.copy(src, td / name)
-            else:
-                back[name] = Path(src)
         env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
-        if commands is None:
-            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=td, env=env, capture_output=True, text=True)
-        else:
-            p = subprocess.run(["ngspice", "-p"], cwd=td, env=env, input=commands, capture_output=True, text=True)
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=td, env=env, capture_output=True, text=True)
         log = p.stdout + p.stderr
         if keep is not None:
             keep.mkdir(parents=True, exist_ok=True)
@@ -93,13 +78,6 @@ def run(deck: str, *, files: dict[str, str] | None = None, keep: Path | None = N
         if p.returncode != 0 or (fatal and "Error: measure" not in fatal.group(0)):
             tail = "\n".join(log.splitlines()[-25:])
             raise SpiceError(f"{tag}: ngspice failed (rc={p.returncode})\n{tail}")
-        for name, dst in back.items():
-            if not (td / name).is_file():
-                raise SpiceError(f"{tag}: ngspice wrote no {name}")
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            tmp = dst.with_name(dst.name + f".{os.getpid()}.tmp")
-            shutil.copy(td / name, tmp)
-            tmp.replace(dst)
         meas = {}
         for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
             try:

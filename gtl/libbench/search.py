@@ -14,9 +14,6 @@ the cell still works, searched trial by trial (one ngspice run per trial, one in
             moves it, with the push-out bound measured from the edge that triggers it, and end
             there (held after the pulse)
 
-Every trial of a scenario runs the same sources up to the end of the set-up sequence and its quiet
-time (before the first edge that depends on the offset): that state is simulated once (ngspice
-snsave, cached by content) and each trial continues from it (snload, resume).
 Search: from a passing offset (widened x2 until it passes) down to a failing one (widened x2), then
 false position on the push-out where both ends have one, bisection otherwise, until the bracket
 is RESOLUTION wide; the passing end is the constraint.  Counts bound everything (MAX_WIDEN,
@@ -53,9 +50,6 @@ def _trial(sc: dict, tau: float) -> dict:
         t += STEP * sc["stretch"]
         waves[pin].ramp(t, val, PRE_SLEW)
     t += QUIET * sc["stretch"]
-    # every trial of the scenario (and every scenario with this path) runs the same sources up to
-    # here: the shared operating point, simulated once (sim.snapshot) and continued from
-    pre = {"wave": {p: w.text() for p, w in waves.items()}, "load": {o: sc["load"] for o in sc["outputs"]}}
     kind = sc["kind"]
     cs, rs = sc["cslew"], sc["rslew"]
     x, xr = sc["x"], sc["x_rise"]
@@ -77,8 +71,7 @@ def _trial(sc: dict, tau: float) -> dict:
     tstop = last + 2 * max(sim.edge_len(corner, 1, cs), sim.edge_len(corner, 1, rs)) + AFTER * sc["stretch"]
     inst = {"wave": {p: w.text() for p, w in waves.items()}, "load": {o: sc["load"] for o in sc["outputs"]}}
     text = sim.deck(sc["cell"], sc["ports"], sc["outputs"], corner, inst, tstop, 20e-12)
-    pre_text = sim.deck(sc["cell"], sc["ports"], sc["outputs"], corner, pre, t, 20e-12)
-    data = sim.simulate_from(sc["cell"], sc["netlist"], pre_text, t, text, sc["name"])
+    data = sim.simulate(sc["cell"], sc["netlist"], text, sc["name"])
     tt = data["time"]
     vo = data[f"v({sc['out']})"] / vdd
     want = sc["out_final"]

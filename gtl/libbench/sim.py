@@ -258,50 +258,6 @@ def deck(cell: str, pins: list[str], outputs: list[str], corner: str, inst: dict
     return "\n".join(lines) + "\n"
 
 
-SNAP = BUILD / "libbench" / "snap"
-SNAP_TSTOP = 1e-6            # a snapshot's analysis runs to here; a run continued from it stops earlier
-
-
-def snapshot(cell: str, netlist: str, pre: str, t_snap: float, tag: str) -> Path:
-    """The state of deck() text `pre` at t_snap (ngspice snsave after `stop when time = t_snap`),
-    cached by content in build/libbench/snap: the shared operating point of every run whose
-    sources equal pre's up to t_snap."""
-    body = pre.split(".control", 1)[0]
-    tmax = next(ln.split()[4] for ln in pre.splitlines() if ln.startswith("tran "))
-    f = SNAP / f"{digest(body + f'{t_snap:.9g}' + tmax)}.snap"
-    if not f.is_file():
-        deck_ = body + (f".control\nstop when time = {fmt(t_snap)}\ntran 1p {fmt(SNAP_TSTOP)} 0 {tmax}\n"
-                        f"snsave state.snap\n.endc\n.end\n")
-        r = spice.run(deck_, files={f"{cell}.spice": netlist}, tag=f"libbench snapshot {tag}",
-                      copy={"state.snap": f})
-        if "Snapshot saved" not in r["log"]:
-            raise BenchError(f"{tag}: no snapshot saved at {t_snap:.4g} s")
-    return f
-
-
-def simulate_from(cell: str, netlist: str, pre: str, t_snap: float, text: str, tag: str) -> dict:
-    """simulate(text) continued from the state of `pre` at t_snap (snapshot()): text's sources must
-    equal pre's up to t_snap (the run reads them from there on).  The waveforms start at t_snap."""
-    snap = snapshot(cell, netlist, pre, t_snap, tag)
-    ctl = text.split(".control", 1)[1]
-    tstop = float(next(ln.split()[2] for ln in ctl.splitlines() if ln.startswith("tran ")))
-    if tstop > SNAP_TSTOP:
-        raise BenchError(f"{tag}: stop time {tstop:.4g} s past the snapshot's {SNAP_TSTOP:.4g} s")
-    wr = next(ln for ln in ctl.splitlines() if ln.startswith("wrdata "))
-    cmds = (f"set wr_singlescale\nsnload deck.sp state.snap\nstop when time = {fmt(tstop)}\nresume\n"
-            f"{wr}\nquit\n")
-    r = spice.run(text.split(".control", 1)[0] + ".end\n", files={f"{cell}.spice": netlist}, commands=cmds,
-                  copy={"state.snap": snap}, tag=f"libbench {tag}")
-    names = wr.split()[2:]
-    arr = r["data"].get("wave.txt")
-    if arr is None or arr.shape[1] != len(names) + 1:
-        raise BenchError(f"{tag}: {None if arr is None else arr.shape[1]} columns written, {len(names) + 1} expected")
-    if not (arr[0, 0] <= t_snap + 25e-12 and arr[-1, 0] >= tstop * (1 - 1e-9)):
-        raise BenchError(f"{tag}: the continued run covers {arr[0, 0]:.4g}..{arr[-1, 0]:.4g} s, not "
-                         f"{t_snap:.4g}..{tstop:.4g} s")
-    return {"time": arr[:, 0], **{h: arr[:, i] for i, h in enumerate(names, start=1)}}
-
-
 def simulate(cell: str, netlist: str, text: str, tag: str) -> dict:
     """Run a deck() on the cell's netlist -> {'time': t, '<vector>': values} (gtl/spice.py, the
     kit's .spiceinit, one ngspice thread)."""

@@ -29,3 +29,4 @@ their section; "issue N" where the measurement was made in an issue).
 | Liberty footprints group the drives of one function, and no two functions share one (footprint: `gtl_sdfrbp_1`) | the scan flop under its own footprint, as the kit's sdfrbp (tests/test_views.py, test_footprints_group_the_drives_of_one_function) | gtl_sdfrbp_1's Liberty says cell_footprint gtl_dfrbp, the plain flops' (the family's default): its own footprint in its description makes its Liberty stale, and issue 18's re-characterisation of it (unchanged layout, 7 ngspice jobs at low priority beside the new flops') was stopped unfinished, tt25 done and ss125 in part, so that the new flops' Liberty and reports could finish; the resizer does not swap it for gtl_dfrbp_1/_2, whose pins differ | stated: issue 18, Deliver 2; measured: lib/gtl_stdcell_*.lib (gtl_sdfrbp_1 cell_footprint) |
 | Liberty of gtl_dfrbp_2 against the independent bench, the reset arcs (lib_bench: `gtl_dfrbp_2/Q_N<-RESET_B/delay`, `gtl_dfrbp_2/Q<-RESET_B/power@ffm40`) | delay within 5 % + 0.002 ns, internal power within 10 % + 0.0003 pJ of the bench (gtl/libbench/tolerances.yaml) | Q_N <- RESET_B (preset, Q_N rising) cell_rise: Liberty 5.3-6.1 % slower than the bench at 20 points over tt25, ss125 and ffm40 (worst tt25 0.5258 vs 0.4954 ns at 0.0186 ns, 0.0468 pF); RESET_B fall power at ffm40: Liberty 0.05227 vs bench 0.04544 pJ (+15 %) at 2.507 ns, 0.6 pF; both on the pessimistic side; every other of the 936 entries within; gtl_dfrbp_1 (the same circuit at drive 1) passes every entry | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report` after `python -m gtl.views lib` characterised the new flops, reports/lib_bench.md) |
 | Liberty of gtl_dfrbpq_2 against the independent bench, Q transition at reset (lib_bench: `gtl_dfrbpq_2/Q<-RESET_B/transition`) | within 8 % + 0.002 ns of the bench (gtl/libbench/tolerances.yaml, transition) | Q <- RESET_B (clear, Q falling) fall_transition at 0.05 ns, 0.015 pF (a point between the table's grid points): Liberty 0.08511 vs bench 0.09501 ns at tt25 (-10.4 %), 0.1346 vs 0.15 ns at ss125 (-10.3 %), the Liberty optimistic; every other of the 672 entries within | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report`, reports/lib_bench.md) |
+| CI on two cores: `.ci/run` on a fresh clone, empty HOME, NPROC=2 on two cores, every check kept | within 30 minutes (1800 s) on 2 cores (issue 31, Deliver 5) | e125421: 4512 s on 2 cores (issue 18's closing run); issue 31's local run of this tree on 6 cores: 2195 s (lib_bench's 6046 ngspice runs at tt25 and ss125 are about half of all CPU-s: `make test`'s cost table); the 2-core run of issue 31 is in its closing note | stated: issue 31, Deliver 5; measured: issue 18 (stop 42), issue 31 (`.ci/run`, build/cost/ci.tsv) |

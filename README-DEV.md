@@ -35,6 +35,14 @@ gtl/char.py keeps its own pool (its text is hashed into lib/manifest.json): its 
 A new check, or one that runs more tools, raises its entry in `.ci/budget.yaml` with the reason;
 `make test` fails (record `budget/make_test`) on a check over its budget or without one.
 
+## Committed references
+Three results CI does not recompute are committed with the prints of their inputs, and a check fails
+naming the input when a print differs: reports/logic_vs_kit.json (the fair comparison's figures;
+`make logic-vs-kit`), reports/gcd.json (ORFS's kit-only gcd; `make gcd`), reports/route_kit.json
+(the kit side of each router check; `make route-kit-ref`).  A change to their code (proofs/timing.py,
+pnr/gcd.py and the sign-off it calls, the router check's job) is followed by its target in the same
+commit.
+
 ## Recording a check
 A check writes its verdict with `gtl.check.record(check, subject, ok, summary, report, seconds, **extra)`
 into `build/results/<check>/<subject>.json` (file names in the summary are made repository-relative).

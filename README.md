@@ -32,20 +32,20 @@ rewrites a datasheet page only when its content changed; it ends with the summar
 library holds, per cell and block) and the cost table. No target writes a committed file whose
 content changed only in a run time, a core or job count (`gtl/reportfresh.py` write_if_changed).
 
-The studies, each a named target (`make reports` runs them all); costs in CPU-seconds, one ngspice
-or KLayout thread each, as measured in the run named:
+The studies, each a named target (`make reports` runs them all), with the cost each report or run
+states (one ngspice or KLayout thread a process):
 
-| target | writes | cost |
+| target | writes | cost, as stated where |
 |---|---|---|
-| `make logic-vs-kit` | reports/logic_vs_kit.md and its manifest reports/logic_vs_kit.json: our cells against the kit's, both extracted, in one deck | about 2500 CPU-s (issue 31, 6 ngspice processes on 8 cores: 990 s) |
-| `make lib-bench-report` | reports/lib_bench.md: the independent Liberty check at tt25, ss125 and ffm40 | about 5500 CPU-s (tt25 and ss125 are in `make test`) |
-| `make blocks-report` | reports/blocks.md: the tap blocks' checks, damaged copies and measured tables | the tap tables' simulations, about 400 CPU-s, after `make test-blocks` |
-| `make taps` | reports/taps/taps.md: the tap circuits' measured tables | about 1000 CPU-s |
-| `make demo` | reports/demo.md: the six-tap demonstrator at the CI corners and its planted faults | about 500 CPU-s |
-| `make pnr` | reports/pnr.md: the routed block txrow | its flow and sign-off, as in `make test` |
-| `make gcd` | reports/gcd.md and reports/gcd.json: ORFS's gcd kit only and with ours; the kit-only run's reference | two ORFS runs with sign-off, about 1100 CPU-s |
-| `make route-kit-ref` | reports/route_kit.json: the kit side of every cell's router check | about 800 CPU-s |
-| `make char-accuracy` | reports/char_accuracy.md: the characteriser on the kit's own netlists against the kit's Liberty | about 400 CPU-s |
+| `make logic-vs-kit` | reports/logic_vs_kit.md and its manifest reports/logic_vs_kit.json: our cells against the kit's, both extracted, in one deck | the report's run-time line (1955 CPU-s, 1073 s with 3 ngspice processes) |
+| `make lib-bench-report` | reports/lib_bench.md: the independent Liberty check at tt25, ss125 and ffm40 | the report's cost lines: 1552 + 1964 + 1726 CPU-s (tt25, ss125, ffm40; tt25 and ss125 are in `make test`) |
+| `make blocks-report` | reports/blocks.md: the tap blocks' checks, damaged copies and measured tables | the tap tables' simulations after `make test-blocks`; not timed |
+| `make taps` | reports/taps/taps.md: the tap circuits' measured tables | the report's line: 2.4 min on 8 processes |
+| `make demo` | reports/demo.md: the six-tap demonstrator at the CI corners and its planted faults | the report's line: 487 s with 2 ngspice processes |
+| `make pnr` | reports/pnr.md: the routed block txrow | its flow and sign-off, as in `make test` (cost table) |
+| `make gcd` | reports/gcd.md and reports/gcd.json: ORFS's gcd kit only and with ours; the kit-only run's reference | two ORFS runs with sign-off: issue 31's last kit-only run 386 s to the merged GDS on 2 threads, beside other runs, then DRC, LVS, STA |
+| `make route-kit-ref` | reports/route_kit.json: the kit side of every cell's router check | eleven OpenROAD runs, the kit half of the router check's; not timed |
+| `make char-accuracy` | reports/char_accuracy.md: the characteriser on the kit's own netlists against the kit's Liberty | the report's line: 208 s with 6 ngspice jobs |
 | `make corners` | reports/corners_cells.md, reports/taps/corners.md, reports/blocks_corners.md, reports/demo_corners.md | hours |
 
 ## CI
@@ -58,7 +58,9 @@ cost table, the check table and the list of figures not met:
   of ngspice, KLayout, Magic, OpenROAD, OpenSTA, Yosys, Icarus and Netgen appends a line to the run's
   ledger (`build/cost/ci.tsv` in CI). `gtl/cost.py` prints, per check (the make target's record
   folder), the recipes, the runs of each tool (ngspice runs are the simulations), CPU-s (every
-  process a recipe waited for) and the summed wall seconds, and holds each check to
+  process a recipe waited for; ORFS's own OpenROAD, OpenSTA and Yosys runs, which it starts by the
+  paths of its install, count there, not in the tool columns) and the summed wall seconds, and holds
+  each check to
   `.ci/budget.yaml`: a check that runs more of a tool than its budget, or that has none, fails the
   record `budget/make_test` until the budget is raised in the same commit, with its reason. Counts,
   not seconds: a shared machine's seconds vary by a factor of two (tests/test_cost.py).
@@ -187,7 +189,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `xor` | KLayout XOR of Activ, GatPoly, Metal1 against all 84 kit cells in all 8 orientations: no cell of ours equals a kit cell | `make xor CELL=...` |
 | `test-damage` | every damaged copy in `tests/cases/` is caught by the check meant for it (spacing cut, only contact removed, A/Y swap in the schematic, model swap, edge shape in abutment, kit cells fed to the XOR check, the flop without reset gating of its master — a glitch) | `.venv/bin/python -m gtl.damage CASE` |
 | `test-unit` | bad input (unknown cell, malformed spec, missing tool, empty generator) gives a clear error and no half-written output; the CI itself (tests/test_ci.py, cases tests/cases/ci_*.yaml): KLayout runs the thread count asked, a kit named `nokit` is refused by make, set-up and a check, set-up and one check pass with an empty HOME, a check made to crash fails make while a recorded failure does not, a deleted or stray record fails the check table, a NaN measurement fails its check, every fixture is committed with its source named | |
-| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in 28 rows of its own on the same die (two jobs, every instance where the whole design puts it: the split was checked to give the same access points and first-iteration counts on both sides for gtl_inv_1, gtl_dfrbp_1 and gtl_sermux2_1), the kit's job taken from reports/route_kit.json while its print (netlist, placement, settings, every file's content, the script, OpenROAD's version) is today's (`make route-kit-ref`): fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `access: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
+| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in 28 rows of its own on the same die (two jobs, every instance where the whole design puts it: for every row cell the split gives the same access points per pin and first-iteration counts, ours and the kit's, as the one design did: issue 31 compared the route records of e125421's CI run with those of the split, text for text), the kit's job taken from reports/route_kit.json while its print (netlist, placement, settings, every file's content, the script, OpenROAD's version) is today's (`make route-kit-ref`): fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `access: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
 | `report_fresh` | reports/pnr.md regenerated under build/reports/ equals the committed one (run times and core counts aside) and names no machine path; reports/logic_vs_kit.md by the prints of its inputs, its manifest and a re-simulated sample (CI, above) | `python -m proofs.timing --fresh` |
 | `budget` | every check's runs of each tool within `.ci/budget.yaml` (CI, above) | `python -m gtl.cost` |
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |

@@ -20,15 +20,15 @@ Every role uses our cell with its committed LEF and Liberty.
 | kit fill / decap | 202: sg13g2_decap_4 x15, sg13g2_decap_8 x135, sg13g2_fill_1 x26, sg13g2_fill_2 x26 |
 | worst slack tt25 (typ 1.20 V 25 C) | setup +0.749 ns, hold +0.199 ns (closes) |
 | worst slack ss125 (slow 1.08 V 125 C) | setup +0.015 ns, hold +0.312 ns (closes) |
-| flow runtime | 57 s on 4 core(s) (ORFS synth .. GDS merge) |
-| sign-off runtime | 40 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
+| flow runtime | 172 s on 6 core(s) (ORFS synth .. GDS merge) |
+| sign-off runtime | 78 s (DRC, LVS, STA x2, gate-level sim x2, coverage) |
 
 ## Checks
 
 | check | verdict | summary |
 |---|---|---|
 | pnr_lef | PASS | the LEF of each of our 11 cells covers its layout's Metal1-5/Via1-4 shapes |
-| pnr_flow | PASS | ORFS synth..route..fill..merge in 57 s on 4 core(s) |
+| pnr_flow | PASS | ORFS synth..route..fill..merge in 172 s on 6 core(s) |
 | pnr_cover | PASS | all 11 row cells placed (37 instances of ours, 238 kit incl. fill); renamed by the flow: user0->user0_23, user1->user1_24 |
 | pnr_sta_tt25 | PASS | clk 2.5 ns: setup WNS +0.749 ns, hold WNS +0.199 ns |
 | pnr_sta_ss125 | PASS | clk 2.5 ns: setup WNS +0.015 ns, hold WNS +0.312 ns |
@@ -47,8 +47,8 @@ Every role uses our cell with its committed LEF and Liberty.
 | pnr_gls_sermux_swap | caught | caught by pnr_gls: GLS: 1706 mismatches, first: SER in bit period 0: got 0, want 1 |
 | pnr_gls_tap_swap | caught | caught by pnr_gls: GLS: 285 mismatches, first: TAP2 in bit period 3: got 0, want 1 |
 | pnr_lef_obs_dropped | caught | caught by pnr_lef: LEF coverage: layout shapes missing from the LEF (the router may cross them): gtl_xor2_1 Metal1 1.5656 um2 at [0.22, 0.5, 3.66, 3.28] |
-| pnr_lvs_master_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
-| pnr_lvs_pin_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: txrow=NoMatch |
+| pnr_lvs_master_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: TXROW=NoMatch |
+| pnr_lvs_pin_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: TXROW=NoMatch |
 | pnr_sta_no_clock | caught | caught by pnr_sta: STA: sta warning: Warning: There are 15 unclocked register/latch pins. (+1); no clock defined: nothing is timed; check_setup (unclocked or un |
 | pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 174, module |
 | pnr_sta_unconstrained_tap | caught | caught by pnr_sta: STA: sta warning: Warning: There is 1 unconstrained endpoint.; check_setup (unclocked or unconstrained): Warning: There is 1 unconstrained en |
