@@ -37,13 +37,13 @@ from __future__ import annotations
 
 import argparse
 import itertools
+import json
 import math
 import os
 import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,7 +52,8 @@ import numpy as np
 from gtl import cells as C
 from gtl import corners as K
 from gtl import spice
-from gtl.env import BUILD, EnvError
+from gtl.env import BUILD, ROOT, EnvError
+from gtl.jobs import workers
 from gtl.kitref import kit_area
 from gtl.pex import PexError
 from proofs import kitcells
@@ -68,7 +69,7 @@ CORNERS = tuple(K.corner_set("ci"))       # the default: tt27, ss125
 RAMP = 161e-12            # 0-100 % input ramp (20-80 % = 96.6 ps)
 LOAD = 10e-15             # per output
 PUSHOUT = 0.10            # setup/hold criterion: CLK->Q <= (1 + PUSHOUT) x settled CLK->Q
-JOBS = 3                  # at most 3 ngspice runs at once (shared machine)
+JOBS = None               # most ngspice runs at once: NPROC, within make's job slots (gtl/jobs.py)
 TLEAK = 40e-6             # leakage run: states set by 2.4 ns, then held (a flop settles in ~20 us)
 LEAK_AVG = (30e-6, 40e-6)   # the leakage is the mean over this window ...
 LEAK_PREV = (20e-6, 30e-6)  # ... and the report states how far it is from the mean over this one
@@ -621,10 +622,16 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--only", default="inv,xor,flop,sermux")
-    ap.add_argument("--report", default=str(BUILD / "reports" / "logic_vs_kit.md"),
-                    help="where to write the report (make test: build/reports/, compared with the committed "
-                         "reports/logic_vs_kit.md by gtl.reportfresh; make: reports/)")
+    ap.add_argument("--report", default=str(ROOT / "reports" / "logic_vs_kit.md"),
+                    help="where to write the report and, beside it, its manifest (.json: the inputs' prints "
+                         "and every figure); make logic-vs-kit: reports/")
+    ap.add_argument("--fresh", action="store_true",
+                    help="make test: the committed report against today's inputs and a re-simulated sample "
+                         "(record report_fresh/logic_vs_kit.md)")
     a = ap.parse_args(argv)
+    if a.fresh:
+        from proofs.fresh import main as fresh_main
+        return fresh_main()
     t0 = time.time()
     only = set(a.only.split(","))
     corners = a.corners.split(",")
@@ -649,29 +656,41 @@ def main(argv=None):
             tasks.append((task_xor, (cor,)))
     results, errors = {}, []
     done = 0
-    with ThreadPoolExecutor(JOBS) as ex:
-        futs = {ex.submit(f, *args): (f.__name__, args) for f, args in tasks}
-        for fu in as_completed(futs):
-            name, args = futs[fu]
-            try:
-                key, cor, r = fu.result()
-                if key[0] == "leak":
-                    results.update({(("leak", c, s), cor): v for (c, s), v in r.items()})
-                else:                           # {side or cell: {figure: value}}, merged over the tasks
-                    for k, v in r.items():
-                        results.setdefault((key, cor), {}).setdefault(k, {}).update(v)
-            except (TimingError, spice.SpiceError, EnvError, C.SpecError) as e:
-                errors.append(f"{name}{args}: {str(e).splitlines()[0]}")
-            done += 1
-            print(f"[timing] {done}/{len(tasks)} {name}{args} ({time.time() - t0:.0f} s)", flush=True)
+
+    def call(task):
+        f, args = task
+        try:
+            return f(*args), None
+        except (TimingError, spice.SpiceError, EnvError, C.SpecError) as e:
+            return None, e
+
+    from gtl.jobs import imap
+    for i, (res, err) in imap(call, tasks, JOBS, threads=True):
+        name, args = tasks[i][0].__name__, tasks[i][1]
+        if err is not None:
+            errors.append(f"{name}{args}: {str(err).splitlines()[0]}")
+        else:
+            key, cor, r = res
+            if key[0] == "leak":
+                results.update({(("leak", c, s), cor): v for (c, s), v in r.items()})
+            else:                           # {side or cell: {figure: value}}, merged over the tasks
+                for k, v in r.items():
+                    results.setdefault((key, cor), {}).setdefault(k, {}).update(v)
+        done += 1
+        print(f"[timing] {done}/{len(tasks)} {name}{args} ({time.time() - t0:.0f} s)", flush=True)
     errors.sort()
-    text = report(results, corners, errors, time.time() - t0, cpu_seconds())
+    seconds, cpu, jobs, cores = time.time() - t0, cpu_seconds(), JOBS or workers(), os.cpu_count()
+    text = report(results, corners, errors, seconds, cpu, jobs, cores)
     out = Path(a.report)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    from gtl.reportfresh import write_if_changed
+    from proofs import fresh as F        # the manifest: the prints of the inputs and every figure
+    man = {"inputs": F.inputs(), "corners": corners, "errors": errors, "seconds": seconds, "cpu": cpu,
+           "jobs": jobs, "cores": cores, "results": F.dump_results(results)}
+    wrote = write_if_changed(out, text)
+    wrote |= write_if_changed(out.with_suffix(".json"), json.dumps(man, indent=0, sort_keys=True) + "\n",
+                              normal=F.man_normal)
     print(text)
+    print(f"timing: {out} and its manifest " + ("written" if wrote else "unchanged but for run times: not rewritten"))
     if errors:
         print("timing: errors:\n  " + "\n  ".join(errors), file=sys.stderr)
     # a report, not a check: it states no bound of its own (ratios against the kit are figures; one
@@ -686,7 +705,8 @@ def _pair(o, k, f):
     return f"{f(o)} / {f(k)} ({ratio(o, k)})"
 
 
-def report(results: dict, corners: list, errors: list, seconds: float, cpu: float) -> str:
+def report(results: dict, corners: list, errors: list, seconds: float, cpu: float, jobs: int | None = None,
+           cores: int | None = None) -> str:
     ps, fj, nw = fmt_ps, (lambda x: fmt3(x, 1e15)), (lambda x: fmt3(x, 1e9))
     leak = {(key[1], key[2], cor): v for (key, cor), v in results.items() if key[0] == "leak"}
     get = lambda key, cor: results.get((key, cor)) or {}    # noqa: E731
@@ -725,8 +745,8 @@ def report(results: dict, corners: list, errors: list, seconds: float, cpu: floa
          f"  integration): each state set in the first 2.4 ns, then held to {TLEAK * 1e6:.0f} us; the power of the",
          "  cell's VDD source plus the input sources held high (gate leakage), averaged over",
          f"  {us(LEAK_AVG)} (it differs from the {us(LEAK_PREV)} mean by at most {settle:.2%}).",
-         f"- Run time: {seconds:.0f} s wall, CPU time {cpu:.0f} s (ngspice and Python), with {JOBS} ngspice processes at",
-         f"  most at once on {os.cpu_count()} cores.", ""]
+         f"- Run time: {seconds:.0f} s wall, CPU time {cpu:.0f} s (ngspice and Python), with {jobs or JOBS or workers()} ngspice processes at",
+         f"  most at once on {cores or os.cpu_count()} cores.", ""]
     # netlists
     L += ["## Netlists (extracted)", "", "| cell | devices | R | C | kit cell | devices | R | C |",
           "|---|---|---|---|---|---|---|---|"]
