@@ -194,7 +194,7 @@ def check(lef_text: str, name: str, pitches=None) -> dict:
 
 def main(argv=None) -> int:
     from .check import exit_code, record
-    from .notmet import NotMetError, keys, listed_verdict
+    from .notmet import Figure, NotMetError, listed, verdict
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--lef")
@@ -220,14 +220,19 @@ def main(argv=None) -> int:
         lef = Path(a.lef or cell.lef)
         if not lef.is_file():
             raise EnvError(f"{lef}: no LEF")
-        listed = keys(a.not_met, "access")
+        table = listed(a.not_met, "access")
         r = check(lef.read_text(), cell.name)
     except (EnvError, ValueError, OSError, NotMetError) as e:
         print(f"pinaccess: error: {e}", file=sys.stderr)
         return 2
     subject = a.subject or a.cell
-    ok, summ = listed_verdict(r["ok"], r["summary"] if r["ok"] else "; ".join(r["problems"]) + "; " + r["summary"],
-                              subject, listed, a.not_met)
+    # each pin a figure (its least count, the row's bound `>= V`); a listed miss is that pin at no
+    # fewer points than its row says
+    figs = [Figure(p, v["least"], v["least"] >= MIN_POINTS,
+                   f"{v['least']} access point(s) at track phase {v['phase_um']} um of the {v['grid']} grid (>= {MIN_POINTS})")
+            for p, v in r["pins"].items()]
+    ok, why, _ = verdict(subject, figs, [], table, a.not_met)
+    summ = (why + "; " if why else "") + r["summary"]
     if a.no_record:
         print(("PASS " if ok else "FAIL ") + summ)
     else:

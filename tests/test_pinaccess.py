@@ -172,27 +172,42 @@ def test_cli_unknown_cell_is_an_error(tmp_path):
     assert p.returncode == 2
 
 
-def test_cli_listing_both_ways(tmp_path):
-    """A failing cell passes as a listed miss while NOT_MET.md names it (access: `cell`), and fails once
-    it meets the limit but the row is still there; a passing cell with no row passes."""
+ACCESS_ROW = "| pins (access: `gtl_inv_1/A >= 1`) | 2 | 1 | here |\n"
+NM_HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
+
+
+@pytest.mark.parametrize("case", yaml.safe_load((ROOT / "tests" / "cases" / "listed_misses.yaml").read_text())["access"],
+                         ids=lambda c: c["name"])
+def test_cli_listed_miss_is_its_own_figure_only(tmp_path, case):
+    """A row (access: `gtl_inv_1/A >= 1`) excuses pin A at 1 access point and nothing else
+    (tests/cases/listed_misses.yaml, access): A at 0 (one step worse) fails, at 1 passes as a listed
+    miss, at 2 fails as met now; pin Y failing beside a listed A fails; a LEF that cannot be read
+    (the listed subject's check cannot run) fails; with no row a failing pin fails."""
     from gtl import cells as C
-    cell = "gtl_inv_1"
-    name = C.get(cell).name
-    bad = tmp_path / "bad.lef"
-    bad.write_text(lef({"A": [[0.96, 1.5, 1.735, 1.8]]}, name=name))
-    good = tmp_path / "good.lef"
-    good.write_text(lef({"A": [[0.96, 1.5, 1.74, 1.8]]}, name=name))
-    listed = tmp_path / "NOT_MET.md"
-    listed.write_text("| figure | target | measured | where |\n|---|---|---|---|\n"
-                      f"| pins (access: `{cell}`) | 2 | 1 | here |\n")
-    empty = tmp_path / "EMPTY.md"
-    empty.write_text("| figure | target | measured | where |\n|---|---|---|---|\n")
-    cases = [(bad, empty, 3, "FAIL"), (bad, listed, 0, "PASS listed miss"), (good, listed, 3, "FAIL met now"),
-             (good, empty, 0, "PASS")]
-    for lef_path, nm, rc, head in cases:
-        p = run_cli(cell, "--lef", str(lef_path), "--not-met", str(nm), "--no-record")
-        assert p.returncode == rc, (lef_path.name, nm.name, p.stdout, p.stderr)
-        assert p.stdout.startswith(head), p.stdout
+    name = C.get("gtl_inv_1").name
+    nm = tmp_path / "NOT_MET.md"
+    nm.write_text(NM_HEAD + (ACCESS_ROW if case["listed"] else ""))
+    f = tmp_path / "cell.lef"
+    if case.get("lef") == "garbled":
+        f.write_text("MACRO gtl_inv_1\n  SIZE 4.8 BY\n")
+    else:
+        f.write_text(lef({p: [r] for p, r in case["pins"].items()}, name=name))
+    p = run_cli("gtl_inv_1", "--lef", str(f), "--not-met", str(nm), "--no-record")
+    assert p.returncode == case["rc"], (case["name"], p.stdout, p.stderr)
+    out = p.stdout + p.stderr
+    assert all(t in out for t in case["says"]), (case["name"], out)
+
+
+def test_cli_listing_a_key_twice_or_unreadable_is_an_error(tmp_path):
+    from gtl import cells as C
+    f = tmp_path / "cell.lef"
+    f.write_text(lef({"A": [[0.96, 1.5, 1.74, 1.8]]}, name=C.get("gtl_inv_1").name))
+    for rows, says in ((ACCESS_ROW + ACCESS_ROW.replace(">= 1", ">= 0"), "listed twice (lines 3 and 4)"),
+                       (ACCESS_ROW.replace(">= 1", "at least 1"), "is not `<subject>/<item>")):
+        nm = tmp_path / "NOT_MET.md"
+        nm.write_text(NM_HEAD + rows)
+        p = run_cli("gtl_inv_1", "--lef", str(f), "--not-met", str(nm), "--no-record")
+        assert p.returncode == 2 and says in p.stderr, (p.stdout, p.stderr)
 
 
 def test_every_row_cell_has_a_rule():

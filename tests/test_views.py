@@ -269,23 +269,96 @@ def _signature(cell):
                        **{k: lib.get(k) for k in ("ff", "latch", "functions")}}, sort_keys=True)
 
 
+def footprint_blame(footprints: dict, signatures: dict) -> dict:
+    """{cell: why its footprint is wrong}: in a footprint shared by cells of several functions, the
+    cells of the function fewer of them have (all of them on a tie); in a function whose drives sit
+    under several footprints, the cells under the footprint fewer of them use (all on a tie)."""
+    from collections import Counter
+    blame = {}
+    for group_of, key_of, say in ((footprints, signatures, "shares footprint {g} with {o}, of another function"),
+                                  (signatures, footprints, "one function, its drives under footprints {k}")):
+        for g in set(group_of.values()):
+            members = sorted(c for c in group_of if group_of[c] == g)
+            n = Counter(key_of[c] for c in members)
+            if len(n) < 2:
+                continue
+            top = max(n.values())
+            lead = [k for k, v in n.items() if v == top]
+            for c in members:
+                if len(lead) > 1 or key_of[c] not in lead:
+                    others = ", ".join(x for x in members if key_of[x] != key_of[c])
+                    blame.setdefault(c, say.format(g=footprints[c], o=others, k=", ".join(sorted(set(
+                        footprints[x] for x in members)))))
+    return blame
+
+
+def footprint_verdicts(by_corner: dict, signatures: dict, table: dict, path) -> dict:
+    """{cell: (ok, summary)}: each cell's cell_footprint at each corner a figure (item
+    cell_footprint@<corner>, its value the footprint's name; a row lists it as
+    `footprint: `<cell>/cell_footprint@<corner> = <name>``); a cell missing from a corner's Liberty
+    or without a footprint there cannot be judged (fatal)."""
+    from gtl.notmet import Figure, verdict
+    out = {}
+    blame = {corner: footprint_blame({c: f for c, f in fp.items() if f is not None},
+                                     {c: signatures[c] for c in fp if fp[c] is not None})
+             for corner, fp in by_corner.items()}
+    for cell in signatures:
+        figs, fatal = [], []
+        for corner, fp in by_corner.items():
+            if fp.get(cell) is None:
+                fatal.append(f"{corner}: no cell_footprint in the Liberty")
+                continue
+            why = blame[corner].get(cell)
+            figs.append(Figure(f"cell_footprint@{corner}", fp[cell], why is None,
+                               f"cell_footprint {fp[cell]}" + (f": {why}" if why else "")))
+        out[cell] = verdict(cell, figs, fatal, table, path)[:2]
+    return out
+
+
 def test_footprints_group_the_drives_of_one_function():
     """Every committed Liberty: the cells sharing a cell_footprint are the drives of one function
     (gtl_inv_1..8, gtl_dfrbp_1/_2, gtl_dfrbpq_1/_2), and no two functions share one (issue 18).  A
-    problem naming a cell that NOT_MET.md lists (`footprint: `cell``) is a listed miss; a listed cell
-    with no problem fails (remove its row)."""
-    from gtl.notmet import keys
-    listed = keys(ROOT / "NOT_MET.md", "footprint")
+    cell's footprint at a corner that NOT_MET.md lists with its value
+    (`footprint: `<cell>/cell_footprint@<corner> = <name>``) is a listed miss; that figure met, or any
+    other footprint problem, fails."""
+    from gtl.notmet import listed
+    path = ROOT / "NOT_MET.md"
+    table = listed(path, "footprint")
     cells = C.all_cells()
     sig = {n: _signature(c) for n, c in cells.items()}
+    by_corner = {}
     for corner in views.CORNERS:
         groups = views.committed_groups(corner)
         assert set(groups) == set(cells), f"{corner}: Liberty cells {sorted(groups)} vs the descriptions"
-        fp = {n: re.search(r'cell_footprint : "([^"]+)"', g).group(1) for n, g in groups.items()}
-        probs = footprint_problems(fp, sig)
-        assert [p for p in probs if not any(k in p.split() for k in listed)] == [], corner
-        assert all(any(k in p.split() for p in probs) for k in listed), f"{corner}: met now, remove the row: {listed}"
-        assert fp["gtl_dfrbp_1"] == fp["gtl_dfrbp_2"] and fp["gtl_dfrbpq_1"] == fp["gtl_dfrbpq_2"]
+        by_corner[corner] = {n: (re.search(r'cell_footprint : "([^"]+)"', g) or [None, None])[1]
+                             for n, g in groups.items()}
+    res = footprint_verdicts(by_corner, sig, table, path)
+    assert all(ok for ok, _ in res.values()), {c: s for c, (ok, s) in res.items() if not ok}
+    assert by_corner["tt25"]["gtl_dfrbp_1"] == by_corner["tt25"]["gtl_dfrbp_2"]
+    assert by_corner["tt25"]["gtl_dfrbpq_1"] == by_corner["tt25"]["gtl_dfrbpq_2"]
+
+
+FP_CASES = yaml.safe_load((ROOT / "tests" / "cases" / "listed_misses.yaml").read_text())["footprint"]
+
+
+@pytest.mark.parametrize("case", FP_CASES["cases"], ids=lambda c: c["name"])
+def test_footprint_listed_miss_is_its_own_figure_only(tmp_path, case):
+    """tests/cases/listed_misses.yaml, footprint: the row lists gtl_sdfrbp_1's footprint at tt25 as
+    the plain flops' (gtl_dfrbp); made-up footprints at two corners."""
+    from gtl.notmet import listed
+    nm = tmp_path / "NOT_MET.md"
+    nm.write_text("| figure | target | measured | where |\n|---|---|---|---|\n"
+                  + (FP_CASES["row"] + "\n" if case.get("listed", True) else ""))
+    sig = {c: s for c, s in FP_CASES["signatures"].items()}
+    by_corner = {k: {**FP_CASES["footprints"], **(case.get("set") or {}).get(k, {})} for k in ("tt25", "ss125")}
+    for k, cells in (case.get("drop") or {}).items():
+        for c in cells:
+            by_corner[k][c] = None
+    res = footprint_verdicts(by_corner, sig, listed(nm, "footprint"), nm)
+    bad = {c: s for c, (ok, s) in res.items() if not ok}
+    assert sorted(bad) == sorted(case["fails"]), (case["name"], bad)
+    for c, text in (case.get("says") or {}).items():
+        assert text in res[c][1], (case["name"], res[c])
 
 
 def test_footprint_rule_catches_a_shared_and_a_split_footprint():

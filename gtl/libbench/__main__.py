@@ -9,10 +9,13 @@ runs in its 60-minute budget; --set libbench_all adds ffm40, for the committed r
 compares every entry of lib/gtl_stdcell_<corner>.lib with them (gtl/libbench/compare.py, the
 tolerances in gtl/libbench/tolerances.yaml), prints every finding that fails and the worst ratio
 (Liberty / bench) per cell, entry type and corner, and writes the report.  A failing entry is
-named by a key <cell>/<pin>/<entry>.  The figures the Liberty does not meet yet are rows of
-NOT_MET.md whose figure names their keys (`lib_bench: `key`, `key``): with --record, a cell passes
-when the keys failing for it are exactly those its NOT_MET rows name: a new failure fails, and so
-does a row whose figure is met now (remove it, with the measurement).
+named by its cell and item <pin>[<-<related pin>]/<entry>/<table>@<corner> (compare.Finding.item),
+its value (Liberty - bench) / the allowed difference (past +-1 fails; positive: the Liberty larger).
+The figures the Liberty does not meet yet are rows of NOT_MET.md naming each as
+`lib_bench: `<cell>/<item> in LO..HI``: with --record, a cell passes when every failing entry is a
+listed item with its value in the row's range; a failing entry of another item, a value outside the
+range, or a listed item that no longer fails (met now) fails the cell (gtl/notmet.py verdict).  A
+row for a corner this run does not compare is judged by the run that compares it.
 Exit codes: 0 passed, 3 a recorded failure, 2 bad input (a missing bench result, Liberty, list).
 """
 from __future__ import annotations
@@ -33,21 +36,14 @@ from . import compare
 from . import logic as L
 from . import sim
 
-KEY_RE = re.compile(r"lib_bench:\s*((?:`[^`]+`[\s,]*)+)")
 ENTRIES = ("delay", "transition", "sense", "power", "leakage", "capacitance", "setup", "hold", "recovery",
            "removal", "min_pulse_width")
 
 
-def not_met_keys(path: Path) -> dict:
-    """{key: NOT_MET.md line} of every lib_bench key the list names."""
-    from ..notmet import parse
-    out = {}
-    for r in parse(path):
-        m = KEY_RE.search(r["figure"])
-        if m:
-            for k in re.findall(r"`([^`]+)`", m.group(1)):
-                out[k] = r["line"]
-    return out
+def not_met_items(path: Path) -> dict:
+    """{(cell, item): Listed} of every lib_bench figure NOT_MET.md names (gtl/notmet.py listed)."""
+    from ..notmet import listed
+    return listed(path, "lib_bench")
 
 
 def load_bench(cell: str, corner: str) -> dict:
@@ -201,7 +197,7 @@ def main(argv=None) -> int:
     t0 = time.time()
     try:
         res = evaluate(Path(a.lib_dir), cells, corners)
-        known = not_met_keys(Path(a.not_met))
+        known = not_met_items(Path(a.not_met))
     except Exception as e:  # noqa: BLE001 - missing inputs: bad input, nothing recorded
         print(f"gtl.libbench: {e}", file=sys.stderr)
         return 2
@@ -219,41 +215,33 @@ def main(argv=None) -> int:
     rp = Path(a.report)
     from ..reportfresh import write_if_changed
     write_if_changed(rp, text)
+    from ..notmet import Figure, verdict
+    stale = sorted(f"{c}/{i}" for c, i in known if c not in C.all_cells() or "@" not in i
+                   or i.rsplit("@", 1)[1] not in K.corner_set("liberty"))
+    if stale:
+        print(f"gtl.libbench: NOT_MET.md names figures of no cell, or at no corner of the Liberty: {stale}",
+              file=sys.stderr)
+        return 2
+    # a listed figure at a corner this run does not compare is the other run's to judge
+    table = {k: v for k, v in known.items() if k[1].rsplit("@", 1)[1] in corners}
     ok_all = True
     for cell in cells:
         fs = [f for corner in corners for f in res[(cell, corner)]]
-        failing = sorted({f.key for f in fs if not f.ok})
-        # a row may name a key at one corner (`key@ffm40`): it covers that corner's failure only,
-        # and is judged met only where that corner was compared
-        bad_at = {(f.key, corner) for corner in corners for f in res[(cell, corner)] if not f.ok}
-        mine = sorted(k for k in known if k.split("/")[0] == cell)
-        new = sorted({k for k, c in bad_at if k not in known and f"{k}@{c}" not in known})
-        met = [k for k in mine if ("@" not in k and k not in failing)
-               or ("@" in k and k.split("@")[1] in corners and tuple(k.split("@")) not in bad_at)]
-        for f in fs:
-            if not f.ok and f.key in new:
-                print(f"  [lib_bench] {f.line()}")
-        ok = bool(fs) and not new and not met        # nothing compared is a failure too
-        ok_all &= ok
-        parts = [f"{len(fs)} entries at {'/'.join(corners)}", f"{len(failing)} key(s) failing"]
-        if not fs:
-            parts.append("NOTHING compared")
-        if failing and not new:
-            parts.append(f"all named in NOT_MET.md ({', '.join(failing)})")
-        if new:
-            parts.append(f"NEW failures not in NOT_MET.md: {', '.join(new)}")
-        if met:
-            parts.append(f"met now, remove from NOT_MET.md: {', '.join(met)}")
+        figs = [Figure(f.item, f.excess, f.ok, f"{f.line()} [{f.excess:+.3f} x allowed]") for f in fs]
+        ok, why, lines = verdict(cell, figs, [] if fs else ["NOTHING compared"], table, a.not_met)
+        failing = sorted({f.item for f in fs if not f.ok})
+        for ln in lines:
+            if "listed miss" not in ln:
+                print(f"  [lib_bench] {cell} {ln}")
+        parts = [f"{len(fs)} entries at {'/'.join(corners)}", f"{len(failing)} item(s) failing"]
+        if why:
+            parts.append(why)
         summ = "; ".join(parts)
+        ok_all &= ok
         if a.record:
-            record("lib_bench", cell, ok, summ, rp if not ok else None, time.time() - t0)
+            record("lib_bench", cell, ok, summ[:1500], rp if not ok else None, time.time() - t0)
         else:
-            print(f"[lib_bench] {cell:18s} {'PASS' if ok else 'FAIL'}  {summ}")
-    stale = [k for k in known if k.split("/")[0] not in C.all_cells()
-             or ("@" in k and k.split("@")[1] not in K.corner_set("liberty"))]
-    if stale:
-        print(f"gtl.libbench: NOT_MET.md names keys of no cell or of a corner the Liberty lacks: {stale}", file=sys.stderr)
-        return 2
+            print(f"[lib_bench] {cell:18s} {'PASS' if ok else 'FAIL'}  {summ[:1500]}")
     print(f"[lib_bench] report {repo_relative(str(rp))}")
     return exit_code(ok_all) if a.record else (0 if ok_all else 1)
 

@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,6 +70,39 @@ class Finding:
     def key(self) -> str:
         """<cell>/<pin>[<-<related pin>]/<entry>: the name NOT_MET.md rows use."""
         return f"{self.cell}/{self.pin}{'<-' + self.rel if self.rel else ''}/{self.entry}"
+
+    @property
+    def table(self) -> str:
+        """The Liberty table (or attribute) the entry is read from: cell_rise, fall_transition,
+        rise_constraint, rise_capacitance, ...; for power the related pin's edge (rise_power /
+        fall_power of the event); leakage_power or cell_leakage_power; timing_sense."""
+        m = re.search(r"\b(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint|"
+                      r"rise_capacitance_range|fall_capacitance_range|rise_capacitance|fall_capacitance|capacitance)\b",
+                      self.what)
+        if m:
+            return m.group(1)
+        if self.entry == "power":
+            m = re.match(r"\S+ (rise|fall)\b", self.what)
+            return f"{m.group(1)}_power" if m else "internal_power"
+        if self.entry == "leakage":
+            return "cell_leakage_power" if self.what.startswith("cell_leakage_power") else "leakage_power"
+        if self.entry == "sense":
+            return "timing_sense"
+        return self.entry
+
+    @property
+    def item(self) -> str:
+        """<pin>[<-<related pin>]/<entry>/<table>@<corner>: one figure of the cell, as a NOT_MET.md row
+        names it (lib_bench: `<cell>/<item> in LO..HI`)."""
+        return f"{self.pin}{'<-' + self.rel if self.rel else ''}/{self.entry}/{self.table}@{self.corner}"
+
+    @property
+    def excess(self) -> float:
+        """(Liberty - bench) / the allowed difference: past +1 or -1 fails; positive where the Liberty
+        is the larger (slower, more energy, a longer constraint); NaN where there is no number."""
+        if not (self.limit == self.limit and self.limit > 0 and self.lib == self.lib and self.bench == self.bench):
+            return float("nan")
+        return (self.lib - self.bench) / self.limit
 
     def line(self) -> str:
         r = "" if math.isnan(self.ratio) else f" Liberty/bench {self.ratio:.3f}"
