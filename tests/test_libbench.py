@@ -9,6 +9,7 @@
 import ast
 import json
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -24,7 +25,7 @@ from gtl.check import record  # noqa: E402
 from gtl.liberty_read import parse_file  # noqa: E402
 from gtl.libbench import bench as B  # noqa: E402
 from gtl.libbench import compare, logic  # noqa: E402
-from gtl.libbench.__main__ import KEY_RE, not_met_keys  # noqa: E402
+from gtl.libbench.__main__ import evaluate, not_met_items  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "libbench_mutations.yaml"
 
@@ -110,23 +111,25 @@ def _not_met_with(text: str, rows: list[str]) -> str:
     return text.rstrip("\n") + "\n" + "".join(r + "\n" for r in rows)
 
 
-def test_not_met_keys_named(tmp_path):
-    """Every key NOT_MET.md names is a cell's entry, at a corner of the Liberty where it names one;
-    the parser reads the keys of a row, two at a time."""
+def test_not_met_items_named(tmp_path):
+    """Every lib_bench figure NOT_MET.md names is an item of a cell at a corner of the Liberty
+    (<pin>[<-<pin>]/<entry>/<table>@<corner>), with a signed range (Liberty - bench in allowed
+    differences); the parser reads the keys of a row, two at a time."""
     from gtl import corners as K
-    keys = not_met_keys(ROOT / "NOT_MET.md")
+    items = not_met_items(ROOT / "NOT_MET.md")
     cells = set(C.all_cells())
-    for k in keys:
-        k, _, corner = k.partition("@")
-        assert not corner or corner in K.corner_set("liberty"), k
-        cell, pin, entry = k.split("/")
-        assert cell in cells and entry in ("delay", "transition", "sense", "power", "leakage", "capacitance",
-                                           "setup", "hold", "recovery", "removal", "min_pulse_width"), k
+    for (cell, item), L in items.items():
+        m = re.fullmatch(r"([^/<]+)(?:<-([^/]+))?/(\w+)/(\w+)@(\w+)", item)
+        assert m and cell in cells and m[5] in K.corner_set("liberty"), (cell, item)
+        assert m[3] in ("delay", "transition", "sense", "power", "leakage", "capacitance", "setup", "hold",
+                        "recovery", "removal", "min_pulse_width"), item
+        assert L.op == "in" and abs(L.value[0]) >= 1, (item, "a failing entry is past +-1 allowed difference")
     f = tmp_path / "NOT_MET.md"
     f.write_text(_not_met_with((ROOT / "NOT_MET.md").read_text(),
-                               ["| x (lib_bench: `gtl_inv_1/Y<-A/delay`, `gtl_xor2_1/-/leakage`) | t | m | w |"]))
-    assert set(not_met_keys(f)) == set(keys) | {"gtl_inv_1/Y<-A/delay", "gtl_xor2_1/-/leakage"}
-    assert KEY_RE.search("x (lib_bench: `a/b/c`, `d/e/f`)")
+                               ["| x (lib_bench: `gtl_inv_1/Y<-A/delay/cell_rise@tt25 in 1..2`, "
+                                "`gtl_xor2_1/-/leakage/leakage_power@ss125 in -3..-1`) | t | m | w |"]))
+    assert set(not_met_items(f)) == set(items) | {("gtl_inv_1", "Y<-A/delay/cell_rise@tt25"),
+                                                   ("gtl_xor2_1", "-/leakage/leakage_power@ss125")}
 
 
 # ------------------------------------------------------------------------------------ mutations
@@ -310,60 +313,76 @@ def _check_with(tmp_path, text, lib_dir=None):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def _libs_with_inv1_delay_doubled(tmp_path) -> Path:
-    """A copy of the three Liberty files with gtl_inv_1's A->Y cell_rise doubled at tt25."""
+def _libs_with_inv1_delay_doubled(tmp_path, tables=("cell_rise",)) -> Path:
+    """A copy of the three Liberty files with gtl_inv_1's A->Y tables (cell_rise) doubled at tt25 (a
+    deliberate test bug, written to a copy only)."""
     import re
     d = tmp_path / "lib"
-    d.mkdir()
+    d.mkdir(parents=True)
     for f in (ROOT / "lib").glob("*.lib"):
         text = f.read_text()
         if f.name == B.lib_path("tt25").name:
-            a = text.index("cell (gtl_inv_1)")
-            v = text.index("values", text.index("cell_rise", a))
-            c = text.index(");", v)
-            vals = re.sub(r"[-+0-9.eE]+(?=[,\"])", lambda m: f"{float(m.group(0)) * 2:.6g}", text[v:c])
-            text = text[:v] + vals + text[c:]
+            for tab in tables:
+                a = text.index("cell (gtl_inv_1)")
+                v = text.index("values", text.index(tab, a))
+                c = text.index(");", v)
+                vals = re.sub(r"[-+0-9.eE]+(?=[,\"])", lambda m: f"{float(m.group(0)) * 2:.6g}", text[v:c])
+                text = text[:v] + vals + text[c:]
         (d / f.name).write_text(text)
     return d
 
 
+ITEM = "Y<-A/delay/cell_rise@tt25"
+
+
+def _doubled_range(bad):
+    """The least and greatest value (Liberty - bench, in allowed differences) of the failing points of
+    gtl_inv_1's doubled tt25 cell_rise, from the findings themselves."""
+    fs = [f for f in evaluate(bad, ["gtl_inv_1"], ["tt25"])[("gtl_inv_1", "tt25")] if f.item == ITEM and not f.ok]
+    assert len(fs) >= 2, "the doubled table fails at several points"
+    vals = sorted(f.excess for f in fs)
+    assert vals[0] < vals[-1] and vals[0] > 1
+    return vals[0], vals[-1]
+
+
 def test_verdict_follows_not_met(tmp_path):
-    """Passes with today's list and Liberty; a failing key the list does not name fails (a new
-    failure) and passes once a row names it; a key a row names that no longer fails fails (met
-    now: remove the row)."""
+    """tests/cases/listed_misses.yaml, lib_bench: gtl_inv_1's tt25 cell_rise doubled in a copy of the
+    Liberty.  With today's list it passes on today's Liberty and fails on the copy; a row whose range
+    holds every failing point's value passes it as a listed miss; a range one step (0.001) short at
+    its top or at its bottom fails (worse); the row on today's Liberty fails as met now; a crash (the
+    copy's Liberty garbled) fails with the row; the same row at ffm40, a corner CI does not compare,
+    leaves the tt25 failure unexcused; the cell_fall table of the same arc failing beside the listed
+    cell_rise fails."""
     text = (ROOT / "NOT_MET.md").read_text()
     p = _check_with(tmp_path, text)
     assert p.returncode == 0, p.stdout + p.stderr
-    key = "gtl_inv_1/Y<-A/delay"
-    row = f"| inv_1 delay (lib_bench: `{key}`) | t | m | w |"
     bad = _libs_with_inv1_delay_doubled(tmp_path)
-    p = _check_with(tmp_path, text, bad)
-    assert p.returncode == 1 and f"NEW failures not in NOT_MET.md: {key}" in p.stdout, p.stdout
-    p = _check_with(tmp_path, _not_met_with(text, [row]), bad)
-    assert p.returncode == 0, p.stdout + p.stderr
-    p = _check_with(tmp_path, _not_met_with(text, [row]))
-    assert p.returncode == 1 and f"met now, remove from NOT_MET.md: {key}" in p.stdout, p.stdout
+    lo, hi = _doubled_range(bad)
+    row = lambda item, a, b: f"| inv_1 delay (lib_bench: `gtl_inv_1/{item} in {a:.3f}..{b:.3f}`) | t | m | w |"
+    a, b = math.floor(lo * 1000) / 1000, math.ceil(hi * 1000) / 1000
+    for case in CASES_LM["lib_bench"]:
+        lib = {"doubled": bad, "today": ROOT / "lib", "doubled_both": _libs_with_inv1_delay_doubled(
+            tmp_path / "both", tables=("cell_rise", "cell_fall")), "garbled": _garbled(tmp_path)}[case["lib"]]
+        a_, b_ = a + case.get("lo_step", 0) * 0.001, b + case.get("hi_step", 0) * 0.001
+        item = ITEM.replace("@tt25", "@" + case.get("corner", "tt25"))
+        rows = [row(item, a_, b_)] if case.get("listed", True) else []
+        p = _check_with(tmp_path, _not_met_with(text, rows), lib)
+        assert p.returncode == case["rc"], (case["name"], p.stdout[-3000:], p.stderr[-2000:])
+        for t in case["says"]:
+            assert t in p.stdout + p.stderr, (case["name"], t, p.stdout[-3000:], p.stderr[-2000:])
 
 
-def test_a_key_listed_at_one_corner(tmp_path):
-    """A row naming `key@corner` covers that corner's failure only: the doubled tt25 delay is a NEW
-    failure against a row for ffm40, and is excused by one for tt25; a row for a corner this check
-    did not compare (ffm40, CI's set is tt25/ss125) is not judged met, one for a compared corner
-    that no longer fails is; a corner the Liberty does not have is refused."""
-    text = (ROOT / "NOT_MET.md").read_text()
-    key = "gtl_inv_1/Y<-A/delay"
-    bad = _libs_with_inv1_delay_doubled(tmp_path)
-    at = lambda c: f"| inv_1 delay (lib_bench: `{key}@{c}`) | t | m | w |"
-    p = _check_with(tmp_path, _not_met_with(text, [at("ffm40")]), bad)
-    assert p.returncode == 1 and f"NEW failures not in NOT_MET.md: {key}" in p.stdout, p.stdout
-    p = _check_with(tmp_path, _not_met_with(text, [at("tt25")]), bad)
-    assert p.returncode == 0, p.stdout + p.stderr
-    p = _check_with(tmp_path, _not_met_with(text, [at("ffm40")]))
-    assert p.returncode == 0, p.stdout + p.stderr
-    p = _check_with(tmp_path, _not_met_with(text, [at("tt25")]))
-    assert p.returncode == 1 and f"met now, remove from NOT_MET.md: {key}@tt25" in p.stdout, p.stdout
-    p = _check_with(tmp_path, _not_met_with(text, [at("tt99")]))
-    assert p.returncode == 2 and "a corner the Liberty lacks" in p.stderr, p.stderr
+CASES_LM = yaml.safe_load((ROOT / "tests" / "cases" / "listed_misses.yaml").read_text())
+
+
+def _garbled(tmp_path) -> Path:
+    """A copy of the Liberty files with the tt25 one cut in half (the check cannot run)."""
+    d = tmp_path / "garbled"
+    d.mkdir(exist_ok=True)
+    for f in (ROOT / "lib").glob("*.lib"):
+        t = f.read_text()
+        (d / f.name).write_text(t[:len(t) // 2] if f.name == B.lib_path("tt25").name else t)
+    return d
 
 
 # ------------------------------------------------------------------------------------ more gates

@@ -92,3 +92,53 @@ footprint:
       listed: false
       fails: [s_1]
       says: {s_1: "shares footprint F with f_1, f_2, of another function"}
+
+# lib_bench: `python -m gtl.libbench check` (CI's corners, tt25 and ss125) on a copy of the Liberty
+# with gtl_inv_1's tt25 A->Y cell_rise doubled; the row lists gtl_inv_1/Y<-A/delay/cell_rise@tt25
+# with the range [least, greatest] of its failing points' values (Liberty - bench in allowed
+# differences, rounded outwards to 0.001), read from the findings by tests/test_libbench.py.
+lib_bench:
+  - name: at_listed_values
+    why: "every failing point of the listed item inside the row's range: a listed miss"
+    lib: doubled
+    rc: 0
+    says: ["listed miss"]
+  - name: top_one_step_worse
+    why: "the range's top 0.001 under the greatest point: that point is worse than the row"
+    lib: doubled
+    hi_step: -1
+    rc: 1
+    says: ["worse than NOT_MET.md line"]
+  - name: bottom_one_step_short
+    why: "the range's bottom 0.001 over the least point: that point lies outside the row (min and max not swapped)"
+    lib: doubled
+    lo_step: 1
+    rc: 1
+    says: ["worse than NOT_MET.md line"]
+  - name: met_now
+    why: "today's Liberty with the row: the item passes at every point, met now"
+    lib: today
+    rc: 1
+    says: ["Y<-A/delay/cell_rise@tt25 met now"]
+  - name: listed_cell_cannot_run
+    why: "the tt25 Liberty cut in half: the check cannot run, an error with the row in place"
+    lib: garbled
+    rc: 2
+    says: ["gtl.libbench:"]
+  - name: another_table_fails
+    why: "cell_fall of the same arc doubled too: an item the row does not name"
+    lib: doubled_both
+    rc: 1
+    says: ["Y<-A/delay/cell_fall@tt25: BAD tt25"]
+  - name: row_at_another_corner
+    why: "the row names the ffm40 table, which CI does not compare: the tt25 failure is not excused"
+    lib: doubled
+    corner: ffm40
+    rc: 1
+    says: ["Y<-A/delay/cell_rise@tt25: BAD tt25"]
+  - name: not_listed
+    why: "no row: the doubled table fails"
+    lib: doubled
+    listed: false
+    rc: 1
+    says: ["Y<-A/delay/cell_rise@tt25: BAD tt25"]

@@ -5,8 +5,17 @@ figure of the request, an entry of our Liberty) that the committed numbers show 
 One row per figure: what is stated (target), what was measured, and where (repo-relative files and
 their section; "issue N" where the measurement was made in an issue).
 
-- `make test` prints this list at the end (`python -m gtl.notmet`). Nothing else is skipped or
-  waived because of it: every check still passes or fails on its own.
+- `make test` prints this list at the end (`python -m gtl.notmet`).
+- A row that a check reads names its figures exactly, each a key in its figure cell:
+  `<check>: `<subject>/<item> <bound>`` (checks: route, access, pins, gcd, lib_bench, footprint; the
+  tag a whole word), the bound being the measured value with its side: `<= V` (larger is worse),
+  `>= V` (smaller is worse), `in LO..HI` (a signed value) or `= NAME`.  One row per key; a key in
+  two rows, or one a check cannot read, is an error naming the lines (gtl/notmet.py).
+- That check's failure passes as a listed miss only when the failure is that figure and its value is
+  no worse than the row's.  A crash, a missing or unparsed report, another item of the same subject,
+  or a worse value still fails; a listed figure now met fails as "met now" (remove the row); a listed
+  figure the check did not measure fails.  Every other row excuses nothing: every check passes or
+  fails on its own.
 - No release is cut while the table holds a row: `python -m gtl.notmet --release` exits 1 and names
   the rows.
 - To remove a row: meet the figure, and show the measurement in the commit that removes it (the
