@@ -118,3 +118,415 @@ def test_pnr_corners_follow_the_corner_table():
         c = K.corner(n)
         assert V.CORNERS[c.orfs] == n and V.KIT_LIB[c.orfs] == c.kit_liberty
         assert V.INTERIM_CORNER[c.orfs][:2] == (c.vdd, c.temp)
+
+
+# --- gcd (pnr/gcd.py, issue 44): "gcd means ours", the figures and NOT_MET.md's gcd keys --------------
+# Made-up metrics into the verdict function, no flow run.  Each case prints the verdict it got.
+import math  # noqa: E402
+import re  # noqa: E402
+
+from pnr import gcd as GCD  # noqa: E402
+
+GSPEC = GCD.spec()
+
+
+def _kit_lib_sequential(lib: Path) -> set:
+    """The cells of a Liberty file with an ff, latch or statetable group (read here, not by pnr/gcd.py)."""
+    text = lib.read_text()
+    heads = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text, re.M)]
+    out = set()
+    for i, (s, name) in enumerate(heads):
+        body = text[s:heads[i + 1][0] if i + 1 < len(heads) else len(text)]
+        if re.search(r"^\s*(ff|latch|ff_bank|latch_bank|statetable)\s*\(", body, re.M):
+            out.add(name)
+    return out
+
+
+def test_gcd_kit_sequential_is_every_sequential_kit_cell():
+    """pnr/gcd.yaml's kit_sequential is exactly the kit's sequential cells, in ORFS's platform Liberty at
+    its three corners and in the kit's own; the gtl config makes every one of them dont_use."""
+    from gtl.env import flow_home
+    libs = sorted((flow_home() / "platforms" / "ihp-sg13g2" / "lib").glob("sg13g2_stdcell_*.lib"))
+    assert len(libs) >= 3, libs
+    for lib in libs:
+        assert _kit_lib_sequential(lib) == set(GSPEC["kit_sequential"]), lib.name
+    assert len(GSPEC["kit_sequential"]) == len(set(GSPEC["kit_sequential"])) == 16
+    views = dict(lefs=["a.lef"], gds=["a.gds"], cdls=["a.cdl"], libs={"typ": ["t"], "slow": ["s"], "fast": ["f"]})
+    cfg = GCD.config_text("gtl", GSPEC, views)
+    dont = {c for ln in cfg.splitlines() if ln.startswith("export DONT_USE_CELLS += ") for c in ln.split("+= ")[1].split()}
+    assert set(GSPEC["kit_sequential"]) <= dont and set(GSPEC["dont_use"]) <= dont
+    assert "DONT_USE" not in GCD.config_text("kit", GSPEC, None)
+
+
+def test_gcd_functions_name_our_cells_and_replacements():
+    """Each function of ours names our cells only; each kit sequential cell ours replaces is replaced by
+    a flop the flop function counts (or the scan flop, which gcd has no use for)."""
+    from gtl import cells as C
+    ours = set(C.all_cells())
+    for fn, d in GSPEC["ours"].items():
+        assert set(d["cells"]) <= ours and d["min"] >= 1, fn
+    flops = set(GSPEC["ours"]["flop"]["cells"])
+    for kit in GSPEC["kit_sequential"]:
+        mine = GSPEC["dont_use"].get(kit)
+        assert mine is None or mine in flops or mine == "gtl_sdfrbp_1", (kit, mine)
+
+
+@pytest.mark.parametrize("edit,word", [
+    (lambda s: s["ours"]["flop"].update(min=0), "ours.flop.min"),
+    (lambda s: s["ours"]["inv"].update(cells=["sg13g2_inv_1"]), "ours.inv.cells"),
+    (lambda s: s.update(kit_sequential=[]), "kit_sequential"),
+    (lambda s: s.pop("ours"), "ours"),
+    (lambda s: s["limits"].pop("drc_errors"), "drc_errors")])
+def test_gcd_spec_refuses_bad_functions(tmp_path, edit, word):
+    import yaml
+    raw = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())
+    edit(raw)
+    p = tmp_path / "gcd.yaml"
+    p.write_text(yaml.safe_dump(raw))
+    with pytest.raises(GCD.GcdError, match=re.escape(word)):
+        GCD.spec(p)
+
+
+def _gcd_metrics(variant="gtl", **kw):
+    """A finished run's metrics as pnr/gcd.py run() writes them, every figure passing."""
+    masters = {"sg13g2_nand2_1": 32, "sg13g2_mux2_1": 42, "sg13g2_decap_8": 1173}
+    if variant == "gtl":
+        masters.update({f"gtl_{c}": n for c, n in (("dfrbpq_1", 35), ("inv_1", 10), ("xor2_1", 41))})
+    else:
+        masters.update(sg13g2_dfrbpq_1=35, sg13g2_inv_1=10, sg13g2_xor2_1=21)
+    m = dict(variant=variant, first_iter_violations=119, violations_left=0, route_cpu_s=300.0, area_um2=5588.0,
+             power_w=1.7e-3, masters=masters, flow_err="", drc_error="", lvs_error="", sta_error="",
+             drc_errors=0, drc_rules={}, lvs_ok=True, lvs_reasons=[], setup_wns=0.38, hold_wns=0.29, sta_problems=[])
+    m.update(kw)
+    return m
+
+
+def _gcd_notmet(tmp_path, *keys):
+    """A NOT_MET.md of one row naming `keys` for the check gcd (none: a row of another check)."""
+    p = tmp_path / "NOT_MET.md"
+    cell = ("gcd: " + ", ".join(f"`{k}`" for k in keys)) if keys else "route: `gtl_inv_1/A <= 1`"
+    p.write_text("# Not met\n\n| figure | target | measured | where |\n|---|---|---|---|\n"
+                 f"| gcd kit DRC ({cell}) | 0 | 1 | issue 44 |\n")
+    return p
+
+
+def _gcd_judge(tmp_path, variant, m, *keys):
+    from gtl.notmet import listed
+    p = _gcd_notmet(tmp_path, *keys)
+    ok, text, _ = GCD.gcd_verdict(variant, GSPEC, m, listed(p, "gcd"), p)
+    print(f"\n  gcd/{variant} -> {'pass' if ok else 'FAIL'}: {text or '(all figures met)'}")
+    return ok, text
+
+
+@pytest.mark.parametrize("variant", ["kit", "gtl"])
+def test_gcd_verdict_passes_with_every_figure_met(tmp_path, variant):
+    ok, text = _gcd_judge(tmp_path, variant, _gcd_metrics(variant))
+    assert ok and text == ""
+    figs, fatal = GCD.figures(variant, GSPEC, _gcd_metrics(variant))
+    items = {f.item for f in figs}
+    assert not fatal and {"lvs", "setup_wns", "hold_wns", "sta_checks", "route_left"} <= items
+    gtl_only = {"kit_seq", "kit_dont_use"} | {f"ours/{fn}" for fn in GSPEC["ours"]}
+    assert (gtl_only <= items) if variant == "gtl" else not (gtl_only & items)
+
+
+def _with_count(fn: str, n: int) -> dict:
+    """gtl metrics whose function `fn` has n instances of ours (on its first cell)."""
+    m = _gcd_metrics()
+    for c in GSPEC["ours"][fn]["cells"]:
+        m["masters"].pop(c, None)
+    if n:
+        m["masters"][GSPEC["ours"][fn]["cells"][0]] = n
+    return m
+
+
+@pytest.mark.parametrize("fn", sorted(GSPEC["ours"]))
+def test_gcd_ours_per_function_at_the_limit_passes(tmp_path, fn):
+    ok, _ = _gcd_judge(tmp_path, "gtl", _with_count(fn, GSPEC["ours"][fn]["min"]))
+    assert ok
+
+
+@pytest.mark.parametrize("fn", sorted(GSPEC["ours"]))
+def test_gcd_ours_per_function_one_under_fails(tmp_path, fn):
+    lim = GSPEC["ours"][fn]["min"]
+    ok, text = _gcd_judge(tmp_path, "gtl", _with_count(fn, lim - 1))
+    assert not ok and f"ours/{fn}: {lim - 1} instances of ours" in text and f">= {lim}" in text
+
+
+def test_gcd_ours_drive_2_counts_for_its_function(tmp_path):
+    """The resizer may swap gtl_dfrbpq_1 for gtl_dfrbpq_2: the flop count is the family's."""
+    m = _gcd_metrics()
+    m["masters"].update(gtl_dfrbpq_1=30, gtl_dfrbpq_2=5)
+    assert _gcd_judge(tmp_path, "gtl", m)[0]
+
+
+@pytest.mark.parametrize("cell", GSPEC["kit_sequential"])
+def test_gcd_a_kit_sequential_instance_fails(tmp_path, cell):
+    m = _gcd_metrics()
+    m["masters"][cell] = 1
+    ok, text = _gcd_judge(tmp_path, "gtl", m)
+    assert not ok and "kit_seq: 1 kit sequential instance(s)" in text and cell in text
+
+
+def test_gcd_another_dont_use_kit_cell_fails(tmp_path):
+    m = _gcd_metrics()
+    m["masters"]["sg13g2_inv_1"] = 1
+    ok, text = _gcd_judge(tmp_path, "gtl", m)
+    assert not ok and "kit_dont_use" in text and "sg13g2_inv_1" in text
+
+
+def test_gcd_kit_variant_is_not_held_to_ours(tmp_path):
+    ok, _ = _gcd_judge(tmp_path, "kit", _gcd_metrics("kit"))       # 35 kit flops, none of ours: right
+    assert ok
+
+
+# NOT_MET.md's row for the kit variant, as the issue writes it: one M1.b error
+M1B = "kit/drc/M1.b <= 1"
+
+
+def _kit_m1b(n=1, **kw):
+    rules = {"M1.b": n} if n else {}
+    return _gcd_metrics("kit", drc_errors=n, drc_rules=rules, **kw)
+
+
+def test_gcd_listed_m1b_at_1_passes_as_a_listed_miss(tmp_path):
+    ok, text = _gcd_judge(tmp_path, "kit", _kit_m1b(1), M1B)
+    assert ok and "drc/M1.b: DRC 1 error(s) of M1.b" in text and "listed miss" in text
+
+
+def test_gcd_listed_m1b_at_2_fails(tmp_path):
+    ok, text = _gcd_judge(tmp_path, "kit", _kit_m1b(2), M1B)
+    assert not ok and "worse than" in text
+
+
+def test_gcd_listed_m1b_at_0_fails_as_met_now(tmp_path):
+    ok, text = _gcd_judge(tmp_path, "kit", _kit_m1b(0), M1B)
+    assert not ok and "drc/M1.b met now" in text and "remove the row" in text
+
+
+def test_gcd_m1b_unlisted_fails(tmp_path):
+    ok, text = _gcd_judge(tmp_path, "kit", _kit_m1b(1))                  # no gcd row
+    assert not ok and "drc/M1.b" in text and "listed miss" not in text
+
+
+def test_gcd_m1b_listed_for_kit_does_not_excuse_gtl(tmp_path):
+    ok, text = _gcd_judge(tmp_path, "gtl", _gcd_metrics(drc_errors=1, drc_rules={"M1.b": 1}), M1B)
+    assert not ok and "drc/M1.b" in text
+
+
+@pytest.mark.parametrize("case,word", [
+    ("crash", "flow: make exited 2"),
+    ("no_gds", "flow: no merged GDS"),
+    ("m1a", "drc/M1.a"),
+    ("lvs", "lvs: LVS mismatch"),
+    ("setup", "setup_wns: STA tt25 setup WNS -0.0010"),
+    ("hold", "hold_wns: STA tt25 hold WNS -0.0010"),
+    ("sta_checks", "sta_checks: STA tt25: check_setup"),
+    ("left", "route_left: detailed route left 1 violations"),
+    ("drc_exit", "DRC: DRC on gcd: run_drc.py exited 2"),
+    ("drc_count", "DRC: DRC on gcd: no 'Number of DRC errors"),
+    ("no_drc", "DRC: no result"),
+    ("no_lvs", "LVS: no result"),
+    ("no_sta", "STA: no result"),
+    ("sta_unread", "STA tt25: sta did not finish the script"),
+    ("no_slack", "setup slack nan"),
+    ("missing_area", "metric area_um2 missing"),
+    ("missing_masters", "metric masters missing")])
+def test_gcd_listed_m1b_excuses_nothing_else(tmp_path, case, word):
+    """The kit's M1.b row listed and M1.b at 1 (its listed miss): any other failure of the kit variant
+    still fails, the crash and the unread report too (fatal, whatever NOT_MET.md lists)."""
+    m = _kit_m1b(1)
+    if case == "crash":
+        m = dict(flow_err="make exited 2 at 5_2_route")
+    elif case == "no_gds":
+        m = dict(flow_err="no merged GDS (6_final.gds)")
+    elif case == "m1a":
+        m.update(drc_errors=2, drc_rules={"M1.b": 1, "M1.a": 1})
+    elif case == "lvs":
+        m.update(lvs_ok=False, lvs_reasons=["kit LVS status FAIL"])
+    elif case in ("setup", "hold"):
+        m.update({f"{case}_wns": -0.001, "sta_problems": [f"{case} slack -0.001 ns < 0"]})
+    elif case == "sta_checks":
+        m.update(sta_problems=["check_setup (unclocked or unconstrained): gcd/req_rdy"])
+    elif case == "left":
+        m.update(violations_left=1)
+    elif case == "drc_exit":
+        m.update(drc_errors=None, drc_rules=None, drc_error="DRC on gcd: run_drc.py exited 2; see drc.log")
+    elif case == "drc_count":
+        m.update(drc_errors=None, drc_rules=None,
+                 drc_error="DRC on gcd: no 'Number of DRC errors for maximum rule set:' line in the log")
+    elif case == "no_drc":
+        m.update(drc_errors=None, drc_rules=None)
+    elif case == "no_lvs":
+        m.update(lvs_ok=None, lvs_reasons=None)
+    elif case == "no_sta":
+        m.update(setup_wns=None, hold_wns=None, sta_problems=None)
+    elif case == "sta_unread":
+        m.update(setup_wns=math.nan, hold_wns=math.nan, sta_problems=["sta did not finish the script", "no slack reported"])
+    elif case == "no_slack":
+        m.update(setup_wns=math.nan, sta_problems=[])
+    elif case == "missing_area":
+        m.update(area_um2=None)
+    elif case == "missing_masters":
+        m.update(masters=None)
+    ok, text = _gcd_judge(tmp_path, "kit", m, M1B)
+    assert not ok and word in text, text
+
+
+def test_gcd_judge_without_notmet_names_each_failure():
+    """judge(): the verdict without NOT_MET.md that run() stores (ok, problems) in metrics.json."""
+    m = _gcd_metrics()
+    ok, probs = GCD.judge("gtl", GSPEC, "", {"errors": 1, "rules": {"M1.b": 1}}, {"ok": True, "reasons": []},
+                          {"ok": True, "problems": [], "setup": 0.3, "hold": 0.2}, m)
+    assert not ok and probs == ["drc/M1.b: DRC 1 error(s) of M1.b; total 1, limit 0"]
+    ok, probs = GCD.judge("gtl", GSPEC, "", {"errors": 0, "rules": {}}, {"ok": True, "reasons": []},
+                          {"ok": True, "problems": [], "setup": 0.3, "hold": 0.2}, m)
+    assert ok and probs == []
+
+
+def test_gcd_table_states_ours_per_function():
+    kit, gtl = _gcd_metrics("kit", ok=False, problems=["drc/M1.b: 1"]), _gcd_metrics(ok=True, problems=[])
+    t = GCD.table(kit, gtl, GSPEC)
+    assert "flop 35 (>= 35), inv 10 (>= 10), xor2 41 (>= 41); kit sequential instances 0 (0)." in t
+
+
+# --- the kit DRC's answers must agree (gtl/drc.py, issue 44): exit code, logged count, report items ---
+# The kit's run_drc.py planted: subprocess.run replaced by one that writes the report and returns the
+# exit code and log asked for.
+def _lyrdb(items) -> str:
+    body = "".join(f"<item><category>'{r}'</category><cell>TOP</cell><values><value>box: (0,0;1,1)</value></values>"
+                   "</item>" for r in items)
+    return f"<?xml version='1.0' encoding='utf-8'?><report-database><items>{body}</items></report-database>"
+
+
+MAXIMAL = ("M1.c", "M1.d", "Gat.c")           # rules the planted maximal deck logs (Gat.c twice, as the kit's)
+
+
+def _drc_log(count=None, rules=None, violations=False, count_lines=1):
+    rules = rules or {}
+    L = ["Klayout will use 1 thread(s)"]
+    L += [f"Rule {r}: {rules.get(r, 0)} error(s)" for r in MAXIMAL] + ["Rule Gat.c: 0 error(s)"]
+    if count is None:
+        count = sum(rules.values())
+    if count is not False:
+        L += [f"Number of DRC errors for maximum rule set: {count}"] * count_lines
+    L.append("| ERROR   | ❌ --- KLayout DRC Check Failed: Violations were detected in the layout. --- ❌" if violations
+             else "| INFO    | ✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅")
+    return "\n".join(L) + "\n"
+
+
+def _planted_drc(tmp_path, monkeypatch, rc, items, log, report=True):
+    import subprocess
+    from gtl import drc
+    monkeypatch.setenv("GTL_KLAYOUT_THREADS", "1")
+    monkeypatch.setattr(drc, "kit_path", lambda rel: tmp_path / "run_drc.py")
+    monkeypatch.setattr(drc, "kit_python", lambda: "python3")
+
+    def fake_run(cmd, **kw):
+        run_dir = Path(next(a for a in cmd if a.startswith("--run_dir=")).split("=", 1)[1])
+        if report:
+            (run_dir / "t_TOP_full.lyrdb").write_text(_lyrdb(items))
+        return subprocess.CompletedProcess(cmd, rc, stdout=log, stderr="")
+
+    monkeypatch.setattr(drc.subprocess, "run", fake_run)
+    gds = tmp_path / "t.gds"
+    gds.write_bytes(b"planted")
+    return lambda: drc.run_drc(gds, "TOP", tmp_path / "run")
+
+
+def _drc_case(tmp_path, monkeypatch, rc, items, log, report=True):
+    from gtl.drc import DrcError
+    go = _planted_drc(tmp_path, monkeypatch, rc, items, log, report)
+    try:
+        r = go()
+    except DrcError as e:
+        print(f"\n  kit DRC planted rc={rc} items={list(items)} -> DrcError: {str(e).split('; see')[0]}")
+        return None, str(e)
+    print(f"\n  kit DRC planted rc={rc} items={list(items)} -> {r['errors']} error(s) {dict(r['rules'])}, "
+          f"logged maximal count {r['log_count']}")
+    return r, ""
+
+
+def test_drc_clean_run_reads(tmp_path, monkeypatch):
+    r, _ = _drc_case(tmp_path, monkeypatch, 0, [], _drc_log(0))
+    assert r["errors"] == 0 and r["rc"] == 0 and r["log_count"] == 0
+
+
+@pytest.mark.parametrize("rc", [2, -9, 127])
+def test_drc_exit_code_other_than_the_kits_fails(tmp_path, monkeypatch, rc):
+    r, err = _drc_case(tmp_path, monkeypatch, rc, [], _drc_log(0))
+    assert r is None and f"exited {rc}" in err
+
+
+def test_drc_exit_1_with_violations_reads_as_counts(tmp_path, monkeypatch):
+    """run_drc.py exits 1 when it found violations: that is an answer (the count), not a failure."""
+    r, _ = _drc_case(tmp_path, monkeypatch, 1, ["M1.d"], _drc_log(rules={"M1.d": 1}, violations=True))
+    assert r["errors"] == 1 and r["rules"] == {"M1.d": 1} and r["rc"] == 1
+
+
+def test_drc_exit_1_without_the_kits_violation_line_fails(tmp_path, monkeypatch):
+    r, err = _drc_case(tmp_path, monkeypatch, 1, ["M1.d"], _drc_log(rules={"M1.d": 1}, violations=False))
+    assert r is None and "without logging 'Violations were detected'" in err
+
+
+def test_drc_exit_1_with_an_empty_report_fails(tmp_path, monkeypatch):
+    r, err = _drc_case(tmp_path, monkeypatch, 1, [], _drc_log(0, violations=True))
+    assert r is None and "exited 1 with an empty report" in err
+
+
+def test_drc_exit_0_with_items_fails(tmp_path, monkeypatch):
+    r, err = _drc_case(tmp_path, monkeypatch, 0, ["M1.d"], _drc_log(rules={"M1.d": 1}))
+    assert r is None and "exited 0 but its report holds 1 item" in err
+
+
+def test_drc_no_report_fails(tmp_path, monkeypatch):
+    r, err = _drc_case(tmp_path, monkeypatch, 0, [], _drc_log(0), report=False)
+    assert r is None and "no report written" in err
+
+
+@pytest.mark.parametrize("lines", [0, 2])
+def test_drc_log_without_its_one_count_fails(tmp_path, monkeypatch, lines):
+    log = _drc_log(False) if lines == 0 else _drc_log(0, count_lines=2)
+    r, err = _drc_case(tmp_path, monkeypatch, 0, [], log)
+    assert r is None and ("no 'Number of DRC errors for maximum rule set:'" in err if lines == 0
+                          else "logged 2 times" in err)
+
+
+@pytest.mark.parametrize("count,ok", [(1, True), (2, False), (0, False)])
+def test_drc_logged_count_must_equal_the_reports_items(tmp_path, monkeypatch, count, ok):
+    """One M1.d item in the report: the log's count 1 reads; 2 (one over) and 0 (one under) fail."""
+    r, err = _drc_case(tmp_path, monkeypatch, 1, ["M1.d"], _drc_log(count, rules={"M1.d": 1}, violations=True))
+    assert (r is not None) == ok, err
+    if not ok:
+        assert f"the log's total {count} is not the sum" in err
+
+
+@pytest.mark.parametrize("logged,ok", [(2, True), (3, False), (1, False)])
+def test_drc_per_rule_count_must_equal_the_reports_items(tmp_path, monkeypatch, logged, ok):
+    """Two M1.c items in the report, the log's total consistent with its rule lines: M1.c logged 2
+    reads; 3 or 1 fails."""
+    r, err = _drc_case(tmp_path, monkeypatch, 1, ["M1.c", "M1.c"], _drc_log(rules={"M1.c": logged}, violations=True))
+    assert (r is not None) == ok, err
+    if not ok:
+        assert f"holds 2 item(s) of its rules" in err
+
+
+def test_drc_per_rule_counts_must_match_not_only_their_sum(tmp_path, monkeypatch):
+    """Log M1.c 1 and M1.d 1 (total 2) against a report of two M1.c items: the totals agree, the rules
+    do not: fails."""
+    r, err = _drc_case(tmp_path, monkeypatch, 1, ["M1.c", "M1.c"], _drc_log(rules={"M1.c": 1, "M1.d": 1}, violations=True))
+    assert r is None and "per-rule counts differ" in err and "'M1.c': (1, 2)" in err
+
+
+def test_drc_main_deck_items_are_not_in_the_maximal_count(tmp_path, monkeypatch):
+    """M1.b is a main-deck rule (the kit's ihp-sg13g2.drc, no count logged): one M1.b item with the
+    maximal count 0 reads as 1 error; the maximal count 1 for it (no maximal item) fails."""
+    r, _ = _drc_case(tmp_path, monkeypatch, 1, ["M1.b"], _drc_log(0, violations=True))
+    assert r["errors"] == 1 and r["rules"] == {"M1.b": 1} and r["log_count"] == 0
+    r, err = _drc_case(tmp_path, monkeypatch, 1, ["M1.b"], _drc_log(1, rules={"M1.d": 1}, violations=True))
+    assert r is None and "report holds 0 item(s) of its rules" in err
+
+
+def test_drc_log_without_per_rule_counts_fails(tmp_path, monkeypatch):
+    log = "Klayout will use 1 thread(s)\nNumber of DRC errors for maximum rule set: 0\n"
+    r, err = _drc_case(tmp_path, monkeypatch, 0, [], log)
+    assert r is None and "no per-rule counts" in err
