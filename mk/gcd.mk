@@ -8,7 +8,7 @@
 #                   under build/reports/
 # Each run uses up to GCD_JOBS threads (default 2), within make's free job slots.
 GCD_JOBS ?= 2
-GCD_SRCS := pnr/gcd.py pnr/gcd.yaml pnr/flow.py pnr/signoff.py pnr/views.py gtl/drc.py gtl/lvs.py
+GCD_SRCS := pnr/gcd.py pnr/gcd.yaml pnr/flow.py pnr/signoff.py pnr/views.py gtl/drc.py gtl/lvs.py gtl/notmet.py NOT_MET.md
 build/results/gcd/kit.json: $(GCD_SRCS) $(wildcard reports/gcd.json) $(STAMP)/venv
 	@$(PY) -m pnr.gcd ref kit $(OK_IF_RECORDED)
 build/results/gcd/gtl.json: $(GCD_SRCS) $(RES_gds) $(wildcard cells/*/*.lef cells/*/*.cdl lib/gtl_stdcell_*.lib) $(STAMP)/venv

@@ -32,7 +32,7 @@ def test_spec_values():
     """The values the runs use are the spec's (pnr/gcd.yaml), read once."""
     raw = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())
     assert SPEC["seed"] == raw["seed"] == 42
-    assert SPEC["limits"] == {"drc_errors": 0, "route_violations_left": 0, "min_ours_used": 1}
+    assert SPEC["limits"] == {"drc_errors": 0, "route_violations_left": 0}
     assert SPEC["sta_corner"] == "tt25" and SPEC["variants"] == ["kit", "gtl"]
     kit = G.config_text("kit", SPEC, None)
     assert "export OR_SEED = 42" in kit and "DONT_USE" not in kit and "ADDITIONAL" not in kit
@@ -95,7 +95,7 @@ def test_log_parsers():
 
 def _good(variant="gtl"):
     m = dict(first_iter_violations=119, violations_left=0, route_cpu_s=183.0, area_um2=5588.0, power_w=1.7e-3,
-             masters={"gtl_dfrbp_1": 35, "sg13g2_nand2_1": 10} if variant == "gtl" else {"sg13g2_dfrbpq_1": 35})
+             masters={"gtl_dfrbp_1": 35, "gtl_inv_1": 10, "gtl_xor2_1": 41, "sg13g2_nand2_1": 10} if variant == "gtl" else {"sg13g2_dfrbpq_1": 35})
     return dict(flow_err="", drc={"errors": 0, "rules": {}}, lvs={"ok": True, "reasons": []},
                 sta={"ok": True, "problems": [], "setup": 0.5, "hold": 0.3}, m=m)
 

@@ -31,7 +31,7 @@ their section; "issue N" where the measurement was made in an issue).
 | tap differential swing over PVT, -40 to 125 C, rails +-10 % | 600 mV (2 x swing_se) within +-10 %, the request's figure as issue 14 reads it (taps/checks.py allows +-20 %) | 501-665 mV (-16.5 % / +10.8 %) over the schematic sweep (worst: BCML 5 mA 501 mV at -40 C); extracted blocks worst -10.6 % (gtl_tap_bcml_5m) | stated: taps/design.yaml (swing_se), issue 14, Deliver 3; measured: reports/taps/corners.md (swing min...max), reports/blocks_corners.md (worst swing deviation) |
 | first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations; issue 39's gcd run (flops redrawn without Metal2): whole block 147 vs 119; issue 18's gcd run (the flop family's pins redrawn as Metal1 bars, synthesis now maps the kit's Q-only flops to gtl_dfrbpq_1 x35, reports/gcd.md): whole block 220 vs 119, mostly Metal2 spacing (141) and shorts (51); per instance not measured in gcd. In the router check's 28 contexts (gtl/routecheck.py route, issue 18) every flop of the family has 0 first-iteration violations, as the kit's | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
 | characterisation cost of a flop per corner | at least 3 x lower than at 3b7c623: <= 383 CPU-s per flop and corner | gtl_dfrbp_1 2190 CPU-s, gtl_sdfrbp_1 12640 CPU-s at ffm40 (issue 13's full run, 8 ngspice jobs on 8 cores: every case of every arc at every point, every input edge in every state on a fresh instance, every case of every constraint; sdfrbp: arcs 4190, pins 2010, constraints 6450); 1150 CPU-s per flop before issue 13; issue 39's `make lib` of the two redrawn flops: 45 300 CPU-s for both at the three corners (6288 s, 8 ngspice jobs on 8 cores), 7550 CPU-s per flop and corner on average | stated: issue 21, Deliver 2; measured: issue 21, issue 13 (`make lib-full` log) |
-| ORFS's own ihp-sg13g2 gcd, kit cells only, kit DRC of the merged GDS (gcd: `kit`) | 0 errors (both runs DRC 0, issue 39) | 1 error, M1.b (0.165 um against 0.18 um): the router's Via1 Metal1 pad on sg13g2_and2_1 pin A (a kit pin 0.105 um from its cell's left edge) against the Metal1 of the sg13g2_decap_4 abutting it, at x 102.72 um; kit cells, kit LEF and ORFS platform files only, none of ours (public issue IHP-Open-PDK#734 reports M1.b at the same and2_1 pin from the 0.42 um Metal2 tracks); LVS match, tt25 setup / hold WNS +0.381 / +0.295 ns | stated: issue 39, Deliver 3 (pnr/gcd.yaml limits); measured: issue 39 (`python -m pnr.gcd run kit`, OR_SEED 42, 2 cores) |
+| ORFS's own ihp-sg13g2 gcd, kit cells only, kit DRC of the merged GDS (gcd: `kit/drc/M1.b <= 1`) | 0 errors (both runs DRC 0, issue 39) | 1 error, M1.b (0.165 um against 0.18 um): the router's Via1 Metal1 pad on sg13g2_and2_1 pin A (a kit pin 0.105 um from its cell's left edge) against the Metal1 of the sg13g2_decap_4 abutting it, at x 102.72 um; kit cells, kit LEF and ORFS platform files only, none of ours (public issue IHP-Open-PDK#734 reports M1.b at the same and2_1 pin from the 0.42 um Metal2 tracks); LVS match, tt25 setup / hold WNS +0.381 / +0.295 ns | stated: issue 39, Deliver 3 (pnr/gcd.yaml limits); measured: issue 39 (`python -m pnr.gcd run kit`, OR_SEED 42, 2 cores) |
 | Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold@ffm40`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md) |
 | Via1 access points per signal pin on the Metal2 track grids, least over every placement on the site grid (access: `gtl_sdfrbp_1/Q >= 1`, `gtl_sdfrbp_1/Q_N >= 0`, `gtl_sdfrbp_1/CLK >= 1`, `gtl_sdfrbp_1/D >= 0`, `gtl_sdfrbp_1/RESET_B >= 1`, `gtl_sdfrbp_1/SCD >= 0`, `gtl_sdfrbp_1/SCE >= 0`, `gtl_inv_1/Y >= 0`, `gtl_inv_1/A >= 0`, `gtl_inv_2/A >= 0`, `gtl_inv_4/A >= 0`, `gtl_inv_8/A >= 0`, `gtl_xor2_1/X >= 0`, `gtl_xor2_1/A >= 1`, `gtl_xor2_1/B >= 0`, `gtl_sermux2_1/Z >= 0`, `gtl_sermux2_1/D0 >= 1`, `gtl_sermux2_1/D1 >= 1`, `gtl_sermux2_1/CLK >= 1`) | at least 2 per signal pin (gtl/pinaccess.py, MIN_POINTS) | gtl_sdfrbp_1 Q 1, Q_N 0, CLK 1, D 0, RESET_B 1, SCD 0, SCE 0 (not redrawn: its Liberty was being re-characterised from its drawing in issue 18); gtl_inv_1 A 0, Y 0; gtl_inv_2 A 0 (Y 2); gtl_inv_4 A 0 (Y 4); gtl_inv_8 A 0 (Y 8); gtl_xor2_1 X 0, A 1, B 0; gtl_sermux2_1 Z 0, D0 1, D1 1, CLK 1 (issue 18 redrew the plain flops only: gtl_dfrbp_1 from Q 1, Q_N 0, CLK 1, D 1, RESET_B 1 to 2, 3, 2, 2, 2). The kit's cells by the same count: sg13g2_dfrbpq_1 D 0, Q 0, CLK 1, RESET_B 1; sg13g2_dfrbp_2 D 0, RESET_B 1, CLK 1, Q 2, Q_N 1; sg13g2_inv_1 A 0, Y 0 | stated: gtl/pinaccess.py; measured: issue 18 (`python -m gtl.pinaccess <cell>`, make test-route) |
 | OpenROAD access points per pin-access context, our drive-2 flops' D against the kit's (route: `gtl_dfrbp_2`, `gtl_dfrbpq_2`) | no fewer than the kit's comparable pin (gtl/routecheck.py, the router check) | D 4.43 per context against 6.14 for sg13g2_dfrbp_2 / sg13g2_dfrbpq_2 D (their D pin is larger than the drive-1 flops', where the kit has 3.0 and ours passes); every other pin of both cells at or above the kit's (gtl_dfrbp_2 Q 5.29 vs 4.57, Q_N 6.14 vs 4.57, CLK 10.57 vs 5.93, RESET_B 8.43 vs 6.71), no violation after routing, 0 first-iteration violations at ours; gtl.pinaccess counts D 2 on both track grids | stated: gtl/routecheck.py; measured: issue 18 (`python -m gtl.routecheck route gtl_dfrbp_2`, seed 42, 28 contexts) |

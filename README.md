@@ -113,14 +113,21 @@ cost table, the check table and the list of figures not met:
   transition, idle clock energy, settled leakage, area, ours / kit, at tt27 and ss125 (about
   2500 CPU-s since the five flops: issue 31's run, 990 s with 6 ngspice processes on 8 cores).
 - **Figures not met.** `NOT_MET.md` lists every stated figure not met yet (figure, target,
-  measured, where); `make test` prints it, and `make release` refuses while it holds a row.
+  measured, where); `make test` prints it, and `make release` refuses while it holds a row. A row
+  that a check reads names each figure exactly, `<check>: `<subject>/<item> <bound>`` with the
+  measured value as the bound (`>= 4.43`, `<= 1`, `in 1..1.27`, `= gtl_dfrbp`), and excuses that
+  figure only: a crash, a missing report, another item or a worse value still fails, and the figure
+  met fails as "met now" (gtl/notmet.py; cases per check in tests/cases/listed_misses.yaml,
+  tests/test_route.py and tests/test_gcd.py).
 - **Our Liberty against an independent bench.** `make lib-bench` (gtl/libbench, which shares no
   code with the characteriser) simulates every state, input edge and constraint of every cell at
   tt25 and ss125 and compares every Liberty entry with it; the committed report
   (reports/lib_bench.md, `make lib-bench-report`, a study) covers ffm40 as well (about a third more). An entry that
-  fails passes only where a NOT_MET.md row names its key (`lib_bench: `<cell>/<pin>[<-pin]/<entry>``):
-  a failure no row names fails the run, and so does a row whose entry passes now (remove it, with
-  the measurement). It measures every case a table covers at every point it compares (a scan
+  fails passes only where a NOT_MET.md row names its item and every failing point's value lies in
+  the row's range (`lib_bench: `<cell>/<pin>[<-pin]/<entry>/<table>@<corner> in LO..HI``, the value
+  being (Liberty - bench) / the allowed difference, past +-1 failing): a failure no row names, or
+  outside its range, fails the run, and so does a row whose entry passes now (remove it, with the
+  measurement). It measures every case a table covers at every point it compares (a scan
   flop's setup with SCD at 0 and at 1, a clear pulse with the clock low and high): a table must
   hold the worst of them. It is the longest part of `make test` (its cost: the cost table), cached
   by content in build/libbench/.
@@ -194,7 +201,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `budget` | every check's runs of each tool within `.ci/budget.yaml` (CI, above) | `python -m gtl.cost` |
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |
 | `test-views` | the LEF regenerated from the layout equals the committed one, our LEF checker (grid, SIZE, pins on their layout shapes, Metal1/Via1/Metal2 obstructions) and openroad read it; OpenSTA and our structural check read each Liberty with no warning; the committed Liberty comes from today's extracted netlists (lib/manifest.json); combinational cells re-characterised equal the committed text; one arc per cell re-simulates within 10 % at tt25 and ss125; the characteriser run on sg13g2_inv_1/inv_4/dfrbp_1 matches the kit's Liberty (median within 10 %); a LEF pin moved, a Liberty delay halved and other damaged views are caught | `make view-arc` |
-| `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its key; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
+| `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its item and range; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
 | `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas on three taps | `make test-taps` |
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only; it fails unless every rule the block's description asks for reports that it ran and the deck reached its end), Magic RC extraction (devices per model equal the flattened schematic's, at least one R and one C), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
 | `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must place at least one instance of ours and none of a dont_use kit cell (tests/test_gcd.py: each term just past its limit). The table ours / kit (area, power, first-iteration route violations, slacks; the detailed router's CPU seconds, a machine's figure, only in each run's record) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names it (`gcd: `kit``) | `make gcd` |
