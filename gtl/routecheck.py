@@ -1,7 +1,7 @@
-"""The router check (issue 39): each row cell in short rows between the kit cells whose pins come
-nearest their edges, every pin connected, OpenROAD's pin access and detailed router run with a fixed
-seed -- beside the kit's comparable cell in the same design, so ours and the kit's meet the same
-contexts.
+"""The router check (issue 39, issue 44): each row cell in short rows between the kit cells whose pins
+come nearest their edges, every pin connected, OpenROAD's pin access and detailed router run with a
+fixed seed -- and the kit's comparable cell in the same rows at the same places, so ours and the
+kit's meet the same contexts.
 
     python -m gtl.routecheck route <cell> [--lef FILE] [--subject NAME] [--out DIR]
     python -m gtl.routecheck pins <cell> [--lef FILE]      the static pin rules (below), from the LEF
@@ -14,25 +14,54 @@ rows take every one of those 7 site offsets x the cell flipped or not x the neig
 not (28 rows; Metal1/Metal3 tracks at 0.48 um meet the 3.78 um rows at 8 different heights on the
 way).  Each DUT sits between two NEIGHBOUR cells (sg13g2_and2_1: its A pin comes 0.105 um and its X
 pin 0.125 um from the cell edge, the nearest of any kit cell on either side), abutting both.
-Every signal pin of every instance is a net of its own to an I/O pin of the block.
+Every signal pin of the DUT and of its neighbours is a net of its own to a pin of a SINK cell
+(sg13g2_nand4_1) GAP sites away in the same row, so every net is short and local.
 
-Two OpenROAD jobs on one die, every instance where the whole design puts it: our 28 rows alone, and
-the kit cell's 28 rows alone (rows do not share nets, and pin access is found per master and
-context).  The kit's job uses nothing of ours but the die and row positions; `make route-kit-ref`
-runs it and commits its evidence with the job's print (netlist, placement, settings, the content of
-every file it reads, the script, OpenROAD's version) in reports/route_kit.json, and the check takes
-it from there while the print is today's (else it fails, naming the cause).
+Like with like: two OpenROAD jobs on one die, ours and the kit's comparable cell, each placing its
+master in the SAME 28 rows (row 2 + context) with the DUT at the SAME x in each context, whatever
+its width or its number of pins: the sink cells left of the DUT are as many as the master with the
+most needs, right-aligned, so a master that needs fewer leaves their first places empty.  Ours and
+the kit's DUT thus meet every context at the same track phase in x and in y (until issue 44 the
+kit's rows sat 28 rows above ours: 28 x 3.78 um is 0.24 um modulo the 0.48 um Metal1/Metal3
+pitch).  The neighbours right of the DUT follow its width.  The kit's job uses nothing of ours but
+the die and the positions; `make route-kit-ref` runs it and commits its evidence with the job's
+print (netlist, placement, settings, the content of every file it reads, the script, OpenROAD's
+version) in reports/route_kit.json, and the check takes it from there while the print is today's
+(else it fails, naming the cause).
 
-Verdict (record 'route', subject the cell): fails on
-  * any violation left after detailed routing that touches one of our instances;
-  * a pin of ours with fewer access points than the kit's comparable pin (the same name, else the
-    description's kit_pins, else the kit cell's least-accessible pin), counted per pin-access
-    pattern (OpenROAD keeps one set of access points per master in each context) and averaged
-    over the patterns: OpenROAD's database gives a master pin's access points over all its
-    patterns, not per pattern;
-  * a run that did not finish (no result line, no route), or no access point data;
-  * a kit side missing from the reference, or made by another job than today's.
-Printed and recorded: first-iteration violations per instance, ours against the kit's cell.
+Evidence read strictly (side_result): OpenROAD's detailed router writes, with -drc_report_iter_step
+1, <drc>-N.rpt after its optimisation iteration N for N >= 1 (none after iteration 0, whose count
+only the log gives: "[INFO DRT-0199]   Number of violations = N." after "Start 0th ...") and <drc>
+at the end.  The markers of every report read must be all its text (a line the marker pattern does
+not read fails), and their number the log's count: drc.rpt-1.rpt the count after iteration 1,
+drc.rpt the last count.  When the log shows the router finished after iteration 0 (no "Start 1st"),
+the final report stands for iteration 1's; any other missing report fails.  (Measured in issue 44
+on the 22 jobs of the 11 row cells: drc.rpt-1.rpt holds the count after "Start 1st", drc.rpt-N.rpt
+after the Nth, no report follows iteration 0.)
+
+Verdict (record 'route', subject the cell), judged figure by figure against NOT_MET.md's rows
+(gtl.notmet.verdict: a failing figure passes only as a listed miss no worse than its row, a listed
+figure that passes fails as met now):
+  * item <pin> for each of our signal pins: its access points per context, value n/k, unrounded
+    (a row: `<cell>/<pin> >= V`), ok when no fewer than the kit's comparable pin's (the same
+    name, else the description's kit_pins, else the kit cell's least-accessible pin): n access
+    points over the master's k pin-access patterns (OpenROAD keeps one set of access points per
+    master in each context, and its database gives a master pin's access points over all its
+    patterns, not per pattern), compared exactly (n_ours x k_kit >= n_kit x k_ours), printed
+    rounded;
+  * item `left`: violations left after detailed routing that touch one of our instances, value
+    the count (a row: `<cell>/left <= V`), ok when 0;
+  * fatal, whatever NOT_MET.md says: a run that did not finish (no result line, no route), an
+    OpenROAD error, no signal pin in the LEF, no access point data, a missing or unparsed DRC
+    report or one whose markers are not the log's count, a kit side missing from the reference or
+    made by another job than today's.
+Printed and recorded, not judged: violations after the router's iteration 1 per instance, ours
+against the kit's cell.
+
+Static pin rules (record 'pins', subject the cell): item <pin> its clearance from the cell's left
+and right edges in um (a row: `<cell>/<pin> >= V`), ok when PIN_EDGE or more; item `obs` the
+Metal2+ obstruction rectangles (a row: `<cell>/obs <= V`), ok when no more than the kit's
+comparable cell has; fatal: no signal pin, a pin without shape.
 """
 from __future__ import annotations
 
@@ -120,37 +149,53 @@ def kit_routing_obs(kit_text: str, ref: str) -> int:
     return sum(1 for r in lef_macro(kit_text, ref)["obs"] if r[0] in ROUTING_OBS)
 
 
-def pin_problems(mac: dict, kit_obs: int) -> list[str]:
-    """Static pin rules: every signal pin rectangle PIN_EDGE or more from the left and right edges; no
-    more Metal2+ obstruction rectangles than the kit's cells have."""
-    probs = []
+def pin_figures(mac: dict, kit_obs: int) -> tuple[list, list[str]]:
+    """Static pin rules as judged figures and fatal problems: one figure per signal pin, its
+    clearance (um) from the nearer of the cell's left and right edges, ok when PIN_EDGE or more;
+    figure `obs`, the Metal2+ obstruction rectangles, ok when no more than the kit's comparable
+    cell has (kit_obs).  Fatal: no signal pin, a pin without shape."""
+    from .notmet import Figure
+    figs, fatal = [], []
     w = mac["w"]
     if not mac["pins"]:
-        probs.append("no signal pin")
+        fatal.append("no signal pin")
     for p, rs in mac["pins"].items():
         if not rs:
-            probs.append(f"pin {p}: no shape")
+            fatal.append(f"pin {p}: no shape")
             continue
-        d = min(min(r[1], w - r[3]) for r in rs)
-        if not round(d, 4) >= PIN_EDGE:
-            probs.append(f"pin {p} {d:.3f} um from the cell edge (< {PIN_EDGE})")
+        # LEF coordinates are on a 0.001 um grid; 4 decimals take the float noise off, nothing more
+        d = round(min(min(r[1], w - r[3]) for r in rs), 4)
+        ok = d >= PIN_EDGE
+        figs.append(Figure(p, d, ok, f"{d:.3f} um from the cell edge ({'>=' if ok else '<'} {PIN_EDGE})"))
     high = [r for r in mac["obs"] if r[0] in ROUTING_OBS]
-    if not len(high) <= kit_obs:
-        layers = sorted({r[0] for r in high})
-        probs.append(f"{len(high)} obstruction rectangle(s) on {', '.join(layers)} (the kit's comparable cell has {kit_obs})")
-    return probs
+    layers = sorted({r[0] for r in high})
+    figs.append(Figure("obs", len(high), len(high) <= kit_obs,
+                       f"{len(high)} obstruction rectangle(s)" + (f" on {', '.join(layers)}" if layers else "")
+                       + f" (the kit's comparable cell has {kit_obs})"))
+    return figs, fatal
+
+
+def pin_problems(mac: dict, kit_obs: int) -> list[str]:
+    """The fatal problems and failing figures of pin_figures, as text."""
+    figs, fatal = pin_figures(mac, kit_obs)
+    return fatal + [(f.text if f.item == "obs" else f"pin {f.item} {f.text}") for f in figs if not f.ok]
 
 
 def check_pins(cell, lef: Path | None = None) -> dict:
+    """The static pin rules of a cell's LEF (pin_figures): 'figures' and 'fatal' for
+    gtl.notmet.verdict, 'ok' without NOT_MET.md."""
     lef = Path(lef or cell.lef)
     mac = lef_macro(lef.read_text(), cell.name)
-    kit = flow_file("lef/sg13g2_stdcell.lef").read_text()
     ref, _ = comparable(cell)
-    probs = pin_problems(mac, kit_routing_obs(kit, ref))
-    clear = {p: round(min(min(r[1], mac["w"] - r[3]) for r in rs), 3) for p, rs in mac["pins"].items() if rs}
-    return {"ok": not probs, "problems": probs, "clearance": clear,
-            "summary": "pin clearance from the edges: " + ", ".join(f"{p} {d:.3f}" for p, d in clear.items())
-                       + f" um (>= {PIN_EDGE}); Metal2+ obstructions no more than {ref}'s"}
+    kit_obs = kit_routing_obs(flow_file("lef/sg13g2_stdcell.lef").read_text(), ref)
+    figs, fatal = pin_figures(mac, kit_obs)
+    clear = {f.item: f.value for f in figs if f.item != "obs"}
+    obs = next(f.value for f in figs if f.item == "obs")
+    return {"ok": not fatal and all(f.ok for f in figs), "fatal": fatal, "figures": figs,
+            "problems": pin_problems(mac, kit_obs), "clearance": clear, "obs": obs,
+            "summary": (f"pin clearance from the edges (limit >= {PIN_EDGE} um): "
+                        + (", ".join(f"{p} {d:.3f}" for p, d in clear.items()) or "no pin")
+                        + f"; Metal2+ obstruction rectangles {obs} ({ref} has {kit_obs})")}
 
 
 def comparable(cell) -> tuple[str, dict]:
@@ -175,34 +220,48 @@ def contexts() -> list[dict]:
 ORIENT = {(0, False): "R0", (0, True): "MY", (1, False): "MX", (1, True): "R180"}
 
 
+def _sides(pins: list[str]) -> tuple[list, list, int, int]:
+    """The pins wired to the sinks left of the DUT (the left neighbour's, the first half of the
+    DUT's) and right of it, and how many sinks each side takes."""
+    import math
+    half = (len(pins) + 1) // 2
+    left = [("l", p) for p in NEIGHBOUR_PINS] + [("d", p) for p in pins[:half]]
+    right = [("d", p) for p in pins[half:]] + [("r", p) for p in NEIGHBOUR_PINS]
+    return left, right, math.ceil(len(left) / len(SINK_PINS)), math.ceil(len(right) / len(SINK_PINS))
+
+
 def design(dut: list[tuple[str, float, list[str]]], nb_w: float, sink_w: float,
            only: set | None = None) -> tuple[str, list[dict], float]:
-    """The Verilog netlist and the placement: for each DUT master, one row per context.  Every signal
-    pin of the DUT and of its two neighbours is a net to a pin of a SINK cell (sg13g2_nand4_1) placed
-    GAP sites away in the same row, so every net is short and local; returns (verilog, instances,
-    row width in um).  With `only`, the rows of the other DUT masters stay empty: every instance
-    kept sits where it sits in the whole design, on the same die."""
-    import math
+    """The Verilog netlist and the placement of the DUT masters' jobs: each master in the same 28
+    rows (MARGIN_ROWS + context index), with its DUT at the same x in each context for every master
+    of `dut` (like with like: ours and the kit's meet the same track phase).  Every signal pin of the
+    DUT and of its two neighbours is a net to a pin of a SINK cell (sg13g2_nand4_1) placed GAP sites
+    away in the same row, so every net is short and local.  Left of the DUT the sinks are as many as
+    the master of `dut` with the most needs, right-aligned; a master that needs fewer leaves the
+    first places empty, so its DUT does not move.  Returns (verilog, instances, row width in um);
+    the instances and netlist of the masters in `only` (default: all of them -- the masters share
+    rows, so two of them are not one placeable design: each job takes one), the width the widest
+    row of any master of `dut` (the die is the same for every job)."""
     insts, lines, nets = [], [], 0
-    row = 0
     width = 0.0
+    nl_most = max(_sides(pins)[2] for _, _, pins in dut)
     for master, w, pins in dut:
+        keep = only is None or master in only
         for ci, c in enumerate(contexts()):
-            r = row + MARGIN_ROWS
+            r = ci + MARGIN_ROWS
             tag = f"{'o' if master.startswith('gtl_') else 'k'}{ci}"
-            half = (len(pins) + 1) // 2
-            left = [("l", p) for p in NEIGHBOUR_PINS] + [("d", p) for p in pins[:half]]
-            right = [("d", p) for p in pins[half:]] + [("r", p) for p in NEIGHBOUR_PINS]
-            nl, nr = math.ceil(len(left) / len(SINK_PINS)), math.ceil(len(right) / len(SINK_PINS))
-            x = MARGIN_SITES * SITE
+            left, right, nl, nr = _sides(pins)
             conn = {}
             sinks = []
             for side, lst, n in (("sl", left, nl), ("sr", right, nr)):
                 for j in range(n):
                     sinks.append((f"{tag}_{side}{j}", lst[j * len(SINK_PINS):(j + 1) * len(SINK_PINS)]))
+            row = []
+
             def put(name, m, width_, role, flip, x_):
-                insts.append({"name": name, "master": m, "role": role, "row": r, "x": round(x_, 3),
-                              "y": round(r * ROW, 3), "w": width_, "orient": ORIENT[(r % 2, flip)], **c})
+                row.append({"name": name, "master": m, "role": role, "row": r, "x": round(x_, 3),
+                            "y": round(r * ROW, 3), "w": width_, "orient": ORIENT[(r % 2, flip)], **c})
+            x = MARGIN_SITES * SITE + (nl_most - nl) * sink_w
             for name, lst in sinks[:nl]:
                 put(name, SINK, sink_w, "sink", False, x)
                 x += sink_w
@@ -216,21 +275,17 @@ def design(dut: list[tuple[str, float, list[str]]], nb_w: float, sink_w: float,
                 put(name, SINK, sink_w, "sink", False, x)
                 x += sink_w
             width = max(width, x)
+            if not keep:
+                continue
             for name, lst in sinks:
                 for (role, p), sp in zip(lst, SINK_PINS):
                     net = f"n{nets}"
                     nets += 1
                     conn.setdefault(f"{tag}_{role}", []).append(f".{p}({net})")
                     conn.setdefault(name, []).append(f".{sp}({net})")
-            for i in insts:
-                if i["row"] == r and i["name"] in conn:
-                    lines.append(f"  {i['master']} {i['name']} ({', '.join(conn[i['name']])});")
-            if only is not None and master not in only:      # the row stays, empty; the names stay
-                insts = [i for i in insts if i["row"] != r]
-                lines = [ln for ln in lines if f" {tag}_" not in ln]
-            row += 1
-    used = sorted({int(n) for ln in lines for n in re.findall(r"\(n(\d+)\)", ln)})
-    v = ["module rc_top ();"] + [f"  wire n{k};" for k in used] + lines + ["endmodule", ""]
+            insts += row
+            lines += [f"  {i['master']} {i['name']} ({', '.join(conn[i['name']])});" for i in row if i["name"] in conn]
+    v = ["module rc_top ();"] + [f"  wire n{k};" for k in range(nets)] + lines + ["endmodule", ""]
     return "\n".join(v), insts, width
 
 
@@ -278,17 +333,98 @@ print("GTL-RC " + json.dumps({"aps": aps, "patterns": patterns, "routed_nets": w
 '''
 
 
+class ReportError(Exception):
+    """A DRC report missing, or holding text the marker pattern does not read."""
+
+
+_MARKER = re.compile(r"violation type: ([^\n]*)\n[ \t]*srcs: ([^\n]*)\n[ \t]*bbox = \(([-\d.]+), ([-\d.]+)\) - "
+                     r"\(([-\d.]+), ([-\d.]+)\) on Layer (\S+)[ \t]*(?:\n|$)")
+
+
 def parse_drc(path: Path) -> list[dict]:
-    """Markers of an OpenROAD detailed-route DRC report: type, nets/instances, bbox, layer."""
-    out = []
+    """Markers of an OpenROAD detailed-route DRC report: type, nets/instances, bbox, layer.  A
+    missing report, or one with any text the marker pattern does not read, is a ReportError."""
+    path = Path(path)
     if not path.is_file():
-        return out
+        raise ReportError(f"{path.name} missing")
     text = path.read_text()
-    for m in re.finditer(r"violation type: (.*?)\n\s*srcs: (.*?)\n\s*bbox = \(([-\d.]+), ([-\d.]+)\) - \(([-\d.]+), ([-\d.]+)\)"
-                         r" on Layer (\S+)", text):
+    out, rest, pos = [], [], 0
+    for m in _MARKER.finditer(text):
+        rest.append(text[pos:m.start()])
+        pos = m.end()
         out.append({"type": m.group(1).strip(), "srcs": m.group(2).split(), "bbox": [float(m.group(i)) for i in range(3, 7)],
                     "layer": m.group(7)})
+    rest.append(text[pos:])
+    junk = [ln.strip() for ln in "\n".join(rest).splitlines() if ln.strip()]
+    if junk:
+        raise ReportError(f"{path.name}: {len(junk)} line(s) the marker pattern does not read "
+                          f"(first: {junk[0][:80]!r}; {len(out)} marker(s) read)")
     return out
+
+
+_ITER = re.compile(r"^\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) [^\n]*iteration\.|"
+                   r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", re.M)
+
+
+def iteration_counts(text: str) -> list[tuple[int | None, int]]:
+    """(iteration, violations after it) for each detailed-route iteration the log reports, in order:
+    "[INFO DRT-0195] Start 1st optimization iteration." ... "[INFO DRT-0199]   Number of violations
+    = N." (an iteration None: a count the log gives before any iteration starts)."""
+    out, cur = [], None
+    for m in _ITER.finditer(text):
+        if m.group(1) is not None:
+            cur = int(m.group(1))
+        else:
+            out.append((cur, int(m.group(2))))
+    return out
+
+
+def drc_evidence(text: str, work: Path) -> tuple[list | None, list | None, list[str]]:
+    """(markers after the router's iteration 1, final markers, problems) of one job, each report
+    checked against the log's count.  -drc_report_iter_step 1 writes drc.rpt-1.rpt after iteration 1
+    (not after iteration 0, whose count only the log gives) and drc.rpt at the end; when the log
+    shows the router finished after iteration 0 (no "Start 1st"), the final report stands for
+    iteration 1's.  Any other report missing, unparsed, or with another number of markers than the
+    log's count is a problem (and its markers None)."""
+    probs = []
+    counts = iteration_counts(text)
+    if not counts:
+        return None, None, ["the log gives no detailed-route violation count ([INFO DRT-0199])"]
+    if counts[0][0] is None:
+        probs.append("the log gives a violation count before any detailed-route iteration starts")
+    final = first = None
+    try:
+        final = parse_drc(work / "drc.rpt")
+        if len(final) != counts[-1][1]:
+            probs.append(f"drc.rpt: {len(final)} marker(s), the log's last count (iteration {counts[-1][0]}) "
+                         f"is {counts[-1][1]}")
+            final = None
+    except ReportError as e:
+        probs.append(f"final DRC report: {e}")
+    after = {i: n for i, n in counts}
+    if 1 in after:
+        try:
+            first = parse_drc(work / "drc.rpt-1.rpt")
+            if len(first) != after[1]:
+                probs.append(f"drc.rpt-1.rpt: {len(first)} marker(s), the log's count after iteration 1 is {after[1]}")
+                first = None
+        except ReportError as e:
+            probs.append(f"iteration 1's DRC report: {e}")
+    elif [i for i, _ in counts] == [0]:
+        # the router finished after iteration 0 (no "Start 1st"): no report of iteration 1 is
+        # written, and the final report (checked against iteration 0's count above) stands for it
+        first = final
+        if (work / "drc.rpt-1.rpt").exists():      # not seen; if written, it can only be iteration 0's
+            try:
+                n = len(parse_drc(work / "drc.rpt-1.rpt"))
+                if n != counts[0][1]:
+                    probs.append(f"drc.rpt-1.rpt: {n} marker(s), the log's only count (iteration 0) is {counts[0][1]}")
+            except ReportError as e:
+                probs.append(f"iteration 1's DRC report: {e}")
+    else:
+        probs.append("the log shows no iteration 1 ([INFO DRT-0195] Start 1st ...), nor a router finished "
+                     f"after iteration 0 (iterations: {[i for i, _ in counts]})")
+    return first, final, probs
 
 
 def owners(marker: dict, insts: list[dict]) -> list[str]:
@@ -313,9 +449,9 @@ def openroad_version() -> str:
 
 
 def jobs(cell, lef: Path, work: Path, iters: int = ITERS) -> dict:
-    """The two OpenROAD jobs of a cell's router check, on one die with every instance where the
-    whole design (ours and the kit's comparable cell, 28 rows each) puts it: 'ours' holds our rows,
-    'kit' the kit's.  Each: (verilog, cfg, instances)."""
+    """The two OpenROAD jobs of a cell's router check, on one die: 'ours' places our cell, 'kit' the
+    kit's comparable cell, each in the same 28 rows with its DUT at the same (x, y) in each context
+    (design()).  Each: (verilog, cfg, instances)."""
     kit_lef = flow_file("lef/sg13g2_stdcell.lef")
     ref, kit_pins = comparable(cell)
     ow, opins = lef_pins(lef, cell.name)
@@ -344,7 +480,8 @@ def job_print(v: str, cfg: dict) -> str:
     of every file it reads, the script and OpenROAD's version (not where the files are, nor the
     router's iteration limit)."""
     # not the iteration limit: what the verdict reads of the kit side (access points, patterns, the
-    # first iteration's violations) is found before it counts
+    # violations after iteration 1) is found before it counts (the kit's violations left after
+    # routing are recorded, never judged)
     c = {k: x for k, x in cfg.items() if k not in ("verilog", "drc", "lefs", "tracks", "iters")}
     c["lefs"] = [_sha(Path(x).read_bytes()) for x in cfg["lefs"]]
     c["tracks"] = _sha(Path(cfg["tracks"]).read_bytes())
@@ -367,40 +504,45 @@ def run_job(v: str, cfg: dict, work: Path) -> tuple[int, str, float]:
 
 def side_result(master: str, pins: list[str], insts: list[dict], rc: int, text: str, work: Path) -> dict:
     """One master's evidence from its job: access points per pin over its patterns, the patterns,
-    first-iteration and final violations touching its instances; 'problems' when the job gives none."""
+    the violations after the router's iteration 1 and after routing that touch its instances;
+    'problems' (fatal) when the job gives none or its evidence is not whole (drc_evidence)."""
     m = re.search(r"^GTL-RC (.*)$", text, re.M)
     if rc != 0 or not m:
         tail = " | ".join(text.strip().splitlines()[-3:])[:300]
         return {"problems": [f"openroad did not finish (rc={rc}): {tail}"]}
     res = json.loads(m.group(1))
     probs = []
+    if not pins:
+        probs.append(f"no signal pin of {master} in its LEF")
     errors = re.findall(r"^\[ERROR (\S+)\] (.*)$", text, re.M)
     if errors:
         probs.append(f"{len(errors)} OpenROAD error(s): " + "; ".join(f"{c} {t}" for c, t in errors[:3])[:300])
     if res.get("routed_nets", 0) < res.get("nets", 1) - 2:      # all but the VDD/VSS special nets
         probs.append(f"only {res.get('routed_nets')} of {res.get('nets')} nets routed")
-    if not res["aps"]:
+    if not res.get("aps"):
         probs.append("no access point data")
-    first_p = first_iter_report(work)
-    first = parse_drc(first_p) if first_p else None
-    if first is None and not re.search(r"Number of violations = 0", text):
-        probs.append("no first-iteration DRC report")
+    first, final, dprobs = drc_evidence(text, work)
+    probs += dprobs
     mine = {i["name"] for i in insts if i["master"] == master}
-    final = []
-    for mk in parse_drc(work / "drc.rpt"):
+    left = []
+    for mk in final or []:
         o = owners(mk, insts)
         if any(x in mine for x in o):
             ctx = next(i for i in insts if i["name"] in mine and i["name"] in o)
-            final.append(f"{mk['type']} on {mk['layer']} at ({mk['bbox'][0]:.3f}, {mk['bbox'][1]:.3f}) "
-                         f"[offset {ctx['offset']}, {'flipped' if ctx['flip'] else 'R0'}, neighbours "
-                         f"{'flipped' if ctx['nflip'] else 'R0'}]")
-    return {"problems": probs, "aps": {p: res["aps"].get(f"{master}/{p}") for p in pins},
+            left.append(f"{mk['type']} on {mk['layer']} at ({mk['bbox'][0]:.3f}, {mk['bbox'][1]:.3f}) "
+                        f"[offset {ctx['offset']}, {'flipped' if ctx['flip'] else 'R0'}, neighbours "
+                        f"{'flipped' if ctx['nflip'] else 'R0'}]")
+    return {"problems": probs, "aps": {p: (res.get("aps") or {}).get(f"{master}/{p}") for p in pins},
             "patterns": (res.get("patterns") or {}).get(master), "n": len(mine),
-            "first": None if first is None else sum(any(x in mine for x in owners(mk, insts)) for mk in first),
-            "left": final}
+            "iter1": None if first is None else sum(any(x in mine for x in owners(mk, insts)) for mk in first),
+            "left": None if final is None else left}
 
 
 REFERENCE = ROOT / "reports" / "route_kit.json"
+ABOUT = ("the kit side of each row cell's router check (gtl/routecheck.py): the comparable kit cell alone on the "
+         "cell's die, in the same 28 rows with its DUT at the same (x, y) as ours in each context; its job print "
+         "and evidence (access points per pin over its pin-access patterns, violations after the router's "
+         "iteration 1 and left after routing at its instances); written by `make route-kit-ref`")
 
 
 def kit_reference(cell_name: str, v: str, cfg: dict, path: Path = REFERENCE) -> tuple[dict | None, str]:
@@ -458,53 +600,75 @@ def run(cell_name: str, lef: Path | None = None, out: Path | None = None, subjec
     return judge(cell, ref, J["kit_pins"], J["opins"], J["kpins"], ours, kit, why, time.time() - t0)
 
 
-def first_iter_report(work: Path) -> Path | None:
-    """The DRC report written after the first iteration (-drc_report_iter_step 1: <drc>-1.rpt)."""
-    p = work / "drc.rpt-1.rpt"
-    return p if p.is_file() else None
+def per_context(side: dict, pin: str | None):
+    """A master pin's access points per pin-access pattern (context): Fraction(n, k), n its access
+    points over the master's k patterns; None without data."""
+    from fractions import Fraction
+    n, k = (side.get("aps") or {}).get(pin), side.get("patterns")
+    return Fraction(n, k) if isinstance(n, int) and isinstance(k, int) and k > 0 else None
 
 
 def judge(cell, ref, kit_pins, opins, kpins, ours: dict, kit: dict | None, kit_why: str, seconds: float) -> dict:
-    """The verdict from our side's evidence and the kit's (side_result; kit None: kit_why says why)."""
-    probs = list(ours.get("problems") or [])
-    if kit is None:           # nothing to compare ours with
-        return {"ok": False, "problems": probs + [f"kit side: {kit_why}"], "seconds": seconds, "kit": ref}
-    probs += [f"kit side: {p}" for p in kit.get("problems") or []]
-    if "aps" not in ours or "aps" not in kit:
-        return {"ok": False, "problems": probs, "seconds": seconds, "kit": ref}
-    left = ours.get("left") or []
-    if left:
-        probs.append(f"{len(left)} violation(s) left after routing at our cell: " + "; ".join(left[:3]))
-
-    def per_context(side, pin):
-        """Access points of a master pin per pin-access pattern (context), averaged over them."""
-        n, k = (side.get("aps") or {}).get(pin), side.get("patterns")
-        return round(n / k, 2) if n and k else None
-    kmin = {p: per_context(kit, p) for p in kpins}
+    """The verdict's evidence from our side's and the kit's (side_result; kit None: kit_why says
+    why): 'figures' (gtl.notmet.Figure: one per signal pin of ours, its access points per context
+    against the kit's comparable pin, exactly; `left`, the violations left after routing at our
+    instances) and 'fatal' (what is no figure: a run that did not finish, errors, reports missing or
+    unparsed, no access point data, no signal pin, the kit side missing) for gtl.notmet.verdict;
+    'ok' the verdict without NOT_MET.md; 'problems' the fatal ones and the failing figures' text."""
+    from .notmet import Figure
+    fatal = list(ours.get("problems") or [])
+    figures = []
+    if not opins:
+        fatal.append(f"no signal pin of {cell.name} in its LEF")
     table = {}
-    for p in opins:
-        mine = per_context(ours, p)
-        kp = p if p in kpins else kit_pins.get(p)
-        known = [v for v in kmin.values() if v is not None]
-        theirs = kmin.get(kp) if kp in kmin else (min(known) if known else None)
-        table[p] = {"ours": mine, "kit_pin": kp or "(fewest)", "kit": theirs, "patterns": ours.get("patterns")}
-        if mine is None or theirs is None:
-            probs.append(f"pin {p}: no access point data")
-        elif not mine >= theirs:
-            probs.append(f"pin {p}: {mine} access points per context, the kit's {ref} {kp or '(fewest)'} has {theirs}")
-    n_o, n_k = ours.get("n") or 0, kit.get("n") or 0
-    f_o, f_k = ours.get("first"), kit.get("first")
-    if not n_o or not n_k:
-        probs.append(f"no instance counted (ours {n_o}, kit {n_k})")
-        first_txt = "no instances"
-    elif f_o is None and f_k is None:
-        first_txt = "first iteration clean"
+    if "aps" in ours and ours.get("left") is not None:
+        left = ours["left"]
+        figures.append(Figure("left", len(left), not left,
+                              f"{len(left)} violation(s) left after routing at our instances"
+                              + (": " + "; ".join(left[:3]) if left else "")))
+    if kit is None:           # nothing to compare ours with
+        fatal.append(f"kit side: {kit_why}")
     else:
-        f_o, f_k = f_o or 0, f_k or 0
-        first_txt = ("first-iteration violations per instance: ours "
-                     f"{f_o / n_o:.2f} ({f_o}/{n_o}), {ref} {f_k / n_k:.2f} ({f_k}/{n_k})")
-    return {"ok": not probs, "problems": probs, "first_ours": f_o, "first_kit": f_k, "n_ours": n_o,
-            "n_kit": n_k, "left": len(left), "aps": table, "kit": ref, "summary": first_txt, "seconds": seconds}
+        fatal += [f"kit side: {p}" for p in kit.get("problems") or []]
+    if kit is not None and "aps" in ours and "aps" in kit:
+        kper = {p: per_context(kit, p) for p in kpins}
+        known = [(v, p) for p, v in kper.items() if v is not None]
+        fewest = min(known)[1] if known else None       # the kit cell's least-accessible pin
+        for p in opins:
+            mine = per_context(ours, p)
+            kp = p if p in kpins else kit_pins.get(p)
+            kp, how = (kp, "") if kp in kper else (fewest, " (its fewest)")
+            theirs = kper.get(kp)
+            table[p] = {"ours": None if mine is None else float(mine), "ours_n": (ours.get("aps") or {}).get(p),
+                        "kit_pin": f"{kp}{how}", "kit": None if theirs is None else float(theirs),
+                        "kit_n": (kit.get("aps") or {}).get(kp), "patterns": ours.get("patterns"),
+                        "kit_patterns": kit.get("patterns")}
+            if mine is None or theirs is None:
+                fatal.append(f"pin {p}: no access point data" + (" (kit side)" if mine is not None else ""))
+                continue
+            ok = mine >= theirs           # exact: Fractions, no rounding
+            figures.append(Figure(p, float(mine), ok,
+                                  f"{float(mine):.2f} access points per context ({table[p]['ours_n']}/{ours.get('patterns')}"
+                                  f" = {float(mine):.6f}) {'>=' if ok else '<'} the kit's {ref} {kp}{how} "
+                                  f"{float(theirs):.2f} ({table[p]['kit_n']}/{kit.get('patterns')} = {float(theirs):.6f})"))
+    n_o = ours.get("n") or 0
+    n_k = (kit or {}).get("n") or 0
+    f_o, f_k = ours.get("iter1"), (kit or {}).get("iter1")
+    if kit is None or "aps" not in ours:
+        it1 = "no router evidence to compare"
+    elif not n_o or not n_k:
+        fatal.append(f"no instance counted (ours {n_o}, kit {n_k})")
+        it1 = "no instances"
+    elif f_o is None or f_k is None:
+        it1 = "violations after the router's iteration 1: not read"
+    else:
+        it1 = ("violations after the router's iteration 1 per instance: ours "
+               f"{f_o / n_o:.2f} ({f_o}/{n_o}), {ref} {f_k / n_k:.2f} ({f_k}/{n_k})")
+    problems = fatal + [f"{f.item}: {f.text}" for f in figures if not f.ok]
+    return {"ok": not fatal and all(f.ok for f in figures), "fatal": fatal, "figures": figures,
+            "problems": problems, "iter1_ours": f_o, "iter1_kit": f_k, "n_ours": n_o, "n_kit": n_k,
+            "left": None if ours.get("left") is None else len(ours["left"]), "aps": table, "kit": ref,
+            "summary": it1, "seconds": seconds}
 
 
 def write_kit_reference(names: list[str]) -> int:
@@ -524,14 +688,12 @@ def write_kit_reference(names: list[str]) -> int:
             bad.append(f"{n}: " + "; ".join(r["kit"]["problems"]))
         cells[n] = r
         print(f"[route kit-ref] {n}: {comparable(C.get(n))[0]} {r['kit'].get('aps')} per {r['kit'].get('patterns')} "
-              f"patterns, first-iteration {r['kit'].get('first')}", flush=True)
+              f"patterns, {r['kit'].get('iter1')} violation(s) after iteration 1 at its instances", flush=True)
     if bad:
         print("routecheck kit-ref: not written, the kit side has problems: " + " | ".join(bad), file=sys.stderr)
         return 1
     cells = {k: v for k, v in sorted(cells.items()) if k in C.all_cells()}
-    text = json.dumps({"about": "the kit side of each row cell's router check (gtl/routecheck.py): the comparable "
-                                "kit cell alone in the cell's design, its job print and evidence; "
-                                "written by `make route-kit-ref`", "cells": cells}, indent=1, sort_keys=True) + "\n"
+    text = json.dumps({"about": ABOUT, "cells": cells}, indent=1, sort_keys=True) + "\n"
     wrote = write_if_changed(REFERENCE, text, normal=lambda t: t)
     print(f"routecheck: {REFERENCE.relative_to(ROOT)} " + ("written" if wrote else "unchanged"))
     return 0
@@ -555,10 +717,25 @@ def mk_rules() -> str:
     return "\n".join(out) + "\n"
 
 
+def _r2(v) -> str:
+    return "-" if v is None else f"{v:.2f}"
+
+
+def info(what: str, r: dict) -> str:
+    """What a result prints besides its verdict (rounded for print; the verdict compares exactly)."""
+    if what == "pins":
+        return r.get("summary", "")
+    aps = ", ".join(f"{p} {_r2(v['ours'])} vs {_r2(v['kit'])}" for p, v in (r.get("aps") or {}).items())
+    return (r.get("summary", "") + (f"; access points per context (ours vs kit {r.get('kit')}): {aps}" if aps else "")
+            + ("" if r.get("left") is None else f"; {r['left']} violation(s) left after routing at ours"))
+
+
 def main(argv=None) -> int:
+    from dataclasses import asdict
+
     from . import cells as C
     from .check import exit_code, record
-    from .notmet import NotMetError, keys, listed_verdict
+    from .notmet import NotMetError, listed, verdict
     argv = list(argv if argv is not None else sys.argv[1:])
     if argv == ["mk"]:
         sys.stdout.write(mk_rules())
@@ -574,26 +751,24 @@ def main(argv=None) -> int:
     ap.add_argument("--not-met", default=str(ROOT / "NOT_MET.md"))
     ap.add_argument("--no-record", action="store_true")
     a = ap.parse_args(argv)
+    subject = a.subject or a.cell
     try:
-        listed = keys(a.not_met, a.what)
+        table = listed(a.not_met, a.what)
         if a.what == "pins":
             t0 = time.time()
             r = dict(check_pins(C.get(a.cell), a.lef), seconds=time.time() - t0)
-            summ = r["summary"] if r["ok"] else "; ".join(r["problems"])
         else:
             r = run(a.cell, a.lef, a.out, a.subject)
-            aps = ", ".join(f"{p} {v['ours']} vs {v['kit']}" for p, v in r.get("aps", {}).items())
-            summ = (r.get("summary", "") + (f"; access points per context (ours vs kit {r.get('kit')}): {aps}" if aps else "")
-                    + ("" if r["ok"] else "; " + "; ".join(r["problems"])))
     except (EnvError, ValueError, NotMetError) as e:
         print(f"routecheck: error: {e}", file=sys.stderr)
         return 2
-    subject = a.subject or a.cell
-    ok, summ = listed_verdict(r["ok"], summ, subject, listed, a.not_met)
+    ok, verdict_text, lines = verdict(subject, r["figures"], r["fatal"], table, a.not_met)
+    summ = info(a.what, r) + (f"; {verdict_text}" if verdict_text else "")
+    detail = dict(r, figures=[asdict(f) for f in r["figures"]], verdict=lines)
     if a.no_record:
         print(("PASS " if ok else "FAIL ") + summ)
     else:
-        record(a.what, subject, ok, summ[:900], None, r.get("seconds", 0), detail=r)
+        record(a.what, subject, ok, summ[:900], None, r.get("seconds", 0), detail=detail)
     return exit_code(ok)
 
 
