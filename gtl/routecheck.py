@@ -708,11 +708,11 @@ def mk_rules() -> str:
            "RES_access := " + " ".join(f"build/results/access/{n}.json" for n in cells)]
     for n, c in cells.items():
         lef = c.lef.relative_to(ROOT)
-        out += [f"build/results/route/{n}.json: {lef} gtl/routecheck.py NOT_MET.md $(wildcard reports/route_kit.json) $(STAMP)/venv",
+        out += [f"build/results/route/{n}.json: {lef} gtl/routecheck.py gtl/notmet.py NOT_MET.md $(wildcard reports/route_kit.json) $(STAMP)/venv",
                 f"\t@$(PY) -m gtl.routecheck route {n} $(OK_IF_RECORDED)",
-                f"build/results/pins/{n}.json: {lef} gtl/routecheck.py NOT_MET.md $(STAMP)/venv",
+                f"build/results/pins/{n}.json: {lef} gtl/routecheck.py gtl/notmet.py NOT_MET.md $(STAMP)/venv",
                 f"\t@$(PY) -m gtl.routecheck pins {n} $(OK_IF_RECORDED)",
-                f"build/results/access/{n}.json: {lef} gtl/pinaccess.py gtl/routecheck.py NOT_MET.md $(STAMP)/venv",
+                f"build/results/access/{n}.json: {lef} gtl/pinaccess.py gtl/routecheck.py gtl/notmet.py NOT_MET.md $(STAMP)/venv",
                 f"\t@$(PY) -m gtl.pinaccess {n} $(OK_IF_RECORDED)"]
     return "\n".join(out) + "\n"
 

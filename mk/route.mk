@@ -5,10 +5,12 @@
 #   access Via1 access points per signal pin on the Metal2 track grids (gtl/pinaccess.py, issue 18):
 #          at least 2 at every placement of the cell on the site grid, from the LEF
 #   route  the router check: the cell between kit cells in 28 contexts, OpenROAD pin access and
-#          detailed routing (seed 42), against the kit's comparable cell at the same places on the
-#          same die; the kit side from reports/route_kit.json while its job is today's
+#          detailed routing (seed 42), against the kit's comparable cell in the same 28 contexts
+#          (the same rows and DUT positions, a job of its own on the same die); the kit side from
+#          reports/route_kit.json while its job is today's
 #   make route-kit-ref   the kit side of every cell's check, run now, into reports/route_kit.json
-# A failure passes only where a NOT_MET.md row names it (pins: `cell`, access: `cell`, route: `cell`).
+# A failure passes only where a NOT_MET.md row names that figure and its value is no worse
+# (pins: `cell/pin >= um`, access: `cell/pin >= n`, route: `cell/pin >= per context`; gtl/notmet.py).
 build/routecheck.mk: $(wildcard cells/*/cells.yaml) gtl/routecheck.py $(STAMP)/venv
 	@mkdir -p build
 	@$(PY) -m gtl.routecheck mk > $@.tmp && mv $@.tmp $@

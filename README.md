@@ -196,7 +196,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `xor` | KLayout XOR of Activ, GatPoly, Metal1 against all 84 kit cells in all 8 orientations: no cell of ours equals a kit cell | `make xor CELL=...` |
 | `test-damage` | every damaged copy in `tests/cases/` is caught by the check meant for it (spacing cut, only contact removed, A/Y swap in the schematic, model swap, edge shape in abutment, kit cells fed to the XOR check, the flop without reset gating of its master — a glitch) | `.venv/bin/python -m gtl.damage CASE` |
 | `test-unit` | bad input (unknown cell, malformed spec, missing tool, empty generator) gives a clear error and no half-written output; the CI itself (tests/test_ci.py, cases tests/cases/ci_*.yaml): KLayout runs the thread count asked, a kit named `nokit` is refused by make, set-up and a check, set-up and one check pass with an empty HOME, a check made to crash fails make while a recorded failure does not, a deleted or stray record fails the check table, a NaN measurement fails its check, every fixture is committed with its source named | |
-| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in 28 rows of its own on the same die (two jobs, every instance where the whole design puts it: for every row cell the split gives the same access points per pin and first-iteration counts, ours and the kit's, as the one design did: issue 31 compared the route records of e125421's CI run with those of the split, text for text), the kit's job taken from reports/route_kit.json while its print (netlist, placement, settings, every file's content, the script, OpenROAD's version) is today's (`make route-kit-ref`): fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin; prints first-iteration violations per instance, ours and the kit's. A failure passes only as a listed miss where NOT_MET.md names the cell (`pins: `cell``, `access: `cell``, `route: `cell``), and a listed cell that passes fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
+| `pins`, `access`, `route` (`make test-route`) | cells that survive a real flow (gtl/routecheck.py, gtl/pinaccess.py). `access`: from the LEF, the Via1 access points of every signal pin, at least 2 (gtl/pinaccess.py MIN_POINTS): the Metal2 tracks on which a Via1 lands on the pin with its Metal1 pad (Via1_XX or Via1_YY) 0.18 um from every other net's Metal1 in the cell and 0.075 um from the cell's left and right edges, and its track leaving up or down clear of other nets' Metal2; counted on ORFS's make_tracks.tcl Metal2 grid (0.42 um) and on the tech LEF's Metal2 pitch (0.48 um), the least over every placement of the cell on the 0.48 um site grid, flipped or not (tests/cases/pinaccess.yaml: each cause one grid step past its limit and at it). `pins`: from the LEF, every signal pin 0.22 um or more from the cell's left and right edges (M1.b 0.18 um less the 0.105 um at which the kit's nearest pin, sg13g2_and2_1 A, sits from its edge, plus the 0.145 um that a Via1_XX Metal1 pad reaches from a via centred on the pin's edge), and no more Metal2+ obstruction than the kit's comparable cell. `route`: the cell placed in 28 short rows (the 7 positions of a 0.48 um site against ORFS's 0.42 um Metal2 tracks x the cell flipped or not x its neighbours flipped or not) between two sg13g2_and2_1 (the kit cell whose pins come nearest its edges), every pin wired to a kit cell a few sites away, OpenROAD pin access and detailed routing (seed 42, 16 iterations), the kit's comparable cell in the same 28 contexts (the same rows and the same DUT position in each, so the same track phase: a job of its own on the same die; issue 44 moved it there from rows of its own 0.24 um off in track phase), the kit's job taken from reports/route_kit.json while its print (netlist, placement, settings, every file's content, the script, OpenROAD's version) is today's (`make route-kit-ref`): fails on a violation left at our cell or a pin with fewer access points per context than the kit's pin (compared unrounded), on a DRC report missing or with a line it cannot read, on a report whose markers differ from the log's count, on no signal pin; prints the violations after the router's iteration 1 per instance (drc.rpt-1.rpt), ours and the kit's. A failure passes only as a listed miss where a NOT_MET.md row names that pin with its value (`pins: `cell/pin >= um``, `access: `cell/pin >= n``, `route: `cell/pin >= per context``, `left` for violations left), no worse; the figure met, or any other failure, fails | `.venv/bin/python -m gtl.routecheck route gtl_xor2_1` |
 | `report_fresh` | reports/pnr.md regenerated under build/reports/ equals the committed one (run times and core counts aside) and names no machine path; reports/logic_vs_kit.md by the prints of its inputs, its manifest and a re-simulated sample (CI, above) | `python -m proofs.timing --fresh` |
 | `budget` | every check's runs of each tool within `.ci/budget.yaml` (CI, above) | `python -m gtl.cost` |
 | `prbs7`, `proof-faults` | a PRBS7 chain of our cells' Verilog models equals a Python LFSR (x^7+x^6+1) over the full period for all 127 seeds; the latch-mux with select and data swapped (model, schematic) and the flop with an inner node cut fail | `make prbs7` |
@@ -204,7 +204,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `lib_bench` | the independent Liberty check (`gtl/libbench`, which imports nothing from the characteriser): every state, input edge and constraint of every cell simulated on the extracted netlist at tt25 and ss125 with its own driver-shaped edges, deck writer and waveform measurements, at table points and off them (with its own interpolation error stated), against every entry of our Liberty as a tool reads it — delay, transition, timing_sense, internal power per `when` (and a group for every state the cell can be in), settled leakage per state, pin capacitance, setup, hold, recovery, removal, min_pulse_width (the narrowest pulse that still captures within 10 % push-out); tolerances and reasons in `gtl/libbench/tolerances.yaml`; a failing entry passes only where a NOT_MET.md row names its item and range; a factor of 2, swapped rise/fall, a swapped sense, setup as hold, min for max and a pulse width 10 % under the capture limit are caught, just-inside copies pass (`tests/cases/libbench_mutations.yaml`); report `reports/lib_bench.md` | `make lib-bench` |
 | `test-taps` | release 0.2 tap circuits at tt27 (27 C typical) and ss125 (125 C slow, rails +-10 %): every npn13G2 V_CE below 1.6 V over the whole transient (ngspice .meas), the stated swing, a cut collector load fails the swing check, the 33 mW 12.5 Gbps BiCMOS transmitter paper's swing formulas on three taps | `make test-taps` |
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only; it fails unless every rule the block's description asks for reports that it ran and the deck reached its end), Magic RC extraction (devices per model equal the flattened schematic's, at least one R and one C), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
-| `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must place at least one instance of ours and none of a dont_use kit cell (tests/test_gcd.py: each term just past its limit). The table ours / kit (area, power, first-iteration route violations, slacks; the detailed router's CPU seconds, a machine's figure, only in each run's record) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names it (`gcd: `kit``) | `make gcd` |
+| `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must map every function pnr/gcd.yaml counts to ours, at least the spec's count of each (flops, inverters, xor2), with every kit sequential cell (flops, scan flops, latches, clock gates) dont_use and none placed (tests/test_gcd.py, tests/test_pnr.py: each term at its limit and just past). The kit DRC's exit code, its logged error counts and the report's markers must agree (gtl/drc.py). The table ours / kit (area, power, first-iteration route violations, slacks; the detailed router's CPU seconds, a machine's figure, only in each run's record) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names that figure with its value (`gcd: `kit/drc/M1.b <= 1``): a crash, another rule, an LVS or STA failure or a worse count fails | `make gcd` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
 | `test-pnr` | the OpenROAD block `txrow` (PRBS7 -> 4:1 serialiser -> six-tap delay line, every gtl_ cell): merged GDS kit DRC zero errors and kit LVS match, OpenSTA at tt25 and ss125 (`pnr_sta_tt25`, `pnr_sta_ss125`) with our Liberty and routed parasitics (a pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks: tests/test_evidence.py runs a tiny block without its clock and without an output delay), gate-level Icarus simulation of the routed netlist (`pnr_gls_tt25`, `pnr_gls_ss125`) equals the PRBS7 reference at SER and every tap; damaged copies caught | `make pnr` |
 
