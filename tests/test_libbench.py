@@ -346,7 +346,7 @@ def _doubled_range(bad):
 
 
 def test_verdict_follows_not_met(tmp_path):
-    """tests/cases/listed_misses.yaml, lib_bench: gtl_inv_1's tt25 cell_rise doubled in a copy of the
+    """tests/cases/ci_listed_misses.yaml, lib_bench: gtl_inv_1's tt25 cell_rise doubled in a copy of the
     Liberty.  With today's list it passes on today's Liberty and fails on the copy; a row whose range
     holds every failing point's value passes it as a listed miss; a range one step (0.001) short at
     its top or at its bottom fails (worse); the row on today's Liberty fails as met now; a crash (the
@@ -372,7 +372,7 @@ def test_verdict_follows_not_met(tmp_path):
             assert t in p.stdout + p.stderr, (case["name"], t, p.stdout[-3000:], p.stderr[-2000:])
 
 
-CASES_LM = yaml.safe_load((ROOT / "tests" / "cases" / "listed_misses.yaml").read_text())
+CASES_LM = yaml.safe_load((ROOT / "tests" / "cases" / "ci_listed_misses.yaml").read_text())
 
 
 def _garbled(tmp_path) -> Path:

@@ -1,6 +1,6 @@
 """A listed miss excuses its own figure only (issue 44): how gtl/notmet.py reads a row's keys and
 judges a check's figures against them.  Made-up rows and figures, no tool run.  Each check that
-reads NOT_MET.md has its own cases beside its other tests (tests/cases/listed_misses.yaml: access,
+reads NOT_MET.md has its own cases beside its other tests (tests/cases/ci_listed_misses.yaml: access,
 footprint, lib_bench; tests/test_route.py: route, pins; tests/test_pnr.py: gcd)."""
 import math
 import subprocess

@@ -176,11 +176,11 @@ ACCESS_ROW = "| pins (access: `gtl_inv_1/A >= 1`) | 2 | 1 | here |\n"
 NM_HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
 
 
-@pytest.mark.parametrize("case", yaml.safe_load((ROOT / "tests" / "cases" / "listed_misses.yaml").read_text())["access"],
+@pytest.mark.parametrize("case", yaml.safe_load((ROOT / "tests" / "cases" / "ci_listed_misses.yaml").read_text())["access"],
                          ids=lambda c: c["name"])
 def test_cli_listed_miss_is_its_own_figure_only(tmp_path, case):
     """A row (access: `gtl_inv_1/A >= 1`) excuses pin A at 1 access point and nothing else
-    (tests/cases/listed_misses.yaml, access): A at 0 (one step worse) fails, at 1 passes as a listed
+    (tests/cases/ci_listed_misses.yaml, access): A at 0 (one step worse) fails, at 1 passes as a listed
     miss, at 2 fails as met now; pin Y failing beside a listed A fails; a LEF that cannot be read
     (the listed subject's check cannot run) fails; with no row a failing pin fails."""
     from gtl import cells as C

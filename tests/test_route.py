@@ -2,7 +2,7 @@
 just past them on each side and just inside, ours and the kit's DUT at the same place in every
 context, the verdict on planted router evidence (one instance failing among many; access points
 compared unrounded; each DRC report missing, unparsed or one marker off the log's count), each
-check's NOT_MET.md listing through main() (tests/cases/route_listed.yaml), and garbled or missing
+check's NOT_MET.md listing through main() (tests/cases/ci_route_listed.yaml), and garbled or missing
 input.  One OpenROAD run (the old xor2 pin, 4 iterations, our side only); make test-route runs
 the real check on every cell."""
 import json
@@ -357,7 +357,7 @@ def test_parse_drc_reads_a_real_report_and_refuses_the_rest(tmp_path):
 
 # ---------------------------------------------------------------- NOT_MET listing --------------
 NM_HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
-LISTED = yaml.safe_load((ROOT / "tests" / "cases" / "route_listed.yaml").read_text())
+LISTED = yaml.safe_load((ROOT / "tests" / "cases" / "ci_route_listed.yaml").read_text())
 
 
 def _not_met(tmp_path, check, keys):
@@ -369,7 +369,7 @@ def _not_met(tmp_path, check, keys):
 
 @pytest.mark.parametrize("case", LISTED["route"], ids=lambda c: c["name"])
 def test_route_listed_miss_is_its_own_figure_only(tmp_path, monkeypatch, capsys, case):
-    """tests/cases/route_listed.yaml, route: main() on planted router evidence (run() replaced by
+    """tests/cases/ci_route_listed.yaml, route: main() on planted router evidence (run() replaced by
     the planted judge(); no OpenROAD) against a one-row NOT_MET.md."""
     B = Bench(tmp_path)
     ours = B.side("ours", aps=case["aps"], rc=case.get("openroad_rc", 0),
@@ -408,7 +408,7 @@ def _lef_copy(tmp_path, case):
 
 @pytest.mark.parametrize("case", LISTED["pins"], ids=lambda c: c["name"])
 def test_pins_listed_miss_is_its_own_figure_only(tmp_path, capsys, case):
-    """tests/cases/route_listed.yaml, pins: main() on a copy of gtl_xor2_1's LEF with a pin moved or
+    """tests/cases/ci_route_listed.yaml, pins: main() on a copy of gtl_xor2_1's LEF with a pin moved or
     Metal2 obstructions added (a deliberate test bug in a copy, never in the product) against a
     one-row NOT_MET.md."""
     f = _lef_copy(tmp_path, case)

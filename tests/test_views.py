@@ -338,12 +338,12 @@ def test_footprints_group_the_drives_of_one_function():
     assert by_corner["tt25"]["gtl_dfrbpq_1"] == by_corner["tt25"]["gtl_dfrbpq_2"]
 
 
-FP_CASES = yaml.safe_load((ROOT / "tests" / "cases" / "listed_misses.yaml").read_text())["footprint"]
+FP_CASES = yaml.safe_load((ROOT / "tests" / "cases" / "ci_listed_misses.yaml").read_text())["footprint"]
 
 
 @pytest.mark.parametrize("case", FP_CASES["cases"], ids=lambda c: c["name"])
 def test_footprint_listed_miss_is_its_own_figure_only(tmp_path, case):
-    """tests/cases/listed_misses.yaml, footprint: the row lists gtl_sdfrbp_1's footprint at tt25 as
+    """tests/cases/ci_listed_misses.yaml, footprint: the row lists gtl_sdfrbp_1's footprint at tt25 as
     the plain flops' (gtl_dfrbp); made-up footprints at two corners."""
     from gtl.notmet import listed
     nm = tmp_path / "NOT_MET.md"

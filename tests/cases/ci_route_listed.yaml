@@ -9,6 +9,9 @@
 # 28 patterns, `left` violations left after routing at our DUT instances, the OpenROAD exit code.
 # One step of an access-point figure is one access point over the 28 patterns (1/28): 139/28 =
 # 4.964285..., listed as `>= 4.9642`.
+case: ci_route_listed
+check: route
+record: false   # a case of the CI itself (what a NOT_MET.md row excuses): no damage record
 route:
   - name: y_at_listed_value
     why: "Y at 139/28, the row's value; A and left meet their limits: a listed miss"

@@ -7,6 +7,9 @@
 # access: gtl/pinaccess.py on gtl_inv_1's pins; the row is `access: `gtl_inv_1/A >= 1``.
 # A [0.96, 1.74] gives A 2 points (the limit), [0.96, 1.6] 1, [0.96, 1.2] 0 (least over every
 # placement on the 0.42 and 0.48 um grids); Y [3.0, 1.5, 4.0, 1.8] gives 2, [3.0, 0.5, 3.8, 0.9] 1.
+case: ci_listed_misses
+check: notmet
+record: false   # a case of the CI itself (what a NOT_MET.md row excuses): no damage record
 access:
   - name: at_listed_value
     why: "A at 1 point, the row's value, Y at its limit: a listed miss"

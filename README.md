@@ -117,7 +117,7 @@ cost table, the check table and the list of figures not met:
   that a check reads names each figure exactly, `<check>: `<subject>/<item> <bound>`` with the
   measured value as the bound (`>= 4.43`, `<= 1`, `in 1..1.27`, `= gtl_dfrbp`), and excuses that
   figure only: a crash, a missing report, another item or a worse value still fails, and the figure
-  met fails as "met now" (gtl/notmet.py; cases per check in tests/cases/listed_misses.yaml,
+  met fails as "met now" (gtl/notmet.py; cases per check in tests/cases/ci_listed_misses.yaml,
   tests/test_route.py and tests/test_gcd.py).
 - **Our Liberty against an independent bench.** `make lib-bench` (gtl/libbench, which shares no
   code with the characteriser) simulates every state, input edge and constraint of every cell at
