@@ -32,10 +32,10 @@ their section; "issue N" where the measurement was made in an issue).
 | first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations; issue 39's gcd run (flops redrawn without Metal2): whole block 147 vs 119; issue 18's gcd run (the flop family's pins redrawn as Metal1 bars, synthesis now maps the kit's Q-only flops to gtl_dfrbpq_1 x35, reports/gcd.md): whole block 220 vs 119, mostly Metal2 spacing (141) and shorts (51); per instance not measured in gcd. In the router check's 28 contexts (gtl/routecheck.py route, issue 18) every flop of the family has 0 first-iteration violations, as the kit's | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
 | characterisation cost of a flop per corner | at least 3 x lower than at 3b7c623: <= 383 CPU-s per flop and corner | gtl_dfrbp_1 2190 CPU-s, gtl_sdfrbp_1 12640 CPU-s at ffm40 (issue 13's full run, 8 ngspice jobs on 8 cores: every case of every arc at every point, every input edge in every state on a fresh instance, every case of every constraint; sdfrbp: arcs 4190, pins 2010, constraints 6450); 1150 CPU-s per flop before issue 13; issue 39's `make lib` of the two redrawn flops: 45 300 CPU-s for both at the three corners (6288 s, 8 ngspice jobs on 8 cores), 7550 CPU-s per flop and corner on average | stated: issue 21, Deliver 2; measured: issue 21, issue 13 (`make lib-full` log) |
 | ORFS's own ihp-sg13g2 gcd, kit cells only, kit DRC of the merged GDS (gcd: `kit/drc/M1.b <= 1`) | 0 errors (both runs DRC 0, issue 39) | 1 error, M1.b (0.165 um against 0.18 um): the router's Via1 Metal1 pad on sg13g2_and2_1 pin A (a kit pin 0.105 um from its cell's left edge) against the Metal1 of the sg13g2_decap_4 abutting it, at x 102.72 um; kit cells, kit LEF and ORFS platform files only, none of ours (public issue IHP-Open-PDK#734 reports M1.b at the same and2_1 pin from the 0.42 um Metal2 tracks); LVS match, tt25 setup / hold WNS +0.381 / +0.295 ns | stated: issue 39, Deliver 3 (pnr/gcd.yaml limits); measured: issue 39 (`python -m pnr.gcd run kit`, OR_SEED 42, 2 cores) |
-| Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold@ffm40`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md) |
+| Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold/fall_constraint@ffm40 in 1..1.0142`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed, +1.0142 allowed differences (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md); the values in allowed differences: issue 44 (`python -m gtl.libbench run --cells <cell> --corners <corner>`, then the check's findings on lib/, the same Liberty) |
 | Via1 access points per signal pin on the Metal2 track grids, least over every placement on the site grid (access: `gtl_sdfrbp_1/Q >= 1`, `gtl_sdfrbp_1/Q_N >= 0`, `gtl_sdfrbp_1/CLK >= 1`, `gtl_sdfrbp_1/D >= 0`, `gtl_sdfrbp_1/RESET_B >= 1`, `gtl_sdfrbp_1/SCD >= 0`, `gtl_sdfrbp_1/SCE >= 0`, `gtl_inv_1/Y >= 0`, `gtl_inv_1/A >= 0`, `gtl_inv_2/A >= 0`, `gtl_inv_4/A >= 0`, `gtl_inv_8/A >= 0`, `gtl_xor2_1/X >= 0`, `gtl_xor2_1/A >= 1`, `gtl_xor2_1/B >= 0`, `gtl_sermux2_1/Z >= 0`, `gtl_sermux2_1/D0 >= 1`, `gtl_sermux2_1/D1 >= 1`, `gtl_sermux2_1/CLK >= 1`) | at least 2 per signal pin (gtl/pinaccess.py, MIN_POINTS) | gtl_sdfrbp_1 Q 1, Q_N 0, CLK 1, D 0, RESET_B 1, SCD 0, SCE 0 (not redrawn: its Liberty was being re-characterised from its drawing in issue 18); gtl_inv_1 A 0, Y 0; gtl_inv_2 A 0 (Y 2); gtl_inv_4 A 0 (Y 4); gtl_inv_8 A 0 (Y 8); gtl_xor2_1 X 0, A 1, B 0; gtl_sermux2_1 Z 0, D0 1, D1 1, CLK 1 (issue 18 redrew the plain flops only: gtl_dfrbp_1 from Q 1, Q_N 0, CLK 1, D 1, RESET_B 1 to 2, 3, 2, 2, 2). The kit's cells by the same count: sg13g2_dfrbpq_1 D 0, Q 0, CLK 1, RESET_B 1; sg13g2_dfrbp_2 D 0, RESET_B 1, CLK 1, Q 2, Q_N 1; sg13g2_inv_1 A 0, Y 0 | stated: gtl/pinaccess.py; measured: issue 18 (`python -m gtl.pinaccess <cell>`, make test-route) |
 | OpenROAD access points per pin-access context, our flops' D (drive 2) and gtl_dfrbp_1's Q_N against the kit's comparable pins, in the same 28 contexts (route: `gtl_dfrbp_1/Q_N >= 5.3928`, `gtl_dfrbp_2/D >= 4.4285`, `gtl_dfrbpq_2/D >= 4.4285`) | no fewer than the kit's comparable pin (gtl/routecheck.py, the router check), compared unrounded | gtl_dfrbp_2 and gtl_dfrbpq_2 D 124 access points over 28 patterns (4.4286 per context) against 172 (6.1429) for sg13g2_dfrbp_2 / sg13g2_dfrbpq_2 D (their D pin is larger than the drive-1 flops', where the kit has 84 and ours passes); gtl_dfrbp_1 Q_N 151 (5.3929) against sg13g2_dfrbp_1 Q_N 154 (5.5000): found when the kit's cell was moved into our rows (issue 44; in rows of its own, 0.24 um off in track phase, it had 150 and ours passed); every other pin of the flops at or above the kit's; no violation left after routing, 0 after the router's iteration 1 at ours and the kit's; gtl.pinaccess counts D 2 and Q_N 3 on both track grids | stated: gtl/routecheck.py; measured: issue 44 (`python -m gtl.routecheck kit-ref`, then `python -m gtl.routecheck route <cell>`, seed 42, 28 contexts; issue 18 for D in the old contexts) |
 | Liberty footprints group the drives of one function, and no two functions share one (footprint: `gtl_sdfrbp_1/cell_footprint@tt25 = gtl_dfrbp`, `gtl_sdfrbp_1/cell_footprint@ss125 = gtl_dfrbp`, `gtl_sdfrbp_1/cell_footprint@ffm40 = gtl_dfrbp`) | the scan flop under its own footprint, as the kit's sdfrbp (tests/test_views.py, test_footprints_group_the_drives_of_one_function) | gtl_sdfrbp_1's Liberty says cell_footprint gtl_dfrbp, the plain flops' (the family's default): its own footprint in its description makes its Liberty stale, and issue 18's re-characterisation of it (unchanged layout, 7 ngspice jobs at low priority beside the new flops') was stopped unfinished, tt25 done and ss125 in part, so that the new flops' Liberty and reports could finish; the resizer does not swap it for gtl_dfrbp_1/_2, whose pins differ | stated: issue 18, Deliver 2; measured: lib/gtl_stdcell_*.lib (gtl_sdfrbp_1 cell_footprint) |
-| Liberty of gtl_dfrbp_2 against the independent bench, the reset arcs (lib_bench: `gtl_dfrbp_2/Q_N<-RESET_B/delay`, `gtl_dfrbp_2/Q<-RESET_B/power@ffm40`) | delay within 5 % + 0.002 ns, internal power within 10 % + 0.0003 pJ of the bench (gtl/libbench/tolerances.yaml) | Q_N <- RESET_B (preset, Q_N rising) cell_rise: Liberty 5.3-6.1 % slower than the bench at 20 points over tt25, ss125 and ffm40 (worst tt25 0.5258 vs 0.4954 ns at 0.0186 ns, 0.0468 pF); RESET_B fall power at ffm40: Liberty 0.05227 vs bench 0.04544 pJ (+15 %) at 2.507 ns, 0.6 pF; both on the pessimistic side; every other of the 936 entries within; gtl_dfrbp_1 (the same circuit at drive 1) passes every entry | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report` after `python -m gtl.views lib` characterised the new flops, reports/lib_bench.md) |
-| Liberty of gtl_dfrbpq_2 against the independent bench, Q transition at reset (lib_bench: `gtl_dfrbpq_2/Q<-RESET_B/transition`) | within 8 % + 0.002 ns of the bench (gtl/libbench/tolerances.yaml, transition) | Q <- RESET_B (clear, Q falling) fall_transition at 0.05 ns, 0.015 pF (a point between the table's grid points): Liberty 0.08511 vs bench 0.09501 ns at tt25 (-10.4 %), 0.1346 vs 0.15 ns at ss125 (-10.3 %), the Liberty optimistic; every other of the 672 entries within | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report`, reports/lib_bench.md) |
+| Liberty of gtl_dfrbp_2 against the independent bench, the reset arcs (lib_bench: `gtl_dfrbp_2/Q_N<-RESET_B/delay/cell_rise@tt25 in 1..1.1340`, `gtl_dfrbp_2/Q_N<-RESET_B/delay/cell_rise@ss125 in 1..1.1520`, `gtl_dfrbp_2/Q_N<-RESET_B/delay/cell_rise@ffm40 in 1..1.1000`, `gtl_dfrbp_2/Q<-RESET_B/power/fall_power@ffm40 in 1..1.4102`) | delay within 5 % + 0.002 ns, internal power within 10 % + 0.0003 pJ of the bench (gtl/libbench/tolerances.yaml) | Q_N <- RESET_B (preset, Q_N rising) cell_rise: Liberty 5.3-6.1 % slower than the bench at 20 points over tt25, ss125 and ffm40 (worst tt25 0.5258 vs 0.4954 ns at 0.0186 ns, 0.0468 pF); in allowed differences (Liberty - bench over 5 % + 0.002 ns): +1.0009..+1.1339 at tt25 (7 points), +1.0214..+1.1520 at ss125 (8), +1.0406..+1.0999 at ffm40 (5); RESET_B fall power at ffm40: Liberty 0.05227 vs bench 0.04544 pJ (+15 %, +1.4102 allowed differences) at 2.507 ns, 0.6 pF; both on the pessimistic side; every other of the 936 entries within; gtl_dfrbp_1 (the same circuit at drive 1) passes every entry | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report` after `python -m gtl.views lib` characterised the new flops, reports/lib_bench.md); the values in allowed differences: issue 44 (`python -m gtl.libbench run --cells <cell> --corners <corner>`, then the check's findings on lib/, the same Liberty) |
+| Liberty of gtl_dfrbpq_2 against the independent bench, Q transition at reset (lib_bench: `gtl_dfrbpq_2/Q<-RESET_B/transition/fall_transition@tt25 in -1.0311..-1`, `gtl_dfrbpq_2/Q<-RESET_B/transition/fall_transition@ss125 in -1.0998..-1`) | within 8 % + 0.002 ns of the bench (gtl/libbench/tolerances.yaml, transition) | Q <- RESET_B (clear, Q falling) fall_transition at 0.05 ns, 0.015 pF (a point between the table's grid points): Liberty 0.08511 vs bench 0.09501 ns at tt25 (-10.4 %), 0.1346 vs 0.15 ns at ss125 (-10.3 %), the Liberty optimistic (-1.0310 and -1.0998 allowed differences); every other of the 672 entries within | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report`, reports/lib_bench.md); the values in allowed differences: issue 44 (`python -m gtl.libbench run --cells <cell> --corners <corner>`, then the check's findings on lib/, the same Liberty) |
 | CI on two cores: `.ci/run` on a fresh clone, empty HOME, NPROC=2 on two cores, every check kept | within 30 minutes (1800 s) on 2 cores (issue 31, Deliver 5) | e125421: 4512 s on 2 cores (issue 18's closing run); issue 31's local run of this tree on 6 cores: 2195 s (lib_bench's 6046 ngspice runs at tt25 and ss125 are about half of all CPU-s: `make test`'s cost table); the 2-core run of issue 31 is in its closing note | stated: issue 31, Deliver 5; measured: issue 18 (stop 42), issue 31 (`.ci/run`, build/cost/ci.tsv) |
