@@ -29,7 +29,7 @@ their section; "issue N" where the measurement was made in an issue).
 | BCML tap against the pure-MOS tap, equal swing and tail, extracted, tt 27 C | BCML at least 30 % faster than C3MOS at 2 mA and at 5 mA | 5 mA: 18.5 vs 23.2 ps rise at 50 fF (20 % faster); 2 mA: 19.9 vs 16.7 ps (19 % slower; 12 % slower at 70 fF: 21.0 vs 18.7 ps), since the inverters' pin redraw (issue 39; before: 21 % faster / 18 % slower); issue 23: 23 % faster / 9-15 % slower | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables), reports/taps/taps.md (“A Low Switching Time BiCMOS CML Transmitter” Table 1 beside ours: +27 % / -9 % schematic) |
 | maximum NRZ rate of the BCML tap, 5 mA | >= 40 Gb/s (PRBS7 eye keeps 80 % of the swing) | 20.0 Gb/s extracted (25.0 schematic) at 50 and 70 fF, 27 C; issue 23: 20.6-21.5 Gb/s | stated: issue 23, Deliver 3; measured: reports/blocks.md (Measured tables, gtl_tap_bcml_5m, max rate) |
 | tap differential swing over PVT, -40 to 125 C, rails +-10 % | 600 mV (2 x swing_se) within +-10 %, the request's figure as issue 14 reads it (taps/checks.py allows +-20 %) | 501-665 mV (-16.5 % / +10.8 %) over the schematic sweep (worst: BCML 5 mA 501 mV at -40 C); extracted blocks worst -10.6 % (gtl_tap_bcml_5m) | stated: taps/design.yaml (swing_se), issue 14, Deliver 3; measured: reports/taps/corners.md (swing min...max), reports/blocks_corners.md (worst swing deviation) |
-| first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations; issue 39's gcd run (flops redrawn without Metal2): whole block 147 vs 119; issue 18's gcd run (the flop family's pins redrawn as Metal1 bars, synthesis now maps the kit's Q-only flops to gtl_dfrbpq_1 x35, reports/gcd.md): whole block 220 vs 119, mostly Metal2 spacing (141) and shorts (51); per instance not measured in gcd. In the router check's 28 contexts (gtl/routecheck.py route, issue 18) every flop of the family has 0 first-iteration violations, as the kit's | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
+| first-iteration detailed-route violations touching gtl_dfrbp_1, per instance, ORFS with our cells vs kit-only | no worse than the kit's equivalent flop | 0.21 per gtl_dfrbp_1 vs 0.02 per sg13g2_dfrbpq_1 (first design), 0.63 vs 0.09 (gcd); whole blocks 284 vs 149 and 314 vs 119 violations; issue 39's gcd run (flops redrawn without Metal2): whole block 147 vs 119; issue 18's gcd run (the flop family's pins redrawn as Metal1 bars, synthesis now maps the kit's Q-only flops to gtl_dfrbpq_1 x35, reports/gcd.md): whole block 220 vs 119, mostly Metal2 spacing (141) and shorts (51); per instance not measured in gcd. In the router check's 28 contexts (gtl/routecheck.py route, issue 18) every flop of the family has 0 violations after the router's iteration 1, as the kit's (issue 44: the report that check read is written after iteration 1, not 0, so its "first-iteration" figure was iteration 1's; in the same contexts as the kit's since issue 44: 0 again) | stated: issue 19, Deliver 2; measured: issues 18 and 19 (pins in cells/dfrbp/gtl_dfrbp_1.lef) |
 | characterisation cost of a flop per corner | at least 3 x lower than at 3b7c623: <= 383 CPU-s per flop and corner | gtl_dfrbp_1 2190 CPU-s, gtl_sdfrbp_1 12640 CPU-s at ffm40 (issue 13's full run, 8 ngspice jobs on 8 cores: every case of every arc at every point, every input edge in every state on a fresh instance, every case of every constraint; sdfrbp: arcs 4190, pins 2010, constraints 6450); 1150 CPU-s per flop before issue 13; issue 39's `make lib` of the two redrawn flops: 45 300 CPU-s for both at the three corners (6288 s, 8 ngspice jobs on 8 cores), 7550 CPU-s per flop and corner on average | stated: issue 21, Deliver 2; measured: issue 21, issue 13 (`make lib-full` log) |
 | ORFS's own ihp-sg13g2 gcd, kit cells only, kit DRC of the merged GDS (gcd: `kit/drc/M1.b <= 1`) | 0 errors (both runs DRC 0, issue 39) | 1 error, M1.b (0.165 um against 0.18 um): the router's Via1 Metal1 pad on sg13g2_and2_1 pin A (a kit pin 0.105 um from its cell's left edge) against the Metal1 of the sg13g2_decap_4 abutting it, at x 102.72 um; kit cells, kit LEF and ORFS platform files only, none of ours (public issue IHP-Open-PDK#734 reports M1.b at the same and2_1 pin from the 0.42 um Metal2 tracks); LVS match, tt25 setup / hold WNS +0.381 / +0.295 ns | stated: issue 39, Deliver 3 (pnr/gcd.yaml limits); measured: issue 39 (`python -m pnr.gcd run kit`, OR_SEED 42, 2 cores) |
 | Liberty of gtl_sermux2_1 against the independent bench, D1 hold (lib_bench: `gtl_sermux2_1/D1/hold/fall_constraint@ffm40 in 1..1.0142`) | within 5 % + 0.010 ns of the bench (gtl/libbench/tolerances.yaml, hold) | ffm40, D1 hold_rising fall_constraint (related CLK) at 0.25 ns data / 0.08 ns clock slew, worst case D0 = 0: Liberty -120.4 ps, bench -137.6 ps, a difference of 17.2 ps against 16.9 ps allowed, +1.0142 allowed differences (the Liberty on the pessimistic side); the other 962 entries at tt25/ss125/ffm40 within; the cell passed every entry before its redraw without Metal2 | stated: gtl/libbench/tolerances.yaml; measured: issue 39 (`make lib-bench-report` after `make lib` re-characterised the redrawn latch-mux, reports/lib_bench.md); the values in allowed differences: issue 44 (`python -m gtl.libbench run --cells <cell> --corners <corner>`, then the check's findings on lib/, the same Liberty) |
