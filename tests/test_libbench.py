@@ -304,13 +304,13 @@ def test_mutations_caught():
 
 
 # ------------------------------------------------------------------------------------ the verdict
-def _check_with(tmp_path, text, lib_dir=None):
+def _check_with(tmp_path, text, lib_dir=None, cells=()):
     import subprocess
     nm = tmp_path / "NOT_MET.md"
     nm.write_text(text)
     return subprocess.run([sys.executable, "-m", "gtl.libbench", "check", "--not-met", str(nm),
-                           "--lib-dir", str(lib_dir or ROOT / "lib"), "--report", str(tmp_path / "r.md")],
-                          cwd=ROOT, capture_output=True, text=True)
+                           "--lib-dir", str(lib_dir or ROOT / "lib"), "--report", str(tmp_path / "r.md")]
+                          + (["--cells", *cells] if cells else []), cwd=ROOT, capture_output=True, text=True)
 
 
 def _libs_with_inv1_delay_doubled(tmp_path, tables=("cell_rise",)) -> Path:
@@ -366,7 +366,7 @@ def test_verdict_follows_not_met(tmp_path):
         a_, b_ = a + case.get("lo_step", 0) * 0.001, b + case.get("hi_step", 0) * 0.001
         item = ITEM.replace("@tt25", "@" + case.get("corner", "tt25"))
         rows = [row(item, a_, b_)] if case.get("listed", True) else []
-        p = _check_with(tmp_path, _not_met_with(text, rows), lib)
+        p = _check_with(tmp_path, _not_met_with(text, rows), lib, cells=["gtl_inv_1"])
         assert p.returncode == case["rc"], (case["name"], p.stdout[-3000:], p.stderr[-2000:])
         for t in case["says"]:
             assert t in p.stdout + p.stderr, (case["name"], t, p.stdout[-3000:], p.stderr[-2000:])
