@@ -360,9 +360,10 @@ def test_verdict_follows_not_met(tmp_path):
     lo, hi = _doubled_range(bad)
     row = lambda item, a, b: f"| inv_1 delay (lib_bench: `gtl_inv_1/{item} in {a:.3f}..{b:.3f}`) | t | m | w |"
     a, b = math.floor(lo * 1000) / 1000, math.ceil(hi * 1000) / 1000
+    libs = {"doubled": bad, "today": ROOT / "lib", "garbled": _garbled(tmp_path),
+            "doubled_both": _libs_with_inv1_delay_doubled(tmp_path / "both", tables=("cell_rise", "cell_fall"))}
     for case in CASES_LM["lib_bench"]:
-        lib = {"doubled": bad, "today": ROOT / "lib", "doubled_both": _libs_with_inv1_delay_doubled(
-            tmp_path / "both", tables=("cell_rise", "cell_fall")), "garbled": _garbled(tmp_path)}[case["lib"]]
+        lib = libs[case["lib"]]
         a_, b_ = a + case.get("lo_step", 0) * 0.001, b + case.get("hi_step", 0) * 0.001
         item = ITEM.replace("@tt25", "@" + case.get("corner", "tt25"))
         rows = [row(item, a_, b_)] if case.get("listed", True) else []
