@@ -35,6 +35,9 @@ kitcells: $(KIT_PEX)
 # for a reason other than the run time.  make test does not regenerate it: report_fresh checks the
 # committed report against today's inputs and a fixed sample of its simulations re-run
 # (proofs/fresh.py via proofs/timing.py --fresh, about 200 CPU-s).
+# tests/test_timing_fresh.py (make test-unit) renders the committed report from its manifest; its
+# netlist table reads these extracted netlists, so they come first (a 2-core run met the race)
+test-unit: $(RES_pex) $(KIT_PEX)
 logic-vs-kit: proofs/timing.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) $(STAMP)/venv
 	@$(PY) -m proofs.timing --report reports/logic_vs_kit.md
 build/results/report_fresh/logic_vs_kit.md.json: proofs/timing.py proofs/fresh.py proofs/kitcells.py corners.yaml $(RES_pex) $(KIT_PEX) \
