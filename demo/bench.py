@@ -8,7 +8,8 @@ Circuit (one deck per corner; everything from demo/demo.yaml, rails from taps/su
   * the shared on-chip load = the extracted gtl_term_rppd_5m block, an ideal far-end R_L per side to
     vcc (matched, doubly terminated, as taps/fir.py), 50 fF per output node;
   * the tap inputs as the routed row block delivers them: TAPk = the PRBS7 serial stream delayed by
-    k+1 symbols (pnr/block.py expected(), same seed, reset state 0 before the pipeline fills), each
+    k + tap0_latency symbols (pnr/block.py expected(lead=tap0_latency), demo/demo.yaml: 1, the streams
+    of release 0.3; same seed, reset state 0 before the pipeline fills), each
     through the block's own tap driver gtl_inv_{tap_drives[k]} (the tapinv model of taps/bench.py with
     the gtl_inv sizes) from ideal flop outputs Q_N (the driver's input) and, for the complementary tap
     input, a second driver of the same drive from Q.  A coefficient of sign -1 swaps DP/DN.
@@ -121,7 +122,7 @@ def streams(n: int) -> list[list[int]]:
     """The bit each TAPk carries in symbol periods 0..n-1 (pnr/block.py expected(); None = pipeline
     not filled = the flops' reset state 0, and TAPk = Q)."""
     from pnr.block import expected
-    e = expected(row_block(), n, int(config()["bench"]["ser_latency"]))
+    e = expected(row_block(), n, lead=int(config()["bench"]["tap0_latency"]))
     return [[0 if v is None else int(v) for v in e[f"TAP{k}"]] for k in range(len(taps()))]
 
 

@@ -24,7 +24,7 @@ CASES = ROOT / "tests" / "cases"
 # per-cell checks of mk/views.mk (gtl/views.py); those of mk/cells.mk come from gtl/mkrules.py
 VIEW_CHECKS = ("lef", "lef_regen", "lib_fresh", "arc", "lib_bench")    # lib_bench: mk/libbench.mk
 ROUTE_CHECKS = ("pins", "access", "route")                                # mk/route.mk
-PNR_CHECKS = ("pnr_lef", "pnr_flow", "pnr_cover", "pnr_drc", "pnr_lvs")
+PNR_CHECKS = ("pnr_lef", "pnr_flow", "pnr_cover", "pnr_drc", "pnr_lvs", "pnr_rate")
 # reports `make test` regenerates under build/reports and compares with the committed ones
 FRESH_REPORTS = ("logic_vs_kit.md", "pnr.md")
 
@@ -71,7 +71,7 @@ def expected() -> set[tuple[str, str]]:
     top = yaml.safe_load((ROOT / "pnr" / "block.yaml").read_text())["top"]
     out |= {(c, top) for c in PNR_CHECKS}
     for k in K.corner_set("signoff"):
-        out |= {(f"pnr_sta_{k}", top), (f"pnr_gls_{k}", top)}
+        out |= {(f"pnr_sta_{k}", top), (f"pnr_skew_{k}", top), (f"pnr_gls_{k}", top)}
     out.add(("prbs7", "chain_127_seeds"))
     gcd = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())          # mk/gcd.mk
     out |= {("gcd", v) for v in gcd["variants"]}

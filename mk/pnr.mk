@@ -1,6 +1,6 @@
 # Issue 5: the routed block txrow (pnr/): ORFS from our folder, then sign-off of the merged GDS.
-#   make pnr        flow + DRC + LVS + STA + gate-level sim at corners.yaml's set signoff
-#                   (tt25, ss125) + coverage, reports/pnr.md
+#   make pnr        flow + DRC + LVS + rate search + STA + tap skew + gate-level sim at
+#                   corners.yaml's set signoff (tt25, ss125) + coverage, reports/pnr.md
 #   make test-pnr   the same, plus the damaged copies (tests/cases/pnr_*.yaml) and unit tests
 # Each step records its verdict (build/results/pnr_*/txrow.json); exit code 3 = recorded failure ($(OK_IF_RECORDED)),
 # so make goes on and gtl.checktable reports it; exit code 2 (bad input, missing tool) stops make.
@@ -19,9 +19,14 @@ $(call pnr_rec,pnr_drc): $(call pnr_rec,pnr_flow)
 	@$(PY) -m pnr.signoff drc $(OK_IF_RECORDED)
 $(call pnr_rec,pnr_lvs): $(call pnr_rec,pnr_flow)
 	@$(PY) -m pnr.signoff lvs $(OK_IF_RECORDED)
-# corners.yaml's set signoff; tests/test_pnr.py checks this list against the table
+# the rate search (issue 29): STA over pnr/block.yaml's clock.search periods at each sign-off corner;
+# its record holds the signed-off periods that STA and the gate-level simulation run at
+$(call pnr_rec,pnr_rate): $(call pnr_rec,pnr_flow) NOT_MET.md
+	@$(PY) -m pnr.rate $(OK_IF_RECORDED)
+# corners.yaml's set signoff; tests/test_pnr.py checks this list against the table.  One STA run per
+# corner records its sign-off (pnr_sta_<k>) and the tap-to-tap skew at the pins (pnr_skew_<k>)
 PNR_CORNERS := tt25 ss125
-$(foreach k,$(PNR_CORNERS),$(call pnr_rec,pnr_sta_$(k))) &: $(call pnr_rec,pnr_flow)
+$(foreach k,$(PNR_CORNERS),$(call pnr_rec,pnr_sta_$(k)) $(call pnr_rec,pnr_skew_$(k))) &: $(call pnr_rec,pnr_rate)
 	@$(PY) -m pnr.signoff sta $(OK_IF_RECORDED)
 define pnr_gls_rule
 $(call pnr_rec,pnr_gls_$(1)): $(call pnr_rec,pnr_sta_$(1))
@@ -29,7 +34,7 @@ $(call pnr_rec,pnr_gls_$(1)): $(call pnr_rec,pnr_sta_$(1))
 endef
 $(foreach k,$(PNR_CORNERS),$(eval $(call pnr_gls_rule,$(k))))
 
-PNR_CHECKS := $(foreach c,pnr_flow pnr_cover pnr_drc pnr_lvs $(foreach k,$(PNR_CORNERS),pnr_sta_$(k) pnr_gls_$(k)),$(call pnr_rec,$(c)))
+PNR_CHECKS := $(foreach c,pnr_flow pnr_cover pnr_drc pnr_lvs pnr_rate $(foreach k,$(PNR_CORNERS),pnr_sta_$(k) pnr_skew_$(k) pnr_gls_$(k)),$(call pnr_rec,$(c)))
 
 # damaged copies: need the good verdicts (a catch only counts when the good block passes)
 $(STAMP)/pnr-damage: $(PNR_CHECKS) $(wildcard tests/cases/pnr_*.yaml)

@@ -25,9 +25,17 @@ export PLACE_DENSITY = 0.45
 # buffering must reconnect our flops' clock and output pins.)
 export DONT_USE_CELLS += gtl_*
 
+# the post-global-route repairs keep the platform's footprint rule (ORFS drops MATCH_CELL_FOOTPRINT
+# in its grt stage; pnr/grt_footprint.tcl says why and puts it back)
+export PRE_GLOBAL_ROUTE_TCL = $(GTL_PNR_DIR)/grt_footprint.tcl
+
 # CTS from the three clock roots only: TritonCTS would otherwise follow the clock through the
 # latch-mux select into the serial data net (it ignores set_sense -stop_propagation)
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {CLK c2 c4}
+# and keeps CTS's repair_clock_inverters off the tap drivers after the last latch-mux stages
+# (pnr/cts_pre.tcl says why)
+export PRE_CTS_TCL  = $(GTL_PNR_DIR)/cts_pre.tcl
+export POST_CTS_TCL = $(GTL_PNR_DIR)/cts_post.tcl
 
 # timing repair (hold/removal) sees the typ and slow corners, as sign-off does (tt and ss)
 export CORNERS = typ slow

@@ -8,7 +8,7 @@ Case keys: case, check (pnr_lvs | pnr_sta | pnr_drc | pnr_gls | pnr_cover), and 
   pnr_lvs:   cdl_master: [INSTANCE, NEW_MASTER]      an instance of ours given another cell in
              cdl_pins:   [INSTANCE, PIN_A, PIN_B]    the LVS schematic / two of its pins swapped
   pnr_sta:   drop_liberty: gtl                       our Liberty left out (black box must be seen)
-             sdc_drop: [REGEX, ...]                  a copy of the routed SDC without the commands
+             sdc_drop: [REGEX, ...]                  a copy of the sign-off SDC without the commands
              sdc_keep: [REGEX, ...]                  matching (drop) / with only those (keep)
              expect: TEXT                            a problem STA reports must contain TEXT
   pnr_drc:   gds_box: [LAYER, DATATYPE, DX, DY, W, H] a box added at (DX, DY) from the lower left
@@ -235,13 +235,13 @@ def run_case(case: dict) -> tuple[bool, str]:
         return (not r["ok"]), ("LVS: " + "; ".join(r["reasons"]) if not r["ok"] else "LVS still matches")[:300]
     if chk == "pnr_sta":
         libs = S.corner_libs(man, CORNER)
-        sdc = R / "6_final.sdc"
+        good = S.SIGNOFF / "sta" / f"{b.top}_{CORNER}.sdc"     # the sign-off SDC at the signed-off period
+        sdc = S.need(good, "sign-off SDC (run pnr.signoff sta first)")
         if case.get("drop_liberty") == "gtl":
             libs = [l for l in libs if "gtl" not in Path(l).name]
         elif "sdc_drop" in case or "sdc_keep" in case:
             sdc = work / "damaged.sdc"
-            sdc.write_text(_sdc_edit((R / "6_final.sdc").read_text(), case.get("sdc_drop"), case.get("sdc_keep"),
-                                     case["case"]))
+            sdc.write_text(_sdc_edit(good.read_text(), case.get("sdc_drop"), case.get("sdc_keep"), case["case"]))
         else:
             raise CaseError(f"{case['case']}: pnr_sta needs drop_liberty: gtl, sdc_drop or sdc_keep")
         r = S.run_sta(CORNER, libs, R / "6_final.v", sdc, R / "6_final.spef", work)

@@ -91,7 +91,7 @@ STA_CORNER = {n: K.corner(n).orfs for n in K.corner_set("signoff")}
 
 
 def sta_script(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Path, sdf: Path | None,
-               data_check_pins: list[str] = (), top: str = TOP) -> str:
+               data_check_pins: list[str] = (), top: str = TOP, edge_ports: list[str] = ()) -> str:
     L = [f"read_liberty {l}" for l in libs]
     L += [f"read_verilog {netlist}", f"link_design {top}", f"read_sdc {sdc}", f"read_spef {spef}",
           "set_propagated_clock [all_clocks]",
@@ -129,24 +129,30 @@ def sta_script(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Pat
               f"report_checks -to [get_pins {{{' '.join(data_check_pins)}}}] -path_delay min_max -format end "
               "-group_path_count 100",
               'puts "GTL-STA datachecks_end"']
+    for p in edge_ports:  # the latest rise and fall edge at each output pin, from its launching clock edge
+        for rf in ("rise", "fall"):
+            L += [f'puts "GTL-STA edge_begin {p} {rf}"',
+                  f"report_checks -path_delay max -{rf}_to [get_ports {{{p}}}] -format full -digits 4",
+                  f'puts "GTL-STA edge_end {p} {rf}"']
     if sdf:
         L.append(f"write_sdf -digits 4 -include_typ {sdf}")
     return "\n".join(L) + "\n"
 
 
 def run_sta(corner: str, libs: list[str], netlist: Path, sdc: Path, spef: Path, run_dir: Path,
-            sdf: Path | None = None, data_check_pins: list[str] = (), top: str = TOP) -> dict:
+            sdf: Path | None = None, data_check_pins: list[str] = (), top: str = TOP,
+            edge_ports: list[str] = ()) -> dict:
     require_tool("sta")
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / f"sta_{corner}.tcl"
     tcl.write_text(sta_script(corner, libs, need(netlist, "routed netlist"), need(sdc, "SDC"), need(spef, "SPEF"), sdf,
-                               data_check_pins, top))
+                               data_check_pins, top, edge_ports))
     p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     text = p.stdout + p.stderr
     log = run_dir / f"sta_{corner}.log"
     log.write_text(text)
     r = judge_sta(text, p.returncode, data_check_pins)
-    return dict(r, log=log, sdf=sdf)
+    return dict(r, log=log, sdf=sdf, text=text)
 
 
 def judge_sta(text: str, returncode: int, data_check_pins: list[str] = ()) -> dict:
@@ -218,6 +224,96 @@ def judge_sta(text: str, returncode: int, data_check_pins: list[str] = ()) -> di
                 setup_tns=val.get("setup_tns"), hold_tns=val.get("hold_tns"))
 
 
+def period_sdc(b: B.Block, standin: set, period: float, path: Path) -> Path:
+    """The block's SDC at `period` (pnr/block.py: sdc), written to `path`."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(B.sdc(b, standin, period))
+    return path
+
+
+def signed_off_period(corner: str, top: str = TOP) -> float:
+    """The corner's signed-off bit period: the rate search's (record pnr_rate, pnr/rate.py)."""
+    from gtl.check import RESULTS
+    f = RESULTS / "pnr_rate" / f"{top}.json"
+    if not f.is_file():
+        raise EnvError(f"no rate search record {f} (run python -m pnr.rate first)")
+    r = json.loads(f.read_text())
+    per = (r.get("periods") or {}).get(corner)
+    if not per:
+        raise EnvError(f"the rate search found no signed-off period at {corner}: {r['summary'][:200]}")
+    return float(per)
+
+
+def edges(text: str, ports: list[str]) -> tuple[dict, list[str]]:
+    """{port: {rise: ns, fall: ns}}: each output edge's latest arrival at the pin, measured from the
+    clock edge that launches it (sta_script's edge sections); and the problems (a section missing,
+    no path, an unparsed report)."""
+    out, problems = {}, []
+    for p in ports:
+        for rf in ("rise", "fall"):
+            m = re.search(rf"^GTL-STA edge_begin {re.escape(p)} {rf}\n(.*?)^GTL-STA edge_end {re.escape(p)} {rf}$",
+                          text, re.S | re.M)
+            if not m:
+                problems.append(f"no {rf} edge report for {p}")
+                continue
+            sec = m.group(1)
+            launch = re.search(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+clock \S+ \((?:rise|fall) edge\)", sec, re.M)
+            arr = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", sec, re.M)
+            if not launch or not arr:
+                problems.append(f"{p} {rf}: no path or an unparsed report ({sec.strip()[:80]!r})")
+                continue
+            out.setdefault(p, {})[rf] = round(float(arr.group(1)) - float(launch.group(2)), 4)
+    return out, problems
+
+
+def skew_groups(taps: int) -> dict:
+    """The verdict's terms: each group of six pins whose edges must line up, per edge."""
+    return {f"{name} {rf}": ([f"TAP{t}{suf}" for t in range(taps)], rf)
+            for name, suf in (("TAPt", ""), ("TAPt_N", "_N")) for rf in ("rise", "fall")}
+
+
+def skew(arr: dict, taps: int, period: float, frac: float) -> dict:
+    """Tap-to-tap skew: per group (TAPt rise, TAPt fall, TAPt_N rise, TAPt_N fall) the spread
+    (latest minus earliest) of the six pins' edges; each must stay under frac x period.
+    Returns {ok, limit, groups: {group: (spread, latest pin, earliest pin)}, worst, problems}."""
+    limit = round(frac * period, 6)
+    groups, problems = {}, []
+    for g, (pins, rf) in skew_groups(taps).items():
+        vals = [(arr[p][rf], p) for p in pins if p in arr and rf in arr[p]]
+        if len(vals) != len(pins):
+            problems.append(f"{g}: {len(pins) - len(vals)} pin(s) without an edge")
+            continue
+        hi, lo = max(vals), min(vals)
+        spread = round(hi[0] - lo[0], 6)
+        groups[g] = (spread, hi[1], lo[1])
+        if not spread < limit:
+            problems.append(f"{g}: spread {spread * 1e3:.1f} ps ({hi[1]} {hi[0]:.4f} ns latest, {lo[1]} "
+                            f"{lo[0]:.4f} ns earliest) >= {limit * 1e3:.1f} ps = {frac:g} x {period} ns")
+    worst = max(groups.items(), key=lambda kv: kv[1][0]) if groups else None
+    return dict(ok=not problems and bool(groups), limit=limit, groups=groups, worst=worst, problems=problems)
+
+
+def critical_path(text: str) -> dict | None:
+    """The worst setup path of sta_script's max report: start, end, slack, and its data path cells
+    [(instance, master, incremental delay ns)] from the startpoint on."""
+    sec = text.split("GTL-STA hold_tns")[-1].split("Path Type: min")[0]
+    best = None
+    for blk in re.split(r"^(?=Startpoint: )", sec, flags=re.M)[1:]:
+        m = re.search(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", blk, re.M)
+        if not m:
+            continue
+        sp = re.search(r"^Startpoint: (\S+)", blk, re.M).group(1)
+        ep = re.search(r"^Endpoint: (\S+)", blk, re.M).group(1)
+        rows = re.findall(r"^[\s\d.\-]*?(-?[\d.]+)\s+(-?[\d.]+)\s+[v^]\s+(\S+)\s+\((\w+)\)",
+                          blk.split("data arrival time")[0], re.M)
+        start = next((i for i, r in enumerate(rows) if r[2].split("/")[0] == sp.split("/")[0] or r[2] == sp), 0)
+        cells = [(r[2], r[3], float(r[0])) for r in rows[start:]]
+        if best is None or float(m.group(1)) < best["slack"]:
+            best = dict(start=sp, end=ep, slack=float(m.group(1)), cells=cells,
+                        group=(re.search(r"^Path Group: (\S+)", blk, re.M) or [None, "?"])[1])
+    return best
+
+
 def corner_libs(man: dict, corner: str) -> list[str]:
     c = STA_CORNER[corner]
     return [str(V.kit_lib(c))] + list(man["lib_files"][c])
@@ -284,7 +380,7 @@ def flow_failed(top: str = TOP) -> str | None:
 
 def not_run_names(what: str, corner: str | None) -> list[str]:
     return {"drc": ["pnr_drc"], "lvs": ["pnr_lvs"], "cover": ["pnr_cover"],
-            "sta": [f"pnr_sta_{c}" for c in ([corner] if corner else list(STA_CORNER))]}[what]
+            "sta": [f"{n}_{c}" for c in ([corner] if corner else list(STA_CORNER)) for n in ("pnr_sta", "pnr_skew")]}[what]
 
 
 def do(what: str, corner: str | None = None) -> bool:
@@ -312,18 +408,50 @@ def do(what: str, corner: str | None = None) -> bool:
     elif what == "sta":
         corners = [corner] if corner else list(STA_CORNER)
         all_ok = True
+        b = B.load()
+        st = set(man["standin_roles"])
+        d0 = [m["D0"] for m in B.sermux_pins(b, st)]
+        frac = float(b.spec["limits"]["tap_skew_frac"])
         for c in corners:
             t1 = time.time()
-            b = B.load()
-            st = set(man["standin_roles"])
-            d0 = [m["D0"] for m in B.sermux_pins(b, st)]
-            r = run_sta(c, corner_libs(man, c), R / "6_final.v", R / "6_final.sdc", R / "6_final.spef",
-                        SIGNOFF / "sta", SIGNOFF / "sta" / f"{TOP}_{c}.sdf", d0)
-            summ = (f"clk {b.period} ns: setup WNS {r['setup']:+.3f} ns, hold WNS {r['hold']:+.3f} ns"
-                    + ("" if r["ok"] else "; " + "; ".join(r["problems"])))
+            try:
+                period = signed_off_period(c)
+            except EnvError as e:
+                for n in (f"pnr_sta_{c}", f"pnr_skew_{c}"):
+                    record(n, TOP, False, f"not run: {e}", None, 0.0)
+                all_ok = False
+                continue
+            sdc = period_sdc(b, st, period, SIGNOFF / "sta" / f"{TOP}_{c}.sdc")
+            r = run_sta(c, corner_libs(man, c), R / "6_final.v", sdc, R / "6_final.spef",
+                        SIGNOFF / "sta", SIGNOFF / "sta" / f"{TOP}_{c}.sdf", d0, edge_ports=b.tap_ports())
+            cp = critical_path(r["text"])
+            lim = ""
+            if cp:
+                top3 = sorted(cp["cells"], key=lambda x: -x[2])[:2]
+                lim = (f"; critical path {cp['start']} -> {cp['end']} (group {cp['group']}, slack {cp['slack']:+.3f} ns), "
+                       f"largest delays " + ", ".join(f"{i} ({m}) {d * 1e3:.0f} ps" for i, m, d in top3))
+            elif r["ok"]:
+                r["problems"].append("no critical path in the max report")
+                r["ok"] = False
+            summ = (f"clk {period} ns: setup WNS {r['setup']:+.3f} ns, hold WNS {r['hold']:+.3f} ns"
+                    + ("" if r["ok"] else "; " + "; ".join(r["problems"])) + lim)
             all_ok &= r["ok"]
-            record(f"pnr_sta_{c}", TOP, r["ok"], summ[:500], r["log"], time.time() - t1,
-                   setup=r["setup"], hold=r["hold"], period=b.period)
+            record(f"pnr_sta_{c}", TOP, r["ok"], summ[:700], r["log"], time.time() - t1,
+                   setup=r["setup"], hold=r["hold"], period=period, critical=cp)
+            arr, eprob = edges(r["text"], b.tap_ports())
+            sk = skew(arr, b.taps, period, frac)
+            sk["problems"] = eprob + sk["problems"]
+            sk["ok"] = sk["ok"] and not eprob
+            g = sk["worst"]
+            ssum = (f"clk {period} ns: worst tap-to-tap skew {g[1][0] * 1e3:.1f} ps ({g[0]}: {g[1][1]} latest, "
+                    f"{g[1][2]} earliest), limit {sk['limit'] * 1e3:.1f} ps = {frac:g} x period; "
+                    + ", ".join(f"{k} {v[0] * 1e3:.1f}" for k, v in sk["groups"].items()) + " ps"
+                    if g else "no skew measured")
+            if sk["problems"]:
+                ssum = "; ".join(sk["problems"]) + "; " + ssum
+            all_ok &= sk["ok"]
+            record(f"pnr_skew_{c}", TOP, sk["ok"], ssum[:700], r["log"], 0.0, period=period, limit=sk["limit"],
+                   groups={k: list(v) for k, v in sk["groups"].items()}, edges=arr)
     elif what == "cover":
         r = cover(R / "6_final.def", V.SRC / f"{TOP}.v", man)
         summ = (f"all {len(r['used'])} row cells placed ({r['n_ours']} instances of ours, {r['n_kit']} kit incl. fill)"

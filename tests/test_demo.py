@@ -105,16 +105,17 @@ def test_there_is_a_fault_case():
 # ------------------------------------------------------------------ no-simulation checks ----------
 
 def test_streams_are_the_row_block_taps():
-    """TAPk carries the PRBS7 reference (proofs/prbs7.py, the block's seed) delayed by k+1 symbols,
-    0 before the pipeline fills -- independent of pnr/block.py's expected()."""
+    """TAPk carries the PRBS7 reference (proofs/prbs7.py, the block's seed) delayed by k + tap0_latency
+    symbols, 0 before the pipeline fills -- independent of pnr/block.py's expected()."""
     from proofs.prbs7 import lfsr, seed_bits
     b = D.row_block()
     n = D.n_bits()
     s = lfsr(seed_bits(b.seed), n + 8)
-    lat = int(D.config()["bench"]["ser_latency"])
+    lat = int(D.config()["bench"]["tap0_latency"])
+    assert lat == 1          # release 0.3's streams (demo/demo.yaml)
     st = D.streams(n)
     for k in range(6):
-        want = [s[j - lat - 1 - k] if j >= lat + 1 + k else 0 for j in range(n)]
+        want = [s[j - lat - k] if j >= lat + k else 0 for j in range(n)]
         assert st[k] == want, f"TAP{k}"
 
 

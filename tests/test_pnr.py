@@ -25,7 +25,7 @@ def test_standin_netlist_names_stay_flat():
     b = B.load()
     v = B.verilog(b, set(b.roles))
     assert "standin" not in v and "." not in "".join(l.split("(")[0] for l in v.splitlines() if "sg13g2_" in l)
-    assert "gtl_sermux2_1" not in v and "sg13g2_mux2_1 umuxf_m0" in v
+    assert "gtl_sermux2_1" not in v and "sg13g2_mux2_1 umuxf0_m0" in v
 
 
 def _parallel_lfsr(seed, words):
@@ -52,11 +52,85 @@ def test_netlist_carries_the_parallel_update():
 
 def test_expected_taps_are_symbol_spaced():
     b = B.load()
-    e = B.expected(b, 40, 0)
+    e = B.expected(b, 40)
     s = B.reference(b, 40)
-    assert e["SER"][:10] == s[:10]
+    assert "SER" not in e and sorted(e) == sorted(b.tap_ports())
     for k in range(b.taps):
-        assert e[f"TAP{k}"][k + 1:20] == s[:20 - k - 1]
+        assert e[f"TAP{k}"][:k] == [None] * k
+        assert e[f"TAP{k}"][k:20] == s[:20 - k]
+        assert e[f"TAP{k}_N"][k:20] == [1 - x for x in s[:20 - k]]
+    assert B.expected(b, 40, lead=1)["TAP2"][3:20] == s[:17]
+
+
+def _mux_inputs(v: str) -> dict:
+    """{instance: {pin: net}} of the latch-muxes in the generated netlist."""
+    import re
+    out = {}
+    for name, pins in re.findall(r"^\s*gtl_sermux2_1 (\w+) \((.*)\);", v, re.M):
+        out[name] = dict(re.findall(r"\.(\w+)\((\w+)\)", pins))
+    return out
+
+
+def test_netlist_taps_are_the_word_shifted_by_t():
+    """A word-level model of the generated netlist (its history flops and each tap's three
+    latch-muxes, read from the Verilog text) against expected(): tap t in period 4k + i shows muxA
+    D0, muxB D0, muxA D1, muxB D1 of its word (i = 0..3), every flop reset to 0."""
+    b = B.load()
+    v = B.verilog(b, set())
+    mux = _mux_inputs(v)
+    assert len(mux) == 3 * b.taps
+    words = 40
+    s = _parallel_lfsr(b.seed, words)
+    exp = B.expected(b, 4 * words)
+    for t in range(b.taps):
+        a, bb, f = mux[f"umuxa{t}"], mux[f"umuxb{t}"], mux[f"umuxf{t}"]
+        assert (f["D0"], f["D1"], f["CLK"], a["CLK"], bb["CLK"]) == (f"za{t}", f"zb{t}", "c2", "c4", "c4")
+        for k in range(words):
+            cur = s[4 * k:4 * k + 4]
+            prev = s[4 * k - 4:4 * k] if k >= 1 else [0] * 4
+            pp3 = s[4 * k - 5] if k >= 2 else 0
+            nets = dict(zip(B.history_nets(), [pp3] + prev + cur))
+            got = [nets[a["D0"]], nets[bb["D0"]], nets[a["D1"]], nets[bb["D1"]]]
+            for i in range(4):
+                want = exp[f"TAP{t}"][4 * k + i]
+                if want is not None:
+                    assert got[i] == want, (t, k, i)
+    # the history flops: p[i] <- w[i], the scan flop pp3 <- p3 with SCD/SCE from the ports
+    for i in range(4):
+        assert f"uhist{i} (.Q(p{i}), .CLK(c4), .D(w{i}), .RESET_B(rst));" in v
+    assert "gtl_sdfrbp_1 uhist4 (.Q(pp3), .Q_N(pp3n), .CLK(c4), .D(p3), .RESET_B(rst), .SCD(SCD), .SCE(SCE));" in v
+
+
+def test_only_the_last_stage_and_the_dividers_run_on_the_fast_clocks():
+    """Issue 29: CLK clocks only the dividers and the reset synchroniser, c2 only udiv4 and the six
+    last latch-mux stages; everything else runs on c4."""
+    import re
+    v = B.verilog(B.load(), set())
+    on = {}
+    for inst, clk in re.findall(r"^\s*gtl_\w+ (\w+) \(.*\.CLK\((\w+)\)", v, re.M):
+        on.setdefault(clk, set()).add(inst)
+    assert on["CLK"] == {"udiv2"} | {f"ursync{i}" for i in range(B.RESET_SYNC)}
+    assert on["c2"] == {"udiv4"} | {f"umuxf{t}" for t in range(6)}
+    assert set(on) == {"CLK", "c2", "c4"}
+
+
+def test_scan_bit_reaches_the_last_tap_seven_periods_later():
+    b = B.load()
+    e = B.expected(b, 60, scan={21: 0, 25: 1})
+    plain = B.expected(b, 60)
+    assert e["TAP5"][28] == 0 and e["TAP5"][32] == 1
+    assert e["TAP5_N"][28] == 1 and e["TAP5_N"][32] == 0
+    diff = [(o, j) for o in e for j in range(60) if e[o][j] != plain[o][j]]
+    assert {o for o, _ in diff} <= {"TAP5", "TAP5_N"} and {j for _, j in diff} <= {28, 32}
+    with pytest.raises(B.BlockError, match="fourth period"):
+        B.expected(b, 60, scan={22: 1})
+
+
+def test_search_periods_are_a_count():
+    b = B.load()
+    p = b.periods()
+    assert len(p) == b.search["steps"] and p[0] == b.search["start_ns"]
+    assert all(round(x - y, 4) == b.search["step_ns"] for x, y in zip(p, p[1:]))
 
 
 def test_bad_block_description_is_refused(tmp_path):
@@ -530,3 +604,180 @@ def test_drc_log_without_per_rule_counts_fails(tmp_path, monkeypatch):
     log = "Klayout will use 1 thread(s)\nNumber of DRC errors for maximum rule set: 0\n"
     r, err = _drc_case(tmp_path, monkeypatch, 0, [], log)
     assert r is None and "no per-rule counts" in err
+
+
+# --- issue 29: the rate search, the tap skew gate, the STA report readers, the GLS verdict -----------
+import yaml  # noqa: E402
+
+from pnr import rate as RT, signoff as SO  # noqa: E402
+
+RS = yaml.safe_load((ROOT / "tests" / "cases" / "ci_pnr_rate_skew.yaml").read_text())
+
+
+def _rate_periods():
+    p = RS["periods"]
+    return [round(p["start_ns"] - i * p["step_ns"], 4) for i in range(p["steps"])]
+
+
+def _notmet_rate(tmp_path, keys):
+    p = tmp_path / "NOT_MET.md"
+    cell = ("pnr_rate: " + ", ".join(f"`{k}`" for k in keys)) if keys else "route: `gtl_inv_1/A <= 1`"
+    p.write_text("# Not met\n\n| figure | target | measured | where |\n|---|---|---|---|\n"
+                 f"| the row part's rate ({cell}) | 2.5 | 2.4 | issue 29 |\n")
+    return p
+
+
+@pytest.mark.parametrize("case", RS["rate"], ids=[c["name"] for c in RS["rate"]])
+def test_rate_verdict(tmp_path, case):
+    from gtl.notmet import listed
+    b = B.load()
+    targets = {c: float(b.spec["targets"]["rate_gbps"][c]) for c in ("tt25", "ss125")}
+    assert targets == {"tt25": 5.0, "ss125": 2.5}          # pnr/block.yaml, issue 29 Deliver 2
+    results = {}
+    for c in targets:
+        if "closes_at" in case:
+            ok_at = {round(x, 4) for x in case["closes_at"][c]}
+            fn = lambda p, ok_at=ok_at: (round(p, 4) in ok_at, "planted")
+        else:
+            fn = lambda p, lim=case["closes"][c]: (p >= lim - 1e-9, "planted")
+        results[c] = RT.search(_rate_periods(), fn)
+    path = _notmet_rate(tmp_path, case.get("keys"))
+    ok, summary, rates = RT.judge(results, targets, listed(path, "pnr_rate"), path)
+    print(f"{case['name']}: {'PASS' if ok else 'FAIL'} {summary}")
+    assert ok is case["ok"], summary
+    for w in case["says"]:
+        assert w in summary, (w, summary)
+    for c, p in case.get("period", {}).items():
+        assert results[c]["period"] == p
+
+
+def test_rate_search_takes_the_shortest_of_the_closing_run_in_either_order():
+    """Shortest, not longest: the closing run 0.50..0.43 gives 0.43, whatever the step; the list must
+    fall (a rising list is refused, so the order cannot turn min into max)."""
+    per = _rate_periods()
+    r = RT.search(per, lambda p: (p >= 0.43 - 1e-9, ""))
+    assert r["period"] == 0.43 and r["fatal"] is None and len(r["rows"]) == per.index(0.42) + 1
+    with pytest.raises(ValueError, match="fall"):
+        RT.search(list(reversed(per)), lambda p: (True, ""))
+
+
+def _edges(delta=None):
+    arr = {p: {"rise": 1.0, "fall": 1.0} for p in B.load().tap_ports()}
+    if delta:
+        pin, edge, d = delta
+        arr[pin][edge] = round(1.0 + d, 6)
+    return arr
+
+
+@pytest.mark.parametrize("case", RS["skew"], ids=[c["name"] for c in RS["skew"]])
+def test_skew_gate(case):
+    b = B.load()
+    arr = _edges((case["pin"], case["edge"], case.get("delta", 0.0)) if "pin" in case else None)
+    if case.get("drop"):
+        del arr[case["pin"]][case["edge"]]
+    r = SO.skew(arr, b.taps, RS["skew_period"], float(b.spec["limits"]["tap_skew_frac"]))
+    print(f"{case['name']}: {'PASS' if r['ok'] else 'FAIL'} {r['problems'] or r['groups']}")
+    assert r["ok"] is case["ok"], r
+    assert r["limit"] == pytest.approx(0.2)
+    if "pin" in case and not case.get("drop"):
+        g = [k for k, (pins, rf) in SO.skew_groups(b.taps).items() if case["pin"] in pins and rf == case["edge"]][0]
+        spread, late, early = r["groups"][g]
+        assert spread == pytest.approx(abs(case["delta"]))
+        assert (late if case["delta"] > 0 else early) == case["pin"]          # latest and earliest not swapped
+        others = [v[0] for k, v in r["groups"].items() if k != g]
+        assert others == [0.0, 0.0, 0.0]
+
+
+def test_skew_limit_is_the_spec():
+    assert float(B.load().spec["limits"]["tap_skew_frac"]) == 0.10        # issue 29 Deliver 3: under 10 %
+
+
+_EDGE_REPORT = """GTL-STA edge_begin {p} {rf}
+Startpoint: udiv2/Q (clock source 'c2')
+Endpoint: {p} (output port clocked by clk)
+   Delay     Time   Description
+---------------------------------------------------------
+   {t0:.4f}   {t0:.4f}   clock c2 ({ce} edge)
+   0.0000   {t0:.4f}   clock source latency
+   0.5000   {t1:.4f} ^ udiv2/Q (gtl_dfrbp_2)
+   {d:.4f}   {t2:.4f} {arrow} {p} (out)
+            {t2:.4f}   data arrival time
+GTL-STA edge_end {p} {rf}
+"""
+
+
+def _report(ports, delay=lambda p, rf: 1.0, launch=lambda p, rf: 2.1 if rf == "rise" else 0.0, skip=()):
+    out = []
+    for p in ports:
+        for rf in ("rise", "fall"):
+            if (p, rf) in skip:
+                continue
+            t0 = launch(p, rf)
+            d = delay(p, rf)
+            out.append(_EDGE_REPORT.format(p=p, rf=rf, t0=t0, t1=t0 + 0.5, t2=t0 + d, d=d - 0.5,
+                                           ce="fall" if rf == "rise" else "rise", arrow="^" if rf == "rise" else "v"))
+    return "".join(out)
+
+
+def test_edges_are_measured_from_their_launching_clock_edge():
+    ports = B.load().tap_ports()
+    text = _report(ports, delay=lambda p, rf: 1.0 + (0.05 if p == "TAP2" else 0.0))
+    arr, problems = SO.edges(text, ports)
+    assert problems == []
+    assert arr["TAP2"] == {"rise": 1.05, "fall": 1.05} and arr["TAP0"] == {"rise": 1.0, "fall": 1.0}
+
+
+def test_edges_missing_or_garbled_section_is_a_problem():
+    ports = B.load().tap_ports()
+    arr, problems = SO.edges(_report(ports, skip={("TAP4", "fall")}), ports)
+    assert problems == ["no fall edge report for TAP4"]
+    garbled = _report(ports).replace("data arrival time", "data arrival tim", 1)
+    arr, problems = SO.edges(garbled, ports)
+    assert len(problems) == 1 and "TAP0 rise: no path or an unparsed report" in problems[0]
+    r = SO.skew(arr, 6, 2.0, 0.1)
+    assert not r["ok"] and "TAPt rise: 1 pin(s) without an edge" in r["problems"]
+
+
+_PATH = """Startpoint: {s} (clock source 'c2')
+Endpoint: {e} (output port clocked by clk)
+Path Group: clk
+Path Type: max
+
+     Cap     Slew    Delay     Time   Description
+-----------------------------------------------------------
+                     0.000    0.000   clock c2 (rise edge)
+            0.050    0.331    0.331 ^ {s} (gtl_dfrbp_2)
+   0.004    0.080    {d:.3f}    0.900 v umuxf3/Z (gtl_sermux2_1)
+                              0.900   data arrival time
+-----------------------------------------------------------
+                             {sl:.3f}   slack (MET)
+
+"""
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_critical_path_is_the_least_slack_in_either_order(order):
+    a = _PATH.format(s="udiv2/Q", e="TAP3_N", d=0.437, sl=0.025)
+    b = _PATH.format(s="udiv2/Q", e="TAP1", d=0.300, sl=0.400)
+    text = "GTL-STA hold_tns 0\n" + (a + b if order == 0 else b + a) + "Path Type: min\n"
+    cp = SO.critical_path(text)
+    assert cp["end"] == "TAP3_N" and cp["slack"] == 0.025
+    assert max(cp["cells"], key=lambda x: x[2])[:2] == ("umuxf3/Z", "gtl_sermux2_1")
+
+
+def test_gls_verdict_catches_one_wrong_bit_and_a_lost_scan_bit():
+    b = B.load()
+    n = 300
+    scan = {269: 1, 273: 0}
+    exp = B.expected(b, n, scan)
+    outs = b.outputs()
+    rows = [["S", str(j)] + [str(exp[o][j] if exp[o][j] is not None else 0) for o in outs] for j in range(n)]
+    r = G.judge(outs, rows, exp, scan, b.taps)
+    assert r["ok"], r["problems"]
+    bad = [list(x) for x in rows]
+    bad[150][2 + outs.index("TAP4_N")] = str(1 - exp["TAP4_N"][150])
+    r = G.judge(outs, bad, exp, scan, b.taps)
+    assert not r["ok"] and r["problems"] == [f"TAP4_N in bit period 150: got {bad[150][2 + outs.index('TAP4_N')]}, "
+                                             f"want {exp['TAP4_N'][150]}"]
+    r = G.judge(outs, rows[:278], exp, {**scan, 277: 1}, b.taps)
+    assert not r["ok"] and any("scan bits reach TAP5" in p for p in r["problems"])

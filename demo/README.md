@@ -23,12 +23,14 @@ separate macros and not part of the tap), scaled to each coefficient by its bias
 drivers are taps/bench.py's `tapinv` with the gtl_inv sizes (the pre-drivers inside the taps are the
 extracted gtl_inv_4 / gtl_inv_8).
 
-Mapping to the row block (pnr/block.py `expected()`, `verilog()`): TAPk = gtl_inv_{tap_drives[k]}(Q_N of
-tap flop k) = the serial stream delayed k+1 symbols, not inverted, 0 after reset until the pipeline
-fills. So at one output symbol TAP0 holds the next bit (pre-cursor), TAP1 the current bit (main),
+Mapping to the row block (pnr/block.py `expected()`, `verilog()`): TAPk = gtl_inv_{tap_drives[k]}(...)
+= the serial stream delayed k + tap0_latency symbols (demo/demo.yaml: 1, the streams of release 0.3's
+delay line; the row part rebuilt by issue 29 gives every tap one symbol earlier, which moves all taps
+alike), not inverted, 0 after reset until the pipeline fills. So at one output symbol TAP0 holds the next bit (pre-cursor), TAP1 the current bit (main),
 TAP2..TAP5 the previous four (post-cursors). A negative coefficient is made by swapping the tap's
-DP/DN. The differential tap needs both polarities: `txrow` exports TAPk (= inv(Q_N)) and TAPk_N
-(= inv(Q)) through drivers of the same drive, and the bench drives DP/DN from the two.
+DP/DN. The differential tap needs both polarities: `txrow` exports TAPk and TAPk_N through final
+drivers of the same drive (since issue 29 both from the tap's last latch-mux, through two and three
+inverters), and the bench drives DP/DN from two such drivers fed by ideal complementary edges.
 
 
 Six-tap formula (the reading of “A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications” eqs. (1)/(2) in taps/fir.py, generalised; details in
