@@ -143,8 +143,9 @@ def main(argv=None):
             L.append(f"| {r['cell']} | {'caught' if r['ok'] else '**NOT caught**'} | {r['summary'][:160].replace('|', '/')} |")
     L += ["", "## How it is checked", "",
           "- Flow: ORFS from `pnr/config.mk` (platform ihp-sg13g2, PDN = platform pdn.tcl: Metal1 follow-pin rails, "
-          "TM1/TM2 ring and stripes), our LEF/Liberty/GDS via ADDITIONAL_*; our instances are dont_touch; CTS roots "
-          "CLK, c2, c4; timing repair sees the typ and slow corners.",
+          "TM1/TM2 ring and stripes), our LEF/Liberty/GDS via ADDITIONAL_*; our cells dont_use and sized only within their footprint "
+          "(also after global route: pnr/grt_footprint.tcl); CTS roots CLK, c2, c4, the tap drivers kept out of "
+          "its inverter repair (pnr/cts_pre.tcl); timing repair sees the typ and slow corners.",
           "- DRC: kit `run_drc.py --no_density` on the merged GDS (our GDS built from source + kit cells).",
           "- LVS: kit `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + `cells/*/*.cdl` + kit CDL; "
           "every `.subckt` line of our cells in the port order of its description, no unmatched net or device.",
