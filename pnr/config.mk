@@ -17,6 +17,8 @@ export SDC_FILE        = $(GTL_PNR_SRC)/txrow.sdc
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.45
+# pins: the tap outputs in tap order on the right edge, the inputs on the left (pnr/io.tcl)
+export IO_CONSTRAINTS = $(GTL_PNR_DIR)/io.tcl
 
 # our instances survive synthesis (Liberty cells are black boxes to Yosys).  The resizer may not
 # pick one of our cells (dont_use) and only swaps within a footprint (platform MATCH_CELL_FOOTPRINT),

@@ -39,5 +39,5 @@ their section; "issue N" where the measurement was made in an issue).
 | Liberty of gtl_dfrbp_2 against the independent bench, the reset arcs (lib_bench: `gtl_dfrbp_2/Q_N<-RESET_B/delay/cell_rise@tt25 in 1..1.1340`, `gtl_dfrbp_2/Q_N<-RESET_B/delay/cell_rise@ss125 in 1..1.1520`, `gtl_dfrbp_2/Q_N<-RESET_B/delay/cell_rise@ffm40 in 1..1.1000`, `gtl_dfrbp_2/Q<-RESET_B/power/fall_power@ffm40 in 1..1.4102`) | delay within 5 % + 0.002 ns, internal power within 10 % + 0.0003 pJ of the bench (gtl/libbench/tolerances.yaml) | Q_N <- RESET_B (preset, Q_N rising) cell_rise: Liberty 5.3-6.1 % slower than the bench at 20 points over tt25, ss125 and ffm40 (worst tt25 0.5258 vs 0.4954 ns at 0.0186 ns, 0.0468 pF); in allowed differences (Liberty - bench over 5 % + 0.002 ns): +1.0009..+1.1339 at tt25 (7 points), +1.0214..+1.1520 at ss125 (8), +1.0406..+1.0999 at ffm40 (5); RESET_B fall power at ffm40: Liberty 0.05227 vs bench 0.04544 pJ (+15 %, +1.4102 allowed differences) at 2.507 ns, 0.6 pF; both on the pessimistic side; every other of the 936 entries within; gtl_dfrbp_1 (the same circuit at drive 1) passes every entry | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report` after `python -m gtl.views lib` characterised the new flops, reports/lib_bench.md); the values in allowed differences: issue 44 (`python -m gtl.libbench run --cells <cell> --corners <corner>`, then the check's findings on lib/, the same Liberty) |
 | Liberty of gtl_dfrbpq_2 against the independent bench, Q transition at reset (lib_bench: `gtl_dfrbpq_2/Q<-RESET_B/transition/fall_transition@tt25 in -1.0311..-1`, `gtl_dfrbpq_2/Q<-RESET_B/transition/fall_transition@ss125 in -1.0998..-1`) | within 8 % + 0.002 ns of the bench (gtl/libbench/tolerances.yaml, transition) | Q <- RESET_B (clear, Q falling) fall_transition at 0.05 ns, 0.015 pF (a point between the table's grid points): Liberty 0.08511 vs bench 0.09501 ns at tt25 (-10.4 %), 0.1346 vs 0.15 ns at ss125 (-10.3 %), the Liberty optimistic (-1.0310 and -1.0998 allowed differences); every other of the 672 entries within | stated: gtl/libbench/tolerances.yaml; measured: issue 18 (`make lib-bench-report`, reports/lib_bench.md); the values in allowed differences: issue 44 (`python -m gtl.libbench run --cells <cell> --corners <corner>`, then the check's findings on lib/, the same Liberty) |
 | CI on two cores: `.ci/run` on a fresh clone, empty HOME, NPROC=2 on two cores, every check kept | within 30 minutes (1800 s) on 2 cores (issue 31, Deliver 5) | a4053c2 (issue 31's tree): 7053 s on 2 cores (`taskset -c 0,1`), every one of the 539 records passing, on an 8-core machine whose other six cores ran e125421's CI and this issue's work; the cost table of that run: 13 819 CPU-s of recipes, lib_bench's 6046 ngspice runs at tt25 and ss125 alone 6924 CPU-s and 5777 s wall (half of the run), then the router check 1028, gcd 901, char_accuracy 852, the LVS damaged copies 701 CPU-s. The run ended FAILED on a test-unit ordering race (tests/test_timing_fresh.py before build/kitcells existed), fixed in 37ad079. e125421: 4512 s on 2 cores (issue 18's closing run); 11 126 s on 2 cores under the same kind of load (issue 31) | stated: issue 31, Deliver 5; measured: issue 31 (`.ci/run` on fresh clones, build/cost/ci.tsv, `python -m gtl.cost --ledger build/cost/ci.tsv`), issue 18 (stop 42) |
-| signed-off bit rate of the routed row part `txrow` at ss125, the shortest period of the rate search (pnr_rate: `txrow/rate@ss125 >= 0.4762`) | >= 2.5 Gb/s at ss125 (issue 29, Deliver 2; pnr/block.yaml targets.rate_gbps) | 0.476 Gb/s: closes at 2.10 ns (setup WNS +0.039 ns), fails at 2.05 ns (-0.001 ns); critical path CLK -> udiv2/Q (c2, 334 ps) -> c2 clock buffers -> umuxf2 CLK->Z (gtl_sermux2_1, 454 ps) -> gtl_inv_1 -> gtl_inv_2 -> gtl_inv_4 -> TAP2_N against the 0.2 x period output delay; a faster last stage (a drive-2 latch-mux) is not built | measured: issue 29 (`python -m pnr.rate`; the same routed block from 2 and 8 cores, OR_SEED 42); reports/pnr.md |
-| signed-off bit rate of the routed row part `txrow` at tt25 (pnr_rate: `txrow/rate@tt25 >= 0.7692`) | >= 5 Gb/s at tt25 (issue 29, Deliver 2; pnr/block.yaml targets.rate_gbps) | 0.769 Gb/s: closes at 1.30 ns (setup WNS +0.004 ns), fails at 1.25 ns (-0.035 ns); the same path (udiv2 210 ps, umuxf2 CLK->Z 287 ps -> TAP2_N) | measured: issue 29 (`python -m pnr.rate`); reports/pnr.md |
+| signed-off bit rate of the routed row part `txrow` at ss125, the shortest period of the rate search (pnr_rate: `txrow/rate@ss125 >= 0.4878`) | >= 2.5 Gb/s at ss125 (issue 29, Deliver 2; pnr/block.yaml targets.rate_gbps) | 0.488 Gb/s: closes at 2.05 ns (setup WNS +0.001 ns), fails at 2.00 ns (-0.039 ns); critical path CLK -> udiv2/Q (c2, 352 ps) -> c2 clock buffers (128 + 151 ps) -> umuxf1 CLK->Z (gtl_sermux2_1, 456 ps) -> gtl_inv_1 -> gtl_inv_2 -> gtl_inv_2 -> port buffer -> TAP1_N against the 0.2 x period output delay; a faster last stage (a drive-2 latch-mux) is not built | measured: issue 29 (`python -m pnr.rate`; issue 46's pin order, pnr/io.tcl); reports/pnr.md |
+| signed-off bit rate of the routed row part `txrow` at tt25 (pnr_rate: `txrow/rate@tt25 >= 0.7692`) | >= 5 Gb/s at tt25 (issue 29, Deliver 2; pnr/block.yaml targets.rate_gbps) | 0.769 Gb/s: closes at 1.30 ns (setup WNS +0.004 ns), fails at 1.25 ns (-0.036 ns); the same path (udiv2 222 ps, umuxf1 CLK->Z 288 ps -> TAP1_N) | measured: issue 29 (`python -m pnr.rate`; issue 46's pin order); reports/pnr.md |

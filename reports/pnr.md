@@ -12,45 +12,45 @@ Every role uses our cell with its committed LEF and Liberty.
 | item | value |
 |---|---|
 | die | 100.0 x 100.0 um (core 60.0 x 60.0 um, rows 3.78 um, CoreSite 0.48 um) |
-| utilisation | 2192 um² of standard cells, 65 % of the core |
+| utilisation | 2266 um² of standard cells, 67 % of the core |
 | flow clock target | CLK 2.2 ns (placement, CTS and repair); c2 = CLK/2, c4 = CLK/4; I/O delay 0.2 x period |
 | instances of ours | 69: gtl_dfrbp_1 x1, gtl_dfrbp_2 x2, gtl_dfrbpq_1 x5, gtl_dfrbpq_2 x7, gtl_inv_1 x9, gtl_inv_2 x10, gtl_inv_4 x10, gtl_inv_8 x2, gtl_sdfrbp_1 x1, gtl_sermux2_1 x18, gtl_xor2_1 x4 |
-| kit logic / glue | 53: sg13g2_buf_1 x20, sg13g2_buf_2 x18, sg13g2_buf_4 x5, sg13g2_dlygate4sd3_1 x9, sg13g2_tiehi x1 |
-| kit fill / decap | 163: sg13g2_decap_4 x26, sg13g2_decap_8 x63, sg13g2_fill_1 x41, sg13g2_fill_2 x33 |
+| kit logic / glue | 55: sg13g2_buf_1 x13, sg13g2_buf_2 x23, sg13g2_buf_4 x5, sg13g2_buf_8 x2, sg13g2_dlygate4sd3_1 x11, sg13g2_tiehi x1 |
+| kit fill / decap | 151: sg13g2_decap_4 x14, sg13g2_decap_8 x64, sg13g2_fill_1 x39, sg13g2_fill_2 x34 |
 | signed-off rate tt25 | 0.769 Gb/s: bit period 1.3 ns, the shortest of the rate search (steps of 0.05 ns from 2.35 ns) that closes with every longer one; target >= 5.0 Gb/s |
-| signed-off rate ss125 | 0.476 Gb/s: bit period 2.1 ns, the shortest of the rate search (steps of 0.05 ns from 2.35 ns) that closes with every longer one; target >= 2.5 Gb/s |
-| critical path tt25 | udiv2/Q -> TAP2_N (group clk, slack +0.005 ns): udiv2/CLK (gtl_dfrbp_2) 1 ps -> udiv2/Q (gtl_dfrbp_2) 210 ps -> clkbuf_0_c2/X (sg13g2_buf_2) 82 ps -> clkbuf_1_1__f_c2/X (sg13g2_buf_2) 100 ps -> umuxf2/Z (gtl_sermux2_1) 287 ps -> utapbufn0_2/Y (gtl_inv_1) 67 ps -> utapbufn1_2/Y (gtl_inv_2) 48 ps -> utapdrvn2/Y (gtl_inv_4) 26 ps -> output10/X (sg13g2_buf_1) 80 ps -> TAP2_N (out) 1 ps |
-| tap-to-tap skew tt25 | TAPt rise 61.0 ps, TAPt fall 65.6 ps, TAPt_N rise 61.7 ps, TAPt_N fall 66.3 ps (limit 130.0 ps = 0.1 x period) |
-| critical path ss125 | udiv2/Q -> TAP2_N (group clk, slack +0.039 ns): udiv2/CLK (gtl_dfrbp_2) 1 ps -> udiv2/Q (gtl_dfrbp_2) 334 ps -> clkbuf_0_c2/X (sg13g2_buf_2) 132 ps -> clkbuf_1_1__f_c2/X (sg13g2_buf_2) 158 ps -> umuxf2/Z (gtl_sermux2_1) 454 ps -> utapbufn0_2/Y (gtl_inv_1) 105 ps -> utapbufn1_2/Y (gtl_inv_2) 76 ps -> utapdrvn2/Y (gtl_inv_4) 41 ps -> output10/X (sg13g2_buf_1) 127 ps -> TAP2_N (out) 1 ps |
-| tap-to-tap skew ss125 | TAPt rise 101.9 ps, TAPt fall 105.3 ps, TAPt_N rise 90.4 ps, TAPt_N fall 96.3 ps (limit 210.0 ps = 0.1 x period) |
-| worst slack tt25 (typ 1.20 V 25 C) at 1.3 ns | setup +0.004 ns, hold +0.158 ns (closes) |
-| worst slack ss125 (slow 1.08 V 125 C) at 2.1 ns | setup +0.039 ns, hold +0.253 ns (closes) |
-| flow runtime | 54 s on 8 core(s) (ORFS synth .. GDS merge) |
-| sign-off runtime | 32 s (DRC, LVS, rate search, STA x2, gate-level sim x2, coverage) |
+| signed-off rate ss125 | 0.488 Gb/s: bit period 2.05 ns, the shortest of the rate search (steps of 0.05 ns from 2.35 ns) that closes with every longer one; target >= 2.5 Gb/s |
+| critical path tt25 | udiv2/Q -> TAP1_N (group clk, slack +0.004 ns): udiv2/CLK (gtl_dfrbp_2) 1 ps -> udiv2/Q (gtl_dfrbp_2) 222 ps -> clkbuf_0_c2/X (sg13g2_buf_8) 80 ps -> clkbuf_1_1__f_c2/X (sg13g2_buf_2) 96 ps -> umuxf1/Z (gtl_sermux2_1) 288 ps -> utapbufn0_1/Y (gtl_inv_1) 70 ps -> utapbufn1_1/Y (gtl_inv_2) 39 ps -> utapdrvn1/Y (gtl_inv_2) 26 ps -> output8/X (sg13g2_buf_2) 78 ps -> TAP1_N (out) 1 ps |
+| tap-to-tap skew tt25 | TAPt rise 82.4 ps, TAPt fall 89.2 ps, TAPt_N rise 70.8 ps, TAPt_N fall 80.7 ps (limit 130.0 ps = 0.1 x period) |
+| critical path ss125 | udiv2/Q -> TAP1_N (group clk, slack +0.001 ns): udiv2/CLK (gtl_dfrbp_2) 1 ps -> udiv2/Q (gtl_dfrbp_2) 352 ps -> clkbuf_0_c2/X (sg13g2_buf_8) 128 ps -> clkbuf_1_1__f_c2/X (sg13g2_buf_2) 151 ps -> umuxf1/Z (gtl_sermux2_1) 456 ps -> utapbufn0_1/Y (gtl_inv_1) 108 ps -> utapbufn1_1/Y (gtl_inv_2) 63 ps -> utapdrvn1/Y (gtl_inv_2) 40 ps -> output8/X (sg13g2_buf_2) 124 ps -> TAP1_N (out) 1 ps |
+| tap-to-tap skew ss125 | TAPt rise 141.4 ps, TAPt fall 149.4 ps, TAPt_N rise 107.2 ps, TAPt_N fall 116.3 ps (limit 205.0 ps = 0.1 x period) |
+| worst slack tt25 (typ 1.20 V 25 C) at 1.3 ns | setup +0.004 ns, hold +0.155 ns (closes) |
+| worst slack ss125 (slow 1.08 V 125 C) at 2.05 ns | setup +0.001 ns, hold +0.249 ns (closes) |
+| flow runtime | 50 s on 8 core(s) (ORFS synth .. GDS merge) |
+| sign-off runtime | 33 s (DRC, LVS, rate search, STA x2, gate-level sim x2, coverage) |
 
 ## Checks
 
 | check | verdict | summary |
 |---|---|---|
 | pnr_lef | PASS | the LEF of each of our 11 cells covers its layout's Metal1-5/Via1-4 shapes |
-| pnr_flow | PASS | ORFS synth..route..fill..merge in 54 s on 8 core(s) |
-| pnr_cover | PASS | all 11 row cells placed (69 instances of ours, 216 kit incl. fill) |
-| pnr_rate | PASS | signed-off periods: tt25 1.3 ns = 0.769 Gb/s; ss125 2.1 ns = 0.476 Gb/s (30 STA runs, step 0.05 ns); rate@tt25: 0.769 Gb/s (1.3 ns) at tt25, target >= 5.0 Gb/s (listed miss, NOT_MET.md line 43: `txrow/rate@tt25 >= 0.7692`); rate@ss125: 0.476 Gb/s (2.1 ns) at ss125, target >= 2.5 Gb/s (listed miss, NOT_MET.md line 42: `txrow/rate@ss125 >= 0.4762`) |
-| pnr_sta_tt25 | PASS | clk 1.3 ns: setup WNS +0.004 ns, hold WNS +0.158 ns; critical path udiv2/Q -> TAP2_N (group clk, slack +0.005 ns), largest delays umuxf2/Z (gtl_sermux2_1) 287 ps, udiv2/Q (gtl_dfrbp_2) 210 ps |
-| pnr_sta_ss125 | PASS | clk 2.1 ns: setup WNS +0.039 ns, hold WNS +0.253 ns; critical path udiv2/Q -> TAP2_N (group clk, slack +0.039 ns), largest delays umuxf2/Z (gtl_sermux2_1) 454 ps, udiv2/Q (gtl_dfrbp_2) 334 ps |
-| pnr_skew_tt25 | PASS | clk 1.3 ns: worst tap-to-tap skew 66.3 ps (TAPt_N fall: TAP2_N latest, TAP1_N earliest), limit 130.0 ps = 0.1 x period; TAPt rise 61.0, TAPt fall 65.6, TAPt_N rise 61.7, TAPt_N fall 66.3 ps |
-| pnr_skew_ss125 | PASS | clk 2.1 ns: worst tap-to-tap skew 105.3 ps (TAPt fall: TAP3 latest, TAP5 earliest), limit 210.0 ps = 0.1 x period; TAPt rise 101.9, TAPt fall 105.3, TAPt_N rise 90.4, TAPt_N fall 96.3 ps |
+| pnr_flow | PASS | ORFS synth..route..fill..merge in 51 s on 8 core(s) |
+| pnr_cover | PASS | all 11 row cells placed (69 instances of ours, 206 kit incl. fill) |
+| pnr_rate | PASS | signed-off periods: tt25 1.3 ns = 0.769 Gb/s; ss125 2.05 ns = 0.488 Gb/s (31 STA runs, step 0.05 ns); rate@tt25: 0.769 Gb/s (1.3 ns) at tt25, target >= 5.0 Gb/s (listed miss, NOT_MET.md line 43: `txrow/rate@tt25 >= 0.7692`); rate@ss125: 0.488 Gb/s (2.05 ns) at ss125, target >= 2.5 Gb/s (listed miss, NOT_MET.md line 42: `txrow/rate@ss125 >= 0.4878`) |
+| pnr_sta_tt25 | PASS | clk 1.3 ns: setup WNS +0.004 ns, hold WNS +0.155 ns; critical path udiv2/Q -> TAP1_N (group clk, slack +0.004 ns), largest delays umuxf1/Z (gtl_sermux2_1) 288 ps, udiv2/Q (gtl_dfrbp_2) 222 ps |
+| pnr_sta_ss125 | PASS | clk 2.05 ns: setup WNS +0.001 ns, hold WNS +0.249 ns; critical path udiv2/Q -> TAP1_N (group clk, slack +0.001 ns), largest delays umuxf1/Z (gtl_sermux2_1) 456 ps, udiv2/Q (gtl_dfrbp_2) 352 ps |
+| pnr_skew_tt25 | PASS | clk 1.3 ns: worst tap-to-tap skew 89.2 ps (TAPt fall: TAP0 latest, TAP4 earliest), limit 130.0 ps = 0.1 x period; TAPt rise 82.4, TAPt fall 89.2, TAPt_N rise 70.8, TAPt_N fall 80.7 ps |
+| pnr_skew_ss125 | PASS | clk 2.05 ns: worst tap-to-tap skew 149.4 ps (TAPt fall: TAP0 latest, TAP4 earliest), limit 205.0 ps = 0.1 x period; TAPt rise 141.4, TAPt fall 149.4, TAPt_N rise 107.2, TAPt_N fall 116.3 ps |
 | pnr_drc | PASS | 0 errors (kit run_drc.py --no_density, merged GDS) |
 | pnr_lvs | PASS | match (kit LVS deep; write_cdl -include_fillers + our CDL + kit CDL) |
-| pnr_gls_tt25 | PASS | tt25 SDF, clk 1.3 ns: TAP0..5 and TAP0_N..5_N == PRBS7 x^7+x^6+1 (seed 0x01) for >= 360 bits each (2 periods), taps one symbol apart; 24 scan bits through the scan flop to TAP5; wire delays <= 5 ps not annotated (Icarus) |
-| pnr_gls_ss125 | PASS | ss125 SDF, clk 2.1 ns: TAP0..5 and TAP0_N..5_N == PRBS7 x^7+x^6+1 (seed 0x01) for >= 360 bits each (2 periods), taps one symbol apart; 24 scan bits through the scan flop to TAP5; wire delays <= 7 ps not annotated (Icarus) |
+| pnr_gls_tt25 | PASS | tt25 SDF, clk 1.3 ns: TAP0..5 and TAP0_N..5_N == PRBS7 x^7+x^6+1 (seed 0x01) for >= 360 bits each (2 periods), taps one symbol apart; 24 scan bits through the scan flop to TAP5; wire delays <= 7 ps not annotated (Icarus) |
+| pnr_gls_ss125 | PASS | ss125 SDF, clk 2.05 ns: TAP0..5 and TAP0_N..5_N == PRBS7 x^7+x^6+1 (seed 0x01) for >= 360 bits each (2 periods), taps one symbol apart; 24 scan bits through the scan flop to TAP5; wire delays <= 9 ps not annotated (Icarus) |
 
 ## Damaged copies (each must be caught)
 
 | case | verdict | detail |
 |---|---|---|
 | pnr_cover_drop | caught | caught by pnr_cover: cover: row cells not in the block: gtl_inv_2; instances of ours lost or changed by the flow: utapdrv1 (gtl_inv_2), utapdrv5 (gtl_inv_2), ut |
-| pnr_drc_metal5_sliver | caught | caught by pnr_drc: DRC: 3 errors (M5.a, M5.d) |
+| pnr_drc_metal5_sliver | caught | caught by pnr_drc: DRC: 4 errors (M5.a, M5.d, M5Fil.c) |
 | pnr_gls_model_buffer | caught | caught by pnr_gls: GLS: 724 mismatches, first: TAP3 in bit period 3: got 0, want 1 |
 | pnr_gls_sermux_swap | caught | caught by pnr_gls: GLS: 382 mismatches, first: TAP0 in bit period 0: got 0, want 1 |
 | pnr_gls_tap_swap | caught | caught by pnr_gls: GLS: 365 mismatches, first: TAP2 in bit period 2: got 0, want 1 |
@@ -58,7 +58,7 @@ Every role uses our cell with its committed LEF and Liberty.
 | pnr_lvs_master_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: TXROW=NoMatch |
 | pnr_lvs_pin_swap | caught | caught by pnr_lvs: LVS: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: TXROW=NoMatch |
 | pnr_sta_no_clock | caught | caught by pnr_sta: STA: sta warning: Warning: There are 16 unclocked register/latch pins. (+1); no clock defined: nothing is timed; check_setup (unclocked or un |
-| pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 247, module |
+| pnr_sta_no_liberty | caught | caught by pnr_sta: STA: black-boxed cell (module not found in any Liberty): Warning 198: build/pnr/orfs/results/ihp-sg13g2/txrow/base/6_final.v line 253, module |
 | pnr_sta_unconstrained_tap | caught | caught by pnr_sta: STA: sta warning: Warning: There is 1 unconstrained endpoint.; check_setup (unclocked or unconstrained): Warning: There is 1 unconstrained en |
 
 ## How it is checked
