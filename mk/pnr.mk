@@ -43,7 +43,7 @@ $(STAMP)/pnr-damage: $(PNR_CHECKS) $(wildcard tests/cases/pnr_*.yaml)
 
 # the report: make test writes it under build/reports/ and compares it with the committed copy
 # (report_fresh, gtl/reportfresh.py); make (pnr) rewrites the committed reports/ copy
-build/reports/pnr.md: $(PNR_CHECKS) $(STAMP)/pnr-damage pnr/report.py
+build/reports/pnr.md: $(PNR_CHECKS) $(STAMP)/pnr-damage pnr/report.py pnr/picture.py
 	@$(PY) -m pnr.report --out $@
 build/results/report_fresh/pnr.md.json: build/reports/pnr.md $(wildcard reports/pnr.md) gtl/reportfresh.py
 	@$(PY) -m gtl.reportfresh pnr.md $(OK_IF_RECORDED)
@@ -51,6 +51,7 @@ build/results/report_fresh/pnr.md.json: build/reports/pnr.md $(wildcard reports/
 pnr-flow: $(call pnr_rec,pnr_flow)
 pnr: build/reports/pnr.md
 	@$(PY) -m gtl.reportfresh --install $< reports/pnr.md
+	@cp build/reports/pnr_txrow.png reports/pnr_txrow.png
 pnr-damage: $(STAMP)/pnr-damage
 pnr-unit: $(STAMP)/venv
 	@$(PY) -m pytest -q tests/test_pnr.py

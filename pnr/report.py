@@ -90,6 +90,10 @@ def main(argv=None):
         L.append("Every role uses our cell with its committed LEF and Liberty.")
     if nf:
         L += ["", f"**The flow did not complete**: {nf}.  No routed numbers this run."]
+    if not nf:
+        L += ["", "![the routed row part txrow, merged GDS](pnr_txrow.png)", "",
+              "The merged GDS (`6_final.gds`) as KLayout draws it with the kit's layer colours "
+              "(`python -m pnr.picture`): TAP pins on the right edge in tap order, inputs on the left."]
     L += ["", "## Numbers", "",
           "| item | value |", "|---|---|",
           f"| die | {die[2] - die[0]:.1f} x {die[3] - die[1]:.1f} um (core {core[2] - core[0]:.1f} x {core[3] - core[1]:.1f} um, "
@@ -167,6 +171,13 @@ def main(argv=None):
     tmp = out.with_suffix(".tmp")
     tmp.write_text("\n".join(L))
     tmp.replace(out)
+    if not nf:
+        from .picture import render
+        try:
+            render(R / "6_final.gds", out.parent / "pnr_txrow.png")
+        except EnvError as e:
+            print(f"pnr report: error: {e}", file=sys.stderr)
+            return 2
     print(f"pnr report: {out}")
     return 0
 

@@ -781,3 +781,11 @@ def test_gls_verdict_catches_one_wrong_bit_and_a_lost_scan_bit():
                                              f"want {exp['TAP4_N'][150]}"]
     r = G.judge(outs, rows[:278], exp, {**scan, 277: 1}, b.taps)
     assert not r["ok"] and any("scan bits reach TAP5" in p for p in r["problems"])
+
+
+def test_picture_refuses_a_missing_layout(tmp_path):
+    from gtl.env import EnvError
+    from pnr.picture import render
+    with pytest.raises(EnvError, match="layout .* missing"):
+        render(tmp_path / "none.gds", tmp_path / "x.png")
+    assert not (tmp_path / "x.png").exists()

@@ -55,6 +55,7 @@ slot of the word after next.
 | `gls.py` | gate-level simulation of the routed netlist with the SDF of a corner |
 | `damage.py` | the damaged copies `tests/cases/pnr_*.yaml` |
 | `report.py` | `reports/pnr.md` |
+| `picture.py` | the layout picture `reports/pnr_txrow.png` (KLayout LayoutView, the kit's layer colours) |
 
 Run: `make pnr` (flow, sign-off, damaged copies, report) or `make test-pnr` (plus unit tests).
 One step: `python -m pnr.flow --jobs 2`, `python -m pnr.rate`, `python -m pnr.signoff sta`, `python -m pnr.gls --corner ss125`.

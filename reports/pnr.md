@@ -7,6 +7,10 @@ PRBS7 source (x^7+x^6+1, 4 bits per c4 clock) and a history of the previous word
 
 Every role uses our cell with its committed LEF and Liberty.
 
+![the routed row part txrow, merged GDS](pnr_txrow.png)
+
+The merged GDS (`6_final.gds`) as KLayout draws it with the kit's layer colours (`python -m pnr.picture`): TAP pins on the right edge in tap order, inputs on the left.
+
 ## Numbers
 
 | item | value |
@@ -25,15 +29,15 @@ Every role uses our cell with its committed LEF and Liberty.
 | tap-to-tap skew ss125 | TAPt rise 141.4 ps, TAPt fall 149.4 ps, TAPt_N rise 107.2 ps, TAPt_N fall 116.3 ps (limit 205.0 ps = 0.1 x period) |
 | worst slack tt25 (typ 1.20 V 25 C) at 1.3 ns | setup +0.004 ns, hold +0.155 ns (closes) |
 | worst slack ss125 (slow 1.08 V 125 C) at 2.05 ns | setup +0.001 ns, hold +0.249 ns (closes) |
-| flow runtime | 50 s on 8 core(s) (ORFS synth .. GDS merge) |
-| sign-off runtime | 33 s (DRC, LVS, rate search, STA x2, gate-level sim x2, coverage) |
+| flow runtime | 78 s on 2 core(s) (ORFS synth .. GDS merge) |
+| sign-off runtime | 36 s (DRC, LVS, rate search, STA x2, gate-level sim x2, coverage) |
 
 ## Checks
 
 | check | verdict | summary |
 |---|---|---|
 | pnr_lef | PASS | the LEF of each of our 11 cells covers its layout's Metal1-5/Via1-4 shapes |
-| pnr_flow | PASS | ORFS synth..route..fill..merge in 51 s on 8 core(s) |
+| pnr_flow | PASS | ORFS synth..route..fill..merge in 78 s on 2 core(s) |
 | pnr_cover | PASS | all 11 row cells placed (69 instances of ours, 206 kit incl. fill) |
 | pnr_rate | PASS | signed-off periods: tt25 1.3 ns = 0.769 Gb/s; ss125 2.05 ns = 0.488 Gb/s (31 STA runs, step 0.05 ns); rate@tt25: 0.769 Gb/s (1.3 ns) at tt25, target >= 5.0 Gb/s (listed miss, NOT_MET.md line 43: `txrow/rate@tt25 >= 0.7692`); rate@ss125: 0.488 Gb/s (2.05 ns) at ss125, target >= 2.5 Gb/s (listed miss, NOT_MET.md line 42: `txrow/rate@ss125 >= 0.4878`) |
 | pnr_sta_tt25 | PASS | clk 1.3 ns: setup WNS +0.004 ns, hold WNS +0.155 ns; critical path udiv2/Q -> TAP1_N (group clk, slack +0.004 ns), largest delays umuxf1/Z (gtl_sermux2_1) 288 ps, udiv2/Q (gtl_dfrbp_2) 222 ps |
