@@ -201,18 +201,14 @@ def verilog(b: Block, standin: set[str]) -> str:
         L.append(inst("sermux", f"umuxf{t}", dict(Z=f"z{t}", D0=f"za{t}", D1=f"zb{t}", CLK="c2")))
     L.append(f"  // tap drivers: TAPt = inv_d(chain {b.tap_chain}), TAPt_N = inv_d(chain {b.tap_chain_n}), "
              f"d = tap_drives[t]")
-    for t in range(taps):
-        prev = f"z{t}"
-        for j, dr in enumerate(b.tap_chain):
-            L.append(inst("inv", f"utapbuf{j}_{t}", dict(Y=f"y{j}_{t}", A=prev), dr))
-            prev = f"y{j}_{t}"
-        L.append(inst("inv", f"utapdrv{t}", dict(Y=f"TAP{t}", A=prev), b.tap_drives[t]))
-    for t in range(taps):
-        prev = f"z{t}"
-        for j, dr in enumerate(b.tap_chain_n):
-            L.append(inst("inv", f"utapbufn{j}_{t}", dict(Y=f"yn{j}_{t}", A=prev), dr))
-            prev = f"yn{j}_{t}"
-        L.append(inst("inv", f"utapdrvn{t}", dict(Y=f"TAP{t}_N", A=prev), b.tap_drives[t]))
+    for chain, buf, net, drv, port in ((b.tap_chain, "utapbuf", "y", "utapdrv", "TAP{t}"),
+                                        (b.tap_chain_n, "utapbufn", "yn", "utapdrvn", "TAP{t}_N")):
+        for t in range(taps):
+            prev = f"z{t}"
+            for j, dr in enumerate(chain):
+                L.append(inst("inv", f"{buf}{j}_{t}", dict(Y=f"{net}{j}_{t}", A=prev), dr))
+                prev = f"{net}{j}_{t}"
+            L.append(inst("inv", f"{drv}{t}", dict(Y=port.format(t=t), A=prev), b.tap_drives[t]))
     L.append("endmodule")
     return "\n".join(L) + "\n"
 

@@ -35,6 +35,7 @@ from gtl.check import EXIT_RECORDED, record
 from gtl.env import EnvError, require_tool
 
 from . import block as B
+from . import signoff as S
 from . import views as V
 from .flow import results_dir
 
@@ -110,27 +111,13 @@ def testbench(b: B.Block, sdf: Path | None, period: float, n_bits: int, sce: lis
     return "\n".join(L)
 
 
-def signed_off_period(corner: str) -> float:
-    """The corner's shortest closing bit period from the rate search (record pnr_rate)."""
-    from gtl.check import RESULTS
-    import json
-    f = RESULTS / "pnr_rate" / f"{B.load().top}.json"
-    if not f.is_file():
-        raise EnvError(f"no rate search record {f} (run python -m pnr.rate first)")
-    r = json.loads(f.read_text())
-    per = (r.get("periods") or {}).get(corner)
-    if not per:
-        raise EnvError(f"the rate search found no closing period at {corner}: {r['summary'][:200]}")
-    return float(per)
-
-
 def run(corner: str = "tt25", netlist: Path | None = None, sdf: Path | None = None,
         models: dict[str, Path] | None = None, workdir: Path | None = None, period: float | None = None) -> dict:
     require_tool("iverilog")
     require_tool("vvp")
     b = B.load()
     R = results_dir()
-    period = float(period) if period else signed_off_period(corner)
+    period = float(period) if period else S.signed_off_period(corner)
     netlist = Path(netlist or R / "6_final.v")
     sdf = Path(sdf) if sdf else V.PNR / "signoff" / "sta" / f"{b.top}_{corner}.sdf"
     for f, what in ((netlist, "routed netlist"), (sdf, f"SDF ({corner}; run pnr.signoff sta first)")):
@@ -213,8 +200,7 @@ def main(argv=None):
     ap.add_argument("--no-record", action="store_true")
     a = ap.parse_args(argv)
     t0 = time.time()
-    from .signoff import flow_failed
-    why = None if a.netlist else flow_failed()
+    why = None if a.netlist else S.flow_failed()
     if why:
         if not a.no_record:
             record(f"pnr_gls_{a.corner}", B.load().top, False, why, V.PNR / "flow.log", 0.0)

@@ -27,7 +27,7 @@ from pathlib import Path
 
 from gtl import corners as K
 from gtl.check import exit_code, record
-from gtl.env import EnvError
+from gtl.env import ROOT, EnvError
 from gtl.notmet import Figure, NotMetError, listed, verdict
 
 from . import block as B
@@ -80,8 +80,8 @@ def judge(results: dict, targets: dict, table: dict, path) -> tuple[bool, str, d
     return ok, "; ".join(x for x in (", ".join(shown), said) if x), rates
 
 
-def closes_at(corner: str, period: float, man: dict, st: set, work: Path) -> tuple[bool, str, dict]:
-    """Sign-off STA of the routed block at one period (no SDF): (ok, detail, sta result)."""
+def closes_at(corner: str, period: float, man: dict, st: set, work: Path) -> tuple[bool, str]:
+    """Sign-off STA of the routed block at one period (no SDF): (ok, detail)."""
     R = results_dir()
     b = B.load()
     d0 = [m["D0"] for m in B.sermux_pins(b, st)]
@@ -89,7 +89,7 @@ def closes_at(corner: str, period: float, man: dict, st: set, work: Path) -> tup
     r = S.run_sta(corner, S.corner_libs(man, corner), R / "6_final.v", sdc, R / "6_final.spef",
                   work / f"{period}", None, d0)
     detail = f"setup {r['setup']:+.3f} ns, hold {r['hold']:+.3f} ns" + ("" if r["ok"] else "; " + "; ".join(r["problems"]))
-    return r["ok"], detail, r
+    return r["ok"], detail
 
 
 def main(argv=None):
@@ -105,7 +105,6 @@ def main(argv=None):
         if not a.no_record:
             record("pnr_rate", b.top, False, why, V.PNR / "flow.log", 0.0)
         return exit_code(False)
-    from gtl.env import ROOT
     path = Path(a.not_met or ROOT / "NOT_MET.md")
     try:
         table = listed(path, "pnr_rate")
@@ -119,7 +118,7 @@ def main(argv=None):
             work.mkdir(parents=True, exist_ok=True)
 
             def one(p, c=c, work=work):
-                ok, detail, _ = closes_at(c, p, man, st, work)
+                ok, detail = closes_at(c, p, man, st, work)
                 print(f"[pnr rate] {c} {p:.3f} ns: {'closes' if ok else 'FAILS'} ({detail[:120]})", flush=True)
                 return ok, detail
             results[c] = search(periods, one)
