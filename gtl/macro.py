@@ -6,7 +6,7 @@ the coefficient, the row part is the routed txrow (pnr/).  Layout and results go
 (never committed); the top-level CDL, the Verilog model and the LEF are committed in macro/ and
 compared with the regenerated ones.
 
-    python -m gtl.macro gds|drc|lvs|cdl|verilog [--strict]   one check, its record macro_<check>
+    python -m gtl.macro gds|drc|lvs|deck|cdl|verilog [--strict]   one check, its record macro_<check>
     python -m gtl.macro cdl|verilog --write                  rewrite the committed view
 """
 from __future__ import annotations
@@ -290,6 +290,29 @@ def run_lvs(m: Macro, gds: Path, run_dir: Path, top_text: str | None = None) -> 
     return kit_lvs(gds, net, m.name, run_dir)
 
 
+DECK_RULES = ("HBT.a", "HBT.b", "SYM.c", "BIAS.a", "BIAS.b", "BIAS.c")
+
+
+def deck_target(m: Macro):
+    """What the project deck checks on the macro: every HBT (spacing, orientation) at any depth; the
+    bias nets IB<k> (the tails' inputs, routed by the macro) and H (each tail's mirror gate line)
+    on Metal3+ and off the rails; the shared output pair mirror-symmetric around every tap."""
+    from types import SimpleNamespace
+    return SimpleNamespace(name=m.name, bias_nets=[f"IB{t.k}" for t in m.taps] + ["H"], symmetric=False, hbt=True)
+
+
+def deck_extra(m: Macro) -> dict:
+    f = m.floor
+    return {"pair": "OUTP,OUTN", "pair_cells": ",".join(sorted({t.tap for t in m.taps})),
+            "pair_floor": f["bus_outp_y"] + f["bus_w"] / 2, "pair_margin": f["out_x"] + f["out_w"] / 2 + 0.5}
+
+
+def run_deck(m: Macro, gds: Path, run_dir: Path) -> dict:
+    r = BL.run_deck(deck_target(m), gds, run_dir, extra=deck_extra(m))
+    r["missing"] = [x for x in DECK_RULES if x not in r["ran"]] + ([] if r["done"] else ["the deck's end"])
+    return r
+
+
 def do(what: str, m: Macro) -> bool:
     """One check with its record macro_<what> (subject gtl_tx6)."""
     from .check import record
@@ -311,6 +334,13 @@ def do(what: str, m: Macro) -> bool:
         summ = ("match (kit LVS deep: the top-level CDL, the row part's routed netlist with its cells' CDL, "
                 "the blocks' CDL)" if ok else "; ".join(r["reasons"]))
         rep, extra = (r["lvsdb"] if ok else r["log"]), {}
+    elif what == "deck":
+        r = run_deck(m, m.gds, m.build / "deck")
+        ok = r["errors"] == 0 and not r["missing"]
+        rules = ", ".join(f"{k} x{v} at {r['where'][k]}" for k, v in sorted(r["rules"].items()))
+        summ = (f"0 violations ({', '.join(DECK_RULES)})" if ok else
+                ("; ".join(f"did not run: {x}" for x in r["missing"]) + ("; " if r["missing"] and rules else "") + rules))
+        rep, extra = r["report"], {"rules": r["rules"], "ran": r["ran"]}
     elif what in ("cdl", "verilog"):
         path, text = (CDL, top_cdl(m)) if what == "cdl" else (VERILOG, verilog(m))
         ok, summ = committed_view(path, text, write=False)
@@ -333,7 +363,7 @@ def main(argv=None) -> int:
             path, text = (CDL, top_cdl(m)) if what == "cdl" else (VERILOG, verilog(m))
             print(committed_view(path, text, write=True)[1])
             return 0
-        if what in ("gds", "drc", "lvs", "cdl", "verilog"):
+        if what in ("gds", "drc", "lvs", "deck", "cdl", "verilog"):
             ok = do(what, m)
             return 0 if ok or "--strict" not in argv else 1
         print(f"gtl.macro: unknown command {what!r}", file=sys.stderr)

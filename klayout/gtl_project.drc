@@ -4,6 +4,7 @@
 #
 #   klayout -b -r klayout/gtl_project.drc -rd input=<gds> -rd topcell=<cell> -rd report=<lyrdb>
 #           [-rd sym=1] [-rd hbt=1] [-rd bias=NET,NET...]
+#           [-rd pair=OUTP,OUTN -rd pair_cells=CELL,... -rd pair_floor=Y -rd pair_margin=DX]   (a macro)
 # gtl/blocks.py passes sym/hbt/bias from blocks/blocks.yaml.  Each rule prints "GTL-RULE: <name>" when it
 # has run to its end (its violations are in the report under the rule's name by then), and the deck
 # prints "GTL-DECK: done" as its last line; gtl/blocks.py fails a block unless every rule its
@@ -24,6 +25,12 @@
 # SYM.b   tap symmetry, wires: the block's own drawn shapes (everything but the device cells: Metal1-5,
 #         Via1-4, TopMetal1, GatPoly, Cont, Activ, pSD, NWell, pins) equal their mirror image about
 #         x = W/2; each difference is reported.
+# SYM.c   tap symmetry of a shared output pair (the six-tap macro, -rd pair=OUTP,OUTN): around every
+#         instance of a tap block (-rd pair_cells=...), the metal of the pair's two nets (Metal3 and
+#         above; the tap's own and the macro's wiring) in the tap's column -- its prBoundary widened by
+#         pair_margin on each side, from pair_floor (the top of the upper output bus) to the tap's top --
+#         is mirror-symmetric about the tap's centre line, OUTP onto OUTN; each difference is reported.
+#         Below pair_floor the two nets reach their own bus (one bus pitch apart): not compared.
 # BIAS.a  a bias net (named with -rd bias=...) has its pin and its label on Metal3 or above, none on
 #         Metal1/Metal2, and the net reaches Metal3 at all.
 # BIAS.b  bias distribution runs on Metal3 or above: every Metal1 or Metal2 polygon of a bias net is a
@@ -62,18 +69,21 @@ if $hbt.to_s == "1"
   trans = input(26, 0)
   trans.space(HBT_SPACE.um).output("HBT.a", "npn13G2 TRANS regions of two devices closer than #{HBT_SPACE} um")
   # overlapping TRANS regions merge into one polygon and escape a space check: count them
-  npn = 0
-  top.each_inst { |i| npn += i.size if i.cell.name =~ /^npn13G2/ }
+  # every npn13G2 PCell instance at any depth (a macro's blocks rename theirs <block>__npn13G2...)
+  hbts = []
+  it = RBA::RecursiveInstanceIterator.new(ly, top)
+  while !it.at_end?
+    hbts << [it.inst_cell, it.trans * it.inst_trans] if it.inst_cell.name =~ /(^|__)npn13G2/
+    it.next
+  end
+  npn = hbts.size
   merged = RBA::Region.new(top.begin_shapes_rec(ly.layer(26, 0))).merged
   if merged.count < npn
     as_layer(merged).output("HBT.a", "npn13G2 TRANS regions overlap: #{npn} devices, #{merged.count} separate TRANS regions")
   end
   puts "GTL-RULE: HBT.a"
   turned = RBA::Region.new
-  top.each_inst do |i|
-    next unless i.cell.name =~ /^npn13G2/
-    i.cell_inst.each_trans { |t| turned.insert(i.cell.bbox.transformed(t)) if t.rot != 0 || t.is_mirror? }
-  end
+  hbts.each { |c, t| turned.insert(c.bbox.transformed(t)) if t.rot != 0 || t.is_mirror? }
   as_layer(turned).output("HBT.b", "npn13G2 rotated or mirrored (must stay R0 as drawn: kit LVS, IHP-Open-PDK#896)")
   puts "GTL-RULE: HBT.b"
 end
@@ -109,22 +119,60 @@ end
 
 # ---------------------------------------------------------------------------------- BIAS.*
 bias = $bias.to_s.split(",").map(&:strip).reject(&:empty?)
-unless bias.empty?
+pair = $pair.to_s.split(",").map(&:strip).reject(&:empty?)
+raise "project deck: pair needs two nets (got #{$pair})" unless pair.empty? || pair.size == 2
+unless bias.empty? && pair.empty?
   poly = input(5, 0); cont = input(6, 0)
   metals = { 1 => input(8, 0), 2 => input(10, 0), 3 => input(30, 0), 4 => input(50, 0), 5 => input(67, 0),
-             6 => input(126, 0) }
-  vias = { 1 => input(19, 0), 2 => input(29, 0), 3 => input(49, 0), 4 => input(66, 0), 5 => input(125, 0) }
-  texts = { 1 => [8, 25], 2 => [10, 25], 3 => [30, 25], 4 => [50, 25], 5 => [67, 25], 6 => [126, 25] }
+             6 => input(126, 0), 7 => input(134, 0) }
+  vias = { 1 => input(19, 0), 2 => input(29, 0), 3 => input(49, 0), 4 => input(66, 0), 5 => input(125, 0),
+           6 => input(133, 0) }
+  texts = { 1 => [8, 25], 2 => [10, 25], 3 => [30, 25], 4 => [50, 25], 5 => [67, 25], 6 => [126, 25], 7 => [134, 25] }
   connect(poly, cont)
   connect(cont, metals[1])
-  (1..5).each { |k| connect(metals[k], vias[k]); connect(vias[k], metals[k + 1]) }
+  (1..6).each { |k| connect(metals[k], vias[k]); connect(vias[k], metals[k + 1]) }
   texts.each { |k, (ln, dt)| connect(metals[k], labels(ln, dt)) }
   nl = netlist
   l2n = l2n_data
   circ = nl.circuit_by_name($topcell) || nl.top_circuit
   net_of = lambda do |name|
-    circ.each_net.select { |n| n.name == name || n.expanded_name == name }
+    # a net with several labels (a macro's IB0 that is its tail's IB) is named "IB,IB0"
+    circ.each_net.select { |n| n.name == name || n.expanded_name == name || n.name.to_s.split(",").include?(name) }
   end
+end
+
+unless pair.empty?
+  cells = $pair_cells.to_s.split(",").map(&:strip).reject(&:empty?)
+  raise "project deck: pair needs pair_cells, pair_floor and pair_margin" if cells.empty? || $pair_floor.nil? || $pair_margin.nil?
+  floor = ($pair_floor.to_f / dbu).round
+  mg = ($pair_margin.to_f / dbu).round
+  on = pair.map do |pn|
+    ns = net_of.call(pn)
+    raise "project deck: no net #{pn} in #{$topcell} (no label)" if ns.empty?
+    (3..7).map { |k| r = RBA::Region.new; ns.each { |n| r += l2n.shapes_of_net(n, metals[k].data, true) }; r.merged }
+  end
+  seen = 0
+  top.each_inst do |i|
+    next unless cells.include?(i.cell.name)
+    pb = RBA::Region.new(i.cell.begin_shapes_rec(ly.layer(189, 4))).bbox
+    i.cell_inst.each_trans do |t|
+      seen += 1
+      bb = pb.transformed(t)
+      win = RBA::Region.new(RBA::Box.new(bb.left - mg, floor, bb.right + mg, bb.top))
+      mir = RBA::Trans.new(RBA::Trans::M90, bb.left + bb.right, 0)
+      (0...5).each do |j|
+        a = (on[0][j] & win).transformed(mir)
+        b = on[1][j] & win
+        d = a ^ b
+        as_layer(d).output("SYM.c", "#{pair[0]}/#{pair[1]} not mirror-symmetric about the centre line of #{i.cell.name} at x = #{((bb.left + bb.right) / 2.0 * dbu).round(3)} um (layer #{[30, 50, 67, 126, 134][j]}/0)") unless d.is_empty?
+      end
+    end
+  end
+  raise "project deck: no instance of #{cells.join(', ')} in #{$topcell}" if seen == 0
+  puts "GTL-RULE: SYM.c"
+end
+
+unless bias.empty?
   rails_net = %w[VDD VSS].flat_map { |n| net_of.call(n) }
   # the shared rails: VDD/VSS Metal1 on the row lines (+-0.22 um)
   bands = RBA::Region.new
@@ -144,7 +192,7 @@ unless bias.empty?
     allm = RBA::Region.new
     low = {}
     nets.each do |n|
-      (1..6).each do |k|
+      (1..7).each do |k|
         s = l2n.shapes_of_net(n, metals[k].data, true)
         allm += s
         (low[k] ||= RBA::Region.new).insert(s) if k <= 2
@@ -168,7 +216,7 @@ unless bias.empty?
       end
     end
     hi = RBA::Region.new
-    nets.each { |n| (3..6).each { |k| hi += l2n.shapes_of_net(n, metals[k].data, true) } }
+    nets.each { |n| (3..7).each { |k| hi += l2n.shapes_of_net(n, metals[k].data, true) } }
     if hi.is_empty?
       as_layer(allm.is_empty? ? RBA::Region.new(bnd) : allm).output("BIAS.a", "bias net #{bn}: never reaches Metal3")
     end

@@ -323,11 +323,19 @@ GTL.main do
     ib = m.pin1(tl, "IB", :metal3)
     # out of the tail on Metal5 (the tail's own Metal3/Metal4 may sit on its edge beside the pin, on
     # a VDD line): Via3 + Via4 on the pin's right end, Metal5 to the riser, Via4 down onto it
+    # A bias wire keeps off the row lines (project deck BIAS.c): where IB's pin lies on one (the 2 mA
+    # family's IB sits on a VSS line) it jogs up on Metal5 before it leaves the tail.
     [[vc, xv], [ib, xi]].each do |pn, xr|
       xs = sn.(pn.right - (pn.equal?(vc) ? 0.30 : 0.90))   # VCC and IB stacks diagonal, not side by side
       m.stack(xs, pn.center.y, 3, 5, pad: 0.40)
-      m.box(:metal5, xs - 0.145, pn.center.y - 0.15, xr + 0.145, pn.center.y + 0.15)
-      m.via(4, xr, pn.center.y, pad: 0.29)
+      yr = pn.center.y
+      if pn.equal?(ib)
+        line = tt + ((yr - tt) / 3.78).round * 3.78
+        yr = sn.(line + 0.75) if (yr - line).abs < 0.60
+        m.box(:metal5, xs - 0.15, [yr, pn.center.y].min - 0.15, xs + 0.15, [yr, pn.center.y].max + 0.15)
+      end
+      m.box(:metal5, xs - 0.145, yr - 0.15, xr + 0.145, yr + 0.15)
+      m.via(4, xr, yr, pad: 0.29)
     end
     # VCC down to the gap block below (decap / termination VCC bar), up to the strap
     below = gapb.find { |b| b[:x] < xv - vw && b[:x] + b[:w] > xv + vw }
@@ -339,7 +347,7 @@ GTL.main do
     end
     m.box(:metal4, xv - vw / 2, ybot, xv + vw / 2, vs_y1)
     m.via(4, xv, (vs_y0 + vs_y1) / 2, pad: 0.29)
-    m.box(:metal4, xi - iw / 2, ib.center.y - 0.2, xi + iw / 2, top_y)
+    m.box(:metal4, xi - iw / 2, ib.center.y - 0.2, xi + iw / 2, top_y)   # from below the jog's end up
     m.pin("IB#{k}", :metal4, xi - iw / 2, top_y - 1.0, xi + iw / 2, top_y)
   end
   m.pin("VCC", :metal5, tails.first[:x] + tails.first[:w], vs_y0, tails.last[:x] + tails.last[:w] + pitch - tails.last[:w], vs_y1)
