@@ -7,6 +7,10 @@
 #     per band: sources -> Metal2 bar -> Metal3 VSS bar, drains -> Metal2 bar -> Metal3 E bar, the gate
 #     fingers joined by a GatPoly bar above the Activ with local contact stacks up to a Metal3 H bar;
 #     Metal4 verticals join the bands' VSS (down to the VSS rail), E and H bars;
+#     the floorplan above and right of the bands is drawn for `frame_bands` bands of `frame_ng` fingers
+#     (optional; default: the bands themselves): a finger-scaled tail (blocks.yaml fingers_of) draws
+#     fewer or shorter bands in the frame of the design it is scaled from, so that everything else --
+#     the E, IB, H and VCC pins included -- sits where that design has it;
 #   * RF (rhigh) right of the bands, from E up to ef;
 #   * the small NMOS row (MR, MC, M3, M4, MO) whose terminals rise on Metal2 into
 #   * the channel: one Metal3 track per net (ib, h, s5, gc, x, y, d, ef, vcc, vss);
@@ -27,6 +31,10 @@ GTL.main do
   wt, ngt, lt = um.(p.fetch("wt")), Integer(p.fetch("ngt")), p.fetch("lt")
   kmt = Integer(p.fetch("mt_rows"))
   raise GTL::GenError, "#{name}: ngt #{ngt} not divisible into #{kmt} bands" unless ngt % kmt == 0
+  frame_bands = Integer(p.fetch("frame_bands", kmt))
+  frame_ng = Integer(p.fetch("frame_ng", ngt / kmt))
+  raise GTL::GenError, "#{name}: #{kmt} bands of #{ngt / kmt} fingers do not fit the frame of #{frame_bands} bands " \
+                       "of #{frame_ng} fingers" if frame_bands < kmt || frame_ng < ngt / kmt
   wpb, lpb = um.(p.fetch("wpb")), um.(p.fetch("lpb"))
   rf_l = p.fetch("rf_l")
   cc_w, cg_w = p.fetch("cc"), p.fetch("cg")
@@ -135,19 +143,21 @@ GTL.main do
     # band ends: VSS bar and E bar onto the Metal4 verticals
     b.box(:metal3, x_vss4 - 0.15, ys - 0.145, srcs.first, ys + 0.145)
     b.via(3, x_vss4, ys, pad: [0.30, 0.29])
-    xe4 = GTL.snap(m[:x1] + 0.7)
+    xe4 = GTL.snap(m[:x1] + (frame_ng - ngb) * (m[:l] + 0.38) + 0.7)   # right of the frame's band
     b.box(:metal3, drns.last, yd - 0.145, xe4 + 0.15, yd + 0.145)
     b.via(3, xe4, yd, pad: [0.30, 0.29])
     b.via(3, x_h4, yg, pad: [0.30, 0.40])
     m.merge(yg: yg, ys: ys, yd: yd, xe4: xe4)
   end
-  mt_top = bands.last[:yg] + 0.35
+  dy_frame = GTL.snap(ymt + (frame_bands - 1) * pitch) - bands.last[:y0]   # the frame's top band above the last band
+  mt_top = bands.last[:yg] + dy_frame + 0.35
   xe4 = bands.first[:xe4]
   x_mt1 = bands.first[:x1]
   # Metal4: VSS vertical from the bottom rail, E vertical, H vertical (continued to the channel below)
   b.stack(x_vss4, 0.0, 1, 4)
   b.box(:metal4, x_vss4 - 0.15, 0.0, x_vss4 + 0.15, bands.last[:ys] + 0.145)
-  b.box(:metal4, xe4 - 0.15, bands.first[:yd] - 0.145, xe4 + 0.15, bands.last[:yd] + 0.145)
+  # (the E vertical spans the frame's bands: a lone band's stub alone is below Metal4's minimum area)
+  b.box(:metal4, xe4 - 0.15, bands.first[:yd] - 0.145, xe4 + 0.15, bands.last[:yd] + dy_frame + 0.145)
   b.pin("E", :metal3, xe4 - 0.15, bands.first[:yd] - 0.145, xe4 + 1.05, bands.first[:yd] + 0.145)
 
   # ------------------------------------------------------------------ RF (rhigh) right of the bands

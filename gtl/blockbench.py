@@ -24,7 +24,10 @@ Stated checks (each can fail; tests/test_blocks.py plants faults):
         least C_MIN.
   tail  mirror ratio I_tail / I_b (E held at 0.30 V and at 0.15 V, I_b the bench's calibrated bias)
         within K_TOL of the schematic tail_reg at the same corner, and I_tail at 27 C typical within
-        K_TOL of the design tail current.
+        K_TOL of the block's tail current (blocks.yaml itail_ma).  A finger-scaled tail (blocks.yaml
+        fingers_of) is benched as the circuit it lays out: taps/bench.py tail_instance of its design
+        tail (fingers_of) with scale = itail_ma / fingers_of and fingers=True (round(ngt * scale)
+        fingers, Ib trimmed for the rounding); a design tail is the same call with scale 1.
 """
 from __future__ import annotations
 
@@ -264,12 +267,26 @@ def check_block(b, pex_path=None) -> dict:
 VE_POINTS = (0.30, 0.15)       # tail output voltages: the calibration point, and low compliance
 
 
+def tail_netlist(b) -> tuple[str, float]:
+    """The tail as the block lays it out, and the bias Ib its bench sinks: taps/bench.py tail_instance
+    of the block's design tail (b.design_ma: fingers_of, else itail_ma) with scale = itail_ma /
+    design_ma and fingers=True (scale 1 for a design tail: its own device and calibrated Ib).  Ib is
+    read from the instance's current source, so the numbers are tail_instance's, not a copy."""
+    B = tb()
+    net = B.tail_instance(b.design_ma, "tail", "e", "ib", scale=b.finger_scale, fingers=True)
+    m = re.search(r"^Itail\s+ib\s+0\s+(\S+)\s*$", net, re.M)
+    if not m:
+        raise ValueError(f"{b.name}: no bias source in the tail instance:\n{net}")
+    return net, float(m.group(1))
+
+
 def tail_current(b, corner_name: str, ve: float, override: dict | None) -> float:
     """I(E) of tail_reg (schematic, or the extracted block via override) with the calibrated bias
-    current Ib (taps/bench.py calibration, I_tail at 27 C typical) and E held at ve."""
+    current Ib (taps/bench.py calibration, I_tail at 27 C typical; trimmed by tail_instance for a
+    finger-scaled tail) and E held at ve."""
     B = tb()
     c = corners()[corner_name]
-    deck = B.header(c) + f"Ve e 0 {ve}\n" + B.tail_instance(b.itail_ma, "tail", "e", "ib")
+    deck = B.header(c) + f"Ve e 0 {ve}\n" + tail_netlist(b)[0]
     deck += ".control\nop\nlet itail = abs(i(ve))\nprint itail\n.endc\n.end\n"
     r = spice.run(deck, files=B.circuit_files(override), tag=f"{b.name} tail {corner_name} Ve={ve}")
     if "itail" not in r["meas"]:
@@ -278,8 +295,7 @@ def tail_current(b, corner_name: str, ve: float, override: dict | None) -> float
 
 
 def check_tail(b, pex_path=None) -> dict:
-    B = tb()
-    ib = B.calibration()[b.itail_ma]["ib"]
+    ib = tail_netlist(b)[1]
     ov = override(b, pex_path)
     bad, res = [], {}
     for c in corners():
@@ -291,7 +307,7 @@ def check_tail(b, pex_path=None) -> dict:
                 bad.append(f"{c} Ve={ve} V: mirror ratio {p/ib:.1f} vs schematic {s/ib:.1f} (> {K_TOL:.0%})")
     nom = res[f"{NOM}@0.3"]["pex"]
     if _rel(nom, b.itail_ma * 1e-3) > K_TOL:
-        bad.append(f"{NOM}: I_tail {nom*1e3:.3f} mA vs design {b.itail_ma} mA (> {K_TOL:.0%})")
+        bad.append(f"{NOM}: I_tail {nom*1e3:.3f} mA vs design {b.itail_ma:g} mA (> {K_TOL:.0%})")
     summ = "; ".join(f"{k}: I_tail {v['pex']*1e3:.3f} mA = {v['k_pex']:.1f} x Ib (schematic {v['k_sch']:.1f})"
                      for k, v in res.items())
     return {"ok": not bad, "summary": ("FAIL " + "; ".join(bad)) if bad else summ, "tail": res, "ib": ib}

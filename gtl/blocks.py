@@ -58,12 +58,23 @@ class Block:
     rows: int
     params: dict
     pins: dict                 # name -> (direction, use), schematic port order
-    itail_ma: int | None = None
+    itail_ma: float | None = None  # mA: a design key of taps/design.yaml (2, 5) or a finger-scaled tail's 0.75 ...
     cells: list = field(default_factory=list)
     bias_nets: list = field(default_factory=list)
     symmetric: bool = False
     hbt: bool = False
     loads: str | None = None
+    fingers_of: int | None = None  # a finger-scaled tail: the design tail (mA, taps/design.yaml key) it scales
+
+    @property
+    def design_ma(self) -> float | None:
+        """The taps/design.yaml tail this block's circuit comes from: fingers_of, else itail_ma."""
+        return self.fingers_of if self.fingers_of is not None else self.itail_ma
+
+    @property
+    def finger_scale(self) -> float:
+        """itail_ma / design_ma: 1 for a design block, the fraction of the design's fingers otherwise."""
+        return self.itail_ma / self.fingers_of if self.fingers_of is not None else 1.0
 
     @property
     def width(self) -> float:
@@ -137,6 +148,16 @@ def _load(path: Path = SPEC) -> dict[str, Block]:
         gen = path.parent / b["generator"]
         if not gen.is_file():
             raise SpecError(f"{where}: generator {b['generator']} not found")
+        ma = b.get("itail_ma")
+        if ma is not None and (isinstance(ma, bool) or not isinstance(ma, (int, float)) or ma <= 0):
+            raise SpecError(f"{where}: itail_ma must be a positive number of mA, got {ma!r}")
+        fo = b.get("fingers_of")
+        if fo is not None:
+            if b["kind"] != "tail":
+                raise SpecError(f"{where}: fingers_of applies to tail blocks only (kind {b['kind']})")
+            if isinstance(fo, bool) or not isinstance(fo, int) or ma is None or not 0 < ma < fo:
+                raise SpecError(f"{where}: fingers_of must be the design tail (integer mA) above itail_ma, "
+                                f"got fingers_of {fo!r}, itail_ma {ma!r}")
         pins = {}
         for pn, du in b["pins"].items():
             if not (isinstance(du, list) and len(du) == 2 and du[0] in DIRS and du[1] in USES):
@@ -146,7 +167,7 @@ def _load(path: Path = SPEC) -> dict[str, Block]:
                           params=dict(b["params"]), pins=pins, itail_ma=b.get("itail_ma"),
                           cells=list(b.get("cells") or []), bias_nets=list(b.get("bias_nets") or []),
                           symmetric=bool(b.get("symmetric")), hbt=bool(b.get("hbt")),
-                          loads=b.get("loads"))
+                          loads=b.get("loads"), fingers_of=fo)
     for b in out.values():
         if b.loads and (b.loads not in out or out[b.loads].kind != "term"):
             raise SpecError(f"{path.name}: block {b.name}: loads '{b.loads}' is not a term block")
@@ -212,8 +233,10 @@ def lvs_netlist(b: Block, cdl: Path | None = None, out: Path | None = None) -> P
 
 # ------------------------------------------------------------------------------------------ checks
 
-def run_deck(b: Block, gds: Path, run_dir: Path) -> dict:
-    """The project DRC deck (klayout/gtl_project.drc) on one block: returns rules, counts, report."""
+def run_deck(b: Block, gds: Path, run_dir: Path, extra: dict | None = None) -> dict:
+    """The project DRC deck (klayout/gtl_project.drc) on one block (or any object with the fields it
+    reads: name, bias_nets, symmetric, hbt; `extra` adds -rd settings, e.g. the macro's pair rule):
+    returns rules, counts, report."""
     from .drc import read_lyrdb, threads_as_asked
     require_tool("klayout")
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -223,6 +246,8 @@ def run_deck(b: Block, gds: Path, run_dir: Path) -> dict:
            "-rd", f"topcell={b.name}", "-rd", f"report={rep}", "-rd", f"bias={','.join(b.bias_nets)}",
            "-rd", f"sym={'1' if b.symmetric else '0'}", "-rd", f"hbt={'1' if b.hbt else '0'}",
            "-rd", f"threads={klayout_threads()}"]
+    for k, v in (extra or {}).items():
+        cmd += ["-rd", f"{k}={v}"]
     with tempfile.TemporaryDirectory(prefix="gtl_kl_") as td:
         r = subprocess.run(cmd, env=klayout_env(td), capture_output=True, text=True)
     (run_dir / "project_drc.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
@@ -330,11 +355,25 @@ def abut_all() -> int:
     return _many("abut", "--many")
 
 
+def lyrdb_items(path: Path) -> list[tuple[str, str, str]]:
+    """[(rule, cell, first geometry)] for every item of a KLayout .lyrdb report (cell '' if none)."""
+    import xml.etree.ElementTree as ET
+    out = []
+    for it in ET.parse(path).getroot().iter("item"):
+        val = it.find("values/value")
+        out.append(((it.findtext("category") or "").strip().strip("'"), (it.findtext("cell") or "").strip(),
+                    (val.text or "").strip() if val is not None else ""))
+    return out
+
+
 def many_drc(specs: list[tuple[str, Path]], mode: str, work: Path) -> tuple[dict, Path]:
     """Blocks (name, gds) in ONE layout -- mode --many: each with its abutment array; --bare: alone,
     25 um apart -- and one kit DRC run.  Returns ({name: {rule: count}}, report); a violation is
-    given to the block whose y range holds it (all blocks if it lies outside every range)."""
-    from .drc import read_lyrdb, run_drc
+    given to the block its report item names as its cell (the deck reports a violation found inside
+    a block in that block's own coordinates, so its y says nothing about the place in the test
+    layout); one reported in the top cell to the block whose y range holds it (all blocks if it lies
+    outside every range); one in any other cell (a cell inside blocks) to every block."""
+    from .drc import run_drc
     work.mkdir(parents=True, exist_ok=True)
     ours = [f"{BUILD / 'cells' / c / (c + '.gds')}:{c}" for c in ABUT_OURS.split(",")]
     kit = kit_path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
@@ -349,10 +388,16 @@ def many_drc(specs: list[tuple[str, Path]], mode: str, work: Path) -> tuple[dict
     ranges = json.loads(p.stdout.strip().splitlines()[-1])["ranges"]
     r = run_drc(out, top, work / "drc")
     per = {n: {} for n, _ in specs}
-    for rule, g in read_lyrdb(r["report"]):
-        m = re.search(r"\(([-0-9.]+),([-0-9.]+)", g)
-        yv = float(m.group(2)) if m else None
-        owner = next((n for n, (y0, y1) in ranges.items() if yv is not None and y0 - 1 <= yv <= y1 + 1), None)
+    for rule, cell, g in lyrdb_items(r["report"]):
+        cell = cell.split(":")[0]                 # a cell variant is written name:variant
+        if cell in per:
+            owner = cell
+        elif cell in ("", top):
+            m = re.search(r"\(([-0-9.]+),([-0-9.]+)", g)
+            yv = float(m.group(2)) if m else None
+            owner = next((n for n, (y0, y1) in ranges.items() if yv is not None and y0 - 1 <= yv <= y1 + 1), None)
+        else:
+            owner = None
         for n in ([owner] if owner else list(per)):
             per[n][rule] = per[n].get(rule, 0) + 1
     return per, r["report"]

@@ -65,6 +65,24 @@ def test_blocks_follow_the_tap_design():
             wu, lu = TB.si(w), TB.si(b.params["l"])
             r = lu / (wu + 0.006e-6) * 260.0 + 2 * 35e-6 / wu
             assert abs(r / TB.r_load(b.itail_ma) - 1) < 0.01, (b.name, r)
+        if b.kind == "tail":
+            # a design tail has its design's MT; a finger-scaled one (fingers_of) that design's MT scaled
+            # by fingers as taps/bench.py tail_instance(..., fingers=True) scales it: round(ngt * scale)
+            # fingers (Python's round) of the design's finger width, L and reference MR unchanged
+            t = d["tails"][b.design_ma]["tail"]
+            ngt_d, wf = int(t["ngt"]), TB.si(t["wt"]) / int(t["ngt"])
+            scale = b.itail_ma / b.design_ma
+            ngt = b.params["ngt"]
+            if b.fingers_of is None:
+                assert scale == 1 and ngt == ngt_d and b.params["wt"] == t["wt"], b.name
+            else:
+                assert b.fingers_of in d["tails"] and b.finger_scale == scale < 1, b.name
+                assert ngt == round(ngt_d * scale), (b.name, ngt, ngt_d * scale)
+            assert abs(TB.si(b.params["wt"]) - ngt * wf) < 1e-12 and b.params["wt"] == f"{ngt * wf * 1e6:g}u", b.name
+            assert b.params["lt"] == d["tail"]["lt"] and ngt % b.params["mt_rows"] == 0, b.name
+            lt = TB.si(d["tail"]["lt"]) * 1e6
+            assert re.search(rf"^MMT E H VSS VSS sg13_lv_nmos m=1 w={b.params['wt']} l={lt:g}u ng={ngt}$", cdl, re.M), b.name
+            assert re.search(rf"^MMR D H VSS VSS sg13_lv_nmos m=1 w={wf * 1e6:g}u l={lt:g}u ng=1$", cdl, re.M), b.name
 
 
 def test_sizes_are_whole_rows_and_sites():
@@ -92,6 +110,14 @@ def test_malformed_spec(tmp_path):
         BL._load(f)
     f.write_text("blocks:\n  gtl_x: {kind: flux, generator: g.rb, sites: 10, rows: 2, params: {}, pins: {}}\n")
     with pytest.raises(BL.SpecError, match="unknown kind 'flux'"):
+        BL._load(f)
+    f.write_text("blocks:\n  gtl_x: {kind: term, itail_ma: 1, fingers_of: 2, generator: g.rb, sites: 10, rows: 2, "
+                 "params: {}, pins: {}}\n")
+    with pytest.raises(BL.SpecError, match="fingers_of applies to tail blocks only"):
+        BL._load(f)
+    f.write_text("blocks:\n  gtl_x: {kind: tail, itail_ma: 3, fingers_of: 2, generator: g.rb, sites: 10, rows: 2, "
+                 "params: {}, pins: {}}\n")
+    with pytest.raises(BL.SpecError, match="fingers_of must be the design tail"):
         BL._load(f)
     f.write_text("blocks: [unclosed\n")
     with pytest.raises(BL.SpecError, match="malformed YAML"):
