@@ -5,7 +5,7 @@
 The sources: cells/*/cells.yaml (per-cell checks), corners.yaml (the CI and Liberty corner sets),
 blocks/blocks.yaml (per-block checks), tests/cases/*.yaml (one 'damage' record per damaged copy,
 or one per entry of a case that lists several), the demonstrator at the CI corners,
-pnr/block.yaml (the routed block), the committed reports that `make test` checks for freshness, and
+pnr/block.yaml (the routed block), macro/gtl_tx6.yaml (the six-tap macro), the committed reports that `make test` checks for freshness, and
 the cost budget of the run (.ci/budget.yaml).
 gtl.checktable fails on a record missing from a run and on one that is not expected (left from an
 earlier run, or written by a check nobody declared here).
@@ -26,7 +26,8 @@ VIEW_CHECKS = ("lef", "lef_regen", "lib_fresh", "arc", "lib_bench")    # lib_ben
 ROUTE_CHECKS = ("pins", "access", "route")                                # mk/route.mk
 PNR_CHECKS = ("pnr_lef", "pnr_flow", "pnr_cover", "pnr_drc", "pnr_lvs", "pnr_rate")
 # reports `make test` regenerates under build/reports and compares with the committed ones
-FRESH_REPORTS = ("logic_vs_kit.md", "pnr.md")
+FRESH_REPORTS = ("logic_vs_kit.md", "pnr.md", "macro.md")
+# the six-tap macro's checks (mk/macro.mk, gtl/macro.py RECORDS), subject: its name in macro/gtl_tx6.yaml
 
 
 def damage_subjects(path) -> list[str]:
@@ -73,6 +74,9 @@ def expected() -> set[tuple[str, str]]:
     for k in K.corner_set("signoff"):
         out |= {(f"pnr_sta_{k}", top), (f"pnr_skew_{k}", top), (f"pnr_gls_{k}", top)}
     out.add(("prbs7", "chain_127_seeds"))
+    from .macro import RECORDS as MACRO_RECORDS, SPEC as MACRO_SPEC
+    mname = yaml.safe_load(MACRO_SPEC.read_text())["name"]
+    out |= {(c, mname) for c in MACRO_RECORDS}
     gcd = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())          # mk/gcd.mk
     out |= {("gcd", v) for v in gcd["variants"]}
     out |= {("report_fresh", r) for r in FRESH_REPORTS}

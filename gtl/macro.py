@@ -6,7 +6,8 @@ the coefficient, the row part is the routed txrow (pnr/).  Layout and results go
 (never committed); the top-level CDL, the Verilog model and the LEF are committed in macro/ and
 compared with the regenerated ones.
 
-    python -m gtl.macro gds|drc|lvs|deck|cdl|verilog [--strict]   one check, its record macro_<check>
+    python -m gtl.macro gds|drc|lvs|deck|cdl|verilog     one check, its record macro_<check>
+    python -m gtl.macro report [--out FILE]               reports/macro.md (+ the picture beside it)
     python -m gtl.macro cdl|verilog --write                  rewrite the committed view
 """
 from __future__ import annotations
@@ -351,6 +352,96 @@ def do(what: str, m: Macro) -> bool:
     return ok
 
 
+# ------------------------------------------------------------------------------------------ report
+
+RECORDS = ("macro_gds", "macro_drc", "macro_lvs", "macro_deck", "macro_lef", "macro_cdl", "macro_verilog")
+
+
+def _rec(check: str, subject: str) -> dict:
+    from .check import RESULTS
+    p = RESULTS / check / f"{subject}.json"
+    if not p.is_file():
+        raise MacroError(f"record {check}/{subject} missing: run its check first")
+    return json.loads(p.read_text())
+
+
+def areas(m: Macro) -> dict:
+    """The macro's area and its parts' (um, um2): the boundary of the built layout, each block's
+    description size, the row part's die and core (pnr/config.mk)."""
+    import re as _re
+    from .env import kit_python
+    code = ("import klayout.db as db,sys\nly=db.Layout();ly.read(sys.argv[1])\n"
+            "b=db.Region(ly.top_cell().begin_shapes_rec(ly.layer(189,4))).bbox().to_dtype(ly.dbu)\n"
+            "print(b.width(),b.height())")
+    r = subprocess.run([kit_python(), "-c", code, str(m.gds)], capture_output=True, text=True)
+    if r.returncode:
+        raise MacroError(f"{m.name}: boundary of {m.gds} not read: {(r.stderr or r.stdout).strip()[-200:]}")
+    w, h = (float(x) for x in r.stdout.split())
+    cfg = (ROOT / "pnr" / "config.mk").read_text()
+    die = [float(x) for x in _re.search(r"DIE_AREA\s*=\s*([\d. ]+)", cfg).group(1).split()]
+    core = [float(x) for x in _re.search(r"CORE_AREA\s*=\s*([\d. ]+)", cfg).group(1).split()]
+    blocks = BL.all_blocks()
+    parts = [("row part txrow (die)", 1, die[2] - die[0], die[3] - die[1])]
+    count: dict[str, int] = {}
+    for n in [t.tap for t in m.taps] + [t.tail for t in m.taps] + list(m.gaps.values()):
+        count[n] = count.get(n, 0) + 1
+    for n, c in count.items():
+        parts.append((n, c, blocks[n].width, blocks[n].height))
+    total = sum(c * pw * ph for _, c, pw, ph in parts)
+    return {"w": w, "h": h, "area": w * h, "parts": parts, "sum": total,
+            "core": (core[2] - core[0]) * (core[3] - core[1])}
+
+
+def write_report(m: Macro, out: Path) -> Path:
+    from .reportfresh import write_if_changed
+    from pnr.picture import render
+    a = areas(m)
+    png = out.with_name(f"macro_{m.name}.png")
+    render(m.gds, png, 1600)
+    L = [f"# The six-tap macro {m.name} (release 0.3)", "",
+         "Written by `python -m gtl.macro report` (`make macro`; `make test` writes it under build/reports/ and",
+         "compares it with this copy).  The macro: the routed row part txrow (pnr/, reports/pnr.md) and the",
+         "analogue part -- six BCML taps with their coefficient tails, the rppd termination pair and the",
+         "decaps (blocks/, reports/blocks.md) -- in one layout drawn by macro/tx6.rb from macro/gtl_tx6.yaml",
+         "and the taps of demo/demo.yaml.", "",
+         "| tap | port | role | sign | tap block | tail block | coefficient |", "|---|---|---|---|---|---|---|"]
+    for t in m.taps:
+        L.append(f"| {t.k} | {t.port} | {t.role} | {t.sign:+d} | {t.tap} | {t.tail} | {t.ma:g} mA |")
+    L += ["", "## Sign-off", "", "| check | verdict | what it found |", "|---|---|---|"]
+    what = {"macro_gds": "layout built", "macro_drc": "kit DRC (run_drc.py --no_density)",
+            "macro_lvs": "kit LVS (deep) against the layout-independent CDL",
+            "macro_deck": "project deck (klayout/gtl_project.drc, macro mode)",
+            "macro_lef": "LEF abstract (macro/gtl_tx6.lef)", "macro_cdl": "top-level CDL (macro/gtl_tx6.cdl)",
+            "macro_verilog": "Verilog model (macro/gtl_tx6.v)"}
+    for c in RECORDS:
+        r = _rec(c, m.name)
+        L.append(f"| {what[c]} | {'PASS' if r['ok'] else 'FAIL'} | {r['summary']} |")
+    from .check import RESULTS
+    dmg = sorted((RESULTS / "damage").glob("macro_*.json")) + sorted((RESULTS / "damage").glob(f"lvs_{m.name}_*.json"))
+    L += ["", "### Damaged copies", "",
+          "Each must be caught by the check it names, for its own reason (tests/cases/macro_*.yaml; the LVS",
+          "fault list tests/cases/lvs_faults.yaml on the macro's schematic).", "",
+          "| case | verdict | what the check said |", "|---|---|---|"]
+    for p in dmg:
+        r = json.loads(p.read_text())
+        L.append(f"| {p.stem} | {'caught' if r['ok'] else 'NOT CAUGHT'} | {r['summary']} |")
+    if not dmg:
+        L.append("| (none recorded) | NOT RUN | |")
+    L += ["", "## Area", "",
+          f"Macro: {a['w']:.2f} x {a['h']:.2f} um = {a['area']:.0f} um2 (its prBoundary).", "",
+          "| part | count | each (um) | area (um2) |", "|---|---|---|---|"]
+    for n, c, pw, ph in a["parts"]:
+        L.append(f"| {n} | {c} | {pw:.2f} x {ph:.2f} | {c * pw * ph:.0f} |")
+    L += [f"| sum of the parts | | | {a['sum']:.0f} |", "",
+          f"The parts fill {a['sum'] / a['area'] * 100:.0f} % of the macro; the rest is wiring room (the TAP",
+          "wires and the output buses below the tap row, the tail gaps) and the space the row part's",
+          f"floorplan leaves: its die is 100 x 100 um for a {a['core']:.0f} um2 core (pnr/config.mk), with its",
+          "power ring in the margin.", "",
+          f"![{m.name}](macro_{m.name}.png)", ""]
+    write_if_changed(out, "\n".join(L))
+    return out
+
+
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0] in ("-h", "--help"):
@@ -363,9 +454,13 @@ def main(argv=None) -> int:
             path, text = (CDL, top_cdl(m)) if what == "cdl" else (VERILOG, verilog(m))
             print(committed_view(path, text, write=True)[1])
             return 0
+        if what == "report":
+            out = Path(argv[argv.index("--out") + 1]) if "--out" in argv else BUILD / "reports" / "macro.md"
+            print(write_report(m, out))
+            return 0
         if what in ("gds", "drc", "lvs", "deck", "cdl", "verilog"):
-            ok = do(what, m)
-            return 0 if ok or "--strict" not in argv else 1
+            from .check import exit_code
+            return exit_code(do(what, m))
         print(f"gtl.macro: unknown command {what!r}", file=sys.stderr)
         return 2
     except (BL.SpecError, MacroError, EnvError, FileNotFoundError) as e:

@@ -1,0 +1,39 @@
+# Issue 46: release 0.3's six-tap macro gtl_tx6 (macro/, gtl/macro.py): the routed row part and the tap
+# blocks in one layout, its views and its sign-off.
+#   make macro        the layout, the committed views' check, DRC, LVS, project deck, LEF, damaged copies,
+#                     and reports/macro.md with its picture
+#   make test-macro   the same without writing reports/ (the report is compared with the committed one)
+# Each step records macro_<check>/gtl_tx6 (build/results/); exit 3 = a recorded failure ($(OK_IF_RECORDED)).
+MACRO      := gtl_tx6
+MACRO_SRCS := macro/tx6.rb macro/gtl_tx6.yaml gtl/macro.py demo/demo.yaml blocks/blocks.yaml
+mrec        = build/results/$(1)/$(MACRO).json
+
+$(call mrec,macro_gds): $(MACRO_SRCS) build/results/pnr_flow/txrow.json $(BLK_gds) $(STAMP)/venv
+	@$(PY) -m gtl.macro gds $(OK_IF_RECORDED)
+$(call mrec,macro_drc): $(call mrec,macro_gds)
+	@$(PY) -m gtl.macro drc $(OK_IF_RECORDED)
+$(call mrec,macro_lvs): $(call mrec,macro_gds) $(wildcard blocks/*.cdl cells/*/*.cdl)
+	@$(PY) -m gtl.macro lvs $(OK_IF_RECORDED)
+$(call mrec,macro_deck): $(call mrec,macro_gds) klayout/gtl_project.drc
+	@$(PY) -m gtl.macro deck $(OK_IF_RECORDED)
+$(call mrec,macro_cdl): $(MACRO_SRCS) macro/gtl_tx6.cdl $(STAMP)/venv
+	@$(PY) -m gtl.macro cdl $(OK_IF_RECORDED)
+$(call mrec,macro_verilog): $(MACRO_SRCS) macro/gtl_tx6.v $(STAMP)/venv
+	@$(PY) -m gtl.macro verilog $(OK_IF_RECORDED)
+
+MACRO_CHECKS := $(foreach c,macro_gds macro_drc macro_lvs macro_deck macro_cdl macro_verilog,$(call mrec,$(c)))
+
+build/reports/macro.md: $(MACRO_CHECKS) gtl/macro.py pnr/picture.py
+	@$(PY) -m gtl.macro report --out $@
+build/results/report_fresh/macro.md.json: build/reports/macro.md $(wildcard reports/macro.md) gtl/reportfresh.py
+	@$(PY) -m gtl.reportfresh macro.md $(OK_IF_RECORDED)
+
+macro: build/reports/macro.md
+	@$(PY) -m gtl.reportfresh --install $< reports/macro.md
+	@cp build/reports/macro_$(MACRO).png reports/macro_$(MACRO).png
+test-macro: build/results/report_fresh/macro.md.json
+.PHONY: macro test-macro
+
+ALL_TARGETS    += $(call mrec,macro_gds)
+REPORT_TARGETS += macro
+TEST_TARGETS   += test-macro
