@@ -1,4 +1,4 @@
-"""A picture of a layout (PNG), rendered by KLayout's LayoutView with the kit's layer properties.
+"""A picture of a layout (PNG, SIZE pixels along its longer side), rendered by KLayout's LayoutView with the kit's layer properties.
 
     python -m pnr.picture GDS PNG [--size PIXELS]
 
@@ -23,7 +23,11 @@ v.load_layout(sys.argv[1], 0)
 v.load_layer_props(sys.argv[3])
 v.max_hier()
 v.zoom_fit()
-v.save_image(sys.argv[2], int(sys.argv[4]), int(sys.argv[4]))
+# the picture takes the layout's aspect: SIZE pixels along its longer side
+b = v.active_cellview().layout().top_cell().dbbox()
+n = int(sys.argv[4])
+w, h = (n, max(int(n * b.height() / b.width()), n // 8)) if b.width() >= b.height() else (max(int(n * b.width() / b.height()), n // 8), n)
+v.save_image(sys.argv[2], w, h)
 """
 
 
