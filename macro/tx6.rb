@@ -352,6 +352,31 @@ GTL.main do
   end
   m.pin("VCC", :metal5, tails.first[:x] + tails.first[:w], vs_y0, tails.last[:x] + tails.last[:w] + pitch - tails.last[:w], vs_y1)
 
+  # ------------------------------------------------------------------ VSS / VDD straps (Metal5)
+  # The analogue part's supplies reach the row part's power ring on Metal5 over the tap row, not only
+  # through the 0.44 um Metal1 rails: VSS along the tap row's bottom line, from the ring's VSS via
+  # stack (vss_stack_x0) on, with Via1..Via4 stacks onto the rail beside every tap (outside its
+  # risers); VDD along the VDD line, from the ring's VDD stack (vdd_stack_x0) on, with Via4 rows onto
+  # every tap-row block's Metal4 VDD bridge.  Narrow (the ring stack's height) over the row part's
+  # margin, wide over the analogue part.
+  sw, sn0 = f.fetch("strap_w"), f.fetch("strap_w_ring")
+  x_end = row_blocks.map { |b| b[:x] + b[:w] }.max + f.fetch("vss_stack_x") + 0.5
+  [["VSS", ty, f.fetch("vss_stack_x0")], ["VDD", ty + 3.78, f.fetch("vdd_stack_x0")]].each do |net, y, xs0|
+    m.box(:metal5, xs0, y - sn0 / 2, rw + 0.5, y + sn0 / 2)
+    m.box(:metal5, rw, y - sw / 2, x_end, y + sw / 2)
+  end
+  vx = f.fetch("vss_stack_x")
+  tapp.each do |tp|
+    [tp[:x] - vx, tp[:x] + tp[:w] + vx].each do |x|
+      m.box(:metal1, [x, tp[:x] + tp[:w]].min - 0.3, ty - rail, x + 0.3, ty + rail) if x > tp[:x] + tp[:w] && row_blocks.none? { |b| b[:x] > tp[:x] }
+      m.stack(sn.(x), ty, 1, 5, pad: 0.40)
+    end
+  end
+  row_blocks.each do |b|
+    xs = (b[:x] + 1.0).step(b[:x] + b[:w] - 1.0, f.fetch("vdd_via_pitch")).to_a
+    xs.each { |x| m.box(:via4, sn.(x) - 0.095, ty + 3.78 - 0.095, sn.(x) + 0.095, ty + 3.78 + 0.095) }
+  end
+
   # ------------------------------------------------------------------ supplies, inputs, boundary
   # The row part's power ring (TopMetal1 / TopMetal2) is the macro's VDD / VSS; its inputs are the
   # macro's inputs: their pin shapes are repeated at the macro's top level.
