@@ -187,19 +187,15 @@ def get(name: str) -> Block:
 
 # ------------------------------------------------------------------------------------------ build
 
-def build(b: Block, out: Path | None = None, gen: Path | None = None, params: dict | None = None) -> Path:
-    """Run the block's generator (klayout -zz -r) into `out` (default build/blocks/<name>/<name>.gds)."""
+def run_generator(gen: Path, cell: str, out: Path, params: dict) -> Path:
+    """A KLayout Ruby generator (klayout -zz -r gen -rd cell= -rd out= -rd params=<json>) into `out`,
+    atomically: a failed run leaves nothing (its log beside out, <out>.gen.log)."""
     require_tool("klayout")
-    out = Path(out or b.gds)
+    out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    p = params if params is not None else b.gen_params()
-    for c in b.cells:
-        if not b.cell_gds(c).is_file():
-            raise BlockError(f"{b.name}: row cell {c} not built ({b.cell_gds(c)}); run `make cells`")
     tmp = out.with_name(out.stem + f".tmp{os.getpid()}.gds")
-    gen = gen or b.generator
-    cmd = ["klayout", "-zz", "-r", str(gen), "-rd", f"cell={b.name}", "-rd", f"out={tmp}",
-           "-rd", f"params={json.dumps(p)}"]
+    cmd = ["klayout", "-zz", "-r", str(gen), "-rd", f"cell={cell}", "-rd", f"out={tmp}",
+           "-rd", f"params={json.dumps(params)}"]
     with tempfile.TemporaryDirectory(prefix="gtl_kl_") as td:
         r = subprocess.run(cmd, env=klayout_env(td), capture_output=True, text=True)
     log = out.with_suffix(".gen.log")
@@ -208,9 +204,18 @@ def build(b: Block, out: Path | None = None, gen: Path | None = None, params: di
     if r.returncode != 0 or not tmp.is_file() or err:
         tmp.unlink(missing_ok=True)
         msg = err[0] if err else f"klayout exited {r.returncode}"
-        raise BlockError(f"{b.name}: generator {gen.name} failed: {msg} (log {log})")
+        raise BlockError(f"{cell}: generator {Path(gen).name} failed: {msg} (log {log})")
     tmp.replace(out)
     return out
+
+
+def build(b: Block, out: Path | None = None, gen: Path | None = None, params: dict | None = None) -> Path:
+    """Run the block's generator (klayout -zz -r) into `out` (default build/blocks/<name>/<name>.gds)."""
+    for c in b.cells:
+        if not b.cell_gds(c).is_file():
+            raise BlockError(f"{b.name}: row cell {c} not built ({b.cell_gds(c)}); run `make cells`")
+    return run_generator(gen or b.generator, b.name, Path(out or b.gds),
+                         params if params is not None else b.gen_params())
 
 
 def lvs_netlist(b: Block, cdl: Path | None = None, out: Path | None = None) -> Path:

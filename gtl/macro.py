@@ -13,17 +13,15 @@ compared with the regenerated ones.
 from __future__ import annotations
 
 import json
-import os
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
 from . import blocks as BL
-from .env import BUILD, ROOT, EnvError, klayout_env, require_tool
+from .env import BUILD, ROOT, EnvError
 
 MACRO_DIR = ROOT / "macro"
 SPEC = MACRO_DIR / "gtl_tx6.yaml"
@@ -136,27 +134,15 @@ def gen_params(m: Macro) -> dict:
 
 def build(m: Macro, out: Path | None = None, gen: Path = GEN, params: dict | None = None) -> Path:
     """Run the generator into `out` (default build/macro/gtl_tx6/gtl_tx6.gds); nothing half-written."""
-    require_tool("klayout")
-    out = Path(out or m.gds)
-    out.parent.mkdir(parents=True, exist_ok=True)
     p = params or gen_params(m)
     p["floor"].setdefault("gaps", {str(k): v for k, v in m.gaps.items()})
     missing = [x for x in [p["row"]["gds"], *p["gds"].values()] if not Path(x).is_file()]
     if missing:
         raise MacroError(f"{m.name}: parts not built: {', '.join(missing)} (make pnr-flow blocks)")
-    tmp = out.with_name(out.stem + f".tmp{os.getpid()}.gds")
-    cmd = ["klayout", "-zz", "-r", str(gen), "-rd", f"cell={m.name}", "-rd", f"out={tmp}",
-           "-rd", f"params={json.dumps(p)}"]
-    with tempfile.TemporaryDirectory(prefix="gtl_kl_") as td:
-        r = subprocess.run(cmd, env=klayout_env(td), capture_output=True, text=True)
-    log = out.with_suffix(".gen.log")
-    log.write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
-    err = [ln for ln in (r.stdout + r.stderr).splitlines() if "GTL-GEN-ERROR" in ln or "Error" in ln]
-    if r.returncode != 0 or not tmp.is_file() or err:
-        tmp.unlink(missing_ok=True)
-        raise MacroError(f"{m.name}: generator {Path(gen).name} failed: {err[0] if err else r.returncode} (log {log})")
-    tmp.replace(out)
-    return out
+    try:
+        return BL.run_generator(gen, m.name, Path(out or m.gds), p)
+    except BL.BlockError as e:
+        raise MacroError(str(e)) from None
 
 
 # ------------------------------------------------------------------------------------------ views
