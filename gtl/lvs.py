@@ -11,9 +11,10 @@ A pass needs its evidence, every item of:
     circuit on the net of its own name;
   * the port order: KLayout pairs the top circuit's pins by name, so a schematic whose `.subckt` line
     lists two ports in another order still matches, while a netlister that instantiates the cell
-    connects by position.  Each `.subckt` line of the schematic for a cell or block that we describe
-    (cells/*/cells.yaml: the pins in their order, then VDD VSS; blocks/blocks.yaml: the pins in their
-    order) must list exactly those ports in that order.  The Verilog models, the LEF and the Liberty
+    connects by position.  Each `.subckt` line of the schematic for a cell, block or macro that we
+    describe (cells/*/cells.yaml: the pins in their order, then VDD VSS; blocks/blocks.yaml: the pins
+    in their order; the macro gtl_tx6: gtl/macro.py ports() from macro/gtl_tx6.yaml and demo/demo.yaml)
+    must list exactly those ports in that order.  The Verilog models, the LEF and the Liberty
     follow the same descriptions (tests/test_tooling.py).
 
 Device-size tolerance.  The kit deck sets no compare tolerance for MOS (custom_reader.lvs makes a
@@ -57,7 +58,7 @@ def subckt_headers(text: str) -> dict[str, list[list[str]]]:
 
 
 def described_ports() -> dict[str, tuple[list[str], str]]:
-    """Every cell and block we describe -> (its port order, the description file)."""
+    """Every cell, block and macro we describe -> (its port order, the description file)."""
     from . import blocks as BL
     from . import cells as C
     out = {}
@@ -65,6 +66,10 @@ def described_ports() -> dict[str, tuple[list[str], str]]:
         out[n.upper()] = (list(c.pins) + list(SUPPLIES), str((c.dir / "cells.yaml").relative_to(ROOT)))
     for n, b in BL.all_blocks().items():
         out[n.upper()] = (list(b.pins), str(BL.SPEC.relative_to(ROOT)))
+    # the six-tap macro (issue 46): its ports as gtl/macro.py ports() gives them from its description
+    from . import macro as M
+    m = M.load()
+    out[m.name.upper()] = ([p for p, _, _ in M.ports(m)], f"{M.SPEC.relative_to(ROOT)} (gtl/macro.py ports())")
     return out
 
 

@@ -1,4 +1,5 @@
-"""LVS against damaged schematic copies of every row cell and every tap block (issue 28).
+"""LVS against damaged schematic copies of every row cell, every tap block (issue 28) and the six-tap
+macro gtl_tx6 (issue 46).
 
 tests/cases/lvs_faults.yaml holds one fixed list of faults; each is applied to a copy of the
 subject's schematic (never to the product), and our `lvs` check (gtl/lvs.py run_lvs, the same
@@ -12,6 +13,10 @@ netlist options and compare, its extraction not repeated for a schematic-only da
 A copy that fails for another reason only, or also for the other kind of reason, is not a catch.
 A subject whose good copy does not pass its own LVS record gives no verdict: every case of it
 records a failure saying so.
+The macro's schematic is the LVS netlist gtl.macro writes (build/macro/gtl_tx6/lvs/gtl_tx6.lvs.cdl:
+the top-level CDL, the row part's netlist, the blocks' CDL); the top has no devices, so its size
+faults damage the first device of the first block subckt the top instantiates (macro_device_cell),
+and its port swaps the gtl_tx6 `.subckt` line.
 
     python -m gtl.lvsfaults <cell or block> [FAULT ...]    run the faults on one subject
     python -m gtl.lvsfaults list                            the subjects and their damaged devices
@@ -67,19 +72,58 @@ def load(path: Path = CASE) -> dict:
 
 
 def subjects() -> dict[str, dict]:
-    """Every row cell and tap block -> {kind, cdl (its own schematic), gds, good (its LVS record),
-    extracted (the layout netlist its LVS run wrote)}."""
+    """Every row cell, tap block and the macro -> {kind, cdl (its own schematic), gds, good (its LVS
+    record), extracted (the layout netlist its LVS run wrote), deps (the committed files its faults'
+    Make rule depends on besides the good record)}."""
     from . import blocks as BL
     from . import cells as C
+    from . import macro as M
     from .lvs import extracted
     out = {}
     for n, c in C.all_cells().items():
         out[n] = {"kind": "cell", "cdl": c.cdl, "gds": c.gds, "good": BUILD / "results" / "lvs" / f"{n}.json",
-                  "extracted": extracted(c.build / "lvs", c.gds)}
+                  "extracted": extracted(c.build / "lvs", c.gds), "deps": [c.cdl]}
     for n, b in BL.all_blocks().items():
         out[n] = {"kind": "block", "cdl": b.cdl, "gds": b.gds, "good": BUILD / "results" / "blk_lvs" / f"{n}.json",
-                  "extracted": extracted(b.build / "lvs", b.gds)}
+                  "extracted": extracted(b.build / "lvs", b.gds), "deps": [b.cdl]}
+    # the macro: its schematic is the LVS netlist its own LVS run wrote (gtl.macro run_lvs, made by the
+    # good record's recipe, so not a Make prerequisite of its own)
+    m = M.load()
+    lvs_dir = m.build / "lvs"
+    out[m.name] = {"kind": "macro", "cdl": lvs_dir / f"{m.name}.lvs.cdl", "gds": m.gds,
+                   "good": BUILD / "results" / "macro_lvs" / f"{m.name}.json",
+                   "extracted": extracted(lvs_dir, m.gds), "deps": [M.SPEC, M.DEMO, M.CDL]}
     return out
+
+
+def macro_device_cell(text: str, top: str) -> str:
+    """The subckt whose devices a size fault on the macro damages: the first block (blocks/blocks.yaml)
+    that the top's `.subckt` instantiates, in file order (the top itself has no devices; its first
+    instance is the row part, which is not a block)."""
+    from . import blocks as BL
+    blocks = {n.lower() for n in BL.all_blocks()}
+    inside = False
+    for ln in _lines(text):
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == top
+            continue
+        if w[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and w[0][0] in "Xx":
+            cell = [t for t in w[1:] if "=" not in t][-1]
+            if cell.lower() in blocks:
+                return cell
+    raise FaultError(f"{top}: its .subckt instantiates no block")
+
+
+def device_cell(subject: str, kind: str, text: str) -> str:
+    """The subckt whose first device a size fault damages: the subject's own, or for the macro
+    macro_device_cell()."""
+    return macro_device_cell(text, subject) if kind == "macro" else subject
 
 
 def record_names() -> list[str]:
@@ -127,11 +171,13 @@ def device_line(text: str, cell: str, want: list[str]) -> tuple[int, str, dict]:
     raise FaultError(f"{cell}: no device with {want} in its schematic")
 
 
-def damaged_text(text: str, cell: str, fault: dict) -> tuple[str, str]:
-    """(the damaged schematic text, what was damaged).  The first lines say it is a deliberate bug."""
+def damaged_text(text: str, cell: str, fault: dict, dev_cell: str | None = None) -> tuple[str, str]:
+    """(the damaged schematic text, what was damaged): a size fault on the first device of `.subckt
+    dev_cell` (default cell), a port swap on `.subckt cell`.  The first lines say it is a deliberate bug."""
     lines = _lines(text)
+    dev_cell = dev_cell or cell
     if "param" in fault:
-        i, model, keys = device_line(text, cell, fault["param"])
+        i, model, keys = device_line(text, dev_cell, fault["param"])
         toks = lines[i].split()
         what = []
         for p, key in keys.items():
@@ -142,7 +188,8 @@ def damaged_text(text: str, cell: str, fault: dict) -> tuple[str, str]:
             what.append(f"{p} {v:g}{suf} -> {new:.12g}{suf}")
         lines[i] = " ".join(toks)
         dev = toks[0]
-        note = f"device {dev} ({model}): " + ", ".join(what) + f" (x {fault['scale']})"
+        where = "" if dev_cell == cell else f" of .subckt {dev_cell}"
+        note = f"device {dev} ({model}{where}): " + ", ".join(what) + f" (x {fault['scale']})"
     else:
         i = next(k for k, ln in enumerate(lines) if ln.split()[:2] and ln.split()[0].lower() == ".subckt"
                  and ln.split()[1] == cell)
@@ -165,7 +212,8 @@ def damaged_text(text: str, cell: str, fault: dict) -> tuple[str, str]:
 
 
 def damaged_device(text: str, cell: str, fault: dict) -> str | None:
-    """The schematic name KLayout gives the damaged device (the line's name less its M/Q/R prefix)."""
+    """The schematic name KLayout gives the damaged device (the line's name less its M/Q/R prefix);
+    `cell` is the subckt that holds it (device_cell())."""
     if "param" not in fault:
         return None
     i, _, _ = device_line(text, cell, fault["param"])
@@ -213,7 +261,7 @@ def run(subject: str, only: list[str] | None = None) -> int:
     if s["good"].is_file():
         g = json.loads(s["good"].read_text())
         good_ok, good_why = bool(g.get("ok")), f"good copy fails its own LVS: {g.get('summary', '')[:200]}"
-    text = Path(s["cdl"]).read_text()
+    text = Path(s["cdl"]).read_text() if Path(s["cdl"]).is_file() else None
     failed = 0
     for k, f in enumerate(faults, 1):
         name = f"lvs_{subject}_{f['name']}"
@@ -223,13 +271,16 @@ def run(subject: str, only: list[str] | None = None) -> int:
         try:
             if not good_ok:
                 raise FaultError(good_why)
-            bad, note = damaged_text(text, subject, f)
+            if text is None:
+                raise FaultError(f"schematic {s['cdl']} missing")
+            dev_cell = device_cell(subject, s["kind"], text)
+            bad, note = damaged_text(text, subject, f, dev_cell)
             cdl = work / f"{subject}.cdl"
             cdl.write_text(bad)
             if s["kind"] == "block":
                 cdl = BL.lvs_netlist(BL.get(subject), cdl=cdl, out=work / f"{subject}.lvs.cdl")
             r = run_lvs(s["gds"], cdl, subject, work / "lvs", layout_netlist=s["extracted"])
-            ok, detail = verdict(f, r, damaged_device(text, subject, f))
+            ok, detail = verdict(f, r, damaged_device(text, dev_cell, f))
             detail = f"{note}: {detail}"
         except Exception as e:  # noqa: BLE001 - a case that cannot run is recorded as not caught
             ok, detail = False, f"case could not run: {type(e).__name__}: {e}"
@@ -248,7 +299,8 @@ def mk_rules() -> str:
         recs = [f"build/results/damage/lvs_{n}_{f['name']}.json" for f in d["faults"]]
         allt += recs
         good = str(s["good"].relative_to(ROOT))
-        out += [f"{' '.join(recs)} &: {good} {s['cdl'].relative_to(ROOT)} tests/cases/lvs_faults.yaml "
+        deps = " ".join(str(Path(p).relative_to(ROOT)) for p in s["deps"])
+        out += [f"{' '.join(recs)} &: {good} {deps} tests/cases/lvs_faults.yaml "
                 f"gtl/lvsfaults.py gtl/lvs.py klayout/lvsdb_read.py",
                 f"\t@$(PY) -m gtl.lvsfaults {n} $(OK_IF_RECORDED)"]
     out.insert(1, "LVS_FAULTS := " + " ".join(allt))
@@ -264,9 +316,14 @@ def main(argv=None) -> int:
         if argv == ["list"]:
             d = load()
             for n, s in subjects().items():
+                if not Path(s["cdl"]).is_file():
+                    print(f"{n:18s} {s['kind']:5s} schematic {s['cdl']} not built; {len(d['faults'])} faults")
+                    continue
                 text = Path(s["cdl"]).read_text()
-                i, model, keys = device_line(text, n, ["W", "L"])
-                print(f"{n:18s} {s['kind']:5s} damaged device {_lines(text)[i].split()[0]} ({model}, "
+                dc = device_cell(n, s["kind"], text)
+                i, model, keys = device_line(text, dc, ["W", "L"])
+                print(f"{n:18s} {s['kind']:5s} damaged device {_lines(text)[i].split()[0]}"
+                      f"{'' if dc == n else f' of {dc}'} ({model}, "
                       f"{', '.join(f'{p}={k}' for p, k in keys.items())}); {len(d['faults'])} faults")
             return 0
         if not argv:

@@ -271,10 +271,20 @@ def lvs_netlist(m: Macro, top: str, out: Path) -> Path:
 
 # ------------------------------------------------------------------------------------------ checks
 
-def run_lvs(m: Macro, gds: Path, run_dir: Path, top_text: str | None = None) -> dict:
+def good_netlist(m: Macro) -> Path:
+    """The LVS schematic the good macro's own LVS run wrote (the damaged copies reuse it)."""
+    return m.build / "lvs" / f"{m.name}.lvs.cdl"
+
+
+def run_lvs(m: Macro, gds: Path, run_dir: Path, top_text: str | None = None, netlist: Path | None = None) -> dict:
+    """Kit LVS of `gds` against the macro's schematic: written here (the top-level CDL or `top_text`,
+    the row part's netlist, the blocks'), or `netlist` as written by an earlier run."""
     from .lvs import run_lvs as kit_lvs
-    net = lvs_netlist(m, top_text if top_text is not None else top_cdl(m), run_dir / f"{m.name}.lvs.cdl")
-    return kit_lvs(gds, net, m.name, run_dir)
+    if netlist is None:
+        netlist = lvs_netlist(m, top_text if top_text is not None else top_cdl(m), run_dir / f"{m.name}.lvs.cdl")
+    elif not Path(netlist).is_file():
+        raise MacroError(f"{m.name}: LVS schematic {netlist} missing (run `python -m gtl.macro lvs` first)")
+    return kit_lvs(gds, netlist, m.name, run_dir)
 
 
 DECK_RULES = ("HBT.a", "HBT.b", "SYM.c", "BIAS.a", "BIAS.b", "BIAS.c")

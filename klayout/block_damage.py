@@ -8,6 +8,7 @@ instances only -- the device cells (PCells, row cells) are never flattened or ed
     ["move_inst", "regex", k, dx, dy]           move the k-th instance (left to right) of a cell matching regex
     ["rotate_inst", "regex", k]                 turn that instance by 90 degrees about its centre
     ["relayer", "L/D", "L/D", x1, y1, x2, y2]   move the shapes and labels of a layer inside the box to another layer
+    ["move", "L/D", x1, y1, x2, y2, dx, dy]     shift the layer's shapes and labels lying wholly inside the box by dx, dy
     ["replace_pcell", "regex", k, "PARAM", "value"]   (not supported: PCells are static in a GDS)
 Damaged copies are built fresh from a good block by this script (into build/) and never stored.
 """
@@ -79,6 +80,17 @@ for op in ops:
                 moved += 1
         if not moved:
             sys.exit(f"block_damage: nothing on {op[1]} inside {op[3:7]}")
+    elif kind == "move":
+        li = layer(op[1])
+        box = ibox(*op[2:6])
+        t = kdb.DTrans(float(op[6]), float(op[7])).to_itype(dbu)
+        moved = 0
+        for s in list(top.shapes(li).each()):
+            if (s.is_text() and box.contains(s.text.trans.disp.to_p())) or (not s.is_text() and s.bbox().inside(box)):
+                s.transform(t)
+                moved += 1
+        if not moved:
+            sys.exit(f"block_damage: nothing on {op[1]} inside {op[2:6]}")
     else:
         sys.exit(f"block_damage: unknown op {kind}")
 tmp = out + ".tmp.gds"

@@ -14,7 +14,7 @@ TEST_TARGETS += test-damage test-unit
 # LVS against damaged schematic copies of every row cell and tap block (tests/cases/lvs_faults.yaml,
 # gtl/lvsfaults.py): one device's W or L just past the compare's tolerance (each side) must fail,
 # just inside must match, two ports exchanged on the .subckt line must fail.  One make job a subject.
-build/lvsfaults.mk: tests/cases/lvs_faults.yaml gtl/lvsfaults.py $(wildcard cells/*/cells.yaml) blocks/blocks.yaml $(STAMP)/venv
+build/lvsfaults.mk: tests/cases/lvs_faults.yaml gtl/lvsfaults.py $(wildcard cells/*/cells.yaml) blocks/blocks.yaml macro/gtl_tx6.yaml demo/demo.yaml gtl/macro.py $(STAMP)/venv
 	@mkdir -p build
 	@$(PY) -m gtl.lvsfaults mk > $@.tmp && mv $@.tmp $@
 -include build/lvsfaults.mk

@@ -10,7 +10,7 @@ MACRO_SRCS := macro/tx6.rb macro/gtl_tx6.yaml gtl/macro.py demo/demo.yaml blocks
 mrec        = build/results/$(1)/$(MACRO).json
 
 $(call mrec,macro_gds): $(MACRO_SRCS) build/results/pnr_flow/txrow.json $(BLK_gds) $(STAMP)/venv
-	@$(PY) -m gtl.macro gds $(OK_IF_RECORDED)
+	@$(PY) -m gtl.macro gds
 $(call mrec,macro_drc): $(call mrec,macro_gds)
 	@$(PY) -m gtl.macro drc $(OK_IF_RECORDED)
 $(call mrec,macro_lvs): $(call mrec,macro_gds) $(wildcard blocks/*.cdl cells/*/*.cdl)
@@ -33,7 +33,14 @@ $(STAMP)/test-macro-views: $(call mrec,macro_gds) build/results/pnr_flow/txrow.j
 
 MACRO_CHECKS := $(foreach c,macro_gds macro_drc macro_lvs macro_deck macro_lef macro_cdl macro_verilog,$(call mrec,$(c)))
 
-build/reports/macro.md: $(MACRO_CHECKS) gtl/macro.py pnr/picture.py
+# the damaged copies (tests/cases/macro_*.yaml, gtl/macrodamage.py): each caught by the check it names
+# for its own reason, the good macro passing that check; records damage/<case>
+MACRO_DAMAGE := $(patsubst tests/cases/%.yaml,build/results/damage/%.json,$(wildcard tests/cases/macro_*.yaml))
+$(MACRO_DAMAGE) &: $(wildcard tests/cases/macro_*.yaml) gtl/macrodamage.py klayout/block_damage.py \
+		klayout/gtl_project.drc $(call mrec,macro_lvs) $(call mrec,macro_deck) $(call mrec,macro_drc)
+	@$(PY) -m gtl.macrodamage $(OK_IF_RECORDED)
+
+build/reports/macro.md: $(MACRO_CHECKS) $(MACRO_DAMAGE) gtl/macro.py pnr/picture.py
 	@$(PY) -m gtl.macro report --out $@
 build/results/report_fresh/macro.md.json: build/reports/macro.md $(wildcard reports/macro.md) gtl/reportfresh.py
 	@$(PY) -m gtl.reportfresh macro.md $(OK_IF_RECORDED)

@@ -38,6 +38,13 @@ def test_every_project_rule_has_a_damaged_copy():
     assert {"HBT.a", "HBT.b", "SYM.a", "SYM.b", "BIAS.a", "BIAS.b", "BIAS.c"} <= rules
     expected = {yaml.safe_load(p.read_text()).get("expect") for p in CASES
                 if yaml.safe_load(p.read_text())["check"] == "blk_deck"}
+    # the macro's deck cases count too (SYM.c, the shared output pair, exists on the macro only);
+    # a case that must pass the deck proves no rule
+    from gtl import macrodamage
+    for p in macrodamage.cases():
+        d = macrodamage.load_case(p)
+        if d["check"] == "macro_deck" and d.get("must", "fail") == "fail":
+            expected.add(d["expect"])
     assert rules <= expected, f"project rules without a damaged copy: {sorted(rules - expected)}"
 
 

@@ -1,6 +1,11 @@
 # Deliberate test bugs (issue 28): a fixed list of damaged schematic copies that gtl/lvsfaults.py
-# writes for EVERY row cell (cells/*/cells.yaml) and EVERY tap block (blocks/blocks.yaml) under
-# build/damage/, never stored.  The layout is the good one; only the schematic copy is damaged.
+# writes for EVERY row cell (cells/*/cells.yaml), EVERY tap block (blocks/blocks.yaml) and the
+# six-tap macro gtl_tx6 (issue 46) under build/damage/, never stored.  The layout is the good one;
+# only the schematic copy is damaged.
+# The macro's schematic is the LVS netlist gtl.macro writes (the top-level CDL + the row part's
+# netlist + the blocks' CDL); its top has no devices, so its size faults damage the first device,
+# in file order, of the first block subckt the top instantiates (Xrow is the row part, not a block:
+# today Xtap0's gtl_tap_bcml_2m, device QP), and its swaps are on the gtl_tx6 `.subckt` line.
 #   param  one device's size scaled: the first device of the subject's own schematic that has it
 #          (MOS W = w, L = l; npn13G2 W = we, L = le; rppd W = w, L = l)
 #   swap   two ports exchanged on the subject's `.subckt` line only (the body is unchanged):
