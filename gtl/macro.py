@@ -229,8 +229,8 @@ def verilog(m: Macro) -> str:
 def committed_view(path: Path, text: str, write: bool) -> tuple[bool, str]:
     from .reportfresh import write_if_changed
     if write:
-        write_if_changed(path, text)
-        return True, f"{path.relative_to(ROOT)} written"
+        wrote = write_if_changed(path, text)
+        return True, f"{path.relative_to(ROOT)} {'written' if wrote else 'unchanged'}"
     if not path.is_file():
         return False, f"{path.relative_to(ROOT)} missing (python -m gtl.macro {path.suffix[1:]} --write)"
     if path.read_text() != text:
@@ -417,10 +417,10 @@ def write_report(m: Macro, out: Path) -> Path:
     L += ["", "### Damaged copies", "",
           "Each must be caught by the check it names, for its own reason (tests/cases/macro_*.yaml; the LVS",
           "fault list tests/cases/lvs_faults.yaml on the macro's schematic).", "",
-          "| case | verdict | what the check said |", "|---|---|---|"]
+          "| case | verdict (the copy failed, or passed, as it must) | what the check said |", "|---|---|---|"]
     for p in dmg:
         r = json.loads(p.read_text())
-        L.append(f"| {p.stem} | {'caught' if r['ok'] else 'NOT CAUGHT'} | {r['summary']} |")
+        L.append(f"| {p.stem} | {'PASS' if r['ok'] else 'FAIL'} | {r['summary']} |")
     if not dmg:
         L.append("| (none recorded) | NOT RUN | |")
     L += ["", "## Area", "",

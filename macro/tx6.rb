@@ -15,12 +15,12 @@
 #   * tap row: its VSS line on the row part's VSS rail `tap_row_line`, so the row part's Metal1 rails
 #     (VSS at tap_row_line, VDD 3.78 above) carry on into the tap row as Metal1 bridges; the gaps between
 #     taps hold the termination pair and the decaps;
-#   * the row part's TAPt / TAPt_N pins (Metal3, right edge) run right on Metal3 at their own height
-#     to their tap, up on Metal4 beside the tap (in the gap), and on Metal3 into the tap's DP/DN pin
-#     (Metal2) through a Via2;
-#   * OUTP / OUTN: every tap's (and the termination's) output pins drop on Metal3 below the tap row and
-#     on Metal4 to the two Metal5 buses below the TAP wires, OUTP above OUTN, equal in length; the
-#     buses end in TopMetal2 pads (the macro's output pins, the metal a pad takes);
+#   * the row part's TAPt / TAPt_N pins (Metal3, right edge) turn down a Metal4 channel left of the
+#     tails, run right on Metal3 tracks below the tap row, rise on Metal4 beside their tap and reach
+#     its DP/DN pin (Metal2) through a Via2;
+#   * OUTP / OUTN: every tap's output pins leave sideways (OUTP left, OUTN right) and drop on Metal4
+#     (the termination's on Metal3, then Metal4) to the two Metal5 buses below the TAP tracks, OUTP
+#     above OUTN; the buses end in TopMetal2 pads (the macro's output pins, the metal a pad takes);
 #   * the gap right of each tail holds the tail's VCC (Metal4, from the tail's VCC pin down to the
 #     decap or termination below, up to the Metal5 VCC strap over the tail row) and its bias input
 #     IB<k> (Metal4, up to the macro's top edge: the pin), bias on Metal3 and above only;
@@ -240,24 +240,42 @@ GTL.main do
   end
 
   # ------------------------------------------------------------------ TAP inputs
+  # Each TAP net leaves the row part's pin on Metal3, turns down on its own Metal4 column in the
+  # channel between the row part and the first tail (channel_x0 + rank x channel_pitch), runs right
+  # on its own Metal3 track below the tap row (track_y0 + rank x track_pitch; rank = the pin's place
+  # from the bottom), and rises on Metal4 beside its tap (DP left, DN right) to the pin's Metal3 stub
+  # and a Via2 onto the Metal2 pin.
   rpins = row[:pins]
   m4w = f.fetch("tap_m4_w")
+  nets = taps.flat_map { |t| [t["port"], "#{t['port']}_N"] }
+  rpin = nets.map do |n|
+    b = (rpins[n] || []).find { |l, _| l == :metal3 } or raise GenError, "#{name}: row part has no Metal3 pin #{n}"
+    [n, b[1]]
+  end.to_h
+  rank = nets.sort_by { |n| rpin[n].center.y }.each_with_index.to_h
+  cx0, cpitch = f.fetch("channel_x0"), f.fetch("channel_pitch")
+  ty0, tpitch = f.fetch("track_y0"), f.fetch("track_pitch")
+  raise GenError, "#{name}: the TAP channel runs into the first tail" if cx0 + (nets.size - 1) * cpitch + m4w / 2 + 0.6 > x0
+  raise GenError, "#{name}: the TAP tracks run into the tap row" if ty0 + (nets.size - 1) * tpitch + 0.4 > ty
   taps.each_with_index do |t, k|
     tp = tapp[k]
     port, portn = t["port"], "#{t['port']}_N"
     to = t["sign"] >= 0 ? { "DP" => port, "DN" => portn } : { "DP" => portn, "DN" => port }
     to.each do |dpin, net|
       pb = m.pin1(tp, dpin, :metal2)
-      rp = (rpins[net] || []).find { |l, _| l == :metal3 } or raise GenError, "#{name}: row part has no Metal3 pin #{net}"
-      rp = rp[1]
-      # the Metal4 riser in the gap beside the pin's side of the tap
-      xv = dpin == "DP" ? tp[:x] - f.fetch("tap_riser_x") : tp[:x] + tp[:w] + f.fetch("tap_riser_x")
-      xv = sn.(xv)
+      rp = rpin[net]
+      xc = sn.(cx0 + rank[net] * cpitch)
+      yh = sn.(ty0 + rank[net] * tpitch)
+      xv = sn.(dpin == "DP" ? tp[:x] - f.fetch("tap_riser_x") : tp[:x] + tp[:w] + f.fetch("tap_riser_x"))
       yn = rp.center.y
       ys = sn.(pb.center.y)
-      m.box(:metal3, rp.left, rp.bottom, xv + 0.2, rp.top)                # along the row part's pin
-      m.via(3, xv, yn, pad: 0.29)
-      m.box(:metal4, xv - m4w / 2, yn - 0.2, xv + m4w / 2, ys + 0.2)
+      m.box(:metal3, rp.left, rp.bottom, xc + 0.2, rp.top)                # along the row part's pin
+      m.via(3, xc, yn, pad: 0.29)
+      m.box(:metal4, xc - m4w / 2, yh - 0.2, xc + m4w / 2, yn + 0.2)      # down the channel
+      m.via(3, xc, yh, pad: 0.29)
+      m.box(:metal3, xc - 0.2, yh - 0.1, xv + 0.2, yh + 0.1)               # along its track
+      m.via(3, xv, yh, pad: 0.29)
+      m.box(:metal4, xv - m4w / 2, yh - 0.2, xv + m4w / 2, ys + 0.2)      # up beside the tap
       m.via(3, xv, ys, pad: 0.29)
       m.box(:metal3, [xv, pb.center.x].min - 0.145, ys - 0.15, [xv, pb.center.x].max + 0.145, ys + 0.15)
       # Via2 inside the Metal2 pin (0.20 wide: 0.005 at the sides, the pin's length beyond the ends)
@@ -313,7 +331,7 @@ GTL.main do
   # ------------------------------------------------------------------ VCC, IB per tail gap
   tail_top = tt + m.size(taps[0]["tail"])[1]
   vs_y0, vs_y1 = tail_top + f.fetch("vcc_strap_gap"), tail_top + f.fetch("vcc_strap_gap") + f.fetch("vcc_strap_w")
-  top_y = sn.(vs_y1 + f.fetch("top_margin"))
+  top_y = sn.([vs_y1 + f.fetch("top_margin"), rh].max)      # the IB pins on the macro's top edge
   vw, iw = f.fetch("vcc_w"), f.fetch("ib_w")
   tails.each_with_index do |tl, k|
     gx = tl[:x] + tl[:w]                          # the gap right of this tail

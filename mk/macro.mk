@@ -35,10 +35,11 @@ MACRO_CHECKS := $(foreach c,macro_gds macro_drc macro_lvs macro_deck macro_lef m
 
 # the damaged copies (tests/cases/macro_*.yaml, gtl/macrodamage.py): each caught by the check it names
 # for its own reason, the good macro passing that check; records damage/<case>
-MACRO_DAMAGE := $(patsubst tests/cases/%.yaml,build/results/damage/%.json,$(wildcard tests/cases/macro_*.yaml))
-$(MACRO_DAMAGE) &: $(wildcard tests/cases/macro_*.yaml) gtl/macrodamage.py klayout/block_damage.py \
-		klayout/gtl_project.drc $(call mrec,macro_lvs) $(call mrec,macro_deck) $(call mrec,macro_drc)
+MACRO_DAMAGE := $(STAMP)/test-macro-damage
+$(MACRO_DAMAGE): $(wildcard tests/cases/macro_*.yaml) gtl/macrodamage.py klayout/block_damage.py \
+		klayout/gtl_project.drc $(call mrec,macro_lvs) $(call mrec,macro_deck) $(call mrec,macro_drc) | $(STAMP)
 	@$(PY) -m gtl.macrodamage $(OK_IF_RECORDED)
+	@touch $@
 
 build/reports/macro.md: $(MACRO_CHECKS) $(MACRO_DAMAGE) gtl/macro.py pnr/picture.py
 	@$(PY) -m gtl.macro report --out $@

@@ -405,7 +405,8 @@ def test_lef_check_passes_the_regenerated_and_fails_a_pin_moved_off(layout):
     (lambda t: _relayer(t, "CLK", "Metal2"), "pin CLK on Metal2"),
     (lambda t: _relayer(t, "OUTN", "Metal5"), "pin OUTN on Metal5: must be on TopMetal2"),
     (lambda t: re.sub(r"  PIN IB3\n.*?  END IB3\n", "", t, flags=re.S), "ports without a pin shape: ['IB3']"),
-    (lambda t: t.replace("SIZE 433.980 BY", "SIZE 434.460 BY"), "differs from the prBoundary"),
+    (lambda t: re.sub(r"SIZE ([\d.]+) BY", lambda g: f"SIZE {float(g.group(1)) + 0.48:.3f} BY", t, count=1),
+         "differs from the prBoundary"),
     (lambda t: t.replace("DIRECTION OUTPUT", "DIRECTION INOUT", 1), "pin OUTP: DIRECTION INOUT"),
 ], ids=["pin_below_metal3", "pad_pin_off_topmetal2", "pin_missing", "size", "direction"])
 def test_lef_verify_names_what_is_wrong(layout, edit, says):
