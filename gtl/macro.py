@@ -287,20 +287,21 @@ def run_lvs(m: Macro, gds: Path, run_dir: Path, top_text: str | None = None, net
     return kit_lvs(gds, netlist, m.name, run_dir)
 
 
-DECK_RULES = ("HBT.a", "HBT.b", "SYM.c", "BIAS.a", "BIAS.b", "BIAS.c")
+DECK_RULES = ("HBT.a", "HBT.b", "SYM.c", "PWR.a", "BIAS.a", "BIAS.b", "BIAS.c")
 
 
 def deck_target(m: Macro):
     """What the project deck checks on the macro: every HBT (spacing, orientation) at any depth; the
     bias nets IB<k> (the tails' inputs, routed by the macro) and H (each tail's mirror gate line)
-    on Metal3+ and off the rails; the shared output pair mirror-symmetric around every tap."""
+    on Metal3+ and off the rails; the shared output pair mirror-symmetric around every tap; each
+    supply one net."""
     from types import SimpleNamespace
     return SimpleNamespace(name=m.name, bias_nets=[f"IB{t.k}" for t in m.taps] + ["H"], symmetric=False, hbt=True)
 
 
 def deck_extra(m: Macro) -> dict:
     f = m.floor
-    return {"pair": "OUTP,OUTN", "pair_cells": ",".join(sorted({t.tap for t in m.taps})),
+    return {"pair": "OUTP,OUTN", "pair_cells": ",".join(sorted({t.tap for t in m.taps})), "supplies": "VDD,VSS,VCC",
             "pair_floor": f["bus_outp_y"] + f["bus_w"] / 2, "pair_margin": f["out_x"] + f["out_w"] / 2 + 0.5}
 
 

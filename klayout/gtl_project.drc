@@ -5,6 +5,7 @@
 #   klayout -b -r klayout/gtl_project.drc -rd input=<gds> -rd topcell=<cell> -rd report=<lyrdb>
 #           [-rd sym=1] [-rd hbt=1] [-rd bias=NET,NET...]
 #           [-rd pair=OUTP,OUTN -rd pair_cells=CELL,... -rd pair_floor=Y -rd pair_margin=DX]   (a macro)
+#           [-rd supplies=NET,NET...]                                                              (a macro)
 # gtl/blocks.py passes sym/hbt/bias from blocks/blocks.yaml.  Each rule prints "GTL-RULE: <name>" when it
 # has run to its end (its violations are in the report under the rule's name by then), and the deck
 # prints "GTL-DECK: done" as its last line; gtl/blocks.py fails a block unless every rule its
@@ -31,6 +32,10 @@
 #         pair_margin on each side, from pair_floor (the top of the upper output bus) to the tap's top --
 #         is mirror-symmetric about the tap's centre line, OUTP onto OUTN; each difference is reported.
 #         Below pair_floor the two nets reach their own bus (one bus pitch apart): not compared.
+# PWR.a   each supply is one net (a macro, -rd supplies=VDD,VSS,VCC): the nets its labels name
+#         (at any depth: a block's own supply pins included) are one connected net per name.  Why:
+#         a block's rail whose only devices are well ties (a tail's edge-column VDD) is dropped by
+#         the kit LVS's netlist simplification, so a block left off the supply still matches.
 # BIAS.a  a bias net (named with -rd bias=...) has its pin and its label on Metal3 or above, none on
 #         Metal1/Metal2, and the net reaches Metal3 at all.
 # BIAS.b  bias distribution runs on Metal3 or above: every Metal1 or Metal2 polygon of a bias net is a
@@ -121,7 +126,8 @@ end
 bias = $bias.to_s.split(",").map(&:strip).reject(&:empty?)
 pair = $pair.to_s.split(",").map(&:strip).reject(&:empty?)
 raise "project deck: pair needs two nets (got #{$pair})" unless pair.empty? || pair.size == 2
-unless bias.empty? && pair.empty?
+supplies = $supplies.to_s.split(",").map(&:strip).reject(&:empty?)
+unless bias.empty? && pair.empty? && supplies.empty?
   poly = input(5, 0); cont = input(6, 0)
   metals = { 1 => input(8, 0), 2 => input(10, 0), 3 => input(30, 0), 4 => input(50, 0), 5 => input(67, 0),
              6 => input(126, 0), 7 => input(134, 0) }
@@ -170,6 +176,22 @@ unless pair.empty?
   end
   raise "project deck: no instance of #{cells.join(', ')} in #{$topcell}" if seen == 0
   puts "GTL-RULE: SYM.c"
+end
+
+unless supplies.empty?
+  supplies.each do |sn|
+    ns = net_of.call(sn)
+    if ns.empty?
+      as_layer(RBA::Region.new(bnd)).output("PWR.a", "supply #{sn}: no such net in the layout (no label)")
+    elsif ns.size > 1
+      ns.each_with_index do |n, k|
+        r = RBA::Region.new
+        (1..7).each { |j| r += l2n.shapes_of_net(n, metals[j].data, true) }
+        as_layer(RBA::Region.new(r.bbox)).output("PWR.a", "supply #{sn} in #{ns.size} separate pieces: piece #{k + 1} (bounding box)")
+      end
+    end
+  end
+  puts "GTL-RULE: PWR.a"
 end
 
 unless bias.empty?

@@ -366,6 +366,15 @@ GTL.main do
     m.box(:metal4, xv - vw / 2, ybot, xv + vw / 2, vs_y1)
     m.via(4, xv, (vs_y0 + vs_y1) / 2, pad: 0.29)
     m.box(:metal4, xi - iw / 2, ib.center.y - 0.2, xi + iw / 2, top_y)   # from below the jog's end up
+    # VDD of the tail row: the tails' VDD lines (their edge columns' NWell ties) join each other only
+    # through the gap bridges; a Metal4 riser from the gap's first VDD line down onto the Metal4 VDD
+    # bridge of the block below (decap or termination) ties them to the macro's VDD
+    if below
+      xd = sn.(gx + f.fetch("vdd_x"))
+      yd = tt + 3.78
+      m.stack(xd, yd, 1, 4, pad: 0.40)
+      m.box(:metal4, xd - 0.2, ty + 3.78 - 0.2, xd + 0.2, yd + 0.2)
+    end
     m.pin("IB#{k}", :metal4, xi - iw / 2, top_y - 1.0, xi + iw / 2, top_y)
   end
   m.pin("VCC", :metal5, tails.first[:x] + tails.first[:w], vs_y0, tails.last[:x] + tails.last[:w] + pitch - tails.last[:w], vs_y1)

@@ -207,7 +207,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `test-blocks` | the tap blocks (LEF macros): kit DRC alone and abutted to rows of our and the kit's cells, kit LVS, the project DRC deck (`klayout/gtl_project.drc`: tap symmetry, HBT spacing, bias on Metal3+ only; it fails unless every rule the block's description asks for reports that it ran and the deck reached its end), Magic RC extraction (devices per model equal the flattened schematic's, at least one R and one C), extracted swing/tail/edges/V_CE or DC tests; each project rule catches its damaged copy | `make blk-drc BLOCK=gtl_tap_bcml_2m` |
 | `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must map every function pnr/gcd.yaml counts to ours, at least the spec's count of each (flops, inverters, xor2), with every kit sequential cell (flops, scan flops, latches, clock gates) dont_use and none placed (tests/test_gcd.py, tests/test_pnr.py: each term at its limit and just past). The kit DRC's exit code, its logged error counts and the report's markers must agree (gtl/drc.py). The table ours / kit (area, power, first-iteration route violations, slacks; the detailed router's CPU seconds, a machine's figure, only in each run's record) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names that figure with its value (`gcd: `kit/drc/M1.b <= 1``): a crash, another rule, an LVS or STA failure or a worse count fails | `make gcd` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
-| `test-macro` | release 0.3's six-tap macro gtl_tx6 (macro/, gtl/macro.py): its layout from the routed row part and the tap blocks (`macro_gds`), kit DRC zero errors (`macro_drc`), kit LVS (deep) match against the layout-independent top-level CDL with the row part's routed netlist and every cell's and block's CDL (`macro_lvs`), the project deck in macro mode -- HBT spacing and orientation at any depth, the bias nets IB0..IB5 and H on Metal3+ and off the rails, the shared output pair mirror-symmetric around every tap (SYM.c) (`macro_deck`), the committed LEF, CDL and Verilog model equal the regenerated ones (`macro_lef`, `macro_cdl`, `macro_verilog`); damaged copies (tests/cases/macro_*.yaml) and the LVS fault list each caught for their own reason; reports/macro.md regenerated equals the committed one | `make test-macro` |
+| `test-macro` | release 0.3's six-tap macro gtl_tx6 (macro/, gtl/macro.py): its layout from the routed row part and the tap blocks (`macro_gds`), kit DRC zero errors (`macro_drc`), kit LVS (deep) match against the layout-independent top-level CDL with the row part's routed netlist and every cell's and block's CDL (`macro_lvs`), the project deck in macro mode -- HBT spacing and orientation at any depth, the bias nets IB0..IB5 and H on Metal3+ and off the rails, the shared output pair mirror-symmetric around every tap (SYM.c), each supply one net (PWR.a: a tail's VDD carries only well ties, so the kit LVS's netlist simplification cannot see it left off the supply) (`macro_deck`), the committed LEF, CDL and Verilog model equal the regenerated ones (`macro_lef`, `macro_cdl`, `macro_verilog`); damaged copies (tests/cases/macro_*.yaml) and the LVS fault list each caught for their own reason; reports/macro.md regenerated equals the committed one | `make test-macro` |
 | `test-pnr` | the OpenROAD row part `txrow` (PRBS7 word and its history on CLK/4, a 4:1 serialiser per tap whose last 2:1 stage alone runs at the bit rate, every gtl_ cell): merged GDS kit DRC zero errors and kit LVS match, a rate search over a fixed list of bit periods (`pnr_rate`; its targets in NOT_MET.md), OpenSTA at tt25 and ss125 at each corner's signed-off period (`pnr_sta_tt25`, `pnr_sta_ss125`) and the tap-to-tap skew under 10 % of it (`pnr_skew_tt25`, `pnr_skew_ss125`) with our Liberty and routed parasitics (a pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks: tests/test_evidence.py runs a tiny block without its clock and without an output delay), gate-level Icarus simulation of the routed netlist (`pnr_gls_tt25`, `pnr_gls_ss125`) equals the PRBS7 reference at every tap, one symbol apart, and shifts scan bits through the scan flop; damaged copies caught | `make pnr` |
 
 Parasitic extraction uses **Magic** rather than klayout-pex: Magic and the kit's tech and rc files

@@ -22,8 +22,8 @@ and the taps of demo/demo.yaml.
 | layout built | PASS | built |
 | kit DRC (run_drc.py --no_density) | PASS | 0 errors (kit run_drc.py --no_density) |
 | kit LVS (deep) against the layout-independent CDL | PASS | match (kit LVS deep: the top-level CDL, the row part's routed netlist with its cells' CDL, the blocks' CDL) |
-| project deck (klayout/gtl_project.drc, macro mode) | PASS | 0 violations (HBT.a, HBT.b, SYM.c, BIAS.a, BIAS.b, BIAS.c) |
-| LEF abstract (macro/gtl_tx6.lef) | PASS | CLASS BLOCK 438.30 x 100.00 um (= the prBoundary), 15 pins (17 shapes; Metal3: CLK, RESET_B, SCD, SCE; Metal4: IB0, IB1, IB2, IB3, IB4, IB5; Metal5: VCC; TopMetal1: VDD, VSS; TopMetal2: OUTP, OUTN, VDD, VSS), OBS 1165 rects on 7 layers (2 um tiles); equal to the committed macro/gtl_tx6.lef |
+| project deck (klayout/gtl_project.drc, macro mode) | PASS | 0 violations (HBT.a, HBT.b, SYM.c, PWR.a, BIAS.a, BIAS.b, BIAS.c) |
+| LEF abstract (macro/gtl_tx6.lef) | PASS | CLASS BLOCK 438.30 x 100.00 um (= the prBoundary), 15 pins (17 shapes; Metal3: CLK, RESET_B, SCD, SCE; Metal4: IB0, IB1, IB2, IB3, IB4, IB5; Metal5: VCC; TopMetal1: VDD, VSS; TopMetal2: OUTP, OUTN, VDD, VSS), OBS 1172 rects on 7 layers (2 um tiles); equal to the committed macro/gtl_tx6.lef |
 | top-level CDL (macro/gtl_tx6.cdl) | PASS | macro/gtl_tx6.cdl equals the regenerated one |
 | Verilog model (macro/gtl_tx6.v) | PASS | macro/gtl_tx6.v equals the regenerated one |
 
@@ -39,7 +39,8 @@ fault list tests/cases/lvs_faults.yaml on the macro's schematic).
 | macro_output_cut | PASS | gtl_tx6: caught: 1 op(s) on a copy of gtl_tx6.gds. macro_lvs: caught: the mismatch names OUTP and no other net -- kit lvs: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: gtl_tx6=NoMatch; 1 unmatched net(s): gtl_tx6:$9 / gtl_tx6:None; net $9 (layout) / None (schematic) Mismatch; net OUTP (layout) / OUTP (schematic) Mismatch; subcircuit(s) not matched (layout / schematic instance, less its X): $10 / TAP0 |
 | macro_pair_asym | PASS | gtl_tx6: caught: 4 op(s) on a copy of gtl_tx6.gds. macro_deck: caught: SYM.c reported -- project deck: SYM.c x3 at polygon: (145.85,57.405;145.85,57.805;146.03,57.805;146.03,57.405) | macro_lvs (must still pass): passes -- kit lvs: match |
 | macro_pair_asym_grid | PASS | gtl_tx6: caught: 4 op(s) on a copy of gtl_tx6.gds. macro_deck: caught: SYM.c reported -- project deck: SYM.c x3 at polygon: (145.85,57.405;145.85,57.805;145.855,57.805;145.855,57.405) | macro_lvs (must still pass): passes -- kit lvs: match |
-| macro_pair_other_net | PASS | gtl_tx6: passes as it must: 3 op(s) on a copy of gtl_tx6.gds. macro_deck: passes (as it must) -- project deck: 0 violations (HBT.a, HBT.b, SYM.c, BIAS.a, BIAS.b, BIAS.c) | macro_lvs (must still pass): passes -- kit lvs: match |
+| macro_pair_other_net | PASS | gtl_tx6: passes as it must: 3 op(s) on a copy of gtl_tx6.gds. macro_deck: passes (as it must) -- project deck: 0 violations (HBT.a, HBT.b, SYM.c, PWR.a, BIAS.a, BIAS.b, BIAS.c) | macro_lvs (must still pass): passes -- kit lvs: match |
+| macro_vdd_floating | PASS | gtl_tx6: caught: 5 op(s) on a copy of gtl_tx6.gds. macro_deck: caught: PWR.a reported -- project deck: PWR.a x2 at polygon: (3.66,6.18;3.66,95.88;415.75,95.88;415.75,6.18) | macro_lvs (must still pass): passes -- kit lvs: match |
 | lvs_gtl_tx6_inside_over | PASS | gtl_tx6: device QP (npn13G2 of .subckt gtl_tap_bcml_2m): W 0.07u -> 0.070000056u, L 0.9u -> 0.90000072u (x 1.0000008): match (as it must) |
 | lvs_gtl_tx6_inside_under | PASS | gtl_tx6: device QP (npn13G2 of .subckt gtl_tap_bcml_2m): W 0.07u -> 0.069999944u, L 0.9u -> 0.89999928u (x 0.9999992): match (as it must) |
 | lvs_gtl_tx6_l_over | PASS | gtl_tx6: device QP (npn13G2 of .subckt gtl_tap_bcml_2m): L 0.9u -> 0.90000108u (x 1.0000012): caught: kit LVS status FAIL: Netlists don't match; circuit(s) not matched: GTL_TAP_BCML_2M=NoMatch; device parameters: GTL_TAP_BCML_2M P (NPN13G2) MatchWithWarning: le 0.9 (layout) vs 0.90000108 (schematic) |
