@@ -132,7 +132,7 @@ def gen_params(m: Macro) -> dict:
             "term": m.term, "decap": m.decap, "floor": dict(m.floor, gaps={str(k): v for k, v in m.gaps.items()})}
 
 
-def build(m: Macro, out: Path | None = None, gen: Path = GEN, params: dict | None = None) -> Path:
+def build(m: Macro, out: Path | None = None, gen: Path = GEN, params: dict | None = None, cell: str | None = None) -> Path:
     """Run the generator into `out` (default build/macro/gtl_tx6/gtl_tx6.gds); nothing half-written."""
     p = params or gen_params(m)
     p["floor"].setdefault("gaps", {str(k): v for k, v in m.gaps.items()})
@@ -140,9 +140,20 @@ def build(m: Macro, out: Path | None = None, gen: Path = GEN, params: dict | Non
     if missing:
         raise MacroError(f"{m.name}: parts not built: {', '.join(missing)} (make pnr-flow blocks)")
     try:
-        return BL.run_generator(gen, m.name, Path(out or m.gds), p)
+        return BL.run_generator(gen, cell or m.name, Path(out or m.gds), p)
     except BL.BlockError as e:
         raise MacroError(str(e)) from None
+
+
+def analog_gds(m: Macro) -> Path:
+    return m.build / "analog" / f"{m.name}_analog.gds"
+
+
+def build_analog(m: Macro) -> Path:
+    """The simulation variant (macro/tx6.rb, variant analog): the analogue part and its wiring alone,
+    the TAP nets, VDD and VSS labelled where the macro meets the row part, each tap's E cut into
+    E<k>T (tap side) and E<k>B (tail side)."""
+    return build(m, out=analog_gds(m), params=dict(gen_params(m), variant="analog"), cell=f"{m.name}_analog")
 
 
 # ------------------------------------------------------------------------------------------ views

@@ -161,6 +161,9 @@ GTL.main do
 
   # ------------------------------------------------------------------ parts in
   row_cell = p.fetch("row").fetch("cell")
+  # variant "analog": the analogue part and its wiring alone, for extraction and simulation (the row
+  # part's instance removed; its TAP nets, VDD and VSS labelled where the macro meets the row part)
+  analog = p["variant"] == "analog"
   m.merge(p["row"]["gds"], "row", [row_cell])
   p.fetch("gds").each { |b, path| m.merge(path, b.sub(/^gtl_/, ""), [b]) }
   row = m.place(row_cell, 0, 0)
@@ -191,7 +194,14 @@ GTL.main do
     e = m.pin1(tp, "E", :metal3)
     ex0, ex1 = [e.left, te.left].max, [e.right, te.right].min
     raise GenError, "#{name}: tap #{k}'s E pin and its tail's do not overlap in x" if ex1 - ex0 < 0.6
-    m.box(:metal3, ex0, e.bottom, ex1, te.top)
+    if analog
+      # the simulation variant: E cut at the tap row's top edge, each side a pin of its own (E<k>T on
+      # the tap, E<k>B on the tail), so that a bench can put a current sense between them
+      m.pin("E#{k}T", :metal3, ex0, e.bottom, ex1, tt - 0.15)
+      m.pin("E#{k}B", :metal3, ex0, tt + 0.15, ex1, te.top)
+    else
+      m.box(:metal3, ex0, e.bottom, ex1, te.top)
+    end
   end
   tap_right = tapp.map { |t| t[:x] + t[:w] }.max
   tail_right = tails.map { |t| t[:x] + t[:w] }.max
@@ -407,9 +417,15 @@ GTL.main do
   # ------------------------------------------------------------------ supplies, inputs, boundary
   # The row part's power ring (TopMetal1 / TopMetal2) is the macro's VDD / VSS; its inputs are the
   # macro's inputs: their pin shapes are repeated at the macro's top level.
-  %w[VDD VSS CLK RESET_B SCE SCD].each do |net|
-    (rpins[net] || []).each { |l, b| m.pin(net, l, b.left, b.bottom, b.right, b.top) }
-    raise GenError, "#{name}: row part has no pin #{net}" unless rpins[net]
+  if analog
+    m.top.each_inst { |i| i.delete if i.cell.name == row_cell }
+    nets.each { |n| b = rpin[n]; m.pin(n, :metal3, b.left, b.bottom, b.right, b.top) }
+    [["VSS", ty], ["VDD", ty + 3.78]].each { |net, y| m.pin(net, :metal5, rw, y - sw / 2, rw + 2.0, y + sw / 2) }
+  else
+    %w[VDD VSS CLK RESET_B SCE SCD].each do |net|
+      (rpins[net] || []).each { |l, b| m.pin(net, l, b.left, b.bottom, b.right, b.top) }
+      raise GenError, "#{name}: row part has no pin #{net}" unless rpins[net]
+    end
   end
   right = [bx1, tail_right + pitch - tails.last[:w]].max
   m.box(:boundary, 0, 0, sn.(right + f.fetch("right_margin")), top_y)
