@@ -44,6 +44,8 @@ def damage_subjects(path) -> list[str]:
     if d.get("kind") == "lvs_faults":                 # every row cell and tap block x every fault
         from .lvsfaults import record_names
         return record_names()
+    if d.get("kind") == "macrosim":                  # gtl/macrosim.py: the case at every CI corner
+        return [f"{d['case']}_{c}" for c in K.corner_set("ci")]
     if d.get("kind") == "libbench":
         return [f"{d['case']}_{x['name']}" for x in d["mutations"]]
     if d.get("kind") == "pinaccess":                  # recorded by tests/test_pinaccess.py
@@ -77,6 +79,7 @@ def expected() -> set[tuple[str, str]]:
     from .macro import RECORDS as MACRO_RECORDS, SPEC as MACRO_SPEC
     mname = yaml.safe_load(MACRO_SPEC.read_text())["name"]
     out |= {(c, mname) for c in MACRO_RECORDS}
+    out |= {(f"macro_sim_{k}", mname) for k in K.corner_set("ci")}          # gtl/macrosim.py
     gcd = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())          # mk/gcd.mk
     out |= {("gcd", v) for v in gcd["variants"]}
     out |= {("report_fresh", r) for r in FRESH_REPORTS}

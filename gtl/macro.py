@@ -156,6 +156,16 @@ def build_analog(m: Macro) -> Path:
     return build(m, out=analog_gds(m), params=dict(gen_params(m), variant="analog"), cell=f"{m.name}_analog")
 
 
+def wiring_gds(m: Macro) -> Path:
+    return m.build / "wiring" / f"{m.name}_wiring.gds"
+
+
+def build_wiring(m: Macro) -> Path:
+    """The macro's own wiring alone (macro/tx6.rb, variant wiring): the analog variant without its
+    blocks, for the extraction of the wires' parasitics (gtl/macrosim.py)."""
+    return build(m, out=wiring_gds(m), params=dict(gen_params(m), variant="wiring"), cell=f"{m.name}_wiring")
+
+
 # ------------------------------------------------------------------------------------------ views
 
 ROW_PORTS = ["CLK", "RESET_B", "SCD", "SCE"]       # the row part's inputs (pnr/block.yaml, pnr/io.tcl)

@@ -163,7 +163,10 @@ GTL.main do
   row_cell = p.fetch("row").fetch("cell")
   # variant "analog": the analogue part and its wiring alone, for extraction and simulation (the row
   # part's instance removed; its TAP nets, VDD and VSS labelled where the macro meets the row part)
-  analog = p["variant"] == "analog"
+  # variant "wiring": the same without any block either -- the macro's own wires, for the extraction
+  # of their parasitics (gtl/macrosim.py), the blocks entering the simulation as their own extractions
+  analog = %w[analog wiring].include?(p["variant"])
+  wiring = p["variant"] == "wiring"
   m.merge(p["row"]["gds"], "row", [row_cell])
   p.fetch("gds").each { |b, path| m.merge(path, b.sub(/^gtl_/, ""), [b]) }
   row = m.place(row_cell, 0, 0)
@@ -418,7 +421,13 @@ GTL.main do
   # The row part's power ring (TopMetal1 / TopMetal2) is the macro's VDD / VSS; its inputs are the
   # macro's inputs: their pin shapes are repeated at the macro's top level.
   if analog
-    m.top.each_inst { |i| i.delete if i.cell.name == row_cell }
+    if wiring
+      m.top.clear_insts
+    else
+      ri = nil
+      m.top.each_inst { |i| ri = i if i.cell.name == row_cell }
+      ri.delete
+    end
     nets.each { |n| b = rpin[n]; m.pin(n, :metal3, b.left, b.bottom, b.right, b.top) }
     [["VSS", ty], ["VDD", ty + 3.78]].each { |net, y| m.pin(net, :metal5, rw, y - sw / 2, rw + 2.0, y + sw / 2) }
   else

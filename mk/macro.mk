@@ -60,3 +60,44 @@ test-macro: build/results/report_fresh/macro.md.json $(STAMP)/test-macro-views
 ALL_TARGETS    += macro-views
 REPORT_TARGETS += macro
 TEST_TARGETS   += test-macro
+
+# Issue 47: the macro simulated from its own flops (gtl/macrosim.py) at corners.yaml's set ci, each at
+# the rate its sign-off corner closes at (pnr_rate): the row part at transistor level, the blocks as
+# their extractions, the macro's wiring as Magic extracts it; the planted faults on the analogue part
+# replaying the good run's TAP waveforms.
+#   make macro-sim     the records and reports/macro_sim.md with the eyes (written when changed)
+MACRO_SIM_CORNERS := tt27 ss125
+MACRO_SIM_BLOCKS  := $(foreach b,gtl_tap_bcml_2m gtl_tap_bcml_5m gtl_tail_0m75 gtl_tail_5m gtl_tail_1m gtl_tail_0m5 gtl_tail_0m25 gtl_term_rppd_5m gtl_decap,build/results/blk_pex/$(b).json)
+$(STAMP)/macro-sim-netlists: gtl/macrosim.py macro/tx6.rb macro/gtl_tx6.yaml build/results/pnr_flow/txrow.json \
+		$(RES_pex) $(call mrec,macro_gds) | $(STAMP)
+	@$(PY) -m gtl.macrosim netlists
+	@touch $@
+define macro_sim_rule
+$(call mrec,macro_sim_$(1)): $(STAMP)/macro-sim-netlists $(MACRO_SIM_BLOCKS) build/results/pnr_rate/txrow.json demo/demo.yaml demo/bench.py
+	@$$(PY) -m gtl.macrosim run $(1) $$(OK_IF_RECORDED)
+endef
+$(foreach k,$(MACRO_SIM_CORNERS),$(eval $(call macro_sim_rule,$(k))))
+MACRO_SIM := $(foreach k,$(MACRO_SIM_CORNERS),$(call mrec,macro_sim_$(k)))
+# one recipe per planted fault and corner (each an ngspice run of its own), after that corner's good run
+MACRO_SIM_CASES := $(basename $(notdir $(wildcard tests/cases/macrosim_*.yaml)))
+define macro_fault_rule
+build/results/damage/$(1)_$(2).json: tests/cases/$(1).yaml $(call mrec,macro_sim_$(2))
+	@$$(PY) -m gtl.macrosim fault tests/cases/$(1).yaml $(2) $$(OK_IF_RECORDED)
+endef
+$(foreach c,$(MACRO_SIM_CASES),$(foreach k,$(MACRO_SIM_CORNERS),$(eval $(call macro_fault_rule,$(c),$(k)))))
+MACRO_SIM_FAULTS := $(foreach c,$(MACRO_SIM_CASES),$(foreach k,$(MACRO_SIM_CORNERS),build/results/damage/$(c)_$(k).json))
+$(STAMP)/test-macro-sim-faults: $(MACRO_SIM_FAULTS) | $(STAMP)
+	@touch $@
+$(STAMP)/test-macro-sim-unit: gtl/macrosim.py tests/test_macrosim.py $(STAMP)/venv | $(STAMP)
+	@$(PY) -m pytest -q -p no:cacheprovider tests/test_macrosim.py
+	@touch $@
+build/reports/macro_sim.md: $(MACRO_SIM) $(STAMP)/test-macro-sim-faults gtl/macrosim.py
+	@$(PY) -m gtl.macrosim report --out $@
+macro-sim: build/reports/macro_sim.md
+	@$(PY) -m gtl.reportfresh --install $< reports/macro_sim.md
+	@for k in $(MACRO_SIM_CORNERS); do cp build/reports/macro_eye_$$k.png reports/macro_eye_$$k.png; done
+test-macro-sim: $(MACRO_SIM) $(STAMP)/test-macro-sim-faults $(STAMP)/test-macro-sim-unit build/reports/macro_sim.md
+.PHONY: macro-sim test-macro-sim
+
+REPORT_TARGETS += macro-sim
+TEST_TARGETS   += test-macro-sim

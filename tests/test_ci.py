@@ -196,7 +196,7 @@ def test_every_check_recipe_accepts_only_recorded():
     checks = re.compile(r"-m (gtl\.check (?!gds)|gtl\.blocks (?!gds|mk)|gtl\.views (lef-check|lib-check|arc)|"
                         r"gtl\.char_kit --ci|gtl\.damage|gtl\.lvsfaults (?!mk)|gtl\.routecheck (?!mk|kit-ref)|gtl\.reportfresh (?!--install)|"
                         r"gtl\.cost --record|pnr\.(flow|signoff|gls|damage)|proofs\.prbs7|proofs\.timing --fresh|"
-                        r"gtl\.macro (?!gds|cdl --write|verilog --write|report)|gtl\.macrolef (?!--write)|gtl\.macrodamage)")
+                        r"gtl\.macro (?!gds|cdl --write|verilog --write|report)|gtl\.macrolef (?!--write)|gtl\.macrodamage|gtl\.macrosim (run|fault))")
     seen = [(w, ln) for w, ln in _recipes() if checks.search(ln)]
     assert len(seen) > 20, f"only {len(seen)} check recipes found: the scan is broken"
     missing = [f"{w}: {ln.strip()}" for w, ln in seen if "OK_IF_RECORDED" not in ln]

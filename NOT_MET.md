@@ -41,6 +41,6 @@ their section; "issue N" where the measurement was made in an issue).
 | CI on two cores: `.ci/run` on a fresh clone, empty HOME, NPROC=2 on two cores, every check kept | within 30 minutes (1800 s) on 2 cores (issue 31, Deliver 5) | a4053c2 (issue 31's tree): 7053 s on 2 cores (`taskset -c 0,1`), every one of the 539 records passing, on an 8-core machine whose other six cores ran e125421's CI and this issue's work; the cost table of that run: 13 819 CPU-s of recipes, lib_bench's 6046 ngspice runs at tt25 and ss125 alone 6924 CPU-s and 5777 s wall (half of the run), then the router check 1028, gcd 901, char_accuracy 852, the LVS damaged copies 701 CPU-s. The run ended FAILED on a test-unit ordering race (tests/test_timing_fresh.py before build/kitcells existed), fixed in 37ad079. e125421: 4512 s on 2 cores (issue 18's closing run); 11 126 s on 2 cores under the same kind of load (issue 31) | stated: issue 31, Deliver 5; measured: issue 31 (`.ci/run` on fresh clones, build/cost/ci.tsv, `python -m gtl.cost --ledger build/cost/ci.tsv`), issue 18 (stop 42) |
 | signed-off bit rate of the routed row part `txrow` at ss125, the shortest period of the rate search (pnr_rate: `txrow/rate@ss125 >= 0.4878`) | >= 2.5 Gb/s at ss125 (issue 29, Deliver 2; pnr/block.yaml targets.rate_gbps) | 0.488 Gb/s: closes at 2.05 ns (setup WNS +0.001 ns), fails at 2.00 ns (-0.039 ns); critical path CLK -> udiv2/Q (c2, 352 ps) -> c2 clock buffers (128 + 151 ps) -> umuxf1 CLK->Z (gtl_sermux2_1, 456 ps) -> gtl_inv_1 -> gtl_inv_2 -> gtl_inv_2 -> port buffer -> TAP1_N against the 0.2 x period output delay; a faster last stage (a drive-2 latch-mux) is not built | measured: issue 29 (`python -m pnr.rate`; issue 46's pin order, pnr/io.tcl); reports/pnr.md |
 | signed-off bit rate of the routed row part `txrow` at tt25 (pnr_rate: `txrow/rate@tt25 >= 0.7692`) | >= 5 Gb/s at tt25 (issue 29, Deliver 2; pnr/block.yaml targets.rate_gbps) | 0.769 Gb/s: closes at 1.30 ns (setup WNS +0.004 ns), fails at 1.25 ns (-0.036 ns); the same path (udiv2 222 ps, umuxf1 CLK->Z 288 ps -> TAP1_N) | measured: issue 29 (`python -m pnr.rate`; issue 46's pin order); reports/pnr.md |
-| release 0.3's checks on the macro driven by its own flops: 010 / 111 swings within 10 % and static power within 5 % at tt27 and ss125, V_CE < 1.6 V, eyes at the signed-off rates (issue 47) | on the extracted macro at the row part's signed-off rates | not run: the macro gtl_tx6 is laid out and signed off (issue 46, reports/macro.md) but not yet extracted and simulated as one; the analogue proof (demo/, reports/demo.md) drives six extracted taps with ideal edges at 5 Gb/s | stated: ../shared/REQUEST.md Release 0.3, issue 47 |
+| the macro simulation's wiring and supplies as Magic extracts them: the macro's wires with their resistance, the supply straps and rails (issue 47, Deliver 1: "Magic RC of the analogue part and its wiring") | every wire of the macro with its R and C in the deck, the rails through their extracted network | the deck (gtl/macrosim.py) holds each block's own Magic RC, the routed TAP nets' R and C inside the row part (SPEF), and the macro's wiring as capacitance only (171 capacitors: Magic of the wires alone gives no resistance for a wire without devices, and a flat extraction of the analogue part cannot keep the npn13G2 fix-up, keyed by collector net, right: every tap's collectors are on OUTP/OUTN); VCC, VDD and VSS are ideal at every block | stated: issue 47, Deliver 1; measured: issue 47 (reports/macro_sim.md) |
 | ORFS as installed keeps the platform's footprint rule in every sizing stage ($FLOW_HOME/scripts/variables.yaml, a file of ORFS) | MATCH_CELL_FOOTPRINT (platforms/ihp-sg13g2/config.mk: 1) reaches every repair_design / repair_timing | variables.yaml lists it for floorplan, place, cts and route but not grt, so the post-global-route repairs run without -match_cell_footprint (5_1_grt.log of txrow and of both gcd runs); in txrow it sized one gtl_inv_2 up to sg13g2_inv_4. txrow puts it back (pnr/grt_footprint.tcl); pnr/gcd.py's runs do not yet (their per-function counts of our cells still hold) | found: issue 29 (the first routed run of the rebuilt row part) |
 | OpenROAD's CTS clock-inverter repair honours the SDC's set_sense -stop_propagation | the clock stops at the latch-mux output Z (pnr/block.py sermux_sdc) | repair_clock_inverters follows the clock through gtl_sermux2_1's CLK->Z arc and cloned all 36 tap inverters of txrow under new names; worked around by pnr/cts_pre.tcl / cts_post.tcl (dont_touch on the tap drivers during CTS); OpenROAD not changed | found: issue 29 (the first routed run of the rebuilt row part) |
