@@ -145,24 +145,14 @@ def build(m: Macro, out: Path | None = None, gen: Path = GEN, params: dict | Non
         raise MacroError(str(e)) from None
 
 
-def analog_gds(m: Macro) -> Path:
-    return m.build / "analog" / f"{m.name}_analog.gds"
-
-
-def build_analog(m: Macro) -> Path:
-    """The simulation variant (macro/tx6.rb, variant analog): the analogue part and its wiring alone,
-    the TAP nets, VDD and VSS labelled where the macro meets the row part, each tap's E cut into
-    E<k>T (tap side) and E<k>B (tail side)."""
-    return build(m, out=analog_gds(m), params=dict(gen_params(m), variant="analog"), cell=f"{m.name}_analog")
-
-
 def wiring_gds(m: Macro) -> Path:
     return m.build / "wiring" / f"{m.name}_wiring.gds"
 
 
 def build_wiring(m: Macro) -> Path:
-    """The macro's own wiring alone (macro/tx6.rb, variant wiring): the analog variant without its
-    blocks, for the extraction of the wires' parasitics (gtl/macrosim.py)."""
+    """The macro's own wiring alone (macro/tx6.rb, variant wiring): no row part and no block, the TAP
+    nets, VDD and VSS labelled where the macro meets the row part, each tap's E cut into E<k>T (tap
+    side) and E<k>B (tail side); for the extraction of the wires' parasitics (gtl/macrosim.py)."""
     return build(m, out=wiring_gds(m), params=dict(gen_params(m), variant="wiring"), cell=f"{m.name}_wiring")
 
 
