@@ -773,12 +773,6 @@ def main(argv=None) -> int:
             return exit_code(record_run(m, argv[1]))
         if argv[0] == "fault" and len(argv) == 3:
             return exit_code(run_fault(m, Path(argv[1]), argv[2]))
-        if argv[0] == "faults":
-            ok = True
-            for c in K.corner_set("ci"):
-                for f in fault_cases():
-                    ok &= run_fault(m, f, c)
-            return exit_code(ok)
         if argv[0] == "report":
             out = Path(argv[argv.index("--out") + 1]) if "--out" in argv else BUILD / "reports" / "macro_sim.md"
             print(write_report(m, out))
