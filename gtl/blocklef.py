@@ -42,7 +42,12 @@ def f3(v: float) -> str:
     return f"{v:.3f}"
 
 
-def lef_text(b, d: dict) -> str:
+def lef_text(b, d: dict, layers=None, pins=None, sort: bool = False) -> str:
+    """The CLASS BLOCK abstract of `b` (its name; its pins, or `pins` = [(name, direction, use)]) from
+    the layout read `d` (size, pins, obs), over `layers` (default the blocks' LAYERS); `sort` orders
+    each layer's pin rectangles (the macro's LEF, gtl/macrolef.py)."""
+    layers = layers or LAYERS
+    pins = pins if pins is not None else [(n, du[0], du[1]) for n, du in b.pins.items()]
     w, h = d["size"]
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"MACRO {b.name}",
@@ -50,20 +55,21 @@ def lef_text(b, d: dict) -> str:
            f"  FOREIGN {b.name} 0 0 ;",
            "  ORIGIN 0 0 ;",
            f"  SIZE {f3(w)} BY {f3(h)} ;"]
-    for name, (direction, use) in b.pins.items():
+    for name, direction, use in pins:
         shapes = d["pins"].get(name, [])
         out += [f"  PIN {name}", f"    DIRECTION {direction.upper()} ;", f"    USE {use.upper()} ;"]
         if use in ("power", "ground") and any(s[0] == "Metal1" for s in shapes):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
-        for layer in LAYERS:
+        for layer in layers:
             rs = [s[1:] for s in shapes if s[0] == layer]
+            rs = sorted(rs) if sort else rs
             if rs:
                 out.append(f"      LAYER {layer} ;")
                 out += [f"        RECT {' '.join(f3(v) for v in r)} ;" for r in rs]
         out += ["    END", f"  END {name}"]
     out.append("  OBS")
-    for layer in LAYERS:
+    for layer in layers:
         rs = d["obs"].get(layer, [])
         if rs:
             out.append(f"    LAYER {layer} ;")

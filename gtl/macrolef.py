@@ -105,28 +105,11 @@ def read_layout(m, gds: Path | None = None, tile: float = TILE) -> dict:
 
 
 def lef_text(m, d: dict) -> str:
+    """The macro's abstract: gtl/blocklef.py's writer over the kit's routing layers up to TopMetal2,
+    the pins in gtl.macro.ports() order."""
+    from .blocklef import lef_text as block_lef_text
     from .macro import ports
-    w, h = d["size"]
-    out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-           f"MACRO {m.name}", "  CLASS BLOCK ;", f"  FOREIGN {m.name} 0 0 ;", "  ORIGIN 0 0 ;",
-           f"  SIZE {f3(w)} BY {f3(h)} ;"]
-    for name, direction, use in ports(m):
-        shapes = d["pins"].get(name, [])
-        out += [f"  PIN {name}", f"    DIRECTION {direction.upper()} ;", f"    USE {use.upper()} ;", "    PORT"]
-        for layer in d["layers"]:
-            rs = sorted(s[1:] for s in shapes if s[0] == layer)
-            if rs:
-                out.append(f"      LAYER {layer} ;")
-                out += [f"        RECT {' '.join(f3(v) for v in r)} ;" for r in rs]
-        out += ["    END", f"  END {name}"]
-    out.append("  OBS")
-    for layer in d["layers"]:
-        rs = d["obs"].get(layer, [])
-        if rs:
-            out.append(f"    LAYER {layer} ;")
-            out += [f"      RECT {' '.join(f3(v) for v in r)} ;" for r in rs]
-    out += ["  END", f"END {m.name}", "", "END LIBRARY", ""]
-    return "\n".join(out)
+    return block_lef_text(m, d, layers=d["layers"], pins=ports(m), sort=True)
 
 
 def pin_props(text: str) -> dict[str, tuple[str, str]]:
