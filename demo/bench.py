@@ -166,14 +166,27 @@ def _inst(name: str, pins: tuple, nets: dict, model: str, fault: dict | None) ->
     return f"X{name} {' '.join(conn)} {model}\n"
 
 
-def deck(corner, fault: dict | None = None) -> tuple[str, dict]:
+def deck(corner, fault: dict | None = None, setting: dict | None = None) -> tuple[str, dict]:
+    """The demonstrator's deck at `corner`.  `setting` (demo/farend.py) replaces the bench's symbol
+    period, symbol count and maximum step (ui, bits, step: seconds / count) and the taps' currents and
+    signs (taps: six {ma, sign}, in TAP0..TAP5 order; a tap of 0 mA is left out with its driver)."""
     cfg = config()
-    bc = cfg["bench"]
+    bc = dict(cfg["bench"])
+    tap_list = taps()
+    if setting:
+        bc.update({k: setting[k] for k in ("ui", "bits", "step") if k in setting})
+        if "taps" in setting:
+            if len(setting["taps"]) != len(tap_list):
+                raise DemoError(f"setting: {len(setting['taps'])} taps, demo.yaml has {len(tap_list)}")
+            tap_list = [dict(t, ma=float(x["ma"]), sign=int(x["sign"])) for t, x in zip(tap_list, setting["taps"])]
+            if any(not t["ma"] >= 0 or t["sign"] not in (1, -1) for t in tap_list):
+                raise DemoError(f"setting: each tap needs ma >= 0 and sign +-1: {setting['taps']}")
+    tap_list = [t for t in tap_list if float(t["ma"]) > 0]
     ui, t0 = TB.si(bc["ui"]), TB.si(bc["t0"])
     step = TB.si(bc["fault_step"] if fault else bc["step"])
     tr = TB.si(TB.design()["source_edge"])
     vcc, vdd = TB.rails(corner)
-    nb = n_bits()
+    nb = int(bc["bits"])
     st = streams(nb)
     rb = row_block()
     if fault:
@@ -182,7 +195,8 @@ def deck(corner, fault: dict | None = None) -> tuple[str, dict]:
             raise DemoError(f"fault {fault}: instance must be one of {sorted(names)} with one of its pins")
     net = TB.header(corner)
     net += "".join(f".include {f}\n" for f in pex_files())
-    for k, t in enumerate(taps()):
+    for t in tap_list:
+        k = int(t["port"][3:])
         p = t["port"].lower()
         drive = rb.tap_drives[k]
         inv = TB.inv_params(f"gtl_inv_{drive}")
@@ -208,18 +222,18 @@ def deck(corner, fault: dict | None = None) -> tuple[str, dict]:
     # the bench's own ohmmeter: one kit rppd of the load block's size at this corner
     w, l = TB.si(lb.params["w"]), TB.si(lb.params["l"])
     net += f"Vrlprobe rlprobe 0 0.3\nXrlprobe rlprobe 0 0 rppd w={TB.fmt(w)} l={TB.fmt(l)}\n"
-    for t in taps():
+    for t in tap_list:
         p = t["port"].lower()
         net += (f".meas tran vce_{p}_p max par('v(outp)-v(e_{p})')\n"
                 f".meas tran vce_{p}_n max par('v(outn)-v(e_{p})')\n")
     tstop = t0 + nb * ui
-    ps = [t["port"].lower() for t in taps()]
+    ps = [t["port"].lower() for t in tap_list]
     ctl = [".control", "set wr_singlescale", "option noinit"] + [f"option {o}" for o in bc.get("options", [])] + ["op",
            "let p_static = -(v(vcc)*i(vcc) + v(vdd)*i(vdd))", "print p_static",
            "let i_rl = -i(vrlprobe)", "print i_rl"]
     ctl += [f"let idc_{p} = i(vsense_{p})\nprint idc_{p}" for p in ps]
     ctl += [f"tran {TB.fmt(step)} {TB.fmt(tstop)} 0 {TB.fmt(step)}",
-            "wrdata demo.txt v(outp) v(outn) " + " ".join(f"i(vsense_{p})" for p in ps),
+            "wrdata demo.txt v(outp) v(outn) " + " ".join(f"i(vsense_{p})" for p in ps) + " i(vcc) i(vdd)",
             ".endc", ".end"]
     files = TB.circuit_files()
     files.update(pex_files())

@@ -5,7 +5,8 @@
 The sources: cells/*/cells.yaml (per-cell checks), corners.yaml (the CI and Liberty corner sets),
 blocks/blocks.yaml (per-block checks), tests/cases/*.yaml (one 'damage' record per damaged copy,
 or one per entry of a case that lists several), the demonstrator at the CI corners,
-pnr/block.yaml (the routed block), macro/gtl_tx6.yaml (the six-tap macro), the committed reports that `make test` checks for freshness, and
+pnr/block.yaml (the routed block), macro/gtl_tx6.yaml (the six-tap macro), demo/channel.yaml (the far-end
+eye's channels), the committed reports that `make test` checks for freshness, and
 the cost budget of the run (.ci/budget.yaml).
 gtl.checktable fails on a record missing from a run and on one that is not expected (left from an
 earlier run, or written by a check nobody declared here).
@@ -80,6 +81,8 @@ def expected() -> set[tuple[str, str]]:
     mname = yaml.safe_load(MACRO_SPEC.read_text())["name"]
     out |= {(c, mname) for c in MACRO_RECORDS}
     out |= {(f"macro_sim_{k}", mname) for k in K.corner_set("ci")}          # gtl/macrosim.py
+    chan = yaml.safe_load((ROOT / "demo" / "channel.yaml").read_text())     # mk/farend.mk, demo/farend.py
+    out |= {("farend", ch) for ch in chan["channels"]}
     gcd = yaml.safe_load((ROOT / "pnr" / "gcd.yaml").read_text())          # mk/gcd.mk
     out |= {("gcd", v) for v in gcd["variants"]}
     out |= {("report_fresh", r) for r in FRESH_REPORTS}

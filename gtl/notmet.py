@@ -32,7 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("figure", "target", "measured", "where")
 # the checks that read NOT_MET.md, each the record check name its rows' keys are read by
-CHECKS = ("route", "access", "pins", "gcd", "lib_bench", "footprint", "pnr_rate")
+CHECKS = ("route", "access", "pins", "gcd", "lib_bench", "footprint", "pnr_rate", "farend")
 
 
 class NotMetError(Exception):

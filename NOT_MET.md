@@ -44,3 +44,6 @@ their section; "issue N" where the measurement was made in an issue).
 | the macro simulation's wiring and supplies as Magic extracts them: the macro's wires with their resistance, the supply straps and rails (issue 47, Deliver 1: "Magic RC of the analogue part and its wiring") | every wire of the macro with its R and C in the deck, the rails through their extracted network | the deck (gtl/macrosim.py) holds each block's own Magic RC, the routed TAP nets' R and C inside the row part (SPEF), and the macro's wiring as capacitance only (171 capacitors: Magic of the wires alone gives no resistance for a wire without devices, and a flat extraction of the analogue part cannot keep the npn13G2 fix-up, keyed by collector net, right: every tap's collectors are on OUTP/OUTN); VCC, VDD and VSS are ideal at every block | stated: issue 47, Deliver 1; measured: issue 47 (reports/macro_sim.md) |
 | ORFS as installed keeps the platform's footprint rule in every sizing stage ($FLOW_HOME/scripts/variables.yaml, a file of ORFS) | MATCH_CELL_FOOTPRINT (platforms/ihp-sg13g2/config.mk: 1) reaches every repair_design / repair_timing | variables.yaml lists it for floorplan, place, cts and route but not grt, so the post-global-route repairs run without -match_cell_footprint (5_1_grt.log of txrow and of both gcd runs); in txrow it sized one gtl_inv_2 up to sg13g2_inv_4. txrow puts it back (pnr/grt_footprint.tcl); pnr/gcd.py's runs do not yet (their per-function counts of our cells still hold) | found: issue 29 (the first routed run of the rebuilt row part) |
 | OpenROAD's CTS clock-inverter repair honours the SDC's set_sense -stop_propagation | the clock stops at the latch-mux output Z (pnr/block.py sermux_sdc) | repair_clock_inverters follows the clock through gtl_sermux2_1's CLK->Z arc and cloned all 36 tap inverters of txrow under new names; worked around by pnr/cts_pre.tcl / cts_post.tcl (dont_touch on the tap drivers during CTS); OpenROAD not changed | found: issue 29 (the first routed run of the rebuilt row part) |
+| far-end differential eye through 14 in of FR4 stripline at 12.5 Gb/s, channel-fitted coefficients, tt27 (farend: `fr4_14in/eye@12.5 >= 74.722`) | >= 120 mV (“A 33 mW 12.5 Gbps BiCMOS transmitter for high speed backplane applications”, abstract; demo/channel.yaml targets) | 74.72 mV with the fitted set -0.50 / +5.00 / -2.00 / -0.25 / 0 / 0 mA (today's set 55.5 mV, the main tap alone closed at -39.0 mV), all at the demonstrator's 7.75 mA total: 12.71 dB of loss at 6.25 GHz leaves a main cursor of 209 mV differential for the whole current; post1 is held at its block's 2 mA | stated: issue 30, Deliver 4; measured: issue 30 (`make test-farend`, reports/farend.md) |
+| peak-to-peak jitter of the far-end zero crossings, same line, rate and set (farend: `fr4_14in/jitter@12.5 <= 28.14`) | <= 24 ps (the same abstract; demo/channel.yaml targets) | 28.14 ps (eye width 51.9 ps of the 80 ps symbol); today's set 37.0 ps | stated: issue 30, Deliver 4; measured: issue 30 (`make test-farend`, reports/farend.md) |
+| the transmitter's power at 12.5 Gb/s with its feed: taps, bias and the CMOS row part that makes the tap streams | < 33 mW (the same abstract; demo/channel.yaml targets) | not measured: the taps, their tails and bias and the tap drivers take 10.45 mW (fitted set; 9.00 to 11.27 mW over the sets and rates), judged by the check as `power_taps@12.5`; the feed, the routed row part `txrow`, signs off at 0.769 Gb/s at tt25 (reports/pnr.md) and has not been simulated at 12.5 Gb/s, so its power there is in no figure | stated: issue 30, Deliver 4; measured: issue 30 (`make test-farend`, reports/farend.md) |

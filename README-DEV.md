@@ -20,6 +20,7 @@
 | `taps/` | release 0.2 tap circuits (schematic level, ngspice benches), `taps/supply.yaml` (the tap supply) |
 | `blocks/` | release 0.2 tap blocks (layout, LEF) |
 | `macro/` | release 0.3's six-tap macro `gtl_tx6`: its description (`gtl_tx6.yaml`; taps from `demo/demo.yaml`, tails chosen from `blocks/blocks.yaml` by coefficient), its KLayout generator (`tx6.rb`), and the committed views written from them (`gtl_tx6.cdl`, `gtl_tx6.v`, `gtl_tx6.lef`); drivers `gtl/macro.py` (layout, CDL, Verilog, DRC, LVS, project deck, report), `gtl/macrolef.py` (LEF), `gtl/macrodamage.py` (damaged copies), `gtl/macrosim.py` (the macro simulated from its own flops: the row part at transistor level, the blocks' extractions, the wiring's capacitance; release 0.3's checks and eyes) |
+| `demo/` | release 0.3's analogue proof (`demo.yaml`, `bench.py`: six extracted taps with ideal edges) and issue 30's far-end eye (`channel.yaml` the channels, rates and targets; `channel.py` the lossy line by scikit-rf, the eye, the fit, the gate; `farend.py` the runs and the check `farend`; `channel_coefs.yaml` the fitted sets, written by `make farend-fit`) |
 | `pnr/` | OpenROAD-flow-scripts runs: the project's block `txrow` (`block.yaml`, `config.mk`, `flow.py`, `signoff.py`, ...) and ORFS's own gcd, kit only and with our cells (`gcd.yaml` the spec, `gcd.py`); both call ORFS through `flow.orfs_make` and sign off with `signoff.py` |
 | `lib/` | Liberty files (generated, committed) |
 | `gtl/libbench/` | the independent Liberty check: its own logic model (`logic.py`), stimulus, deck writer and measurements (`sim.py`), events (`events.py`), constraint searches (`search.py`), the plan and pool (`bench.py`), the comparison (`compare.py`) and its tolerances (`tolerances.yaml`); it must not import gtl/char*.py (tests/test_libbench.py) |

@@ -43,6 +43,7 @@ states (one ngspice or KLayout thread a process):
 | `make taps` | reports/taps/taps.md: the tap circuits' measured tables | the report's line: 2.4 min on 8 processes |
 | `make demo` | reports/demo.md: the six-tap demonstrator at the CI corners and its planted faults | the report's line: 487 s with 2 ngspice processes |
 | `make pnr` | reports/pnr.md: the routed block txrow | its flow and sign-off, as in `make test` (cost table) |
+| `make farend` | reports/farend.md and reports/farend_eye_<channel>.png: the transmitter's far-end eye through 14 in and 30 in of FR4 stripline at 5, 10 and 12.5 Gb/s with today's, main-only and channel-fitted coefficients (`make farend-fit` rewrites demo/channel_coefs.yaml from the main-tap-only runs) | issue 30's run: 12 ngspice runs, 7 min 12 s on 8 cores with the blocks' extraction (`make test-farend`) |
 | `make macro-sim` | reports/macro_sim.md and the eyes reports/macro_eye_<corner>.png: the macro simulated from its own flops at tt27 and ss125, its planted faults | the report's ngspice column (the two corners' decks, then four fault replays), as in `make test` (cost table) |
 | `make macro` | reports/macro.md and its picture: the six-tap macro gtl_tx6, its sign-off, damaged copies and areas | the macro's layout, kit DRC, kit LVS and project deck after `make pnr-flow blocks`, as in `make test` (cost table) |
 | `make gcd` | reports/gcd.md and reports/gcd.json: ORFS's gcd kit only and with ours; the kit-only run's reference | two ORFS runs with sign-off: issue 31's last kit-only run 386 s to the merged GDS on 2 threads, beside other runs, then DRC, LVS, STA |
@@ -209,6 +210,7 @@ in `build/results/<check>/<cell>.json`). See `README-DEV.md` for the layout of t
 | `gcd` (`make test-gcd`) | a real design through ORFS (pnr/gcd.py, spec pnr/gcd.yaml): ORFS's own ihp-sg13g2 gcd, read in place from $FLOW_HOME, run twice with OR_SEED 42: kit only (subject `kit`; in `make test` the committed run of `make gcd`, reports/gcd.json, while the print of every input it reads is today's: ORFS's Makefile, scripts, platform and design, the kit's DRC and LVS decks, the tools' versions, our flow and sign-off code) and with our LEF/Liberty/GDS added and the kit cells ours replace marked dont_use (subject `gtl`). Each must reach the merged GDS with kit DRC 0 errors, kit LVS match, OpenSTA at tt25 with setup and hold slack >= 0 and every endpoint constrained, no violation left by the detailed router; `gtl` must map every function pnr/gcd.yaml counts to ours, at least the spec's count of each (flops, inverters, xor2), with every kit sequential cell (flops, scan flops, latches, clock gates) dont_use and none placed (tests/test_gcd.py, tests/test_pnr.py: each term at its limit and just past). The kit DRC's exit code, its logged error counts and the report's markers must agree (gtl/drc.py). The table ours / kit (area, power, first-iteration route violations, slacks; the detailed router's CPU seconds, a machine's figure, only in each run's record) is build/reports/gcd.md; a failure passes only as a listed miss where NOT_MET.md names that figure with its value (`gcd: `kit/drc/M1.b <= 1``): a crash, another rule, an LVS or STA failure or a worse count fails | `make gcd` |
 | `test-demo` | release 0.3: six extracted BCML taps into the shared rppd load, driven by the routed block's TAP/TAP_N streams: pattern 010 = R_L*I_tail/4 and 111 = R_L*(I_tail/4 - I_pre/2 - I_post/2) within 10 % from the simulated tap currents, static power = sum of tap currents x supply within 5 %, V_CE; a cut load and an open tail are caught | `make test-demo` |
 | `test-macro` | release 0.3's six-tap macro gtl_tx6 (macro/, gtl/macro.py): its layout from the routed row part and the tap blocks (`macro_gds`), kit DRC zero errors (`macro_drc`), kit LVS (deep) match against the layout-independent top-level CDL with the row part's routed netlist and every cell's and block's CDL (`macro_lvs`), the project deck in macro mode -- HBT spacing and orientation at any depth, the bias nets IB0..IB5 and H on Metal3+ and off the rails, the shared output pair mirror-symmetric around every tap (SYM.c), each supply one net (PWR.a: a tail's VDD carries only well ties, so the kit LVS's netlist simplification cannot see it left off the supply) (`macro_deck`), the committed LEF, CDL and Verilog model equal the regenerated ones (`macro_lef`, `macro_cdl`, `macro_verilog`); damaged copies (tests/cases/macro_*.yaml) and the LVS fault list each caught for their own reason; reports/macro.md regenerated equals the committed one | `make test-macro` |
+| `test-farend` | issue 30: the far-end eye (demo/farend.py, check `farend`, one record per channel of demo/channel.yaml): through each lossy line, at each rate, the channel-fitted set's eye no smaller than the main tap alone at equal total current; through 14 in at 12.5 Gb/s an eye of at least 120 mV, at most 24 ps peak-to-peak jitter and the taps' power under 33 mW (demo/channel.yaml targets; misses listed in NOT_MET.md); the committed fitted sets equal to the fit the runs give; the fitted levels within 10 % of the main-only pulse response's prediction; the line against closed forms and ngspice's LTRA line, its causality, the eye and the gate just past and just inside each limit (tests/test_channel.py, tests/cases/ci_farend_gate.yaml) | `make test-farend` |
 | `test-macro-sim` | release 0.3's checks on the macro driven by its own flops (gtl/macrosim.py; `macro_sim_tt27`, `macro_sim_ss125`): one deck per corner with the row part at transistor level (our cells extracted, the kit's SPICE, the TAP nets' routed RC), each block as its extraction, the macro's wiring capacitance, the clock at the rate the row part signs off at (tt27 at tt25's, ss125 at ss125's; VDD at the corner's 1.20 / 1.08 V); the TAP streams decoded from the simulation equal the PRBS7 reference; 010 and 111 within 10 % of the formulas from the simulated tap currents, static power within 5 %, every V_CE below 1.6 V, each tail within 10 % of its coefficient; a cut collector load and an open tail caught at both corners (on the analogue part, replaying the good run's TAP waveforms); every gate just past and just inside its limit (tests/test_macrosim.py) | `make test-macro-sim` |
 | `test-pnr` | the OpenROAD row part `txrow` (PRBS7 word and its history on CLK/4, a 4:1 serialiser per tap whose last 2:1 stage alone runs at the bit rate, every gtl_ cell): merged GDS kit DRC zero errors and kit LVS match, a rate search over a fixed list of bit periods (`pnr_rate`; its targets in NOT_MET.md), OpenSTA at tt25 and ss125 at each corner's signed-off period (`pnr_sta_tt25`, `pnr_sta_ss125`) and the tap-to-tap skew under 10 % of it (`pnr_skew_tt25`, `pnr_skew_ss125`) with our Liberty and routed parasitics (a pass needs at least one clock, an empty `check_setup -no_clock -unconstrained_endpoints` and finite slacks: tests/test_evidence.py runs a tiny block without its clock and without an output delay), gate-level Icarus simulation of the routed netlist (`pnr_gls_tt25`, `pnr_gls_ss125`) equals the PRBS7 reference at every tap, one symbol apart, and shifts scan bits through the scan flop; damaged copies caught | `make pnr` |
 
@@ -241,11 +243,13 @@ Release 0.3: the six-tap macro `gtl_tx6` (`macro/`: the description `macro/gtl_t
 generator `macro/tx6.rb`, and the views a user receives -- `gtl_tx6.lef` (CLASS BLOCK), `gtl_tx6.cdl`
 (layout-independent top level), `gtl_tx6.v` (Verilog model); its layout in build/macro/), assembled
 from `pnr/` (the routed row part `txrow`) and the tap blocks; `demo/` is the analogue proof (six
-extracted taps with ideal edges). Reports `reports/macro.md`, `reports/pnr.md` and `reports/demo.md`.
+extracted taps with ideal edges) and, through a lossy FR4 line, the far-end eye (`demo/channel.yaml`,
+issue 30). Reports `reports/macro.md`, `reports/pnr.md`, `reports/demo.md` and `reports/farend.md`.
 
 ## Packages
 
 Everything runs on the tools already on the machine (klayout, magic, netgen, ngspice, openroad/sta,
 yosys, iverilog, ORFS in `$FLOW_HOME`, the kit in `$PDK_ROOT`). The venv holds only what the Python
-drivers import (`requirements.txt`: PyYAML, NumPy, matplotlib, pytest). klayout-pex is not used
+drivers import (`requirements.txt`: PyYAML, NumPy, matplotlib, pytest, and scikit-rf with SciPy and
+pandas for the lossy line of demo/channel.py). klayout-pex is not used
 (see above), so no Python 3.12 venv is needed.

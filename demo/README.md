@@ -10,6 +10,11 @@ Six BCML taps, symbol-spaced, sum into one shared rppd load pair with a matched 
 | `bench.py` | deck builder (extracted taps + scaled `tail_reg` + extracted load + far end + row-block tap streams through the gtl_inv tap drivers), ngspice run, measurement (six-tap formula, all 64 windows, fitted tap weights, static power, V_CE) and the checks |
 | `report.py` | `make demo` → `reports/demo.md`, eye plots `build/demo/eye_<corner>.png`, `build/demo/report.json` |
 | `corners.py` | `make corners-demo` → `reports/demo_corners.md`, `build/demo/corners.csv` (points from corners.yaml's sweep: process, temp, rails_at) |
+| `channel.yaml` | issue 30: **the one description** of the far-end eye: the line (FR4 stripline, Dk, Df, trace, copper, 60 Ω per side), the channels (14 in, 30 in), the rates (5, 10, 12.5 Gb/s), the tail DAC step, the targets |
+| `channel.py` | the causal lossy line (scikit-rf's DistributedCircuit medium, Djordjevic-Sarkar dielectric, skin effect with internal inductance), loss at Nyquist, periodic propagation, the eye (height, width, jitter), the pulse response, the six-tap peak-distortion fit, the gate (check `farend`) |
+| `farend.py` | `make test-farend` / `make farend` / `make farend-fit`: the transmitter runs at every rate (this bench's deck with other coefficients and symbol periods), the far-end eyes, the fit → `channel_coefs.yaml` (written, do not edit), the records |
+| `farend_report.py` | `make farend` → `reports/farend.md`, `reports/farend_eye_<channel>.png` |
+| `../tests/test_channel.py` | the line against closed forms and ngspice's LTRA line, causality (a linear-phase line must fail it), the eye on waveforms of known eye, the fit, the gate's cases `../tests/cases/ci_farend_gate.yaml`, bad input |
 | `../tests/test_demo.py` | `make test-demo` (CI: corners.yaml set ci, tt27 = 27 C typical, ss125 = 125 C slow) |
 | `../tests/cases/demo_*.yaml` | planted faults: an instance pin of the macro left open; each must fail the swing check |
 
