@@ -78,7 +78,7 @@ def permittivity(f: np.ndarray, ln: dict) -> np.ndarray:
     return np.asarray(m.ep_r_f)
 
 
-def rlgc(f: np.ndarray, ln: dict, *, dielectric=True, conductor=True, dc=True, skin_scale=1.0) -> dict:
+def rlgc(f: np.ndarray, ln: dict, *, dielectric=True, conductor=True, dc=True) -> dict:
     """Per-metre R, L, G, C of the line at frequencies f (> 0).  The switches build the partial lines
     the tests compare with closed forms (skin effect alone: dielectric=False, dc=False)."""
     f = np.asarray(f, float)
@@ -97,7 +97,7 @@ def rlgc(f: np.ndarray, ln: dict, *, dielectric=True, conductor=True, dc=True, s
     R = np.zeros_like(f)
     L = np.full_like(f, l_ext)
     if conductor:
-        rs = np.sqrt(math.pi * f * MU0 * float(ln["rho_ohm_m"])) * float(ln["k_c"]) / float(ln["width_m"]) * skin_scale
+        rs = np.sqrt(math.pi * f * MU0 * float(ln["rho_ohm_m"])) * float(ln["k_c"]) / float(ln["width_m"])
         R = R + rs
         L = L + rs / w                              # internal inductance: (1 + j) R_s, causal
         if dc:

@@ -248,7 +248,8 @@ def evaluate(ch: str, coefs: dict) -> dict:
             v = far(ch, run)
             e = CH.eye(v, run["bits"], run["ui"], run["spu"], shift=pc["shift"])
             x[name] = dict(height=e["height"], width=e["width"], jitter_pp=e["jitter_pp"], phase=e["phase"],
-                           taps=s, power_w=run["power"], tx_eye=CH.eye(run["v"], run["bits"], run["ui"], run["spu"])["height"])
+                           taps=s, power_w=run["power"], p_static_w=run["p_static"],
+                           tx_eye=CH.eye(run["v"], run["bits"], run["ui"], run["spu"])["height"])
             if name == "fitted":
                 x["power_w"] = run["power"]
                 c = np.array([t["ma"] * t["sign"] for t in s])
@@ -293,17 +294,10 @@ def check(procs=None, sims: bool = True) -> int:
             continue
         allres[ch] = res
         ok, said, lines = CH.judge(dict(channel=ch, rates=res), table, path)
-        stale = [k for k, x in res.items() if x["fit_now"] != coefs[ch][k]]
-        lin_bad = [f"{k} Gb/s: fitted levels {x['linear']['rms_mv']:.2f} mV rms from the linear prediction "
-                   f"(limit {LIN_TOL:.0%} of {x['linear']['ref_mv']:.1f} mV)"
-                   for k, x in res.items() if not x["linear"]["rms_mv"] <= LIN_TOL * x["linear"]["ref_mv"]]
-        if stale:
+        bad_more = consistency(res, coefs[ch])
+        if bad_more:
             ok = False
-            said = (said + "; " if said else "") + "demo/channel_coefs.yaml differs from the fit these runs give at " \
-                + ", ".join(f"{k} Gb/s ({_fmt(res[k]['fit_now'])})" for k in stale) + ": python -m demo.farend fit"
-        if lin_bad:
-            ok = False
-            said = (said + "; " if said else "") + "; ".join(lin_bad)
+            said = (said + "; " if said else "") + "; ".join(bad_more)
         eyes = "; ".join(f"{k} Gb/s fitted {x['fitted']['height']*1e3:.1f} / today {x['today']['height']*1e3:.1f} / "
                          f"main {x['main']['height']*1e3:.1f} mV" for k, x in res.items())
         record("farend", ch, ok, eyes + (f"; {said}" if said else ""), None, time.time() - t0, results=res)
@@ -317,6 +311,47 @@ def check(procs=None, sims: bool = True) -> int:
 # a factor of 2 or a sign in the levels is 50 % or more; the transmitter itself is not linear (the
 # main-only run's own residual on its pulse fit is up to 6 % of that cursor at 12.5 Gb/s, tt27)
 LIN_TOL = 0.10
+
+
+# the independent check of each run's power (the mean of vcc i(vcc) + vdd i(vdd) over the period): against
+# the same deck's DC operating point; the tap drivers' switching adds up to 17 % at 12.5 Gb/s (issue 30's
+# runs), a factor of 2 or a sign is 50 % or more
+POWER_TOL = 0.25
+
+
+def consistency(res: dict, committed: dict) -> list[str]:
+    """The checks of one channel's results beside the eye gate: the committed fitted sets equal the fit
+    the runs give; the fitted levels within LIN_TOL of the main-only pulse's prediction; each run's
+    power within POWER_TOL of its DC point.  Returns the failures (empty: all pass)."""
+    bad = []
+    stale = [k for k, x in res.items() if x["fit_now"] != committed.get(k)]
+    if stale:
+        bad.append("demo/channel_coefs.yaml differs from the fit these runs give at "
+                   + ", ".join(f"{k} Gb/s ({_fmt(res[k]['fit_now'])})" for k in stale) + ": python -m demo.farend fit")
+    for k, x in res.items():
+        li = x["linear"]
+        if not li["rms_mv"] <= LIN_TOL * li["ref_mv"]:
+            bad.append(f"{k} Gb/s: fitted levels {li['rms_mv']:.2f} mV rms from the linear prediction "
+                       f"(limit {LIN_TOL:.0%} of {li['ref_mv']:.1f} mV)")
+        for n in ("today", "main", "fitted"):
+            r = x[n]["power_w"] / x[n]["p_static_w"] - 1
+            if not abs(r) <= POWER_TOL:
+                bad.append(f"{k} Gb/s {n}: power {x[n]['power_w']*1e3:.3f} mW vs {x[n]['p_static_w']*1e3:.3f} mW "
+                           f"at the DC point ({r:+.1%}, limit +-{POWER_TOL:.0%})")
+    return bad
+
+
+def least_margin(results: dict) -> tuple[float, str, str]:
+    """(least fitted - main-only eye height in V, its channel, its rate) over {channel: {rate: ...}}."""
+    best = None
+    for ch, by in results.items():
+        for key, x in by.items():
+            m = x["fitted"]["height"] - x["main"]["height"]
+            if best is None or m < best[0]:
+                best = (m, ch, key)
+    if best is None:
+        raise FarEndError("least_margin: no results")
+    return best
 
 
 def _fmt(s: list) -> str:

@@ -150,6 +150,10 @@ def write(out: Path) -> int:
                 w(f"| {key} Gb/s | {label} | {F._fmt(e['taps'])} | {e['height']*1e3:.1f} mV | {e['width']*1e12:.1f} ps | "
                   f"{e['jitter_pp']*1e12:.1f} ps | {e['tx_eye']*1e3:.1f} mV | {e['power_w']*1e3:.2f} mW |")
         w("")
+        w(f"Each run's power is checked against its own DC operating point (within {F.POWER_TOL:.0%}): "
+          + ", ".join(f"{F.rate_key(r)} Gb/s " + " / ".join(f"{res[F.rate_key(r)][n]['power_w']/res[F.rate_key(r)][n]['p_static_w']-1:+.1%}"
+                                                        for n, _ in SETS) for r in CH.rates())
+          + " (today's / main / fitted).\n")
         w("The fitted set's far-end levels against the levels the main-only pulse response predicts for it (linear "
           f"superposition; the check: rms within {F.LIN_TOL:.0%} of the main-only far-end main cursor):\n")
         w("| rate | rms difference | main-only main cursor (differential) | predicted eye (this PRBS7) | peak-distortion eye (any pattern) | simulated eye |")
@@ -178,9 +182,8 @@ def write(out: Path) -> int:
     w(f"| transmitter power, same | < {t['power_mw']} mW (taps, bias and feed) | {x['power_w']*1e3:.2f} mW for the taps, "
       "their tails and bias and the tap drivers; the feed (the row part) does not run at 12.5 Gb/s (it signs off at "
       "0.769 Gb/s at tt25, reports/pnr.md) and is not in it |")
-    worst = min((recs[ch]["results"][F.rate_key(r)]["fitted"]["height"] - recs[ch]["results"][F.rate_key(r)]["main"]["height"], ch, r)
-                for ch in CH.channels() for r in CH.rates())
-    w(f"| fitted eye − main-only eye, every channel and rate | ≥ 0 | least {worst[0]*1e3:+.1f} mV ({worst[1]}, {worst[2]:g} Gb/s) |")
+    worst = F.least_margin({ch: recs[ch]["results"] for ch in CH.channels()})
+    w(f"| fitted eye − main-only eye, every channel and rate | ≥ 0 | least {worst[0]*1e3:+.1f} mV ({worst[1]}, {worst[2]} Gb/s) |")
     w("\nWhat is not met is in NOT_MET.md.\n")
     w("## Not done here\n")
     w(f"- Only {c['corner']}: the far-end eye at ss125 and over the corner sweep was not run.")

@@ -26,7 +26,8 @@ LN = CH.config()["line"]
 # ---------------------------------------------------------------- the line ---------------------------
 
 def _skin_step(length, skin_scale=1.0, dt=1e-12, n=60000):
-    h = CH.impulse(length, dt, n, dielectric=False, dc=False, skin_scale=skin_scale)
+    ln = dict(LN, k_c=LN["k_c"] * skin_scale)            # a copy of the line with its skin term scaled
+    h = CH.impulse(length, dt, n, ln=ln, dielectric=False, dc=False)
     t = np.arange(n) * dt
     return t, np.cumsum(h) - h / 2
 
@@ -326,3 +327,53 @@ def test_a_garbled_channel_description_fails(tmp_path):
     p.write_text(yaml.safe_dump(d))
     with pytest.raises(CH.ChannelError):
         CH.config(str(p))
+
+
+def test_least_margin_is_the_least_in_either_order():
+    a = {"fitted": {"height": 0.10}, "main": {"height": 0.02}}        # margin 0.08
+    b = {"fitted": {"height": 0.05}, "main": {"height": 0.04}}        # margin 0.01
+    for res in ({"x": {"5": a, "10": b}}, {"x": {"5": b, "10": a}}, {"x": {"5": a}, "y": {"5": b}},
+                {"y": {"5": b}, "x": {"5": a}}):
+        m, ch, key = F.least_margin(res)
+        assert m == pytest.approx(0.01)
+        assert res[ch][key] is b
+    with pytest.raises(F.FarEndError):
+        F.least_margin({})
+
+
+def _cons_res(rms=5.0, ref=100.0, ratio=1.1, fit=None, rates=("5", "10", "12.5")):
+    s = [{"ma": 7.75, "sign": 1}]
+    out = {}
+    for k in rates:
+        run = {"power_w": 0.01 * ratio, "p_static_w": 0.01}
+        out[k] = {"fit_now": fit or s, "linear": {"rms_mv": rms, "ref_mv": ref},
+                  "today": dict(run), "main": dict(run), "fitted": dict(run)}
+    return out, {k: s for k in rates}
+
+
+@pytest.mark.parametrize("rms,ok", [(10.0, True), (10.0001, False), (0.0, True)])
+def test_linear_prediction_gate_just_inside_and_past(rms, ok):
+    res, committed = _cons_res(rms=rms, ref=100.0)
+    assert (F.consistency(res, committed) == []) is ok
+
+
+@pytest.mark.parametrize("ratio,ok", [(1.25, True), (1.2501, False), (0.75, True), (0.7499, False), (-1.0, False),
+                                      (2.0, False)])
+def test_power_against_the_dc_point_just_inside_and_past_on_each_side(ratio, ok):
+    res, committed = _cons_res(ratio=ratio)
+    bad = F.consistency(res, committed)
+    assert (bad == []) is ok, bad
+
+
+def test_one_rate_failing_among_three_is_named_alone():
+    res, committed = _cons_res()
+    res["10"]["linear"]["rms_mv"] = 10.001
+    res["12.5"]["main"]["power_w"] = 0.01 * 1.26
+    bad = F.consistency(res, committed)
+    assert len(bad) == 2 and bad[0].startswith("10 Gb/s: fitted levels") and bad[1].startswith("12.5 Gb/s main: power")
+
+
+def test_stale_coefficients_fail():
+    res, committed = _cons_res(fit=[{"ma": 7.5, "sign": 1}])
+    bad = F.consistency(res, committed)
+    assert len(bad) == 1 and "differs from the fit" in bad[0]

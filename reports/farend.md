@@ -41,6 +41,8 @@ Verdict of this run: **pass** — 5 Gb/s fitted 253.0 / today 130.7 / main 239.0
 | 12.5 Gb/s | main tap alone | 0 +7.75 0 0 0 0 | -39.0 mV | 0.0 ps | 78.2 ps | 453.4 mV | 9.00 mW |
 | 12.5 Gb/s | fitted | -0.50 +5.00 -2.00 -0.25 0 0 | 74.7 mV | 51.9 ps | 28.1 ps | 133.0 mV | 10.45 mW |
 
+Each run's power is checked against its own DC operating point (within 25%): 5 Gb/s +6.9% / -1.9% / +2.3%, 10 Gb/s +13.7% / -3.1% / +7.8%, 12.5 Gb/s +16.7% / -3.7% / +9.6% (today's / main / fitted).
+
 The fitted set's far-end levels against the levels the main-only pulse response predicts for it (linear superposition; the check: rms within 10% of the main-only far-end main cursor):
 
 | rate | rms difference | main-only main cursor (differential) | predicted eye (this PRBS7) | peak-distortion eye (any pattern) | simulated eye |
@@ -68,6 +70,8 @@ Verdict of this run: **pass** — 5 Gb/s fitted 111.8 / today 80.0 / main 37.0 m
 | 12.5 Gb/s | today's (demo/demo.yaml) | -0.75 +5.00 -1.00 -0.50 -0.25 -0.25 | -32.9 mV | 0.0 ps | 69.8 ps | 134.5 mV | 11.27 mW |
 | 12.5 Gb/s | main tap alone | 0 +7.75 0 0 0 0 | -161.1 mV | 0.0 ps | 77.9 ps | 453.4 mV | 9.00 mW |
 | 12.5 Gb/s | fitted | -1.75 +4.00 -2.00 0 0 0 | -7.6 mV | 0.0 ps | 74.3 ps | 14.8 mV | 10.01 mW |
+
+Each run's power is checked against its own DC operating point (within 25%): 5 Gb/s +6.9% / -1.9% / +3.8%, 10 Gb/s +13.7% / -3.1% / +8.3%, 12.5 Gb/s +16.7% / -3.7% / +5.6% (today's / main / fitted).
 
 The fitted set's far-end levels against the levels the main-only pulse response predicts for it (linear superposition; the check: rms within 10% of the main-only far-end main cursor):
 
